@@ -1,0 +1,39 @@
+# ---------------------------------------------------------------------------
+# Makefile  fenstep netlists, characterization and checks
+# ---------------------------------------------------------------------------
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CELLS   := att_pi8 att_t4 att_t2 att_st1 att_st05 swdrv ronbias da da_bias
+NETLIST := $(CELLS:%=build/xschem/%.spice)
+CONFIG  := signoff/fenstep.toml
+XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlists check test signoff pending clean
+.DELETE_ON_ERROR:
+
+all: netlists
+	@for bench in sparams compress settle function power stability loop; do \
+	  signoff sim $(CONFIG) $$bench --corner tt --out build/signoff/char-$$bench || exit 1; \
+	done
+
+netlists: $(NETLIST)
+
+# xschem exits 0 on a missing symbol, so the netlist is checked for its .subckt
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	cd xschem && $(XSCHEM) -o ../build/xschem $*.sch > ../build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; cat build/xschem/$*.log; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending ----"; cat signoff/pending
+
+check: netlists test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,7 @@
+# ---------------------------------------------------------------------------
+# xschemrc  fenstep leaf cells on the IHP SG13G2 kit
+# ---------------------------------------------------------------------------
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set netlist_dir [file dirname [info script]]/../build/xschem
+set top_is_subckt 1
