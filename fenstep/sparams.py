@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------------
+# sparams.py  read the 4-port records of the sparams bench
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+
+from .measure import STATES, MeasurementError
+
+PORTS = 4
+
+
+def state_file(folder, code):
+    """sp_B5B4B3B2B1B0.txt, bit 5 first."""
+    return Path(folder) / f"sp_{code:06b}.txt"
+
+
+def read_record(path):
+    """Frequency and single-ended S (F, 4, 4) from one wrdata file of the 16 vectors S_i_j, row by row."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable ({error})") from None
+    if table.shape[1] != 3 * PORTS * PORTS:
+        raise MeasurementError(f"{path}: {table.shape[1]} columns, {3 * PORTS * PORTS} expected")
+    frequency = table[:, 0]
+    for column in range(3, table.shape[1], 3):
+        if not np.array_equal(table[:, column], frequency):
+            raise MeasurementError(f"{path}: the vectors disagree on their frequencies")
+    values = table[:, 1::3] + 1j * table[:, 2::3]
+    return frequency, values.reshape(-1, PORTS, PORTS)
+
+
+def read_states(folder):
+    """Frequency and S of every state, shape (64, F, 4, 4); every state must be there on one grid."""
+    records = []
+    for code in range(STATES):
+        path = state_file(folder, code)
+        if not path.exists():
+            raise MeasurementError(f"state {code} has no record ({path.name})")
+        records.append(read_record(path))
+    frequency = records[0][0]
+    for code, (other, _) in enumerate(records):
+        if other.shape != frequency.shape or not np.array_equal(other, frequency):
+            raise MeasurementError(f"state {code} was swept on another grid")
+    return frequency, np.stack([single for _, single in records])
+
+
+def write_record(path, frequency, single):
+    """The wrdata layout: for each S_i_j in row order, frequency, real and imaginary parts."""
+    columns = []
+    for row in range(PORTS):
+        for column in range(PORTS):
+            value = single[:, row, column]
+            columns += [frequency, value.real, value.imag]
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e")

@@ -1,0 +1,176 @@
+# ---------------------------------------------------------------------------
+# test_measure.py  bench figures against signals of known answer
+# ---------------------------------------------------------------------------
+import numpy as np
+import pad
+import pytest
+
+from fenstep import measure
+from fenstep.measure import MeasurementError
+from fenstep.sparams import read_states, state_file, write_record
+
+FREQUENCY = measure.planned_frequencies()
+
+
+# ---------------------------------------------------------------------------
+# Pad of known loss
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slope", [0.5, -0.5])
+def test_pad_figures(slope):
+    figures = measure.state_figures(FREQUENCY, pad.single_ended(FREQUENCY, slope))
+    known = pad.expected(FREQUENCY, slope)
+    for name, value in known.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+
+
+def test_pad_figures_are_not_trivial():
+    known = pad.expected(FREQUENCY, 0.5)
+    assert 0.05 < known["rms_gain_error_db"] < 0.2
+    assert 1.0 < known["rms_phase_deg"] < 30
+    assert known["rl_in_min_db"] < 40
+
+
+def test_worst_frequency_in_either_order():
+    rising = measure.state_figures(FREQUENCY, pad.single_ended(FREQUENCY, 0.5))
+    falling = measure.state_figures(FREQUENCY, pad.single_ended(FREQUENCY, -0.5))
+    flat = measure.state_figures(FREQUENCY, pad.single_ended(FREQUENCY, 0.0))
+    assert rising["rms_gain_error_db"] == pytest.approx(1.5 * flat["rms_gain_error_db"], rel=1e-6)
+    assert falling["rms_gain_error_db"] == pytest.approx(1.5 * flat["rms_gain_error_db"], rel=1e-6)
+
+
+def test_gain_error_sign_and_step():
+    transmission = np.array([[1.0], [10 ** (-0.6 / 20)], [10 ** (-0.9 / 20)]])
+    assert measure.gain_error(transmission)[:, 0] == pytest.approx([-0.1, 0.1])
+
+
+def test_rms_picks_worst_frequency_both_orders():
+    values = np.array([[0.1, 0.4], [0.1, 0.4]])
+    assert measure.rms_over_states(values)[1] == pytest.approx(0.4)
+    assert measure.rms_over_states(values[:, ::-1])[1] == pytest.approx(0.4)
+
+
+def test_phase_wraps():
+    transmission = np.array([[np.exp(1j * np.radians(170))], [np.exp(-1j * np.radians(170))]])
+    assert measure.phase_variation(transmission)[0, 0] == pytest.approx(20.0)
+
+
+# ---------------------------------------------------------------------------
+# Port map and grid
+# ---------------------------------------------------------------------------
+
+def test_swapped_input_and_output_fails():
+    single = pad.single_ended(FREQUENCY)
+    order = [2, 3, 0, 1]
+    swapped = single[:, :, order][:, :, :, order]
+    with pytest.raises(MeasurementError, match="swapped"):
+        measure.state_figures(FREQUENCY, swapped)
+
+
+def test_swapped_inp_and_inn_fails():
+    single = pad.single_ended(FREQUENCY)
+    order = [1, 0, 2, 3]
+    swapped = single[:, :, order][:, :, :, order]
+    with pytest.raises(MeasurementError, match="swapped"):
+        measure.state_figures(FREQUENCY, swapped)
+
+
+def test_truncated_sweep_fails():
+    cut = FREQUENCY <= 27e9
+    with pytest.raises(MeasurementError, match="planned 25 points"):
+        measure.state_figures(FREQUENCY[cut], pad.single_ended(FREQUENCY[cut]))
+
+
+def test_missing_states_fail():
+    with pytest.raises(MeasurementError, match="64 states"):
+        measure.state_figures(FREQUENCY, pad.single_ended(FREQUENCY, states=32))
+
+
+def test_records_round_trip(tmp_path):
+    single = pad.single_ended(FREQUENCY)
+    for code in range(64):
+        write_record(state_file(tmp_path, code), FREQUENCY, single[code])
+    frequency, read = read_states(tmp_path)
+    assert np.allclose(read, single, atol=1e-9)
+    assert measure.state_figures(frequency, read)["ref_gain_db"] == pytest.approx(pad.expected(FREQUENCY)["ref_gain_db"], abs=1e-6)
+
+
+def test_cut_record_fails(tmp_path):
+    single = pad.single_ended(FREQUENCY)
+    for code in range(64):
+        keep = FREQUENCY <= 27e9 if code == 40 else slice(None)
+        write_record(state_file(tmp_path, code), FREQUENCY[keep], single[code][keep])
+    with pytest.raises(MeasurementError, match="state 40"):
+        read_states(tmp_path)
+
+
+def test_missing_record_fails(tmp_path):
+    single = pad.single_ended(FREQUENCY)
+    for code in range(63):
+        write_record(state_file(tmp_path, code), FREQUENCY, single[code])
+    with pytest.raises(MeasurementError, match="state 63"):
+        read_states(tmp_path)
+
+
+def test_garbled_record_fails(tmp_path):
+    single = pad.single_ended(FREQUENCY)
+    for code in range(64):
+        write_record(state_file(tmp_path, code), FREQUENCY, single[code])
+    state_file(tmp_path, 7).write_text("2.4e10 0.1 nonsense\n")
+    with pytest.raises(MeasurementError):
+        read_states(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Mixed mode
+# ---------------------------------------------------------------------------
+
+def test_mixed_mode_of_odd_and_even_paths():
+    single = np.zeros((4, 4), dtype=complex)
+    single[2, 0], single[3, 1] = 0.5, 0.5
+    single[3, 0], single[2, 1] = 0.2, 0.2
+    differential, common = measure.mixed_mode(single)
+    assert differential[1, 0] == pytest.approx(0.3)
+    assert common[1, 0] == pytest.approx(0.7)
+
+
+def test_mixed_mode_rejects_two_port():
+    with pytest.raises(MeasurementError):
+        measure.mixed_mode(np.zeros((2, 2)))
+
+
+# ---------------------------------------------------------------------------
+# Tone, weight and settling
+# ---------------------------------------------------------------------------
+
+def test_tone_amplitude_and_phase():
+    time = np.linspace(0, 1e-9, 20001)
+    signal = 0.3 * np.cos(2 * np.pi * 27e9 * time - np.radians(40)) + 0.1 * np.cos(2 * np.pi * 54e9 * time)
+    value = measure.tone(time, signal, 27e9, 0.2e-9, 4)
+    assert abs(value) == pytest.approx(0.3, rel=1e-4)
+    assert np.degrees(np.angle(value)) == pytest.approx(-40, abs=0.05)
+
+
+def test_tone_window_outside_record_fails():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(MeasurementError, match="not whole"):
+        measure.tone(time, np.sin(time), 27e9, 0.95e-9, 4)
+
+
+def test_weight_error_in_both_orders():
+    codes = [0, 1, 2, 63]
+    assert measure.worst_weight_error([0.0, 0.5, 1.3, 31.5], codes) == pytest.approx(0.3)
+    assert measure.worst_weight_error([0.0, 0.9, 1.0, 31.5], codes) == pytest.approx(0.4)
+    assert measure.worst_weight_error([0.0, 0.5, 1.0, 30.5], codes) == pytest.approx(1.0)
+
+
+def test_weight_error_needs_every_code():
+    with pytest.raises(MeasurementError):
+        measure.worst_weight_error([0.0, 0.5], [0, 1, 2])
+
+
+def test_settle_error_in_both_orders():
+    assert measure.settle_error([-5.0, -20.2], [-5.05, -20.0]) == pytest.approx(0.2)
+    assert measure.settle_error([-5.2, -20.05], [-5.0, -20.0]) == pytest.approx(0.2)
+    with pytest.raises(MeasurementError):
+        measure.settle_error([], [])
