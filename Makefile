@@ -2,10 +2,12 @@
 # Makefile  fenstep netlists, characterization and checks
 # ---------------------------------------------------------------------------
 SHELL   := /bin/bash
+export PDK := ihp-sg13g2
 PYTHON  ?= python3
 CELLS   := att_pi8 att_t4 att_t2 att_st1 att_st05 swdrv ronbias da da_bias
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 CONFIG  := signoff/fenstep.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlists check test signoff pending clean
@@ -28,7 +30,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do echo "---- signoff run $$config ----"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending

@@ -40,7 +40,7 @@ rln      outn 0 50
 xdut     inp inn outp outn b0 b1 b2 b3 b4 b5 iref vdd 0 fenstep
 
 .control
-save v(sp) v(sn) v(xdut.aoutp) v(xdut.aoutn)
+save v(sp) v(sn) v(xdut.aoutp) v(xdut.aoutn) v(vdd)
 
 * reference state
 tran 0.5p 10.3n 0 1p

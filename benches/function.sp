@@ -36,7 +36,7 @@ rln      outn 0 50
 xdut     inp inn outp outn b0 b1 b2 b3 b4 b5 iref vdd 0 fenstep
 
 .control
-save v(sp) v(sn) v(outp) v(outn)
+save v(sp) v(sn) v(outp) v(outn) v(vdd)
 tran 0.5p 36n 0 1p
 wrdata function.txt v(sp) v(sn) v(outp) v(outn)
 echo "codes_run = 8"

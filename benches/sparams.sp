@@ -74,7 +74,7 @@ foreach k5 0 1
        alter vb5 dc = 0
       end
       sp lin 25 24g 30g
-      wrdata sp_$k5$k4$k3$k2$k1$k0.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+      wrdata sp_$k5$k4$k3$k2$k1$k0 S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
       destroy
      end
     end

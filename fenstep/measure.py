@@ -214,3 +214,25 @@ def settle_error(gain_after_db, settled_db):
     if gain_after_db.shape != settled_db.shape or gain_after_db.size == 0:
         raise MeasurementError("each edge needs a settled gain of its end code")
     return float(np.max(np.abs(gain_after_db - settled_db)))
+
+
+# ---------------------------------------------------------------------------
+# Stability
+# ---------------------------------------------------------------------------
+
+def mu_factor(s):
+    """Edwards-Sinsky mu of two-ports (N, 2, 2): the distance from the centre of the Smith chart to the
+    nearest unstable source reflection. Above 1 means unconditionally stable."""
+    s = np.asarray(s, dtype=complex)
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
+
+
+def worst_mu(single):
+    """Smallest mu of the differential and common-mode two-ports of a 4-port (N, 4, 4), and each mode's curve."""
+    differential, common = mixed_mode(single)
+    mu_dd, mu_cc = mu_factor(differential), mu_factor(common)
+    if not (np.all(np.isfinite(mu_dd)) and np.all(np.isfinite(mu_cc))):
+        raise MeasurementError("mu is not finite")
+    return float(min(mu_dd.min(), mu_cc.min())), mu_dd, mu_cc

@@ -11,8 +11,8 @@ PORTS = 4
 
 
 def state_file(folder, code):
-    """sp_B5B4B3B2B1B0.txt, bit 5 first."""
-    return Path(folder) / f"sp_{code:06b}.txt"
+    """sp_B5B4B3B2B1B0, bit 5 first, as the bench's nested loops name it."""
+    return Path(folder) / f"sp_{code:06b}"
 
 
 def read_record(path):

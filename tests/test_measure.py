@@ -174,3 +174,39 @@ def test_settle_error_in_both_orders():
     assert measure.settle_error([-5.2, -20.05], [-5.0, -20.0]) == pytest.approx(0.2)
     with pytest.raises(MeasurementError):
         measure.settle_error([], [])
+
+
+# ---------------------------------------------------------------------------
+# Stability
+# ---------------------------------------------------------------------------
+
+def test_mu_of_worked_two_port():
+    s = np.array([[[0.5, 0.1], [2.0, 0.5]]])
+    assert measure.mu_factor(s)[0] == pytest.approx(0.75 / 0.675)
+
+
+def test_mu_of_matched_pad_is_above_one():
+    loss = 10 ** (-3 / 20)
+    s = np.array([[[0.0, loss], [loss, 0.0]]])
+    assert measure.mu_factor(s)[0] == pytest.approx(1 / loss**2)
+
+
+def test_mu_flags_negative_resistance():
+    s = np.array([[[1.2, 0.0], [2.0, 0.3]]])
+    assert measure.mu_factor(s)[0] < 0
+
+
+def _balanced(differential, common):
+    """Single-ended 4-port of given Sdd and Scc two-ports, no mode conversion."""
+    modes = np.zeros((4, 4), dtype=complex)
+    modes[:2, :2], modes[2:, 2:] = differential, common
+    back = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / np.sqrt(2)
+    return (back.T @ modes @ back)[None]
+
+
+def test_worst_mu_in_either_mode():
+    stable = np.array([[0.1, 0.01], [2.0, 0.1]])
+    marginal = np.array([[0.5, 0.1], [2.0, 0.5]])
+    low = 0.75 / 0.675
+    assert measure.worst_mu(_balanced(stable, marginal))[0] == pytest.approx(low)
+    assert measure.worst_mu(_balanced(marginal, stable))[0] == pytest.approx(low)

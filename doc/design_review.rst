@@ -1,0 +1,152 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst  review findings and their covering runs
+   ---------------------------------------------------------------------------
+
+==========================
+fenstep design review
+==========================
+
+1. Findings of the plan review
+==============================
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+only the specification and the plan. Each finding below is a failing case that
+was worked by hand, with its severity, the fix that the plan now carries, and
+the test or run that covers it. The status column says what the first-cut
+transistor chain shows today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Five series stacks with no inductance form an RC ladder. Holding 10 dB
+       of input return loss at code 0 then costs about 16 dB of reference loss
+       at tt, so the reference gain falls to about -7 dB.
+     - serious
+     - Each cell is the shunt capacitance of an LC section. Lumped Q = 12
+       coils of L close to Z0²·C sit between the cells, outside the drawn core.
+     - ``sparams`` (rl_in_min_db, ref_gain_db) at every corner, and the
+       ``cells`` bench (node capacitance and \|Γ\| in both states).
+   * - R2
+     - The switch on-resistance moves by 1.5 to 0.75 times typical over the
+       corners while the rppd resistors move the other way, so the 8 and
+       16 dB bits drift and cost about 0.4 dB RMS.
+     - serious
+     - ``ronbias`` powers the drivers from vdrv, servoed so that a replica
+       switch matches a replica rppd. Switches are sized at slow_hot with vdrv
+       50 mV under vdd.
+     - ``sparams`` (rms_gain_error_db) at every corner, ``loop``
+       (phase_margin_deg), and the ``drive`` bench (ron_error_pct).
+   * - R3
+     - A bare 50 Ω termination at the amplifier leaves 50 to 110 fF of base
+       capacitance uncancelled. Input return loss is 8 to 10 dB and the gain
+       5.5 dB at tt, and the input mismatch turns the core's output match into
+       gain error.
+     - serious
+     - A shunt Q = 12 coil from each base to vb resonates the base
+       capacitance and carries the bias.
+     - ``sparams`` (ref_gain_db) at every corner, and the ``amp`` bench
+       (da_gain_db, da_rl_in_db).
+   * - R4
+     - A 100 µA reference cannot set 4.4 mA a side by area ratio, because the
+       npn13G2 card is valid to Nx = 10 and base current pulls the mirror
+       16 % low at slow_hot.
+     - serious
+     - iref is 0.5 mA into a one-unit reference at the pair's current
+       density, so the mirror ratio stays under 10.
+     - ``power`` (power_mw), ``sparams`` (ref_gain_db) at slow_hot, and the
+       ``amp`` bench (da_ic_p_ma, da_ic_n_ma).
+   * - R5
+     - A shunt-only arm's loss follows 1/R, so the 1 dB cell reads 0.90 dB at
+       slow_hot and 1.11 dB at fast_cold, and its weight moves with the
+       neighbour's state.
+     - moderate
+     - The 0.5 and 1 dB cells keep a balanced series and shunt element, sit
+       beside the T cells, and every cell is held to \|Γ\| ≤ 0.1.
+     - ``sparams`` (rms_gain_error_db) at slow_hot and fast_cold, and the
+       ``cells`` bench (each weight at every corner).
+   * - R6
+     - On the edge 63 to 0 all five series stacks turn on and nothing
+       cancels, so a gate 13 mV short at 20 ns gives 0.16 dB of error.
+     - serious
+     - ``settle`` adds the edges 0 to 63 and 63 to 0, with static runs of
+       each end code. Every gate, body and inner-node time constant lies
+       between 66 ps and 0.2 ns.
+     - ``settle`` (settle_error_db) at every corner.
+   * - R7
+     - A compress sweep cut at +9 dBm printed its top power as a bound, and an
+       S-parameter run that stopped at 27 GHz dropped the worst frequency.
+     - serious
+     - Every post script checks that the planned grid is whole and exits
+       non-zero otherwise. A P1dB bound is printed only after the whole sweep.
+     - ``tests/test_measure.py`` (truncated sweep, cut and missing records)
+       and ``tests/test_compress.py`` (truncated sweep, cut record).
+   * - R8
+     - Swapping inp with inn flips Sdd21 in every state, and swapping input
+       with output gives S12 on a reciprocal core, so neither RMS figure moves.
+     - moderate
+     - The post script requires \|Sdd21\| 20 dB above \|Sdd12\| in state 0,
+       S(outp, inp) above S(outp, inn), and Sdd21 within 90° of S(outp, inp).
+       The pad case has a known asymmetry.
+     - ``tests/test_measure.py`` (swapped input and output, swapped inp and
+       inn, both must fail).
+   * - R9
+     - Plateaus long enough for 2 ns bias time constants made ``compress``
+       about 43 CPU minutes a corner.
+     - moderate
+     - Every bias time constant on a signal path is at most 0.2 ns, and each
+       code runs as one transient of stepped plateaus.
+     - The CPU time of each bench, recorded from the CI run in the README.
+   * - R10
+     - With the attenuator's loss at 358 K and a resistive input termination,
+       the chain's noise figure came to 15.7 dB at slow_hot against 15 dB.
+     - moderate
+     - R1 lowers the loss and R3 replaces the resistive termination. The row
+       is a stretch row and stays printed.
+     - ``model`` (nf_db) at every corner, once the model is built.
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan gave two more cases. Each is kept below with its
+present state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In code 63 the off series stacks begin to conduct and the on shunt
+       stacks rise in resistance as power grows, so the gain expands. A P1dB
+       that looks only for a 1 dB fall finds no crossing and prints the top of
+       the sweep as a bound, although the state is already 1 dB wrong.
+     - serious
+     - P1dB is the lowest power at which the gain has moved 1 dB in either
+       direction from its small-signal value, which is taken as the
+       zero-power intercept of the lowest plateaus. A bound is printed only
+       when neither happened over the whole sweep.
+     - ``tests/test_compress.py`` (expansion, expansion before compression,
+       and a cubic record of known P1dB in each direction), and ``compress``
+       at every corner.
+   * - S2
+     - Listing only the five leaf cells for DRC, LVS and extraction leaves the
+       assembled core unchecked. A swap of two control wires or a spacing
+       fault between neighbouring cells would pass, and the wires from cells
+       to coils would be missing from the extracted figures.
+     - serious
+     - The drawn core is a subcircuit with every coil terminal as a port. It
+       gets DRC, LVS and extraction whole, and its extraction, with the coils
+       outside, is used in the chain benches.
+     - Not built yet. The layout stands on the pending list with this rule.
