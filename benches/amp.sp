@@ -7,14 +7,15 @@ amp: driver amplifier S-parameters and bias, 24 to 30 GHz
 vsup  vdd   0     {vdd}
 vda   vdd   vdda  0
 vbias vdd   vddb  0
+vrail vdd   vddr  0
 
 * bias and reference current
 iref  vddb  iref  0.5m
 xbias iref  vb    ib    vddb  0  da_bias
 
-* ronbias ib pin stand-in: PMOS diode about 0.6 V below vdd at 50 uA
+* ib drawn by the drive-rail regulator, its load in the chain
 vib   ibl   ib    0
-xload ibl   ibl   vddb  vddb  sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+xrail ibl   vdrv  vdrv  vddr  0  ronbias
 
 * amplifier between 50 ohm ports
 xdut  inp   inn   outp  outn  vb  vdda  0  da

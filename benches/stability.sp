@@ -5,10 +5,10 @@ stability: driver amplifier four-port S-parameters, 1 to 100 GHz
 
 vsup  vdd   0     {vdd}
 
-* bias with the ib sink loaded as in the amp bench
+* bias, with ib drawn by the drive-rail regulator
 iref  vdd   iref  0.5m
 xbias iref  vb    ib    vdd  0  da_bias
-xload ib    ib    vdd   vdd  sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+xrail ib    vdrv  vdrv  vdd   0  ronbias
 
 * amplifier between 50 ohm ports
 xdut  inp   inn   outp  outn  vb  vdd  0  da
