@@ -52,12 +52,12 @@ C {lab_pin.sym} 3580 0 0 0 {name=l26 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 3620 30 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {NMOS reference diode, 10 uA} 3660 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=MNT l=0.5u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=MNT l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -30 0 1 {name=l29 sig_type=std_logic lab=ftail}
 C {lab_pin.sym} 4180 0 0 0 {name=l30 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 4220 30 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4220 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {fast amplifier tail, 50 uA} 4260 -40 0 0 0.2 0.2 {}
+T {fast amplifier tail, 100 uA so pg slews back before the rail overshoots} 4260 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=MNB l=0.5u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 -30 0 1 {name=l33 sig_type=std_logic lab=vdrv}
 C {lab_pin.sym} 4780 0 0 0 {name=l34 sig_type=std_logic lab=nd}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 1220 1500 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {25 uA each side, fast pair} 1260 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MF2 l=0.26u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1470 0 1 {name=l89 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1780 1500 0 0 {name=l90 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1780 1500 0 0 {name=l90 sig_type=std_logic lab=vreff}
 C {lab_pin.sym} 1820 1530 0 1 {name=l91 sig_type=std_logic lab=ftail}
 C {lab_pin.sym} 1820 1500 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {matched to MF1} 1860 1460 0 0 0.2 0.2 {}
@@ -177,3 +177,11 @@ C {sg13g2_pr/cap_cmim.sym} 4200 1500 0 0 {name=CL model=cap_cmim w=140e-6 l=140e
 C {lab_pin.sym} 4200 1470 0 0 {name=l105 sig_type=std_logic lab=vdrv}
 C {lab_pin.sym} 4200 1530 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {29 pF rail decoupling, holds the dip from seven drivers under 100 mV} 4240 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4800 1500 0 0 {name=RF w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 1470 0 0 {name=l107 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 4800 1530 0 0 {name=l108 sig_type=std_logic lab=vreff}
+T {50 kohm, vref filter} 4840 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5400 1500 0 0 {name=CF model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5400 1470 0 0 {name=l109 sig_type=std_logic lab=vreff}
+C {lab_pin.sym} 5400 1530 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {0.94 pF. The 20 kohm vref node took a 9 mV kick from pg through MF2, so the fast pair sees vref through a 3 MHz pole, far above the outer loop} 5440 1460 0 0 0.2 0.2 {}
