@@ -8,7 +8,7 @@ CELLS   := att_pi8 att_t4 att_t2 att_st1 att_st05 swdrv ronbias da da_bias
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 CONFIG  := signoff/fenstep.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlists check test signoff pending clean
 .DELETE_ON_ERROR:

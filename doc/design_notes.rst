@@ -36,3 +36,117 @@ P1dB of a cubic of known answer 0.3 dB late, because the gain at -10 dBm had
 already moved by about 0.07 dB. The small-signal gain is now the zero-power
 intercept of the linear gain against power over those plateaus, which is exact
 for a cubic.
+
+2. Driver amplifier and bias
+============================
+
+2.1 Mu close to 1 below the band
+--------------------------------
+
+Below 24 GHz the output capacitor and the load coil left the output port
+almost lossless, so mu fell to 1.007 at 1 GHz. A 330 Ω rppd from each output
+port to vss terminates the port there and holds outp and outn at 0 V DC. Mu
+rose to 1.33 for about 0.4 dB of gain.
+
+2.2 Weakly damped Cμ loop at fast_cold
+--------------------------------------
+
+With low-loss input and output networks the collector-base feedback was barely
+damped, and mu reached 1.21 at 85 to 90 GHz at fast_cold. A 3 Ω rsil in series
+with each base brought mu to 1.33. The input shunt resistor was then raised
+from 82 to 92 Ω to recover the gain, which also improved the input match.
+
+2.3 Input overloaded by a 50 Ω shunt
+------------------------------------
+
+A 54 Ω shunt resistor at each base gave only 5 to 9 dB of input return loss,
+because the resonated base already looks like a few hundred ohms in parallel.
+A joint search over the base coil, the shunt resistor, the series capacitor and
+the output network settled at 92 Ω, 290 pH and 0.38 pF.
+
+2.4 Coil model outside the amplifier netlist
+--------------------------------------------
+
+The sign-off command refused the amplifier because its schematic used the
+``coil`` subcircuit without defining it, and an include of the configuration
+does not count as part of a cell. The ``da`` cell now reads
+``spice/coil.spice`` together with its schematic netlist.
+
+3. Drive rail and switch drivers
+================================
+
+3.1 One amplifier for accuracy and speed
+----------------------------------------
+
+The replica voltage moves by only 0.11 V for each volt of rail, and the rail
+carries almost no DC load. A single amplifier could not give 40 dB of DC
+accuracy and tens of MHz of bandwidth within 0.3 mW. A slow replica loop now
+sets the reference of a fast rail amplifier, and both sense ``vsense``.
+
+3.2 Slow loop disturbed by the rail dip
+---------------------------------------
+
+With a 1 MHz outer loop, every dip was integrated into a rail offset of 2 to
+3 mV that took tens of nanoseconds to clear. A 2 µA tail and a larger Miller
+capacitor put the outer loop near 100 kHz, below anything a control edge
+excites.
+
+3.3 Narrow replica device
+-------------------------
+
+A replica of one 0.6 or 1 µm finger mistracked the 10 µm, ng = 4 switch
+device by 10 to 21 % over the corners. The replica is now a series stack of
+2.5 µm fingers, which is the finger width of the cells, and tracks within 1 %.
+
+3.4 Pass device starved at slow_hot
+-----------------------------------
+
+The fast NMOS pair cannot pull the pass gate below its tail node, about
+0.35 V. With 50 mV of headroom a 45 µm pass device was current-limited and the
+rail took 33 ns to recover at slow_hot. The pass device is now 75 µm, which
+balances recovery at slow_hot against overshoot at tt and fast_cold.
+
+3.5 Replica amplifier offset
+----------------------------
+
+Short-channel NMOS loads gave about 1.4 mV of systematic offset at the replica
+amplifier input, about 4 % of the on-resistance. The loads are now 2 µm long
+and the second-stage currents are matched in density.
+
+3.6 Overshoot after the dip
+---------------------------
+
+The pass gate slewed from 25 µA a side into about 300 fF, so the pass device
+peaked at 2 mA near 2.5 ns, after the load current had already decayed. The
+surplus charged the 29 pF that only the 50 µA bleed could remove. The fast
+amplifier's tail was doubled to 100 µA, which halved the overshoot to about
+12 mV.
+
+3.7 Reference kicked by the pass gate
+-------------------------------------
+
+The 300 mV swing of the pass gate coupled into the high-impedance reference
+node and moved the set point by 9 mV for several nanoseconds. An RC filter
+(50 kΩ, 0.94 pF) now sits in front of the fast amplifier's reference input,
+with its pole far above the outer loop.
+
+3.8 Class-AB pull-down with a standing current
+----------------------------------------------
+
+An NMOS pull-down driven from a copy of the pass current, with a 10 µA
+standing current, added output transconductance at rest. The unity-gain
+frequency rose to 115 MHz and the rail oscillated with -13° of margin. With
+the pull-down off at rest it was stable but switched on only after the pass
+gate had recovered, so settling did not improve. It was not kept.
+
+3.9 Rail settling against the gate branches
+-------------------------------------------
+
+The rail does not return within 1 mV in 5 ns after all seven drivers toggle
+(10 to 22 ns). An ideal 1.0 V source on the rail showed that the gate branches
+(20 kΩ into 80 fF each, estimated) still draw 0.19 mA at 5 ns, which leaves
+the far end of the estimated 33 Ω rail 4 mV low. Only a far-end transconductor
+of more than 100 mS could hold 1 mV there. The drivers were made smaller
+(PMOS 8 µm, NMOS 3.2 µm) to keep the dip under 100 mV, which slows the control
+edges to 0.9 to 1.4 ns. The chain settling row is judged on the gain, not on
+the rail.
