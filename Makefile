@@ -31,6 +31,7 @@ test:
 
 signoff: netlists
 	@for config in $(CONFIGS); do echo "---- signoff run $$config ----"; signoff run $$config || exit 1; done
+	@echo "---- bench run times ----"; $(PYTHON) benches/runtimes.py build/signoff/fenstep
 
 pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending

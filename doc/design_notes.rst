@@ -37,10 +37,56 @@ already moved by about 0.07 dB. The small-signal gain is now the zero-power
 intercept of the linear gain against power over those plateaus, which is exact
 for a cubic.
 
-2. Driver amplifier and bias
+2. Attenuator cells
+===================
+
+2.1 Gate and drain resistors sized from the wrong width
+-------------------------------------------------------
+
+The lengths of the gate-bias and drain-source resistors in ``swstack`` were
+written as expressions of ``w``. Inside an rppd instance ``w`` is the
+resistor's own width, so each resistor grew to about 470 µm, with about 45 fF
+of parasitic capacitance, and the node capacitance rose to 180 fF. The lengths
+are now computed from ``ng``, since every finger is 2.5 µm wide.
+
+2.2 State-dependent phase of the cells
+--------------------------------------
+
+The on bypass stack adds about 1.04 fF/µm to the line in the reference state
+only, so each cell led by 6 to 9° in its attenuating state. A cap_cmim across
+each shunt resistor restores the capacitance in the attenuating state. Equal
+node capacitance gives a phase step near zero, as the 0.5 dB cell shows.
+
+2.3 Isolated body not taken
+---------------------------
+
+A body floated in an isolated p-well was tried to hide the source and drain
+junctions. The p-well to deep n-well junction measured about 0.8 fF/µm² at
+zero bias, more than the junctions it hides, and the cells have no supply pin
+to bias a deep n-well. The bodies are tied to vss. The line rests at 0 V and
+swings about 0.4 V peak a side at +5 dBm, below junction turn-on.
+
+2.4 Port sweep too slow for the cells bench
+-------------------------------------------
+
+An ``sp`` analysis with 44 ports took more than 10 minutes. The cells bench
+now drives each fixture differentially through 50 Ω a side with AC sources,
+forward and reverse in each state, in about 6 s.
+
+2.5 Reference loss of the core
+------------------------------
+
+The core loses 15.0 dB in the reference state at tt and 16.3 dB at slow_hot,
+against a design target of 7 dB. A two-device bypass of width w has an
+on-resistance of 1800/w Ω at the regulated rail and about 1.04·w fF on the
+line, an RC of about 1.9 ps. The section coils grow with that capacitance, and
+at Q = 12 their loss grows with them, so no width reaches the target. The
+reference gain of the chain therefore misses its limit (section 5).
+
+3. Driver amplifier and bias
 ============================
 
-2.1 Mu close to 1 below the band
+3.1 Mu close to 1 below the band
 --------------------------------
 
 Below 24 GHz the output capacitor and the load coil left the output port
@@ -48,7 +94,7 @@ almost lossless, so mu fell to 1.007 at 1 GHz. A 330 Ω rppd from each output
 port to vss terminates the port there and holds outp and outn at 0 V DC. Mu
 rose to 1.33 for about 0.4 dB of gain.
 
-2.2 Weakly damped Cμ loop at fast_cold
+3.2 Weakly damped Cμ loop at fast_cold
 --------------------------------------
 
 With low-loss input and output networks the collector-base feedback was barely
@@ -56,7 +102,7 @@ damped, and mu reached 1.21 at 85 to 90 GHz at fast_cold. A 3 Ω rsil in series
 with each base brought mu to 1.33. The input shunt resistor was then raised
 from 82 to 92 Ω to recover the gain, which also improved the input match.
 
-2.3 Input overloaded by a 50 Ω shunt
+3.3 Input overloaded by a 50 Ω shunt
 ------------------------------------
 
 A 54 Ω shunt resistor at each base gave only 5 to 9 dB of input return loss,
@@ -64,7 +110,7 @@ because the resonated base already looks like a few hundred ohms in parallel.
 A joint search over the base coil, the shunt resistor, the series capacitor and
 the output network settled at 92 Ω, 290 pH and 0.38 pF.
 
-2.4 Coil model outside the amplifier netlist
+3.4 Coil model outside the amplifier netlist
 --------------------------------------------
 
 The sign-off command refused the amplifier because its schematic used the
@@ -72,10 +118,10 @@ The sign-off command refused the amplifier because its schematic used the
 does not count as part of a cell. The ``da`` cell now reads
 ``spice/coil.spice`` together with its schematic netlist.
 
-3. Drive rail and switch drivers
+4. Drive rail and switch drivers
 ================================
 
-3.1 One amplifier for accuracy and speed
+4.1 One amplifier for accuracy and speed
 ----------------------------------------
 
 The replica voltage moves by only 0.11 V for each volt of rail, and the rail
@@ -83,7 +129,7 @@ carries almost no DC load. A single amplifier could not give 40 dB of DC
 accuracy and tens of MHz of bandwidth within 0.3 mW. A slow replica loop now
 sets the reference of a fast rail amplifier, and both sense ``vsense``.
 
-3.2 Slow loop disturbed by the rail dip
+4.2 Slow loop disturbed by the rail dip
 ---------------------------------------
 
 With a 1 MHz outer loop, every dip was integrated into a rail offset of 2 to
@@ -91,14 +137,14 @@ With a 1 MHz outer loop, every dip was integrated into a rail offset of 2 to
 capacitor put the outer loop near 100 kHz, below anything a control edge
 excites.
 
-3.3 Narrow replica device
+4.3 Narrow replica device
 -------------------------
 
 A replica of one 0.6 or 1 µm finger mistracked the 10 µm, ng = 4 switch
 device by 10 to 21 % over the corners. The replica is now a series stack of
 2.5 µm fingers, which is the finger width of the cells, and tracks within 1 %.
 
-3.4 Pass device starved at slow_hot
+4.4 Pass device starved at slow_hot
 -----------------------------------
 
 The fast NMOS pair cannot pull the pass gate below its tail node, about
@@ -106,14 +152,14 @@ The fast NMOS pair cannot pull the pass gate below its tail node, about
 rail took 33 ns to recover at slow_hot. The pass device is now 75 µm, which
 balances recovery at slow_hot against overshoot at tt and fast_cold.
 
-3.5 Replica amplifier offset
+4.5 Replica amplifier offset
 ----------------------------
 
 Short-channel NMOS loads gave about 1.4 mV of systematic offset at the replica
 amplifier input, about 4 % of the on-resistance. The loads are now 2 µm long
 and the second-stage currents are matched in density.
 
-3.6 Overshoot after the dip
+4.6 Overshoot after the dip
 ---------------------------
 
 The pass gate slewed from 25 µA a side into about 300 fF, so the pass device
@@ -122,7 +168,7 @@ surplus charged the 29 pF that only the 50 µA bleed could remove. The fast
 amplifier's tail was doubled to 100 µA, which halved the overshoot to about
 12 mV.
 
-3.7 Reference kicked by the pass gate
+4.7 Reference kicked by the pass gate
 -------------------------------------
 
 The 300 mV swing of the pass gate coupled into the high-impedance reference
@@ -130,7 +176,7 @@ node and moved the set point by 9 mV for several nanoseconds. An RC filter
 (50 kΩ, 0.94 pF) now sits in front of the fast amplifier's reference input,
 with its pole far above the outer loop.
 
-3.8 Class-AB pull-down with a standing current
+4.8 Class-AB pull-down with a standing current
 ----------------------------------------------
 
 An NMOS pull-down driven from a copy of the pass current, with a 10 µA
@@ -139,7 +185,7 @@ frequency rose to 115 MHz and the rail oscillated with -13° of margin. With
 the pull-down off at rest it was stable but switched on only after the pass
 gate had recovered, so settling did not improve. It was not kept.
 
-3.9 Rail settling against the gate branches
+4.9 Rail settling against the gate branches
 -------------------------------------------
 
 The rail does not return within 1 mV in 5 ns after all seven drivers toggle
