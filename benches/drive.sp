@@ -7,8 +7,11 @@
 * Supply and bias
 * -----------------------------------------------------------------------------
 vdd  vdd 0 {vdd}
-* The amplifier bias block (da_bias) sinks this current in the chain.
-iib  ib  0 50u
+* ib from the amplifier bias block, on a supply of its own so that power
+* counts the regulator alone
+vddb vddb 0 {vdd}
+iref vddb iref 0.5m
+xdab iref vb ib vddb 0 da_bias
 
 * -----------------------------------------------------------------------------
 * Regulator and rail
