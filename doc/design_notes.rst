@@ -118,6 +118,34 @@ The sign-off command refused the amplifier because its schematic used the
 does not count as part of a cell. The ``da`` cell now reads
 ``spice/coil.spice`` together with its schematic netlist.
 
+3.5 Pair scaled without a retune
+--------------------------------
+
+Scaling the pair from Nx = 8 to Nx = 10 for gain, with the old networks, gave
+only 1.1 dB more, while input return loss fell to 10.6 to 12.3 dB and mu to
+1.15 at fast_cold. The larger device lowers the base and collector impedances,
+so every resonance and termination was retuned together (base coil 235 pH,
+input shunt 104 Ω, load coil 285 pH, load 134 Ω). The gain rose by 1.6 dB at
+slow_hot and 2.2 to 2.6 dB elsewhere. The side current is now 5.2 mA at tt and
+the amplifier draws 12.5 mW, just over the plan's 4.5 mA and 12.5 mW, which is
+taken from the margin under the 20 mW limit.
+
+3.6 Full neutralization and the common mode
+-------------------------------------------
+
+Cross-coupled capacitors close to the full Cμ (9 to 12 fF) made the
+differential mode unilateral but add to Cμ in the common mode, so mu_cc fell
+to 1.09 at 51 GHz at fast_cold. A resistor in series with the vb decoupling
+made it worse. The cross capacitors are 2.1 fF, where they still raise the
+input return loss at fast_cold from 14.3 to 15.9 dB with no loss of mu.
+
+3.7 Low-frequency mu and the port shunt
+---------------------------------------
+
+Below the band the load coil shorts the collector, so mu is about 1/|S22|,
+set by the port shunt and the output capacitor. That caps the shunt near
+350 Ω with a 0.2 pF output capacitor.
+
 4. Drive rail and switch drivers
 ================================
 
