@@ -224,3 +224,17 @@ of more than 100 mS could hold 1 mV there. The drivers were made smaller
 (PMOS 8 µm, NMOS 3.2 µm) to keep the dip under 100 mV, which slows the control
 edges to 0.9 to 1.4 ns. The chain settling row is judged on the gain, not on
 the rail.
+
+5. Whole chain
+==============
+
+5.1 Operating point of the chain at slow_hot
+--------------------------------------------
+
+At slow_hot the whole chain's operating point failed both gmin and source
+stepping, fell back to a transient operating point and came out as NaN, while
+the amplifier and drive benches converged on their own at that corner. Every
+sparams state repeats the operating point, so the bench stalled. A 1 pS shunt
+from every node (``rshunt=1e12`` in the configuration's options), or nodesets
+on the rail, converge in about 3 s. The shunt is kept because it covers every
+bench and mismatch sample. It is far below any impedance of the design.
