@@ -33,11 +33,11 @@ vinpi8l  sinpi8l  0  dc 0 ac {-fwd}
 rinpi8l  sinpi8l  pi8l_in  50
 vonpi8l  sonpi8l  0  dc 0 ac {-(1-fwd)}
 ronpi8l  sonpi8l  pi8l_on  50
-xlpi8lip  pi8l_ip pi8l_ap  coil l=209p
-xlpi8lin  pi8l_in pi8l_an  coil l=209p
+xlpi8lip  pi8l_ip pi8l_ap  coil l=208p
+xlpi8lin  pi8l_in pi8l_an  coil l=208p
 xpi8l  pi8l_ap pi8l_an pi8l_bp pi8l_bn ctl ctlb 0  att_pi8
-xlpi8lop  pi8l_bp pi8l_op  coil l=209p
-xlpi8lon  pi8l_bn pi8l_on  coil l=209p
+xlpi8lop  pi8l_bp pi8l_op  coil l=208p
+xlpi8lon  pi8l_bn pi8l_on  coil l=208p
 
 * t4, bare and in its line section (L/2 a side)
 vipt4b   sipt4b   0  dc 0 ac {fwd}
@@ -57,11 +57,11 @@ vint4l   sint4l   0  dc 0 ac {-fwd}
 rint4l   sint4l   t4l_in  50
 vont4l   sont4l   0  dc 0 ac {-(1-fwd)}
 ront4l   sont4l   t4l_on  50
-xlt4lip  t4l_ip t4l_ap  coil l=163p
-xlt4lin  t4l_in t4l_an  coil l=163p
+xlt4lip  t4l_ip t4l_ap  coil l=153p
+xlt4lin  t4l_in t4l_an  coil l=153p
 xt4l  t4l_ap t4l_an t4l_bp t4l_bn ctl ctlb 0  att_t4
-xlt4lop  t4l_bp t4l_op  coil l=163p
-xlt4lon  t4l_bn t4l_on  coil l=163p
+xlt4lop  t4l_bp t4l_op  coil l=153p
+xlt4lon  t4l_bn t4l_on  coil l=153p
 
 * t2, bare and in its line section (L/2 a side)
 vipt2b   sipt2b   0  dc 0 ac {fwd}
@@ -81,11 +81,11 @@ vint2l   sint2l   0  dc 0 ac {-fwd}
 rint2l   sint2l   t2l_in  50
 vont2l   sont2l   0  dc 0 ac {-(1-fwd)}
 ront2l   sont2l   t2l_on  50
-xlt2lip  t2l_ip t2l_ap  coil l=115p
-xlt2lin  t2l_in t2l_an  coil l=115p
+xlt2lip  t2l_ip t2l_ap  coil l=101p
+xlt2lin  t2l_in t2l_an  coil l=101p
 xt2l  t2l_ap t2l_an t2l_bp t2l_bn ctl ctlb 0  att_t2
-xlt2lop  t2l_bp t2l_op  coil l=115p
-xlt2lon  t2l_bn t2l_on  coil l=115p
+xlt2lop  t2l_bp t2l_op  coil l=101p
+xlt2lon  t2l_bn t2l_on  coil l=101p
 
 * st1, bare and in its line section (L/2 a side)
 vipst1b  sipst1b  0  dc 0 ac {fwd}

@@ -83,6 +83,34 @@ line, an RC of about 1.9 ps. The section coils grow with that capacitance, and
 at Q = 12 their loss grows with them, so no width reaches the target. The
 reference gain of the chain therefore misses its limit (section 5).
 
+2.6 Series capacitor adding to the phase lead
+---------------------------------------------
+
+The 6 fF capacitor across the pi8 series resistor was meant to set the phase
+slope of the attenuating state, but it added lead to that of the off bypass
+stack. Each pi8 led by 3.1° and the chain reached 9.4° RMS phase at tt. The
+capacitor was removed, and the shunt arms and section coils were re-centred
+(77.9 µm shunt stacks, 47 fF across each shunt resistor, 208 pH a side), which
+brings the pi8 to -0.06° and the chain to 2.2° RMS at tt.
+
+2.7 Remaining lead of the 4 dB cell
+-----------------------------------
+
+The t4 still leads by 1.8° at tt and 2.2° at slow_hot, because the off
+capacitance of its 56.5 µm bypass stack sits across 41 Ω of series arm. More
+capacitance across the shunt resistor lowers the lead but pushes the weight at
+24 GHz below 3.94 dB and the reference-state |Γ| above 0.09.
+
+2.8 Wider bypass stacks and the reference loss
+----------------------------------------------
+
+The bypass on-resistance (35 Ω in each pi8) causes most of the 15.2 dB core
+loss. A search of the pi8 that started from a 120 µm bypass stack, with the
+loss weighted three times, settled back at 51 µm. The added off capacitance
+needs a longer section coil and more shunt capacitance to hold the match and
+the phase, and at Q = 12 that costs about as much as the lower on-resistance
+saves. The core loss target is not reached with this cell topology.
+
 3. Driver amplifier and bias
 ============================
 

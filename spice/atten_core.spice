@@ -5,22 +5,22 @@
 + ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss
 
 * line coils, one a side
-xl0p  inp   a0p   coil  l=219p
-xl0n  inn   a0n   coil  l=219p
-xl1p  b0p   a1p   coil  l=392p
-xl1n  b0n   a1n   coil  l=392p
-xl2p  b1p   a2p   coil  l=246p
-xl2n  b1n   a2n   coil  l=246p
-xl3p  b2p   a3p   coil  l=198p
-xl3n  b2n   a3n   coil  l=198p
-xl4p  b3p   a4p   coil  l=220p
-xl4n  b3n   a4n   coil  l=220p
-xl5p  b4p   a5p   coil  l=314p
-xl5n  b4n   a5n   coil  l=314p
-xl6p  b5p   a6p   coil  l=438p
-xl6n  b5n   a6n   coil  l=438p
-xl7p  b6p   outp  coil  l=219p
-xl7n  b6n   outn  coil  l=219p
+xl0p  inp   a0p   coil  l=218p
+xl0n  inn   a0n   coil  l=218p
+xl1p  b0p   a1p   coil  l=381p
+xl1n  b0n   a1n   coil  l=381p
+xl2p  b1p   a2p   coil  l=236p
+xl2n  b1n   a2n   coil  l=236p
+xl3p  b2p   a3p   coil  l=184p
+xl3n  b2n   a3n   coil  l=184p
+xl4p  b3p   a4p   coil  l=206p
+xl4n  b3n   a4n   coil  l=206p
+xl5p  b4p   a5p   coil  l=313p
+xl5n  b4n   a5n   coil  l=313p
+xl6p  b5p   a6p   coil  l=436p
+xl6n  b5n   a6n   coil  l=436p
+xl7p  b6p   outp  coil  l=218p
+xl7n  b6n   outn  coil  l=218p
 
 * cells in line order
 x0  a0p a0n b0p b0n ctl0 ctlb0 vss  att_pi8

@@ -12,96 +12,88 @@ C {ipin.sym} 0 160 0 0 {name=p5 lab=ctl}
 C {ipin.sym} 0 200 0 0 {name=p6 lab=ctlb}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=vss}
 T {p half} 300 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rsp w=6.053u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rsp w=6.630u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 300 30 0 0 {name=l2 lab=outp}
-T {series arm 115.6 ohm, bypass Ron 33 ohm across it in reference} 330 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 150 0 0 {name=Csp model=cap_cmim w=1.95e-6 l=1.95e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 300 120 0 0 {name=l3 lab=inp}
-C {lab_pin.sym} 300 180 0 0 {name=l4 lab=outp}
-T {6 fF, sets the attenuating-state phase slope} 330 140 0 0 0.2 0.2 {}
-C {swstack.sym} 300 300 0 0 {name=xsp w=54.5u ng=22}
-C {lab_pin.sym} 280 270 0 0 {name=l5 lab=inp}
-C {lab_pin.sym} 280 330 0 0 {name=l6 lab=outp}
-C {lab_pin.sym} 320 270 0 1 {name=l7 lab=ctlb}
-C {lab_pin.sym} 320 330 0 1 {name=l8 lab=vss}
+T {series arm 105.6 ohm, bypass Ron 35 ohm across it in reference} 330 -10 0 0 0.2 0.2 {}
+C {swstack.sym} 300 300 0 0 {name=xsp w=51.0u ng=20}
+C {lab_pin.sym} 280 270 0 0 {name=l3 lab=inp}
+C {lab_pin.sym} 280 330 0 0 {name=l4 lab=outp}
+C {lab_pin.sym} 320 270 0 1 {name=l5 lab=ctlb}
+C {lab_pin.sym} 320 330 0 1 {name=l6 lab=vss}
 T {bypass, wider stacks lower loss but add 1.04 fF/um to the node} 360 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rpap w=5.394u l=2.441u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 470 0 0 {name=l9 lab=inp}
-C {lab_pin.sym} 300 530 0 0 {name=l10 lab=xap}
-T {shunt arm 130 ohm plus 24 ohm of its stack} 330 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpap model=cap_cmim w=5.50e-6 l=5.50e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 700 470 0 0 {name=l11 lab=inp}
-C {lab_pin.sym} 700 530 0 0 {name=l12 lab=xap}
-T {45 fF, node capacitance in the attenuating state to match reference} 730 490 0 0 0.2 0.2 {}
-C {swstack.sym} 300 650 0 0 {name=xpap w=74.9u ng=30}
-C {lab_pin.sym} 280 620 0 0 {name=l13 lab=xap}
-C {lab_pin.sym} 280 680 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 320 620 0 1 {name=l15 lab=ctl}
-C {lab_pin.sym} 320 680 0 1 {name=l16 lab=vss}
-T {shunt stack, 24 ohm on, tracks rppd through the drive rail} 360 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 850 0 0 {name=Rpbp w=5.394u l=2.441u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 820 0 0 {name=l17 lab=outp}
-C {lab_pin.sym} 300 880 0 0 {name=l18 lab=xbp}
-T {shunt arm 130 ohm plus 24 ohm of its stack} 330 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 850 0 0 {name=Cpbp model=cap_cmim w=5.50e-6 l=5.50e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 700 820 0 0 {name=l19 lab=outp}
-C {lab_pin.sym} 700 880 0 0 {name=l20 lab=xbp}
-T {45 fF, node capacitance in the attenuating state to match reference} 730 840 0 0 0.2 0.2 {}
-C {swstack.sym} 300 1000 0 0 {name=xpbp w=74.9u ng=30}
-C {lab_pin.sym} 280 970 0 0 {name=l21 lab=xbp}
-C {lab_pin.sym} 280 1030 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} 320 970 0 1 {name=l23 lab=ctl}
-C {lab_pin.sym} 320 1030 0 1 {name=l24 lab=vss}
-T {shunt stack, 24 ohm on, tracks rppd through the drive rail} 360 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rpap w=6.096u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 470 0 0 {name=l7 lab=inp}
+C {lab_pin.sym} 300 530 0 0 {name=l8 lab=xap}
+T {shunt arm 115 ohm plus 23 ohm of its stack} 330 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpap model=cap_cmim w=5.62e-6 l=5.62e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 700 470 0 0 {name=l9 lab=inp}
+C {lab_pin.sym} 700 530 0 0 {name=l10 lab=xap}
+T {47 fF, node capacitance in the attenuating state, offsets the series stack lead} 730 490 0 0 0.2 0.2 {}
+C {swstack.sym} 300 650 0 0 {name=xpap w=77.9u ng=31}
+C {lab_pin.sym} 280 620 0 0 {name=l11 lab=xap}
+C {lab_pin.sym} 280 680 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} 320 620 0 1 {name=l13 lab=ctl}
+C {lab_pin.sym} 320 680 0 1 {name=l14 lab=vss}
+T {shunt stack, 23 ohm on, tracks rppd through the drive rail} 360 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 850 0 0 {name=Rpbp w=6.096u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 820 0 0 {name=l15 lab=outp}
+C {lab_pin.sym} 300 880 0 0 {name=l16 lab=xbp}
+T {shunt arm 115 ohm plus 23 ohm of its stack} 330 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 850 0 0 {name=Cpbp model=cap_cmim w=5.62e-6 l=5.62e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 700 820 0 0 {name=l17 lab=outp}
+C {lab_pin.sym} 700 880 0 0 {name=l18 lab=xbp}
+T {47 fF, node capacitance in the attenuating state, offsets the series stack lead} 730 840 0 0 0.2 0.2 {}
+C {swstack.sym} 300 1000 0 0 {name=xpbp w=77.9u ng=31}
+C {lab_pin.sym} 280 970 0 0 {name=l19 lab=xbp}
+C {lab_pin.sym} 280 1030 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 320 970 0 1 {name=l21 lab=ctl}
+C {lab_pin.sym} 320 1030 0 1 {name=l22 lab=vss}
+T {shunt stack, 23 ohm on, tracks rppd through the drive rail} 360 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1250 0 0 {name=Rdcp w=0.500u l=38.890u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 1220 0 0 {name=l25 lab=inp}
-C {lab_pin.sym} 300 1280 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 300 1220 0 0 {name=l23 lab=inp}
+C {lab_pin.sym} 300 1280 0 0 {name=l24 lab=vss}
 T {line rests at 0 V DC} 330 1240 0 0 0.2 0.2 {}
 T {n half} 1500 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=Rsn w=6.053u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l27 lab=inn}
-C {lab_pin.sym} 1500 30 0 0 {name=l28 lab=outn}
-T {series arm 115.6 ohm, bypass Ron 33 ohm across it in reference} 1530 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 150 0 0 {name=Csn model=cap_cmim w=1.95e-6 l=1.95e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 1500 120 0 0 {name=l29 lab=inn}
-C {lab_pin.sym} 1500 180 0 0 {name=l30 lab=outn}
-T {6 fF, sets the attenuating-state phase slope} 1530 140 0 0 0.2 0.2 {}
-C {swstack.sym} 1500 300 0 0 {name=xsn w=54.5u ng=22}
-C {lab_pin.sym} 1480 270 0 0 {name=l31 lab=inn}
-C {lab_pin.sym} 1480 330 0 0 {name=l32 lab=outn}
-C {lab_pin.sym} 1520 270 0 1 {name=l33 lab=ctlb}
-C {lab_pin.sym} 1520 330 0 1 {name=l34 lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=Rsn w=6.630u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -30 0 0 {name=l25 lab=inn}
+C {lab_pin.sym} 1500 30 0 0 {name=l26 lab=outn}
+T {series arm 105.6 ohm, bypass Ron 35 ohm across it in reference} 1530 -10 0 0 0.2 0.2 {}
+C {swstack.sym} 1500 300 0 0 {name=xsn w=51.0u ng=20}
+C {lab_pin.sym} 1480 270 0 0 {name=l27 lab=inn}
+C {lab_pin.sym} 1480 330 0 0 {name=l28 lab=outn}
+C {lab_pin.sym} 1520 270 0 1 {name=l29 lab=ctlb}
+C {lab_pin.sym} 1520 330 0 1 {name=l30 lab=vss}
 T {bypass, wider stacks lower loss but add 1.04 fF/um to the node} 1560 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rpan w=5.394u l=2.441u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 470 0 0 {name=l35 lab=inn}
-C {lab_pin.sym} 1500 530 0 0 {name=l36 lab=xan}
-T {shunt arm 130 ohm plus 24 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpan model=cap_cmim w=5.50e-6 l=5.50e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 1900 470 0 0 {name=l37 lab=inn}
-C {lab_pin.sym} 1900 530 0 0 {name=l38 lab=xan}
-T {45 fF, node capacitance in the attenuating state to match reference} 1930 490 0 0 0.2 0.2 {}
-C {swstack.sym} 1500 650 0 0 {name=xpan w=74.9u ng=30}
-C {lab_pin.sym} 1480 620 0 0 {name=l39 lab=xan}
-C {lab_pin.sym} 1480 680 0 0 {name=l40 lab=vss}
-C {lab_pin.sym} 1520 620 0 1 {name=l41 lab=ctl}
-C {lab_pin.sym} 1520 680 0 1 {name=l42 lab=vss}
-T {shunt stack, 24 ohm on, tracks rppd through the drive rail} 1560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 850 0 0 {name=Rpbn w=5.394u l=2.441u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 820 0 0 {name=l43 lab=outn}
-C {lab_pin.sym} 1500 880 0 0 {name=l44 lab=xbn}
-T {shunt arm 130 ohm plus 24 ohm of its stack} 1530 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 850 0 0 {name=Cpbn model=cap_cmim w=5.50e-6 l=5.50e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 1900 820 0 0 {name=l45 lab=outn}
-C {lab_pin.sym} 1900 880 0 0 {name=l46 lab=xbn}
-T {45 fF, node capacitance in the attenuating state to match reference} 1930 840 0 0 0.2 0.2 {}
-C {swstack.sym} 1500 1000 0 0 {name=xpbn w=74.9u ng=30}
-C {lab_pin.sym} 1480 970 0 0 {name=l47 lab=xbn}
-C {lab_pin.sym} 1480 1030 0 0 {name=l48 lab=vss}
-C {lab_pin.sym} 1520 970 0 1 {name=l49 lab=ctl}
-C {lab_pin.sym} 1520 1030 0 1 {name=l50 lab=vss}
-T {shunt stack, 24 ohm on, tracks rppd through the drive rail} 1560 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rpan w=6.096u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 470 0 0 {name=l31 lab=inn}
+C {lab_pin.sym} 1500 530 0 0 {name=l32 lab=xan}
+T {shunt arm 115 ohm plus 23 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpan model=cap_cmim w=5.62e-6 l=5.62e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1900 470 0 0 {name=l33 lab=inn}
+C {lab_pin.sym} 1900 530 0 0 {name=l34 lab=xan}
+T {47 fF, node capacitance in the attenuating state, offsets the series stack lead} 1930 490 0 0 0.2 0.2 {}
+C {swstack.sym} 1500 650 0 0 {name=xpan w=77.9u ng=31}
+C {lab_pin.sym} 1480 620 0 0 {name=l35 lab=xan}
+C {lab_pin.sym} 1480 680 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 1520 620 0 1 {name=l37 lab=ctl}
+C {lab_pin.sym} 1520 680 0 1 {name=l38 lab=vss}
+T {shunt stack, 23 ohm on, tracks rppd through the drive rail} 1560 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 850 0 0 {name=Rpbn w=6.096u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 820 0 0 {name=l39 lab=outn}
+C {lab_pin.sym} 1500 880 0 0 {name=l40 lab=xbn}
+T {shunt arm 115 ohm plus 23 ohm of its stack} 1530 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 850 0 0 {name=Cpbn model=cap_cmim w=5.62e-6 l=5.62e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1900 820 0 0 {name=l41 lab=outn}
+C {lab_pin.sym} 1900 880 0 0 {name=l42 lab=xbn}
+T {47 fF, node capacitance in the attenuating state, offsets the series stack lead} 1930 840 0 0 0.2 0.2 {}
+C {swstack.sym} 1500 1000 0 0 {name=xpbn w=77.9u ng=31}
+C {lab_pin.sym} 1480 970 0 0 {name=l43 lab=xbn}
+C {lab_pin.sym} 1480 1030 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 1520 970 0 1 {name=l45 lab=ctl}
+C {lab_pin.sym} 1520 1030 0 1 {name=l46 lab=vss}
+T {shunt stack, 23 ohm on, tracks rppd through the drive rail} 1560 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 1250 0 0 {name=Rdcn w=0.500u l=38.890u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 1220 0 0 {name=l51 lab=inn}
-C {lab_pin.sym} 1500 1280 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 1500 1220 0 0 {name=l47 lab=inn}
+C {lab_pin.sym} 1500 1280 0 0 {name=l48 lab=vss}
 T {line rests at 0 V DC} 1530 1240 0 0 0.2 0.2 {}
