@@ -1,4 +1,4 @@
-amp: driver amplifier S-parameters and bias, 24 to 30 GHz
+fenstep amp: driver amplifier S-parameters and bias, 24 to 30 GHz
 * ---------------------------------------------------------------------------
 * amp.sp  driver amplifier gain, match and bias
 * ---------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+fenstep cells: attenuator cells and core, S-parameters
 * ---------------------------------------------------------------------------
 * cells.sp  attenuator cells and core, S-parameters
 * ---------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-* drive: ronbias rail under seven switch drivers
+fenstep drive: ronbias rail under seven switch drivers
 * -----------------------------------------------------------------------------
 * drive.sp  drive rail, switch drivers and switch on-resistance
 * -----------------------------------------------------------------------------

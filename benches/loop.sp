@@ -1,4 +1,4 @@
-* loop: drive-rail loop gain, Tian's method at the Kelvin sense
+fenstep loop: drive-rail loop gain, Tian's method at the Kelvin sense
 * -----------------------------------------------------------------------------
 * loop.sp  drive-rail regulator loop gain and phase margin
 * -----------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-stability: driver amplifier four-port S-parameters, 1 to 100 GHz
+fenstep stability: driver amplifier four-port S-parameters, 1 to 100 GHz
 * ---------------------------------------------------------------------------
 * stability.sp  driver amplifier S-parameters for mu
 * ---------------------------------------------------------------------------
