@@ -266,3 +266,32 @@ sparams state repeats the operating point, so the bench stalled. A 1 pS shunt
 from every node (``rshunt=1e12`` in the configuration's options), or nodesets
 on the rail, converge in about 3 s. The shunt is kept because it covers every
 bench and mismatch sample. It is far below any impedance of the design.
+
+5.2 Gain error under mismatch
+-----------------------------
+
+With eight fixed-seed mismatch samples the RMS gain error spread from 0.29 to
+0.59 dB at slow_cold and 0.27 to 0.49 dB at slow_hot, with nominal values of
+0.48 and 0.27 dB. Every bit weight follows the regulated on-resistance, so an
+offset of the replica amplifier (a 36 mV signal) or a mismatch of the two
+20 µA replica currents moves all of them together. The replica amplifier's
+input pair and loads and the two replica current sources were given four times
+the gate area at the same W/L. The systematic on-resistance error that this
+moved was re-centred by lengthening the replica rppd from 13.85 to 14.11 µm,
+which leaves -1.1 to +1.1 % over the corners. The slow_hot samples now lie
+between 0.26 and 0.37 dB. At slow_cold they lie between 0.33 and 0.54 dB,
+and two of eight exceed the 0.5 dB limit. The nominal slow_cold error of
+0.46 dB is not a common scale of the weights (the 4 dB bit reads light and the
+8 and 16 dB bits heavy at 0 °C), so it needs a retune of the cells at
+slow_cold. The row stays on the pending list.
+
+5.3 Reference gain at the slow corners
+--------------------------------------
+
+The reference-state gain is -3.7 dB at tt and -1.5 dB at fast_cold, but
+-4.4 dB at slow_cold and -7.0 dB at slow_hot, against -4 dB. The core loses
+15.2 dB at tt and 16.2 dB at slow_hot (section 2.5), and the amplifier gives
+11.5 dB at tt but 9.2 dB at slow_hot, where gm falls with temperature and the
+resistive damping that holds mu above 1.2 costs gain (section 3.5). About
+3 dB is missing at slow_hot. It needs a lower-loss bypass for the 8 dB cells
+or more gain than one common-emitter stage gives at 85 °C.
