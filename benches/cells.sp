@@ -4,14 +4,19 @@ fenstep cells: attenuator cells and core, S-parameters
 * ---------------------------------------------------------------------------
 .include spice/atten_core.spice
 
-.param vctl = 0.99
 .param att  = 0
 .param fwd  = 1
 
 * control levels
-* Straight sources stand in for the drivers, so the gates see the rail with no driver impedance.
-vctl   ctl   0  dc {vctl*att}
-vctlb  ctlb  0  dc {vctl*(1-att)}
+* Every fixture has its own switch driver on the regulated rail, as in the chain,
+* so the gates sit at the rail level of each corner and no fixture couples to
+* another through a shared control node.
+vsup   vdd   0  {vdd}
+iref   vdd   iref  0.5m
+xdab   iref  vb  ib  vdd  0  da_bias
+xrail  ib    vdrv  vdrv  vdd  0  ronbias
+vbit   bsrc  0  dc {vdd*att}
+rbit   bsrc  b  50
 
 * Each fixture is driven differentially through 50 ohm a side and loaded by 50 ohm a side.
 * fwd = 1 drives the input, fwd = 0 the output, so one node voltage gives each S-parameter.
@@ -25,7 +30,8 @@ vinpi8b  sinpi8b  0  dc 0 ac {-fwd}
 rinpi8b  sinpi8b  pi8b_in  50
 vonpi8b  sonpi8b  0  dc 0 ac {-(1-fwd)}
 ronpi8b  sonpi8b  pi8b_on  50
-xpi8b  pi8b_ip pi8b_in pi8b_op pi8b_on ctl ctlb 0  att_pi8
+xdpi8b  b ctlpi8b ctlbpi8b vdrv 0  swdrv
+xpi8b  pi8b_ip pi8b_in pi8b_op pi8b_on ctlpi8b ctlbpi8b 0  att_pi8
 vippi8l  sippi8l  0  dc 0 ac {fwd}
 rippi8l  sippi8l  pi8l_ip  50
 voppi8l  soppi8l  0  dc 0 ac {(1-fwd)}
@@ -36,7 +42,8 @@ vonpi8l  sonpi8l  0  dc 0 ac {-(1-fwd)}
 ronpi8l  sonpi8l  pi8l_on  50
 xlpi8lip  pi8l_ip pi8l_ap  coil l=208p
 xlpi8lin  pi8l_in pi8l_an  coil l=208p
-xpi8l  pi8l_ap pi8l_an pi8l_bp pi8l_bn ctl ctlb 0  att_pi8
+xdpi8l  b ctlpi8l ctlbpi8l vdrv 0  swdrv
+xpi8l  pi8l_ap pi8l_an pi8l_bp pi8l_bn ctlpi8l ctlbpi8l 0  att_pi8
 xlpi8lop  pi8l_bp pi8l_op  coil l=208p
 xlpi8lon  pi8l_bn pi8l_on  coil l=208p
 
@@ -49,7 +56,8 @@ vint4b   sint4b   0  dc 0 ac {-fwd}
 rint4b   sint4b   t4b_in  50
 vont4b   sont4b   0  dc 0 ac {-(1-fwd)}
 ront4b   sont4b   t4b_on  50
-xt4b  t4b_ip t4b_in t4b_op t4b_on ctl ctlb 0  att_t4
+xdt4b  b ctlt4b ctlbt4b vdrv 0  swdrv
+xt4b  t4b_ip t4b_in t4b_op t4b_on ctlt4b ctlbt4b 0  att_t4
 vipt4l   sipt4l   0  dc 0 ac {fwd}
 ript4l   sipt4l   t4l_ip  50
 vopt4l   sopt4l   0  dc 0 ac {(1-fwd)}
@@ -60,7 +68,8 @@ vont4l   sont4l   0  dc 0 ac {-(1-fwd)}
 ront4l   sont4l   t4l_on  50
 xlt4lip  t4l_ip t4l_ap  coil l=153p
 xlt4lin  t4l_in t4l_an  coil l=153p
-xt4l  t4l_ap t4l_an t4l_bp t4l_bn ctl ctlb 0  att_t4
+xdt4l  b ctlt4l ctlbt4l vdrv 0  swdrv
+xt4l  t4l_ap t4l_an t4l_bp t4l_bn ctlt4l ctlbt4l 0  att_t4
 xlt4lop  t4l_bp t4l_op  coil l=153p
 xlt4lon  t4l_bn t4l_on  coil l=153p
 
@@ -73,7 +82,8 @@ vint2b   sint2b   0  dc 0 ac {-fwd}
 rint2b   sint2b   t2b_in  50
 vont2b   sont2b   0  dc 0 ac {-(1-fwd)}
 ront2b   sont2b   t2b_on  50
-xt2b  t2b_ip t2b_in t2b_op t2b_on ctl ctlb 0  att_t2
+xdt2b  b ctlt2b ctlbt2b vdrv 0  swdrv
+xt2b  t2b_ip t2b_in t2b_op t2b_on ctlt2b ctlbt2b 0  att_t2
 vipt2l   sipt2l   0  dc 0 ac {fwd}
 ript2l   sipt2l   t2l_ip  50
 vopt2l   sopt2l   0  dc 0 ac {(1-fwd)}
@@ -84,7 +94,8 @@ vont2l   sont2l   0  dc 0 ac {-(1-fwd)}
 ront2l   sont2l   t2l_on  50
 xlt2lip  t2l_ip t2l_ap  coil l=101p
 xlt2lin  t2l_in t2l_an  coil l=101p
-xt2l  t2l_ap t2l_an t2l_bp t2l_bn ctl ctlb 0  att_t2
+xdt2l  b ctlt2l ctlbt2l vdrv 0  swdrv
+xt2l  t2l_ap t2l_an t2l_bp t2l_bn ctlt2l ctlbt2l 0  att_t2
 xlt2lop  t2l_bp t2l_op  coil l=101p
 xlt2lon  t2l_bn t2l_on  coil l=101p
 
@@ -97,7 +108,8 @@ vinst1b  sinst1b  0  dc 0 ac {-fwd}
 rinst1b  sinst1b  st1b_in  50
 vonst1b  sonst1b  0  dc 0 ac {-(1-fwd)}
 ronst1b  sonst1b  st1b_on  50
-xst1b  st1b_ip st1b_in st1b_op st1b_on ctl ctlb 0  att_st1
+xdst1b  b ctlst1b ctlbst1b vdrv 0  swdrv
+xst1b  st1b_ip st1b_in st1b_op st1b_on ctlst1b ctlbst1b 0  att_st1
 vipst1l  sipst1l  0  dc 0 ac {fwd}
 ripst1l  sipst1l  st1l_ip  50
 vopst1l  sopst1l  0  dc 0 ac {(1-fwd)}
@@ -108,7 +120,8 @@ vonst1l  sonst1l  0  dc 0 ac {-(1-fwd)}
 ronst1l  sonst1l  st1l_on  50
 xlst1lip  st1l_ip st1l_ap  coil l=85p
 xlst1lin  st1l_in st1l_an  coil l=85p
-xst1l  st1l_ap st1l_an st1l_bp st1l_bn ctl ctlb 0  att_st1
+xdst1l  b ctlst1l ctlbst1l vdrv 0  swdrv
+xst1l  st1l_ap st1l_an st1l_bp st1l_bn ctlst1l ctlbst1l 0  att_st1
 xlst1lop  st1l_bp st1l_op  coil l=85p
 xlst1lon  st1l_bn st1l_on  coil l=85p
 
@@ -121,7 +134,8 @@ vinst05b sinst05b 0  dc 0 ac {-fwd}
 rinst05b sinst05b st05b_in  50
 vonst05b sonst05b 0  dc 0 ac {-(1-fwd)}
 ronst05b sonst05b st05b_on  50
-xst05b  st05b_ip st05b_in st05b_op st05b_on ctl ctlb 0  att_st05
+xdst05b  b ctlst05b ctlbst05b vdrv 0  swdrv
+xst05b  st05b_ip st05b_in st05b_op st05b_on ctlst05b ctlbst05b 0  att_st05
 vipst05l sipst05l 0  dc 0 ac {fwd}
 ripst05l sipst05l st05l_ip  50
 vopst05l sopst05l 0  dc 0 ac {(1-fwd)}
@@ -132,7 +146,8 @@ vonst05l sonst05l 0  dc 0 ac {-(1-fwd)}
 ronst05l sonst05l st05l_on  50
 xlst05lip  st05l_ip st05l_ap  coil l=63p
 xlst05lin  st05l_in st05l_an  coil l=63p
-xst05l  st05l_ap st05l_an st05l_bp st05l_bn ctl ctlb 0  att_st05
+xdst05l  b ctlst05l ctlbst05l vdrv 0  swdrv
+xst05l  st05l_ap st05l_an st05l_bp st05l_bn ctlst05l ctlbst05l 0  att_st05
 xlst05lop  st05l_bp st05l_op  coil l=63p
 xlst05lon  st05l_bn st05l_on  coil l=63p
 
@@ -145,8 +160,15 @@ vincore  sincore  0  dc 0 ac {-fwd}
 rincore  sincore  core_in  50
 voncore  soncore  0  dc 0 ac {-(1-fwd)}
 roncore  soncore  core_on  50
-xcore  core_ip core_in core_op core_on ctl ctl ctl ctl ctl ctl ctl
-+ ctlb ctlb ctlb ctlb ctlb ctlb ctlb 0  atten_core
+xdcore0  b ctlcore0 ctlbcore0 vdrv 0  swdrv
+xdcore1  b ctlcore1 ctlbcore1 vdrv 0  swdrv
+xdcore2  b ctlcore2 ctlbcore2 vdrv 0  swdrv
+xdcore3  b ctlcore3 ctlbcore3 vdrv 0  swdrv
+xdcore4  b ctlcore4 ctlbcore4 vdrv 0  swdrv
+xdcore5  b ctlcore5 ctlbcore5 vdrv 0  swdrv
+xdcore6  b ctlcore6 ctlbcore6 vdrv 0  swdrv
+xcore  core_ip core_in core_op core_on ctlcore0 ctlcore1 ctlcore2 ctlcore3 ctlcore4 ctlcore5 ctlcore6
++ ctlbcore0 ctlbcore1 ctlbcore2 ctlbcore3 ctlbcore4 ctlbcore5 ctlbcore6 0  atten_core
 
 .control
 
