@@ -37,6 +37,15 @@ already moved by about 0.07 dB. The small-signal gain is now the zero-power
 intercept of the linear gain against power over those plateaus, which is exact
 for a cubic.
 
+1.4 Cell rows refused by the sign-off
+-------------------------------------
+
+The cells bench set ctl and ctlb from fixed 0.99 V sources and never used the
+corner's supply, so the sign-off refused to judge its rows, and at slow_hot the
+fixed level sat 40 mV under the regulated rail and read every weight low. Each
+fixture now has its own switch driver on the regulated rail, fed with the
+amplifier bias block from the corner's supply, as in the chain.
+
 2. Attenuator cells
 ===================
 

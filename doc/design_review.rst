@@ -13,8 +13,8 @@ fenstep design review
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the specification and the plan. Each finding below is a failing case that
 was worked by hand, with its severity, the fix that the plan now carries, and
-the test or run that covers it. The status column says what the first-cut
-transistor chain shows today.
+the test or run that covers it. Section 3 gives the state of each fix in the
+first-cut transistor chain.
 
 .. list-table::
    :header-rows: 1
@@ -150,3 +150,55 @@ present state.
        gets DRC, LVS and extraction whole, and its extraction, with the coils
        outside, is used in the chain benches.
      - Not built yet. The layout stands on the pending list with this rule.
+
+3. State of the fixes
+=====================
+
+The first-cut chain was simulated from its schematic netlists at every corner
+by ``signoff run signoff/fenstep.toml``. The next table gives what each fix
+shows there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Ref
+     - State
+   * - R1
+     - The line holds 17 to 19 dB of input and 14 to 19 dB of output return
+       loss in every state, but the core loses 15.2 dB in the reference state
+       at tt (target 7 dB), so the reference gain misses at the slow corners.
+       It stands on the pending list.
+   * - R2
+     - The regulated rail holds the switch on-resistance within -1.1 to
+       +1.1 % of its rppd-proportional target, and the nominal RMS gain error
+       is 0.20 to 0.46 dB. Under mismatch two of eight samples exceed 0.5 dB at
+       slow_cold, which stands on the pending list.
+   * - R3
+     - The amplifier reaches 11.5 dB at tt and 9.2 dB at slow_hot with at
+       least 15.9 dB of input return loss.
+   * - R4
+     - The pair runs 5.2 mA a side at tt from a one-unit reference at 0.5 mA,
+       a mirror ratio of 10.
+   * - R5
+     - Every cell weight at 27 GHz is within its target at tt, and the 4 dB
+       cell reads 4.07 dB at the band edge against 4.06 dB. At slow_cold the
+       8 and 4 dB cells read up to 0.12 and 0.10 dB heavy and the 2 dB cell
+       0.07 dB light, which drives the mismatch miss of R2. The chain's
+       function error is at most 0.29 dB at every corner.
+   * - R6
+     - The gain is within 0.05 dB of its settled value 20 ns after each of
+       the four edges at every corner.
+   * - R7, R8
+     - The measurement tests fail on every cut, missing, garbled and swapped
+       case.
+   * - R9
+     - Each code of ``compress`` is one stepped transient. Its longest run took
+       185 s against 240 s, but ``settle`` took 538 s against 480 s, as
+       printed by CI.
+   * - R10
+     - Not shown, because the model is not built yet.
+   * - S1
+     - Fixed in the measurement code, with its tests.
+   * - S2
+     - The rule stands with the layout on the pending list.

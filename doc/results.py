@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 # Reads spec/table.md of a `signoff run` folder and
 # rewrites the part of README.md between the results markers.
+import re
 import sys
 from pathlib import Path
 
@@ -12,11 +13,13 @@ END = "<!-- end of results -->"
 
 
 def rows_of(table):
-    """Row text, limit and status of each binding and stretch row, in the table's order."""
+    """Row text, limit and status of each binding row, in the table's order. Stretch rows are left to the run's log."""
     found = {}
     for line in Path(table).read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) == 8:
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+        if len(cells) != 8:
+            raise ValueError(f"{table}: unreadable row: {line}")
+        if not cells[7].endswith("(stretch)"):
             found[cells[0]] = cells
     return found
 
@@ -25,8 +28,9 @@ def main(folder, run_name):
     folder = Path(folder)
     table = rows_of(folder / "spec" / "table.md")
     lines = [BEGIN, "",
-             f"The table below is written by `doc/results.py` from {run_name}. Every figure is from ngspice on the "
-             "schematic netlists (no layout is extracted yet), at the corner or mismatch sample named under Where.", "",
+             f"The table below is written by `doc/results.py` from {run_name}. It holds the binding rows. Every figure is "
+             "from ngspice on the schematic netlists (no layout is extracted yet), at the corner or mismatch sample "
+             "named under Where, which is the worst over every corner and sample that the row covers.", "",
              "| Row | Limit | Worst | Unit | Where | Status |", "|---|---|---|---|---|---|"]
     for text, cells in table.items():
         lines.append(f"| {text} | {cells[1]} | {cells[2]} | {cells[3]} | {cells[4]} | {cells[7]} |")
