@@ -107,7 +107,7 @@ brings the pi8 to -0.06° and the chain to 2.2° RMS at tt.
 
 The t4 still leads by 1.8° at tt and 2.2° at slow_hot, because the off
 capacitance of its 56.5 µm bypass stack sits across 41 Ω of series arm. More
-capacitance across the shunt resistor lowers the lead but pushes the weight at
+capacitance across the shunt resistor lowers the phase advance but pushes the weight at
 24 GHz below 3.94 dB and the reference-state |Γ| above 0.09.
 
 2.8 Wider bypass stacks and the reference loss
