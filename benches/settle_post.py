@@ -2,14 +2,15 @@
 # ---------------------------------------------------------------------------
 # settle_post.py  gain 20 ns after each edge against its end code
 # ---------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from fenstep.measure import MeasurementError, settle_error  # noqa: E402
-from fenstep.transient import TONE_HZ, differential_gain_db, read_record  # noqa: E402
+from fenstep.measure import settle_error  # noqa: E402
+from fenstep.post import run  # noqa: E402
+from fenstep.records import read_real  # noqa: E402
+from fenstep.transient import TONE_HZ, differential_gain_db  # noqa: E402
 
 EDGES = [(31, 32), (32, 31), (0, 63), (63, 0)]
 EDGE_S = 0.5e-9
@@ -19,25 +20,18 @@ WINDOW_PERIODS = 4
 
 
 def gain(path, start):
-    time, signals = read_record(path, 4)
+    time, signals = read_real(path, 4)
     return differential_gain_db(time, *signals, start, WINDOW_PERIODS, TONE_HZ)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def figures(folder):
     after, settled = [], []
-    try:
-        for start, end in EDGES:
-            after.append(gain(folder / f"settle_edge_{start}_{end}.txt", EDGE_S + AFTER_S))
-            settled.append(gain(folder / f"settle_static_{end}.txt", STATIC_START_S))
-            print(f"edge {start} to {end}: {after[-1]:.4f} dB at 20 ns, {settled[-1]:.4f} dB settled")
-        worst = settle_error(after, settled)
-    except MeasurementError as error:
-        print(f"settle_post: {error}", file=sys.stderr)
-        return 1
-    print(f"settle_error_db = {worst:.4f}")
-    return 0
+    for start, end in EDGES:
+        after.append(gain(folder / f"settle_edge_{start}_{end}.txt", EDGE_S + AFTER_S))
+        settled.append(gain(folder / f"settle_static_{end}.txt", STATIC_START_S))
+        print(f"edge {start} to {end}: {after[-1]:.4f} dB at 20 ns, {settled[-1]:.4f} dB settled")
+    return {"settle_error_db": settle_error(after, settled)}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run("settle_post", figures))

@@ -19,8 +19,6 @@ vp4   outn  0     dc 0 ac 1 portnum 4 z0 50
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 
 * The post script expects 100 points on a 1 GHz grid.
 sp lin 100 1e9 100e9

@@ -3,6 +3,8 @@
 # -----------------------------------------------------------------------------
 import numpy as np
 
+from .measure import MeasurementError
+
 
 def tian_loop_gain(v_out, v_in, i_out, i_in):
     """Loop gain from a voltage and a current injection run at one break point.
@@ -19,22 +21,22 @@ def tian_loop_gain(v_out, v_in, i_out, i_in):
 def phase_margin(frequency, loop_gain):
     """Phase margin in degrees and unity-gain frequency of a return ratio T(f).
 
-    The lowest margin over every unity crossing is returned. ValueError is
+    The lowest margin over every unity crossing is returned. MeasurementError is
     raised when T has no crossing or crosses at either end of the sweep.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if frequency.size < 3 or frequency.size != loop_gain.size:
-        raise ValueError("loop gain data is missing")
+        raise MeasurementError("loop gain data is missing")
 
     magnitude = 20 * np.log10(np.abs(loop_gain))
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     sign = np.sign(magnitude)
     crossings = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
     if crossings.size == 0:
-        raise ValueError("loop gain never crosses unity")
+        raise MeasurementError("loop gain never crosses unity")
     if crossings[0] == 0 or crossings[-1] >= frequency.size - 2:
-        raise ValueError("unity crossing at the edge of the sweep")
+        raise MeasurementError("unity crossing at the edge of the sweep")
 
     margins, unity = [], []
     for index in crossings:

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import STATES, MeasurementError
+from .records import read_complex
 
 PORTS = 4
 
@@ -17,17 +18,7 @@ def state_file(folder, code):
 
 def read_record(path):
     """Frequency and single-ended S (F, 4, 4) from one wrdata file of the 16 vectors S_i_j, row by row."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path}: unreadable ({error})") from None
-    if table.shape[1] != 3 * PORTS * PORTS:
-        raise MeasurementError(f"{path}: {table.shape[1]} columns, {3 * PORTS * PORTS} expected")
-    frequency = table[:, 0]
-    for column in range(3, table.shape[1], 3):
-        if not np.array_equal(table[:, column], frequency):
-            raise MeasurementError(f"{path}: the vectors disagree on their frequencies")
-    values = table[:, 1::3] + 1j * table[:, 2::3]
+    frequency, values = read_complex(path, PORTS * PORTS)
     return frequency, values.reshape(-1, PORTS, PORTS)
 
 

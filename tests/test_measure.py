@@ -86,36 +86,35 @@ def test_missing_states_fail():
         measure.state_figures(FREQUENCY, pad.single_ended(FREQUENCY, states=32))
 
 
+def write_states(folder, single, cut_code=None, stop_code=64):
+    """The sparams bench's records of the pad, with one state cut at 27 GHz or the last states left out."""
+    for code in range(stop_code):
+        keep = FREQUENCY <= 27e9 if code == cut_code else slice(None)
+        write_record(state_file(folder, code), FREQUENCY[keep], single[code][keep])
+
+
 def test_records_round_trip(tmp_path):
     single = pad.single_ended(FREQUENCY)
-    for code in range(64):
-        write_record(state_file(tmp_path, code), FREQUENCY, single[code])
+    write_states(tmp_path, single)
     frequency, read = read_states(tmp_path)
     assert np.allclose(read, single, atol=1e-9)
     assert measure.state_figures(frequency, read)["ref_gain_db"] == pytest.approx(pad.expected(FREQUENCY)["ref_gain_db"], abs=1e-6)
 
 
 def test_cut_record_fails(tmp_path):
-    single = pad.single_ended(FREQUENCY)
-    for code in range(64):
-        keep = FREQUENCY <= 27e9 if code == 40 else slice(None)
-        write_record(state_file(tmp_path, code), FREQUENCY[keep], single[code][keep])
+    write_states(tmp_path, pad.single_ended(FREQUENCY), cut_code=40)
     with pytest.raises(MeasurementError, match="state 40"):
         read_states(tmp_path)
 
 
 def test_missing_record_fails(tmp_path):
-    single = pad.single_ended(FREQUENCY)
-    for code in range(63):
-        write_record(state_file(tmp_path, code), FREQUENCY, single[code])
+    write_states(tmp_path, pad.single_ended(FREQUENCY), stop_code=63)
     with pytest.raises(MeasurementError, match="state 63"):
         read_states(tmp_path)
 
 
 def test_garbled_record_fails(tmp_path):
-    single = pad.single_ended(FREQUENCY)
-    for code in range(64):
-        write_record(state_file(tmp_path, code), FREQUENCY, single[code])
+    write_states(tmp_path, pad.single_ended(FREQUENCY))
     state_file(tmp_path, 7).write_text("2.4e10 0.1 nonsense\n")
     with pytest.raises(MeasurementError):
         read_states(tmp_path)
