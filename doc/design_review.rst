@@ -193,9 +193,11 @@ shows there.
      - The measurement tests fail on every cut, missing, garbled and swapped
        case.
    * - R9
-     - Each code of ``compress`` is one stepped transient. Its longest run took
-       185 s against 240 s, but ``settle`` took 538 s against 480 s, as
-       printed by CI.
+     - Each code of ``compress`` is one stepped transient. In the recorded CI
+       run, with eight runs sharing the cores, the longest runs were
+       ``settle`` 746 s (plan 480 s), ``compress`` 259 s (240 s) and
+       ``sparams`` 127 s (120 s), all over the plan's budget. ``function``
+       took 327 s (360 s).
    * - R10
      - Not shown, because the model is not built yet.
    * - S1
