@@ -262,6 +262,23 @@ of more than 100 mS could hold 1 mV there. The drivers were made smaller
 edges to 0.9 to 1.4 ns. The chain settling row is judged on the gain, not on
 the rail.
 
+4.10 Replica mismatch
+---------------------
+
+The ``ron`` bench (operating point only, eight fixed-seed samples) put the
+on-resistance error at slow_cold between -3.7 and +2.0 % (sigma 1.6 %) around
+a nominal -1.1 %. Four times the area in one group at a time gave sigma 1.45 %
+(replica current sources), 1.4 % (replica amplifier pair and loads) and 1.26 %
+(replica switch at four times its current), so no single group dominates and
+every group was enlarged: replica switch fingers doubled at twice the current
+(40 µA), current sources 2 µm long at four times the area, amplifier pair and
+loads four times the area at the same W/L, and a 4 µm wide replica resistor.
+Its length was re-centred from 28.22 to 28.75 µm for the rppd heads. The error
+now spans -0.74 to +1.42 % over the corners and sigma is 1.0 to 1.35 % over
+eight samples at each corner, with one slow_cold sample at -3.2 %. The
+regulator draws 0.38 mW at tt (0.34 mW before), over its 0.3 mW design
+target.
+
 5. Whole chain
 ==============
 

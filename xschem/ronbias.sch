@@ -16,13 +16,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {ib diode, 5 units of 10 uA, vsg near 0.53 V} 60 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPSW l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPSW l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l5 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 620 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {replica switch current, 20 uA} 660 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPRES l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica switch current, 40 uA, long for matching} 660 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPRES l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l9 sig_type=std_logic lab=vres}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1220 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
@@ -65,66 +65,66 @@ C {lab_pin.sym} 4820 30 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4820 0 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {rail bleed, 50 uA, gives the pass device its gm} 4860 -40 0 0 0.2 0.2 {}
 T {Replica switch and replica resistor} 0 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MS1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MS1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l37 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} -20 500 0 0 {name=l38 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 20 530 0 1 {name=l39 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 20 500 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {cell finger width 2.5 um, five in series for 36 mV at 20 uA} 60 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MS2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two cell fingers of 2.5 um, five in series for 36 mV at 40 uA} 60 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MS2 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l41 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 580 500 0 0 {name=l42 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 620 530 0 1 {name=l43 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 620 500 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {stack} 660 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MS3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MS3 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l45 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1180 500 0 0 {name=l46 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1220 530 0 1 {name=l47 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1220 500 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {stack} 1260 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MS4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MS4 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 1 {name=l49 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1780 500 0 0 {name=l50 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1820 530 0 1 {name=l51 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1820 500 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {stack} 1860 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MS5 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MS5 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 470 0 1 {name=l53 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 2380 500 0 0 {name=l54 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 2420 530 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 500 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {stack} 2460 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 500 0 0 {name=RREP w=2e-6 l=14.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 500 0 0 {name=RREP w=4e-6 l=28.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 470 0 0 {name=l57 sig_type=std_logic lab=vres}
 C {lab_pin.sym} 3000 530 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {5 x 3.43 um / 2.5 um squares, trimmed for the stack and the rppd heads} 3040 460 0 0 0.2 0.2 {}
+T {twice the stack resistance at half its current, 4 um wide for matching, trimmed for the rppd heads} 3040 460 0 0 0.2 0.2 {}
 T {Outer loop amplifier, replica balance} 0 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MSP1 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MSP1 l=8u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l59 sig_type=std_logic lab=o1d}
 C {lab_pin.sym} -20 1000 0 0 {name=l60 sig_type=std_logic lab=vres}
 C {lab_pin.sym} 20 970 0 1 {name=l61 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 1000 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {wide and long for offset, inputs near 40 mV} 60 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MSP2 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide and long for offset, inputs near 40 mV, 1280 um2 a side} 60 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MSP2 l=8u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1030 0 1 {name=l63 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 580 1000 0 0 {name=l64 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 620 970 0 1 {name=l65 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 1000 0 1 {name=l66 sig_type=std_logic lab=vdd}
 T {matched to MSP1} 660 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MSN1 l=4u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MSN1 l=16u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l67 sig_type=std_logic lab=o1d}
 C {lab_pin.sym} 1180 1000 0 0 {name=l68 sig_type=std_logic lab=o1d}
 C {lab_pin.sym} 1220 1030 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1000 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {low vgs keeps the pair saturated, long for gain} 1260 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MSN2 l=4u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MSN2 l=16u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 1 {name=l71 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1780 1000 0 0 {name=l72 sig_type=std_logic lab=o1d}
 C {lab_pin.sym} 1820 1030 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1000 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {matched to MSN1} 1860 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=MSN3 l=4u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=MSN3 l=16u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 1 {name=l75 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 2380 1000 0 0 {name=l76 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 2420 1030 0 1 {name=l77 sig_type=std_logic lab=vss}
