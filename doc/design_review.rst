@@ -13,7 +13,7 @@ fenstep design review
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the specification and the plan. Each finding below is a failing case that
 was worked by hand, with its severity, the fix that the plan now carries, and
-the test or run that covers it. Section 3 gives the state of each fix in the
+the test or run that covers it. Section 4 gives the state of each fix in the
 first-cut transistor chain.
 
 .. list-table::
@@ -151,7 +151,75 @@ present state.
        outside, is used in the chain benches.
      - Not built yet. The layout stands on the pending list with this rule.
 
-3. State of the fixes
+3. Findings of the corners and layout review
+=============================================
+
+After the first transistor cut, the changed parts of the plan (the split of
+the gain budget, the amplifier levers and the drawn core) were reviewed once
+more against the landed netlists, their figures and the sign-off manual, by
+reading and hand arithmetic. The findings are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Magic extracts every gate finger as its own device. The five leaves
+       hold 68 schematic devices with ng from 7 to 31, so the extracted chain
+       would hold about 1,500 PSP instances against 120, and one ``settle``
+       run would pass an hour.
+     - serious
+     - The chain is signed off on the project's own extracted netlist, in
+       which a short script merges the parallel fingers of each device into
+       one instance with summed width, areas and perimeters and keeps every
+       capacitor. The sign-off requires it to match the schematic and to hold
+       at least half of Magic's capacitance.
+     - The run time of every bench printed by CI, and ``make
+       compare-extraction``, which runs one chain figure on both netlists.
+   * - R12
+     - Once the extracted ``atten_cells`` replaces the five leaves, a bench
+       that instantiates ``att_pi8`` and the other leaves has no cells to
+       simulate, and every run is void.
+     - serious
+     - Every coil terminal is a port of ``atten_cells``, so each cell is
+       characterized in place, driven between its own ports with the others
+       terminated.
+     - The ``cells`` bench at every corner on the extracted core.
+   * - R13
+     - Cross-coupled capacitors near the full Cμ add to Cμ in the common mode,
+       and raising the damping resistors removes the only common-mode loss, so
+       the common mode of the amplifier goes unstable first at fast_cold.
+     - serious
+     - The common mode gets a loss of its own that the differential mode
+       does not see, and its mu at fast_cold is shown before the damping is
+       raised.
+     - ``stability`` (mu_min, both modes) at every corner, with the design
+       target 1.2 as a stretch row.
+   * - R14
+     - A wider Pi bypass saves loss in the reference state only and adds
+       about 28 fF there, which costs 3 to 5° of phase a cell uncompensated,
+       or steepens the rise of the large bits over the band when compensated.
+     - serious
+     - The Pi cell is swept in its line section at three bypass widths, each
+       re-centred, and the split between core loss and amplifier gain is set
+       from the sweep.
+     - The ``cells`` bench (loss, weight band, phase step, \|Γ\|) at every
+       corner, and ``sparams`` (rms_phase_deg, ref_gain_db).
+   * - R15
+     - A switch stack placed mirrored passes DRC, LVS and extraction, so the
+       common orientation of the stacks is never checked.
+     - moderate
+     - Every stack is an instance of its ``swstack`` cell, and a project test
+       reads the built GDS and fails unless every instance has the same
+       rotation and mirror.
+     - ``tests/test_layout.py`` in CI, and the planted layout fault.
+
+4. State of the fixes
 =====================
 
 The first-cut chain was simulated from its schematic netlists at every corner
