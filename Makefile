@@ -48,11 +48,11 @@ clean:
 
 # 32 fixed-seed samples of the chain at slow_cold and tt
 mismatch: netlists
-	signoff sim $(CONFIG) sparams --corner slow_cold,tt --samples 32 --out build/signoff/mismatch \
+	set -o pipefail; signoff sim $(CONFIG) sparams --corner slow_cold,tt --samples 32 --out build/signoff/mismatch \
 	  | tee build/mismatch.log
 
 # shortest bench of each block at the crossed corners of corners/crossed.toml
 CROSSED := fast_hot_low,ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ff_wcs_hot
 crossed: netlists
-	signoff sim corners/crossed.toml amp stability ron loop drive cells --corner $(CROSSED) \
+	set -o pipefail; signoff sim corners/crossed.toml amp stability ron loop drive cells --corner $(CROSSED) \
 	  --samples 0 --out build/signoff/crossed | tee build/crossed.log
