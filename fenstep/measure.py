@@ -50,13 +50,15 @@ def mixed_mode(single):
     return modal[..., :2, :2], modal[..., 2:, 2:]
 
 
-def check_port_map(single):
-    """State 0 of a chain: forward gain well above reverse, and Sdd21 in phase with the same side's S(outp, inp)."""
+def check_port_map(single, reciprocal=False):
+    """State 0 of a chain: forward gain well above reverse, and Sdd21 in phase with the same side's S(outp, inp).
+
+    A reciprocal network (the attenuator core alone) has no reverse isolation to check."""
     single = np.asarray(single, dtype=complex)
     differential, _ = mixed_mode(single)
     forward = np.abs(differential[..., 1, 0])
     reverse = np.abs(differential[..., 0, 1])
-    if np.any(forward < 10 ** (20 / 20) * reverse):
+    if not reciprocal and np.any(forward < 10 ** (20 / 20) * reverse):
         raise MeasurementError("|Sdd21| is not 20 dB above |Sdd12|: input and output look swapped")
     same_side = single[..., 2, 0]
     cross = single[..., 2, 1]
@@ -110,13 +112,13 @@ def return_loss(reflection):
     return float(-db(np.max(np.abs(reflection))))
 
 
-def state_figures(frequency, single, planned=None, at=27e9):
+def state_figures(frequency, single, planned=None, at=27e9, reciprocal=False):
     """The figures of the sparams bench from single-ended S of every state, shape (64, F, 4, 4)."""
     single = np.asarray(single, dtype=complex)
     if single.ndim != 4 or single.shape[0] != STATES:
         raise MeasurementError(f"{STATES} states are planned, the data holds {single.shape[0] if single.ndim else 0}")
     check_grid(frequency, planned_frequencies() if planned is None else planned, "frequency grid")
-    check_port_map(single[0])
+    check_port_map(single[0], reciprocal)
     differential, _ = mixed_mode(single)
     transmission = differential[:, :, 1, 0]
     _, rms_gain = rms_over_states(gain_error(transmission))

@@ -75,6 +75,16 @@ def test_swapped_inp_and_inn_fails():
         measure.state_figures(FREQUENCY, swapped)
 
 
+def test_reciprocal_core_keeps_the_side_check():
+    single = pad.single_ended(FREQUENCY)
+    figures = measure.state_figures(FREQUENCY, single, reciprocal=True)
+    assert figures == measure.state_figures(FREQUENCY, single)
+    order = [1, 0, 2, 3]
+    swapped = single[:, :, order][:, :, :, order]
+    with pytest.raises(MeasurementError, match="swapped"):
+        measure.state_figures(FREQUENCY, swapped, reciprocal=True)
+
+
 def test_truncated_sweep_fails():
     cut = FREQUENCY <= 27e9
     with pytest.raises(MeasurementError, match="planned 25 points"):
