@@ -8,9 +8,12 @@ CELLS   := att_pi8 att_t4 att_t2 att_st1 att_st05 swdrv ronbias da da_bias
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 CONFIG  := signoff/fenstep.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+ATTEN   := att_pi8 att_t4 att_t2 att_st1 att_st05
 XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists check test signoff pending clean
+.PHONY: all netlists layout check test signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -26,6 +29,16 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	cd xschem && $(XSCHEM) -o ../build/xschem $*.sch > ../build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; cat build/xschem/$*.log; exit 1; }
 
+# Magic exits 0 after a Tcl error, so the log is checked for the written GDS
+layout: build/layout/atten_cells.gds
+
+build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py $(ATTEN:%=build/xschem/%.spice)
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && ATTEN_NETLISTS=../xschem ATTEN_GDS=atten_cells.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/atten_cells.tcl < /dev/null > magic.log 2>&1
+	@grep -q '^wrote atten_cells.gds' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -36,7 +49,7 @@ signoff: netlists
 pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending
 
-check: netlists test signoff pending
+check: netlists layout test signoff pending
 
 clean:
 	rm -rf build

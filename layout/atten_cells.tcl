@@ -1,0 +1,597 @@
+# ---------------------------------------------------------------------------
+# atten_cells.tcl  drawn attenuator core, seven cells in line order
+# ---------------------------------------------------------------------------
+# Run from the output folder:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#         ../../layout/atten_cells.tcl
+# Environment: ATTEN_NETLISTS (leaf netlists, default ../xschem), ATTEN_GDS (output GDS).
+
+drc off
+snap internal
+
+set netdir [expr {[info exists env(ATTEN_NETLISTS)] ? $env(ATTEN_NETLISTS) : "../xschem"}]
+set gdsout [expr {[info exists env(ATTEN_GDS)] ? $env(ATTEN_GDS) : "atten_cells.gds"}]
+set line   {att_pi8 att_t4 att_st05 att_t2 att_st1 att_pi8 att_pi8}
+
+# ===========================================================================
+# Geometry helpers (microns, snapped to the 5 nm grid)
+# ===========================================================================
+
+proc s {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [s $x1]um [s $y1]um [s $x2]um [s $y2]um
+    paint $layer
+}
+
+# square-ish cut region centred on a point
+proc cut {layer x y wx wy} {
+    rect $layer [expr {$x - $wx / 2.0}] [expr {$y - $wy / 2.0}] \
+                [expr {$x + $wx / 2.0}] [expr {$y + $wy / 2.0}]
+}
+
+proc inst_bbox {inst} {
+    select clear
+    select cell $inst
+    set b [box values]
+    select clear
+    return $b
+}
+
+# Place a generated device or a cell with its lower left corner at x y.
+proc place_at {inst x y} {
+    set b [inst_bbox $inst]
+    set dx [expr {$x - [lindex $b 0]}]
+    set dy [expr {$y - [lindex $b 1]}]
+    select clear
+    select cell $inst
+    if {$dx > 1e-4} { move e [s $dx]um } elseif {$dx < -1e-4} { move w [s [expr {-$dx}]]um }
+    if {$dy > 1e-4} { move n [s $dy]um } elseif {$dy < -1e-4} { move s [s [expr {-$dy}]]um }
+    select clear
+    return [inst_bbox $inst]
+}
+
+proc gen {device inst x y rotate args} {
+    box values [s $x]um [s $y]um [s $x]um [s $y]um
+    magic::gencell sg13g2::$device $inst {*}$args
+    if {$rotate} {
+        select clear
+        select cell $inst
+        rotate 90
+        select clear
+    }
+    return [place_at $inst $x $y]
+}
+
+proc use_cell {cell inst x y} {
+    box values [s $x]um [s $y]um [s $x]um [s $y]um
+    getcell $cell
+    identify $inst
+    select clear
+    return [place_at $inst $x $y]
+}
+
+proc port_label {name layer x y index} {
+    cut $layer $x $y 0.4 0.4
+    box values [s $x]um [s $y]um [s $x]um [s $y]um
+    label $name c $layer
+    port make $index
+}
+
+# via stack from metal1 up to metal3 at one point
+proc stack13 {x y} {
+    cut metal1 $x $y 0.4 0.4
+    cut via1 $x $y 0.2 0.2
+    cut metal2 $x $y 0.4 0.4
+    cut via2 $x $y 0.2 0.2
+    cut metal3 $x $y 0.4 0.4
+}
+
+# ===========================================================================
+# Netlist reading
+# ===========================================================================
+
+proc to_um {value} {
+    set value [string trim $value "'"]
+    if {[regexp {^([-0-9.eE+]+)([munpf]?)$} $value -> num suffix]} {
+        switch -- $suffix {
+            m { return [expr {$num * 1e3}] }
+            u { return [expr {$num * 1.0}] }
+            n { return [expr {$num * 1e-3}] }
+            p { return [expr {$num * 1e-6}] }
+            default { return [expr {$num * 1e6}] }
+        }
+    }
+    error "unreadable size $value"
+}
+
+proc params {words} {
+    set result [dict create]
+    foreach word $words {
+        if {[regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} { dict set result $key $value }
+    }
+    return $result
+}
+
+# Elements of one leaf subcircuit, and swstack's resistor lengths as Tcl expressions of ng.
+proc read_leaf {cell} {
+    global netdir
+    set path [file join $netdir $cell.spice]
+    set handle [open $path]
+    set lines [split [string map {"\n+" " "} [read $handle]] "\n"]
+    close $handle
+
+    set elements {}
+    set stack {}
+    set where ""
+    foreach text $lines {
+        set words [regexp -all -inline {\S+} $text]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} continue
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} { set where [lindex $words 1]; continue }
+        if {$head eq ".ends"} { set where ""; continue }
+        if {$where eq $cell && [string index $head 0] eq "x"} {
+            set model ""
+            set nodes {}
+            foreach word [lrange $words 1 end] {
+                if {[string first "=" $word] >= 0} break
+                lappend nodes $word
+            }
+            set model [lindex $nodes end]
+            set nodes [lrange $nodes 0 end-1]
+            lappend elements [list [lindex $words 0] $model $nodes [params $words]]
+        } elseif {$where eq "swstack" && [string index $head 0] eq "x"} {
+            set p [params $words]
+            if {[string match -nocase "xr*" $head]} {
+                dict set stack [string toupper [lindex $words 0]] \
+                    [list [dict get $p w] [string trim [dict get $p l] "'"]]
+            }
+        }
+    }
+    if {[llength $elements] == 0} { error "no elements of $cell in $path" }
+    return [list $elements $stack]
+}
+
+# Length in microns of one swstack resistor at a given ng.
+proc stack_length {stack name ng} {
+    set expression [lindex [dict get $stack $name] 1]
+    set expression [regsub -all {\mng\M} $expression "($ng)"]
+    return [expr {[expr $expression] * 1e6}]
+}
+
+# ===========================================================================
+# swstack: two series devices drawn as one device of 2*ng fingers
+# ===========================================================================
+# Diffusion strips run d mid s mid d ..., so every inner strip is shared by a
+# finger of each device. Fingers next to a d strip form the first device (g1,
+# poly bus on top) and fingers next to an s strip the second (g2, bus below).
+
+set stack_pins [dict create]
+
+proc draw_swstack {w ng lgate lds rw} {
+    global stack_pins
+    set name [string map {. p} "swstack_w${w}_ng${ng}"]
+    if {[dict exists $stack_pins $name]} { return $name }
+
+    set pitch 0.51
+    set fingers [expr {2 * $ng}]
+    set wf [expr {round($w / $ng * 100.0) / 100.0}]
+    set h [expr {$wf / 2.0}]
+    set xd [expr {$ng * $pitch + 0.15}]
+
+    load $name
+    set b [gen sg13_lv_nmos mos 0 0 0 w $wf l 0.13 nf $fingers topc 0 botc 0 guard 0 \
+               viasrc 0 viadrn 0]
+    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
+    # the device is re-centred on the origin
+    select clear; select cell mos
+    if {$cx > 0} { move w [s $cx]um }
+    if {$cy > 0} { move s [s $cy]um }
+    select clear
+
+    # gate buses
+    set g1 {}
+    set g2 {}
+    for {set j 0} {$j < $fingers} {incr j} {
+        set xf [expr {($j - $ng + 0.5) * $pitch}]
+        if {$j % 4 == 0 || $j % 4 == 3} { lappend g1 $xf } else { lappend g2 $xf }
+    }
+    foreach {fingerset sign} [list $g1 1 $g2 -1] {
+        foreach xf $fingerset {
+            set y1 [expr {$sign * $h}]
+            set y2 [expr {$sign * ($h + 0.76)}]
+            rect poly [expr {$xf - 0.065}] [expr {min($y1, $y2)}] [expr {$xf + 0.065}] [expr {max($y1, $y2)}]
+        }
+        set ya [expr {$sign * ($h + 0.36)}]
+        set yb [expr {$sign * ($h + 0.76)}]
+        rect poly [expr {[lindex $fingerset 0] - 0.16}] [expr {min($ya, $yb)}] \
+                  [expr {[lindex $fingerset end] + 0.16}] [expr {max($ya, $yb)}]
+    }
+
+    # drain, inner and source bands on metal2
+    set bh [expr {min(0.6, (2.0 * $h - 0.84) / 3.0)}]
+    set band(s) [expr {-$h + 0.12 + $bh / 2.0}]
+    set band(mid) 0.0
+    set band(d) [expr {$h - 0.12 - $bh / 2.0}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set xk [expr {($k - $ng) * $pitch}]
+        if {$k % 2 == 1} { set net mid } elseif {$k % 4 == 0} { set net d } else { set net s }
+        cut via1 $xk $band($net) 0.2 0.2
+    }
+
+    # resistor rows: g1 R1 g R2 g2, then d R3 mid R4 s
+    set rowg [expr {$h + 0.76 + 0.8 + 0.25}]
+    set rowd [expr {$rowg + 1.2}]
+    set lenr(g) [expr {$lgate + 0.86}]
+    set lenr(d) [expr {$lds + 0.86}]
+    set xg0 [expr {-$xd}]
+    for {set k 0} {$k < 40} {incr k} {
+        set xd0 [expr {-$xd + $k * 0.35}]
+        set x(g1)  [expr {$xg0 + 0.17}]
+        set x(g)   [expr {$xg0 + $lenr(g) + 0.3}]
+        set x(g2)  [expr {$xg0 + 2 * $lenr(g) + 0.6 - 0.17}]
+        set x(d)   [expr {$xd0 + 0.17}]
+        set x(mid) [expr {$xd0 + $lenr(d) + 0.3}]
+        set x(s)   [expr {$xd0 + 2 * $lenr(d) + 0.6 - 0.17}]
+        set ok 1
+        foreach a [array names x] {
+            foreach c [array names x] {
+                if {$a ne $c && abs($x($a) - $x($c)) < 0.75} { set ok 0 }
+            }
+        }
+        if {$ok} break
+    }
+    if {!$ok} { error "$name: no room for the stack's verticals" }
+    set x(vss) [expr {min($xg0, $xd0) - 1.0}]
+
+    foreach {inst row x0 len} [list r1 $rowg $xg0 $lgate r2 $rowg [expr {$xg0 + $lenr(g) + 0.6}] $lgate \
+                                    r3 $rowd $xd0 $lds  r4 $rowd [expr {$xd0 + $lenr(d) + 0.6}] $lds] {
+        gen rppd $inst $x0 [expr {$row - $rw / 2.0}] 1 w [s $rw] l [s $len] guard 0 bar 0
+    }
+    foreach {row x0 key} [list $rowg $xg0 g $rowd $xd0 d] {
+        rect metal2 [expr {$x0 + $lenr($key) - 0.375}] [expr {$row - 0.18}] \
+                    [expr {$x0 + $lenr($key) + 0.975}] [expr {$row + 0.18}]
+    }
+    set ytop [expr {$rowd + 0.85}]
+
+    # gate straps on metal1, out to their verticals
+    foreach {net sign} {g1 1 g2 -1} {
+        set fingerset [expr {$sign > 0 ? $g1 : $g2}]
+        set yc [expr {$sign * ($h + 0.56)}]
+        foreach xf $fingerset { cut pc $xf $yc 0.16 0.16 }
+        set xa [expr {min([lindex $fingerset 0] - 0.1, $x($net) - 0.2)}]
+        set xb [expr {max([lindex $fingerset end] + 0.1, $x($net) + 0.2)}]
+        rect metal1 $xa [expr {$yc - 0.16}] $xb [expr {$yc + 0.16}]
+        stack13 $x($net) $yc
+        rect metal3 [expr {$x($net) - 0.2}] [expr {min($yc, $rowg) - 0.2}] \
+                    [expr {$x($net) + 0.2}] [expr {max($yc, $rowg) + 0.2}]
+        cut via2 $x($net) $rowg 0.2 0.2
+        cut metal2 $x($net) $rowg 0.4 0.5
+    }
+
+    # bands reach their verticals
+    foreach net {d mid s} {
+        set xa [expr {min(-$ng * $pitch - 0.13, $x($net) - 0.2)}]
+        set xb [expr {max($ng * $pitch + 0.13, $x($net) + 0.2)}]
+        rect metal2 $xa [expr {$band($net) - $bh / 2.0}] $xb [expr {$band($net) + $bh / 2.0}]
+        cut via2 $x($net) $band($net) 0.2 0.2
+        cut via2 $x($net) $rowd 0.2 0.2
+        cut metal2 $x($net) $rowd 0.4 0.5
+    }
+    rect metal3 [expr {$x(d) - 0.2}] [expr {$band(d) - 0.2}] [expr {$x(d) + 0.2}] $ytop
+    rect metal3 [expr {$x(mid) - 0.2}] [expr {$band(mid) - 0.2}] [expr {$x(mid) + 0.2}] [expr {$rowd + 0.2}]
+    rect metal3 [expr {$x(s) - 0.2}] [expr {$band(s) - 0.2}] [expr {$x(s) + 0.2}] $ytop
+    cut via2 $x(g) $rowg 0.2 0.2
+    rect metal3 [expr {$x(g) - 0.2}] [expr {$rowg - 0.2}] [expr {$x(g) + 0.2}] $ytop
+
+    # substrate tie under the device
+    set yt [expr {-$h - 1.56}]
+    rect ptap [expr {$x(vss) - 0.4}] [expr {$yt - 0.3}] [expr {$xd}] [expr {$yt + 0.3}]
+    rect ptapc [expr {$x(vss) - 0.25}] [expr {$yt - 0.08}] [expr {$xd - 0.15}] [expr {$yt + 0.08}]
+    rect metal1 [expr {$x(vss) - 0.3}] [expr {$yt - 0.2}] [expr {$xd - 0.1}] [expr {$yt + 0.2}]
+    stack13 $x(vss) $yt
+    rect metal3 [expr {$x(vss) - 0.2}] [expr {$yt - 0.2}] [expr {$x(vss) + 0.2}] $ytop
+
+    set pins {}
+    set index 1
+    foreach net {d s g vss} {
+        box values [s [expr {$x($net) - 0.2}]]um [s [expr {$ytop - 0.4}]]um [s [expr {$x($net) + 0.2}]]um [s $ytop]um
+        label $net c metal3
+        port make $index
+        incr index
+        lappend pins $net $x($net) $ytop
+    }
+
+    select top cell
+    set bb [box values]
+    select clear
+    dict set stack_pins $name [list $bb $pins]
+    return $name
+}
+
+# ===========================================================================
+# Half cell: elements in one row, nets on metal4 tracks above
+# ===========================================================================
+
+set half_ports [dict create]
+
+# local net name of a p-side node
+proc local_net {node} {
+    if {$node in {ctl ctlb vss}} { return $node }
+    if {[string index $node end] ne "p"} { error "node $node is not on the p side" }
+    return [string range $node 0 end-1]
+}
+
+proc draw_half {cell} {
+    global half_ports stack_pins
+    set name "half_[string range $cell 4 end]"
+    if {[dict exists $half_ports $name]} { return $name }
+    lassign [read_leaf $cell] elements stack
+
+    # p and n sides must be equal, because the n side is the same cell moved
+    set side(p) {}
+    set side(n) {}
+    foreach element $elements {
+        lassign $element ename model nodes p
+        set key [string tolower [string index $ename end]]
+        if {$key ni {p n}} { error "$cell: element $ename is on neither side" }
+        lappend side($key) [list [string range $ename 0 end-1] $model [dict remove $p m]]
+    }
+    if {[lsort $side(p)] ne [lsort $side(n)]} { error "$cell: p and n sides differ" }
+
+    # order along the row: input side first, output side last
+    set ranked {}
+    foreach element $elements {
+        lassign $element ename model nodes p
+        if {[string tolower [string index $ename end]] ne "p"} continue
+        set nets {}
+        foreach node $nodes { lappend nets [local_net $node] }
+        set rank 1
+        if {"in" in $nets && "out" ni $nets} { set rank 0 }
+        if {"out" in $nets && "in" ni $nets} { set rank 2 }
+        lappend ranked [list $rank [string tolower $ename] $model $nets $p]
+    }
+    set ranked [lsort -integer -index 0 $ranked]
+
+    # build the swstack cells first, since load switches the edit cell
+    foreach element $ranked {
+        lassign $element rank ename model nets p
+        if {$model eq "swstack"} {
+            set ng [dict get $p ng]
+            draw_swstack [to_um [dict get $p w]] $ng \
+                [stack_length $stack XR1 $ng] [stack_length $stack XR3 $ng] \
+                [to_um [lindex [dict get $stack XR1] 0]]
+        }
+    }
+
+    load $name
+    set x 0.0
+    set top 0.0
+    set pins {}
+    foreach element $ranked {
+        lassign $element rank ename model nets p
+        switch -- $model {
+            swstack {
+                set ng [dict get $p ng]
+                set sname [draw_swstack [to_um [dict get $p w]] $ng \
+                               [stack_length $stack XR1 $ng] [stack_length $stack XR3 $ng] \
+                [to_um [lindex [dict get $stack XR1] 0]]]
+                load $name
+                lassign [dict get $stack_pins $sname] sbb spins
+                set b [use_cell $sname $ename $x 0]
+                set ox [expr {[lindex $b 0] - [lindex $sbb 0]}]
+                set oy [expr {[lindex $b 1] - [lindex $sbb 1]}]
+                foreach {pin px py} $spins net $nets {
+                    lappend pins [list $net [expr {$px + $ox}] [expr {$py + $oy}] 0.4]
+                }
+            }
+            rppd - rsil {
+                set rw [to_um [dict get $p w]]
+                set rl [to_um [dict get $p l]]
+                if {$rw >= 2.0} {
+                    set b [gen $model $ename $x 0 0 w [s $rw] l [s $rl] guard 0 bar 0]
+                    lassign $b x1 y1 x2 y2
+                    set pw [expr {min(2.0, $rw / 2.0 - 0.5)}]
+                    set xa [expr {$x1 + 0.3 + $pw / 2.0}]
+                    set xb [expr {$x2 - 0.3 - $pw / 2.0}]
+                    cut via2 $xa [expr {$y2 - 0.17}] [expr {$pw - 0.1}] 0.2
+                    cut via2 $xb [expr {$y1 + 0.17}] [expr {$pw - 0.1}] 0.2
+                    cut metal3 $xa [expr {$y2 - 0.17}] $pw 0.4
+                    cut metal3 $xb [expr {$y1 + 0.17}] $pw 0.4
+                    lappend pins [list [lindex $nets 0] $xa [expr {$y2 - 0.17}] $pw]
+                    lappend pins [list [lindex $nets 1] $xb [expr {$y1 + 0.17}] $pw]
+                } else {
+                    set b [gen $model $ename $x 0 1 w [s $rw] l [s $rl] guard 0 bar 0]
+                    lassign $b x1 y1 x2 y2
+                    set yc [expr {($y1 + $y2) / 2.0}]
+                    foreach net [lrange $nets 0 1] xp [list [expr {$x1 + 0.17}] [expr {$x2 - 0.17}]] {
+                        cut via2 $xp $yc 0.2 0.2
+                        cut metal2 $xp $yc 0.4 0.5
+                        cut metal3 $xp $yc 0.4 0.4
+                        lappend pins [list $net $xp $yc 0.4]
+                    }
+                }
+            }
+            cap_cmim {
+                set cw [to_um [dict get $p w]]
+                set cl [to_um [dict get $p l]]
+                set b [gen cap_cmim $ename $x 0 0 w [s $cw] l [s $cl]]
+                lassign $b x1 y1 x2 y2
+                # bottom plate: metal5 tab with a via stack down to metal3
+                set xbp [expr {$x1 + 0.5}]
+                set ybp [expr {$y2 + 1.0}]
+                rect metal5 $x1 [expr {$y2 - 0.1}] [expr {$x1 + 1.0}] [expr {$y2 + 1.4}]
+                cut via4 $xbp $ybp 0.5 0.5
+                cut metal4 $xbp $ybp 0.7 0.7
+                cut via3 $xbp $ybp 0.5 0.5
+                cut metal3 $xbp $ybp 0.7 0.7
+                # top plate: TopMetal1 tab to a TopVia1 on its own metal5 island
+                set xi [expr {max($x2 - 1.3, $x1 + 1.31)}]
+                set yi [expr {$y2 + 0.32}]
+                set xc [expr {$xi + 0.31}]
+                set yc [expr {$yi + 0.31}]
+                rect metal6 [expr {$xc - 0.82}] [expr {$y1 + 1.0}] [expr {$xc + 0.82}] [expr {$yi + 1.04}]
+                cut via5 $xc $yc 0.62 0.62
+                cut metal5 $xc $yc 0.82 0.82
+                cut via4 $xc $yc 0.5 0.5
+                cut metal4 $xc $yc 0.7 0.7
+                cut via3 $xc $yc 0.5 0.5
+                cut metal3 $xc $yc 0.7 0.7
+                lappend pins [list [lindex $nets 0] $xc $yc 0.6]
+                lappend pins [list [lindex $nets 1] $xbp $ybp 0.6]
+                set b [list $x1 $y1 [expr {max($x2, $xc + 0.82)}] [expr {$yi + 1.04}]]
+            }
+            default { error "$cell: no drawing for model $model" }
+        }
+        set x [expr {[lindex $b 2] + 1.5}]
+        set top [expr {max($top, [lindex $b 3])}]
+    }
+    set xend [expr {$x - 1.5}]
+
+    # tracks: line nets first, nearest the row
+    set order {in out}
+    foreach pin $pins {
+        set net [lindex $pin 0]
+        if {$net ni $order && $net ni {ctl ctlb vss}} { lappend order $net }
+    }
+    lappend order ctl ctlb vss
+    set y [expr {$top + 1.2}]
+    set margin(ctl) -4.0
+    set margin(ctlb) -3.0
+    set margin(vss) -2.0
+    set ports {}
+    foreach net $order {
+        set width [expr {$net in {ctl ctlb vss} ? 0.6 : 1.0}]
+        set yc [expr {$y + $width / 2.0}]
+        set xs {}
+        foreach pin $pins {
+            lassign $pin pnet px py pw
+            if {$pnet ne $net} continue
+            lappend xs $px
+            rect metal3 [expr {$px - $pw / 2.0}] [expr {$py - 0.2}] [expr {$px + $pw / 2.0}] [expr {$y + $width}]
+            cut via3 $px $yc [expr {$pw - 0.1}] [expr {$width - 0.1}]
+        }
+        if {[llength $xs] == 0} { error "$cell: net $net has no pin" }
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+        switch -- $net {
+            in  { set xa -6.0 }
+            out { set xb [expr {$xend + 2.0}] }
+            ctl - ctlb - vss {
+                set xa [expr {$margin($net) - 0.3}]
+                cut via3 $margin($net) $yc 0.3 0.5
+            }
+        }
+        rect metal4 $xa $y $xb [expr {$y + $width}]
+        dict set ports $net [list $xa $xb $yc]
+        set y [expr {$y + $width + 0.6}]
+    }
+    dict set half_ports $name [list [list -6.0 0.0 [expr {$xend + 2.0}] $y] $ports]
+    return $name
+}
+
+# ===========================================================================
+# Attenuator cell: n half below, p half above, moved and never mirrored
+# ===========================================================================
+
+set cell_info [dict create]
+
+proc draw_cell {cell} {
+    global half_ports cell_info
+    set name "core_[string range $cell 4 end]"
+    if {[dict exists $cell_info $name]} { return $name }
+    set half [draw_half $cell]
+    lassign [dict get $half_ports $half] hbb ports
+
+    load $name
+    set hn [use_cell $half xn 0 0]
+    set height [expr {[lindex $hn 3] - [lindex $hn 1]}]
+    set hp [use_cell $half xp 0 [expr {[lindex $hn 1] + $height + 2.0}]]
+    set dy [expr {[lindex $hp 1] - [lindex $hn 1]}]
+    set ox [expr {[lindex $hn 0] - [lindex $hbb 0]}]
+    set oy [expr {[lindex $hn 1] - [lindex $hbb 1]}]
+
+    # join the two halves' control and ground tracks at the left margin
+    set margin(ctl) -4.0
+    set margin(ctlb) -3.0
+    set margin(vss) -2.0
+    set points [dict create]
+    foreach net {ctl ctlb vss} {
+        set yn [expr {[lindex [dict get $ports $net] 2] + $oy}]
+        set xm [expr {$margin($net) + $ox}]
+        rect metal3 [expr {$xm - 0.25}] [expr {$yn - 0.35}] [expr {$xm + 0.25}] [expr {$yn + $dy + 0.35}]
+        dict set points $net [list $xm [expr {$yn + $dy}]]
+    }
+    foreach key {in out} {
+        lassign [dict get $ports $key] xa xb yc
+        set xe [expr {$key eq "in" ? $xa + 0.3 : $xb - 0.3}]
+        dict set points ${key}n [list [expr {$xe + $ox}] [expr {$yc + $oy}]]
+        dict set points ${key}p [list [expr {$xe + $ox}] [expr {$yc + $oy + $dy}]]
+    }
+    select top cell
+    set bb [box values]
+    select clear
+    dict set cell_info $name [list $bb $points]
+    return $name
+}
+
+# ===========================================================================
+# Top cell
+# ===========================================================================
+
+foreach cell [lsort -unique $line] { draw_cell $cell }
+
+load atten_cells
+set x 0.0
+set placed {}
+set index 0
+foreach cell $line {
+    set name "core_[string range $cell 4 end]"
+    lassign [dict get $cell_info $name] bb points
+    set b [use_cell $name x$index $x 0]
+    lappend placed [list $index $b [expr {[lindex $b 0] - [lindex $bb 0]}] [expr {[lindex $b 1] - [lindex $bb 1]}] $points]
+    set x [expr {[lindex $b 2] + 4.0}]
+    incr index
+}
+
+# common ground rail above the cells
+set ytop 0.0
+foreach item $placed { set ytop [expr {max($ytop, [lindex $item 1 3])}] }
+set rail [expr {$ytop + 2.0}]
+rect metal4 0 $rail [expr {$x - 4.0}] [expr {$rail + 2.0}]
+foreach item $placed {
+    lassign $item index b ox oy points
+    lassign [dict get $points vss] xv yv
+    set xv [expr {$xv + $ox}]
+    set yv [expr {$yv + $oy}]
+    rect metal3 [expr {$xv - 0.25}] $yv [expr {$xv + 0.25}] [expr {$rail + 2.0}]
+    cut via3 $xv [expr {$rail + 1.0}] 0.3 1.8
+}
+
+# ports in the schematic's order
+set number 1
+foreach item $placed {
+    lassign $item index b ox oy points
+    foreach {port key} [list a${index}p inp a${index}n inn b${index}p outp b${index}n outn] {
+        lassign [dict get $points $key] px py
+        port_label $port metal4 [expr {$px + $ox}] [expr {$py + $oy}] $number
+        incr number
+    }
+}
+foreach net {ctl ctlb} {
+    foreach item $placed {
+        lassign $item index b ox oy points
+        lassign [dict get $points $net] px py
+        port_label $net$index metal3 [expr {$px + $ox}] [expr {$py + $oy}] $number
+        incr number
+    }
+}
+port_label vss metal4 1.0 [expr {$rail + 1.0}] $number
+
+select top cell
+puts "atten_cells bbox [box values]"
+writeall force
+gds write $gdsout
+puts "wrote $gdsout"
+quit -noprompt

@@ -1,0 +1,92 @@
+# ---------------------------------------------------------------------------
+# test_layout.py  one orientation for every drawn switch stack
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+GDS = ROOT / "build" / "layout" / "atten_cells.gds"
+
+
+class LayoutError(Exception):
+    pass
+
+
+def stack_orientations(path):
+    """(cell, instance target, rotation in degrees, mirrored) of every swstack instance."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"no GDS at {path}")
+    layout = db.Layout()
+    layout.read(str(path))
+    found = []
+    for cell in layout.each_cell():
+        for instance in cell.each_inst():
+            target = layout.cell(instance.cell_index).name
+            if "swstack" not in target:
+                continue
+            trans = instance.cplx_trans
+            found.append((cell.name, target, round(trans.angle, 6) % 360, trans.is_mirror()))
+    return found
+
+
+def check_orientation(path):
+    found = stack_orientations(path)
+    if not found:
+        raise LayoutError(f"no swstack instance in {path}")
+    kinds = {(angle, mirror) for _, _, angle, mirror in found}
+    if len(kinds) != 1:
+        odd = [item for item in found if (item[2], item[3]) != (found[0][2], found[0][3])]
+        raise LayoutError(f"swstack orientations differ: {sorted(kinds)}, for example {odd[0]}")
+    return found
+
+
+# small test layouts
+def write_case(path, placements, stack_name="swstack_w1p0_ng2"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    metal = layout.layer(8, 0)
+    stack = layout.create_cell(stack_name)
+    stack.shapes(metal).insert(db.Box(0, 0, 2000, 1000))
+    top = layout.create_cell("top")
+    for angle, mirror, x in placements:
+        trans = db.Trans(angle // 90, mirror, x, 0)
+        top.insert(db.CellInstArray(stack.cell_index(), trans))
+    layout.write(str(path))
+    return path
+
+
+def test_built_layout():
+    found = check_orientation(GDS)
+    assert len(found) >= 14
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(LayoutError, match="no GDS"):
+        check_orientation(tmp_path / "absent.gds")
+
+
+def test_no_stack_fails(tmp_path):
+    path = write_case(tmp_path / "none.gds", [(0, False, 0)], stack_name="plain")
+    with pytest.raises(LayoutError, match="no swstack instance"):
+        check_orientation(path)
+
+
+def test_same_orientation_passes(tmp_path):
+    path = write_case(tmp_path / "same.gds", [(0, False, 0), (0, False, 5000)])
+    assert len(check_orientation(path)) == 2
+
+
+def test_mirrored_instance_fails(tmp_path):
+    path = write_case(tmp_path / "mirrored.gds", [(0, False, 0), (0, True, 5000)])
+    with pytest.raises(LayoutError, match="orientations differ"):
+        check_orientation(path)
+
+
+def test_rotated_instance_fails(tmp_path):
+    path = write_case(tmp_path / "rotated.gds", [(0, False, 0), (180, False, 5000)])
+    with pytest.raises(LayoutError, match="orientations differ"):
+        check_orientation(path)
