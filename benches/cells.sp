@@ -3,6 +3,7 @@ fenstep cells: attenuator cells and core, S-parameters
 * cells.sp  attenuator cells and core, S-parameters
 * ---------------------------------------------------------------------------
 .include spice/atten_core.spice
+.include spice/atten_cells.spice
 
 .param att  = 0
 .param fwd  = 1

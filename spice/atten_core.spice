@@ -22,16 +22,12 @@ xl6n  b5n   a6n   coil  l=436p
 xl7p  b6p   outp  coil  l=218p
 xl7n  b6n   outn  coil  l=218p
 
-* cells in line order
-x0  a0p a0n b0p b0n ctl0 ctlb0 vss  att_pi8
-x1  a1p a1n b1p b1n ctl1 ctlb1 vss  att_t4
-x2  a2p a2n b2p b2n ctl2 ctlb2 vss  att_st05
-x3  a3p a3n b3p b3n ctl3 ctlb3 vss  att_t2
-x4  a4p a4n b4p b4n ctl4 ctlb4 vss  att_st1
-x5  a5p a5n b5p b5n ctl5 ctlb5 vss  att_pi8
-x6  a6p a6n b6p b6n ctl6 ctlb6 vss  att_pi8
+* drawn cells, every coil terminal a port
+xcells  a0p a0n b0p b0n a1p a1n b1p b1n a2p a2n b2p b2n a3p a3n b3p b3n
++ a4p a4n b4p b4n a5p a5n b5p b5n a6p a6n b6p b6n
++ ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss  atten_cells
 
-* wire loads between cells (estimate, 4 fF a node before layout)
+* wire loads between cells (estimate, 4 fF a node, outside the drawn cell)
 cwa0p  a0p vss  4f
 cwa0n  a0n vss  4f
 cwb0p  b0p vss  4f

@@ -16,20 +16,26 @@ class LayoutError(Exception):
 
 
 def stack_orientations(path):
-    """(cell, instance target, rotation in degrees, mirrored) of every swstack instance."""
+    """(parent cell, stack cell, rotation in degrees, mirrored) of every swstack placement.
+
+    Each placement is taken as seen from the top cell, so a mirrored parent
+    counts against the stacks inside it.
+    """
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"no GDS at {path}")
     layout = db.Layout()
     layout.read(str(path))
     found = []
-    for cell in layout.each_cell():
-        for instance in cell.each_inst():
-            target = layout.cell(instance.cell_index).name
-            if "swstack" not in target:
-                continue
-            trans = instance.cplx_trans
-            found.append((cell.name, target, round(trans.angle, 6) % 360, trans.is_mirror()))
+    for top in layout.top_cells():
+        walk = db.RecursiveInstanceIterator(layout, top)
+        while not walk.at_end():
+            element = walk.current_inst_element()
+            target = walk.inst_cell().name
+            if "swstack" in target:
+                trans = walk.trans() * element.specific_cplx_trans()
+                found.append((walk.cell().name, target, round(trans.angle, 6) % 360, trans.is_mirror()))
+            walk.next()
     return found
 
 
@@ -61,7 +67,7 @@ def write_case(path, placements, stack_name="swstack_w1p0_ng2"):
 
 def test_built_layout():
     found = check_orientation(GDS)
-    assert len(found) >= 14
+    assert len(found) >= 34
 
 
 def test_missing_gds_fails(tmp_path):
@@ -88,5 +94,21 @@ def test_mirrored_instance_fails(tmp_path):
 
 def test_rotated_instance_fails(tmp_path):
     path = write_case(tmp_path / "rotated.gds", [(0, False, 0), (180, False, 5000)])
+    with pytest.raises(LayoutError, match="orientations differ"):
+        check_orientation(path)
+
+
+def test_mirrored_parent_fails(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    stack = layout.create_cell("swstack_w1p0_ng2")
+    stack.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 2000, 1000))
+    half = layout.create_cell("half")
+    half.insert(db.CellInstArray(stack.cell_index(), db.Trans(0, False, 0, 0)))
+    top = layout.create_cell("top")
+    top.insert(db.CellInstArray(half.cell_index(), db.Trans(0, False, 0, 0)))
+    top.insert(db.CellInstArray(half.cell_index(), db.Trans(0, True, 0, 5000)))
+    path = tmp_path / "parent.gds"
+    layout.write(str(path))
     with pytest.raises(LayoutError, match="orientations differ"):
         check_orientation(path)
