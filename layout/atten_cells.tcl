@@ -323,6 +323,18 @@ proc local_net {node} {
     return [string range $node 0 end-1]
 }
 
+# Resistors are symmetric, so the line node is put on the pad nearer the series element.
+proc facing {item net toward} {
+    lassign $item ename model nets p
+    if {$model ni {rppd rsil}} { return $item }
+    set first [lindex $nets 0]
+    set second [lindex $nets 1]
+    if {($toward eq "right" && $first eq $net) || ($toward eq "left" && $second eq $net)} {
+        set nets [lreplace $nets 0 1 $second $first]
+    }
+    return [list $ename $model $nets $p]
+}
+
 proc draw_half {cell} {
     global half_ports stack_pins
     set name "half_[string range $cell 4 end]"
@@ -340,19 +352,69 @@ proc draw_half {cell} {
     }
     if {[lsort $side(p)] ne [lsort $side(n)]} { error "$cell: p and n sides differ" }
 
-    # order along the row: input side first, output side last
-    set ranked {}
+    # groups: input side, series, output side, and shunt parts reached through
+    # an inner node, which go to the outer ends
+    set group(in) {}
+    set group(both) {}
+    set group(out) {}
+    set inner {}
+    set overhead {}
     foreach element $elements {
         lassign $element ename model nodes p
         if {[string tolower [string index $ename end]] ne "p"} continue
         set nets {}
         foreach node $nodes { lappend nets [local_net $node] }
-        set rank 1
-        if {"in" in $nets && "out" ni $nets} { set rank 0 }
-        if {"out" in $nets && "in" ni $nets} { set rank 2 }
-        lappend ranked [list $rank [string tolower $ename] $model $nets $p]
+        set item [list [string tolower $ename] $model $nets $p]
+        set line [expr {("in" in $nets) + 2 * ("out" in $nets)}]
+        # DC returns sit above the tracks, out of the row
+        if {$model in {rppd rsil} && "vss" in [lrange $nets 0 1] && $line in {1 2}
+            && [to_um [dict get $p w]] < 2.0} {
+            lappend overhead $item
+            continue
+        }
+        switch -- $line {
+            1 { lappend group(in) [facing $item in right] }
+            2 { lappend group(out) [facing $item out left] }
+            3 { lappend group(both) $item }
+            default { lappend inner $item }
+        }
     }
-    set ranked [lsort -integer -index 0 $ranked]
+
+    # inner parts: side and distance from the line, by shared inner nets
+    set reach [dict create]
+    foreach key {in out} {
+        foreach item $group($key) {
+            foreach net [lindex $item 2] { if {$net ni {in out ctl ctlb vss}} { dict set reach $net [list $key 0] } }
+        }
+    }
+    set left {}
+    set right {}
+    for {set level 1} {[llength $inner] > 0 && $level < 10} {incr level} {
+        set rest {}
+        set found {}
+        foreach item $inner {
+            set place ""
+            foreach net [lindex $item 2] {
+                if {[dict exists $reach $net] && [lindex [dict get $reach $net] 1] < $level} {
+                    set place [lindex [dict get $reach $net] 0]
+                    break
+                }
+            }
+            if {$place eq ""} { lappend rest $item; continue }
+            lappend found [list $place $item]
+        }
+        foreach entry $found {
+            lassign $entry place item
+            foreach net [lindex $item 2] {
+                if {$net ni {in out ctl ctlb vss} && ![dict exists $reach $net]} { dict set reach $net [list $place $level] }
+            }
+            if {$place eq "in"} { set left [linsert $left 0 $item] } else { lappend right $item }
+        }
+        set inner $rest
+    }
+    set left [concat $inner $left]
+    set ranked {}
+    foreach item [concat $left $group(in) $group(both) $group(out) $right] { lappend ranked [linsert $item 0 0] }
 
     # build the swstack cells first, since load switches the edit cell
     foreach element $ranked {
@@ -392,7 +454,7 @@ proc draw_half {cell} {
                 if {$rw >= 2.0} {
                     set b [gen $model $ename $x 0 0 w [s $rw] l [s $rl] guard 0 bar 0]
                     lassign $b x1 y1 x2 y2
-                    set pw [expr {min(2.0, $rw / 2.0 - 0.5)}]
+                    set pw [expr {min(1.0, $rw / 2.0 - 0.5)}]
                     set xa [expr {$x1 + 0.3 + $pw / 2.0}]
                     set xb [expr {$x2 - 0.3 - $pw / 2.0}]
                     cut via2 $xa [expr {$y2 - 0.17}] [expr {$pw - 0.1}] 0.2
@@ -456,13 +518,13 @@ proc draw_half {cell} {
         if {$net ni $order && $net ni {ctl ctlb vss}} { lappend order $net }
     }
     lappend order ctl ctlb vss
+    set width 0.6
     set y [expr {$top + 1.2}]
     set margin(ctl) -4.0
     set margin(ctlb) -3.0
     set margin(vss) -2.0
     set ports {}
     foreach net $order {
-        set width [expr {$net in {ctl ctlb vss} ? 0.6 : 1.0}]
         set yc [expr {$y + $width / 2.0}]
         set xs {}
         foreach pin $pins {
@@ -484,10 +546,56 @@ proc draw_half {cell} {
             }
         }
         rect metal4 $xa $y $xb [expr {$y + $width}]
-        dict set ports $net [list $xa $xb $yc]
+        dict set ports $net [list $xa $xb $yc $y]
         set y [expr {$y + $width + 0.6}]
     }
-    dict set half_ports $name [list [list -6.0 0.0 [expr {$xend + 2.0}] $y] $ports]
+
+    # DC returns above the tracks; the line pad must clear every vertical below
+    set yr [expr {$y + 0.4}]
+    foreach item $overhead {
+        lassign $item ename model nets p
+        set net [expr {"in" in $nets ? "in" : "out"}]
+        set b [gen $model $ename 0 $yr 1 w [s [to_um [dict get $p w]]] l [s [to_um [dict get $p l]]] guard 0 bar 0]
+        set length [expr {[lindex $b 2] - [lindex $b 0]}]
+        lassign [dict get $ports $net] xa xb
+        set start [expr {$net eq "in" ? $xb - 0.5 : $xa + 0.5}]
+        set step [expr {$net eq "in" ? -0.05 : 0.05}]
+        set xline ""
+        for {set k 0} {$k < 4000} {incr k} {
+            set candidate [expr {$start + $k * $step}]
+            set clear 1
+            foreach pin $pins {
+                if {[lindex $pin 0] ne $net && abs([lindex $pin 1] - $candidate) < [lindex $pin 3] / 2.0 + 0.5} { set clear 0; break }
+            }
+            if {$clear} { set xline $candidate; break }
+        }
+        if {$xline eq ""} { error "$cell: no room for the line pad of $ename" }
+        # line pad faces the series element
+        if {$net eq "in"} {
+            set x1 [expr {$xline + 0.17 - $length}]
+            set xother [expr {$x1 + 0.17}]
+        } else {
+            set x1 [expr {$xline - 0.17}]
+            set xother [expr {$x1 + $length - 0.17}]
+        }
+        set b [place_at $ename $x1 $yr]
+        set yc [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
+        foreach padnet [list $net vss] xp [list $xline $xother] {
+            lassign [dict get $ports $padnet] xa xb yt ybottom
+            cut via2 $xp $yc 0.2 0.2
+            cut metal2 $xp $yc 0.4 0.5
+            rect metal3 [expr {$xp - 0.2}] $ybottom [expr {$xp + 0.2}] [expr {$yc + 0.2}]
+            cut via3 $xp $yt 0.3 [expr {$width - 0.1}]
+            if {$xp - 0.5 < $xa || $xp + 0.5 > $xb} {
+                rect metal4 [expr {min($xa, $xp - 0.5)}] $ybottom [expr {max($xb, $xp + 0.5)}] [expr {$ybottom + $width}]
+            }
+        }
+    }
+
+    select top cell
+    set bb [box values]
+    select clear
+    dict set half_ports $name [list $bb $ports]
     return $name
 }
 
