@@ -304,3 +304,104 @@ The reference-state gain is -3.7 dB at tt and -1.5 dB at fast_cold, but
 resistive damping that holds mu above 1.2 costs gain (section 3.5). About
 3 dB is missing at slow_hot. It needs a lower-loss bypass for the 8 dB cells
 or more gain than one common-emitter stage gives at 85 °C.
+
+6. Layout
+=========
+
+The attenuator core is drawn by ``layout/atten_cells.tcl`` in Magic as one cell,
+``atten_cells``, with the kit's generators for every device. The script reads
+the sizes from the leaf netlists in ``build/xschem`` (``make layout``), so a
+re-centred cell is drawn again with no edit. Each half of a cell is one row of
+elements with its nets on metal4 tracks above the row, and the n half is the
+same cell as the p half, moved down. ``layout/extblock.py`` then adds the
+EXTBlock layer that Magic leaves out of its GDS for rppd. Figures in this
+section come from ``signoff extract signoff/atten_core.toml atten_cells`` and
+``signoff run signoff/atten_core.toml --only drc,lvs`` on the extracted layout.
+
+6.1 Switch stack
+----------------
+
+Each ``swstack`` size is one cell, drawn once, holding one sg13_lv_nmos of
+2·ng fingers. Its diffusion strips run d, mid, s, mid, d and so on, so every
+inner strip is shared by one finger of each device. Fingers next to a d strip
+form the first device and have their gates joined by a poly bus above the
+diffusion, and fingers next to an s strip form the second device, with a bus
+below. The inner strips are contacted, because the drain-source resistors need
+the inner node. The d, mid and s strips are joined by three metal2 bands across
+the device, and the four rppd resistors lie in two rows above it. Every stack
+instance has the same orientation, which ``tests/test_layout.py`` checks on
+the built GDS.
+
+6.2 Size and extraction
+-----------------------
+
+The following table gives the drawn core as Magic extracts it (schematic
+counts in brackets where they differ).
+
+=====================================  ==========================================
+Quantity                               Value
+=====================================  ==========================================
+Size                                   1080.8 µm × 46.2 µm
+Area (sign-off figure)                 50,162 µm²
+sg13_lv_nmos instances                 1,452 fingers (68 devices)
+rppd, rsil, cap_cmim                   180, 8, 26
+Parasitic capacitors                   1,925, 2,622 fF in all
+Capacitance on each coil terminal      15.3 to 33.4 fF
+DRC errors                             0
+LVS                                    match
+=====================================  ==========================================
+
+The line nodes carry four to eight times the 4 fF estimate of the schematic.
+At each 8 dB Pi cell terminal about 11 fF is coupling between the metal1 strips
+of the series stack's outer and inner nodes, and 9 to 10 fF goes to vss through
+the tracks, pads and verticals (up to 15 fF at the 0.5 dB cell's output). The wire-load estimates in
+``spice/atten_core.spice`` were not changed, because the extracted core replaces
+them in the chain benches. The extracted netlist also holds one floating node at
+the edge of every resistor body (188 in all), each with under 1 fF, which the
+sign-off ties to ground through 1e15 Ω.
+
+6.3 EXTBlock missing on rppd
+----------------------------
+
+The first extraction found no rppd at all, because Magic writes rppd without
+EXTBlock (111/0). ``layout/extblock.py`` added the layer over each resistor
+cell's poly grown by 0.18 µm, which left the bodies bare, since the body is
+drawn on PolyRes (128/0) and not on poly. The layer now covers poly and PolyRes
+together, grown by 0.18 µm.
+
+6.4 DRC of the first layout
+---------------------------
+
+The first complete layout (1320.4 µm × 46.5 µm, 61,570 µm²) matched its
+schematic and failed three rules, listed below.
+
+==========  ======  ==============================================  =====================================================
+Rule        Errors  Cause                                           Fix
+==========  ======  ==============================================  =====================================================
+EXTB.b      68      EXTBlock of neighbouring resistors 0.24 µm       gaps under 0.31 µm closed in the top cell by
+                    apart in a stack's resistor rows                 ``extblock.py``
+M2.d        164     metal2 pad of a 0.5 µm rppd is 0.133 µm²,        0.4 × 0.5 µm metal2 patch at every via2 on such a pad
+                    under 0.144 µm²
+Cnt.d       408     end contacts of the gate buses overhung the      buses extended 0.16 µm beyond the outer fingers
+                    poly
+==========  ======  ==============================================  =====================================================
+
+6.5 Shorter line wiring
+-----------------------
+
+In the first layout each half was a row in netlist order, with the 38.9 µm DC
+return resistor in the row, so the input track ran over it. The row now holds
+the series elements in the middle, the input and output side parts beside them,
+and the shunt stacks, reached through inner nodes, at the ends. Resistors face
+their line pad toward the series element, and the DC returns lie above the
+tracks. This shortened the core from 1320.4 µm to 1080.8 µm and cut the total
+parasitic capacitance from 2,855 fF to 2,622 fF, and the coil terminals from
+19 to 39 fF to 15.3 to 33.4 fF.
+
+6.6 LVS with the parameterized stack
+------------------------------------
+
+The schematic is ``spice/atten_cells.spice`` with the five leaf netlists as
+written by xschem, in which ``swstack``'s resistor lengths are expressions of
+``ng``. The sign-off's match evaluated them as they stand, so no flat LVS
+netlist is generated.
