@@ -405,3 +405,16 @@ The schematic is ``spice/atten_cells.spice`` with the five leaf netlists as
 written by xschem, in which ``swstack``'s resistor lengths are expressions of
 ``ng``. The sign-off's match evaluated them as they stand, so no flat LVS
 netlist is generated.
+
+6.7 DC return of the coil terminals
+-----------------------------------
+
+``benches/core_dc.sp`` drives 1 µA into each coil terminal of the drawn core in
+turn, in the reference state, and prints the smallest and largest resistance
+to vss. It carries the placeholder row of ``signoff/atten_core.toml``. At tt the
+extracted core gives 3.28 to 12.6 kΩ, and the schematic 3.28 to 12.6 kΩ
+(``signoff sim signoff/atten_core.toml core_dc --corner tt``, with and without
+``--schematic``). The smallest value is at the 8 dB Pi cells' terminals, where
+the drain-source resistors of the off shunt stacks (2 × 3.73 kΩ) lie in
+parallel with the 20 kΩ DC return, so the return at those cells is under the
+10 kΩ of the architecture in the schematic as well.

@@ -1,14 +1,10 @@
 # ---------------------------------------------------------------------------
 # atten_cells.tcl  drawn attenuator core, seven cells in line order
 # ---------------------------------------------------------------------------
-# Run from the output folder:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#         ../../layout/atten_cells.tcl
-# Environment: ATTEN_NETLISTS (leaf netlists, default ../xschem), ATTEN_GDS (output GDS).
-
 drc off
 snap internal
 
+# leaf netlists and output GDS, relative to the run folder (make layout)
 set netdir [expr {[info exists env(ATTEN_NETLISTS)] ? $env(ATTEN_NETLISTS) : "../xschem"}]
 set gdsout [expr {[info exists env(ATTEN_GDS)] ? $env(ATTEN_GDS) : "atten_cells.gds"}]
 set line   {att_pi8 att_t4 att_st05 att_t2 att_st1 att_pi8 att_pi8}
