@@ -418,3 +418,13 @@ extracted core gives 3.28 to 12.6 kΩ, and the schematic 3.28 to 12.6 kΩ
 the drain-source resistors of the off shunt stacks (2 × 3.73 kΩ) lie in
 parallel with the 20 kΩ DC return, so the return at those cells is under the
 10 kΩ of the architecture in the schematic as well.
+
+6.8 Sizes from the netlists
+---------------------------
+
+To check that a re-centred cell needs no edit of the script, a copy of the
+leaf netlists was changed by hand (8 dB Pi stacks 70 µm/28 and 55 µm/22, its
+MIM capacitors 6.0 µm and shunt resistors 2.6 µm long, 0.5 dB cell stacks
+17.5 µm/7 and 25 µm/10, 4 dB cell series stack 62.5 µm/25) and drawn from that
+copy. The layout (1061.3 µm × 46.2 µm) had no DRC error and matched the changed
+schematic.
