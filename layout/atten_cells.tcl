@@ -164,7 +164,7 @@ proc stack_length {stack name ng} {
 
 set stack_pins [dict create]
 
-proc draw_swstack {w ng lgate lds rw} {
+proc draw_swstack {w ng lgate lds wgate wds} {
     global stack_pins
     set name [string map {. p} "swstack_w${w}_ng${ng}"]
     if {[dict exists $stack_pins $name]} { return $name }
@@ -241,8 +241,8 @@ proc draw_swstack {w ng lgate lds rw} {
     if {!$ok} { error "$name: no room for the stack's verticals" }
     set x(vss) [expr {min($xg0, $xd0) - 1.0}]
 
-    foreach {inst row x0 len} [list r1 $rowg $xg0 $lgate r2 $rowg [expr {$xg0 + $lenr(g) + 0.6}] $lgate \
-                                    r3 $rowd $xd0 $lds  r4 $rowd [expr {$xd0 + $lenr(d) + 0.6}] $lds] {
+    foreach {inst row x0 len rw} [list r1 $rowg $xg0 $lgate $wgate r2 $rowg [expr {$xg0 + $lenr(g) + 0.6}] $lgate $wgate \
+                                       r3 $rowd $xd0 $lds $wds r4 $rowd [expr {$xd0 + $lenr(d) + 0.6}] $lds $wds] {
         gen rppd $inst $x0 [expr {$row - $rw / 2.0}] 1 w [s $rw] l [s $len] guard 0 bar 0
     }
     foreach {row x0 key} [list $rowg $xg0 g $rowd $xd0 d] {
@@ -419,7 +419,7 @@ proc draw_half {cell} {
             set ng [dict get $p ng]
             draw_swstack [to_um [dict get $p w]] $ng \
                 [stack_length $stack XR1 $ng] [stack_length $stack XR3 $ng] \
-                [to_um [lindex [dict get $stack XR1] 0]]
+                [to_um [lindex [dict get $stack XR1] 0]] [to_um [lindex [dict get $stack XR3] 0]]
         }
     }
 
@@ -434,7 +434,7 @@ proc draw_half {cell} {
                 set ng [dict get $p ng]
                 set sname [draw_swstack [to_um [dict get $p w]] $ng \
                                [stack_length $stack XR1 $ng] [stack_length $stack XR3 $ng] \
-                [to_um [lindex [dict get $stack XR1] 0]]]
+                               [to_um [lindex [dict get $stack XR1] 0]] [to_um [lindex [dict get $stack XR3] 0]]]
                 load $name
                 lassign [dict get $stack_pins $sname] sbb spins
                 set b [use_cell $sname $ename $x 0]
