@@ -39,14 +39,30 @@ def stack_orientations(path):
     return found
 
 
+def local_orientations(path):
+    """The same for each swstack instance as placed in its own parent cell."""
+    layout = db.Layout()
+    layout.read(str(path))
+    found = []
+    for cell in layout.each_cell():
+        for instance in cell.each_inst():
+            target = layout.cell(instance.cell_index).name
+            if "swstack" in target:
+                trans = instance.cplx_trans
+                found.append((cell.name, target, round(trans.angle, 6) % 360, trans.is_mirror()))
+    return found
+
+
 def check_orientation(path):
     found = stack_orientations(path)
     if not found:
         raise LayoutError(f"no swstack instance in {path}")
-    kinds = {(angle, mirror) for _, _, angle, mirror in found}
-    if len(kinds) != 1:
-        odd = [item for item in found if (item[2], item[3]) != (found[0][2], found[0][3])]
-        raise LayoutError(f"swstack orientations differ: {sorted(kinds)}, for example {odd[0]}")
+    for placements in (found, local_orientations(path)):
+        kinds = {(angle, mirror) for _, _, angle, mirror in placements}
+        if len(kinds) != 1:
+            first = placements[0][2:]
+            odd = next(item for item in placements if item[2:] != first)
+            raise LayoutError(f"swstack orientations differ: {sorted(kinds)}, for example {odd}")
     return found
 
 
