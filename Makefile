@@ -42,7 +42,7 @@ build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py $(ATTEN:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "---- signoff run $$config ----"; signoff run $$config || exit 1; done
 	@echo "---- bench run times ----"; $(PYTHON) benches/runtimes.py build/signoff/fenstep
 

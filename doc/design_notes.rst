@@ -327,8 +327,8 @@ inner strip is shared by one finger of each device. Fingers next to a d strip
 form the first device and have their gates joined by a poly bus above the
 diffusion, and fingers next to an s strip form the second device, with a bus
 below. The inner strips are contacted, because the drain-source resistors need
-the inner node. The d, mid and s strips are joined by three metal2 bands across
-the device, and the four rppd resistors lie in two rows above it. Every stack
+the inner node. Contacts cover 65 % of each strip (section 6.6). The d, mid and
+s strips are joined by three metal2 bands across the device, and the four rppd resistors lie in two rows above it. Every stack
 instance has the same orientation, which ``tests/test_layout.py`` checks on
 the built GDS.
 
@@ -345,16 +345,17 @@ Size                                   1080.8 µm × 46.2 µm
 Area (sign-off figure)                 50,162 µm²
 sg13_lv_nmos instances                 1,452 fingers (68 devices)
 rppd, rsil, cap_cmim                   180, 8, 26
-Parasitic capacitors                   1,925, 2,622 fF in all
-Capacitance on each coil terminal      15.3 to 33.4 fF
+Parasitic capacitors                   1,926, 2,425 fF in all
+Capacitance on each coil terminal      14.2 to 32.8 fF
 DRC errors                             0
 LVS                                    match
 =====================================  ==========================================
 
 The line nodes carry four to eight times the 4 fF estimate of the schematic.
-At each 8 dB Pi cell terminal about 11 fF is coupling between the metal1 strips
-of the series stack's outer and inner nodes, and 9 to 10 fF goes to vss through
-the tracks, pads and verticals (up to 15 fF at the 0.5 dB cell's output). The wire-load estimates in
+At each 8 dB Pi cell terminal about 9 fF is coupling from the series stack's
+outer strips to its inner node, and 9 fF goes to vss through the tracks, pads
+and verticals. The 0.5 dB cell's output carries 15 fF to vss, most of it under
+the 14.2 µm wide rsil. The wire-load estimates in
 ``spice/atten_core.spice`` were not changed, because the extracted core replaces
 them in the chain benches. The extracted netlist also holds one floating node at
 the edge of every resistor body (188 in all), each with under 1 fF, which the
@@ -398,7 +399,18 @@ tracks. This shortened the core from 1320.4 µm to 1080.8 µm and cut the total
 parasitic capacitance from 2,855 fF to 2,622 fF, and the coil terminals from
 19 to 39 fF to 15.3 to 33.4 fF.
 
-6.6 LVS with the parameterized stack
+6.6 Partial contacts in the stacks
+----------------------------------
+
+With contacts over the full finger width, the series stack of each 8 dB Pi cell
+coupled 11.1 fF from each line terminal to its inner node, and the core held
+2,622 fF of parasitic capacitance. Contacts over 65 % of each strip cut that
+coupling to 9.1 fF and the total to 2,425 fF, and the coil terminals went from
+15.3 to 33.4 fF to 14.2 to 32.8 fF. The first try left the three metal2 bands
+0.21 µm apart, which broke M2.e (0.24 µm between wide lines over a parallel run
+of more than 1 µm) at 4 places. The bands are now 0.25 µm apart.
+
+6.7 LVS with the parameterized stack
 ------------------------------------
 
 The schematic is ``spice/atten_cells.spice`` with the five leaf netlists as
@@ -406,7 +418,7 @@ written by xschem, in which ``swstack``'s resistor lengths are expressions of
 ``ng``. The sign-off's match evaluated them as they stand, so no flat LVS
 netlist is generated.
 
-6.7 DC return of the coil terminals
+6.8 DC return of the coil terminals
 -----------------------------------
 
 ``benches/core_dc.sp`` drives 1 µA into each coil terminal of the drawn core in
@@ -419,7 +431,7 @@ the drain-source resistors of the off shunt stacks (2 × 3.73 kΩ) lie in
 parallel with the 20 kΩ DC return, so the return at those cells is under the
 10 kΩ of the architecture in the schematic as well.
 
-6.8 Sizes from the netlists
+6.9 Sizes from the netlists
 ---------------------------
 
 To check that a re-centred cell needs no edit of the script, a copy of the

@@ -169,6 +169,9 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     set name [string map {. p} "swstack_w${w}_ng${ng}"]
     if {[dict exists $stack_pins $name]} { return $name }
 
+    # Contacts cover part of each strip: the metal1 strips couple the outer
+    # nodes to the inner one, and the diffusion is silicided.
+    set coverage 0.65
     set pitch 0.51
     set fingers [expr {2 * $ng}]
     set wf [expr {round($w / $ng * 100.0) / 100.0}]
@@ -177,7 +180,7 @@ proc draw_swstack {w ng lgate lds wgate wds} {
 
     load $name
     set b [gen sg13_lv_nmos mos 0 0 0 w $wf l 0.13 nf $fingers topc 0 botc 0 guard 0 \
-               viasrc 0 viadrn 0]
+               viasrc 0 viadrn 0 diffcov [expr {round($coverage * 100)}]]
     set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
     set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
     # the device is re-centred on the origin
@@ -206,10 +209,12 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     }
 
     # drain, inner and source bands on metal2
-    set bh [expr {min(0.6, (2.0 * $h - 0.84) / 3.0)}]
-    set band(s) [expr {-$h + 0.12 + $bh / 2.0}]
+    set reach [expr {($h - 0.07) * $coverage - 0.15}]
+    set bh [expr {min(0.6, $reach - 0.25)}]
+    if {$bh < 0.2} { error "$name: fingers too narrow for three bands" }
+    set band(s) [expr {-$reach}]
     set band(mid) 0.0
-    set band(d) [expr {$h - 0.12 - $bh / 2.0}]
+    set band(d) $reach
     for {set k 0} {$k <= $fingers} {incr k} {
         set xk [expr {($k - $ng) * $pitch}]
         if {$k % 2 == 1} { set net mid } elseif {$k % 4 == 0} { set net d } else { set net s }
