@@ -414,12 +414,11 @@ proc draw_half {cell} {
         set inner $rest
     }
     set left [concat $inner $left]
-    set ranked {}
-    foreach item [concat $left $group(in) $group(both) $group(out) $right] { lappend ranked [linsert $item 0 0] }
+    set ranked [concat $left $group(in) $group(both) $group(out) $right]
 
     # build the swstack cells first, since load switches the edit cell
     foreach element $ranked {
-        lassign $element rank ename model nets p
+        lassign $element ename model nets p
         if {$model eq "swstack"} {
             set ng [dict get $p ng]
             draw_swstack [to_um [dict get $p w]] $ng \
@@ -433,7 +432,7 @@ proc draw_half {cell} {
     set top 0.0
     set pins {}
     foreach element $ranked {
-        lassign $element rank ename model nets p
+        lassign $element ename model nets p
         switch -- $model {
             swstack {
                 set ng [dict get $p ng]
