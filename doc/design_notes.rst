@@ -328,9 +328,11 @@ form the first device and have their gates joined by a poly bus above the
 diffusion, and fingers next to an s strip form the second device, with a bus
 below. The inner strips are contacted, because the drain-source resistors need
 the inner node. Contacts cover 65 % of each strip (section 6.6). The d, mid and
-s strips are joined by three metal2 bands across the device, and the four rppd resistors lie in two rows above it. Every stack
-instance has the same orientation, which ``tests/test_layout.py`` checks on
-the built GDS.
+s strips are joined by three metal2 bands across the device, and the four rppd
+resistors lie in two rows above it. Every stack instance has the same
+orientation, which ``tests/test_layout.py`` checks on the built GDS. The planted
+fault ``tests/faults/mirrored_half.patch`` places the n halves upside down, and
+that test fails on it (``signoff run signoff/atten_core.toml --only faults``).
 
 6.2 Size and extraction
 -----------------------
@@ -354,8 +356,8 @@ LVS                                    match
 The line nodes carry four to eight times the 4 fF estimate of the schematic.
 At each 8 dB Pi cell terminal about 9 fF is coupling from the series stack's
 outer strips to its inner node, and 9 fF goes to vss through the tracks, pads
-and verticals. The 0.5 dB cell's output carries 15 fF to vss, most of it under
-the 14.2 µm wide rsil. The wire-load estimates in
+and verticals. The 0.5 dB cell's output carries the most to vss (15 fF), which
+was not broken down further. The wire-load estimates in
 ``spice/atten_core.spice`` were not changed, because the extracted core replaces
 them in the chain benches. The extracted netlist also holds one floating node at
 the edge of every resistor body (188 in all), each with under 1 fF, which the
