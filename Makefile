@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 ATTEN   := att_pi8 att_t4 att_t2 att_st1 att_st05
 XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout check test signoff pending clean
+.PHONY: all netlists layout extracted check test signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -39,17 +39,26 @@ build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py $(ATTEN:
 	@grep -q '^wrote atten_cells.gds' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
 	$(PYTHON) layout/extblock.py $@
 
+# Magic's netlist keeps every gate finger apart, so the chain simulates a copy
+# with the fingers of each device merged
+extracted: build/merged/atten_cells.spice
+
+build/merged/atten_cells.spice: build/layout/atten_cells.gds $(ATTEN:%=build/xschem/%.spice) spice/atten_cells.spice
+	signoff extract signoff/atten_core.toml atten_cells > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@mkdir -p build/merged
+	$(PYTHON) fenstep/fingers.py build/extracted/atten_cells.spice $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout extracted
 	@for config in $(CONFIGS); do echo "---- signoff run $$config ----"; signoff run $$config || exit 1; done
 	@echo "---- bench run times ----"; $(PYTHON) benches/runtimes.py build/signoff/fenstep
 
 pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending
 
-check: netlists layout test signoff pending
+check: netlists layout extracted test signoff pending
 
 clean:
 	rm -rf build

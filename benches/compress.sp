@@ -3,7 +3,6 @@ fenstep compress: attenuator input P1dB by transient, codes 0 and 63
 * compress.sp  stepped-power 27 GHz transient
 * ---------------------------------------------------------------------------
 .include spice/atten_core.spice
-.include spice/atten_cells.spice
 .include spice/fenstep.spice
 
 * power plateaus from pmin, 1 dB apart, 10 periods each

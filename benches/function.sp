@@ -3,7 +3,6 @@ fenstep function: whole chain stepped through eight codes at 27 GHz
 * function.sp  chain transient, codes 0 1 2 4 8 16 32 63
 * ---------------------------------------------------------------------------
 .include spice/atten_core.spice
-.include spice/atten_cells.spice
 .include spice/fenstep.spice
 
 * supply and reference

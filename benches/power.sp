@@ -3,7 +3,6 @@ fenstep power: supply power in codes 0 and 63
 * power.sp  short chain transient, every current from vdd
 * ---------------------------------------------------------------------------
 .include spice/atten_core.spice
-.include spice/atten_cells.spice
 .include spice/fenstep.spice
 
 * supply and reference, iref drawn from vsup so it counts

@@ -3,7 +3,6 @@ fenstep settle: gain 20 ns after a control edge against the settled gain
 * settle.sp  four edges and four static runs at 27 GHz
 * ---------------------------------------------------------------------------
 .include spice/atten_core.spice
-.include spice/atten_cells.spice
 .include spice/fenstep.spice
 
 * supply and reference

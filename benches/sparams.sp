@@ -3,7 +3,6 @@ fenstep sparams: whole chain, 64 states, 24 to 30 GHz
 * sparams.sp  chain S-parameters over every state
 * ---------------------------------------------------------------------------
 .include spice/atten_core.spice
-.include spice/atten_cells.spice
 .include spice/fenstep.spice
 
 * supply and reference

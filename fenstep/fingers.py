@@ -80,11 +80,14 @@ def merge(text):
             numbers["as"], numbers["ad"] = numbers["ad"], numbers["as"]
             numbers["ps"], numbers["pd"] = numbers["pd"], numbers["ps"]
         key = (model, drain, gate, source, bulk, round(value(parameters["l"]) * 1e12))
+        others = {item: text for item, text in parameters.items() if item not in SUMMED + ("l", "ng", "m")}
         if key not in devices:
-            devices[key] = {"name": name, "line": index, "l": parameters["l"], "ng": 0,
+            devices[key] = {"name": name, "line": index, "l": parameters["l"], "ng": 0, "others": others,
                             **{item: 0.0 for item in SUMMED}}
             order.append(key)
         device = devices[key]
+        if others != device["others"]:
+            raise NetlistError(f"{name}: {others} differs from {device['name']}: {device['others']}")
         device["ng"] += count
         for item in SUMMED:
             device[item] += numbers[item]
@@ -94,10 +97,11 @@ def merge(text):
     for key in order:
         model, drain, gate, source, bulk, _ = key
         device = devices[key]
+        extra = "".join(f" {item}={text}" for item, text in device["others"].items())
         lines[device["line"]] = (
             f"{device['name']} {drain} {gate} {source} {bulk} {model} l={device['l']} "
             f"w={device['w']:.6g} ng={device['ng']} as={device['as']:.6g} ad={device['ad']:.6g} "
-            f"ps={device['ps']:.6g} pd={device['pd']:.6g}")
+            f"ps={device['ps']:.6g} pd={device['pd']:.6g}{extra}")
     merged = "\n".join(line for line in lines if line is not None) + "\n"
     return merged, (fingers, len(order))
 

@@ -27,33 +27,4 @@ xcells  a0p a0n b0p b0n a1p a1n b1p b1n a2p a2n b2p b2n a3p a3n b3p b3n
 + a4p a4n b4p b4n a5p a5n b5p b5n a6p a6n b6p b6n
 + ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss  atten_cells
 
-* wire loads between cells (estimate, 4 fF a node, outside the drawn cell)
-cwa0p  a0p vss  4f
-cwa0n  a0n vss  4f
-cwb0p  b0p vss  4f
-cwb0n  b0n vss  4f
-cwa1p  a1p vss  4f
-cwa1n  a1n vss  4f
-cwb1p  b1p vss  4f
-cwb1n  b1n vss  4f
-cwa2p  a2p vss  4f
-cwa2n  a2n vss  4f
-cwb2p  b2p vss  4f
-cwb2n  b2n vss  4f
-cwa3p  a3p vss  4f
-cwa3n  a3n vss  4f
-cwb3p  b3p vss  4f
-cwb3n  b3n vss  4f
-cwa4p  a4p vss  4f
-cwa4n  a4n vss  4f
-cwb4p  b4p vss  4f
-cwb4n  b4n vss  4f
-cwa5p  a5p vss  4f
-cwa5n  a5n vss  4f
-cwb5p  b5p vss  4f
-cwb5n  b5n vss  4f
-cwa6p  a6p vss  4f
-cwa6n  a6n vss  4f
-cwb6p  b6p vss  4f
-cwb6n  b6n vss  4f
 .ends atten_core

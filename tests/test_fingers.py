@@ -51,6 +51,15 @@ def test_different_length_stays_apart():
     assert (count, written) == (2, 2)
 
 
+def test_other_parameters_kept_and_compared():
+    text = ("X0 d g s vss sg13_lv_nmos l=0.13u w=1u pre_layout=0\n"
+            "X1 d g s vss sg13_lv_nmos l=0.13u w=1u pre_layout=0\n")
+    merged, _ = fingers.merge(text)
+    assert "pre_layout=0" in merged
+    with pytest.raises(fingers.NetlistError):
+        fingers.merge(text.replace("pre_layout=0\nX1", "pre_layout=1\nX1"))
+
+
 def test_multiplier_refused():
     with pytest.raises(fingers.NetlistError):
         fingers.merge("X0 d g s vss sg13_lv_nmos l=0.13u w=1u m=2\n")
