@@ -169,9 +169,10 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     set name [string map {. p} "swstack_w${w}_ng${ng}"]
     if {[dict exists $stack_pins $name]} { return $name }
 
-    # Contacts cover part of each strip: the metal1 strips couple the outer
-    # nodes to the inner one, and the diffusion is silicided.
-    set coverage 0.65
+    # The generator's contacts, short and centred, serve the inner node. The
+    # d and s strips get a second contact of their own near the top and the
+    # bottom edge, so no two nets' metal1 face each other over the full width.
+    set coverage 0.2
     set pitch 0.51
     set fingers [expr {2 * $ng}]
     set wf [expr {round($w / $ng * 100.0) / 100.0}]
@@ -208,16 +209,26 @@ proc draw_swstack {w ng lgate lds wgate wds} {
                   [expr {[lindex $fingerset end] + 0.16}] [expr {max($ya, $yb)}]
     }
 
-    # drain, inner and source bands on metal2
-    set reach [expr {($h - 0.07) * $coverage - 0.15}]
-    set bh [expr {min(0.6, $reach - 0.25)}]
-    if {$bh < 0.2} { error "$name: fingers too narrow for three bands" }
-    set band(s) [expr {-$reach}]
+    # edge contacts of the d and s strips
+    set centre [expr {($wf - 0.14) * $coverage / 2.0}]
+    set edge [expr {$h - 0.07}]
+    set length [expr {min(0.6, $edge - $centre - 0.25)}]
+    if {$length < 0.3} { error "$name: fingers too narrow for edge contacts" }
+    set bh 0.26
+    set band(s) [expr {-$edge + $length / 2.0}]
     set band(mid) 0.0
-    set band(d) $reach
+    set band(d) [expr {$edge - $length / 2.0}]
+
+    # drain, inner and source bands on metal2
     for {set k 0} {$k <= $fingers} {incr k} {
         set xk [expr {($k - $ng) * $pitch}]
         if {$k % 2 == 1} { set net mid } elseif {$k % 4 == 0} { set net d } else { set net s }
+        if {$net ne "mid"} {
+            set ya [expr {$band($net) - $length / 2.0}]
+            set yb [expr {$band($net) + $length / 2.0}]
+            rect ndiffc [expr {$xk - 0.08}] $ya [expr {$xk + 0.08}] $yb
+            rect metal1 [expr {$xk - 0.13}] $ya [expr {$xk + 0.13}] $yb
+        }
         cut via1 $xk $band($net) 0.2 0.2
     }
 
@@ -273,8 +284,8 @@ proc draw_swstack {w ng lgate lds wgate wds} {
 
     # bands reach their verticals
     foreach net {d mid s} {
-        set xa [expr {min(-$ng * $pitch - 0.13, $x($net) - 0.2)}]
-        set xb [expr {max($ng * $pitch + 0.13, $x($net) + 0.2)}]
+        set xa [expr {min(-$ng * $pitch - 0.2, $x($net) - 0.2)}]
+        set xb [expr {max($ng * $pitch + 0.2, $x($net) + 0.2)}]
         rect metal2 $xa [expr {$band($net) - $bh / 2.0}] $xb [expr {$band($net) + $bh / 2.0}]
         cut via2 $x($net) $band($net) 0.2 0.2
         cut via2 $x($net) $rowd 0.2 0.2
