@@ -328,6 +328,9 @@ proc draw_swstack {w ng lgate lds wgate wds} {
 
 set half_ports [dict create]
 
+# line tracks are narrow to keep their capacitance down
+set linewidth 0.4
+
 # local net name of a p-side node
 proc local_net {node} {
     if {$node in {ctl ctlb vss}} { return $node }
@@ -348,7 +351,7 @@ proc facing {item net toward} {
 }
 
 proc draw_half {cell} {
-    global half_ports stack_pins
+    global half_ports stack_pins linewidth
     set name "half_[string range $cell 4 end]"
     if {[dict exists $half_ports $name]} { return $name }
     lassign [read_leaf $cell] elements stack
@@ -529,13 +532,13 @@ proc draw_half {cell} {
         if {$net ni $order && $net ni {ctl ctlb vss}} { lappend order $net }
     }
     lappend order ctl ctlb vss
-    set width 0.6
     set y [expr {$top + 1.2}]
     set margin(ctl) -4.0
     set margin(ctlb) -3.0
     set margin(vss) -2.0
     set ports {}
     foreach net $order {
+        set width [expr {$net in {in out} ? $linewidth : 0.6}]
         set yc [expr {$y + $width / 2.0}]
         set xs {}
         foreach pin $pins {
@@ -548,16 +551,12 @@ proc draw_half {cell} {
         if {[llength $xs] == 0} { error "$cell: net $net has no pin" }
         set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
         set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-        switch -- $net {
-            in  { set xa -6.0 }
-            out { set xb [expr {$xend + 2.0}] }
-            ctl - ctlb - vss {
-                set xa [expr {$margin($net) - 0.3}]
-                cut via3 $margin($net) $yc 0.3 0.5
-            }
+        if {$net in {ctl ctlb vss}} {
+            set xa [expr {$margin($net) - 0.3}]
+            cut via3 $margin($net) $yc 0.3 0.5
         }
         rect metal4 $xa $y $xb [expr {$y + $width}]
-        dict set ports $net [list $xa $xb $yc $y]
+        dict set ports $net [list $xa $xb $yc $y $width]
         set y [expr {$y + $width + 0.6}]
     }
 
@@ -592,7 +591,7 @@ proc draw_half {cell} {
         set b [place_at $ename $x1 $yr]
         set yc [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
         foreach padnet [list $net vss] xp [list $xline $xother] {
-            lassign [dict get $ports $padnet] xa xb yt ybottom
+            lassign [dict get $ports $padnet] xa xb yt ybottom width
             cut via2 $xp $yc 0.2 0.2
             cut metal2 $xp $yc 0.4 0.5
             rect metal3 [expr {$xp - 0.2}] $ybottom [expr {$xp + 0.2}] [expr {$yc + 0.2}]
