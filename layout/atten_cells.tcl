@@ -330,6 +330,7 @@ set half_ports [dict create]
 
 # line tracks are narrow to keep their capacitance down
 set linewidth 0.4
+set linegap 1.6
 
 # local net name of a p-side node
 proc local_net {node} {
@@ -351,7 +352,7 @@ proc facing {item net toward} {
 }
 
 proc draw_half {cell} {
-    global half_ports stack_pins linewidth
+    global half_ports stack_pins linewidth linegap
     set name "half_[string range $cell 4 end]"
     if {[dict exists $half_ports $name]} { return $name }
     lassign [read_leaf $cell] elements stack
@@ -538,7 +539,7 @@ proc draw_half {cell} {
     set margin(vss) -2.0
     set ports {}
     foreach net $order {
-        set width [expr {$net in {in out} ? $linewidth : 0.6}]
+        set width [expr {$net in {ctl ctlb vss} ? 0.6 : $linewidth}]
         set yc [expr {$y + $width / 2.0}]
         set xs {}
         foreach pin $pins {
@@ -557,7 +558,7 @@ proc draw_half {cell} {
         }
         rect metal4 $xa $y $xb [expr {$y + $width}]
         dict set ports $net [list $xa $xb $yc $y $width]
-        set y [expr {$y + $width + 0.6}]
+        set y [expr {$y + $width + ($net in {ctl ctlb vss} ? 0.6 : $linegap)}]
     }
 
     # DC returns above the tracks; the line pad must clear every vertical below
