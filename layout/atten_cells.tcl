@@ -232,13 +232,9 @@ proc draw_swstack {w ng lgate lds wgate wds} {
         cut via1 $xk $band($net) 0.2 0.2
     }
 
-    # Resistor rows: g1 R1 g R2 g2, then d R3 mid and s R4 mid one above the
-    # other. The d and s pads sit at the device and only the thin inner line
-    # runs out to the far ends, so the line nodes carry no long bands.
+    # resistor rows: g1 R1 g R2 g2, then d R3 mid R4 s
     set rowg [expr {$h + 0.76 + 0.8 + 0.25}]
     set rowd [expr {$rowg + 1.2}]
-    set rows [expr {$rowd + 1.2}]
-    set ymid [expr {$rows + 0.9}]
     set lenr(g) [expr {$lgate + 0.86}]
     set lenr(d) [expr {$lds + 0.86}]
     set xg0 [expr {-$xd}]
@@ -248,18 +244,13 @@ proc draw_swstack {w ng lgate lds wgate wds} {
         set x(g)   [expr {$xg0 + $lenr(g) + 0.3}]
         set x(g2)  [expr {$xg0 + 2 * $lenr(g) + 0.6 - 0.17}]
         set x(d)   [expr {$xd0 + 0.17}]
-        set x(s)   [expr {$xd0 + 4.0 + 0.17}]
-        set x(mid) [expr {$xd0 + (4.0 + 0.34) / 2.0}]
-        set xfar(d) [expr {$xd0 + $lenr(d) - 0.17}]
-        set xfar(s) [expr {$xd0 + 4.0 + $lenr(d) - 0.17}]
+        set x(mid) [expr {$xd0 + $lenr(d) + 0.3}]
+        set x(s)   [expr {$xd0 + 2 * $lenr(d) + 0.6 - 0.17}]
         set ok 1
         foreach a [array names x] {
             foreach c [array names x] {
                 if {$a ne $c && abs($x($a) - $x($c)) < 0.75} { set ok 0 }
             }
-        }
-        foreach a {d s} {
-            if {abs($xfar($a) - $x(g)) < 0.75} { set ok 0 }
         }
         if {$ok} break
     }
@@ -267,12 +258,14 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     set x(vss) [expr {min($xg0, $xd0) - 1.0}]
 
     foreach {inst row x0 len rw} [list r1 $rowg $xg0 $lgate $wgate r2 $rowg [expr {$xg0 + $lenr(g) + 0.6}] $lgate $wgate \
-                                       r3 $rowd $xd0 $lds $wds r4 $rows [expr {$xd0 + 4.0}] $lds $wds] {
+                                       r3 $rowd $xd0 $lds $wds r4 $rowd [expr {$xd0 + $lenr(d) + 0.6}] $lds $wds] {
         gen rppd $inst $x0 [expr {$row - $rw / 2.0}] 1 w [s $rw] l [s $len] guard 0 bar 0
     }
-    rect metal2 [expr {$xg0 + $lenr(g) - 0.375}] [expr {$rowg - 0.18}] \
-                [expr {$xg0 + $lenr(g) + 0.975}] [expr {$rowg + 0.18}]
-    set ytop [expr {$ymid + 0.6}]
+    foreach {row x0 key} [list $rowg $xg0 g $rowd $xd0 d] {
+        rect metal2 [expr {$x0 + $lenr($key) - 0.375}] [expr {$row - 0.18}] \
+                    [expr {$x0 + $lenr($key) + 0.975}] [expr {$row + 0.18}]
+    }
+    set ytop [expr {$rowd + 0.85}]
 
     # gate straps on metal1, out to their verticals
     foreach {net sign} {g1 1 g2 -1} {
@@ -295,25 +288,12 @@ proc draw_swstack {w ng lgate lds wgate wds} {
         set xb [expr {max($ng * $pitch + 0.2, $x($net) + 0.2)}]
         rect metal2 $xa [expr {$band($net) - $bh / 2.0}] $xb [expr {$band($net) + $bh / 2.0}]
         cut via2 $x($net) $band($net) 0.2 0.2
+        cut via2 $x($net) $rowd 0.2 0.2
+        cut metal2 $x($net) $rowd 0.4 0.5
     }
-    foreach net {d s} row [list $rowd $rows] {
-        cut via2 $x($net) $row 0.2 0.2
-        cut metal2 $x($net) $row 0.4 0.5
-        rect metal3 [expr {$x($net) - 0.2}] [expr {$band($net) - 0.2}] [expr {$x($net) + 0.2}] $ytop
-    }
-
-    # inner line: one metal2 wire above the rows out to the far pads
-    rect metal3 [expr {$x(mid) - 0.2}] [expr {$band(mid) - 0.2}] [expr {$x(mid) + 0.2}] [expr {$ymid + 0.2}]
-    rect metal2 [expr {$x(mid) - 0.2}] [expr {$ymid - 0.1}] [expr {$xfar(s) + 0.2}] [expr {$ymid + 0.1}]
-    foreach xm [list $x(mid) $xfar(d) $xfar(s)] row [list $ymid $rowd $rows] {
-        cut via2 $xm $ymid 0.2 0.2
-        cut metal2 $xm $ymid 0.4 0.5
-        if {$row != $ymid} {
-            cut via2 $xm $row 0.2 0.2
-            cut metal2 $xm $row 0.4 0.5
-            rect metal3 [expr {$xm - 0.2}] [expr {$row - 0.2}] [expr {$xm + 0.2}] [expr {$ymid + 0.2}]
-        }
-    }
+    rect metal3 [expr {$x(d) - 0.2}] [expr {$band(d) - 0.2}] [expr {$x(d) + 0.2}] $ytop
+    rect metal3 [expr {$x(mid) - 0.2}] [expr {$band(mid) - 0.2}] [expr {$x(mid) + 0.2}] [expr {$rowd + 0.2}]
+    rect metal3 [expr {$x(s) - 0.2}] [expr {$band(s) - 0.2}] [expr {$x(s) + 0.2}] $ytop
     cut via2 $x(g) $rowg 0.2 0.2
     rect metal3 [expr {$x(g) - 0.2}] [expr {$rowg - 0.2}] [expr {$x(g) + 0.2}] $ytop
 
