@@ -343,10 +343,12 @@ Each ``swstack`` size is one cell, drawn once, holding one sg13_lv_nmos of
 inner strip is shared by one finger of each device. Fingers next to a d strip
 form the first device and have their gates joined by a poly bus above the
 diffusion, and fingers next to an s strip form the second device, with a bus
-below. The inner strips are contacted, because the drain-source resistors need
-the inner node. Contacts cover 65 % of each strip (section 6.6). The d, mid and
-s strips are joined by three metal2 bands across the device, and the four rppd
-resistors lie in two rows above it. Every stack instance has the same
+below. The generator contacts every strip over the middle 20 % of its width,
+which serves the inner node, since the drain-source resistors need it. Each d
+strip has a second contact, 0.6 µm long, near the upper edge, and each s strip
+one near the lower edge (section 6.10). The d, mid and s strips are joined by
+three metal2 bands, 0.26 µm wide, across the device at the heights of their
+own contacts, and the four rppd resistors lie in two rows above it. Every stack instance has the same
 orientation, which ``tests/test_layout.py`` checks on the built GDS. The planted
 fault ``tests/faults/mirrored_half.patch`` places the n halves upside down, and
 that test fails on it (``signoff run signoff/atten_core.toml --only faults``).
@@ -360,21 +362,19 @@ counts in brackets where they differ).
 =====================================  ==========================================
 Quantity                               Value
 =====================================  ==========================================
-Size                                   1080.8 µm × 46.2 µm
-Area (sign-off figure)                 50,162 µm²
+Size                                   1063.0 µm × 52.6 µm
+Area (sign-off figure)                 56,139 µm²
 sg13_lv_nmos instances                 1,452 fingers (68 devices)
 rppd, rsil, cap_cmim                   180, 8, 26
-Parasitic capacitors                   1,926, 2,425 fF in all
-Capacitance on each coil terminal      14.2 to 32.8 fF
+Parasitic capacitors                   1,772, 1,900 fF in all
+Capacitance on each coil terminal      10.4 to 22.0 fF
 DRC errors                             0
 LVS                                    match
 =====================================  ==========================================
 
-The line nodes carry four to eight times the 4 fF estimate of the schematic.
-At each 8 dB Pi cell terminal about 9 fF is coupling from the series stack's
-outer strips to its inner node, and 9 fF goes to vss through the tracks, pads
-and verticals. The 0.5 dB cell's output carries the most to vss (15 fF), which
-was not broken down further. The wire-load estimates in
+The line nodes still carry three to five times the 4 fF estimate of the
+schematic. Sections 6.10 to 6.13 give where it sits and what was changed. The
+wire-load estimates in
 ``spice/atten_core.spice`` were not changed, because the extracted core replaces
 them in the chain benches. The extracted netlist also holds one floating node at
 the edge of every resistor body (188 in all), each with under 1 fF, which the
@@ -459,3 +459,105 @@ MIM capacitors 6.0 µm and shunt resistors 2.6 µm long, 0.5 dB cell stacks
 17.5 µm/7 and 25 µm/10, 4 dB cell series stack 62.5 µm/25) and drawn from that
 copy. The layout (1061.3 µm × 46.2 µm) had no DRC error and matched the changed
 schematic.
+
+6.10 Cells bench on the extracted core
+--------------------------------------
+
+Every attempt below was measured with the ``cells`` bench at tt,
+``signoff sim signoff/fenstep.toml cells --corner tt --samples 0 -j 1``, on
+the merged extraction of that layout (``make layout extracted``), and once with
+``--schematic`` for the reference. All runs use the same leaf netlists. Run A
+is the layout of section 6.9 drawn again from these netlists. The following
+table gives the figures; the 8 dB cell is given as the range over its three
+places in the line.
+
+==============================  =============  =============  =============  =============  =============  ============
+Figure (tt)                     Schematic      A: before      B: contacts    C: tracks      D: gaps        E: two rows
+==============================  =============  =============  =============  =============  =============  ============
+pi8 weight (dB)                 7.95 to 8.01   7.47 to 7.51   7.64 to 7.70   7.62 to 7.67   7.62 to 7.67   7.59 to 7.64
+pi8 phase step (deg)            -0.15 to 0.03  4.77 to 5.07   3.95 to 4.24   4.25 to 4.53   4.09 to 4.38   4.52 to 4.84
+pi8 node C ref / att (fF)       78.1 / 62.7    105 / 82.3     102 / 79.0     99.4 / 75.7    99.6 / 75.7    101 / 76.1
+pi8 loss, reference (dB)        3.23 to 3.25   3.85 to 3.88   3.66 to 3.68   3.63 to 3.65   3.63 to 3.65   3.67 to 3.68
+t4 weight (dB)                  4.00           3.58           3.65           3.66           3.66           3.63
+t4 phase step (deg)             1.83           4.79           5.26           5.22           5.21           5.50
+t4 node C ref / att (fF)        75.9 / 54.0    111 / 77.4     110 / 74.3     108 / 72.7     107 / 72.7     109 / 73.0
+t2 weight (dB)                  1.98           1.74           1.79           1.80           1.80           1.79
+t2 phase step (deg)             0.31           3.22           3.41           3.36           3.36           3.63
+st1 weight (dB), phase (deg)    1.09, -0.26    1.00, 1.44     1.02, 1.98     1.02, 1.85     1.02, 1.81     1.01, 2.08
+st05 weight (dB), phase (deg)   0.53, -0.22    0.49, 0.81     0.51, 1.27     0.50, 1.27     0.50, 1.26     0.49, 1.70
+st05 node C ref / att (fF)      47.4 / 45.9    78.5 / 74.8    77.9 / 72.6    73.9 / 68.5    73.5 / 68.2    71.4 / 64.5
+Core loss, reference (dB)       15.0           17.5           16.9           16.8           16.8           16.9
+Core phase step, 63 vs 0 (deg)  2.2            21.9           20.7           22.0           21.5           24.1
+Parasitic C in all (fF)         \-             2,425          1,986          1,902          1,900          1,923
+Size (µm)                       \-             1080.8 × 46.2  1081.2 × 46.2  1063.0 × 45.4  1063.0 × 52.6  924.5 × 53.7
+==============================  =============  =============  =============  =============  =============  ============
+
+Layout D is the one kept. It passes DRC and LVS
+(``signoff run signoff/atten_core.toml --only drc,lvs``). None of the targets
+for the drawn cells is met: the node capacitance is still 21 to 31 fF above
+the schematic in the reference state, the phase steps are 1.5 to 4.5 degrees
+too high, and the core loses 1.8 dB more than the schematic.
+
+6.11 Edge contacts in the switch stacks
+---------------------------------------
+
+A 31-finger shunt stack extracted alone coupled 13.9 fF from its inner node
+to each outer node. About 7.2 fF came from the metal1 strips of neighbouring
+diffusion strips, which faced each other over the whole 1.6 µm of their
+contacts (0.23 fF a pair), and 6.7 fF from the three metal2 bands, 0.38 µm
+wide and 0.25 µm apart, which crossed every strip. The generator places all
+contacts in the middle of a strip, so the contacts were cut to its minimum of
+20 % for the inner node, and a 0.6 µm contact of their own was painted near
+the upper edge of every d strip and the lower edge of every s strip, with
+narrow bands over each. The same stack then coupled 5.2 fF, and the series
+stack of the 8 dB cell 3.4 fF instead of 9.1 fF. The first try ended the
+bands 0.13 µm past the outer vias, which broke M2.c1 at 64 places, so the
+bands now run 0.2 µm past them.
+
+The 8 dB cell gained 0.17 dB of weight and lost 0.8 degrees of phase step
+(run B), but the phase step of every other cell rose by 0.2 to 0.6 degrees
+although every node lost capacitance. The phase step is not a monotonic
+function of the parasitic capacitance, so capacitance was cut where it was
+largest and each change measured.
+
+6.12 Shorter and narrower line tracks
+-------------------------------------
+
+The input track ran to the left edge of each half and the output track 2 µm
+past its last element, each over a shunt stack, for about 30 µm of metal4
+that no element needed. The coils are lumped models outside the core, so a
+port can be placed anywhere on its track. Each signal track now spans only its
+own pins and is 0.4 µm wide instead of 0.6 µm (run C), which took 3 to 4 fF
+from each 8 dB cell terminal. Gaps of 1.6 µm instead of 0.6 µm after every signal
+track (run D) cut the coupling between the input and output tracks of the
+8 dB cell from 1.41 fF to 1.12 fF and that of the 4 dB cell's tee node to its
+control from 2.2 fF to 1.1 fF. They gained little on the bench and cost 7 µm
+of height.
+
+6.13 Drain-source resistors in two rows, rejected
+-------------------------------------------------
+
+In the small stacks the drain-source resistors are far longer than the device
+(29 µm each for ng = 8), and the d and s bands ran out to the far ends of that
+row beside the inner band. Layout E placed the two resistors in two rows
+starting at the device, with only a thin inner wire out to the far ends. The
+0.5 dB cell's output lost 6 fF and the core shrank to 924.5 µm, but the d and
+s verticals grew by 1.9 µm, and every phase step rose (core 21.5 to 24.1
+degrees), so the change was reverted.
+
+6.14 Capacitance left on the line
+---------------------------------
+
+In layout D an 8 dB cell input terminal carries 15.7 fF: 6.9 fF to vss, 3.4 fF
+to the series stack's inner node, 1.6 fF to the MIM capacitor's bottom plate,
+1.1 fF to the output terminal and 0.8 fF to a gate. Extracted alone, one head
+of a 20.2 µm rppd carries 3.2 fF to the substrate and one head of a 14.2 µm
+rsil 2.2 fF. The kit's rppd and rsil models already hold the area and
+perimeter capacitance of the body and heads (their a and p parameters, with
+postsim = 0 as the leaves use them), so this part is counted twice in the
+extracted core. The 4 dB cell's tee node carries 15 fF to vss, most of it
+from such heads. The rest is metal fringe to the substrate, which the width of
+a wire barely changes, so a further gain needs shorter wiring, which the row
+of elements with tracks above it does not allow. Bringing the drawn cells to
+their schematic figures therefore needs the leaf sizes re-centred on the
+extracted core as well, which was not tried here.
