@@ -346,12 +346,12 @@ diffusion, and fingers next to an s strip form the second device, with a bus
 below. The generator contacts every strip over the middle 20 % of its width,
 which serves the inner node, since the drain-source resistors need it. Each d
 strip has a second contact, 0.6 µm long, near the upper edge, and each s strip
-one near the lower edge (section 6.10). The d, mid and s strips are joined by
+one near the lower edge (section 6.11). The d, mid and s strips are joined by
 three metal2 bands, 0.26 µm wide, across the device at the heights of their
-own contacts, and the four rppd resistors lie in two rows above it. Every stack instance has the same
-orientation, which ``tests/test_layout.py`` checks on the built GDS. The planted
-fault ``tests/faults/mirrored_half.patch`` places the n halves upside down, and
-that test fails on it (``signoff run signoff/atten_core.toml --only faults``).
+own contacts, and the four rppd resistors lie in two rows above it. Every
+stack instance has the same orientation, which ``tests/test_layout.py`` checks
+on the built GDS. The planted fault ``tests/faults/mirrored_half.patch`` places
+the n halves upside down, and that test fails on it (``signoff run signoff/atten_core.toml --only faults``).
 
 6.2 Size and extraction
 -----------------------
@@ -373,10 +373,9 @@ LVS                                    match
 =====================================  ==========================================
 
 The line nodes still carry three to five times the 4 fF estimate of the
-schematic. Sections 6.10 to 6.13 give where it sits and what was changed. The
-wire-load estimates in
-``spice/atten_core.spice`` were not changed, because the extracted core replaces
-them in the chain benches. The extracted netlist also holds one floating node at
+schematic. Sections 6.10 to 6.14 give what was changed and where it sits. The
+wire-load estimates in ``spice/atten_core.spice`` were not changed, because
+the extracted core replaces them in the chain benches. The extracted netlist also holds one floating node at
 the edge of every resistor body (188 in all), each with under 1 fF, which the
 sign-off ties to ground through 1e15 Ω.
 
@@ -427,7 +426,8 @@ coupled 11.1 fF from each line terminal to its inner node, and the core held
 coupling to 9.1 fF and the total to 2,425 fF, and the coil terminals went from
 15.3 to 33.4 fF to 14.2 to 32.8 fF. The first try left the three metal2 bands
 0.21 µm apart, which broke M2.e (0.24 µm between wide lines over a parallel run
-of more than 1 µm) at 4 places. The bands are now 0.25 µm apart.
+of more than 1 µm) at 4 places. The bands are now 0.25 µm apart. The edge contacts
+of section 6.11 later replaced this scheme.
 
 6.7 LVS with the parameterized stack
 ------------------------------------
@@ -526,13 +526,14 @@ largest and each change measured.
 The input track ran to the left edge of each half and the output track 2 µm
 past its last element, each over a shunt stack, for about 30 µm of metal4
 that no element needed. The coils are lumped models outside the core, so a
-port can be placed anywhere on its track. Each signal track now spans only its
-own pins and is 0.4 µm wide instead of 0.6 µm (run C), which took 3 to 4 fF
-from each 8 dB cell terminal. Gaps of 1.6 µm instead of 0.6 µm after every signal
-track (run D) cut the coupling between the input and output tracks of the
-8 dB cell from 1.41 fF to 1.12 fF and that of the 4 dB cell's tee node to its
-control from 2.2 fF to 1.1 fF. They gained little on the bench and cost 7 µm
-of height.
+port can be placed anywhere on its track. The input and output tracks now
+span only their own pins and are 0.4 µm wide instead of 0.6 µm (run C), which
+took 3 to 4 fF from each 8 dB cell terminal. In run D the tracks of the inner
+nodes are 0.4 µm wide as well, and every signal track is followed by a gap of
+1.6 µm instead of 0.6 µm. That cut the coupling between the input and output
+tracks of the 8 dB cell from 1.41 fF to 1.12 fF and that of the 4 dB cell's
+tee node to its control from 2.2 fF to 1.1 fF, but gained little on the bench
+and cost 7 µm of height.
 
 6.13 Drain-source resistors in two rows, rejected
 -------------------------------------------------
