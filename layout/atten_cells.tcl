@@ -200,11 +200,11 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     foreach {fingerset sign} [list $g1 1 $g2 -1] {
         foreach xf $fingerset {
             set y1 [expr {$sign * $h}]
-            set y2 [expr {$sign * ($h + 0.76)}]
+            set y2 [expr {$sign * ($h + 0.66)}]
             rect poly [expr {$xf - 0.065}] [expr {min($y1, $y2)}] [expr {$xf + 0.065}] [expr {max($y1, $y2)}]
         }
         set ya [expr {$sign * ($h + 0.36)}]
-        set yb [expr {$sign * ($h + 0.76)}]
+        set yb [expr {$sign * ($h + 0.66)}]
         rect poly [expr {[lindex $fingerset 0] - 0.16}] [expr {min($ya, $yb)}] \
                   [expr {[lindex $fingerset end] + 0.16}] [expr {max($ya, $yb)}]
     }
@@ -233,7 +233,7 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     }
 
     # resistor rows: g1 R1 g R2 g2, then d R3 mid R4 s
-    set rowg [expr {$h + 0.76 + 0.8 + 0.25}]
+    set rowg [expr {$h + 0.66 + 0.8 + 0.25}]
     set rowd [expr {$rowg + 1.2}]
     set lenr(g) [expr {$lgate + 0.86}]
     set lenr(d) [expr {$lds + 0.86}]
@@ -270,7 +270,7 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     # gate straps on metal1, out to their verticals
     foreach {net sign} {g1 1 g2 -1} {
         set fingerset [expr {$sign > 0 ? $g1 : $g2}]
-        set yc [expr {$sign * ($h + 0.56)}]
+        set yc [expr {$sign * ($h + 0.51)}]
         foreach xf $fingerset { cut pc $xf $yc 0.16 0.16 }
         set xa [expr {min([lindex $fingerset 0] - 0.1, $x($net) - 0.2)}]
         set xb [expr {max([lindex $fingerset end] + 0.1, $x($net) + 0.2)}]
@@ -298,7 +298,7 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     rect metal3 [expr {$x(g) - 0.2}] [expr {$rowg - 0.2}] [expr {$x(g) + 0.2}] $ytop
 
     # substrate tie under the device
-    set yt [expr {-$h - 1.56}]
+    set yt [expr {-$h - 2.0}]
     rect ptap [expr {$x(vss) - 0.4}] [expr {$yt - 0.3}] [expr {$xd}] [expr {$yt + 0.3}]
     rect ptapc [expr {$x(vss) - 0.25}] [expr {$yt - 0.08}] [expr {$xd - 0.15}] [expr {$yt + 0.08}]
     rect metal1 [expr {$x(vss) - 0.3}] [expr {$yt - 0.2}] [expr {$xd - 0.1}] [expr {$yt + 0.2}]
