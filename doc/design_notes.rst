@@ -366,14 +366,14 @@ Size                                   1063.0 µm × 52.6 µm
 Area (sign-off figure)                 56,139 µm²
 sg13_lv_nmos instances                 1,452 fingers (68 devices)
 rppd, rsil, cap_cmim                   180, 8, 26
-Parasitic capacitors                   1,772, 1,900 fF in all
-Capacitance on each coil terminal      10.4 to 22.0 fF
+Parasitic capacitors                   1,771, 1,879 fF in all
+Capacitance on each coil terminal      10.4 to 22.1 fF
 DRC errors                             0
 LVS                                    match
 =====================================  ==========================================
 
 The line nodes still carry three to five times the 4 fF estimate of the
-schematic. Sections 6.10 to 6.14 give what was changed and where it sits. The
+schematic. Sections 6.10 to 6.16 give what was changed and where it sits. The
 wire-load estimates in ``spice/atten_core.spice`` were not changed, because
 the extracted core replaces them in the chain benches. The extracted netlist also holds one floating node at
 the edge of every resistor body (188 in all), each with under 1 fF, which the
@@ -471,32 +471,33 @@ is the layout of section 6.9 drawn again from these netlists. The following
 table gives the figures; the 8 dB cell is given as the range over its three
 places in the line.
 
-==============================  =============  =============  =============  =============  =============  ============
-Figure (tt)                     Schematic      A: before      B: contacts    C: tracks      D: gaps        E: two rows
-==============================  =============  =============  =============  =============  =============  ============
-pi8 weight (dB)                 7.95 to 8.01   7.47 to 7.51   7.64 to 7.70   7.62 to 7.67   7.62 to 7.67   7.59 to 7.64
-pi8 phase step (deg)            -0.15 to 0.03  4.77 to 5.07   3.95 to 4.24   4.25 to 4.53   4.09 to 4.38   4.52 to 4.84
-pi8 node C ref / att (fF)       78.1 / 62.7    105 / 82.3     102 / 79.0     99.4 / 75.7    99.6 / 75.7    101 / 76.1
-pi8 loss, reference (dB)        3.23 to 3.25   3.85 to 3.88   3.66 to 3.68   3.63 to 3.65   3.63 to 3.65   3.67 to 3.68
-t4 weight (dB)                  4.00           3.58           3.65           3.66           3.66           3.63
-t4 phase step (deg)             1.83           4.79           5.26           5.22           5.21           5.50
-t4 node C ref / att (fF)        75.9 / 54.0    111 / 77.4     110 / 74.3     108 / 72.7     107 / 72.7     109 / 73.0
-t2 weight (dB)                  1.98           1.74           1.79           1.80           1.80           1.79
-t2 phase step (deg)             0.31           3.22           3.41           3.36           3.36           3.63
-st1 weight (dB), phase (deg)    1.09, -0.26    1.00, 1.44     1.02, 1.98     1.02, 1.85     1.02, 1.81     1.01, 2.08
-st05 weight (dB), phase (deg)   0.53, -0.22    0.49, 0.81     0.51, 1.27     0.50, 1.27     0.50, 1.26     0.49, 1.70
-st05 node C ref / att (fF)      47.4 / 45.9    78.5 / 74.8    77.9 / 72.6    73.9 / 68.5    73.5 / 68.2    71.4 / 64.5
-Core loss, reference (dB)       15.0           17.5           16.9           16.8           16.8           16.9
-Core phase step, 63 vs 0 (deg)  2.2            21.9           20.7           22.0           21.5           24.1
-Parasitic C in all (fF)         \-             2,425          1,986          1,902          1,900          1,923
-Size (µm)                       \-             1080.8 × 46.2  1081.2 × 46.2  1063.0 × 45.4  1063.0 × 52.6  924.5 × 53.7
-==============================  =============  =============  =============  =============  =============  ============
+==============================  =============  =============  =============  =============  =============  ============  =============
+Figure (tt)                     Schematic      A: before      B: contacts    C: tracks      D: gaps        E: two rows   F: gate buses
+==============================  =============  =============  =============  =============  =============  ============  =============
+pi8 weight (dB)                 7.95 to 8.01   7.47 to 7.51   7.64 to 7.70   7.62 to 7.67   7.62 to 7.67   7.59 to 7.64  7.62 to 7.68
+pi8 phase step (deg)            -0.15 to 0.03  4.77 to 5.07   3.95 to 4.24   4.25 to 4.53   4.09 to 4.38   4.52 to 4.84  3.98 to 4.26
+pi8 node C ref / att (fF)       78.1 / 62.7    105 / 82.3     102 / 79.0     99.4 / 75.7    99.6 / 75.7    101 / 76.1    99.3 / 75.7
+pi8 loss, reference (dB)        3.23 to 3.25   3.85 to 3.88   3.66 to 3.68   3.63 to 3.65   3.63 to 3.65   3.67 to 3.68  3.63 to 3.65
+t4 weight (dB)                  4.00           3.58           3.65           3.66           3.66           3.63          3.67
+t4 phase step (deg)             1.83           4.79           5.26           5.22           5.21           5.50          5.08
+t4 node C ref / att (fF)        75.9 / 54.0    111 / 77.4     110 / 74.3     108 / 72.7     107 / 72.7     109 / 73.0    107 / 72.6
+t2 weight (dB)                  1.98           1.74           1.79           1.80           1.80           1.79          1.80
+t2 phase step (deg)             0.31           3.22           3.41           3.36           3.36           3.63          3.30
+st1 weight (dB), phase (deg)    1.09, -0.26    1.00, 1.44     1.02, 1.98     1.02, 1.85     1.02, 1.81     1.01, 2.08    1.02, 1.72
+st05 weight (dB), phase (deg)   0.53, -0.22    0.49, 0.81     0.51, 1.27     0.50, 1.27     0.50, 1.26     0.49, 1.70    0.50, 1.22
+st05 node C ref / att (fF)      47.4 / 45.9    78.5 / 74.8    77.9 / 72.6    73.9 / 68.5    73.5 / 68.2    71.4 / 64.5   73.4 / 68.2
+Core loss, reference (dB)       15.0           17.5           16.9           16.8           16.8           16.9          16.8
+Core phase step, 63 vs 0 (deg)  2.2            21.9           20.7           22.0           21.5           24.1          20.8
+Parasitic C in all (fF)         \-             2,425          1,986          1,902          1,900          1,923         1,879
+Size (µm)                       \-             1080.8 × 46.2  1081.2 × 46.2  1063.0 × 45.4  1063.0 × 52.6  924.5 × 53.7  1063.0 × 52.6
+==============================  =============  =============  =============  =============  =============  ============  =============
 
-Layout D is the one kept. It passes DRC and LVS
+Layout F is the one kept. It passes DRC and LVS
 (``signoff run signoff/atten_core.toml --only drc,lvs``). None of the targets
 for the drawn cells is met: the node capacitance is still 21 to 31 fF above
-the schematic in the reference state, the phase steps are 1.5 to 4.5 degrees
-too high, and the core loses 1.8 dB more than the schematic.
+the schematic in the reference state, the phase steps are 1.4 to 4.3 degrees
+too high, the weights 0.2 to 0.4 dB too low, and the core loses 1.8 dB more
+than the schematic.
 
 6.11 Edge contacts in the switch stacks
 ---------------------------------------
@@ -546,19 +547,60 @@ starting at the device, with only a thin inner wire out to the far ends. The
 s verticals grew by 1.9 µm, and every phase step rose (core 21.5 to 24.1
 degrees), so the change was reverted.
 
-6.14 Capacitance left on the line
+6.14 Gate buses of the switch stacks
+------------------------------------
+
+A test of section 6.15 showed that the capacitance from the series stacks'
+gate nodes to vss sets much of the phase step. In the 20-finger series stack
+each gate node carried 4.3 and 4.9 fF to vss, mostly from its poly bus over
+the field. The buses were narrowed from 0.4 µm to 0.3 µm, with the fingers
+ending 0.1 µm sooner, and the substrate tie was moved 0.44 µm further from the
+lower bus, which left 4.1 and 4.4 fF (layout F). The bus cannot start closer
+to the diffusion, because the poly end caps that the generator draws on the
+other device's fingers reach 0.18 µm beyond it, and a bus 0.26 µm from the
+diffusion broke Gat.b at 1,384 places. The phase steps fell by 0.1 to 0.15
+degrees.
+
+6.15 Which capacitance sets the phase step
+------------------------------------------
+
+The bench's deck was cut to the fixture of one cell in its line section and
+run with ngspice on the extraction of layout D, with one class of extracted
+capacitors on that cell's nodes removed at a time. The following table gives
+the result at 27 GHz.
+
+============================================  =================  =================
+Capacitors removed                            pi8 weight, step   t4 weight, step
+============================================  =================  =================
+None (as extracted)                           7.65 dB, 4.23°     3.66 dB, 5.21°
+Line nodes to vss                             7.70 dB, 4.04°     3.81 dB, 4.77°
+Series stack gate nodes to vss                7.71 dB, 2.59°     3.75 dB, 3.48°
+Every gate node to vss                        7.78 dB, 2.16°     3.78 dB, 3.32°
+Every capacitor on a shunt stack's own nodes  7.88 dB, 2.70°     3.85 dB, 4.18°
+Every capacitor on the cell's nodes           8.13 dB, -1.75°    4.07 dB, 1.42°
+============================================  =================  =================
+
+The capacitance from the line to vss sets most of the extra loss but little of
+the phase step. The gate nodes, which float behind their gate resistors, and
+the inner nodes of the shunt stacks set most of the phase step and of the lost
+weight. With no wiring capacitance at all, the drawn devices alone give
+-1.75 degrees on the 8 dB cell, against 0.03 degrees in the schematic.
+
+6.16 Capacitance left on the line
 ---------------------------------
 
-In layout D an 8 dB cell input terminal carries 15.7 fF: 6.9 fF to vss, 3.4 fF
+In layout F an 8 dB cell input terminal carries 15.8 fF: 6.9 fF to vss, 3.4 fF
 to the series stack's inner node, 1.6 fF to the MIM capacitor's bottom plate,
-1.1 fF to the output terminal and 0.8 fF to a gate. Extracted alone, one head
+1.1 fF to the output terminal and 0.9 fF to a gate. Extracted alone, one head
 of a 20.2 µm rppd carries 3.2 fF to the substrate and one head of a 14.2 µm
 rsil 2.2 fF. The kit's rppd and rsil models already hold the area and
 perimeter capacitance of the body and heads (their a and p parameters, with
-postsim = 0 as the leaves use them), so this part is counted twice in the
+postsim left at 0 as in the leaves), so this part is counted twice in the
 extracted core. The 4 dB cell's tee node carries 15 fF to vss, most of it
 from such heads. The rest is metal fringe to the substrate, which the width of
 a wire barely changes, so a further gain needs shorter wiring, which the row
-of elements with tracks above it does not allow. Bringing the drawn cells to
-their schematic figures therefore needs the leaf sizes re-centred on the
+of elements with tracks above it does not allow. The phase step depends most
+on the gate nodes' capacitance to vss (section 6.15), and that comes from the
+poly buses that a device of 14 to 62 fingers needs. Bringing the drawn cells
+to their schematic figures therefore needs the leaf sizes re-centred on the
 extracted core as well, which was not tried here.
