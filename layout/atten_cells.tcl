@@ -267,13 +267,19 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     }
     set ytop [expr {$rowd + 0.85}]
 
-    # gate straps on metal1, out to their verticals
+    # Gate contacts only on the two fingers nearest the vertical: the poly bus
+    # joins the rest, and a full metal1 strap would add its fringe to the gate
+    # node, which floats behind the gate resistor.
     foreach {net sign} {g1 1 g2 -1} {
         set fingerset [expr {$sign > 0 ? $g1 : $g2}]
         set yc [expr {$sign * ($h + 0.51)}]
-        foreach xf $fingerset { cut pc $xf $yc 0.16 0.16 }
-        set xa [expr {min([lindex $fingerset 0] - 0.1, $x($net) - 0.2)}]
-        set xb [expr {max([lindex $fingerset end] + 0.1, $x($net) + 0.2)}]
+        set near {}
+        foreach xf $fingerset { lappend near [list [expr {abs($xf - $x($net))}] $xf] }
+        set contacted {}
+        foreach item [lrange [lsort -real -index 0 $near] 0 1] { lappend contacted [lindex $item 1] }
+        foreach xf $contacted { cut pc $xf $yc 0.16 0.16 }
+        set xa [expr {min([tcl::mathfunc::min {*}$contacted] - 0.1, $x($net) - 0.2)}]
+        set xb [expr {max([tcl::mathfunc::max {*}$contacted] + 0.1, $x($net) + 0.2)}]
         rect metal1 $xa [expr {$yc - 0.16}] $xb [expr {$yc + 0.16}]
         stack13 $x($net) $yc
         rect metal3 [expr {$x($net) - 0.2}] [expr {min($yc, $rowg) - 0.2}] \
