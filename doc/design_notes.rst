@@ -366,8 +366,8 @@ Size                                   1063.0 µm × 52.6 µm
 Area (sign-off figure)                 56,139 µm²
 sg13_lv_nmos instances                 1,452 fingers (68 devices)
 rppd, rsil, cap_cmim                   180, 8, 26
-Parasitic capacitors                   1,771, 1,879 fF in all
-Capacitance on each coil terminal      10.4 to 22.1 fF
+Parasitic capacitors                   1,789, 1,773 fF in all
+Capacitance on each coil terminal      10.3 to 22.0 fF
 DRC errors                             0
 LVS                                    match
 =====================================  ==========================================
@@ -471,32 +471,32 @@ is the layout of section 6.9 drawn again from these netlists. The following
 table gives the figures; the 8 dB cell is given as the range over its three
 places in the line.
 
-==============================  =============  =============  =============  =============  =============  ============  =============
-Figure (tt)                     Schematic      A: before      B: contacts    C: tracks      D: gaps        E: two rows   F: gate buses
-==============================  =============  =============  =============  =============  =============  ============  =============
-pi8 weight (dB)                 7.95 to 8.01   7.47 to 7.51   7.64 to 7.70   7.62 to 7.67   7.62 to 7.67   7.59 to 7.64  7.62 to 7.68
-pi8 phase step (deg)            -0.15 to 0.03  4.77 to 5.07   3.95 to 4.24   4.25 to 4.53   4.09 to 4.38   4.52 to 4.84  3.98 to 4.26
-pi8 node C ref / att (fF)       78.1 / 62.7    105 / 82.3     102 / 79.0     99.4 / 75.7    99.6 / 75.7    101 / 76.1    99.3 / 75.7
-pi8 loss, reference (dB)        3.23 to 3.25   3.85 to 3.88   3.66 to 3.68   3.63 to 3.65   3.63 to 3.65   3.67 to 3.68  3.63 to 3.65
-t4 weight (dB)                  4.00           3.58           3.65           3.66           3.66           3.63          3.67
-t4 phase step (deg)             1.83           4.79           5.26           5.22           5.21           5.50          5.08
-t4 node C ref / att (fF)        75.9 / 54.0    111 / 77.4     110 / 74.3     108 / 72.7     107 / 72.7     109 / 73.0    107 / 72.6
-t2 weight (dB)                  1.98           1.74           1.79           1.80           1.80           1.79          1.80
-t2 phase step (deg)             0.31           3.22           3.41           3.36           3.36           3.63          3.30
-st1 weight (dB), phase (deg)    1.09, -0.26    1.00, 1.44     1.02, 1.98     1.02, 1.85     1.02, 1.81     1.01, 2.08    1.02, 1.72
-st05 weight (dB), phase (deg)   0.53, -0.22    0.49, 0.81     0.51, 1.27     0.50, 1.27     0.50, 1.26     0.49, 1.70    0.50, 1.22
-st05 node C ref / att (fF)      47.4 / 45.9    78.5 / 74.8    77.9 / 72.6    73.9 / 68.5    73.5 / 68.2    71.4 / 64.5   73.4 / 68.2
-Core loss, reference (dB)       15.0           17.5           16.9           16.8           16.8           16.9          16.8
-Core phase step, 63 vs 0 (deg)  2.2            21.9           20.7           22.0           21.5           24.1          20.8
-Parasitic C in all (fF)         \-             2,425          1,986          1,902          1,900          1,923         1,879
-Size (µm)                       \-             1080.8 × 46.2  1081.2 × 46.2  1063.0 × 45.4  1063.0 × 52.6  924.5 × 53.7  1063.0 × 52.6
-==============================  =============  =============  =============  =============  =============  ============  =============
+==============================  =============  =============  =============  =============  =============  ============  =============  =============
+Figure (tt)                     Schematic      A: before      B: contacts    C: tracks      D: gaps        E: two rows   F: gate buses  G: contacts
+==============================  =============  =============  =============  =============  =============  ============  =============  =============
+pi8 weight (dB)                 7.95 to 8.01   7.47 to 7.51   7.64 to 7.70   7.62 to 7.67   7.62 to 7.67   7.59 to 7.64  7.62 to 7.68   7.65 to 7.70
+pi8 phase step (deg)            -0.15 to 0.03  4.77 to 5.07   3.95 to 4.24   4.25 to 4.53   4.09 to 4.38   4.52 to 4.84  3.98 to 4.26   3.63 to 3.88
+pi8 node C ref / att (fF)       78.1 / 62.7    105 / 82.3     102 / 79.0     99.4 / 75.7    99.6 / 75.7    101 / 76.1    99.3 / 75.7    98.4 / 75.4
+pi8 loss, reference (dB)        3.23 to 3.25   3.85 to 3.88   3.66 to 3.68   3.63 to 3.65   3.63 to 3.65   3.67 to 3.68  3.63 to 3.65   3.61 to 3.63
+t4 weight (dB)                  4.00           3.58           3.65           3.66           3.66           3.63          3.67           3.68
+t4 phase step (deg)             1.83           4.79           5.26           5.22           5.21           5.50          5.08           4.84
+t4 node C ref / att (fF)        75.9 / 54.0    111 / 77.4     110 / 74.3     108 / 72.7     107 / 72.7     109 / 73.0    107 / 72.6     106 / 72.3
+t2 weight (dB)                  1.98           1.74           1.79           1.80           1.80           1.79          1.80           1.81
+t2 phase step (deg)             0.31           3.22           3.41           3.36           3.36           3.63          3.30           3.19
+st1 weight (dB), phase (deg)    1.09, -0.26    1.00, 1.44     1.02, 1.98     1.02, 1.85     1.02, 1.81     1.01, 2.08    1.02, 1.72     1.03, 1.60
+st05 weight (dB), phase (deg)   0.53, -0.22    0.49, 0.81     0.51, 1.27     0.50, 1.27     0.50, 1.26     0.49, 1.70    0.50, 1.22     0.50, 1.16
+st05 node C ref / att (fF)      47.4 / 45.9    78.5 / 74.8    77.9 / 72.6    73.9 / 68.5    73.5 / 68.2    71.4 / 64.5   73.4 / 68.2    73.1 / 68.1
+Core loss, reference (dB)       15.0           17.5           16.9           16.8           16.8           16.9          16.8           16.7
+Core phase step, 63 vs 0 (deg)  2.2            21.9           20.7           22.0           21.5           24.1          20.8           19.3
+Parasitic C in all (fF)         \-             2,425          1,986          1,902          1,900          1,923         1,879          1,773
+Size (µm)                       \-             1080.8 × 46.2  1081.2 × 46.2  1063.0 × 45.4  1063.0 × 52.6  924.5 × 53.7  1063.0 × 52.6  1063.0 × 52.6
+==============================  =============  =============  =============  =============  =============  ============  =============  =============
 
-Layout F is the one kept. It passes DRC and LVS
+Layout G is the one kept. It passes DRC and LVS
 (``signoff run signoff/atten_core.toml --only drc,lvs``). None of the targets
-for the drawn cells is met: the node capacitance is still 21 to 31 fF above
-the schematic in the reference state, the phase steps are 1.4 to 4.3 degrees
-too high, the weights 0.2 to 0.4 dB too low, and the core loses 1.8 dB more
+for the drawn cells is met: the node capacitance is still 20 to 30 fF above
+the schematic in the reference state, the phase steps are 1.4 to 3.9 degrees
+too high, the weights 0.03 to 0.32 dB too low, and the core loses 1.7 dB more
 than the schematic.
 
 6.11 Edge contacts in the switch stacks
@@ -561,6 +561,15 @@ other device's fingers reach 0.18 µm beyond it, and a bus 0.26 µm from the
 diffusion broke Gat.b at 1,384 places. The phase steps fell by 0.1 to 0.15
 degrees.
 
+The metal1 strap that ran along each bus over every finger's contact added
+its fringe to the gate node. Each bus is now contacted on the two fingers
+nearest its vertical only, and the poly joins the rest. Its resistance end to
+end, about 0.5 kΩ for 20 fingers at the 7 Ω per square of silicided poly,
+adds little to the 2 kΩ gate resistor of such a stack, and the gate carries
+no current. The series stack's gate nodes fell to 3.4 and 3.6 fF, and the
+phase steps by 0.1 to 0.5 degrees (layout G). What is left is mostly the
+fringe of the poly bus, which the finger count sets.
+
 6.15 Which capacitance sets the phase step
 ------------------------------------------
 
@@ -589,9 +598,9 @@ weight. With no wiring capacitance at all, the drawn devices alone give
 6.16 Capacitance left on the line
 ---------------------------------
 
-In layout F an 8 dB cell input terminal carries 15.8 fF: 6.9 fF to vss, 3.4 fF
+In layout G an 8 dB cell input terminal carries 15.5 fF: 7.1 fF to vss, 3.4 fF
 to the series stack's inner node, 1.6 fF to the MIM capacitor's bottom plate,
-1.1 fF to the output terminal and 0.9 fF to a gate. Extracted alone, one head
+1.1 fF to the output terminal and 0.5 fF to a gate. Extracted alone, one head
 of a 20.2 µm rppd carries 3.2 fF to the substrate and one head of a 14.2 µm
 rsil 2.2 fF. The kit's rppd and rsil models already hold the area and
 perimeter capacitance of the body and heads (their a and p parameters, with
