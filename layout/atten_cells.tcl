@@ -169,9 +169,10 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     set name [string map {. p} "swstack_w${w}_ng${ng}"]
     if {[dict exists $stack_pins $name]} { return $name }
 
-    # The generator's contacts, short and centred, serve the inner node. The
-    # d and s strips get a second contact of their own near the top and the
-    # bottom edge, so no two nets' metal1 face each other over the full width.
+    # The generator's contacts, short and centred, serve the inner node only.
+    # The device is flattened, and the d and s strips trade their centre
+    # contact for one near the top or the bottom edge, so no two nets' metal1
+    # face each other across a finger.
     set coverage 0.2
     set pitch 0.51
     set fingers [expr {2 * $ng}]
@@ -188,6 +189,10 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     select clear; select cell mos
     if {$cx > 0} { move w [s $cx]um }
     if {$cy > 0} { move s [s $cy]um }
+    select clear
+    flatten -doinplace mos
+    select top cell
+    erase labels
     select clear
 
     # gate buses
@@ -224,6 +229,11 @@ proc draw_swstack {w ng lgate lds wgate wds} {
         set xk [expr {($k - $ng) * $pitch}]
         if {$k % 2 == 1} { set net mid } elseif {$k % 4 == 0} { set net d } else { set net s }
         if {$net ne "mid"} {
+            box values [s [expr {$xk - 0.08}]]um [s [expr {-$centre}]]um [s [expr {$xk + 0.08}]]um [s $centre]um
+            erase ndiffc
+            paint ndiff
+            box values [s [expr {$xk - 0.14}]]um [s [expr {-$centre - 0.01}]]um [s [expr {$xk + 0.14}]]um [s [expr {$centre + 0.01}]]um
+            erase metal1
             set ya [expr {$band($net) - $length / 2.0}]
             set yb [expr {$band($net) + $length / 2.0}]
             rect ndiffc [expr {$xk - 0.08}] $ya [expr {$xk + 0.08}] $yb
