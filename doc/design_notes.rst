@@ -311,6 +311,12 @@ and two of eight exceed the 0.5 dB limit. The nominal slow_cold error of
 8 and 16 dB bits heavy at 0 °C), so it needs a retune of the cells at
 slow_cold. The row stays on the pending list.
 
+A second attempt enlarged the replica devices of the drive rail (section
+4.10). With the cells unchanged, eight samples of ``sparams`` at slow_cold
+(``signoff sim``, schematic) gave 0.387 to 0.508 dB (sigma 0.043 dB) around a
+nominal 0.442 dB, so one sample still exceeds 0.5 dB. The spread narrowed from
+0.21 to 0.12 dB, and the nominal error is now the larger share.
+
 5.3 Reference gain at the slow corners
 --------------------------------------
 
