@@ -66,7 +66,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Longer runs outside CI
 # ---------------------------------------------------------------------------
-.PHONY: mismatch crossed
+.PHONY: mismatch crossed compare-extraction
 
 # 32 fixed-seed samples of the chain at slow_cold and tt
 mismatch: netlists
@@ -78,3 +78,10 @@ CROSSED := fast_hot_low,ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ff_wcs_hot
 crossed: netlists
 	set -o pipefail; signoff sim corners/crossed.toml amp stability ron loop drive cells --corner $(CROSSED) \
 	  --samples 0 --out build/signoff/crossed | tee build/crossed.log
+
+# the core bench on Magic's netlist, every finger apart, against the merged copy
+compare-extraction: extracted
+	set -o pipefail; signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
+	  -D core_netlist=build/extracted/atten_cells.spice --out build/signoff/compare-magic | tee build/compare-magic.log
+	set -o pipefail; signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
+	  --out build/signoff/compare-merged | tee build/compare-merged.log

@@ -2,9 +2,10 @@
 # ---------------------------------------------------------------------------
 # runtimes.py  time of each bench run against its budget
 # ---------------------------------------------------------------------------
-# A run's time is taken from its folder: the deck is written as it starts and
-# the log last written as it ends. Each ngspice run has one thread, so on an
-# unloaded core this is its CPU time. Budgets are the design plan's.
+# A run's time is taken from its folder: the deck (or a command bench's
+# header) is written as it starts and the log last written as it ends. Each
+# ngspice run has one thread, so on an unloaded core this is its CPU time.
+# Budgets are the design plan's.
 import sys
 from pathlib import Path
 
@@ -20,13 +21,13 @@ BUDGET_S = {
 
 
 def main(folder):
-    runs = sorted(Path(folder).glob("spec/*/*/run.sp"))
+    runs = [(deck, deck.with_name("run.log")) for deck in Path(folder).glob("spec/*/*/run.sp")]
+    runs += [(header, header.with_name("command.log")) for header in Path(folder).glob("spec/*/*/header.spice")]
     if not runs:
         print(f"runtimes: no runs under {folder}/spec", file=sys.stderr)
         return 1
     worst = {}
-    for deck in runs:
-        log = deck.with_name("run.log")
+    for deck, log in sorted(runs):
         if not log.exists():
             print(f"runtimes: {log} is missing", file=sys.stderr)
             return 1
