@@ -53,7 +53,7 @@ test:
 
 signoff: netlists layout extracted
 	@for config in $(CONFIGS); do echo "---- signoff run $$config ----"; signoff run $$config || exit 1; done
-	@echo "---- bench run times ----"; $(PYTHON) benches/runtimes.py build/signoff/fenstep
+	@echo "---- bench run times ----"; for run in fenstep atten_core; do $(PYTHON) benches/runtimes.py build/signoff/$$run || exit 1; done
 
 pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending
