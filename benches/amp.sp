@@ -57,7 +57,8 @@ let sdd22 = (s_3_3 - s_3_4 - s_4_3 + s_4_4)/2
 let gain  = db(sdd21)
 let rl_in  = -db(sdd11)
 let rl_out = -db(sdd22)
-let zin    = 50*(1 + sdd11)/(1 - sdd11)
+* Sdd is referred to 100 ohm, twice the single-ended port.
+let zin    = 100*(1 + sdd11)/(1 - sdd11)
 
 let da_gain     = gain[12]
 let da_rl_in    = vecmin(rl_in)

@@ -15,7 +15,7 @@ C {iopin.sym} -300 160 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vb}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ve}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {One emitter at 0.5 mA, the pair's density} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=1e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -34,9 +34,13 @@ C {lab_pin.sym} 20 300 0 1 {name=l12 lab=vss}
 T {Widlar branch for the 50 uA ib sink} 60 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R2 w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 270 0 0 {name=l13 lab=ie}
-C {lab_pin.sym} 300 330 0 0 {name=l14 lab=vss}
-T {1.5 kohm drops the 60 mV of a 10:1 current ratio} 360 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 330 0 0 {name=l14 lab=ve}
+T {1.5 kohm drops the 60 mV of a 10:1 current ratio, returned to ve so ib ignores Rref} 360 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 600 330 0 0 {name=l16 lab=vss}
 T {Rail bypass next to the mirror} 660 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 900 0 0 0 {name=R3 w=2e-6 l=44.65e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -30 0 0 {name=l17 lab=ve}
+C {lab_pin.sym} 900 30 0 0 {name=l18 lab=vss}
+T {160 ohm rsil, about 80 mV against 85 mV across the pair's rppd tail. rsil rises 3100 ppm/K with VT, so the pair current rises about 9 % from 27 to 85 C and holds gm} 960 -20 0 0 0.2 0.2 {}
