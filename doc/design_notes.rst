@@ -183,6 +183,126 @@ Below the band the load coil shorts the collector, so mu is about 1/|S22|,
 set by the port shunt and the output capacitor. That caps the shunt near
 350 Ω with a 0.2 pF output capacitor.
 
+3.8 Gain at slow_hot held by damping
+------------------------------------
+
+The first cut gave 11.5 dB at tt but 9.2 dB at slow_hot, so the chain's
+reference gain was -7.0 dB there. More current alone bought little. With the
+old networks, raising iref from 0.5 to 0.6 and 0.7 mA raised the slow_hot gain
+only to 9.8 and 10.3 dB, while the fast_cold input return loss fell to 14.0 and
+12.7 dB and the amplifier drew 20.9 mW at fast_cold. Raising the cross
+capacitors from 2.1 fF to 4, 6, 8 and 10 fF with the old networks added 0.1 to
+0.3 dB at slow_hot, cost input return loss (12.5 dB at 10 fF) and pulled the
+common-mode mu at fast_cold down to 1.14 at 48 GHz. Both sweeps were scratch
+schematic runs of the amplifier bench circuit. The 104 Ω base shunt and 134 Ω
+load set the gain, and they could not rise while the common mode had no loss
+of its own.
+
+3.9 Common-mode tail and a bias that tracks temperature
+-------------------------------------------------------
+
+The emitters of the pair now share an 8 Ω rppd tail to vss, and the reference
+emitter in ``da_bias`` has a 160 Ω rsil to vss. The tail is a virtual ground
+in the differential mode, so it costs no differential gain, but it degenerates
+the common mode. Both resistors drop about 85 mV at tt, so the mirror ratio
+stays at 10. Because rsil rises by about 3100 ppm/K, close to VT, while the
+rppd tail is almost flat, the pair current rises with temperature. The
+``ib`` Widlar resistor now returns to the reference emitter, so ``ib`` keeps
+its old value within 1 % at all four corners.
+
+With the old networks and 2.1 fF cross capacitors, the tail alone moved the
+worst common-mode mu at fast_cold from 1.25 at 54 GHz to 1.34 at 9 GHz, where
+the output port shunt sets it (section 3.7), and the slow_hot gain from 9.2 to
+9.7 dB. With the final networks and no tail, the common mode was unstable:
+mu_cc was 0.72 at 20 GHz at fast_cold and 1.04 at tt. A 30 Ω resistor in the
+centre tap of the base coils, in place of the tail, made it worse (mu_cc below
+0 near 16 GHz at tt and fast_cold). A 4 Ω tail gave mu_cc of 1.26 at fast_cold
+and a 12 Ω tail 1.34, for 0.07 dB less gain at slow_hot and 40 mV less
+collector headroom. The 8 Ω tail was kept between the two. These were scratch
+schematic runs of the amplifier and stability circuits.
+
+3.10 Retune with full neutralization
+------------------------------------
+
+With the tail in place, the cross capacitors, both coils, the base shunt and
+series resistors, the input and output capacitors and the port shunt were
+searched together on the schematic at slow_hot and fast_cold. The search
+maximized the slow_hot gain with at least 16 dB of input return loss, 13.5 dB
+of output return loss and a mu of 1.27. It settled at 15.5 fF cross
+capacitors, about the pair's Cbc, which leaves the differential mode nearly
+unilateral. The load rose from 134 to 372 Ω with a 372 pH coil, the base shunt
+is 114 Ω with a 320 pH coil and a 5 Ω series rsil, the input capacitor is
+0.68 pF, the output capacitor 95 fF and the port shunt 175 Ω.
+
+The next table gives the amplifier at the four corners (``amp`` and
+``stability`` benches, schematic, runs ``/tmp/amp/v1_*``). Power is the
+amplifier's own supply, with the bias at 0.6 mW at tt.
+
+=========== ====== ======= ======= ====== ====== ======= =====
+Corner      Gain   RL in   RL out  mu dd  mu cc  Ic side Power
+            (dB)   (dB)    (dB)                  (mA)    (mW)
+=========== ====== ======= ======= ====== ====== ======= =====
+tt          14.48  16.4    14.2    1.67   1.35   5.27    12.65
+slow_hot    12.58  17.3    13.2    1.63   1.45   5.71    12.33
+slow_cold   13.72  16.1    12.8    1.60   1.35   5.00    10.80
+fast_cold   15.77  16.2    13.6    1.71   1.30   4.92    12.99
+=========== ====== ======= ======= ====== ====== ======= =====
+
+The lowest mu of each mode now sits at the top of the 100 GHz sweep. A scratch
+sweep to 250 GHz at the four corners found it still falling slowly, with no
+dip, and no lower than 1.21 (differential) and 1.27 (common mode) at 250 GHz.
+With the new networks the gain no longer follows the current: 4.6 % more
+current added only 0.07 dB at slow_hot.
+
+3.11 Amplifier compression
+--------------------------
+
+The higher load impedance and the tail's 85 mV take collector headroom. In a
+scratch transient of the amplifier alone at 27 GHz (50 Ω per side, 1 dB steps)
+the input P1dB at slow_hot fell from -5 dBm for the first cut to -10 dBm, and
+it is -12 dBm at tt. The output P1dB is about +1.5 dBm in both cases, against
++3 dBm before. Without the tail at the same slow_hot current the input P1dB was
+-7 dBm, and with a 4 Ω tail -9 dBm. No row holds the amplifier's own
+compression, and the attenuator row is judged at the core output.
+In the reference state the amplifier therefore compresses at about +5 to
++6 dBm at the chain input. The chain's ``compress`` bench (schematic) gave an
+attenuator input P1dB of 13.9 dBm in the reference state and 15.3 dBm in the
+maximum state at tt, and 13.1 and 14.3 dBm at slow_hot, so the amplifier does
+not move that row.
+
+3.12 Crossed corners
+--------------------
+
+The amplifier and stability benches were run once at each crossed corner of
+``corners/crossed.toml`` (schematic, runs ``/tmp/amp/v1x_*``), as the next table
+shows. Every figure meets its target. The amplifier holds no MOS, so
+fast_hot_low and ss_bcs_hot differ only in ``ib``. The lowest gain is at
+ff_wcs_hot, where the first cut gave 9.4 dB in a scratch run, and ``ib`` is
+within 1 % of the first cut's at each crossed corner.
+
+============= ====== ======= ======= ====== ====== ======= ======
+Corner        Gain   RL in   RL out  mu dd  mu cc  Ic side ib
+              (dB)   (dB)    (dB)                  (mA)    (µA)
+============= ====== ======= ======= ====== ====== ======= ======
+fast_hot_low  14.58  16.8    15.2    1.74   1.38   5.73    57.4
+ss_bcs_hot    14.58  16.8    15.2    1.74   1.38   5.73    57.4
+ss_bcs_cold   15.59  16.2    14.5    1.69   1.30   4.85    48.6
+ff_wcs_cold   13.93  15.9    12.8    1.61   1.34   5.05    45.1
+ff_wcs_hot    12.85  17.3    13.2    1.63   1.44   5.76    51.5
+============= ====== ======= ======= ====== ====== ======= ======
+
+3.13 Chain with the retuned amplifier
+-------------------------------------
+
+With today's attenuator core, the chain's ``sparams`` bench (schematic, no
+mismatch samples) gave a reference gain of -3.63 dB at slow_hot, against
+-6.96 dB before, and 1.10 dB at fast_cold. The output return loss was 13.0 dB
+at slow_hot and 13.6 dB at fast_cold. The RMS gain error was 0.28 and 0.26 dB
+and the RMS phase 2.5 and 4.2°. The ``power`` bench gave 13.79 mW at tt. The
+slow_hot reference gain meets the -4 dB limit but is 0.13 dB short of the
+-3.5 dB that leaves room for the drawn core's wiring, until the core loss
+falls.
+
 4. Drive rail and switch drivers
 ================================
 
