@@ -17,7 +17,7 @@ C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=21.22e-6 l=21.22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=bp}
-T {0.68 pF series arm of the input L match, 6 ohm at 27 GHz} 60 -20 0 0 0.2 0.2 {}
+T {0.68 pF series arm of the input match, 9 ohm at 27 GHz} 60 -20 0 0 0.2 0.2 {}
 C {coil.sym} 300 0 0 0 {name=x1 l=320p}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=bp}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=vb}
@@ -91,4 +91,4 @@ C {lab_pin.sym} 900 780 0 0 {name=l44 lab=basep}
 C {sg13g2_pr/rppd.sym} 1200 750 0 0 {name=R9 w=60e-6 l=1.571e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 720 0 0 {name=l45 lab=tail}
 C {lab_pin.sym} 1200 780 0 0 {name=l46 lab=vss}
-T {8 ohm rppd tail, common-mode loss that the differential mode does not see, 85 mV of the bias tilt} 1260 730 0 0 0.2 0.2 {}
+T {8 ohm tail loads only the common mode and drops 85 mV against the reference rsil in da_bias} 1260 730 0 0 0.2 0.2 {}
