@@ -294,14 +294,26 @@ ff_wcs_hot    12.85  17.3    13.2    1.63   1.44   5.76    51.5
 3.13 Chain with the retuned amplifier
 -------------------------------------
 
-With today's attenuator core, the chain's ``sparams`` bench (schematic, no
-mismatch samples) gave a reference gain of -3.63 dB at slow_hot, against
--6.96 dB before, and 1.10 dB at fast_cold. The output return loss was 13.0 dB
-at slow_hot and 13.6 dB at fast_cold. The RMS gain error was 0.28 and 0.26 dB
-and the RMS phase 2.5 and 4.2°. The ``power`` bench gave 13.79 mW at tt. The
-slow_hot reference gain meets the -4 dB limit but is 0.13 dB short of the
+The chain's ``sparams`` bench was run with today's attenuator core at each
+corner (schematic, no mismatch samples), and the next table gives its figures.
+The reference gain was -6.96 dB at slow_hot and -4.41 dB at slow_cold with the
+first cut.
+
+=========== ========= ======= ======= ========== =========
+Corner      Ref gain  RL in   RL out  Gain error Phase
+            (dB)      (dB)    (dB)    (dB RMS)   (° RMS)
+=========== ========= ======= ======= ========== =========
+tt          -0.75     19.1    14.0    0.22       2.3
+slow_hot    -3.63     19.6    13.0    0.28       2.5
+slow_cold   -1.74     19.5    12.6    0.48       2.2
+fast_cold   1.10      17.5    13.6    0.26       4.2
+=========== ========= ======= ======= ========== =========
+
+The slow_hot reference gain meets the -4 dB limit but is 0.13 dB short of the
 -3.5 dB that leaves room for the drawn core's wiring, until the core loss
-falls.
+falls. The nominal gain error at slow_cold rose from 0.46 to 0.48 dB with the
+new input match, which leaves less room for the mismatch row of section 5.2.
+The ``power`` bench gave 13.79 mW at tt.
 
 4. Drive rail and switch drivers
 ================================
