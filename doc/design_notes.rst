@@ -208,7 +208,12 @@ the common mode. Both resistors drop about 85 mV at tt, so the mirror ratio
 stays at 10. Because rsil rises by about 3100 ppm/K, close to VT, while the
 rppd tail is almost flat, the pair current rises with temperature. The
 ``ib`` Widlar resistor now returns to the reference emitter, so ``ib`` keeps
-its old value within 1 % at all four corners.
+its old value within 1 % at all four corners. Note that vb rose by about
+85 mV with the reference drop, so the Widlar device now sits at a Vce of
+0.35 V at slow_cold and 0.33 V at slow_hot (about 0.44 V before), below the
+0.4 V of the npn13G2 card's stated range. Its collector is held by the PMOS
+diode of ``ronbias``. Because ``ib`` did not move at any corner, it is not
+saturated, but it has no margin left for a lower ``ib`` node.
 
 With the old networks and 2.1 fF cross capacitors, the tail alone moved the
 worst common-mode mu at fast_cold from 1.25 at 54 GHz to 1.34 at 9 GHz, where
@@ -257,7 +262,9 @@ current added only 0.07 dB at slow_hot.
 3.11 Amplifier compression
 --------------------------
 
-The higher load impedance and the tail's 85 mV take collector headroom. In a
+The higher load impedance and the tail's 85 mV take collector headroom. At
+rest the collector sits 0.14 V above the base at slow_hot and 0.09 V at
+slow_cold. In a
 scratch transient of the amplifier alone at 27 GHz (50 Ω per side, 1 dB steps)
 the input P1dB at slow_hot fell from -5 dBm for the first cut to -10 dBm, and
 it is -12 dBm at tt. The output P1dB is about +1.5 dBm in both cases, against
