@@ -221,9 +221,9 @@ the output port shunt sets it (section 3.7), and the slow_hot gain from 9.2 to
 9.7 dB. With the final networks and no tail, the common mode was unstable:
 mu_cc was 0.72 at 20 GHz at fast_cold and 1.04 at tt. A 30 Ω resistor in the
 centre tap of the base coils, in place of the tail, made it worse (mu_cc below
-0 near 16 GHz at tt and fast_cold). A 4 Ω tail gave mu_cc of 1.26 at fast_cold
-and a 12 Ω tail 1.34, for 0.07 dB less gain at slow_hot and 40 mV less
-collector headroom. The 8 Ω tail was kept between the two. These were scratch
+0 near 16 GHz at tt and fast_cold). A 4 Ω tail gave mu_cc of 1.26 at
+fast_cold. A 12 Ω tail gave 1.34, but 0.07 dB less gain at slow_hot and 40 mV
+less collector headroom. The 8 Ω tail was kept between the two. These were scratch
 schematic runs of the amplifier and stability circuits.
 
 3.10 Retune with full neutralization
@@ -239,9 +239,9 @@ unilateral. The load rose from 134 to 372 Ω with a 372 pH coil, the base shunt
 is 114 Ω with a 320 pH coil and a 5 Ω series rsil, the input capacitor is
 0.68 pF, the output capacitor 95 fF and the port shunt 175 Ω.
 
-The next table gives the amplifier at the four corners (``amp`` and
-``stability`` benches, schematic, runs ``/tmp/amp/v1_*``). Power is the
-amplifier's own supply, with the bias at 0.6 mW at tt.
+The next table gives the amplifier at the four corners (``signoff sim`` of
+the ``amp`` and ``stability`` benches, schematic). Power is the amplifier's
+own supply, with the bias at 0.6 mW at tt.
 
 =========== ====== ======= ======= ====== ====== ======= =====
 Corner      Gain   RL in   RL out  mu dd  mu cc  Ic side Power
@@ -264,24 +264,24 @@ current added only 0.07 dB at slow_hot.
 
 The higher load impedance and the tail's 85 mV take collector headroom. At
 rest the collector sits 0.14 V above the base at slow_hot and 0.09 V at
-slow_cold. In a
-scratch transient of the amplifier alone at 27 GHz (50 Ω per side, 1 dB steps)
-the input P1dB at slow_hot fell from -5 dBm for the first cut to -10 dBm, and
-it is -12 dBm at tt. The output P1dB is about +1.5 dBm in both cases, against
-+3 dBm before. Without the tail at the same slow_hot current the input P1dB was
--7 dBm, and with a 4 Ω tail -9 dBm. No row holds the amplifier's own
-compression, and the attenuator row is judged at the core output.
-In the reference state the amplifier therefore compresses at about +5 to
-+6 dBm at the chain input. The chain's ``compress`` bench (schematic) gave an
-attenuator input P1dB of 13.9 dBm in the reference state and 15.3 dBm in the
-maximum state at tt, and 13.1 and 14.3 dBm at slow_hot, so the amplifier does
-not move that row.
+slow_cold, against 0.26 and 0.18 V for the first cut. In a scratch transient
+of the amplifier alone at 27 GHz (50 Ω per side, 1 dB steps) the input P1dB
+at slow_hot fell from -5 dBm for the first cut to -10 dBm, and it is -12 dBm
+at tt. The output P1dB is about +1.5 dBm at both corners, against +3 dBm
+before. Without the tail, with iref raised for about the same slow_hot
+current, the input P1dB was -7 dBm, and with a 4 Ω tail -9 dBm. In the
+reference state the amplifier therefore compresses at about +3 dBm at the
+chain input at tt and +6 dBm at slow_hot. No row holds the amplifier's own
+compression, and the attenuator row is judged at the core output. The
+chain's ``compress`` bench (schematic) gave an attenuator input P1dB of
+13.9 dBm in the reference state and 15.3 dBm in the maximum state at tt, and
+13.1 and 14.3 dBm at slow_hot, so the amplifier does not move that row.
 
 3.12 Crossed corners
 --------------------
 
 The amplifier and stability benches were run once at each crossed corner of
-``corners/crossed.toml`` (schematic, runs ``/tmp/amp/v1x_*``), as the next table
+``corners/crossed.toml`` (``signoff sim``, schematic), as the next table
 shows. Every figure meets its target. The amplifier holds no MOS, so
 fast_hot_low and ss_bcs_hot differ only in ``ib``. The lowest gain is at
 ff_wcs_hot, where the first cut gave 9.4 dB in a scratch run, and ``ib`` is
@@ -301,7 +301,7 @@ ff_wcs_hot    12.85  17.3    13.2    1.63   1.44   5.76    51.5
 3.13 Chain with the retuned amplifier
 -------------------------------------
 
-The chain's ``sparams`` bench was run with today's attenuator core at each
+The chain's ``sparams`` bench was run with the present attenuator core at each
 corner (schematic, no mismatch samples), and the next table gives its figures.
 The reference gain was -6.96 dB at slow_hot and -4.41 dB at slow_cold with the
 first cut.
