@@ -179,7 +179,7 @@ input return loss at fast_cold from 14.3 to 15.9 dB with no loss of mu.
 3.7 Low-frequency mu and the port shunt
 ---------------------------------------
 
-Below the band the load coil shorts the collector, so mu is about 1/|S22|,
+Below the band the load coil shorts the collector, so mu is about 1/\|S22\|,
 set by the port shunt and the output capacitor. That caps the shunt near
 350 Ω with a 0.2 pF output capacitor.
 
