@@ -467,6 +467,27 @@ resistive damping that holds mu above 1.2 costs gain (section 3.5). About
 3 dB is missing at slow_hot. It needs a lower-loss bypass for the 8 dB cells
 or more gain than one common-emitter stage gives at 85 °C.
 
+A second attempt neutralized the amplifier at the full Cμ with a common-mode
+tail and a bias that rises with temperature (sections 3.8 to 3.13). With the
+first-cut core on the schematic, ``sparams`` gave -3.63 dB at slow_hot, which
+meets the -4 dB limit but not the -3.5 dB design target that leaves room for
+the drawn core.
+
+5.4 Chain on the first drawn core
+---------------------------------
+
+The first drawn core, extracted and with its fingers merged, was put in place
+of the five leaves. Its line nodes carry 14 to 33 fF against the 4 fF
+estimate, and about 10 fF of each 8 dB cell's is coupling across its series
+stack (section 6.2). The ``core`` bench at tt (``signoff sim``, extracted core)
+gave an RMS gain error of 1.31 dB, an RMS phase variation of 14.2° and a
+reference loss of 17.5 dB, against 0.27 dB, 2.1° and 15.2 dB for the same
+cells on the schematic. Every 8 dB cell read 7.50 dB with a 4.9° phase step,
+the 4 dB cell 3.58 dB and the 2 dB cell 1.74 dB, because the capacitance across
+each series stack bypasses its resistor in the attenuating state. The layout's
+line wiring and the cells were therefore drawn and centred again on the
+extracted netlist.
+
 6. Layout
 =========
 
