@@ -488,6 +488,35 @@ each series stack bypasses its resistor in the attenuating state. The layout's
 line wiring and the cells were therefore drawn and centred again on the
 extracted netlist.
 
+5.5 Merged fingers against Magic's netlist
+------------------------------------------
+
+``make compare-extraction`` ran the ``core`` bench at tt on the first drawn
+core twice (``signoff sim``): on Magic's netlist, with its 1,452 fingers
+apart, and on the copy with the fingers of each device merged. The next table
+gives both.
+
+==========================  ===============  ===============  ==========
+Figure (tt, core alone)      Magic's fingers  Merged fingers   Difference
+==========================  ===============  ===============  ==========
+RMS gain error (dB)          1.595            1.313            -0.282
+RMS phase variation (deg)    15.31            14.16            -1.15
+Reference loss (dB)          18.12            17.49            -0.63
+Input return loss (dB)       13.68            14.10            +0.42
+CPU time (s)                 802              about 90
+==========================  ===============  ===============  ==========
+
+The difference is in the transistor model, not in the merge. One off
+31-finger device at tt, driven at 27 GHz, showed 64.4 fF at its drain as 31
+one-finger instances and 49.4 fF as one instance with ng = 31, with the same
+summed areas and perimeters. With zero junction areas the two gave 49.4 and
+34.4 fF, so the 15 fF is the gate-edge part of the drain junction, which the
+model counts once for every instance. The schematic uses one instance with
+ng as well, so the merged netlist compares like with like against the
+schematic, and Magic's netlist gives the upper bound of the switch
+capacitance. The figures signed off come from the merged netlist, and the
+difference above is the known bias of that choice.
+
 6. Layout
 =========
 
