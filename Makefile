@@ -79,9 +79,12 @@ crossed: netlists
 	set -o pipefail; signoff sim corners/crossed.toml amp stability ron loop drive cells --corner $(CROSSED) \
 	  --samples 0 --out build/signoff/crossed | tee build/crossed.log
 
-# the core bench on Magic's netlist, every finger apart, against the merged copy
+# the core bench on Magic's netlist, every finger apart, against the merged
+# copy; a missed row still gives its figures, so each log is checked for them
 compare-extraction: extracted
-	set -o pipefail; signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
-	  -D core_netlist=build/extracted/atten_cells.spice --out build/signoff/compare-magic | tee build/compare-magic.log
-	set -o pipefail; signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
-	  --out build/signoff/compare-merged | tee build/compare-merged.log
+	-signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
+	  -D core_netlist=build/extracted/atten_cells.spice --out build/signoff/compare-magic > build/compare-magic.log 2>&1
+	-signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
+	  --out build/signoff/compare-merged > build/compare-merged.log 2>&1
+	@grep -h '^core tt:' build/compare-magic.log build/compare-merged.log
+	@test "$$(grep -c '^core tt:' build/compare-magic.log build/compare-merged.log | grep -c ':1$$')" = 2

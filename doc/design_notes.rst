@@ -503,7 +503,7 @@ RMS gain error (dB)          1.595            1.313            -0.282
 RMS phase variation (deg)    15.31            14.16            -1.15
 Reference loss (dB)          18.12            17.49            -0.63
 Input return loss (dB)       13.68            14.10            +0.42
-CPU time (s)                 802              about 90
+CPU time (s)                 795              110
 ==========================  ===============  ===============  ==========
 
 The difference is in the transistor model, not in the merge. One off
