@@ -40,12 +40,12 @@ vinpi8l  sinpi8l  0  dc 0 ac {-fwd}
 rinpi8l  sinpi8l  pi8l_in  50
 vonpi8l  sonpi8l  0  dc 0 ac {-(1-fwd)}
 ronpi8l  sonpi8l  pi8l_on  50
-xlpi8lip  pi8l_ip pi8l_ap  coil l=208p
-xlpi8lin  pi8l_in pi8l_an  coil l=208p
+xlpi8lip  pi8l_ip pi8l_ap  coil l=191p
+xlpi8lin  pi8l_in pi8l_an  coil l=191p
 xdpi8l  b ctlpi8l ctlbpi8l vdrv 0  swdrv
 xpi8l  pi8l_ap pi8l_an pi8l_bp pi8l_bn ctlpi8l ctlbpi8l 0  att_pi8
-xlpi8lop  pi8l_bp pi8l_op  coil l=208p
-xlpi8lon  pi8l_bn pi8l_on  coil l=208p
+xlpi8lop  pi8l_bp pi8l_op  coil l=191p
+xlpi8lon  pi8l_bn pi8l_on  coil l=191p
 
 * t4, bare and in its line section (L/2 a side)
 vipt4b   sipt4b   0  dc 0 ac {fwd}
@@ -66,12 +66,12 @@ vint4l   sint4l   0  dc 0 ac {-fwd}
 rint4l   sint4l   t4l_in  50
 vont4l   sont4l   0  dc 0 ac {-(1-fwd)}
 ront4l   sont4l   t4l_on  50
-xlt4lip  t4l_ip t4l_ap  coil l=153p
-xlt4lin  t4l_in t4l_an  coil l=153p
+xlt4lip  t4l_ip t4l_ap  coil l=154p
+xlt4lin  t4l_in t4l_an  coil l=154p
 xdt4l  b ctlt4l ctlbt4l vdrv 0  swdrv
 xt4l  t4l_ap t4l_an t4l_bp t4l_bn ctlt4l ctlbt4l 0  att_t4
-xlt4lop  t4l_bp t4l_op  coil l=153p
-xlt4lon  t4l_bn t4l_on  coil l=153p
+xlt4lop  t4l_bp t4l_op  coil l=154p
+xlt4lon  t4l_bn t4l_on  coil l=154p
 
 * t2, bare and in its line section (L/2 a side)
 vipt2b   sipt2b   0  dc 0 ac {fwd}
@@ -92,12 +92,12 @@ vint2l   sint2l   0  dc 0 ac {-fwd}
 rint2l   sint2l   t2l_in  50
 vont2l   sont2l   0  dc 0 ac {-(1-fwd)}
 ront2l   sont2l   t2l_on  50
-xlt2lip  t2l_ip t2l_ap  coil l=101p
-xlt2lin  t2l_in t2l_an  coil l=101p
+xlt2lip  t2l_ip t2l_ap  coil l=96p
+xlt2lin  t2l_in t2l_an  coil l=96p
 xdt2l  b ctlt2l ctlbt2l vdrv 0  swdrv
 xt2l  t2l_ap t2l_an t2l_bp t2l_bn ctlt2l ctlbt2l 0  att_t2
-xlt2lop  t2l_bp t2l_op  coil l=101p
-xlt2lon  t2l_bn t2l_on  coil l=101p
+xlt2lop  t2l_bp t2l_op  coil l=96p
+xlt2lon  t2l_bn t2l_on  coil l=96p
 
 * st1, bare and in its line section (L/2 a side)
 vipst1b  sipst1b  0  dc 0 ac {fwd}
@@ -118,12 +118,12 @@ vinst1l  sinst1l  0  dc 0 ac {-fwd}
 rinst1l  sinst1l  st1l_in  50
 vonst1l  sonst1l  0  dc 0 ac {-(1-fwd)}
 ronst1l  sonst1l  st1l_on  50
-xlst1lip  st1l_ip st1l_ap  coil l=85p
-xlst1lin  st1l_in st1l_an  coil l=85p
+xlst1lip  st1l_ip st1l_ap  coil l=86p
+xlst1lin  st1l_in st1l_an  coil l=86p
 xdst1l  b ctlst1l ctlbst1l vdrv 0  swdrv
 xst1l  st1l_ap st1l_an st1l_bp st1l_bn ctlst1l ctlbst1l 0  att_st1
-xlst1lop  st1l_bp st1l_op  coil l=85p
-xlst1lon  st1l_bn st1l_on  coil l=85p
+xlst1lop  st1l_bp st1l_op  coil l=86p
+xlst1lon  st1l_bn st1l_on  coil l=86p
 
 * st05, bare and in its line section (L/2 a side)
 vipst05b sipst05b 0  dc 0 ac {fwd}
@@ -144,12 +144,12 @@ vinst05l sinst05l 0  dc 0 ac {-fwd}
 rinst05l sinst05l st05l_in  50
 vonst05l sonst05l 0  dc 0 ac {-(1-fwd)}
 ronst05l sonst05l st05l_on  50
-xlst05lip  st05l_ip st05l_ap  coil l=63p
-xlst05lin  st05l_in st05l_an  coil l=63p
+xlst05lip  st05l_ip st05l_ap  coil l=25p
+xlst05lin  st05l_in st05l_an  coil l=25p
 xdst05l  b ctlst05l ctlbst05l vdrv 0  swdrv
 xst05l  st05l_ap st05l_an st05l_bp st05l_bn ctlst05l ctlbst05l 0  att_st05
-xlst05lop  st05l_bp st05l_op  coil l=63p
-xlst05lon  st05l_bn st05l_on  coil l=63p
+xlst05lop  st05l_bp st05l_op  coil l=25p
+xlst05lon  st05l_bn st05l_on  coil l=25p
 
 * core, codes 0 and 63
 vipcore  sipcore  0  dc 0 ac {fwd}

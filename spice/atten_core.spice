@@ -5,22 +5,22 @@
 + ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss
 
 * line coils, one a side
-xl0p  inp   a0p   coil  l=218p
-xl0n  inn   a0n   coil  l=218p
-xl1p  b0p   a1p   coil  l=381p
-xl1n  b0n   a1n   coil  l=381p
-xl2p  b1p   a2p   coil  l=236p
-xl2n  b1n   a2n   coil  l=236p
-xl3p  b2p   a3p   coil  l=184p
-xl3n  b2n   a3n   coil  l=184p
-xl4p  b3p   a4p   coil  l=206p
-xl4n  b3n   a4n   coil  l=206p
-xl5p  b4p   a5p   coil  l=313p
-xl5n  b4n   a5n   coil  l=313p
-xl6p  b5p   a6p   coil  l=436p
-xl6n  b5n   a6n   coil  l=436p
-xl7p  b6p   outp  coil  l=218p
-xl7n  b6n   outn  coil  l=218p
+xl0p  inp   a0p   coil  l=201p
+xl0n  inn   a0n   coil  l=201p
+xl1p  b0p   a1p   coil  l=365p
+xl1n  b0n   a1n   coil  l=365p
+xl2p  b1p   a2p   coil  l=199p
+xl2n  b1n   a2n   coil  l=199p
+xl3p  b2p   a3p   coil  l=141p
+xl3n  b2n   a3n   coil  l=141p
+xl4p  b3p   a4p   coil  l=202p
+xl4n  b3n   a4n   coil  l=202p
+xl5p  b4p   a5p   coil  l=297p
+xl5n  b4n   a5n   coil  l=297p
+xl6p  b5p   a6p   coil  l=402p
+xl6n  b5n   a6n   coil  l=402p
+xl7p  b6p   outp  coil  l=201p
+xl7n  b6n   outn  coil  l=201p
 
 * cells in line order
 x0  a0p a0n b0p b0n ctl0 ctlb0 vss  att_pi8
