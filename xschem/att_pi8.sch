@@ -12,10 +12,10 @@ C {ipin.sym} 0 160 0 0 {name=p5 lab=ctl}
 C {ipin.sym} 0 200 0 0 {name=p6 lab=ctlb}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=vss}
 T {p half} 300 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rsp w=7.424u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rsp w=7.446u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 300 30 0 0 {name=l2 lab=mp}
-T {series arm 103.4 ohm with Rt, bypass Ron 35 ohm across it in reference} 330 -10 0 0 0.2 0.2 {}
+T {series arm 103.1 ohm with Rt, bypass Ron 35 ohm across it in reference} 330 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 150 0 0 {name=Rtp w=2.556u l=2.000u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 120 0 0 {name=l101 lab=mp}
 C {lab_pin.sym} 300 180 0 0 {name=l102 lab=outp}
@@ -59,10 +59,10 @@ C {lab_pin.sym} 300 1220 0 0 {name=l23 lab=inp}
 C {lab_pin.sym} 300 1280 0 0 {name=l24 lab=vss}
 T {line rests at 0 V DC} 330 1240 0 0 0.2 0.2 {}
 T {n half} 1500 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=Rsn w=7.424u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=Rsn w=7.446u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l25 lab=inn}
 C {lab_pin.sym} 1500 30 0 0 {name=l26 lab=mn}
-T {series arm 103.4 ohm with Rt, bypass Ron 35 ohm across it in reference} 1530 -10 0 0 0.2 0.2 {}
+T {series arm 103.1 ohm with Rt, bypass Ron 35 ohm across it in reference} 1530 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1500 150 0 0 {name=Rtn w=2.556u l=2.000u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 120 0 0 {name=l111 lab=mn}
 C {lab_pin.sym} 1500 180 0 0 {name=l112 lab=outn}

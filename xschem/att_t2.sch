@@ -30,10 +30,10 @@ C {lab_pin.sym} 280 330 0 0 {name=l8 lab=outp}
 C {lab_pin.sym} 320 270 0 1 {name=l9 lab=ctlb}
 C {lab_pin.sym} 320 330 0 1 {name=l10 lab=vss}
 T {bypass, wider stacks lower loss but add 1.04 fF/um to the node} 360 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rpp w=7.984u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rpp w=7.857u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 470 0 0 {name=l11 lab=mp}
 C {lab_pin.sym} 300 530 0 0 {name=l12 lab=xp}
-T {shunt arm 88 ohm plus 35 ohm of its stack} 330 490 0 0 0.2 0.2 {}
+T {shunt arm 89 ohm plus 35 ohm of its stack} 330 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=6.51e-6 l=6.51e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 700 470 0 0 {name=l13 lab=mp}
 C {lab_pin.sym} 700 530 0 0 {name=l14 lab=xp}
@@ -67,10 +67,10 @@ C {lab_pin.sym} 1480 330 0 0 {name=l28 lab=outn}
 C {lab_pin.sym} 1520 270 0 1 {name=l29 lab=ctlb}
 C {lab_pin.sym} 1520 330 0 1 {name=l30 lab=vss}
 T {bypass, wider stacks lower loss but add 1.04 fF/um to the node} 1560 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rpn w=7.984u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rpn w=7.857u l=2.440u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 470 0 0 {name=l31 lab=mn}
 C {lab_pin.sym} 1500 530 0 0 {name=l32 lab=xn}
-T {shunt arm 88 ohm plus 35 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
+T {shunt arm 89 ohm plus 35 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=6.51e-6 l=6.51e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1900 470 0 0 {name=l33 lab=mn}
 C {lab_pin.sym} 1900 530 0 0 {name=l34 lab=xn}

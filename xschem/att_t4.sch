@@ -12,14 +12,14 @@ C {ipin.sym} 0 160 0 0 {name=p5 lab=ctl}
 C {ipin.sym} 0 200 0 0 {name=p6 lab=ctlb}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=vss}
 T {p half} 300 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rap w=21.084u l=1.338u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rap w=21.255u l=1.338u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 300 30 0 0 {name=l2 lab=mp}
-T {each series half 19.7 ohm, bypass Ron 32 ohm across it in reference} 330 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=Rbp w=21.084u l=1.338u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {each series half 19.6 ohm, bypass Ron 32 ohm across it in reference} 330 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=Rbp w=21.255u l=1.338u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l3 lab=mp}
 C {lab_pin.sym} 700 30 0 0 {name=l4 lab=outp}
-T {each series half 19.7 ohm, bypass Ron 32 ohm across it in reference} 730 -10 0 0 0.2 0.2 {}
+T {each series half 19.6 ohm, bypass Ron 32 ohm across it in reference} 730 -10 0 0 0.2 0.2 {}
 C {swstack.sym} 300 300 0 0 {name=xsp w=56.3u ng=23}
 C {lab_pin.sym} 280 270 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 280 330 0 0 {name=l6 lab=outp}
@@ -45,14 +45,14 @@ C {lab_pin.sym} 300 870 0 0 {name=l17 lab=inp}
 C {lab_pin.sym} 300 930 0 0 {name=l18 lab=vss}
 T {line rests at 0 V DC} 330 890 0 0 0.2 0.2 {}
 T {n half} 1500 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=Ran w=21.084u l=1.338u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=Ran w=21.255u l=1.338u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l19 lab=inn}
 C {lab_pin.sym} 1500 30 0 0 {name=l20 lab=mn}
-T {each series half 19.7 ohm, bypass Ron 32 ohm across it in reference} 1530 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 0 0 0 {name=Rbn w=21.084u l=1.338u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {each series half 19.6 ohm, bypass Ron 32 ohm across it in reference} 1530 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 0 0 0 {name=Rbn w=21.255u l=1.338u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -30 0 0 {name=l21 lab=mn}
 C {lab_pin.sym} 1900 30 0 0 {name=l22 lab=outn}
-T {each series half 19.7 ohm, bypass Ron 32 ohm across it in reference} 1930 -10 0 0 0.2 0.2 {}
+T {each series half 19.6 ohm, bypass Ron 32 ohm across it in reference} 1930 -10 0 0 0.2 0.2 {}
 C {swstack.sym} 1500 300 0 0 {name=xsn w=56.3u ng=23}
 C {lab_pin.sym} 1480 270 0 0 {name=l23 lab=inn}
 C {lab_pin.sym} 1480 330 0 0 {name=l24 lab=outn}
