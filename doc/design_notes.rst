@@ -120,6 +120,272 @@ needs a longer section coil and more shunt capacitance to hold the match and
 the phase, and at Q = 12 that costs about as much as the lower on-resistance
 saves. The core loss target is not reached with this cell topology.
 
+2.9 Bypass width of the 8 dB cell
+---------------------------------
+
+The pi8 was re-centred in its line section at three bypass widths. At each
+width a Nelder-Mead search set the series and shunt resistors, the shunt
+capacitor, the shunt stack and the section coil, scored on the section loss,
+the weight over 24 to 30 GHz, the phase step and |Γ| at slow_hot and
+slow_cold. The search simulated the pi8 section fixture of the cells bench
+with its sizes as parameters (schematic models, 13 points), 35 to 50 steps a
+width. The best point of each width is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bypass
+     - Section coil, a side
+     - Loss, slow_hot / slow_cold
+     - Weight, 24 to 30 GHz
+     - Phase step at 27 GHz
+     - Worst |Γ|
+   * - 51 µm
+     - 201 pH
+     - 3.42 / 3.34 dB
+     - 7.90 to 8.10 dB
+     - +0.66 / -0.29°
+     - 0.078
+   * - 65 µm
+     - 228 pH
+     - 3.36 / 3.26 dB
+     - 7.87 to 8.13 dB
+     - +0.38 / -0.73°
+     - 0.169
+   * - 80 µm
+     - 270 pH
+     - 3.61 / 3.46 dB
+     - 7.85 to 8.15 dB
+     - +0.48 / -0.85°
+     - 0.304
+
+Each micrometre of bypass adds about 1 fF to both nodes of the cell, which
+sit 26 Ω apart in the reference state and so act as one shunt capacitor. The
+section's cutoff falls and |Γ| climbs towards 30 GHz whatever the coil: a scan
+of the 65 µm section from 200 to 290 pH a side gave 0.17 to 0.27 at 30 GHz
+(slow_hot). The wider bypass saves at most 0.08 dB a cell, and at 80 µm the
+mismatch and the longer coils cost more than that. The bypass stays at 51 µm,
+and the split between core loss and amplifier gain takes the core as it is
+at that width (section 2.14).
+
+2.10 Series resistor of the small cells
+---------------------------------------
+
+The 0.5 and 1 dB cells lost 0.67 and 0.85 dB in their sections in the
+reference state (tt), more than their weights, mostly in the series resistor
+that the bypass leaves in the line (4.0 and 5.0 Ω a side). Without the series
+resistor and its bypass, each cell is one switched shunt arm a side. Two pins
+joined by a wire in xschem leave one of them floating in the netlist, so the
+ports are joined by a short rsil strap.
+
+The shunt-only 0.5 dB cell (0.31 Ω strap) loses 0.21 dB in its section, with
+|Γ| at most 0.06 and a flat weight over the band. The shunt-only 1 dB cell
+needs a 2 Ω strap to hold |Γ| near 0.1 and loses 0.28 dB, but its weight
+follows the absolute rppd corner. Re-centred over slow_hot, slow_cold and
+fast_cold (45 search steps), it read 0.91 dB at slow_hot (wcs) and 1.09 dB at
+fast_cold (bcs), with |Γ| 0.102. In the simplified T the series resistor
+balances this shift, so the 1 dB cell keeps its topology, re-centred with a
+26.9 µm bypass (0.83 dB mean section loss, 1.00 dB at all three corners at
+27 GHz). A balanced T with a smaller section loss was not found. The 0.5 dB
+cell takes the shunt-only form. Its weight moves by 0.09 dB between wcs and
+bcs, which the chain tolerates (section 2.14).
+
+The topology of ``att_st05`` changed: its bypass stacks (xsp, xsn) and series
+capacitors (Csp, Csn) are gone, and Rsp and Rsn are rsil straps of 40 µm by
+0.5 µm. Its control input ``ctlb`` is kept and left unconnected.
+
+2.11 Phase step against band tilt
+---------------------------------
+
+A compensated cell rises over the band because the capacitor across each shunt
+resistor lowers the shunt impedance with frequency. A capacitor across the
+pi8 series arm (6 and 12 fF) lowers that rise, but its lead must be taken back
+with more shunt capacitance. At the same phase step the tilt over 24 to 30 GHz
+went from 0.10 dB (no series capacitor) to 0.23 dB (6 fF, 9 % more shunt
+capacitor side), tt, so the series capacitor stays out.
+
+Shorter section coils lower the tilt: 0.85 of the pi8 coil took it from 0.105
+to 0.070 dB, and 0.85 of the t2 coil from 0.10 to 0.08 dB (tt). They also lift
+|Γ| in the reference state at slow_hot, to 0.111 for the pi8 and 0.124 for
+the t4. The section coils were set where |Γ| stays at or under 0.10 at every
+corner: 191 pH for the pi8, 154 pH for the t4 and 96 pH for the t2.
+
+2.12 Temperature drift of the 8 dB weight
+-----------------------------------------
+
+The pi8 read 0.10 dB heavier at slow_cold than at slow_hot, and the 16 dB bit
+0.2 dB, with the rail holding the on-resistance to the rppd. rppd moves by
+only 0.7 % from 0 to 85 °C (113.5 to 114.3 Ω, res_wcs), and rsil by 29 %
+(104 to 134 Ω). A rsil in series with each series resistor, with the rppd part
+shortened to keep the weight, makes the attenuating state lose more when hot.
+With 10 Ω the section read 8.03 dB at slow_hot and 8.02 dB at slow_cold at
+27 GHz, against 7.96 and 8.06 dB without it. 9 Ω was taken (Rtp, Rtn,
+2.56 µm by 2 µm), and the chain's 16 dB bit then lies within -0.13 to
++0.13 dB at both slow corners.
+
+The topology of ``att_pi8`` changed: each series arm is now Rs (rppd) and Rt
+(rsil) in series, with the new inner nodes ``mp`` and ``mn``. The bypass
+stack still spans the whole arm. The t4 (rppd arms) still drifts by +0.09 dB
+and the t2 (rsil arms) by -0.08 dB from slow_hot to slow_cold, which largely
+cancel in the codes that hold both.
+
+2.13 Cells centred on the chain
+-------------------------------
+
+A bit's weight in the chain differs from that in its line section by up to
+0.1 dB (the neighbouring cells and the amplifier's input match), and every
+bit rises by 0.1 to 0.3 dB over the band in the chain. The weights were
+therefore centred on the chain: the bit errors were read from the 64 written
+states of the ``sparams`` bench at every corner, and each cell's shunt
+resistor, series resistor or shunt capacitor was moved by the step that the
+section sensitivities gave. The steps and their results are listed below
+(``sparams``, schematic, --samples 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Change
+     - RMS gain error, tt / slow_hot / slow_cold / fast_cold
+     - RMS phase, worst corner
+   * - first cut
+     - none
+     - 0.20 / 0.25 / 0.46 / 0.38 dB
+     - 4.06° (fast_cold)
+   * - c7
+     - shunt-only 0.5 dB cell, shorter coils, phase of t4, t2 and pi8 centred
+       over the corners, weights centred
+     - 0.28 / 0.35 / 0.37 / 0.20 dB
+     - 3.22° (fast_cold)
+   * - c8
+     - pi8 and t2 heavier, 0.5 and 1 dB cells lighter
+     - 0.24 / 0.31 / 0.41 / 0.23 dB
+     - 3.25° (fast_cold)
+   * - c9
+     - 9 Ω rsil in the pi8 series arms (section 2.12)
+     - 0.24 / 0.31 / 0.36 / 0.21 dB
+     - 3.22° (slow_cold)
+   * - c10
+     - t2, t4 and pi8 lighter by 0.01 to 0.02 dB
+     - 0.28 / 0.28 / 0.32 / 0.20 dB
+     - 3.26° (slow_cold)
+
+The cells bench reads the line sections alone, so several of its weight rows
+now miss by a few hundredths of a dB while the chain is centred (listed in
+section 2.14).
+
+2.14 Figures of the cells and the core
+--------------------------------------
+
+The cells bench gives the figures below for the design as committed
+(``cells``, schematic, --samples 0). Loss is the reference-state loss of the
+cell in its line section at 27 GHz, and the phase step is that of the
+attenuating state against the reference state at 27 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Section coil, a side
+     - Loss, tt / slow_hot / slow_cold / fast_cold
+     - Phase step, tt / slow_hot / slow_cold / fast_cold
+     - Node capacitance, reference / attenuating (slow_hot)
+   * - pi8
+     - 191 pH
+     - 3.26 / 3.39 / 3.29 / 3.19 dB
+     - +0.16 / -0.38 / -1.31 / +1.23°
+     - 83 / 68 fF
+   * - t4
+     - 154 pH
+     - 2.23 / 2.34 / 2.29 / 2.16 dB
+     - -0.04 / +0.46 / -0.37 / +0.02°
+     - 81 / 60 fF
+   * - t2
+     - 96 pH
+     - 1.39 / 1.61 / 1.40 / 1.27 dB
+     - -0.24 / -0.03 / -0.57 / -0.12°
+     - 61 / 58 fF
+   * - st1
+     - 86 pH
+     - 0.81 / 0.91 / 0.81 / 0.75 dB
+     - -0.35 / +0.19 / -0.20 / -0.61°
+     - 52 / 49 fF
+   * - st05
+     - 25 pH
+     - 0.21 / 0.21 / 0.20 / 0.21 dB
+     - -0.30 / -0.45 / -0.49 / -0.11°
+     - 18 / 19 fF
+
+Phase-step rows of ±1.5° at 27 GHz were added to the cells bench, and every
+cell meets them at the four corners (worst -1.31°, pi8 at slow_cold). The
+largest node capacitance, 83 fF, puts the section cutoff 1/(π·Z0·C) at
+77 GHz. The core loses 14.71 dB at tt, 15.59 dB at slow_hot, 14.92 dB at
+slow_cold and 14.20 dB at fast_cold in the reference state, against 15.2,
+16.1, 15.4 and 14.7 dB before, and its return loss is at least 12.2 dB
+(slow_hot). Most of the gain is the 0.5 dB cell (0.46 dB). The 14 dB target at
+slow_hot is missed by 1.6 dB: the three pi8 cells alone lose 10.2 dB there,
+and section 2.9 shows no bypass width that lowers it.
+
+The cells bench rows that miss on this design are listed below. Each is a
+weight over the band of a cell whose chain weight was centred, or a |Γ| that
+missed before (t2 at fast_cold, 0.120 in the first cut).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rows missed
+   * - tt
+     - pi8_weight_band_lo 7.888, t4_weight_band_lo 3.882, t4_weight_band_hi
+       4.072, t2_weight_band_hi 2.076, st1_weight_band_hi 1.094
+   * - slow_hot
+     - t4_weight_band_lo 3.922, t4_weight_band_hi 4.116, t2_weight_band_hi
+       2.112, st1_weight_band_hi 1.091
+   * - slow_cold
+     - t4_weight 4.103, t4_weight_band_hi 4.212, t2_weight_band_lo 1.912,
+       st1_weight_band_hi 1.091
+   * - fast_cold
+     - pi8_weight 7.888, pi8_weight_band_lo 7.869, t4_weight 3.920,
+       t4_weight_band_lo 3.841, t2_weight_band_hi 2.101, t2_gamma_att 0.119,
+       st1_weight_band_hi 1.095, st05_weight_band_hi 0.564
+
+In the chain (``sparams``, schematic, --samples 0) the bit errors over 24 to
+30 GHz and the four corners lie within the ranges below. Every bit rises over
+the band by 0.1 to 0.3 dB, and the spread between corners adds to that, so
+only the 16 dB bit comes near its range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Error, lowest to highest
+     - Target
+     - Worst corner
+   * - 16 dB
+     - -0.21 to +0.13 dB
+     - ±0.20 dB
+     - tt and fast_cold (24 GHz)
+   * - 8 dB
+     - -0.15 to +0.08 dB
+     - ±0.10 dB
+     - fast_cold
+   * - 4 dB
+     - -0.20 to +0.17 dB
+     - ±0.06 dB
+     - fast_cold, slow_cold
+   * - 2 dB
+     - -0.13 to +0.17 dB
+     - ±0.06 dB
+     - fast_cold, slow_cold
+   * - 1 dB
+     - -0.06 to +0.10 dB
+     - ±0.06 dB
+     - fast_cold
+   * - 0.5 dB
+     - -0.03 to +0.10 dB
+     - ±0.06 dB
+     - fast_cold
+
 3. Driver amplifier and bias
 ============================
 
@@ -293,6 +559,13 @@ and two of eight exceed the 0.5 dB limit. The nominal slow_cold error of
 0.46 dB is not a common scale of the weights (the 4 dB bit reads light and the
 8 and 16 dB bits heavy at 0 °C), so it needs a retune of the cells at
 slow_cold. The row stays on the pending list.
+
+The cells were then re-centred on the chain (section 2.13), with the 8 dB
+weight held over temperature by a rsil trim (section 2.12). The nominal RMS
+gain error is 0.28 dB at tt, 0.28 dB at slow_hot, 0.32 dB at slow_cold and
+0.20 dB at fast_cold. With the same eight fixed-seed samples at slow_cold
+(``sparams --samples 8``, schematic) it lies between 0.30 and 0.45 dB, none
+above 0.5 dB, and the RMS phase between 2.75 and 3.82° (3.26° nominal).
 
 5.3 Reference gain at the slow corners
 --------------------------------------

@@ -16,7 +16,7 @@ T {p half} 300 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 0 0 0 {name=Rsp w=40.000u l=0.500u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 300 30 0 0 {name=l2 lab=outp}
-T {0.31 ohm strap, joins the ports} 330 -10 0 0 0.2 0.2 {}
+T {0.31 ohm rsil strap joins the ports, because a wire between two pins leaves one unconnected in the netlist} 330 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rpp w=2.505u l=2.447u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 470 0 0 {name=l3 lab=outp}
 C {lab_pin.sym} 300 530 0 0 {name=l4 lab=xp}
@@ -39,7 +39,7 @@ T {n half} 1500 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1500 0 0 0 {name=Rsn w=40.000u l=0.500u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l21 lab=inn}
 C {lab_pin.sym} 1500 30 0 0 {name=l22 lab=outn}
-T {0.31 ohm strap, joins the ports} 1530 -10 0 0 0.2 0.2 {}
+T {0.31 ohm rsil strap joins the ports, because a wire between two pins leaves one unconnected in the netlist} 1530 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rpn w=2.505u l=2.447u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 470 0 0 {name=l23 lab=outn}
 C {lab_pin.sym} 1500 530 0 0 {name=l24 lab=xn}
