@@ -239,7 +239,8 @@ therefore centred on the chain: the bit errors were read from the 64 written
 states of the ``sparams`` bench at every corner, and each cell's shunt
 resistor, series resistor or shunt capacitor was moved by the step that the
 section sensitivities gave. The steps and their results are listed below
-(``sparams``, schematic, --samples 0).
+(``sparams``, schematic, --samples 0). The first row is the CI run of the
+first cut.
 
 .. list-table::
    :header-rows: 1
