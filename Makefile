@@ -53,7 +53,7 @@ test:
 
 signoff: netlists layout extracted
 	@for config in $(CONFIGS); do echo "---- signoff run $$config ----"; signoff run $$config || exit 1; done
-	@echo "---- bench run times ----"; $(PYTHON) benches/runtimes.py build/signoff/fenstep
+	@echo "---- bench run times ----"; for run in fenstep atten_core; do $(PYTHON) benches/runtimes.py build/signoff/$$run || exit 1; done
 
 pending:
 	@echo "---- signoff/pending ----"; cat signoff/pending
@@ -66,7 +66,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Longer runs outside CI
 # ---------------------------------------------------------------------------
-.PHONY: mismatch crossed
+.PHONY: mismatch crossed compare-extraction
 
 # 32 fixed-seed samples of the chain at slow_cold and tt
 mismatch: netlists
@@ -78,3 +78,13 @@ CROSSED := fast_hot_low,ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ff_wcs_hot
 crossed: netlists
 	set -o pipefail; signoff sim corners/crossed.toml amp stability ron loop drive cells --corner $(CROSSED) \
 	  --samples 0 --out build/signoff/crossed | tee build/crossed.log
+
+# the core bench on Magic's netlist, every finger apart, against the merged
+# copy; a missed row still gives its figures, so each log is checked for them
+compare-extraction: extracted
+	-signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
+	  -D core_netlist=build/extracted/atten_cells.spice --out build/signoff/compare-magic > build/compare-magic.log 2>&1
+	-signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
+	  --out build/signoff/compare-merged > build/compare-merged.log 2>&1
+	@grep -h '^core tt:' build/compare-magic.log build/compare-merged.log
+	@test "$$(grep -c '^core tt:' build/compare-magic.log build/compare-merged.log | grep -c ':1$$')" = 2

@@ -120,6 +120,273 @@ needs a longer section coil and more shunt capacitance to hold the match and
 the phase, and at Q = 12 that costs about as much as the lower on-resistance
 saves. The core loss target is not reached with this cell topology.
 
+2.9 Bypass width of the 8 dB cell
+---------------------------------
+
+The pi8 was re-centred in its line section at three bypass widths. At each
+width a Nelder-Mead search set the series and shunt resistors, the shunt
+capacitor, the shunt stack and the section coil, scored on the section loss,
+the weight over 24 to 30 GHz, the phase step and |Γ| at slow_hot and
+slow_cold. The search simulated the pi8 section fixture of the cells bench
+with its sizes as parameters (schematic models, 13 points), 35 to 50 steps a
+width. The best point of each width is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bypass
+     - Section coil, a side
+     - Loss, slow_hot / slow_cold
+     - Weight, 24 to 30 GHz
+     - Phase step at 27 GHz
+     - Worst |Γ|
+   * - 51 µm
+     - 201 pH
+     - 3.42 / 3.34 dB
+     - 7.90 to 8.10 dB
+     - +0.66 / -0.29°
+     - 0.078
+   * - 65 µm
+     - 228 pH
+     - 3.36 / 3.26 dB
+     - 7.87 to 8.13 dB
+     - +0.38 / -0.73°
+     - 0.169
+   * - 80 µm
+     - 270 pH
+     - 3.61 / 3.46 dB
+     - 7.85 to 8.15 dB
+     - +0.48 / -0.85°
+     - 0.304
+
+Each micrometre of bypass adds about 1 fF to both nodes of the cell, which
+sit 26 Ω apart in the reference state and so act as one shunt capacitor. The
+section's cutoff falls and |Γ| climbs towards 30 GHz whatever the coil: a scan
+of the 65 µm section from 200 to 290 pH a side gave 0.17 to 0.27 at 30 GHz
+(slow_hot). The wider bypass saves at most 0.08 dB a cell, and at 80 µm the
+mismatch and the longer coils cost more than that. The bypass stays at 51 µm,
+and the split between core loss and amplifier gain takes the core as it is
+at that width (section 2.14).
+
+2.10 Series resistor of the small cells
+---------------------------------------
+
+The 0.5 and 1 dB cells lost 0.67 and 0.85 dB in their sections in the
+reference state (tt), more than their weights, mostly in the series resistor
+that the bypass leaves in the line (4.0 and 5.0 Ω a side). Without the series
+resistor and its bypass, each cell is one switched shunt arm a side. Two pins
+joined by a wire in xschem leave one of them floating in the netlist, so the
+ports are joined by a short rsil strap.
+
+The shunt-only 0.5 dB cell (0.31 Ω strap) loses 0.21 dB in its section, with
+|Γ| at most 0.06 and a flat weight over the band. The shunt-only 1 dB cell
+needs a 2 Ω strap to hold |Γ| near 0.1 and loses 0.28 dB, but its weight
+follows the absolute rppd corner. Re-centred over slow_hot, slow_cold and
+fast_cold (45 search steps), it read 0.91 dB at slow_hot (wcs) and 1.09 dB at
+fast_cold (bcs), with |Γ| 0.102. In the simplified T the series resistor
+balances this shift, so the 1 dB cell keeps its topology, re-centred with a
+26.9 µm bypass (0.83 dB mean section loss, 1.00 dB at all three corners at
+27 GHz). A balanced T with a smaller section loss was not found. The 0.5 dB
+cell takes the shunt-only form. Its weight moves by 0.09 dB between wcs and
+bcs, which the chain tolerates (section 2.14).
+
+The topology of ``att_st05`` changed: its bypass stacks (xsp, xsn) and series
+capacitors (Csp, Csn) are gone, and Rsp and Rsn are rsil straps of 40 µm by
+0.5 µm. Its control input ``ctlb`` is kept and left unconnected.
+
+2.11 Phase step against band tilt
+---------------------------------
+
+A compensated cell rises over the band because the capacitor across each shunt
+resistor lowers the shunt impedance with frequency. A capacitor across the
+pi8 series arm (6 and 12 fF) lowers that rise, but its lead must be taken back
+with more shunt capacitance. At the same phase step the tilt over 24 to 30 GHz
+went from 0.10 dB (no series capacitor) to 0.23 dB (6 fF, 9 % more shunt
+capacitor side), tt, so the series capacitor stays out.
+
+Shorter section coils lower the tilt: 0.85 of the pi8 coil took it from 0.105
+to 0.070 dB, and 0.85 of the t2 coil from 0.10 to 0.08 dB (tt). They also lift
+|Γ| in the reference state at slow_hot, to 0.111 for the pi8 and 0.124 for
+the t4. The section coils were set where |Γ| stays at or under 0.10 at every
+corner: 191 pH for the pi8, 154 pH for the t4 and 96 pH for the t2.
+
+2.12 Temperature drift of the 8 dB weight
+-----------------------------------------
+
+The pi8 read 0.10 dB heavier at slow_cold than at slow_hot, and the 16 dB bit
+0.2 dB, with the rail holding the on-resistance to the rppd. rppd moves by
+only 0.7 % from 0 to 85 °C (113.5 to 114.3 Ω, res_wcs), and rsil by 29 %
+(104 to 134 Ω). A rsil in series with each series resistor, with the rppd part
+shortened to keep the weight, makes the attenuating state lose more when hot.
+With 10 Ω the section read 8.03 dB at slow_hot and 8.02 dB at slow_cold at
+27 GHz, against 7.96 and 8.06 dB without it. 9 Ω was taken (Rtp, Rtn,
+2.56 µm by 2 µm), and the chain's 16 dB bit then lies within -0.13 to
++0.13 dB at both slow corners.
+
+The topology of ``att_pi8`` changed: each series arm is now Rs (rppd) and Rt
+(rsil) in series, with the new inner nodes ``mp`` and ``mn``. The bypass
+stack still spans the whole arm. The t4 (rppd arms) still drifts by +0.09 dB
+and the t2 (rsil arms) by -0.08 dB from slow_hot to slow_cold, which largely
+cancel in the codes that hold both.
+
+2.13 Cells centred on the chain
+-------------------------------
+
+A bit's weight in the chain differs from that in its line section by up to
+0.1 dB (the neighbouring cells and the amplifier's input match), and every
+bit rises by 0.1 to 0.3 dB over the band in the chain. The weights were
+therefore centred on the chain: the bit errors were read from the 64 written
+states of the ``sparams`` bench at every corner, and each cell's shunt
+resistor, series resistor or shunt capacitor was moved by the step that the
+section sensitivities gave. The steps and their results are listed below
+(``sparams``, schematic, --samples 0). The first row is the CI run of the
+first cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Change
+     - RMS gain error, tt / slow_hot / slow_cold / fast_cold
+     - RMS phase, worst corner
+   * - first cut
+     - none
+     - 0.20 / 0.25 / 0.46 / 0.38 dB
+     - 4.06° (fast_cold)
+   * - c7
+     - shunt-only 0.5 dB cell, shorter coils, phase of t4, t2 and pi8 centred
+       over the corners, weights centred
+     - 0.28 / 0.35 / 0.37 / 0.20 dB
+     - 3.22° (fast_cold)
+   * - c8
+     - pi8 and t2 heavier, 0.5 and 1 dB cells lighter
+     - 0.24 / 0.31 / 0.41 / 0.23 dB
+     - 3.25° (fast_cold)
+   * - c9
+     - 9 Ω rsil in the pi8 series arms (section 2.12)
+     - 0.24 / 0.31 / 0.36 / 0.21 dB
+     - 3.22° (slow_cold)
+   * - c10
+     - t2, t4 and pi8 lighter by 0.01 to 0.02 dB
+     - 0.28 / 0.28 / 0.32 / 0.20 dB
+     - 3.26° (slow_cold)
+
+The cells bench reads the line sections alone, so several of its weight rows
+now miss by a few hundredths of a dB while the chain is centred (listed in
+section 2.14).
+
+2.14 Figures of the cells and the core
+--------------------------------------
+
+The cells bench gives the figures below for the design as committed
+(``cells``, schematic, --samples 0). Loss is the reference-state loss of the
+cell in its line section at 27 GHz, and the phase step is that of the
+attenuating state against the reference state at 27 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Section coil, a side
+     - Loss, tt / slow_hot / slow_cold / fast_cold
+     - Phase step, tt / slow_hot / slow_cold / fast_cold
+     - Node capacitance, reference / attenuating (slow_hot)
+   * - pi8
+     - 191 pH
+     - 3.26 / 3.39 / 3.29 / 3.19 dB
+     - +0.16 / -0.38 / -1.31 / +1.23°
+     - 83 / 68 fF
+   * - t4
+     - 154 pH
+     - 2.23 / 2.34 / 2.29 / 2.16 dB
+     - -0.04 / +0.46 / -0.37 / +0.02°
+     - 81 / 60 fF
+   * - t2
+     - 96 pH
+     - 1.39 / 1.61 / 1.40 / 1.27 dB
+     - -0.24 / -0.03 / -0.57 / -0.12°
+     - 61 / 58 fF
+   * - st1
+     - 86 pH
+     - 0.81 / 0.91 / 0.81 / 0.75 dB
+     - -0.35 / +0.19 / -0.20 / -0.61°
+     - 52 / 49 fF
+   * - st05
+     - 25 pH
+     - 0.21 / 0.21 / 0.20 / 0.21 dB
+     - -0.30 / -0.45 / -0.49 / -0.11°
+     - 18 / 19 fF
+
+Phase-step rows of ±1.5° at 27 GHz were added to the cells bench, and every
+cell meets them at the four corners (worst -1.31°, pi8 at slow_cold). The
+largest node capacitance, 83 fF, puts the section cutoff 1/(π·Z0·C) at
+77 GHz. The core loses 14.71 dB at tt, 15.59 dB at slow_hot, 14.92 dB at
+slow_cold and 14.20 dB at fast_cold in the reference state, against 15.2,
+16.1, 15.4 and 14.7 dB before, and its return loss is at least 12.2 dB
+(slow_hot). Most of the gain is the 0.5 dB cell (0.46 dB). The 14 dB target at
+slow_hot is missed by 1.6 dB: the three pi8 cells alone lose 10.2 dB there,
+and section 2.9 shows no bypass width that lowers it.
+
+The cells bench rows that miss on this design are listed below. Each is a
+weight over the band of a cell whose chain weight was centred, or a |Γ| that
+missed before (t2 at fast_cold, 0.120 in the first cut).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rows missed
+   * - tt
+     - pi8_weight_band_lo 7.888, t4_weight_band_lo 3.882, t4_weight_band_hi
+       4.072, t2_weight_band_hi 2.076, st1_weight_band_hi 1.094
+   * - slow_hot
+     - t4_weight_band_lo 3.922, t4_weight_band_hi 4.116, t2_weight_band_hi
+       2.112, st1_weight_band_hi 1.091
+   * - slow_cold
+     - t4_weight 4.103, t4_weight_band_hi 4.212, t2_weight_band_lo 1.912,
+       st1_weight_band_hi 1.091
+   * - fast_cold
+     - pi8_weight 7.888, pi8_weight_band_lo 7.869, t4_weight 3.920,
+       t4_weight_band_lo 3.841, t2_weight_band_hi 2.101, t2_gamma_att 0.119,
+       st1_weight_band_hi 1.095, st05_weight_band_hi 0.564
+
+In the chain (``sparams``, schematic, --samples 0) the bit errors over 24 to
+30 GHz and the four corners lie within the ranges below. Every bit rises over
+the band by 0.1 to 0.3 dB, and the spread between corners adds to that, so
+only the 16 dB bit comes near its range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Error, lowest to highest
+     - Target
+     - Worst corner
+   * - 16 dB
+     - -0.21 to +0.13 dB
+     - ±0.20 dB
+     - tt and fast_cold (24 GHz)
+   * - 8 dB
+     - -0.15 to +0.08 dB
+     - ±0.10 dB
+     - fast_cold
+   * - 4 dB
+     - -0.20 to +0.17 dB
+     - ±0.06 dB
+     - fast_cold, slow_cold
+   * - 2 dB
+     - -0.13 to +0.17 dB
+     - ±0.06 dB
+     - fast_cold, slow_cold
+   * - 1 dB
+     - -0.06 to +0.10 dB
+     - ±0.06 dB
+     - fast_cold
+   * - 0.5 dB
+     - -0.03 to +0.10 dB
+     - ±0.06 dB
+     - fast_cold
+
 3. Driver amplifier and bias
 ============================
 
@@ -179,9 +446,148 @@ input return loss at fast_cold from 14.3 to 15.9 dB with no loss of mu.
 3.7 Low-frequency mu and the port shunt
 ---------------------------------------
 
-Below the band the load coil shorts the collector, so mu is about 1/|S22|,
+Below the band the load coil shorts the collector, so mu is about 1/\|S22\|,
 set by the port shunt and the output capacitor. That caps the shunt near
 350 Ω with a 0.2 pF output capacitor.
+
+3.8 Gain at slow_hot held by damping
+------------------------------------
+
+The first cut gave 11.5 dB at tt but 9.2 dB at slow_hot, so the chain's
+reference gain was -7.0 dB there. More current alone bought little. With the
+old networks, raising iref from 0.5 to 0.6 and 0.7 mA raised the slow_hot gain
+only to 9.8 and 10.3 dB, while the fast_cold input return loss fell to 14.0 and
+12.7 dB and the amplifier drew 20.9 mW at fast_cold. Raising the cross
+capacitors from 2.1 fF to 4, 6, 8 and 10 fF with the old networks added 0.1 to
+0.3 dB at slow_hot, cost input return loss (12.5 dB at 10 fF) and pulled the
+common-mode mu at fast_cold down to 1.14 at 48 GHz. Both sweeps were scratch
+schematic runs of the amplifier bench circuit. The 104 Ω base shunt and 134 Ω
+load set the gain, and they could not rise while the common mode had no loss
+of its own.
+
+3.9 Common-mode tail and a bias that tracks temperature
+-------------------------------------------------------
+
+The emitters of the pair now share an 8 Ω rppd tail to vss, and the reference
+emitter in ``da_bias`` has a 160 Ω rsil to vss. The tail is a virtual ground
+in the differential mode, so it costs no differential gain, but it degenerates
+the common mode. Both resistors drop about 85 mV at tt, so the mirror ratio
+stays at 10. Because rsil rises by about 3100 ppm/K, close to VT, while the
+rppd tail is almost flat, the pair current rises with temperature. The
+``ib`` Widlar resistor now returns to the reference emitter, so ``ib`` keeps
+its old value within 1 % at all four corners. Note that vb rose by about
+85 mV with the reference drop, so the Widlar device now sits at a Vce of
+0.35 V at slow_cold and 0.33 V at slow_hot (about 0.44 V before), below the
+0.4 V of the npn13G2 card's stated range. Its collector is held by the PMOS
+diode of ``ronbias``. Because ``ib`` did not move at any corner, it is not
+saturated, but it has no margin left for a lower ``ib`` node.
+
+With the old networks and 2.1 fF cross capacitors, the tail alone moved the
+worst common-mode mu at fast_cold from 1.25 at 54 GHz to 1.34 at 9 GHz, where
+the output port shunt sets it (section 3.7), and the slow_hot gain from 9.2 to
+9.7 dB. With the final networks and no tail, the common mode was unstable:
+mu_cc was 0.72 at 20 GHz at fast_cold and 1.04 at tt. A 30 Ω resistor in the
+centre tap of the base coils, in place of the tail, made it worse (mu_cc below
+0 near 16 GHz at tt and fast_cold). A 4 Ω tail gave mu_cc of 1.26 at
+fast_cold. A 12 Ω tail gave 1.34, but 0.07 dB less gain at slow_hot and 40 mV
+less collector headroom. The 8 Ω tail was kept between the two. These were scratch
+schematic runs of the amplifier and stability circuits.
+
+3.10 Retune with full neutralization
+------------------------------------
+
+With the tail in place, the cross capacitors, both coils, the base shunt and
+series resistors, the input and output capacitors and the port shunt were
+searched together on the schematic at slow_hot and fast_cold. The search
+maximized the slow_hot gain with at least 16 dB of input return loss, 13.5 dB
+of output return loss and a mu of 1.27. It settled at 15.5 fF cross
+capacitors, about the pair's Cbc, which leaves the differential mode nearly
+unilateral. The load rose from 134 to 372 Ω with a 372 pH coil, the base shunt
+is 114 Ω with a 320 pH coil and a 5 Ω series rsil, the input capacitor is
+0.68 pF, the output capacitor 95 fF and the port shunt 175 Ω.
+
+The next table gives the amplifier at the four corners (``signoff sim`` of
+the ``amp`` and ``stability`` benches, schematic). Power is the amplifier's
+own supply, with the bias at 0.6 mW at tt.
+
+=========== ====== ======= ======= ====== ====== ======= =====
+Corner      Gain   RL in   RL out  mu dd  mu cc  Ic side Power
+            (dB)   (dB)    (dB)                  (mA)    (mW)
+=========== ====== ======= ======= ====== ====== ======= =====
+tt          14.48  16.4    14.2    1.67   1.35   5.27    12.65
+slow_hot    12.58  17.3    13.2    1.63   1.45   5.71    12.33
+slow_cold   13.72  16.1    12.8    1.60   1.35   5.00    10.80
+fast_cold   15.77  16.2    13.6    1.71   1.30   4.92    12.99
+=========== ====== ======= ======= ====== ====== ======= =====
+
+The lowest mu of each mode now sits at the top of the 100 GHz sweep. A scratch
+sweep to 250 GHz at the four corners found it still falling slowly, with no
+dip, and no lower than 1.21 (differential) and 1.27 (common mode) at 250 GHz.
+With the new networks the gain no longer follows the current: 4.6 % more
+current added only 0.07 dB at slow_hot.
+
+3.11 Amplifier compression
+--------------------------
+
+The higher load impedance and the tail's 85 mV take collector headroom. At
+rest the collector sits 0.14 V above the base at slow_hot and 0.09 V at
+slow_cold, against 0.26 and 0.18 V for the first cut. In a scratch transient
+of the amplifier alone at 27 GHz (50 Ω per side, 1 dB steps) the input P1dB
+at slow_hot fell from -5 dBm for the first cut to -10 dBm, and it is -12 dBm
+at tt. The output P1dB is about +1.5 dBm at both corners, against +3 dBm
+before. Without the tail, with iref raised for about the same slow_hot
+current, the input P1dB was -7 dBm, and with a 4 Ω tail -9 dBm. In the
+reference state the amplifier therefore compresses at about +3 dBm at the
+chain input at tt and +6 dBm at slow_hot. No row holds the amplifier's own
+compression, and the attenuator row is judged at the core output. The
+chain's ``compress`` bench (schematic) gave an attenuator input P1dB of
+13.9 dBm in the reference state and 15.3 dBm in the maximum state at tt, and
+13.1 and 14.3 dBm at slow_hot, so the amplifier does not move that row.
+
+3.12 Crossed corners
+--------------------
+
+The amplifier and stability benches were run once at each crossed corner of
+``corners/crossed.toml`` (``signoff sim``, schematic), as the next table
+shows. Every figure meets its target. The amplifier holds no MOS, so
+fast_hot_low and ss_bcs_hot differ only in ``ib``. The lowest gain is at
+ff_wcs_hot, where the first cut gave 9.4 dB in a scratch run, and ``ib`` is
+within 1 % of the first cut's at each crossed corner.
+
+============= ====== ======= ======= ====== ====== ======= ======
+Corner        Gain   RL in   RL out  mu dd  mu cc  Ic side ib
+              (dB)   (dB)    (dB)                  (mA)    (µA)
+============= ====== ======= ======= ====== ====== ======= ======
+fast_hot_low  14.58  16.8    15.2    1.74   1.38   5.73    57.4
+ss_bcs_hot    14.58  16.8    15.2    1.74   1.38   5.73    57.4
+ss_bcs_cold   15.59  16.2    14.5    1.69   1.30   4.85    48.6
+ff_wcs_cold   13.93  15.9    12.8    1.61   1.34   5.05    45.1
+ff_wcs_hot    12.85  17.3    13.2    1.63   1.44   5.76    51.5
+============= ====== ======= ======= ====== ====== ======= ======
+
+3.13 Chain with the retuned amplifier
+-------------------------------------
+
+The chain's ``sparams`` bench was run with the present attenuator core at each
+corner (schematic, no mismatch samples), and the next table gives its figures.
+The reference gain was -6.96 dB at slow_hot and -4.41 dB at slow_cold with the
+first cut.
+
+=========== ========= ======= ======= ========== =========
+Corner      Ref gain  RL in   RL out  Gain error Phase
+            (dB)      (dB)    (dB)    (dB RMS)   (° RMS)
+=========== ========= ======= ======= ========== =========
+tt          -0.75     19.1    14.0    0.22       2.3
+slow_hot    -3.63     19.6    13.0    0.28       2.5
+slow_cold   -1.74     19.5    12.6    0.48       2.2
+fast_cold   1.10      17.5    13.6    0.26       4.2
+=========== ========= ======= ======= ========== =========
+
+The slow_hot reference gain meets the -4 dB limit but is 0.13 dB short of the
+-3.5 dB that leaves room for the drawn core's wiring, until the core loss
+falls. The nominal gain error at slow_cold rose from 0.46 to 0.48 dB with the
+new input match, which leaves less room for the mismatch row of section 5.2.
+The ``power`` bench gave 13.79 mW at tt.
 
 4. Drive rail and switch drivers
 ================================
@@ -311,6 +717,19 @@ and two of eight exceed the 0.5 dB limit. The nominal slow_cold error of
 8 and 16 dB bits heavy at 0 °C), so it needs a retune of the cells at
 slow_cold. The row stays on the pending list.
 
+A second attempt enlarged the replica devices of the drive rail (section
+4.10). With the cells unchanged, eight samples of ``sparams`` at slow_cold
+(``signoff sim``, schematic) gave 0.387 to 0.508 dB (sigma 0.043 dB) around a
+nominal 0.442 dB, so one sample still exceeds 0.5 dB. The spread narrowed from
+0.21 to 0.12 dB, and the nominal error is now the larger share.
+
+A third attempt re-centred the cells on the chain (section 2.13), with the 8 dB
+weight held over temperature by a rsil trim (section 2.12). The nominal RMS
+gain error is 0.28 dB at tt, 0.28 dB at slow_hot, 0.32 dB at slow_cold and
+0.20 dB at fast_cold. With the same eight fixed-seed samples at slow_cold and the old
+replica devices (``sparams --samples 8``, schematic) it lies between 0.30 and 0.45 dB, none
+above 0.5 dB, and the RMS phase between 2.75 and 3.82° (3.26° nominal).
+
 5.3 Reference gain at the slow corners
 --------------------------------------
 
@@ -321,6 +740,56 @@ The reference-state gain is -3.7 dB at tt and -1.5 dB at fast_cold, but
 resistive damping that holds mu above 1.2 costs gain (section 3.5). About
 3 dB is missing at slow_hot. It needs a lower-loss bypass for the 8 dB cells
 or more gain than one common-emitter stage gives at 85 °C.
+
+A second attempt neutralized the amplifier at the full Cμ with a common-mode
+tail and a bias that rises with temperature (sections 3.8 to 3.13). With the
+first-cut core on the schematic, ``sparams`` gave -3.63 dB at slow_hot, which
+meets the -4 dB limit but not the -3.5 dB design target that leaves room for
+the drawn core.
+
+5.4 Chain on the first drawn core
+---------------------------------
+
+The first drawn core, extracted and with its fingers merged, was put in place
+of the five leaves. Its line nodes carry 14 to 33 fF against the 4 fF
+estimate, and about 10 fF of each 8 dB cell's is coupling across its series
+stack (section 6.2). The ``core`` bench at tt (``signoff sim``, extracted core)
+gave an RMS gain error of 1.31 dB, an RMS phase variation of 14.2° and a
+reference loss of 17.5 dB, against 0.27 dB, 2.1° and 15.2 dB for the same
+cells on the schematic. Every 8 dB cell read 7.50 dB with a 4.9° phase step,
+the 4 dB cell 3.58 dB and the 2 dB cell 1.74 dB, because the capacitance across
+each series stack bypasses its resistor in the attenuating state. The layout's
+line wiring and the cells were therefore drawn and centred again on the
+extracted netlist.
+
+5.5 Merged fingers against Magic's netlist
+------------------------------------------
+
+``make compare-extraction`` ran the ``core`` bench at tt on the first drawn
+core twice (``signoff sim``): on Magic's netlist, with its 1,452 fingers
+apart, and on the copy with the fingers of each device merged. The next table
+gives both.
+
+==========================  ===============  ===============  ==========
+Figure (tt, core alone)      Magic's fingers  Merged fingers   Difference
+==========================  ===============  ===============  ==========
+RMS gain error (dB)          1.595            1.313            -0.282
+RMS phase variation (deg)    15.31            14.16            -1.15
+Reference loss (dB)          18.12            17.49            -0.63
+Input return loss (dB)       13.68            14.10            +0.42
+CPU time (s)                 795              110
+==========================  ===============  ===============  ==========
+
+The difference is in the transistor model, not in the merge. One off
+31-finger device at tt, driven at 27 GHz, showed 64.4 fF at its drain as 31
+one-finger instances and 49.4 fF as one instance with ng = 31, with the same
+summed areas and perimeters. With zero junction areas the two gave 49.4 and
+34.4 fF, so the 15 fF is the gate-edge part of the drain junction, which the
+model counts once for every instance. The schematic uses one instance with
+ng as well, so the merged netlist compares like with like against the
+schematic, and Magic's netlist gives the upper bound of the switch
+capacitance. The figures signed off come from the merged netlist, and the
+difference above is the known bias of that choice.
 
 6. Layout
 =========
