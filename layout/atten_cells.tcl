@@ -565,6 +565,8 @@ proc draw_half {cell} {
             rect metal3 [expr {$px - $pw / 2.0}] [expr {$py - 0.2}] [expr {$px + $pw / 2.0}] [expr {$y + $width}]
             cut via3 $px $yc [expr {$pw - 0.1}] [expr {$width - 0.1}]
         }
+        # a control input that the cell leaves unused keeps a short track, so the port still lands
+        if {[llength $xs] == 0 && $net in {ctl ctlb}} { set xs [list [expr {$margin($net) + 1.0}]] }
         if {[llength $xs] == 0} { error "$cell: net $net has no pin" }
         set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
         set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
