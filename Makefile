@@ -44,7 +44,7 @@ build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py $(ATTEN:
 extracted: build/merged/atten_cells.spice
 
 build/merged/atten_cells.spice: build/layout/atten_cells.gds $(ATTEN:%=build/xschem/%.spice) spice/atten_cells.spice
-	signoff extract signoff/atten_core.toml atten_cells > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	signoff extract signoff/atten_core.toml atten_cells -D core_netlist= > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	@mkdir -p build/merged
 	$(PYTHON) fenstep/fingers.py build/extracted/atten_cells.spice $@
 
