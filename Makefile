@@ -40,7 +40,8 @@ build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py $(ATTEN:
 	$(PYTHON) layout/extblock.py $@
 
 # Magic's netlist keeps every gate finger apart, so the chain simulates a copy
-# with the fingers of each device merged
+# with the fingers of each device merged. The configuration names that copy as
+# the extracted netlist, so the extraction that makes it runs without it.
 extracted: build/merged/atten_cells.spice
 
 build/merged/atten_cells.spice: build/layout/atten_cells.gds $(ATTEN:%=build/xschem/%.spice) spice/atten_cells.spice
