@@ -55,21 +55,30 @@ Rows that are not met stand in `signoff/pending` with their best figure and the 
 
 ## 3. Commands
 
-`make` builds the leaf netlists from xschem and runs the main benches at the typical corner, printing their figures. `make check` runs the measurement tests, then `signoff run` on every configuration in `signoff/`, prints the run time of each bench against its budget, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+The make targets are listed in the next table. `make check` is what CI runs through `.ci/run`, which installs what it uses first.
 
-The CI run that made the table above took 1440 s of wall time on 8 cores. Its longest single runs, with eight runs sharing the cores, were `settle` 746 s, `function` 327 s, `compress` 259 s and `sparams` 127 s. `settle`, `compress` and `sparams` are over their planned 480, 240 and 120 s. An earlier run of the same benches took 611, 260, 218 and 106 s, so the times move with the load.
+| Target | What it does |
+|---|---|
+| `make` | Builds the leaf netlists from xschem and runs the main benches at the typical corner, printing their figures |
+| `make layout` | Draws the attenuator core with `layout/atten_cells.tcl` in Magic into `build/layout/atten_cells.gds` |
+| `make extracted` | Extracts the drawn core (`signoff extract`) and merges each device's gate fingers into `build/merged/atten_cells.spice`, the netlist that the chain benches simulate |
+| `make check` | Runs the tests, then `signoff run` on `signoff/fenstep.toml` and `signoff/atten_core.toml`, prints the run time of each bench against its budget, and prints `signoff/pending` |
+| `make mismatch` | `sparams` with 32 fixed-seed mismatch samples at slow_cold and tt, outside CI |
+| `make crossed` | The short block benches at the crossed corners of `corners/crossed.toml`, outside CI |
+| `make compare-extraction` | The `core` bench at tt on Magic's netlist, every finger apart, and on the merged one |
 
 ## 4. Tools
 
-The project needs the following tools, all of which CI expects on the machine.
+The project needs the following tools. CI expects the design tools and the kit on the machine and installs the Python packages.
 
 | Tool | Use |
 |---|---|
-| `signoff` | The sign-off command. It runs the benches at every corner and mismatch sample and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`. |
+| `signoff` | The sign-off command. It runs the benches at every corner and mismatch sample, checks the drawn core's DRC, LVS and extraction, and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`. |
 | ngspice 45 | Every bench, one thread a run |
 | xschem | Leaf netlists, with the kit's xschemrc |
-| IHP SG13G2 kit | Devices and models, under `$PDK_ROOT/ihp-sg13g2` |
-| Python 3 with numpy, scipy, scikit-rf and pytest | Post scripts, measurement code and its tests (installed from PyPI by `.ci/run`) |
+| Magic, Netgen, KLayout | Layout of the core, its extraction, LVS and DRC |
+| IHP SG13G2 kit | Devices, models and device generators, under `$PDK_ROOT/ihp-sg13g2` |
+| Python 3 with numpy, scipy, scikit-rf, pytest and klayout | Post scripts, measurement code, the finger merge, the layout test and plot (installed from PyPI by `.ci/run`) |
 
 ## 5. Files
 
@@ -78,9 +87,11 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf schematics and symbols, `xschemrc` |
-| `spice/` | `atten_core.spice`, `fenstep.spice`, `coil.spice` |
-| `benches/` | ngspice decks, their post scripts, `runtimes.py` (run time of each bench) |
-| `fenstep/` | Measurement functions shared by the benches |
-| `signoff/` | Sign-off configuration, the locked limits copy, `pending` |
+| `spice/` | `atten_cells.spice` (the drawn cell), `atten_core.spice` (line coils around it), `fenstep.spice`, `coil.spice` |
+| `layout/` | `atten_cells.tcl` (Magic script of the core), `extblock.py` (EXTBlock over the rppd bodies) |
+| `benches/` | ngspice decks, the `cells` command bench, post scripts, `runtimes.py` (run time of each bench) |
+| `fenstep/` | Measurement functions shared by the benches, `fingers.py` (finger merge) |
+| `signoff/` | Sign-off configurations, the locked limits copies, `pending` |
+| `corners/` | `crossed.toml`, crossed corners for runs outside CI |
 | `tests/` | pytest, `cases/`, `faults/` |
-| `doc/` | Design review table, design notes, `results.py` (the results table above) |
+| `doc/` | Design review table, design notes, `results.py` (the results tables above), `plot_layout.py` and the layout plot |
