@@ -1082,3 +1082,44 @@ on the gate nodes' capacitance to vss (section 6.15), and that comes from the
 poly buses that a device of 14 to 62 fingers needs. Bringing the drawn cells
 to their schematic figures therefore needs the leaf sizes re-centred on the
 extracted core as well, which was not tried here.
+
+7. Crossed corners
+==================
+
+Each block's shortest bench was run once at five crossings of the
+specification's ranges that the locked corners leave out, defined in
+``corners/crossed.toml`` (``make crossed``, schematic blocks). The crossings
+are fast devices hot at low supply (fast_hot_low: ff, bcs, 1.08 V, 85 °C), slow
+MOS against fast passives and npn (ss_bcs_hot and ss_bcs_cold: ss, bcs,
+1.08 V) and fast MOS against slow passives and npn (ff_wcs_cold and
+ff_wcs_hot: ff, wcs, 1.32 V). Slow and cold is the locked slow_cold corner.
+
+7.1 Amplifier, bias and drive rail
+----------------------------------
+
+The next table gives the figures of the amplifier, bias and drive-rail
+benches (``signoff sim corners/crossed.toml amp stability ron loop drive``).
+
+============  =======  ======  ======  =========  ==========  ========
+Corner        da gain  RL out  mu min  Ron error  Loop PM     vdrv
+              (dB)     (dB)            (%)        (deg)       (V)
+============  =======  ======  ======  =========  ==========  ========
+fast_hot_low  14.58    15.2    1.38    +5.9       95          1.039
+ss_bcs_hot    14.58    15.2    1.38    +13.4      no unity    1.072
+ss_bcs_cold   15.59    14.5    1.30    +1.2       98          1.071
+ff_wcs_cold   13.93    12.8    1.34    -0.6       67          0.900
+ff_wcs_hot    12.85    13.2    1.44    +2.9       74          0.928
+============  =======  ======  ======  =========  ==========  ========
+
+The amplifier and its bias meet every target at every crossing. The drive
+rail does not. With bcs resistors the rppd sheet is 18 % under its wcs value,
+so the switches must reach 18 % less on-resistance than at slow_hot, where
+they were sized with 50 mV of headroom. At 1.08 V the rail runs into the
+supply at fast_hot_low, ss_bcs_hot and ss_bcs_cold, its loop loses its gain
+(at ss_bcs_hot it never crosses unity, so the ``loop`` bench reports no phase
+margin), and the on-resistance stays up to 13.4 % high. The mend is switches
+sized for ss devices with bcs resistors at 85 °C and 1.08 V, about 20 % wider
+with the replica resistor lengthened to match, which adds about 20 % to every
+switch capacitance and so to the core's loss. It was not made, because the
+reference gain has less margin than the crossed weights need, and the case
+stands on ``signoff/pending``.
