@@ -343,12 +343,14 @@ Each ``swstack`` size is one cell, drawn once, holding one sg13_lv_nmos of
 inner strip is shared by one finger of each device. Fingers next to a d strip
 form the first device and have their gates joined by a poly bus above the
 diffusion, and fingers next to an s strip form the second device, with a bus
-below. The generator contacts every strip over the middle 20 % of its width,
-which serves the inner node, since the drain-source resistors need it. Each d
-strip has a second contact, 0.6 µm long, near the upper edge, and each s strip
-one near the lower edge (section 6.11). The d, mid and s strips are joined by
-three metal2 bands, 0.26 µm wide, across the device at the heights of their
-own contacts, and the four rppd resistors lie in two rows above it. Every
+below. The generator contacts every strip over the middle 20 % of its width.
+The device is then flattened into the stack cell, where the inner strips keep
+that contact, since the drain-source resistors need the inner node, and the d
+and s strips trade it for one 0.6 µm long near the upper and the lower edge
+(section 6.11). The d, mid and s strips are joined by three metal2
+bands, 0.26 µm wide, across the device at the heights of their own contacts.
+Each gate bus is contacted on the two fingers nearest its vertical only
+(section 6.14), and the four rppd resistors lie in two rows above the device. Every
 stack instance has the same orientation, which ``tests/test_layout.py`` checks
 on the built GDS. The planted fault ``tests/faults/mirrored_half.patch`` places
 the n halves upside down, and that test fails on it (``signoff run signoff/atten_core.toml --only faults``).
@@ -366,8 +368,8 @@ Size                                   1063.0 µm × 52.6 µm
 Area (sign-off figure)                 56,139 µm²
 sg13_lv_nmos instances                 1,452 fingers (68 devices)
 rppd, rsil, cap_cmim                   180, 8, 26
-Parasitic capacitors                   1,789, 1,773 fF in all
-Capacitance on each coil terminal      10.3 to 22.0 fF
+Parasitic capacitors                   1,789, 1,670 fF in all
+Capacitance on each coil terminal      9.5 to 21.4 fF
 DRC errors                             0
 LVS                                    match
 =====================================  ==========================================
@@ -471,32 +473,32 @@ is the layout of section 6.9 drawn again from these netlists. The following
 table gives the figures; the 8 dB cell is given as the range over its three
 places in the line.
 
-==============================  =============  =============  =============  =============  =============  ============  =============  =============
-Figure (tt)                     Schematic      A: before      B: contacts    C: tracks      D: gaps        E: two rows   F: gate buses  G: contacts
-==============================  =============  =============  =============  =============  =============  ============  =============  =============
-pi8 weight (dB)                 7.95 to 8.01   7.47 to 7.51   7.64 to 7.70   7.62 to 7.67   7.62 to 7.67   7.59 to 7.64  7.62 to 7.68   7.65 to 7.70
-pi8 phase step (deg)            -0.15 to 0.03  4.77 to 5.07   3.95 to 4.24   4.25 to 4.53   4.09 to 4.38   4.52 to 4.84  3.98 to 4.26   3.63 to 3.88
-pi8 node C ref / att (fF)       78.1 / 62.7    105 / 82.3     102 / 79.0     99.4 / 75.7    99.6 / 75.7    101 / 76.1    99.3 / 75.7    98.4 / 75.4
-pi8 loss, reference (dB)        3.23 to 3.25   3.85 to 3.88   3.66 to 3.68   3.63 to 3.65   3.63 to 3.65   3.67 to 3.68  3.63 to 3.65   3.61 to 3.63
-t4 weight (dB)                  4.00           3.58           3.65           3.66           3.66           3.63          3.67           3.68
-t4 phase step (deg)             1.83           4.79           5.26           5.22           5.21           5.50          5.08           4.84
-t4 node C ref / att (fF)        75.9 / 54.0    111 / 77.4     110 / 74.3     108 / 72.7     107 / 72.7     109 / 73.0    107 / 72.6     106 / 72.3
-t2 weight (dB)                  1.98           1.74           1.79           1.80           1.80           1.79          1.80           1.81
-t2 phase step (deg)             0.31           3.22           3.41           3.36           3.36           3.63          3.30           3.19
-st1 weight (dB), phase (deg)    1.09, -0.26    1.00, 1.44     1.02, 1.98     1.02, 1.85     1.02, 1.81     1.01, 2.08    1.02, 1.72     1.03, 1.60
-st05 weight (dB), phase (deg)   0.53, -0.22    0.49, 0.81     0.51, 1.27     0.50, 1.27     0.50, 1.26     0.49, 1.70    0.50, 1.22     0.50, 1.16
-st05 node C ref / att (fF)      47.4 / 45.9    78.5 / 74.8    77.9 / 72.6    73.9 / 68.5    73.5 / 68.2    71.4 / 64.5   73.4 / 68.2    73.1 / 68.1
-Core loss, reference (dB)       15.0           17.5           16.9           16.8           16.8           16.9          16.8           16.7
-Core phase step, 63 vs 0 (deg)  2.2            21.9           20.7           22.0           21.5           24.1          20.8           19.3
-Parasitic C in all (fF)         \-             2,425          1,986          1,902          1,900          1,923         1,879          1,773
-Size (µm)                       \-             1080.8 × 46.2  1081.2 × 46.2  1063.0 × 45.4  1063.0 × 52.6  924.5 × 53.7  1063.0 × 52.6  1063.0 × 52.6
-==============================  =============  =============  =============  =============  =============  ============  =============  =============
+==============================  =============  =============  =============  =============  =============  ============  =============  =============  =============
+Figure (tt)                     Schematic      A: before      B: contacts    C: tracks      D: gaps        E: two rows   F: gate buses  G: contacts    H: flattened
+==============================  =============  =============  =============  =============  =============  ============  =============  =============  =============
+pi8 weight (dB)                 7.95 to 8.01   7.47 to 7.51   7.64 to 7.70   7.62 to 7.67   7.62 to 7.67   7.59 to 7.64  7.62 to 7.68   7.65 to 7.70   7.69 to 7.75
+pi8 phase step (deg)            -0.15 to 0.03  4.77 to 5.07   3.95 to 4.24   4.25 to 4.53   4.09 to 4.38   4.52 to 4.84  3.98 to 4.26   3.63 to 3.88   3.47 to 3.72
+pi8 node C ref / att (fF)       78.1 / 62.7    105 / 82.3     102 / 79.0     99.4 / 75.7    99.6 / 75.7    101 / 76.1    99.3 / 75.7    98.4 / 75.4    97.5 / 74.5
+pi8 loss, reference (dB)        3.23 to 3.25   3.85 to 3.88   3.66 to 3.68   3.63 to 3.65   3.63 to 3.65   3.67 to 3.68  3.63 to 3.65   3.61 to 3.63   3.56 to 3.57
+t4 weight (dB)                  4.00           3.58           3.65           3.66           3.66           3.63          3.67           3.68           3.70
+t4 phase step (deg)             1.83           4.79           5.26           5.22           5.21           5.50          5.08           4.84           5.02
+t4 node C ref / att (fF)        75.9 / 54.0    111 / 77.4     110 / 74.3     108 / 72.7     107 / 72.7     109 / 73.0    107 / 72.6     106 / 72.3     106 / 71.3
+t2 weight (dB)                  1.98           1.74           1.79           1.80           1.80           1.79          1.80           1.81           1.82
+t2 phase step (deg)             0.31           3.22           3.41           3.36           3.36           3.63          3.30           3.19           3.22
+st1 weight (dB), phase (deg)    1.09, -0.26    1.00, 1.44     1.02, 1.98     1.02, 1.85     1.02, 1.81     1.01, 2.08    1.02, 1.72     1.03, 1.60     1.03, 1.76
+st05 weight (dB), phase (deg)   0.53, -0.22    0.49, 0.81     0.51, 1.27     0.50, 1.27     0.50, 1.26     0.49, 1.70    0.50, 1.22     0.50, 1.16     0.51, 1.25
+st05 node C ref / att (fF)      47.4 / 45.9    78.5 / 74.8    77.9 / 72.6    73.9 / 68.5    73.5 / 68.2    71.4 / 64.5   73.4 / 68.2    73.1 / 68.1    72.9 / 67.6
+Core loss, reference (dB)       15.0           17.5           16.9           16.8           16.8           16.9          16.8           16.7           16.5
+Core phase step, 63 vs 0 (deg)  2.2            21.9           20.7           22.0           21.5           24.1          20.8           19.3           19.2
+Parasitic C in all (fF)         \-             2,425          1,986          1,902          1,900          1,923         1,879          1,773          1,670
+Size (µm)                       \-             1080.8 × 46.2  1081.2 × 46.2  1063.0 × 45.4  1063.0 × 52.6  924.5 × 53.7  1063.0 × 52.6  1063.0 × 52.6  1063.0 × 52.6
+==============================  =============  =============  =============  =============  =============  ============  =============  =============  =============
 
-Layout G is the one kept. It passes DRC and LVS
+Layout H is the one kept. It passes DRC and LVS
 (``signoff run signoff/atten_core.toml --only drc,lvs``). None of the targets
-for the drawn cells is met: the node capacitance is still 20 to 30 fF above
-the schematic in the reference state, the phase steps are 1.4 to 3.9 degrees
-too high, the weights 0.03 to 0.32 dB too low, and the core loses 1.7 dB more
+for the drawn cells is met: the node capacitance is still 19 to 30 fF above
+the schematic in the reference state, the phase steps are 1.5 to 3.9 degrees
+too high, the weights 0.03 to 0.30 dB too low, and the core loses 1.5 dB more
 than the schematic.
 
 6.11 Edge contacts in the switch stacks
@@ -520,6 +522,17 @@ The 8 dB cell gained 0.17 dB of weight and lost 0.8 degrees of phase step
 although every node lost capacitance. The phase step is not a monotonic
 function of the parasitic capacitance, so capacitance was cut where it was
 largest and each change measured.
+
+The generator's centre contacts on the d and s strips still faced the inner
+strips' contacts over 20 % of the width, and the inner band crossed them. In
+layout H the device is flattened into the stack cell after it is generated,
+and the centre contacts of the d and s strips are erased (diffusion painted
+back), so each outer strip has its edge contact alone. The series stack of the
+8 dB cell then coupled 2.0 fF from each terminal to its inner node instead of
+3.4 fF, and the 31-finger shunt stack 3.1 fF instead of 5.2 fF. On the bench
+the 8 dB cell gained 0.05 dB of weight and lost 0.16 degrees of phase step and
+the core 0.2 dB of loss, while the phase step of the 4 dB cell rose by 0.18
+degrees and those of the small cells by 0.03 to 0.16 degrees.
 
 6.12 Shorter and narrower line tracks
 -------------------------------------
@@ -598,7 +611,7 @@ weight. With no wiring capacitance at all, the drawn devices alone give
 6.16 Capacitance left on the line
 ---------------------------------
 
-In layout G an 8 dB cell input terminal carries 15.5 fF: 7.1 fF to vss, 3.4 fF
+In layout H an 8 dB cell input terminal carries 14.0 fF: 7.0 fF to vss, 2.0 fF
 to the series stack's inner node, 1.6 fF to the MIM capacitor's bottom plate,
 1.1 fF to the output terminal and 0.5 fF to a gate. Extracted alone, one head
 of a 20.2 µm rppd carries 3.2 fF to the substrate and one head of a 14.2 µm
