@@ -469,7 +469,13 @@ Every attempt below was measured with the ``cells`` bench at tt,
 ``signoff sim signoff/fenstep.toml cells --corner tt --samples 0 -j 1``, on
 the merged extraction of that layout (``make layout extracted``), and once with
 ``--schematic`` for the reference. All runs use the same leaf netlists. Run A
-is the layout of section 6.9 drawn again from these netlists. The following
+is the layout of section 6.9 drawn again from these netlists. With
+``extracted`` set in ``signoff/atten_core.toml``, ``signoff extract`` copies
+``build/merged/atten_cells.spice`` instead of writing Magic's netlist, and it
+fails when that file is missing, so ``make extracted`` keeps a stale merged
+netlist after the layout changes. Each merged netlist here was therefore made
+by ``fenstep/fingers.py`` from ``signoff extract`` on a copy of the
+configuration without that key. The following
 table gives the figures; the 8 dB cell is given as the range over its three
 places in the line.
 
@@ -606,7 +612,9 @@ The capacitance from the line to vss sets most of the extra loss but little of
 the phase step. The gate nodes, which float behind their gate resistors, and
 the inner nodes of the shunt stacks set most of the phase step and of the lost
 weight. With no wiring capacitance at all, the drawn devices alone give
--1.75 degrees on the 8 dB cell, against 0.03 degrees in the schematic.
+-1.75 degrees on the 8 dB cell, against 0.03 degrees in the schematic. The
+same test on layout H still gives 1.4 degrees of the 8 dB and 4 dB cells'
+phase steps to the series stacks' gate nodes.
 
 6.16 Capacitance left on the line
 ---------------------------------
