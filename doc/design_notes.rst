@@ -475,9 +475,8 @@ is the layout of section 6.9 drawn again from these netlists. With
 fails when that file is missing, so ``make extracted`` keeps a stale merged
 netlist after the layout changes. Each merged netlist here was therefore made
 by ``fenstep/fingers.py`` from ``signoff extract`` on a copy of the
-configuration without that key. The following
-table gives the figures; the 8 dB cell is given as the range over its three
-places in the line.
+configuration without that key. The following table gives the figures, the
+8 dB cell as the range over its three places in the line.
 
 ==============================  =============  =============  =============  =============  =============  ============  =============  =============  =============
 Figure (tt)                     Schematic      A: before      B: contacts    C: tracks      D: gaps        E: two rows   F: gate buses  G: contacts    H: flattened
