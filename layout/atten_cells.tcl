@@ -242,11 +242,8 @@ proc draw_swstack {w ng lgate lds wgate wds} {
         cut via1 $xk $band($net) 0.2 0.2
     }
 
-    # Resistor rows: g1 R1 g above the device and g2 R2 g below it, then
-    # d R3 mid R4 s above. Only the driven node g crosses the device, so the
-    # gate nodes, which float behind R1 and R2, keep short wires.
+    # resistor rows: g1 R1 g R2 g2, then d R3 mid R4 s
     set rowg [expr {$h + 0.66 + 0.8 + 0.25}]
-    set rowb [expr {-$rowg}]
     set rowd [expr {$rowg + 1.2}]
     set lenr(g) [expr {$lgate + 0.86}]
     set lenr(d) [expr {$lds + 0.86}]
@@ -254,7 +251,8 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     for {set k 0} {$k < 40} {incr k} {
         set xd0 [expr {-$xd + $k * 0.35}]
         set x(g1)  [expr {$xg0 + 0.17}]
-        set x(g)   [expr {$xg0 + $lenr(g) - 0.17}]
+        set x(g)   [expr {$xg0 + $lenr(g) + 0.3}]
+        set x(g2)  [expr {$xg0 + 2 * $lenr(g) + 0.6 - 0.17}]
         set x(d)   [expr {$xd0 + 0.17}]
         set x(mid) [expr {$xd0 + $lenr(d) + 0.3}]
         set x(s)   [expr {$xd0 + 2 * $lenr(d) + 0.6 - 0.17}]
@@ -267,15 +265,16 @@ proc draw_swstack {w ng lgate lds wgate wds} {
         if {$ok} break
     }
     if {!$ok} { error "$name: no room for the stack's verticals" }
-    set x(g2) $x(g1)
     set x(vss) [expr {min($xg0, $xd0) - 1.0}]
 
-    foreach {inst row x0 len rw} [list r1 $rowg $xg0 $lgate $wgate r2 $rowb $xg0 $lgate $wgate \
+    foreach {inst row x0 len rw} [list r1 $rowg $xg0 $lgate $wgate r2 $rowg [expr {$xg0 + $lenr(g) + 0.6}] $lgate $wgate \
                                        r3 $rowd $xd0 $lds $wds r4 $rowd [expr {$xd0 + $lenr(d) + 0.6}] $lds $wds] {
         gen rppd $inst $x0 [expr {$row - $rw / 2.0}] 1 w [s $rw] l [s $len] guard 0 bar 0
     }
-    rect metal2 [expr {$xd0 + $lenr(d) - 0.375}] [expr {$rowd - 0.18}] \
-                [expr {$xd0 + $lenr(d) + 0.975}] [expr {$rowd + 0.18}]
+    foreach {row x0 key} [list $rowg $xg0 g $rowd $xd0 d] {
+        rect metal2 [expr {$x0 + $lenr($key) - 0.375}] [expr {$row - 0.18}] \
+                    [expr {$x0 + $lenr($key) + 0.975}] [expr {$row + 0.18}]
+    }
     set ytop [expr {$rowd + 0.85}]
 
     # Gate contacts only on the two fingers nearest the vertical: the poly bus
@@ -284,7 +283,6 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     foreach {net sign} {g1 1 g2 -1} {
         set fingerset [expr {$sign > 0 ? $g1 : $g2}]
         set yc [expr {$sign * ($h + 0.51)}]
-        set row [expr {$sign * $rowg}]
         set near {}
         foreach xf $fingerset { lappend near [list [expr {abs($xf - $x($net))}] $xf] }
         set contacted {}
@@ -294,10 +292,10 @@ proc draw_swstack {w ng lgate lds wgate wds} {
         set xb [expr {max([tcl::mathfunc::max {*}$contacted] + 0.1, $x($net) + 0.2)}]
         rect metal1 $xa [expr {$yc - 0.16}] $xb [expr {$yc + 0.16}]
         stack13 $x($net) $yc
-        rect metal3 [expr {$x($net) - 0.2}] [expr {min($yc, $row) - 0.2}] \
-                    [expr {$x($net) + 0.2}] [expr {max($yc, $row) + 0.2}]
-        cut via2 $x($net) $row 0.2 0.2
-        cut metal2 $x($net) $row 0.4 0.5
+        rect metal3 [expr {$x($net) - 0.2}] [expr {min($yc, $rowg) - 0.2}] \
+                    [expr {$x($net) + 0.2}] [expr {max($yc, $rowg) + 0.2}]
+        cut via2 $x($net) $rowg 0.2 0.2
+        cut metal2 $x($net) $rowg 0.4 0.5
     }
 
     # bands reach their verticals
@@ -312,14 +310,11 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     rect metal3 [expr {$x(d) - 0.2}] [expr {$band(d) - 0.2}] [expr {$x(d) + 0.2}] $ytop
     rect metal3 [expr {$x(mid) - 0.2}] [expr {$band(mid) - 0.2}] [expr {$x(mid) + 0.2}] [expr {$rowd + 0.2}]
     rect metal3 [expr {$x(s) - 0.2}] [expr {$band(s) - 0.2}] [expr {$x(s) + 0.2}] $ytop
-    foreach row [list $rowg $rowb] {
-        cut via2 $x(g) $row 0.2 0.2
-        cut metal2 $x(g) $row 0.4 0.5
-    }
-    rect metal3 [expr {$x(g) - 0.2}] [expr {$rowb - 0.2}] [expr {$x(g) + 0.2}] $ytop
+    cut via2 $x(g) $rowg 0.2 0.2
+    rect metal3 [expr {$x(g) - 0.2}] [expr {$rowg - 0.2}] [expr {$x(g) + 0.2}] $ytop
 
     # substrate tie under the device
-    set yt [expr {$rowb - 1.3}]
+    set yt [expr {-$h - 2.0}]
     rect ptap [expr {$x(vss) - 0.4}] [expr {$yt - 0.3}] [expr {$xd}] [expr {$yt + 0.3}]
     rect ptapc [expr {$x(vss) - 0.25}] [expr {$yt - 0.08}] [expr {$xd - 0.15}] [expr {$yt + 0.08}]
     rect metal1 [expr {$x(vss) - 0.3}] [expr {$yt - 0.2}] [expr {$xd - 0.1}] [expr {$yt + 0.2}]
