@@ -588,6 +588,13 @@ no current. The series stack's gate nodes fell to 3.4 and 3.6 fF, and the
 phase steps by 0.1 to 0.5 degrees (layout G). What is left is mostly the
 fringe of the poly bus, which the finger count sets.
 
+The second gate resistor was also tried in a row of its own below the device,
+so that only the driven node g, and not the lower gate node, crosses the
+device (layout I, ``cells`` bench at tt as above). Against layout H the lower
+gate node of the 8 dB cell's series stack fell only from 3.6 to 3.5 fF, the
+phase steps moved by -0.2 to +0.05 degrees (the 8 dB cell's by +0.05), and the
+core loss rose by 0.1 dB, so the change was reverted.
+
 6.15 Which capacitance sets the phase step
 ------------------------------------------
 
