@@ -108,7 +108,7 @@ brings the pi8 to -0.06° and the chain to 2.2° RMS at tt.
 The t4 still leads by 1.8° at tt and 2.2° at slow_hot, because the off
 capacitance of its 56.5 µm bypass stack sits across 41 Ω of series arm. More
 capacitance across the shunt resistor lowers the phase advance but pushes the weight at
-24 GHz below 3.94 dB and the reference-state |Γ| above 0.09.
+24 GHz below 3.94 dB and the reference-state \|Γ\| above 0.09.
 
 2.8 Wider bypass stacks and the reference loss
 ----------------------------------------------
@@ -126,7 +126,7 @@ saves. The core loss target is not reached with this cell topology.
 The pi8 was re-centred in its line section at three bypass widths. At each
 width a Nelder-Mead search set the series and shunt resistors, the shunt
 capacitor, the shunt stack and the section coil, scored on the section loss,
-the weight over 24 to 30 GHz, the phase step and |Γ| at slow_hot and
+the weight over 24 to 30 GHz, the phase step and \|Γ\| at slow_hot and
 slow_cold. The search simulated the pi8 section fixture of the cells bench
 with its sizes as parameters (schematic models, 13 points), 35 to 50 steps a
 width. The best point of each width is given below.
@@ -139,7 +139,7 @@ width. The best point of each width is given below.
      - Loss, slow_hot / slow_cold
      - Weight, 24 to 30 GHz
      - Phase step at 27 GHz
-     - Worst |Γ|
+     - Worst \|Γ\|
    * - 51 µm
      - 201 pH
      - 3.42 / 3.34 dB
@@ -161,7 +161,7 @@ width. The best point of each width is given below.
 
 Each micrometre of bypass adds about 1 fF to both nodes of the cell, which
 sit 26 Ω apart in the reference state and so act as one shunt capacitor. The
-section's cutoff falls and |Γ| climbs towards 30 GHz whatever the coil: a scan
+section's cutoff falls and \|Γ\| climbs towards 30 GHz whatever the coil: a scan
 of the 65 µm section from 200 to 290 pH a side gave 0.17 to 0.27 at 30 GHz
 (slow_hot). The wider bypass saves at most 0.08 dB a cell, and at 80 µm the
 mismatch and the longer coils cost more than that. The bypass stays at 51 µm,
@@ -179,11 +179,11 @@ joined by a wire in xschem leave one of them floating in the netlist, so the
 ports are joined by a short rsil strap.
 
 The shunt-only 0.5 dB cell (0.31 Ω strap) loses 0.21 dB in its section, with
-|Γ| at most 0.06 and a flat weight over the band. The shunt-only 1 dB cell
-needs a 2 Ω strap to hold |Γ| near 0.1 and loses 0.28 dB, but its weight
+\|Γ\| at most 0.06 and a flat weight over the band. The shunt-only 1 dB cell
+needs a 2 Ω strap to hold \|Γ\| near 0.1 and loses 0.28 dB, but its weight
 follows the absolute rppd corner. Re-centred over slow_hot, slow_cold and
 fast_cold (45 search steps), it read 0.91 dB at slow_hot (wcs) and 1.09 dB at
-fast_cold (bcs), with |Γ| 0.102. In the simplified T the series resistor
+fast_cold (bcs), with \|Γ\| 0.102. In the simplified T the series resistor
 balances this shift, so the 1 dB cell keeps its topology, re-centred with a
 26.9 µm bypass (0.83 dB mean section loss, 1.00 dB at all three corners at
 27 GHz). A balanced T with a smaller section loss was not found. The 0.5 dB
@@ -206,8 +206,8 @@ capacitor side), tt, so the series capacitor stays out.
 
 Shorter section coils lower the tilt: 0.85 of the pi8 coil took it from 0.105
 to 0.070 dB, and 0.85 of the t2 coil from 0.10 to 0.08 dB (tt). They also lift
-|Γ| in the reference state at slow_hot, to 0.111 for the pi8 and 0.124 for
-the t4. The section coils were set where |Γ| stays at or under 0.10 at every
+\|Γ\| in the reference state at slow_hot, to 0.111 for the pi8 and 0.124 for
+the t4. The section coils were set where \|Γ\| stays at or under 0.10 at every
 corner: 191 pH for the pi8, 154 pH for the t4 and 96 pH for the t2.
 
 2.12 Temperature drift of the 8 dB weight
@@ -328,7 +328,7 @@ slow_hot is missed by 1.6 dB: the three pi8 cells alone lose 10.2 dB there,
 and section 2.9 shows no bypass width that lowers it.
 
 The cells bench rows that miss on this design are listed below. Each is a
-weight over the band of a cell whose chain weight was centred, or a |Γ| that
+weight over the band of a cell whose chain weight was centred, or a \|Γ\| that
 missed before (t2 at fast_cold, 0.120 in the first cut).
 
 .. list-table::
@@ -770,15 +770,15 @@ core twice (``signoff sim``): on Magic's netlist, with its 1,452 fingers
 apart, and on the copy with the fingers of each device merged. The next table
 gives both.
 
-==========================  ===============  ===============  ==========
-Figure (tt, core alone)      Magic's fingers  Merged fingers   Difference
-==========================  ===============  ===============  ==========
-RMS gain error (dB)          1.595            1.313            -0.282
-RMS phase variation (deg)    15.31            14.16            -1.15
-Reference loss (dB)          18.12            17.49            -0.63
-Input return loss (dB)       13.68            14.10            +0.42
-CPU time (s)                 795              110
-==========================  ===============  ===============  ==========
+===========================  =================  ================  ============
+Figure (tt, core alone)      Magic's fingers    Merged fingers    Difference
+===========================  =================  ================  ============
+RMS gain error (dB)          1.595              1.313             -0.282
+RMS phase variation (deg)    15.31              14.16             -1.15
+Reference loss (dB)          18.12              17.49             -0.63
+Input return loss (dB)       13.68              14.10             +0.42
+CPU time (s)                 795                110
+===========================  =================  ================  ============
 
 The difference is in the transistor model, not in the merge. One off
 31-finger device at tt, driven at 27 GHz, showed 64.4 fF at its drain as 31
