@@ -52,8 +52,19 @@ build/merged/atten_cells.spice: build/layout/atten_cells.gds $(ATTEN:%=build/xsc
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run at once, so the drawn core's checks fill the cores
+# that the chain's longest transients leave idle.
 signoff: netlists layout extracted
-	@for config in $(CONFIGS); do echo "---- signoff run $$config ----"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs && rm -f build/logs/*.status
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "---- signoff run $$config ----"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 	@echo "---- bench run times ----"; for run in fenstep atten_core; do $(PYTHON) benches/runtimes.py build/signoff/$$run || exit 1; done
 
 pending:
