@@ -5,22 +5,22 @@
 + ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss
 
 * line coils, one a side
-xl0p  inp   a0p   coil  l=201p
-xl0n  inn   a0n   coil  l=201p
-xl1p  b0p   a1p   coil  l=365p
-xl1n  b0n   a1n   coil  l=365p
-xl2p  b1p   a2p   coil  l=199p
-xl2n  b1n   a2n   coil  l=199p
-xl3p  b2p   a3p   coil  l=141p
-xl3n  b2n   a3n   coil  l=141p
-xl4p  b3p   a4p   coil  l=202p
-xl4n  b3n   a4n   coil  l=202p
-xl5p  b4p   a5p   coil  l=297p
-xl5n  b4n   a5n   coil  l=297p
-xl6p  b5p   a6p   coil  l=402p
-xl6n  b5n   a6n   coil  l=402p
-xl7p  b6p   outp  coil  l=201p
-xl7n  b6n   outn  coil  l=201p
+xl0p  inp   a0p   coil  l=188p
+xl0n  inn   a0n   coil  l=188p
+xl1p  b0p   a1p   coil  l=282p
+xl1n  b0n   a1n   coil  l=282p
+xl2p  b1p   a2p   coil  l=209p
+xl2n  b1n   a2n   coil  l=209p
+xl3p  b2p   a3p   coil  l=156p
+xl3n  b2n   a3n   coil  l=156p
+xl4p  b3p   a4p   coil  l=143p
+xl4n  b3n   a4n   coil  l=143p
+xl5p  b4p   a5p   coil  l=245p
+xl5n  b4n   a5n   coil  l=245p
+xl6p  b5p   a6p   coil  l=345p
+xl6n  b5n   a6n   coil  l=345p
+xl7p  b6p   outp  coil  l=200p
+xl7n  b6n   outn  coil  l=200p
 
 * drawn cells, every coil terminal a port
 xcells  a0p a0n b0p b0n a1p a1n b1p b1n a2p a2n b2p b2n a3p a3n b3p b3n
