@@ -387,6 +387,219 @@ only the 16 dB bit comes near its range.
      - ±0.06 dB
      - fast_cold
 
+2.15 Cells centred on the extracted core
+----------------------------------------
+
+The drawn core adds 20 to 30 fF to every line node, part of it across the
+series stacks (sections 5.4 and 6.10). With the cells and coils of section
+2.14 in the merged extraction, every bit of the chain read light with a phase
+lead (the 16 dB bit 0.6 dB light and 6° ahead at tt), and the reference gain
+at slow_hot fell to -4.57 dB (run A below).
+
+The resistor and capacitor sizes of the five leaves and the eight line coils
+were then set by a Levenberg-Marquardt search on the chain. Each trial wrote
+its sizes into the resistors and capacitors of the merged extraction, which
+keeps the parasitics of the last drawing, and ran the reference state and
+each bit alone at the four corners (seven states, 24 to 30 GHz). The errors of
+the 64 states were estimated by adding the bit errors in dB and in phase,
+with a correction for the interaction of the bits taken from the last
+64-state run. The search weighted the bit errors and phase steps over the
+band, the return loss of the seven states below 12.5 dB and the reference
+gain below -3.6 dB at slow_hot. After each search the leaves were drawn and
+extracted again (``make netlists layout extracted``), DRC and LVS were run,
+and the next search started from the new extraction. The stack widths, the
+51 µm bypass of the 8 dB cell and every device list are unchanged.
+
+The runs below are ``sparams`` on the extracted core, --samples 0, 64 states.
+Run A holds the cells of section 2.14, and runs B, C and D the cells after the
+third, fourth and fifth search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - RMS gain error, tt / slow_hot / slow_cold / fast_cold
+     - RMS phase, tt / slow_hot / slow_cold / fast_cold
+     - Reference gain at slow_hot
+     - Return loss, input / output (worst corner)
+   * - A
+     - 0.95 / 0.83 / 0.84 / 0.94 dB
+     - 8.98 / 8.52 / 6.17 / 11.36°
+     - -4.57 dB
+     - 13.9 / 12.7 dB
+   * - B
+     - 0.25 / 0.39 / 0.50 / 0.28 dB
+     - 1.07 / 1.48 / 2.77 / 3.19°
+     - -3.72 dB
+     - 9.6 / 12.4 dB
+   * - C
+     - 0.27 / 0.35 / 0.50 / 0.33 dB
+     - 1.95 / 2.51 / 4.27 / 1.85°
+     - -3.60 dB
+     - 11.4 / 12.6 dB
+   * - D
+     - 0.28 / 0.22 / 0.30 / 0.31 dB
+     - 1.69 / 2.16 / 3.35 / 3.11°
+     - -3.86 dB
+     - 11.2 / 12.7 dB
+
+Run B missed the 10 dB return loss limit at the input (9.6 dB at fast_cold,
+30 GHz). The search script scored the best frequency of each state instead
+of the worst, so the return loss was left free in the first three searches.
+The fourth search held the return loss of every state and frequency (run C).
+Its seven-state estimate gave 0.36 dB of RMS gain error at slow_cold where
+the 64 states gave 0.50 dB, because the interaction of the bits adds up to
+0.16 dB to the 16 dB bit at 30 GHz. The fifth search took that interaction
+from run C and weighted the band edges and slow_cold more (run D). At
+slow_cold the error is largest at 30 GHz, where the 4, 8 and 16 dB bits
+read 0.14 to 0.20 dB heavy, so the cells are set light at 24 GHz to balance.
+
+Two sizes were stopped by the layout. The series capacitor of the 2 dB cell
+wanted less than the 2 µm minimum of cap_cmim, was drawn at 2 µm and failed
+LVS, and is now held at 2 µm. The series resistor of the 1 dB cell wanted no
+resistance at all. It is a rsil strap of 0.5 µm, the shortest that is drawn
+as written, and the cell works as one switched shunt arm a side like the
+0.5 dB cell, with its series capacitor kept across the strap.
+
+The sizes before and after are given below, with the values at tt, 27 °C and
+27 GHz. The shunt capacitors grew in every cell to take back the lead of the
+capacitance across the series stacks, and the shunt resistors of the 2 dB and
+0.5 dB cells fell to restore their weights. The shunt arms of the 1 and 2 dB
+cells are now mostly capacitive in the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Before
+     - After
+   * - pi8
+     - Rs (rppd, 7.446 µm wide)
+     - 2.440 µm, 94.5 Ω
+     - 2.400 µm, 93.1 Ω
+   * - pi8
+     - Rt (rsil, 2.556 µm wide)
+     - 2.000 µm, 9.0 Ω
+     - 1.107 µm, 6.5 Ω
+   * - pi8
+     - Rpa, Rpb (rppd, 6.262 µm wide)
+     - 2.440 µm, 112.3 Ω
+     - 2.398 µm, 110.6 Ω
+   * - pi8
+     - Cpa, Cpb
+     - 5.64 µm, 48.6 fF
+     - 6.24 µm, 59.4 fF
+   * - t4
+     - Ra, Rb (rppd, 21.255 µm wide)
+     - 1.338 µm, 19.7 Ω
+     - 1.006 µm, 15.6 Ω
+   * - t4
+     - Rp (rppd, 7.884 µm wide)
+     - 2.440 µm, 89.2 Ω
+     - 2.086 µm, 77.6 Ω
+   * - t4
+     - Cp
+     - 7.56 µm, 86.9 fF
+     - 8.80 µm, 117.6 fF
+   * - t2
+     - Ra, Rb (rsil, 9.527 µm wide)
+     - 7.295 µm, 6.3 Ω
+     - 3.424 µm, 3.5 Ω
+   * - t2
+     - Cs
+     - 2.15 µm, 7.3 fF
+     - 2.00 µm, 6.3 fF
+   * - t2
+     - Rp (rppd, 7.857 µm wide)
+     - 2.440 µm, 89.5 Ω
+     - 1.663 µm, 63.9 Ω
+   * - t2
+     - Cp
+     - 6.51 µm, 64.6 fF
+     - 10.57 µm, 169.3 fF
+   * - st1
+     - Rs (rsil, 11.362 µm wide)
+     - 7.290 µm, 5.3 Ω
+     - 0.500 µm, 1.1 Ω
+   * - st1
+     - Cs
+     - 3.01 µm, 14.1 fF
+     - 3.31 µm, 17.0 fF
+   * - st1
+     - Rp (rppd, 3.826 µm wide)
+     - 2.442 µm, 183.8 Ω
+     - 4.233 µm, 305.1 Ω
+   * - st1
+     - Cp
+     - 6.31 µm, 60.7 fF
+     - 10.73 µm, 174.4 fF
+   * - st05
+     - Rp (rppd, 2.505 µm wide)
+     - 2.447 µm, 280.8 Ω
+     - 1.361 µm, 168.6 Ω
+   * - st05
+     - Cp
+     - 3.06 µm, 14.5 fF
+     - 4.22 µm, 27.4 fF
+
+The line coils, one a side, moved as follows.
+
+========================  ====  ====  ====  ====  ====  ====  ====  ====
+Coil                      xl0   xl1   xl2   xl3   xl4   xl5   xl6   xl7
+========================  ====  ====  ====  ====  ====  ====  ====  ====
+Before (pH)               201   365   199   141   202   297   402   201
+After (pH)                248   328   167   150   96    201   491   186
+========================  ====  ====  ====  ====  ====  ====  ====  ====
+
+The 8 dB rsil trim was shortened from 9.0 to 6.5 Ω, so the weight of the
+16 dB bit now drifts more with temperature than in section 2.12. In run D
+the bit errors fitted to the 64 states lie within ±0.10 dB for the 0.5 and
+2 dB bits at every corner. The 1 dB bit spreads from 0.17 dB heavy
+(fast_cold, 24 GHz) to 0.18 dB light (slow_hot, 30 GHz), and the 16 dB bit
+reads up to 0.39 dB light at fast_cold with a 2.9° lead. The lowest input
+return loss is that of the 2 dB cell's state at 30 GHz.
+
+The chain with the cells of run D gives the figures below (``sparams``,
+extracted core, --samples 0), against the design targets of at most 0.35 dB
+RMS gain error, 3.5° RMS phase, at least -3.5 dB reference gain where it can
+be had and 12 dB return loss.
+
+===========  ===========  ==============  ==========  ==============  ===============
+Corner       Ref. gain    RMS gain error  RMS phase   Return loss in  Return loss out
+===========  ===========  ==============  ==========  ==============  ===============
+tt           -1.10 dB     0.281 dB        1.69°       11.4 dB         14.2 dB
+slow_hot     -3.86 dB     0.224 dB        2.16°       11.7 dB         13.1 dB
+slow_cold    -2.11 dB     0.296 dB        3.35°       11.5 dB         12.7 dB
+fast_cold    +0.67 dB     0.313 dB        3.11°       11.2 dB         13.5 dB
+===========  ===========  ==============  ==========  ==============  ===============
+
+The gain error and phase targets are met at every corner. The reference gain
+at slow_hot meets the -4 dB limit but not -3.5 dB, and the input return loss
+meets the 10 dB limit but not the 12 dB target. Both are held by the node
+capacitance of the drawn core: the searches that raised the input match at
+30 GHz lost gain error at slow_cold and fast_cold, and each 0.1 dB of
+reference gain at slow_hot cost gain error through lighter shunt arms.
+
+The core alone gives the figures below (``core``, extracted core,
+--samples 0, between 100 Ω ports).
+
+===========  ==============  ==========  ===============  ==============  ===============
+Corner       RMS gain error  RMS phase   Reference loss   Return loss in  Return loss out
+===========  ==============  ==========  ===============  ==============  ===============
+tt           0.331 dB        1.76°       15.34 dB         11.4 dB         10.7 dB
+slow_hot     0.313 dB        2.19°       16.17 dB         11.7 dB         9.8 dB
+slow_cold    0.473 dB        3.77°       15.56 dB         11.6 dB         10.1 dB
+fast_cold    0.387 dB        2.30°       14.89 dB         11.3 dB         11.6 dB
+===========  ==============  ==========  ===============  ==============  ===============
+
+The core meets its 0.5 dB gain error row at every corner, with 0.03 dB to
+spare at slow_cold, because the cells were centred on the chain, where the
+amplifier's input match moves every weight by a few hundredths of a dB. Its
+RMS phase misses the 3.5° design row at slow_cold (3.77°), and its reference
+loss the 14 dB row at every corner (16.17 dB at slow_hot, against 17.5 dB
+at tt on the first drawn core).
+
 3. Driver amplifier and bias
 ============================
 
@@ -729,6 +942,14 @@ gain error is 0.28 dB at tt, 0.28 dB at slow_hot, 0.32 dB at slow_cold and
 0.20 dB at fast_cold. With the same eight fixed-seed samples at slow_cold and the old
 replica devices (``sparams --samples 8``, schematic) it lies between 0.30 and 0.45 dB, none
 above 0.5 dB, and the RMS phase between 2.75 and 3.82° (3.26° nominal).
+
+A fourth attempt followed the drawn core (section 2.15). With the merged
+extraction of the cells of run D in place of the leaves, eight fixed-seed
+samples of ``sparams`` at slow_cold (``signoff sim``, extracted core, the other
+blocks on the schematic) gave an RMS gain error of 0.20 to 0.42 dB (sigma
+0.065 dB) around a nominal 0.30 dB, none above 0.5 dB. The RMS phase lay
+between 3.10 and 4.07° (3.35° nominal), four samples above 3.5° and none above
+the 5° limit, and the input return loss between 11.4 and 11.6 dB.
 
 5.3 Reference gain at the slow corners
 --------------------------------------

@@ -15,11 +15,11 @@ T {p half} 300 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 0 0 0 {name=Rsp w=11.362u l=0.500u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 300 30 0 0 {name=l2 lab=outp}
-T {5.3 ohm, balanced against the shunt arm so a common R shift leaves the weight} 330 -10 0 0 0.2 0.2 {}
+T {1.1 ohm rsil strap at its 0.5 um minimum, the chain on the drawn core centres with no series resistor} 330 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 150 0 0 {name=Csp model=cap_cmim w=3.31e-6 l=3.31e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 300 120 0 0 {name=l3 lab=inp}
 C {lab_pin.sym} 300 180 0 0 {name=l4 lab=outp}
-T {13 fF, sets the attenuating-state phase slope} 330 140 0 0 0.2 0.2 {}
+T {17 fF, kept across the strap, where it has no effect} 330 140 0 0 0.2 0.2 {}
 C {swstack.sym} 300 300 0 0 {name=xsp w=26.9u ng=11}
 C {lab_pin.sym} 280 270 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 280 330 0 0 {name=l6 lab=outp}
@@ -29,11 +29,11 @@ T {bypass, wider stacks lower loss but add 1.04 fF/um to the node} 360 290 0 0 0
 C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rpp w=3.826u l=4.233u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 470 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 300 530 0 0 {name=l10 lab=xp}
-T {shunt arm 183 ohm plus 99 ohm of its stack} 330 490 0 0 0.2 0.2 {}
+T {shunt arm 305 ohm plus 99 ohm of its stack} 330 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=10.73e-6 l=10.73e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 700 470 0 0 {name=l11 lab=outp}
 C {lab_pin.sym} 700 530 0 0 {name=l12 lab=xp}
-T {59 fF, node capacitance in the attenuating state to match reference} 730 490 0 0 0.2 0.2 {}
+T {174 fF, weight and phase step set with the drawn node capacitance} 730 490 0 0 0.2 0.2 {}
 C {swstack.sym} 300 650 0 0 {name=xpp w=18.3u ng=7}
 C {lab_pin.sym} 280 620 0 0 {name=l13 lab=xp}
 C {lab_pin.sym} 280 680 0 0 {name=l14 lab=vss}
@@ -48,11 +48,11 @@ T {n half} 1500 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1500 0 0 0 {name=Rsn w=11.362u l=0.500u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l19 lab=inn}
 C {lab_pin.sym} 1500 30 0 0 {name=l20 lab=outn}
-T {5.3 ohm, balanced against the shunt arm so a common R shift leaves the weight} 1530 -10 0 0 0.2 0.2 {}
+T {1.1 ohm rsil strap at its 0.5 um minimum, the chain on the drawn core centres with no series resistor} 1530 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 150 0 0 {name=Csn model=cap_cmim w=3.31e-6 l=3.31e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1500 120 0 0 {name=l21 lab=inn}
 C {lab_pin.sym} 1500 180 0 0 {name=l22 lab=outn}
-T {13 fF, sets the attenuating-state phase slope} 1530 140 0 0 0.2 0.2 {}
+T {17 fF, kept across the strap, where it has no effect} 1530 140 0 0 0.2 0.2 {}
 C {swstack.sym} 1500 300 0 0 {name=xsn w=26.9u ng=11}
 C {lab_pin.sym} 1480 270 0 0 {name=l23 lab=inn}
 C {lab_pin.sym} 1480 330 0 0 {name=l24 lab=outn}
@@ -62,11 +62,11 @@ T {bypass, wider stacks lower loss but add 1.04 fF/um to the node} 1560 290 0 0 
 C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rpn w=3.826u l=4.233u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 470 0 0 {name=l27 lab=outn}
 C {lab_pin.sym} 1500 530 0 0 {name=l28 lab=xn}
-T {shunt arm 183 ohm plus 99 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
+T {shunt arm 305 ohm plus 99 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=10.73e-6 l=10.73e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1900 470 0 0 {name=l29 lab=outn}
 C {lab_pin.sym} 1900 530 0 0 {name=l30 lab=xn}
-T {59 fF, node capacitance in the attenuating state to match reference} 1930 490 0 0 0.2 0.2 {}
+T {174 fF, weight and phase step set with the drawn node capacitance} 1930 490 0 0 0.2 0.2 {}
 C {swstack.sym} 1500 650 0 0 {name=xpn w=18.3u ng=7}
 C {lab_pin.sym} 1480 620 0 0 {name=l31 lab=xn}
 C {lab_pin.sym} 1480 680 0 0 {name=l32 lab=vss}
