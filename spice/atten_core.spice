@@ -5,8 +5,8 @@
 + ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss
 
 * line coils, one a side
-xl0p  inp   a0p   coil  l=248p
-xl0n  inn   a0n   coil  l=248p
+xl0p  inp   a0p   coil  l=220p
+xl0n  inn   a0n   coil  l=220p
 xl1p  b0p   a1p   coil  l=328p
 xl1n  b0n   a1n   coil  l=328p
 xl2p  b1p   a2p   coil  l=167p
