@@ -401,18 +401,20 @@ were then set by a Levenberg-Marquardt search on the chain. Each trial wrote
 its sizes into the resistors and capacitors of the merged extraction, which
 keeps the parasitics of the last drawing, and ran the reference state and
 each bit alone at the four corners (seven states, 24 to 30 GHz). The errors of
-the 64 states were estimated by adding the bit errors in dB and in phase,
-with a correction for the interaction of the bits taken from the last
-64-state run. The search weighted the bit errors and phase steps over the
-band, the return loss of the seven states below 12.5 dB and the reference
-gain below -3.6 dB at slow_hot. After each search the leaves were drawn and
+the 64 states were estimated by adding the bit errors in dB and in phase.
+The search weighted the bit errors and phase steps over the band and the
+reference gain below -3.6 dB at slow_hot. From the fourth search on, it also
+weighted the return loss of the seven states below 12.5 dB, and the estimate
+was corrected for the interaction of the bits taken from the last 64-state
+run. After each search the leaves were drawn and
 extracted again (``make netlists layout extracted``), DRC and LVS were run,
 and the next search started from the new extraction. The stack widths, the
 51 µm bypass of the 8 dB cell and every device list are unchanged.
 
 The runs below are ``sparams`` on the extracted core, --samples 0, 64 states.
 Run A holds the cells of section 2.14, and runs B, C and D the cells after the
-third, fourth and fifth search.
+third, fourth and fifth search. Run E is run D with the input coil shortened
+from 248 to 220 pH.
 
 .. list-table::
    :header-rows: 1
@@ -442,17 +444,27 @@ third, fourth and fifth search.
      - 1.69 / 2.16 / 3.35 / 3.11°
      - -3.86 dB
      - 11.2 / 12.7 dB
+   * - E
+     - 0.29 / 0.23 / 0.31 / 0.33 dB
+     - 1.68 / 2.17 / 3.34 / 2.99°
+     - -3.79 dB
+     - 12.3 / 12.7 dB
 
 Run B missed the 10 dB return loss limit at the input (9.6 dB at fast_cold,
 30 GHz). The search script scored the best frequency of each state instead
 of the worst, so the return loss was left free in the first three searches.
 The fourth search held the return loss of every state and frequency (run C).
 Its seven-state estimate gave 0.36 dB of RMS gain error at slow_cold where
-the 64 states gave 0.50 dB, because the interaction of the bits adds up to
-0.16 dB to the 16 dB bit at 30 GHz. The fifth search took that interaction
+the 64 states gave 0.50 dB, because the interaction of the bits had moved
+with the sizes and now added up to 0.16 dB to the 16 dB bit at 30 GHz. The fifth search took that interaction
 from run C and weighted the band edges and slow_cold more (run D). At
 slow_cold the error is largest at 30 GHz, where the 4, 8 and 16 dB bits
 read 0.14 to 0.20 dB heavy, so the cells are set light at 24 GHz to balance.
+Run D still missed the 12 dB input match by up to 0.8 dB, lowest with the
+2 dB cell attenuating at 30 GHz. A scan of the input coil alone (seven
+states, four corners) gave about 1 dB more input return loss and 0.02 dB more
+gain error for 12 % less inductance, so the input coil was set to 220 pH
+(run E). The coils lie outside the drawn cell, so the layout is unchanged.
 
 Two sizes were stopped by the layout. The series capacitor of the 2 dB cell
 wanted less than the 2 µm minimum of cap_cmim, was drawn at 2 µm and failed
@@ -465,7 +477,7 @@ The sizes before and after are given below, with the values at tt, 27 °C and
 27 GHz. The shunt capacitors grew in every cell to take back the lead of the
 capacitance across the series stacks, and the shunt resistors of the 2 dB and
 0.5 dB cells fell to restore their weights. The shunt arms of the 1 and 2 dB
-cells are now mostly capacitive in the band.
+cells are now largely capacitive in the band.
 
 .. list-table::
    :header-rows: 1
@@ -549,7 +561,7 @@ The line coils, one a side, moved as follows.
 Coil                      xl0   xl1   xl2   xl3   xl4   xl5   xl6   xl7
 ========================  ====  ====  ====  ====  ====  ====  ====  ====
 Before (pH)               201   365   199   141   202   297   402   201
-After (pH)                248   328   167   150   96    201   491   186
+After (pH)                220   328   167   150   96    201   491   186
 ========================  ====  ====  ====  ====  ====  ====  ====  ====
 
 The 8 dB rsil trim was shortened from 9.0 to 6.5 Ω, so the weight of the
@@ -560,7 +572,7 @@ the bit errors fitted to the 64 states lie within ±0.10 dB for the 0.5 and
 reads up to 0.39 dB light at fast_cold with a 2.9° lead. The lowest input
 return loss is that of the 2 dB cell's state at 30 GHz.
 
-The chain with the cells of run D gives the figures below (``sparams``,
+The chain with the cells and coils of run E gives the figures below (``sparams``,
 extracted core, --samples 0), against the design targets of at most 0.35 dB
 RMS gain error, 3.5° RMS phase, at least -3.5 dB reference gain where it can
 be had and 12 dB return loss.
@@ -568,37 +580,37 @@ be had and 12 dB return loss.
 ===========  ===========  ==============  ==========  ==============  ===============
 Corner       Ref. gain    RMS gain error  RMS phase   Return loss in  Return loss out
 ===========  ===========  ==============  ==========  ==============  ===============
-tt           -1.10 dB     0.281 dB        1.69°       11.4 dB         14.2 dB
-slow_hot     -3.86 dB     0.224 dB        2.16°       11.7 dB         13.1 dB
-slow_cold    -2.11 dB     0.296 dB        3.35°       11.5 dB         12.7 dB
-fast_cold    +0.67 dB     0.313 dB        3.11°       11.2 dB         13.5 dB
+tt           -1.03 dB     0.291 dB        1.68°       12.5 dB         14.2 dB
+slow_hot     -3.79 dB     0.229 dB        2.17°       12.8 dB         13.1 dB
+slow_cold    -2.04 dB     0.305 dB        3.34°       12.6 dB         12.7 dB
+fast_cold    +0.74 dB     0.327 dB        2.99°       12.3 dB         13.5 dB
 ===========  ===========  ==============  ==========  ==============  ===============
 
-The gain error and phase targets are met at every corner. The reference gain
-at slow_hot meets the -4 dB limit but not -3.5 dB, and the input return loss
-meets the 10 dB limit but not the 12 dB target. Both are held by the node
-capacitance of the drawn core: the searches that raised the input match at
-30 GHz lost gain error at slow_cold and fast_cold, and each 0.1 dB of
-reference gain at slow_hot cost gain error through lighter shunt arms.
+The gain error, phase and return loss targets are met at every corner. The
+reference gain at slow_hot meets the -4 dB limit but not -3.5 dB. In every
+search a higher reference gain at slow_hot cost gain error through lighter
+shunt arms and a larger phase step. Each 8 dB cell loses about 0.4 dB more
+in the reference state than on the schematic because of the node
+capacitance of the drawn core (section 6.10).
 
-The core alone gives the figures below (``core``, extracted core,
+The core alone with the same cells and coils gives the figures below (``core``, extracted core,
 --samples 0, between 100 Ω ports).
 
 ===========  ==============  ==========  ===============  ==============  ===============
 Corner       RMS gain error  RMS phase   Reference loss   Return loss in  Return loss out
 ===========  ==============  ==========  ===============  ==============  ===============
-tt           0.331 dB        1.76°       15.34 dB         11.4 dB         10.7 dB
-slow_hot     0.313 dB        2.19°       16.17 dB         11.7 dB         9.8 dB
-slow_cold    0.473 dB        3.77°       15.56 dB         11.6 dB         10.1 dB
-fast_cold    0.387 dB        2.30°       14.89 dB         11.3 dB         11.6 dB
+tt           0.341 dB        1.76°       15.27 dB         12.6 dB         10.7 dB
+slow_hot     0.320 dB        2.19°       16.10 dB         12.9 dB         9.8 dB
+slow_cold    0.482 dB        3.76°       15.49 dB         12.7 dB         10.1 dB
+fast_cold    0.402 dB        2.23°       14.82 dB         12.4 dB         11.6 dB
 ===========  ==============  ==========  ===============  ==============  ===============
 
-The core meets its 0.5 dB gain error row at every corner, with 0.03 dB to
-spare at slow_cold, because the cells were centred on the chain, where the
-amplifier's input match moves every weight by a few hundredths of a dB. Its
-RMS phase misses the 3.5° design row at slow_cold (3.77°), and its reference
-loss the 14 dB row at every corner (16.17 dB at slow_hot, against 17.5 dB
-at tt on the first drawn core).
+The core meets its 0.5 dB gain error row at every corner, with only 0.02 dB
+to spare at slow_cold, because the cells were centred on the chain, where
+the amplifier's input match moves every weight by a few hundredths of a dB.
+Its RMS phase misses the 3.5° design row at slow_cold (3.76°), and its
+reference loss the 14 dB row at every corner (16.10 dB at slow_hot, against
+17.5 dB at tt on the first drawn core).
 
 3. Driver amplifier and bias
 ============================
@@ -944,12 +956,13 @@ replica devices (``sparams --samples 8``, schematic) it lies between 0.30 and 0.
 above 0.5 dB, and the RMS phase between 2.75 and 3.82° (3.26° nominal).
 
 A fourth attempt followed the drawn core (section 2.15). With the merged
-extraction of the cells of run D in place of the leaves, eight fixed-seed
+extraction of the cells of run E in place of the leaves, eight fixed-seed
 samples of ``sparams`` at slow_cold (``signoff sim``, extracted core, the other
-blocks on the schematic) gave an RMS gain error of 0.20 to 0.42 dB (sigma
-0.065 dB) around a nominal 0.30 dB, none above 0.5 dB. The RMS phase lay
-between 3.10 and 4.07° (3.35° nominal), four samples above 3.5° and none above
-the 5° limit, and the input return loss between 11.4 and 11.6 dB.
+blocks on the schematic) gave an RMS gain error of 0.21 to 0.43 dB (sigma
+0.066 dB) around a nominal 0.31 dB, none above 0.5 dB. The RMS phase lay
+between 3.10 and 4.06° (3.34° nominal), four samples above 3.5° and none above
+the 5° limit, and the input return loss between 12.6 and 12.8 dB. The same
+samples with the 248 pH input coil of run D gave 0.20 to 0.42 dB.
 
 5.3 Reference gain at the slow corners
 --------------------------------------
