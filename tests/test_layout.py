@@ -81,9 +81,21 @@ def write_case(path, placements, stack_name="swstack_w1p0_ng2"):
     return path
 
 
+def schematic_stacks():
+    """swstack instances that the schematic of atten_cells holds, every leaf counted as often as it is used."""
+    count = 0
+    for line in (ROOT / "spice" / "atten_cells.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].startswith("att_"):
+            leaf = (ROOT / "build" / "xschem" / f"{words[-1]}.spice").read_text()
+            count += sum(1 for text in leaf.splitlines()
+                         if text.split() and text.split()[0].lower().startswith("x") and " swstack " in f" {text} ")
+    return count
+
+
 def test_built_layout():
     found = check_orientation(GDS)
-    assert len(found) >= 34
+    assert len(found) == schematic_stacks() > 0
 
 
 def test_missing_gds_fails(tmp_path):
