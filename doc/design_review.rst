@@ -149,7 +149,9 @@ present state.
      - The drawn core is a subcircuit with every coil terminal as a port. It
        gets DRC, LVS and extraction whole, and its extraction, with the coils
        outside, is used in the chain benches.
-     - Not built yet. The layout stands on the pending list with this rule.
+     - ``signoff/atten_core.toml`` (DRC, LVS and extraction of
+       ``atten_cells`` whole, and the ``core`` row), and every chain bench of
+       ``signoff/fenstep.toml`` on the extracted core.
 
 3. Findings of the corners and layout review
 =============================================
@@ -222,9 +224,10 @@ reading and hand arithmetic. The findings are listed in the next table.
 4. State of the fixes
 =====================
 
-The first-cut chain was simulated from its schematic netlists at every corner
-by ``signoff run signoff/fenstep.toml``. The next table gives what each fix
-shows there.
+The chain with the drawn and extracted core was simulated by ``signoff sim``
+runs of each bench at every corner on commit 22fe744 (eight mismatch samples
+for ``sparams``), and the core alone by the ``core`` bench. The next table
+gives what each fix shows there. The README holds the figures of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -233,42 +236,65 @@ shows there.
    * - Ref
      - State
    * - R1
-     - The line holds 17 to 19 dB of input and 14 to 19 dB of output return
-       loss in every state, but the core loses 15.2 dB in the reference state
-       at tt (target 7 dB), so the reference gain misses at the slow corners.
-       It stands on the pending list.
+     - The line holds at least 12.3 dB of input and 13.1 dB of output return
+       loss in every state at every corner. The core loses 15.3 dB in the
+       reference state at tt and 16.1 dB at slow_hot (design target 14 dB),
+       and the chain's reference gain is -3.79 dB at slow_hot, which meets the
+       -4 dB limit but not the -3.5 dB design target.
    * - R2
-     - The regulated rail holds the switch on-resistance within -1.1 to
-       +1.1 % of its rppd-proportional target, and the nominal RMS gain error
-       is 0.20 to 0.46 dB. Under mismatch two of eight samples exceed 0.5 dB at
-       slow_cold, which stands on the pending list.
+     - The regulated rail holds the switch on-resistance within -0.7 to
+       +1.4 % at the four corners. The nominal RMS gain error is 0.23 to
+       0.33 dB, and the eight mismatch samples of every corner stay between
+       0.18 and 0.45 dB. At crossings with bcs resistors and 1.08 V the rail
+       runs into the supply (design notes, section 7), which stands on the
+       pending list.
    * - R3
-     - The amplifier reaches 11.5 dB at tt and 9.2 dB at slow_hot with at
-       least 15.9 dB of input return loss.
+     - The amplifier gives 12.6 dB at slow_hot and 14.5 dB at tt, with at
+       least 16.1 dB of input return loss.
    * - R4
-     - The pair runs 5.2 mA a side at tt from a one-unit reference at 0.5 mA,
-       a mirror ratio of 10.
+     - The pair runs 5.3 mA a side at tt from a one-unit reference at 0.5 mA,
+       an area ratio of 10 and a current ratio of 10.5 (11.4 at slow_hot).
    * - R5
-     - Every cell weight at 27 GHz is within its target at tt, and the 4 dB
-       cell reads 4.07 dB at the band edge against 4.06 dB. At slow_cold the
-       8 and 4 dB cells read up to 0.12 and 0.10 dB heavy and the 2 dB cell
-       0.07 dB light, which drives the mismatch miss of R2. The chain's
-       function error is at most 0.29 dB at every corner.
+     - The 0.5 and 1 dB cells ended as switched shunt arms with a short rsil
+       strap in the line, because their series arm cost more loss than its
+       balance was worth once the cells were centred on the chain (design
+       notes, sections 2.10 and 2.15). The chain's nominal gain error stays at
+       or under 0.33 dB at every corner.
    * - R6
-     - The gain is within 0.05 dB of its settled value 20 ns after each of
-       the four edges at every corner.
+     - The gain is within 0.002 dB of its settled value 20 ns after each of
+       the four edges at slow_hot.
    * - R7, R8
      - The measurement tests fail on every cut, missing, garbled and swapped
-       case.
+       case. The core bench keeps the inp and inn check and drops the
+       forward-to-reverse check, which a reciprocal network cannot pass.
    * - R9
-     - Each code of ``compress`` is one stepped transient. In the recorded CI
-       run, with eight runs sharing the cores, the longest runs were
-       ``settle`` 746 s (plan 480 s), ``compress`` 259 s (240 s) and
-       ``sparams`` 127 s (120 s), all over the plan's budget. ``function``
-       took 327 s (360 s).
+     - Each code of ``compress`` is one stepped transient. The CI run's
+       longest runs are given in the README.
    * - R10
      - Not shown, because the model is not built yet.
+   * - R11
+     - The merged netlist has 64 devices against Magic's 1,464 fingers and
+       passes the sign-off's extraction check. ``make compare-extraction`` on
+       the first drawn core gave 0.63 dB less reference loss and 0.28 dB less
+       RMS gain error on the merged netlist, because the transistor model
+       counts the gate-edge junction once for every instance (design notes,
+       section 5.5).
+   * - R12
+     - The ``cells`` bench drives each cell between its own ports of the
+       extracted ``atten_cells`` and runs at every corner.
+   * - R13
+     - The common-mode mu was shown at fast_cold before the damping was
+       raised. Mu is at least 1.30 in both modes at every corner and at the
+       crossed corners.
+   * - R14
+     - The Pi cell was swept at bypass widths of 51, 65 and 80 µm. The wider
+       bypasses saved at most 0.08 dB a cell and could not hold \|Γ\| under
+       0.1, so the bypass stays at 51 µm (design notes, section 2.9).
+   * - R15
+     - ``tests/test_layout.py`` checks every stack instance of the built GDS,
+       and the planted layout fault (the n halves placed mirrored) fails it.
    * - S1
      - Fixed in the measurement code, with its tests.
    * - S2
-     - The rule stands with the layout on the pending list.
+     - The core is drawn as one cell with every coil terminal as a port, and
+       DRC, LVS and extraction run on it whole.
