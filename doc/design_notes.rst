@@ -964,6 +964,24 @@ between 3.10 and 4.06° (3.34° nominal), four samples above 3.5° and none abov
 the 5° limit, and the input return loss between 12.6 and 12.8 dB. The same
 samples with the 248 pH input coil of run D gave 0.20 to 0.42 dB.
 
+On the same design, eight samples at tt, slow_hot and fast_cold gave 0.18 to
+0.39, 0.20 to 0.32 and 0.23 to 0.45 dB (``signoff sim``, extracted core), so
+the locked row holds at every corner. The longer run of ``make mismatch`` (32
+fixed-seed samples at slow_cold and tt, extracted core) gave the figures in
+the next table.
+
+==========  ============  ================  =======  =================
+Corner      Nominal (dB)  Samples (dB)      Sigma    Over 0.5 dB
+==========  ============  ================  =======  =================
+slow_cold   0.305         0.211 to 0.539    0.064    1 of 32 (no. 21)
+tt          0.291         0.182 to 0.393    0.055    0 of 32
+==========  ============  ================  =======  =================
+
+One slow_cold sample in 32 exceeds 0.5 dB, so the design target of every
+sample of the longer run under the limit is missed by 0.04 dB. In the same
+run one tt sample's output return loss fell to 9.5 dB, under the 10 dB limit
+that the nominal row judges (14.2 dB nominal).
+
 5.3 Reference gain at the slow corners
 --------------------------------------
 
@@ -1384,3 +1402,34 @@ with the replica resistor lengthened to match, which adds about 20 % to every
 switch capacitance and so to the core's loss. It was not made, because the
 reference gain has less margin than the crossed weights need, and the case
 stands on ``signoff/pending``.
+
+7.2 Attenuator and chain
+------------------------
+
+The cells bench and the chain's ``sparams`` bench were run once at each
+crossing on the final leaves (extracted core, ``signoff sim
+corners/crossed.toml``). The next table gives the chain.
+
+============  ==========  ==========  ==========  ==========
+Corner        Gain error  Phase       Ref gain    RL in/out
+              (dB RMS)    (deg RMS)   (dB)        (dB)
+============  ==========  ==========  ==========  ==========
+fast_hot_low  0.64        5.2         -1.13       12.6/15.1
+ss_bcs_hot    1.40        10.4        -2.01       12.3/15.1
+ss_bcs_cold   0.67        6.4         -0.03       11.9/14.4
+ff_wcs_cold   0.67        6.6         -1.25       13.1/12.7
+ff_wcs_hot    0.37        4.2         -3.02       13.4/13.1
+============  ==========  ==========  ==========  ==========
+
+Every crossing but ff_wcs_hot misses the 0.5 dB gain error and the 5° phase
+limits. In place, each 8 dB cell reads 7.30 to 7.44 dB with a phase step of
+4.4 to 4.8° at ss_bcs_hot and 8.16 to 8.29 dB with -2.7 to -2.9° at
+ff_wcs_cold. Two causes add. The rail's on-resistance error (section 7.1)
+lowers every weight at the crossings with bcs resistors. The phase of each
+cell is balanced by cap_cmim across its shunt resistor against the junction
+and gate capacitance of its switches, and these follow different process
+corners, so a crossing of MOS and passive corners unbalances every cell the
+same way. A mend needs phase compensation that tracks the switches, such as
+capacitance made of off switch devices, against the specification's rule that
+phase-correction capacitors are cap_cmim, or wider switches and a wider rail
+range. Neither was made, and both cases stand on ``signoff/pending``.
