@@ -261,8 +261,8 @@ gives what each fix shows there. The README holds the figures of the CI run.
        notes, sections 2.10 and 2.15). The chain's nominal gain error stays at
        or under 0.33 dB at every corner.
    * - R6
-     - The gain is within 0.002 dB of its settled value 20 ns after each of
-       the four edges at slow_hot.
+     - The gain is within 0.03 dB of its settled value 20 ns after each of
+       the four edges at every corner (CI run of the README).
    * - R7, R8
      - The measurement tests fail on every cut, missing, garbled and swapped
        case. The core bench keeps the inp and inn check and drops the
