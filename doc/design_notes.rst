@@ -474,7 +474,7 @@ as written, and the cell works as one switched shunt arm a side like the
 0.5 dB cell, with its series capacitor kept across the strap.
 
 The sizes before and after are given below, with the values at tt, 27 °C and
-27 GHz. The shunt capacitors grew in every cell to take back the lead of the
+27 GHz. The shunt capacitors grew in every cell to take back the phase lead of the
 capacitance across the series stacks, and the shunt resistors of the 2 dB and
 0.5 dB cells fell to restore their weights. The shunt arms of the 1 and 2 dB
 cells are now largely capacitive in the band.

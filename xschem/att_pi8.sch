@@ -33,7 +33,7 @@ T {shunt arm 111 ohm plus 22 ohm of its stack} 330 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpap model=cap_cmim w=6.24e-6 l=6.24e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 700 470 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 700 530 0 0 {name=l10 lab=xap}
-T {59 fF, offsets the lead of the series stack and of the drawn coupling across it} 730 490 0 0 0.2 0.2 {}
+T {59 fF, offsets the phase lead of the series stack and of the drawn coupling across it} 730 490 0 0 0.2 0.2 {}
 C {swstack.sym} 300 650 0 0 {name=xpap w=81.4u ng=33}
 C {lab_pin.sym} 280 620 0 0 {name=l11 lab=xap}
 C {lab_pin.sym} 280 680 0 0 {name=l12 lab=vss}
@@ -47,7 +47,7 @@ T {shunt arm 111 ohm plus 22 ohm of its stack} 330 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 850 0 0 {name=Cpbp model=cap_cmim w=6.24e-6 l=6.24e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 700 820 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 700 880 0 0 {name=l18 lab=xbp}
-T {59 fF, offsets the lead of the series stack and of the drawn coupling across it} 730 840 0 0 0.2 0.2 {}
+T {59 fF, offsets the phase lead of the series stack and of the drawn coupling across it} 730 840 0 0 0.2 0.2 {}
 C {swstack.sym} 300 1000 0 0 {name=xpbp w=81.4u ng=33}
 C {lab_pin.sym} 280 970 0 0 {name=l19 lab=xbp}
 C {lab_pin.sym} 280 1030 0 0 {name=l20 lab=vss}
@@ -80,7 +80,7 @@ T {shunt arm 111 ohm plus 22 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpan model=cap_cmim w=6.24e-6 l=6.24e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1900 470 0 0 {name=l33 lab=inn}
 C {lab_pin.sym} 1900 530 0 0 {name=l34 lab=xan}
-T {59 fF, offsets the lead of the series stack and of the drawn coupling across it} 1930 490 0 0 0.2 0.2 {}
+T {59 fF, offsets the phase lead of the series stack and of the drawn coupling across it} 1930 490 0 0 0.2 0.2 {}
 C {swstack.sym} 1500 650 0 0 {name=xpan w=81.4u ng=33}
 C {lab_pin.sym} 1480 620 0 0 {name=l35 lab=xan}
 C {lab_pin.sym} 1480 680 0 0 {name=l36 lab=vss}
@@ -94,7 +94,7 @@ T {shunt arm 111 ohm plus 22 ohm of its stack} 1530 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 850 0 0 {name=Cpbn model=cap_cmim w=6.24e-6 l=6.24e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1900 820 0 0 {name=l41 lab=outn}
 C {lab_pin.sym} 1900 880 0 0 {name=l42 lab=xbn}
-T {59 fF, offsets the lead of the series stack and of the drawn coupling across it} 1930 840 0 0 0.2 0.2 {}
+T {59 fF, offsets the phase lead of the series stack and of the drawn coupling across it} 1930 840 0 0 0.2 0.2 {}
 C {swstack.sym} 1500 1000 0 0 {name=xpbn w=81.4u ng=33}
 C {lab_pin.sym} 1480 970 0 0 {name=l43 lab=xbn}
 C {lab_pin.sym} 1480 1030 0 0 {name=l44 lab=vss}

@@ -33,7 +33,7 @@ T {shunt arm 78 ohm plus 26 ohm of its stack} 330 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=8.80e-6 l=8.80e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 700 470 0 0 {name=l11 lab=mp}
 C {lab_pin.sym} 700 530 0 0 {name=l12 lab=xp}
-T {118 fF, offsets the lead of the series stack and of the drawn coupling across it} 730 490 0 0 0.2 0.2 {}
+T {118 fF, offsets the phase lead of the series stack and of the drawn coupling across it} 730 490 0 0 0.2 0.2 {}
 C {swstack.sym} 300 650 0 0 {name=xpp w=68.2u ng=27}
 C {lab_pin.sym} 280 620 0 0 {name=l13 lab=xp}
 C {lab_pin.sym} 280 680 0 0 {name=l14 lab=vss}
@@ -66,7 +66,7 @@ T {shunt arm 78 ohm plus 26 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=8.80e-6 l=8.80e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1900 470 0 0 {name=l29 lab=mn}
 C {lab_pin.sym} 1900 530 0 0 {name=l30 lab=xn}
-T {118 fF, offsets the lead of the series stack and of the drawn coupling across it} 1930 490 0 0 0.2 0.2 {}
+T {118 fF, offsets the phase lead of the series stack and of the drawn coupling across it} 1930 490 0 0 0.2 0.2 {}
 C {swstack.sym} 1500 650 0 0 {name=xpn w=68.2u ng=27}
 C {lab_pin.sym} 1480 620 0 0 {name=l31 lab=xn}
 C {lab_pin.sym} 1480 680 0 0 {name=l32 lab=vss}
