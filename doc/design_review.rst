@@ -225,7 +225,7 @@ reading and hand arithmetic. The findings are listed in the next table.
 =====================
 
 The chain with the drawn and extracted core was simulated by ``signoff sim``
-runs of each bench at every corner on commit 22fe744 (eight mismatch samples
+runs of each bench at every corner on the leaves and layout of commit 3339d25 (eight mismatch samples
 for ``sparams``), and the core alone by the ``core`` bench. The next table
 gives what each fix shows there. The README holds the figures of the CI run.
 
