@@ -35,6 +35,14 @@ proc inst_bbox {inst} {
 }
 
 # Place a generated device or a cell with its lower left corner at x y.
+# Bounding box of the cell being edited.
+proc top_box {} {
+    select top cell
+    set bb [box values]
+    select clear
+    return $bb
+}
+
 proc place_at {inst x y} {
     set b [inst_bbox $inst]
     set dx [expr {$x - [lindex $b 0]}]
@@ -331,9 +339,7 @@ proc draw_swstack {w ng lgate lds wgate wds} {
         lappend pins $net $x($net) $ytop
     }
 
-    select top cell
-    set bb [box values]
-    select clear
+    set bb [top_box]
     dict set stack_pins $name [list $bb $pins]
     return $name
 }
@@ -621,9 +627,7 @@ proc draw_half {cell} {
         }
     }
 
-    select top cell
-    set bb [box values]
-    select clear
+    set bb [top_box]
     dict set half_ports $name [list $bb $ports]
     return $name
 }
@@ -666,9 +670,7 @@ proc draw_cell {cell} {
         dict set points ${key}n [list [expr {$xe + $ox}] [expr {$yc + $oy}]]
         dict set points ${key}p [list [expr {$xe + $ox}] [expr {$yc + $oy + $dy}]]
     }
-    select top cell
-    set bb [box values]
-    select clear
+    set bb [top_box]
     dict set cell_info $name [list $bb $points]
     return $name
 }
