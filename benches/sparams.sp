@@ -31,57 +31,5 @@ vp4      outn 0 dc 0 ac 1 portnum 4 z0 50
 
 xdut     inp inn outp outn b0 b1 b2 b3 b4 b5 iref vdd 0 fenstep
 
-.control
-op
-let vhigh = v(vdd)
-set high = "$&vhigh"
-
-* every state, b5 slowest
-foreach k5 0 1
- foreach k4 0 1
-  foreach k3 0 1
-   foreach k2 0 1
-    foreach k1 0 1
-     foreach k0 0 1
-      if $k0 = 1
-       alter vb0 dc = $high
-      else
-       alter vb0 dc = 0
-      end
-      if $k1 = 1
-       alter vb1 dc = $high
-      else
-       alter vb1 dc = 0
-      end
-      if $k2 = 1
-       alter vb2 dc = $high
-      else
-       alter vb2 dc = 0
-      end
-      if $k3 = 1
-       alter vb3 dc = $high
-      else
-       alter vb3 dc = 0
-      end
-      if $k4 = 1
-       alter vb4 dc = $high
-      else
-       alter vb4 dc = 0
-      end
-      if $k5 = 1
-       alter vb5 dc = $high
-      else
-       alter vb5 dc = 0
-      end
-      sp lin 25 24g 30g
-      wrdata sp_$k5$k4$k3$k2$k1$k0 S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
-      destroy
-     end
-    end
-   end
-  end
- end
-end
-echo "states_written = 64"
-.endc
+.include benches/states.sp
 .end
