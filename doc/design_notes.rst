@@ -1043,6 +1043,29 @@ schematic, and Magic's netlist gives the upper bound of the switch
 capacitance. The figures signed off come from the merged netlist, and the
 difference above is the known bias of that choice.
 
+5.6 Row on the drawn core alone
+-------------------------------
+
+The binding project row of ``signoff/atten_core.toml`` holds the core alone
+between 100 Ω ports to 0.5 dB of RMS gain error over the 64 states. The
+attempts are listed below (``core`` bench, extracted core).
+
+=====================================  ==========================================
+Attempt                                RMS gain error, worst corner
+=====================================  ==========================================
+First drawn core (section 5.4)         1.313 dB at tt (missed)
+Parasitics cut in layout G and H       not run on the core bench; the cells
+(sections 6.10 to 6.16)                bench still gave 7.65 to 7.75 dB a Pi cell
+Cells and coils centred on the         0.341 tt, 0.320 slow_hot, 0.482 slow_cold,
+extracted core (section 2.15)          0.402 dB fast_cold (met)
+=====================================  ==========================================
+
+The row is met at every corner in the CI run of the README (0.482 dB at
+slow_cold). It stays on ``signoff/pending`` because the bench drives the
+controls through ``swdrv``, ``ronbias`` and ``da_bias``, which are schematic,
+and the sign-off signs off a row of a drawn block only when every block of its
+bench is drawn. Drawing those blocks is outside the drawn core.
+
 6. Layout
 =========
 
