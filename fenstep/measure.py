@@ -120,6 +120,15 @@ def state_figures(frequency, single, planned=None, at=27e9, reciprocal=False):
     check_grid(frequency, planned_frequencies() if planned is None else planned, "frequency grid")
     check_port_map(single[0], reciprocal)
     differential, _ = mixed_mode(single)
+    return differential_figures(frequency, differential, planned, at)
+
+
+def differential_figures(frequency, differential, planned=None, at=27e9):
+    """The same figures from the differential two-port of every state, shape (64, F, 2, 2)."""
+    differential = np.asarray(differential, dtype=complex)
+    if differential.ndim != 4 or differential.shape[0] != STATES or differential.shape[2:] != (2, 2):
+        raise MeasurementError(f"{STATES} differential two-ports are planned, the data has shape {differential.shape}")
+    check_grid(frequency, planned_frequencies() if planned is None else planned, "frequency grid")
     transmission = differential[:, :, 1, 0]
     _, rms_gain = rms_over_states(gain_error(transmission))
     _, rms_phase = rms_over_states(phase_variation(transmission))
