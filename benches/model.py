@@ -205,23 +205,31 @@ def agreement(chain, core, frequency, transistors):
     return figures
 
 
+def chain_facts():
+    """Line order, coils and wire estimates of the chain's netlists."""
+    chain_text = CHAIN_NETLIST.read_text()
+    control_caps = grounded_capacitors(chain_text, "cctl")
+    if sorted(control_caps) != sorted(f"ctl{k}" for k in range(CELLS)) + sorted(f"ctlb{k}" for k in range(CELLS)):
+        raise BenchError(f"control wire estimates {sorted(control_caps)} do not cover ctl0 to ctlb6")
+    return {"bits": driver_bits(chain_text),
+            "coils": cells_bench.line_coils(cells_bench.CORE_NETLIST.read_text()),
+            "wire": wire_capacitance(chain_text),
+            "control_caps": control_caps}
+
+
+FAILURES = (BenchError, cells_bench.BenchError, MeasurementError, OSError, KeyError)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        chain_text = CHAIN_NETLIST.read_text()
-        bits = driver_bits(chain_text)
-        coils = cells_bench.line_coils(cells_bench.CORE_NETLIST.read_text())
-        wire = wire_capacitance(chain_text)
-        control_caps = grounded_capacitors(chain_text, "cctl")
-        if sorted(control_caps) != sorted(f"ctl{k}" for k in range(CELLS)) + sorted(f"ctlb{k}" for k in range(CELLS)):
-            raise BenchError(f"control wire estimates {sorted(control_caps)} do not cover ctl0 to ctlb6")
-
-        simulate(folder, "blocks", blocks_deck(control_caps))
-        chain, core = chain_of(folder, bits, coils, wire)
+        facts = chain_facts()
+        simulate(folder, "blocks", blocks_deck(facts["control_caps"]))
+        chain, core = chain_of(folder, facts["bits"], facts["coils"], facts["wire"])
         simulate(folder, "chain", chain_deck())
         frequency, transistors = read_states(folder)
         figures = agreement(chain, core, frequency, transistors)
-    except (BenchError, MeasurementError, OSError, KeyError) as error:
+    except FAILURES as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

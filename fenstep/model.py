@@ -6,7 +6,7 @@ import functools
 import numpy as np
 import skrf
 
-from .measure import STATES, MeasurementError, mixed_mode
+from .measure import STATES, MeasurementError, check_port_map, mixed_mode
 
 Z0 = 50.0
 Z_DIFF = 2 * Z0
@@ -121,6 +121,17 @@ class Chain:
                                      f"({points}, 4, 4) expected")
         if np.shape(amplifier) != (points, 4, 4):
             raise ModelError(f"amplifier: shape {np.shape(amplifier)}, ({points}, 4, 4) expected")
+
+        # port order of every block
+        for position, states in enumerate(cells):
+            for state in ("ref", "att"):
+                try:
+                    check_port_map(states[state], reciprocal=True)
+                except MeasurementError as error:
+                    raise ModelError(f"cell {position} {state}: {error}") from None
+        differential, _ = mixed_mode(amplifier)
+        if np.any(np.abs(differential[:, 1, 0]) < 10 * np.abs(differential[:, 0, 1])):
+            raise ModelError("amplifier: |Sdd21| is not 20 dB above |Sdd12|, input and output look swapped")
         self.cells, self.bits, self.coils, self.wire = cells, list(bits), list(coils), wire
         self.amplifier = np.asarray(amplifier, dtype=complex)
 
