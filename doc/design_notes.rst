@@ -1456,3 +1456,54 @@ same way. A mend needs phase compensation that tracks the switches, such as
 capacitance made of off switch devices, against the specification's rule that
 phase-correction capacitors are cap_cmim, or wider switches and a wider rail
 range. Neither was made, and both cases stand on ``signoff/pending``.
+
+8. Model
+========
+
+The model in ``fenstep/model.py`` takes each cell's single-ended 4-port in
+both states from ``atten_cells`` in place, every coil terminal of the drawn
+core behind its own 50 Ω source, and the amplifier's 4-port between 50 Ω
+ports, all from one run of the extracted core at the corner (``blocks.sp`` of
+the ``model`` bench). It converts each block to its differential two-port,
+cascades the line coils, the cells, the core-to-amplifier wire estimate and
+the amplifier in line order for the 64 states, and takes the figures with the
+functions of the ``sparams`` bench.
+
+8.1 Port sweep of the blocks
+----------------------------
+
+The first deck characterized the 32 ports (28 coil terminals and the
+amplifier's four) with one ngspice ``sp`` analysis. It had not finished after
+12 minutes of CPU. Timed on the same circuit, ``sp`` took 2.4 s with 8 ports,
+3.7 s with 9, 17.5 s with 10 and over 40 s with 11, so its cost grows far
+faster than the number of ports. The deck now drives one port at a time with
+2 V behind 50 Ω in a plain AC sweep, so each run gives one column of S as the
+port voltages less the 1 V incident wave. The 64 sweeps take about 80 s at one
+corner.
+
+8.2 Agreement and what the cascade leaves out
+---------------------------------------------
+
+The first model met both agreement rows at the first attempt. The next table
+gives the figures of ``signoff sim signoff/fenstep.toml model`` on commit
+a3a3c38 (model and transistors on the extracted core, other blocks from their
+schematics).
+
+==========  ==========  ===========  ===========  ============  ============
+Corner      Ref gain    RMS gain     Ref gain     RMS gain      RMS phase
+            model (dB)  error model  difference   error diff.   difference
+                        (dB)         (dB)         (dB)          (deg)
+==========  ==========  ===========  ===========  ============  ============
+tt          -1.034      0.292        0.0008       0.0010        0.0002
+slow_hot    -3.791      0.230        0.0008       0.0010        0.0002
+==========  ==========  ===========  ===========  ============  ============
+
+The two things that the cascade leaves out were costed on the same blocks.
+Mode conversion, kept by cascading the single-ended 4-ports instead of the
+differential two-ports, moves the reference gain by 3·10⁻⁵ dB and the RMS gain
+error by 6·10⁻⁶ dB. Coupling between cells, kept by wiring the coils to the
+whole 28-port of the core with every cell in one state, moves the gain of
+codes 0 and 63 by less than 10⁻⁷ dB, because the cells share only the ground
+and the drive rail. The rest of the difference, 0.0008 dB, was not traced further. The block
+fixture differs from the chain only in the rail and sense wire estimates, which
+it does not carry.
