@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from fenstep import model  # noqa: E402
+from fenstep import model, noise  # noqa: E402
 from fenstep.measure import MeasurementError, db, differential_figures, mixed_mode, state_figures  # noqa: E402
 from fenstep.records import read_complex  # noqa: E402
 from fenstep.sparams import read_states  # noqa: E402
@@ -205,6 +205,189 @@ def agreement(chain, core, frequency, transistors):
     return figures
 
 
+# ---------------------------------------------------------------------------
+# Noise of the chain in the reference state
+# ---------------------------------------------------------------------------
+
+NOISE_AT = 27e9
+NOISE_OUTPUTS = ("first", "second", "total", "quadrature")
+RPPD_TOLERANCE = 0.10
+METHOD_TOLERANCE = 0.01
+
+
+def noise_probes(tag, first, second):
+    """Noiseless sums of a two-port's port voltages: total = v1 + v2 and quadrature = v1 + j v2.
+
+    The j comes from a unit transconductance into an inductor of 1 ohm reactance at the noise frequency,
+    so the quadrature is exact at that one frequency only."""
+    turn = 1 / (2 * np.pi * NOISE_AT)
+    return [f"e{tag}ta total{tag} totalmid{tag} {first[0]} {first[1]} 1",
+            f"e{tag}tb totalmid{tag} 0 {second[0]} {second[1]} 1",
+            f"g{tag}turn 0 turn{tag} {second[0]} {second[1]} 1",
+            f"l{tag}turn turn{tag} 0 {turn:.6e}",
+            f"e{tag}qa quadrature{tag} quadmid{tag} {first[0]} {first[1]} 1",
+            f"e{tag}qb quadmid{tag} 0 turn{tag} 0 1"]
+
+
+def noise_runs(tag, first, second, source):
+    """One .noise run a output, each written to its own record and then destroyed."""
+    outputs = {"first": f"v({first[0]},{first[1]})", "second": f"v({second[0]},{second[1]})",
+               "total": f"v(total{tag})", "quadrature": f"v(quadrature{tag})"}
+    lines = []
+    for name in NOISE_OUTPUTS:
+        lines += [f"noise {outputs[name]} {source} lin 1 {NOISE_AT:.6g} {NOISE_AT:.6g}",
+                  f"wrdata noise_{tag}_{name} onoise_spectrum", "destroy all"]
+    return lines
+
+
+def noise_blocks():
+    """(tag, port 1 nodes, port 2 nodes, input source) of the cells and the amplifier in the noise deck."""
+    nodes = port_nodes()
+    blocks = []
+    for position in range(CELLS):
+        ap, an, bp, bn = cell_nodes(position)
+        blocks.append((f"cell{position}", (ap, an), (bp, bn), f"vsrc{4 * position + 1}"))
+    blocks.append(("amp", tuple(nodes[CELL_PORTS:CELL_PORTS + 2]), tuple(nodes[CELL_PORTS + 2:]),
+                   f"vsrc{CELL_PORTS + 1}"))
+    return blocks
+
+
+def noise_deck(control_caps):
+    """The blocks deck's fixture in the reference state with noiseless 50 ohm ports, .noise at 27 GHz.
+
+    KLU gives wrong .noise results, so the sparse solver is named here and checked in the log."""
+    lines = ["fenstep model: noise of the cells in place and the amplifier, reference state",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             ".options sparse",
+             "",
+             "vsup  vdd   0     {vdd}",
+             "iref  vdd   iref  0.5m",
+             "xbias iref  vb    ib    vdd  0  da_bias",
+             "xrail ib    vdrv  vdrv  vdd  0  ronbias",
+             "vbit  bsrc  0     dc 0",
+             "rbit  bsrc  b     50",
+             ""]
+    for position in range(CELLS):
+        lines.append(f"xdrv{position} b ctl{position} ctlb{position} vdrv 0 swdrv")
+        for node in (f"ctl{position}", f"ctlb{position}"):
+            lines.append(f"c{node} {node} 0 {control_caps[node]:.4g}")
+    lines.append("")
+    nodes = port_nodes()
+    for port, node in enumerate(nodes, start=1):
+        lines.append(f"vsrc{port} src{port} 0 dc 0 ac 0")
+        lines.append(f"rsrc{port} src{port} {node} 50 noisy=0")
+    lines.append("xcells " + " ".join(nodes[:CELL_PORTS]) + " "
+                 + " ".join(f"ctl{position}" for position in range(CELLS)) + " "
+                 + " ".join(f"ctlb{position}" for position in range(CELLS)) + " 0 atten_cells")
+    lines.append("xamp " + " ".join(nodes[CELL_PORTS:]) + " vb vdd 0 da")
+    lines.append("")
+    for tag, first, second, _ in noise_blocks():
+        lines += noise_probes(tag, first, second)
+
+    lines += ["", ".control", "set num_threads=1"]
+    for tag, first, second, source in noise_blocks():
+        lines += noise_runs(tag, first, second, source)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pad_deck():
+    """An rppd and an ideal RC section, each between noiseless 50 ohm ports: .noise and S at 27 GHz.
+
+    The rppd shows that the kit's poly resistors make noise. The RC section has a complex cross term, so
+    it checks the sign of the quadrature probe."""
+    lines = ["fenstep model: rppd noise and the noise-wave probes",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             ".options sparse",
+             ""]
+    for tag in ("rppd", "rc"):
+        for port in (1, 2):
+            lines.append(f"v{tag}{port} s{tag}{port} 0 dc 0 ac 0")
+            lines.append(f"r{tag}{port} s{tag}{port} {tag}{port} 50 noisy=0")
+    lines += ["xrppd  rppd1 rppd2 0 rppd w=10u l=2u m=1 b=0",
+              "rideal rc1   rc2   100",
+              "cideal rc2   0     50f",
+              ""]
+    for tag in ("rppd", "rc"):
+        lines += noise_probes(tag, (f"{tag}1", "0"), (f"{tag}2", "0"))
+
+    lines += ["", ".control", "set num_threads=1"]
+    for tag in ("rppd", "rc"):
+        lines += noise_runs(tag, (f"{tag}1", "0"), (f"{tag}2", "0"), f"v{tag}1")
+    for port in (1, 2):
+        lines += [f"alter @vrppd{port}[acmag] = 2", f"alter @vrc{port}[acmag] = 2",
+                  f"ac lin 1 {NOISE_AT:.6g} {NOISE_AT:.6g}",
+                  f"wrdata pad_ac_{port} v(rppd1) v(rppd2) v(rc1) v(rc2)", "destroy all",
+                  f"alter @vrppd{port}[acmag] = 0", f"alter @vrc{port}[acmag] = 0"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def analysis_temperature(log):
+    """Temperature in kelvin of every analysis in a log, which must be one, and a sparse solver throughout."""
+    temperatures = set(re.findall(r"^Doing analysis at TEMP = (\S+)", log, re.M))
+    solvers = set(re.findall(r"^Using (.+?) as Direct Linear Solver", log, re.M))
+    if len(temperatures) != 1:
+        raise BenchError(f"analysis temperatures {sorted(temperatures)}, one expected")
+    if not solvers or any(not solver.startswith("SPARSE") for solver in solvers):
+        raise BenchError(f"linear solvers {sorted(solvers)}, .noise needs SPARSE")
+    return float(temperatures.pop()) + noise.KELVIN
+
+
+def two_port_noise(folder, tag, impedance):
+    """Correlation matrix of one probed two-port from its four noise records."""
+    densities = [noise.read_density(folder / f"noise_{tag}_{name}", NOISE_AT) for name in NOISE_OUTPUTS]
+    return noise.from_outputs(*densities, impedance)
+
+
+def pad_checks(folder, temperature):
+    """rppd output noise against Bosma's at the analysis temperature, and the probes against an ideal RC."""
+    columns = [noise.read_voltages(folder / f"pad_ac_{port}", NOISE_AT, 4) for port in (1, 2)]
+    figures = {}
+    for tag, rows in (("rppd", slice(0, 2)), ("rc", slice(2, 4))):
+        s = np.stack([column[rows] for column in columns], axis=1)
+        s[0, 0] -= 1
+        s[1, 1] -= 1
+        expected = noise.bosma(s, temperature)
+        measured = two_port_noise(folder, tag, model.Z0)
+        if tag == "rppd":
+            figures["rppd_noise_ratio"] = float(np.real(measured[1, 1] / expected[1, 1]))
+        else:
+            figures["noise_probe_error"] = float(np.max(np.abs(measured - expected)) / np.max(np.abs(expected)))
+    if abs(figures["rppd_noise_ratio"] - 1) > RPPD_TOLERANCE:
+        raise BenchError(f"rppd output noise is {figures['rppd_noise_ratio']:.3g} times its thermal noise")
+    if figures["noise_probe_error"] > METHOD_TOLERANCE:
+        raise BenchError(f"noise-wave probes miss the ideal RC section by {figures['noise_probe_error']:.3g}")
+    return figures
+
+
+def noise_figures(folder, chain, control_caps):
+    """Noise figures of the chain in the reference state at 27 GHz, and the pad checks."""
+    if abs(chain.frequency[AT_27] - NOISE_AT) > 1.0:
+        raise BenchError(f"point {AT_27} of the block runs is {chain.frequency[AT_27]:.6g} Hz, not 27 GHz")
+    simulate(folder, "pad", pad_deck())
+    figures = pad_checks(folder, analysis_temperature((folder / "pad.log").read_text()))
+
+    simulate(folder, "noise", noise_deck(control_caps))
+    temperature = analysis_temperature((folder / "noise.log").read_text())
+    cells = [two_port_noise(folder, f"cell{position}", model.Z_DIFF) for position in range(CELLS)]
+    amplifier = two_port_noise(folder, "amp", model.Z_DIFF)
+
+    # A passive cell at one temperature makes at least its thermal noise, and more only from its drivers.
+    ratios = []
+    for position, measured in enumerate(cells):
+        thermal = noise.bosma(mixed_mode(chain.cells[position]["ref"][AT_27])[0], temperature)
+        ratios.append(float(np.real(measured[1, 1] / thermal[1, 1])))
+    figures["cell_noise_ratio_min"] = min(ratios)
+    figures["cell_noise_ratio_max"] = max(ratios)
+    if min(ratios) < 1 - RPPD_TOLERANCE:
+        raise BenchError(f"cell output noise is {min(ratios):.3g} times its thermal noise at the lowest")
+
+    figures.update(noise.chain_figures(chain, cells, amplifier, temperature, AT_27))
+    return figures
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -218,9 +401,11 @@ def main():
 
         simulate(folder, "blocks", blocks_deck(control_caps))
         chain, core = chain_of(folder, bits, coils, wire)
+        noise_results = noise_figures(folder, chain, control_caps)
         simulate(folder, "chain", chain_deck())
         frequency, transistors = read_states(folder)
         figures = agreement(chain, core, frequency, transistors)
+        figures.update(noise_results)
     except (BenchError, MeasurementError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
