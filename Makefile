@@ -11,15 +11,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 ATTEN   := att_pi8 att_t4 att_t2 att_st1 att_st05
+TYPICAL := sparams compress settle function power stability loop
+CORNERS := tt,slow_hot,slow_cold,fast_cold
+JOBS    ?= $(shell nproc)
 XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlists layout extracted check test signoff pending clean
 .DELETE_ON_ERROR:
 
-all: netlists
-	@for bench in sparams compress settle function power stability loop; do \
-	  signoff sim $(CONFIG) $$bench --corner tt --out build/signoff/char-$$bench || exit 1; \
-	done
+# The typical benches run at once, one ngspice process a core.
+all: netlists extracted
+	@mkdir -p build
+	@set -o pipefail; status=0; \
+	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typical \
+	  | tee build/typical.log || status=1; \
+	echo "---- typical figures ----"; $(PYTHON) benches/typical.py build/signoff/typical || status=1; \
+	exit $$status
 
 netlists: $(NETLIST)
 
@@ -78,7 +85,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Longer runs outside CI
 # ---------------------------------------------------------------------------
-.PHONY: mismatch crossed compare-extraction
+.PHONY: mismatch crossed compare-extraction touchstone
 
 # 32 fixed-seed samples of the chain at slow_cold and tt
 mismatch: netlists
@@ -100,3 +107,9 @@ compare-extraction: extracted
 	  --out build/signoff/compare-merged > build/compare-merged.log 2>&1
 	@grep -h '^core tt:' build/compare-magic.log build/compare-merged.log
 	@test "$$(grep -c '^core tt:' build/compare-magic.log build/compare-merged.log | grep -c ':1$$')" = 2
+
+# one 4-port file a state and corner, ports 1 inp, 2 inn, 3 outp, 4 outn
+touchstone: netlists extracted
+	signoff sim $(CONFIG) sparams --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/signoff/touchstone
+	rm -rf build/touchstone
+	$(PYTHON) -m fenstep.touchstone build/signoff/touchstone build/touchstone --corner $(CORNERS)

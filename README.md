@@ -85,13 +85,16 @@ The make targets are listed in the next table. `make check` is what CI runs thro
 
 | Target | What it does |
 |---|---|
-| `make` | Builds the leaf netlists from xschem and runs the main benches at the typical corner, printing their figures |
+| `make` | Builds the leaf netlists and the extracted core, runs the seven main benches at the typical corner at once (`JOBS`, default one a core, into `build/signoff/typical`) and ends with a table of their figures against the limits |
 | `make layout` | Draws the attenuator core with `layout/atten_cells.tcl` in Magic into `build/layout/atten_cells.gds` |
 | `make extracted` | Extracts the drawn core (`signoff extract`) and merges each device's gate fingers into `build/merged/atten_cells.spice`, the netlist that the chain benches simulate |
 | `make check` | Runs the tests, then `signoff run` on `signoff/fenstep.toml` and `signoff/atten_core.toml`, prints the run time of each bench against its budget, and prints `signoff/pending` |
 | `make mismatch` | `sparams` with 32 fixed-seed mismatch samples at slow_cold and tt, outside CI |
 | `make crossed` | The short block benches at the crossed corners of `corners/crossed.toml`, outside CI |
 | `make compare-extraction` | The `core` bench at tt on Magic's netlist, every finger apart, and on the merged one |
+| `make touchstone` | `sparams` at the four corners, then one Touchstone file for each state and corner in `build/touchstone` |
+
+`make touchstone` writes the S-parameters of the chain as single-ended 4-port files (`fenstep_tt_code00.s4p` to `fenstep_fast_cold_code63.s4p`), simulated with the extracted core and every other block from its schematic. Ports 1 to 4 are inp, inn, outp and outn, each referred to 50 Ω, and the header of each file names its corner, its code and the run. `fenstep/touchstone.py` writes no file if any state of any corner is missing.
 
 The CI run that made the tables above took 1771 s of wall time on 8 cores, with both configurations running at once. Its longest single runs were `settle` 1036 s, `function` 427 s, `compress` 351 s, `cells` 199 s, `sparams` 139 s and `core` 133 s, and `settle`, `function`, `compress` and `sparams` are over their planned 480, 360, 240 and 120 s. The run before it, on commit 3339d25 with the same netlists, took 1356 s, with `settle` at 709 s, so the times move with the load.
 
