@@ -30,13 +30,14 @@ def compression_curve(path, plan=PLAN):
 def settling_curve(edge_path, static_path, edge_s, after_s, static_start_s, window_periods, frequency=TONE_HZ):
     """Time from the edge to each window's centre, the window's gain in dB, and the end code's settled gain.
 
-    Windows of window_periods step by one period over the whole edge record, which must reach past after_s."""
+    Windows of window_periods step by one period over the edge record, which must reach past after_s."""
     time, signals = read_real(Path(edge_path), 4)
     static_time, static_signals = read_real(Path(static_path), 4)
     settled = differential_gain_db(static_time, *static_signals, static_start_s, window_periods, frequency)
     period = 1 / frequency
     if time[-1] < edge_s + after_s + window_periods * period:
         raise MeasurementError(f"{edge_path} ends at {time[-1]:.4g} s, before the window {after_s:.3g} s after the edge")
-    starts = np.arange(time[0], time[-1] - window_periods * period, period)
+    # The first window would hold the start of the tone itself, so the windows begin one window in.
+    starts = np.arange(time[0] + window_periods * period, time[-1] - window_periods * period, period)
     gains = np.array([differential_gain_db(time, *signals, start, window_periods, frequency) for start in starts])
     return starts + window_periods * period / 2 - edge_s, gains, settled
