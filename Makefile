@@ -78,7 +78,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Longer runs outside CI
 # ---------------------------------------------------------------------------
-.PHONY: mismatch crossed compare-extraction
+.PHONY: mismatch crossed compare-extraction iip3
 
 # 32 fixed-seed samples of the chain at slow_cold and tt
 mismatch: netlists
@@ -100,3 +100,7 @@ compare-extraction: extracted
 	  --out build/signoff/compare-merged > build/compare-merged.log 2>&1
 	@grep -h '^core tt:' build/compare-magic.log build/compare-merged.log
 	@test "$$(grep -c '^core tt:' build/compare-magic.log build/compare-merged.log | grep -c ':1$$')" = 2
+
+# two-tone IM3 of code 0 at tt, against the model's iip3_dbm
+iip3: netlists layout extracted
+	set -o pipefail; signoff sim $(CONFIG) twotone --corner tt --samples 0 --out build/signoff/iip3 | tee build/iip3.log
