@@ -183,13 +183,31 @@ def incident_waves(twoports, positions):
     return np.array(waves), prefix[-1][1, 0]
 
 
+def source_reflection(twoports, position):
+    """Reflection that the block at position sees looking back into the line, the input matched."""
+    upstream = np.array([[0, 1], [1, 0]], dtype=complex)
+    for block in twoports[:position]:
+        upstream = cascade(upstream, np.asarray(block, dtype=complex))
+    return upstream[1, 1]
+
+
+def node_factor(source, load):
+    """Relative change of the voltage at a port, driven from a source reflection, per relative change of
+    the voltage that the same load shows behind a matched source. The port voltage goes as
+    (1 + G) / (1 - source G), so the factor is 1 + source (1 + G) / (1 - source G) at G = load."""
+    return 1 + source * (1 + load) / (1 - source * load)
+
+
 def chain_waves(chain, index, code):
-    """Incident differential wave at each cell of the chain in one state, for a unit available input wave,
-    at frequency index. The chain is the model's, the last block being da into 100 ohm."""
-    blocks = chain.elements(code)
-    twoports = [mixed_mode(block[index])[0] for block in blocks]
-    positions = [2 * position + 1 for position in range(len(chain.cells))]
-    return incident_waves(twoports, positions)
+    """Incident differential wave at each cell of the chain in one state and at da, for a unit available
+    input wave at frequency index, with the factor that carries da's input nonlinearity to its input node.
+    The chain is the model's, da's outputs in 100 ohm."""
+    twoports = [mixed_mode(block[index])[0] for block in chain.elements(code)]
+    amplifier = len(twoports) - 1
+    positions = [2 * position + 1 for position in range(len(chain.cells))] + [amplifier]
+    waves, _ = incident_waves(twoports, positions)
+    factor = node_factor(source_reflection(twoports, amplifier), twoports[amplifier][0, 0])
+    return waves[:-1], waves[-1], factor
 
 
 # ---------------------------------------------------------------------------
@@ -217,26 +235,34 @@ class Curve:
         return np.where(power_w > self.top_w * (1 + 1e-9), np.nan, inside)
 
 
-def chain_cubic(cubics, waves):
+def chain_cubic(cubics, waves, load=None):
     """Cubic term at the input of a line: each cell's term weighted by its incident power per available
-    input watt, |u|^2, summed with its phase."""
+    input watt, |u|^2, summed with its phase. load is (cubic, wave, factor) as in chain_ratio."""
     if len(cubics) != len(waves):
         raise MeasurementError(f"{len(cubics)} cells and {len(waves)} waves")
     weights = np.abs(np.asarray(waves, dtype=complex)) ** 2
-    return complex(sum(cubic.c * weight for cubic, weight in zip(cubics, weights)))
+    total = sum(cubic.c * weight for cubic, weight in zip(cubics, weights))
+    if load is not None:
+        cubic, wave, factor = load
+        total += factor * cubic.c * abs(wave) ** 2
+    return complex(total)
 
 
-def chain_ratio(curves, waves, power_w):
-    """Gain of the line relative to its small-signal value at each available input power.
+def chain_ratio(curves, waves, power_w, load=None):
+    """Gain of the line to its output node relative to its small-signal value at each available input power.
 
     Each cell compresses the wave that reaches it, and that wave already carries the compression of the
-    cells before it."""
+    cells before it. load, when given, is (curve, wave, factor) of the block on the output node: its curve
+    is the node voltage behind a matched source, and factor carries it to the line (node_factor)."""
     if len(curves) != len(waves):
         raise MeasurementError(f"{len(curves)} cells and {len(waves)} waves")
     power_w = np.asarray(power_w, dtype=float)
     total = np.ones(power_w.shape, dtype=complex)
     for curve, wave in zip(curves, waves):
         total = total * curve.ratio(abs(wave) ** 2 * power_w * np.abs(total) ** 2)
+    if load is not None:
+        curve, wave, factor = load
+        total = total * (1 + factor * (curve.ratio(abs(wave) ** 2 * power_w * np.abs(total) ** 2) - 1))
     return total
 
 
@@ -252,12 +278,12 @@ def crossing(power_dbm, moved_db, limit_db=P1DB_LIMIT_DB):
     return float(power_dbm[index - 1] + (limit_db - low) / (high - low) * (power_dbm[index] - power_dbm[index - 1]))
 
 
-def chain_p1db(curves, waves, low_dbm=-20.0, high_dbm=40.0, step_db=0.01, limit_db=P1DB_LIMIT_DB):
-    """Input P1dB of a line in dBm: 1 dB of gain change either way, from the cells' measured curves.
+def chain_p1db(curves, waves, load=None, low_dbm=-20.0, high_dbm=40.0, step_db=0.01, limit_db=P1DB_LIMIT_DB):
+    """Input P1dB of a line in dBm: 1 dB of gain change either way, from the measured curves.
 
-    A line that has not moved 1 dB where the first cell runs past its highest plateau fails."""
+    A line that has not moved 1 dB where the first curve runs past its highest plateau fails."""
     power_dbm = np.arange(low_dbm, high_dbm, step_db)
-    ratio = chain_ratio(curves, waves, watts(power_dbm))
+    ratio = chain_ratio(curves, waves, watts(power_dbm), load)
     ends = np.nonzero(~np.isfinite(ratio))[0]
     kept = ends[0] if ends.size else power_dbm.size
     moved = np.abs(20 * np.log10(np.abs(ratio[:kept])))

@@ -145,3 +145,18 @@ def test_two_tone_window_not_whole_fails():
 def test_linear_cell_has_no_intercept():
     with pytest.raises(MeasurementError):
         distortion.iip3_dbm(0)
+
+
+def test_node_factor_against_port_voltage():
+    source, load, change = 0.3 - 0.2j, 0.15 + 0.1j, 1e-6
+    voltage = lambda reflection: (1 + reflection) / (1 - source * reflection)
+    matched_change = change / (1 + load)
+    line_change = (voltage(load + change) - voltage(load)) / voltage(load)
+    assert distortion.node_factor(source, load) * matched_change == pytest.approx(line_change, rel=1e-4)
+    assert distortion.node_factor(0, load) == 1
+
+
+def test_load_term_adds_to_the_line():
+    terms = [Cubic(1, -1.0, 0, 5, 0)]
+    load = (Cubic(1, 40.0 + 20j, 0, 5, 0), 0.2, 0.5)
+    assert distortion.chain_cubic(terms, [1.0], load) == pytest.approx(-1.0 + 0.5 * (40 + 20j) * 0.04)
