@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------------------
 # model.py  cascade model against the transistor chain
 # ---------------------------------------------------------------------------
+import dataclasses
 import importlib.util
 import os
 import re
@@ -14,9 +15,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from fenstep import model  # noqa: E402
+from fenstep import distortion, model  # noqa: E402
 from fenstep.measure import MeasurementError, db, differential_figures, mixed_mode, state_figures  # noqa: E402
-from fenstep.records import read_complex  # noqa: E402
+from fenstep.records import read_complex, read_real  # noqa: E402
 from fenstep.sparams import read_states  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("cells_bench", ROOT / "benches" / "cells.py")
@@ -29,6 +30,8 @@ CELLS = 7
 CELL_PORTS = 4 * CELLS
 POINTS = 25
 AT_27 = 12
+CELL_STEP = "1.5p"
+DA_BACKOFF_DB = 20.0
 
 
 class BenchError(Exception):
@@ -179,6 +182,137 @@ def chain_of(folder, bits, coils, wire):
 
 
 # ---------------------------------------------------------------------------
+# Compression of the cells
+# ---------------------------------------------------------------------------
+
+def compress_cells_deck(control_caps, plan=distortion.CELL_PLAN):
+    """Every cell driven at once between its own a ports by one stepped 27 GHz EMF behind 50 ohm a side,
+    its b ports in 50 ohm, and da from the same EMF into 50 ohm, one transient in each state."""
+    period = 1 / plan.frequency
+    lines = ["fenstep model: stepped-power tone through every cell in place",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             "",
+             f".param freq={plan.frequency:.6g} tp={plan.periods_each * period:.6g} tr={plan.ramp_periods * period:.6g}",
+             f".param pmin={plan.first_dbm:g} pstep={plan.step_db:g} nstep={plan.steps}",
+             ".param vunit={sqrt(800*1e-3)/2}",
+             "",
+             "* plateau index, smoothstep ramp at its start, envelope per side",
+             ".func plateau(t) {min(nstep-1, floor(t/tp))}",
+             ".func rise(t) {min(1, (t - tp*plateau(t))/tr)}",
+             ".func ease(t) {rise(t)*rise(t)*(3 - 2*rise(t))}",
+             ".func envelope(t) {vunit*pow(10, (pmin + pstep*max(0, plateau(t) - 1 + ease(t)))/20)"
+             "*min(1, plateau(t) + ease(t))}",
+             "",
+             "vsup  vdd   0     {vdd}",
+             "iref  vdd   iref  0.5m",
+             "xbias iref  vb    ib    vdd  0  da_bias",
+             "xrail ib    vdrv  vdrv  vdd  0  ronbias",
+             "vbit  bsrc  0     dc 0",
+             "rbit  bsrc  b     50",
+             ""]
+    for position in range(CELLS):
+        lines.append(f"xdrv{position} b ctl{position} ctlb{position} vdrv 0 swdrv")
+        for node in (f"ctl{position}", f"ctlb{position}"):
+            lines.append(f"c{node} {node} 0 {control_caps[node]:.4g}")
+    lines += ["",
+              "bemfp emfp 0 v = envelope(time)*sin(6.283185307179586*freq*time)",
+              "bemfn emfn 0 v = -envelope(time)*sin(6.283185307179586*freq*time)"]
+    # da's input turns nonlinear well below the cells, so its own EMF runs lower
+    scale = 10 ** (-DA_BACKOFF_DB / 20)
+    lines += [f"bemfdp emfdp 0 v = {scale:.6g}*envelope(time)*sin(6.283185307179586*freq*time)",
+              f"bemfdn emfdn 0 v = -{scale:.6g}*envelope(time)*sin(6.283185307179586*freq*time)",
+              "rsrcdp emfdp dinp 50", "rsrcdn emfdn dinn 50", "rloaddp doutp 0 50", "rloaddn doutn 0 50",
+              "xamp dinp dinn doutp doutn vb vdd 0 da"]
+    ports = []
+    for position in range(CELLS):
+        a_p, a_n, b_p, b_n = cell_nodes(position)
+        lines += [f"rsrc{position}p emfp {a_p} 50", f"rsrc{position}n emfn {a_n} 50",
+                  f"rload{position}p {b_p} 0 50", f"rload{position}n {b_n} 0 50"]
+        ports += cell_nodes(position)
+    lines.append("xcells " + " ".join(ports) + " "
+                 + " ".join(f"ctl{position}" for position in range(CELLS)) + " "
+                 + " ".join(f"ctlb{position}" for position in range(CELLS)) + " 0 atten_cells")
+
+    vectors = "v(emfp) v(emfn) " + " ".join(f"v({node})" for position in range(CELLS)
+                                            for node in cell_nodes(position)[2:]) + " v(emfdp) v(emfdn) v(dinp) v(dinn)"
+    stop = plan.stop() + 0.5 * period
+    lines += ["", ".control", "set num_threads=1", "op",
+              "let vhigh = v(vdd)", "set high = \"$&vhigh\"", f"save {vectors}"]
+    for state, level in (("ref", "0"), ("att", "$high")):
+        lines.append(f"alter vbit dc = {level}")
+        lines += [f"tran 1p {stop:.6g} 0 {CELL_STEP}", f"wrdata compress_cells_{state} {vectors}", "destroy"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def cell_compression(folder, plan=distortion.CELL_PLAN):
+    """Each cell's measured compression curve by state, {state: [Curve]}, and the curve of da's input
+    node voltage, whose small-signal value is 1 + S11."""
+    found = {}
+    for state in ("ref", "att"):
+        time, signals = read_real(folder / f"compress_cells_{state}", 6 + 2 * CELLS)
+        emf_p, emf_n = signals[:2]
+        found[state] = []
+        for position in range(CELLS):
+            out_p, out_n = signals[2 + 2 * position:4 + 2 * position]
+            gains = distortion.plateau_gains(time, emf_p, emf_n, out_p, out_n, plan)
+            cubic = distortion.fit_cubic(plan.powers(), gains, plan.powers())
+            found[state].append(distortion.Curve(plan.powers(), gains, cubic))
+
+    # da's input node is the same in both runs
+    lower = dataclasses.replace(plan, first_dbm=plan.first_dbm - DA_BACKOFF_DB)
+    gains = distortion.plateau_gains(time, *signals[2 + 2 * CELLS:], lower)
+    amplifier = distortion.Curve(lower.powers(), gains, distortion.fit_cubic(lower.powers(), gains, lower.powers()))
+
+    # a failed alter of the drive bit would leave both runs in one state
+    for position in range(CELLS):
+        step = db(found["ref"][position].cubic.g0) - db(found["att"][position].cubic.g0)
+        if step < 0.25:
+            raise BenchError(f"cell {position} loses {step:.3f} dB in its attenuating state, "
+                             "at least 0.25 dB expected")
+    return found, amplifier
+
+
+def distortion_figures(chain, curves, amplifier):
+    """IIP3 of the reference state, input P1dB of every state, and the own IIP3 of each cell and of da's
+    input node."""
+    reflection = mixed_mode(chain.amplifier[AT_27])[0][0, 0]
+    if abs(amplifier.cubic.g0 - (1 + reflection)) > 0.05:
+        raise BenchError(f"da's input node gives 1 + S11 = {amplifier.cubic.g0:.3f} by transient "
+                         f"and {1 + reflection:.3f} by AC")
+    figures = {}
+    p1db = []
+    for code in range(model.STATES):
+        waves, wave, factor = distortion.chain_waves(chain, AT_27, code)
+        cells = [curves[chain.state_of(position, code)][position] for position in range(CELLS)]
+        p1db.append(distortion.chain_p1db(cells, waves, (amplifier, wave, factor)))
+        if code == 0:
+            cubic = distortion.chain_cubic([cell.cubic for cell in cells], waves, (amplifier.cubic, wave, factor))
+            figures["iip3_dbm"] = distortion.iip3_dbm(cubic)
+            figures["p1db_ref_cubic_dbm"] = distortion.cubic_p1db(cubic)
+            figures["iip3_cells_only_dbm"] = distortion.iip3_dbm(distortion.chain_cubic([cell.cubic for cell in cells], waves))
+    figures["p1db_ref_dbm"] = p1db[0]
+    figures["p1db_max_dbm"] = p1db[model.STATES - 1]
+    figures["p1db_min_dbm"] = min(p1db)
+    figures["p1db_min_code"] = int(np.argmin(p1db))
+    for state in ("ref", "att"):
+        for position, curve in enumerate(curves[state]):
+            figures[f"cell{position}_iip3_{state}_dbm"] = curve.cubic.iip3_dbm()
+    figures["da_input_iip3_dbm"] = amplifier.cubic.iip3_dbm()
+    return figures
+
+
+def fit_report(curves, amplifier):
+    """One log line a fit: small-signal gain, cubic term, plateaus fitted, worst miss."""
+    fits = [(f"cell {position} {state}", curve.cubic) for state in ("ref", "att")
+            for position, curve in enumerate(curves[state])]
+    for name, fit in fits + [("da input node", amplifier.cubic)]:
+        print(f"{name}: gain {db(fit.g0):.3f} dB, cubic term {fit.c.real:+.3g}{fit.c.imag:+.3g}j /W "
+              f"from {fit.points} plateaus, worst miss {fit.residual:.2g}")
+
+
+# ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
@@ -221,6 +355,11 @@ def main():
         simulate(folder, "chain", chain_deck())
         frequency, transistors = read_states(folder)
         figures = agreement(chain, core, frequency, transistors)
+
+        simulate(folder, "compress_cells", compress_cells_deck(control_caps))
+        curves, amplifier = cell_compression(folder)
+        fit_report(curves, amplifier)
+        figures.update(distortion_figures(chain, curves, amplifier))
     except (BenchError, MeasurementError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
