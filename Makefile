@@ -85,7 +85,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Longer runs outside CI
 # ---------------------------------------------------------------------------
-.PHONY: mismatch crossed compare-extraction touchstone
+.PHONY: mismatch crossed compare-extraction touchstone iip3
 
 # 32 fixed-seed samples of the chain at slow_cold and tt
 mismatch: netlists
@@ -113,3 +113,7 @@ touchstone: netlists extracted
 	signoff sim $(CONFIG) sparams --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/signoff/touchstone
 	rm -rf build/touchstone
 	$(PYTHON) -m fenstep.touchstone build/signoff/touchstone build/touchstone --corner $(CORNERS)
+
+# two-tone IM3 of code 0 at tt, against the model's iip3_dbm
+iip3: netlists layout extracted
+	set -o pipefail; signoff sim $(CONFIG) twotone --corner tt --samples 0 --out build/signoff/iip3 | tee build/iip3.log
