@@ -16,9 +16,7 @@ SPEC.loader.exec_module(bench)
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        facts = bench.chain_facts()
-        bench.simulate(folder, "blocks", bench.blocks_deck(facts["control_caps"]))
-        chain, _ = bench.chain_of(folder, facts["bits"], facts["coils"], facts["wire"])
+        _, chain, _ = bench.characterized(folder)
         figures = bench.differential_figures(chain.frequency, bench.model.differential_chain(chain))
     except bench.FAILURES as error:
         print(f"cascade: {error}", file=sys.stderr)

@@ -75,6 +75,29 @@ def wire_capacitance(text):
 # Decks
 # ---------------------------------------------------------------------------
 
+def drive_lines(control_caps):
+    """Supply, bias, drive rail and one driver a cell, as in the chain, every bit from vbit."""
+    lines = ["vsup  vdd   0     {vdd}",
+             "iref  vdd   iref  0.5m",
+             "xbias iref  vb    ib    vdd  0  da_bias",
+             "xrail ib    vdrv  vdrv  vdd  0  ronbias",
+             "vbit  bsrc  0     dc 0",
+             "rbit  bsrc  b     50",
+             ""]
+    for position in range(CELLS):
+        lines.append(f"xdrv{position} b ctl{position} ctlb{position} vdrv 0 swdrv")
+        for node in (f"ctl{position}", f"ctlb{position}"):
+            lines.append(f"c{node} {node} 0 {control_caps[node]:.4g}")
+    return lines
+
+
+def cells_line(ports):
+    """atten_cells on its 28 coil-terminal nodes, cell k driven by xdrvK."""
+    return ("xcells " + " ".join(ports) + " "
+            + " ".join(f"ctl{position}" for position in range(CELLS)) + " "
+            + " ".join(f"ctlb{position}" for position in range(CELLS)) + " 0 atten_cells")
+
+
 def cell_nodes(position):
     return [f"c{position}{end}" for end in ("ap", "an", "bp", "bn")]
 
@@ -89,28 +112,9 @@ def blocks_deck(control_caps):
     lines = ["fenstep model: cells in place and the amplifier",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
-             "",
-             "vsup  vdd   0     {vdd}",
-             "iref  vdd   iref  0.5m",
-             "xbias iref  vb    ib    vdd  0  da_bias",
-             "xrail ib    vdrv  vdrv  vdd  0  ronbias",
-             "vbit  bsrc  0     dc 0",
-             "rbit  bsrc  b     50",
-             ""]
-    for position in range(CELLS):
-        lines.append(f"xdrv{position} b ctl{position} ctlb{position} vdrv 0 swdrv")
-        for node in (f"ctl{position}", f"ctlb{position}"):
-            lines.append(f"c{node} {node} 0 {control_caps[node]:.4g}")
-    lines.append("")
+             ""] + drive_lines(control_caps)
+    lines += [""] + port_lines()
     nodes = port_nodes()
-    for port, node in enumerate(nodes, start=1):
-        lines.append(f"vsrc{port} src{port} 0 dc 0 ac 0")
-        lines.append(f"rsrc{port} src{port} {node} 50")
-    cell_ports = nodes[:CELL_PORTS]
-    lines.append("xcells " + " ".join(cell_ports) + " "
-                 + " ".join(f"ctl{position}" for position in range(CELLS)) + " "
-                 + " ".join(f"ctlb{position}" for position in range(CELLS)) + " 0 atten_cells")
-    lines.append("xamp " + " ".join(nodes[CELL_PORTS:]) + " vb vdd 0 da")
 
     vectors = " ".join(f"v({node})" for node in nodes)
     lines += ["", ".control", "set num_threads=1", "op", "let vhigh = v(vdd)", "set high = \"$&vhigh\""]
@@ -122,6 +126,18 @@ def blocks_deck(control_caps):
             lines.append(f"alter @vsrc{port}[acmag] = 0")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def port_lines(resistor_options=""):
+    """A source behind 50 ohm on every coil terminal of atten_cells and every port of da."""
+    nodes = port_nodes()
+    lines = []
+    for port, node in enumerate(nodes, start=1):
+        lines.append(f"vsrc{port} src{port} 0 dc 0 ac 0")
+        lines.append(f"rsrc{port} src{port} {node} 50{resistor_options}")
+    lines.append(cells_line(nodes[:CELL_PORTS]))
+    lines.append("xamp " + " ".join(nodes[CELL_PORTS:]) + " vb vdd 0 da")
+    return lines
 
 
 def port_nodes():
@@ -203,18 +219,7 @@ def compress_cells_deck(control_caps, plan=distortion.CELL_PLAN):
              ".func ease(t) {rise(t)*rise(t)*(3 - 2*rise(t))}",
              ".func envelope(t) {vunit*pow(10, (pmin + pstep*max(0, plateau(t) - 1 + ease(t)))/20)"
              "*min(1, plateau(t) + ease(t))}",
-             "",
-             "vsup  vdd   0     {vdd}",
-             "iref  vdd   iref  0.5m",
-             "xbias iref  vb    ib    vdd  0  da_bias",
-             "xrail ib    vdrv  vdrv  vdd  0  ronbias",
-             "vbit  bsrc  0     dc 0",
-             "rbit  bsrc  b     50",
-             ""]
-    for position in range(CELLS):
-        lines.append(f"xdrv{position} b ctl{position} ctlb{position} vdrv 0 swdrv")
-        for node in (f"ctl{position}", f"ctlb{position}"):
-            lines.append(f"c{node} {node} 0 {control_caps[node]:.4g}")
+             ""] + drive_lines(control_caps)
     lines += ["",
               "bemfp emfp 0 v = envelope(time)*sin(6.283185307179586*freq*time)",
               "bemfn emfn 0 v = -envelope(time)*sin(6.283185307179586*freq*time)"]
@@ -230,9 +235,7 @@ def compress_cells_deck(control_caps, plan=distortion.CELL_PLAN):
         lines += [f"rsrc{position}p emfp {a_p} 50", f"rsrc{position}n emfn {a_n} 50",
                   f"rload{position}p {b_p} 0 50", f"rload{position}n {b_n} 0 50"]
         ports += cell_nodes(position)
-    lines.append("xcells " + " ".join(ports) + " "
-                 + " ".join(f"ctl{position}" for position in range(CELLS)) + " "
-                 + " ".join(f"ctlb{position}" for position in range(CELLS)) + " 0 atten_cells")
+    lines.append(cells_line(ports))
 
     vectors = "v(emfp) v(emfn) " + " ".join(f"v({node})" for position in range(CELLS)
                                             for node in cell_nodes(position)[2:]) + " v(emfdp) v(emfdn) v(dinp) v(dinn)"
@@ -351,6 +354,14 @@ def chain_facts():
             "control_caps": control_caps}
 
 
+def characterized(folder):
+    """Chain facts, and the chain and core from the blocks run at this corner."""
+    facts = chain_facts()
+    simulate(folder, "blocks", blocks_deck(facts["control_caps"]))
+    chain, core = chain_of(folder, facts["bits"], facts["coils"], facts["wire"])
+    return facts, chain, core
+
+
 FAILURES = (BenchError, cells_bench.BenchError, MeasurementError, OSError, KeyError)
 
 
@@ -409,27 +420,8 @@ def noise_deck(control_caps):
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              ".options sparse",
-             "",
-             "vsup  vdd   0     {vdd}",
-             "iref  vdd   iref  0.5m",
-             "xbias iref  vb    ib    vdd  0  da_bias",
-             "xrail ib    vdrv  vdrv  vdd  0  ronbias",
-             "vbit  bsrc  0     dc 0",
-             "rbit  bsrc  b     50",
-             ""]
-    for position in range(CELLS):
-        lines.append(f"xdrv{position} b ctl{position} ctlb{position} vdrv 0 swdrv")
-        for node in (f"ctl{position}", f"ctlb{position}"):
-            lines.append(f"c{node} {node} 0 {control_caps[node]:.4g}")
-    lines.append("")
-    nodes = port_nodes()
-    for port, node in enumerate(nodes, start=1):
-        lines.append(f"vsrc{port} src{port} 0 dc 0 ac 0")
-        lines.append(f"rsrc{port} src{port} {node} 50 noisy=0")
-    lines.append("xcells " + " ".join(nodes[:CELL_PORTS]) + " "
-                 + " ".join(f"ctl{position}" for position in range(CELLS)) + " "
-                 + " ".join(f"ctlb{position}" for position in range(CELLS)) + " 0 atten_cells")
-    lines.append("xamp " + " ".join(nodes[CELL_PORTS:]) + " vb vdd 0 da")
+             ""] + drive_lines(control_caps)
+    lines += [""] + port_lines(" noisy=0")
     lines.append("")
     for tag, first, second, _ in noise_blocks():
         lines += noise_probes(tag, first, second)
@@ -540,9 +532,7 @@ def noise_figures(folder, chain, control_caps):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        facts = chain_facts()
-        simulate(folder, "blocks", blocks_deck(facts["control_caps"]))
-        chain, core = chain_of(folder, facts["bits"], facts["coils"], facts["wire"])
+        facts, chain, core = characterized(folder)
         noise_results = noise_figures(folder, chain, facts["control_caps"])
         simulate(folder, "chain", chain_deck())
         frequency, transistors = read_states(folder)
