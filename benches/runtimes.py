@@ -17,6 +17,7 @@ BUDGET_S = {
     "power": 90,
     "stability": 90,
     "loop": 90,
+    "model": 360,
 }
 
 

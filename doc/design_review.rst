@@ -271,7 +271,11 @@ gives what each fix shows there. The README holds the figures of the CI run.
      - Each code of ``compress`` is one stepped transient. The CI run's
        longest runs are given in the README.
    * - R10
-     - Not shown, because the model is not built yet.
+     - The model's chain noise figure in the reference state is 19.7 dB at
+       tt and 21.7 dB at slow_hot, over the 15 dB stretch row. The core's own
+       noise figure equals its reference loss (15.3 dB at tt, 16.1 dB at
+       slow_hot), so the row is out of reach while that loss stands (design
+       notes, section 8.3). The row stays printed as unmet.
    * - R11
      - The merged netlist has 64 devices against Magic's 1,464 fingers and
        passes the sign-off's extraction check. ``make compare-extraction`` on
@@ -281,7 +285,11 @@ gives what each fix shows there. The README holds the figures of the CI run.
        section 5.5).
    * - R12
      - The ``cells`` bench drives each cell between its own ports of the
-       extracted ``atten_cells`` and runs at every corner.
+       extracted ``atten_cells`` and runs at every corner. The ``model``
+       bench takes each cell's 4-port the same way, from one run of the
+       extracted core with every coil terminal behind its own 50 Ω source,
+       and agrees with the transistor chain within 0.0012 dB in reference
+       gain and RMS gain error at tt, slow_hot and slow_cold.
    * - R13
      - The common-mode mu was shown at fast_cold before the damping was
        raised. Mu is at least 1.30 in both modes at every corner and at the

@@ -85,7 +85,7 @@ The make targets are listed in the next table. `make check` is what CI runs thro
 
 | Target | What it does |
 |---|---|
-| `make` | Builds the leaf netlists and the extracted core, runs the seven main benches at the typical corner at once (`JOBS`, default one a core, into `build/signoff/typical`) and ends with a table of their figures against the limits |
+| `make` | Builds the leaf netlists and the extracted core, runs the eight main benches (the model among them) at the typical corner at once (`JOBS`, default one a core, into `build/signoff/typical`) and ends with a table of their figures against the limits |
 | `make layout` | Draws the attenuator core with `layout/atten_cells.tcl` in Magic into `build/layout/atten_cells.gds` |
 | `make extracted` | Extracts the drawn core (`signoff extract`) and merges each device's gate fingers into `build/merged/atten_cells.spice`, the netlist that the chain benches simulate |
 | `make check` | Runs the tests, then `signoff run` on `signoff/fenstep.toml` and `signoff/atten_core.toml`, prints the run time of each bench against its budget, and prints `signoff/pending` |
@@ -93,6 +93,7 @@ The make targets are listed in the next table. `make check` is what CI runs thro
 | `make crossed` | The short block benches at the crossed corners of `corners/crossed.toml`, outside CI |
 | `make compare-extraction` | The `core` bench at tt on Magic's netlist, every finger apart, and on the merged one |
 | `make touchstone` | `sparams` at the four corners, then one Touchstone file for each state and corner in `build/touchstone` |
+| `make iip3` | One two-tone transient of code 0 at tt through the attenuator core loaded by `da` (`benches/twotone.sp`), whose IM3 products check the model's IIP3, outside CI |
 
 `make touchstone` writes the S-parameters of the chain as single-ended 4-port files (`fenstep_tt_code00.s4p` to `fenstep_fast_cold_code63.s4p`), simulated with the extracted core and every other block from its schematic. Ports 1 to 4 are inp, inn, outp and outn, each referred to 50 Ω, and the header of each file names its corner, its code and the run. `fenstep/touchstone.py` writes no file if any state of any corner is missing.
 
@@ -109,7 +110,8 @@ The project needs the following tools. CI expects the design tools and the kit o
 | xschem | Leaf netlists, with the kit's xschemrc |
 | Magic, Netgen, KLayout | Layout of the core, its extraction, LVS and DRC |
 | IHP SG13G2 kit | Devices, models and device generators, under `$PDK_ROOT/ihp-sg13g2` |
-| Python 3 with numpy, scipy, scikit-rf, pytest and klayout | Post scripts, measurement code, the finger merge, the layout test and plot (installed from PyPI by `.ci/run`) |
+| Python 3 with numpy, scipy, scikit-rf, pytest and klayout | Post scripts, measurement code, the model, the finger merge, the layout test and plot (installed from PyPI by `.ci/run`) |
+| matplotlib | The datasheet curves, `doc/plots.py`, outside CI (`pip install matplotlib`) |
 
 ## 5. Files
 
@@ -120,9 +122,9 @@ The repository is laid out as follows.
 | `xschem/` | Leaf schematics and symbols, `xschemrc` |
 | `spice/` | `atten_cells.spice` (the drawn cell), `atten_core.spice` (line coils around it), `fenstep.spice`, `coil.spice` |
 | `layout/` | `atten_cells.tcl` (Magic script of the core), `extblock.py` (EXTBlock over the rppd bodies) |
-| `benches/` | ngspice decks, the `cells` command bench, post scripts, `runtimes.py` (run time of each bench) |
-| `fenstep/` | Measurement functions shared by the benches, `fingers.py` (finger merge) |
+| `benches/` | ngspice decks, the `cells`, `model` and `cascade` command benches, post scripts, `runtimes.py` (run time of each bench), `typical.py` (the table of `make`) |
+| `fenstep/` | Measurement functions shared by the benches, the model (`model.py` cascade, `noise.py` noise waves, `distortion.py` compression and IIP3), `fingers.py` (finger merge), `runs.py` and `curves.py` (readers of run folders), `touchstone.py` |
 | `signoff/` | Sign-off configurations, the locked limits copies, `pending` |
 | `corners/` | `crossed.toml`, crossed corners for runs outside CI |
 | `tests/` | pytest, `cases/`, `faults/` |
-| `doc/` | Design review table, design notes, `results.py` (the results tables above), `plot_layout.py` and the layout plot |
+| `doc/` | Datasheet, design review table, design notes, `results.py` (the results tables above and the datasheet's tables), `plots.py` (the datasheet curves), `plot_layout.py`, and the PNG plots |
