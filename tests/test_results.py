@@ -73,3 +73,31 @@ def test_pending_rows_carry_their_figure(tmp_path, monkeypatch):
     lines, count = results.pending_lines(known_run(tmp_path), "signoff/fenstep.toml", "the probe run")
     assert count == 2
     assert "     - −3.8 dB (slow_hot)" in lines and "     - not a row of this configuration" in lines
+
+
+def model_point(folder, corner, lines):
+    point = folder / "spec" / "model" / corner
+    point.mkdir(parents=True)
+    (point / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_model_table_of_printed_figures(tmp_path):
+    figures = [f"{name} = {index + 0.5}" for index, (name, _, _) in enumerate(results.MODEL_FIGURES)]
+    model_point(tmp_path, "tt", ["model: blocks run", *figures])
+    model_point(tmp_path, "slow_hot", [line.replace(" = ", " = 1") for line in figures])
+    lines, count = results.model_lines(tmp_path, "signoff/fenstep.toml", "a known run")
+    assert count == len(results.MODEL_FIGURES)
+    first = lines.index("   * - Reference-state gain at 27 GHz")
+    assert lines[first + 1:first + 4] == ["     - 0.5", "     - 10.5", "     - dB"]
+
+
+def test_model_table_needs_every_figure(tmp_path):
+    model_point(tmp_path, "tt", ["nf_db = 19.7"])
+    with pytest.raises(MeasurementError, match="no model_ref_gain_db at tt"):
+        results.model_lines(tmp_path, "signoff/fenstep.toml", "a known run")
+
+
+def test_garbled_figure_line_fails(tmp_path):
+    model_point(tmp_path, "tt", ["nf_db = nineteen"])
+    with pytest.raises(MeasurementError, match="unreadable"):
+        results.printed_figures(tmp_path / "spec" / "model" / "tt" / "command.log")
