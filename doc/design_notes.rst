@@ -1486,8 +1486,9 @@ corner.
 
 The first model met both agreement rows at the first attempt. The next table
 gives the figures of ``signoff sim signoff/fenstep.toml model`` on commit
-a3a3c38 (model and transistors on the extracted core, other blocks from their
-schematics).
+a3a3c38 (tt and slow_hot) and 1886855 with the noise and compression added
+(slow_cold and fast_cold), model and transistors on the extracted core, other
+blocks from their schematics.
 
 ==========  ==========  ===========  ===========  ============  ============
 Corner      Ref gain    RMS gain     Ref gain     RMS gain      RMS phase
@@ -1495,7 +1496,9 @@ Corner      Ref gain    RMS gain     Ref gain     RMS gain      RMS phase
                         (dB)         (dB)         (dB)          (deg)
 ==========  ==========  ===========  ===========  ============  ============
 tt          -1.034      0.292        0.0008       0.0010        0.0002
-slow_hot    -3.791      0.230        0.0008       0.0010        0.0002
+slow_hot    -3.791      0.230        0.0008       0.0010        0.0014
+slow_cold   -2.043      0.304        0.0010       0.0012        0.0056
+fast_cold   0.740       0.328        0.0007       0.0008        0.0037
 ==========  ==========  ===========  ===========  ============  ============
 
 The two things that the cascade leaves out were costed on the same blocks.
@@ -1528,8 +1531,9 @@ the sparse solver, because KLU gives wrong noise, and the bench fails when the
 log names another.
 
 The first run missed the stretch row by a wide margin. The next table gives
-the figures of ``signoff sim signoff/fenstep.toml model`` on commit 0da4ab3
-(model, from the extracted core and the amplifier's schematic).
+the figures of ``signoff sim signoff/fenstep.toml model`` on commits 05ffefc (tt)
+and 1886855 (the other corners, same decks), from the model on the extracted
+core and the amplifier's schematic.
 
 ==========  ==========  ==========  ==========  ==========  ==========
 Corner      Chain NF    Core NF     Core loss   Amplifier   Amplifier
@@ -1537,6 +1541,8 @@ Corner      Chain NF    Core NF     Core loss   Amplifier   Amplifier
 ==========  ==========  ==========  ==========  ==========  ==========
 tt          19.73       15.25       15.28       4.72        14.48
 slow_hot    21.65       16.78       16.11       5.67        12.58
+slow_cold   19.71       15.03       15.49       4.67        13.72
+fast_cold   18.69       14.44       14.82       4.18        15.77
 ==========  ==========  ==========  ==========  ==========  ==========
 
 The miss is set by the core. A passive block at a physical temperature T has a
@@ -1584,10 +1590,16 @@ Corner      IIP3 code   IIP3 cells  P1dB code 0   P1dB code 63
 ==========  ==========  ==========  ============  ============
 tt          18.8        28.3        14.75/14.58   16.00/15.68
 slow_hot    27.6        21.8        13.61/13.87   15.13/14.83
+slow_cold   21.4        25.7        14.67/15.1    16.25/>16
+fast_cold   15.1        28.2        14.91/14.4    16.46/>16
 ==========  ==========  ==========  ============  ============
 
 The bench figures are those of the ``compress`` bench (tt from one run on
-commit 66182d3, slow_hot from the CI run of d37b1d4). The worst state of the
+commit 66182d3 at 0.01 dB resolution, the other corners from a four-corner run
+of the same commit read from its plot to 0.1 dB, slow_hot from the CI run of
+d37b1d4; >16 means that the sweep to +16 dBm ended before 1 dB of
+compression). At fast_cold the amplifier's input term brings the IIP3 down to
+the stretch row's 15 dBm. The worst state of the
 model is code 32 at slow_hot (+13.56 dBm). ``make iip3`` checks the model with
 one two-tone transient of code 0 at tt (26.5 and 27.5 GHz, 2 ns windows, -4, 0
 and +4 dBm a tone). At -4 dBm a tone it gave +19.5 dBm from the lower IM3
