@@ -4,6 +4,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
 from .measure import MeasurementError, mixed_mode, tone
 
@@ -266,32 +267,26 @@ def chain_ratio(curves, waves, power_w, load=None):
     return total
 
 
-def crossing(power_dbm, moved_db, limit_db=P1DB_LIMIT_DB):
-    """Lowest power at which moved_db reaches limit_db, interpolated, or None."""
-    beyond = np.nonzero(np.asarray(moved_db) >= limit_db)[0]
-    if beyond.size == 0:
-        return None
-    index = beyond[0]
-    if index == 0:
-        raise MeasurementError(f"the gain is already {limit_db} dB off at {power_dbm[0]:+.1f} dBm")
-    low, high = moved_db[index - 1], moved_db[index]
-    return float(power_dbm[index - 1] + (limit_db - low) / (high - low) * (power_dbm[index] - power_dbm[index - 1]))
-
-
-def chain_p1db(curves, waves, load=None, low_dbm=-20.0, high_dbm=40.0, step_db=0.01, limit_db=P1DB_LIMIT_DB):
+def chain_p1db(curves, waves, load=None, low_dbm=-20.0, high_dbm=40.0, step_db=0.1, limit_db=P1DB_LIMIT_DB):
     """Input P1dB of a line in dBm: 1 dB of gain change either way, from the measured curves.
 
+    A grid of step_db brackets the first crossing and Brent's method finds it on the interpolated curves.
     A line that has not moved 1 dB where the first curve runs past its highest plateau fails."""
-    power_dbm = np.arange(low_dbm, high_dbm, step_db)
-    ratio = chain_ratio(curves, waves, watts(power_dbm), load)
-    ends = np.nonzero(~np.isfinite(ratio))[0]
-    kept = ends[0] if ends.size else power_dbm.size
-    moved = np.abs(20 * np.log10(np.abs(ratio[:kept])))
-    value = crossing(power_dbm[:kept], moved, limit_db) if kept >= 2 else None
-    if value is None:
-        where = f"{power_dbm[kept - 1]:+.1f} dBm, where a cell's curve ends" if ends.size else f"{high_dbm:+.0f} dBm"
+    def moved(power_dbm):
+        return np.abs(20 * np.log10(np.abs(chain_ratio(curves, waves, watts(power_dbm), load))))
+
+    grid = np.arange(low_dbm, high_dbm, step_db)
+    along = moved(grid)
+    ends = np.nonzero(~np.isfinite(along))[0]
+    kept = ends[0] if ends.size else grid.size
+    beyond = np.nonzero(along[:kept] >= limit_db)[0]
+    if beyond.size == 0:
+        where = f"{grid[kept - 1]:+.1f} dBm, where a cell's curve ends" if ends.size else f"{high_dbm:+.0f} dBm"
         raise MeasurementError(f"the gain stays within {limit_db} dB up to {where}")
-    return value
+    index = beyond[0]
+    if index == 0:
+        raise MeasurementError(f"the gain is already {limit_db} dB off at {grid[0]:+.1f} dBm")
+    return float(brentq(lambda power_dbm: moved(power_dbm) - limit_db, grid[index - 1], grid[index], xtol=1e-6))
 
 
 def cubic_p1db(c, limit_db=P1DB_LIMIT_DB):
