@@ -100,6 +100,8 @@ The make targets are listed in the next table. `make check` is what CI runs thro
 | `make touchstone` | `sparams` at the four corners, then one Touchstone file for each state and corner in `build/touchstone` |
 | `make iip3` | One two-tone transient of code 0 at tt through the attenuator core loaded by `da` (`benches/twotone.sp`), whose IM3 products check the model's IIP3, outside CI |
 
+On commit fee2162, with the netlists and the extracted core already built, `make` took 6 min 35 s of wall time on 8 cores (15 min 24 s of CPU), against about 13 minutes for the earlier version that ran its benches one after another. Its `settle` run sets the wall time.
+
 `make touchstone` writes the S-parameters of the chain as single-ended 4-port files (`fenstep_tt_code00.s4p` to `fenstep_fast_cold_code63.s4p`), simulated with the extracted core and every other block from its schematic. Ports 1 to 4 are inp, inn, outp and outn, each referred to 50 Ω, and the header of each file names its corner, its code and the run. `fenstep/touchstone.py` writes no file if any state of any corner is missing.
 
 The CI run that made the tables above took 1150 s of wall time on 8 cores, with both configurations running at once. Its longest single runs were `settle` 480 s, `model` 221 s, `function` 220 s, `compress` 137 s, `cells` 113 s, `sparams` 102 s, `core` 93 s and `cascade` 76 s, none of those with a planned time over it, and the two planted faults of the chain took 199 s. The run before it, on commit d37b1d4, took 1771 s with `settle` at 1036 s, so the times move with the load.
