@@ -3,7 +3,6 @@
 # cascade.py  the model's own figures from its blocks
 # ---------------------------------------------------------------------------
 import importlib.util
-import os
 import sys
 from pathlib import Path
 
@@ -13,18 +12,10 @@ bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        _, chain, _ = bench.characterized(folder)
-        figures = bench.differential_figures(chain.frequency, bench.model.differential_chain(chain))
-    except bench.FAILURES as error:
-        print(f"cascade: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def cascade_figures(folder):
+    _, chain, _ = bench.characterized(folder)
+    return bench.differential_figures(chain.frequency, bench.model.differential_chain(chain))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.run("cascade", cascade_figures, bench.FAILURES))

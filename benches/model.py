@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from fenstep import distortion, model, noise  # noqa: E402
 from fenstep.measure import MeasurementError, db, differential_figures, mixed_mode, state_figures  # noqa: E402
+from fenstep.post import run  # noqa: E402
 from fenstep.records import read_complex, read_real  # noqa: E402
 from fenstep.sparams import read_states  # noqa: E402
 
@@ -529,27 +530,21 @@ def noise_figures(folder, chain, control_caps):
     return figures
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        facts, chain, core = characterized(folder)
-        noise_results = noise_figures(folder, chain, facts["control_caps"])
-        simulate(folder, "chain", chain_deck())
-        frequency, transistors = read_states(folder)
-        figures = agreement(chain, core, frequency, transistors)
-        figures.update(noise_results)
+def model_figures(folder):
+    """Blocks, noise, the 64-state chain on transistors and the cells' compression, at one corner."""
+    facts, chain, core = characterized(folder)
+    noise_results = noise_figures(folder, chain, facts["control_caps"])
+    simulate(folder, "chain", chain_deck())
+    frequency, transistors = read_states(folder)
+    found = agreement(chain, core, frequency, transistors)
+    found.update(noise_results)
 
-        simulate(folder, "compress_cells", compress_cells_deck(facts["control_caps"]))
-        curves, amplifier = cell_compression(folder)
-        fit_report(curves, amplifier)
-        figures.update(distortion_figures(chain, curves, amplifier))
-    except FAILURES as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    simulate(folder, "compress_cells", compress_cells_deck(facts["control_caps"]))
+    curves, amplifier = cell_compression(folder)
+    fit_report(curves, amplifier)
+    found.update(distortion_figures(chain, curves, amplifier))
+    return found
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run("model", model_figures, FAILURES))

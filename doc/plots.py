@@ -87,6 +87,14 @@ def finish(fig, path, note):
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
 
 
+def limit_axis(axis, bound, label, **settings):
+    """Dashed limit line, labels, grid and legend of a panel against frequency."""
+    axis.axhline(bound, color="gray", linestyle="--", label="limit")
+    axis.set(xlabel="frequency (GHz)", ylabel=label, **settings)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+
+
 def plot_gain(frequency, differential, path, note):
     fig, (axis,) = figure()
     colours = plt.cm.viridis(np.linspace(0, 1, differential.shape[0]))
@@ -107,10 +115,7 @@ def plot_errors(chains, bounds, path, note):
         phase_axis.plot(frequency / 1e9, rms_over_states(phase_variation(transmission))[0], color=COLOURS.get(corner), label=corner)
     for axis, figure_name, label in ((gain_axis, "sparams.rms_gain_error_db", "RMS gain error (dB)"),
                                      (phase_axis, "sparams.rms_phase_deg", "RMS phase variation (deg)")):
-        axis.axhline(bounds[figure_name], color="gray", linestyle="--", label="limit")
-        axis.set(xlabel="frequency (GHz)", ylabel=label, ylim=(0, None))
-        axis.grid(alpha=0.3)
-        axis.legend(fontsize=8)
+        limit_axis(axis, bounds[figure_name], label, ylim=(0, None))
     fig.suptitle("RMS gain error and phase variation over the states")
     finish(fig, path, note)
 
@@ -123,10 +128,7 @@ def plot_return_loss(chains, bounds, path, note):
             axis.plot(frequency / 1e9, worst, color=COLOURS.get(corner), label=corner)
     for axis, figure_name, label in ((input_axis, "sparams.rl_in_min_db", "input return loss (dB)"),
                                      (output_axis, "sparams.rl_out_min_db", "output return loss (dB)")):
-        axis.axhline(bounds[figure_name], color="gray", linestyle="--", label="limit")
-        axis.set(xlabel="frequency (GHz)", ylabel=label)
-        axis.grid(alpha=0.3)
-        axis.legend(fontsize=8)
+        limit_axis(axis, bounds[figure_name], label)
     fig.suptitle("Differential return loss, worst state")
     finish(fig, path, note)
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from .measure import MeasurementError, mixed_mode, tone
+from .measure import MeasurementError, check_power_sweep, mixed_mode, tone
 
 P1DB_LIMIT_DB = 1.0
 FIT_LIMIT = 0.02
@@ -112,16 +112,9 @@ def fit_cubic(power_dbm, gains, planned_dbm, limit=FIT_LIMIT, minimum=FIT_POINTS
     lowest plateau's (0.02 is about 0.17 dB). The switch stacks bend sharply near 1 dB, so a fit that
     reached into the bend would no longer give the small-signal cubic term. The whole planned sweep must
     be there."""
-    power_dbm = np.asarray(power_dbm, dtype=float)
-    gains = np.asarray(gains, dtype=complex)
-    planned_dbm = np.asarray(planned_dbm, dtype=float)
-    if power_dbm.shape != gains.shape:
-        raise MeasurementError("power and gain differ in length")
-    if power_dbm.shape != planned_dbm.shape or not np.allclose(power_dbm, planned_dbm, atol=1e-6):
-        raise MeasurementError(f"planned {planned_dbm.size} plateaus up to {planned_dbm[-1]:+.1f} dBm, "
-                               f"have {power_dbm.size}" + (f" up to {power_dbm[-1]:+.1f} dBm" if power_dbm.size else ""))
-    if np.any(np.diff(power_dbm) <= 0) or not np.all(np.isfinite(gains)) or np.any(gains == 0):
-        raise MeasurementError("the plateaus must rise and every gain must be finite and non-zero")
+    power_dbm, gains = check_power_sweep(power_dbm, np.asarray(gains, dtype=complex), planned_dbm, "plateaus")
+    if np.any(gains == 0):
+        raise MeasurementError("every gain of the plateaus must be non-zero")
 
     moved = np.abs(gains / gains[0] - 1)
     outside = np.nonzero(moved > limit)[0]

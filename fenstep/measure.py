@@ -162,21 +162,27 @@ def tone(time, signal, frequency, start, periods):
 # Compression
 # ---------------------------------------------------------------------------
 
+def check_power_sweep(power_dbm, gains, planned_dbm, steps="power steps"):
+    """Power and gain arrays of a stepped sweep that is whole, rising and finite."""
+    power_dbm = np.asarray(power_dbm, dtype=float)
+    gains = np.asarray(gains)
+    planned_dbm = np.asarray(planned_dbm, dtype=float)
+    if power_dbm.shape != gains.shape:
+        raise MeasurementError("power and gain differ in length")
+    if power_dbm.shape != planned_dbm.shape or not np.allclose(power_dbm, planned_dbm, atol=1e-6):
+        raise MeasurementError(f"planned {planned_dbm.size} {steps} up to {planned_dbm[-1]:+.1f} dBm, "
+                               f"have {power_dbm.size}" + (f" up to {power_dbm[-1]:+.1f} dBm" if power_dbm.size else ""))
+    if np.any(np.diff(power_dbm) <= 0) or not np.all(np.isfinite(gains)):
+        raise MeasurementError(f"the {steps} must rise and every gain must be finite")
+    return power_dbm, gains
+
+
 def p1db(power_dbm, gain_db, planned_dbm, small_signal_points=3, limit_db=1.0):
     """Input P1dB: the lowest power at which the gain has moved limit_db either way from its small-signal value.
 
     Returns (value, crossed). Without a crossing, the top of the sweep is a bound, and only when the
     whole planned sweep ran."""
-    power_dbm = np.asarray(power_dbm, dtype=float)
-    gain_db = np.asarray(gain_db, dtype=float)
-    planned_dbm = np.asarray(planned_dbm, dtype=float)
-    if power_dbm.shape != gain_db.shape:
-        raise MeasurementError("power and gain differ in length")
-    if power_dbm.shape != planned_dbm.shape or not np.allclose(power_dbm, planned_dbm, atol=1e-6):
-        raise MeasurementError(f"planned {planned_dbm.size} power steps up to {planned_dbm[-1]:+.1f} dBm, "
-                               f"have {power_dbm.size}" + (f" up to {power_dbm[-1]:+.1f} dBm" if power_dbm.size else ""))
-    if np.any(np.diff(power_dbm) <= 0) or not np.all(np.isfinite(gain_db)):
-        raise MeasurementError("the power steps must rise and every gain must be finite")
+    power_dbm, gain_db = check_power_sweep(power_dbm, gain_db, planned_dbm, "power steps")
     # Small-signal gain: linear gain against power, taken to zero power, so a weak cubic term at the
     # lowest plateaus does not shift the reference.
     low_power = 10 ** (power_dbm[:small_signal_points] / 10)
