@@ -289,7 +289,7 @@ gives what each fix shows there. The README holds the figures of the CI run.
        bench takes each cell's 4-port the same way, from one run of the
        extracted core with every coil terminal behind its own 50 Ω source,
        and agrees with the transistor chain within 0.0012 dB in reference
-       gain and RMS gain error at every corner of the CI run of 4513170.
+       gain and RMS gain error at every corner of the CI run of 60705d7.
    * - R13
      - The common-mode mu was shown at fast_cold before the damping was
        raised. Mu is at least 1.30 in both modes at every corner and at the
