@@ -51,7 +51,7 @@ build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py $(ATTEN:
 # the extracted netlist, so the extraction that makes it runs without it.
 extracted: build/merged/atten_cells.spice
 
-build/merged/atten_cells.spice: build/layout/atten_cells.gds $(ATTEN:%=build/xschem/%.spice) spice/atten_cells.spice
+build/merged/atten_cells.spice: build/layout/atten_cells.gds $(ATTEN:%=build/xschem/%.spice) spice/atten_cells.spice fenstep/fingers.py
 	signoff extract signoff/atten_core.toml atten_cells -D core_netlist= > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	@mkdir -p build/merged
 	$(PYTHON) fenstep/fingers.py build/extracted/atten_cells.spice $@
