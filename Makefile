@@ -98,15 +98,22 @@ crossed: netlists
 	set -o pipefail; signoff sim corners/crossed.toml amp stability ron loop drive cells --corner $(CROSSED) \
 	  --samples 0 --out build/signoff/crossed | tee build/crossed.log
 
-# the core bench on Magic's netlist, every finger apart, against the merged
-# copy; a missed row still gives its figures, so each log is checked for them
-compare-extraction: extracted
+# The core bench at tt on Magic's netlist as written (pre_layout=0), on the
+# same with pre_layout as merged, and on the merged copy. The last two must
+# agree; a missed row still leaves its states, which the script reads.
+build/extracted/atten_cells_apart.spice: build/merged/atten_cells.spice
+	$(PYTHON) fenstep/fingers.py --apart build/extracted/atten_cells.spice $@
+
+compare-extraction: extracted build/extracted/atten_cells_apart.spice
+	@rm -rf build/signoff/compare-*
 	-signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
-	  -D core_netlist=build/extracted/atten_cells.spice --out build/signoff/compare-magic > build/compare-magic.log 2>&1
-	-signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
-	  --out build/signoff/compare-merged > build/compare-merged.log 2>&1
-	@grep -h '^core tt:' build/compare-magic.log build/compare-merged.log
-	@test "$$(grep -c '^core tt:' build/compare-magic.log build/compare-merged.log | grep -c ':1$$')" = 2
+	  -D core_netlist=build/extracted/atten_cells.spice --out build/signoff/compare-magic > build/compare-magic.log 2>&1 & \
+	signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
+	  -D core_netlist=build/extracted/atten_cells_apart.spice --out build/signoff/compare-apart > build/compare-apart.log 2>&1 & \
+	signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
+	  --out build/signoff/compare-merged > build/compare-merged.log 2>&1 & wait
+	$(PYTHON) benches/compare_extraction.py magic=build/signoff/compare-magic/spec/core/tt \
+	  apart=build/signoff/compare-apart/spec/core/tt merged=build/signoff/compare-merged/spec/core/tt
 
 # one 4-port file a state and corner, ports 1 inp, 2 inn, 3 outp, 4 outn
 touchstone: netlists extracted

@@ -1066,6 +1066,52 @@ controls through ``swdrv``, ``ronbias`` and ``da_bias``, which are schematic,
 and the sign-off signs off a row of a drawn block only when every block of its
 bench is drawn. Drawing those blocks is outside the drawn core.
 
+5.7 Outer gate fringe dropped by the merge
+------------------------------------------
+
+Section 5.5 put the difference between the merged and Magic's netlists on
+the drain junction, from a run with zero junction areas. The kit's wrapper
+recomputes those areas, so that run changed nothing. The cause is the outer
+gate fringe: the model gives each instance ``cfrw/ng`` of it a side
+(``cfrw = 2e-16``, 0.2 fF for each µm of finger width), so one instance of
+ng fingers carries the fringe of one finger where Magic's ng instances carry
+ng of them. An AC run of ten 2.45 µm fingers at tt gave 4.39 fF more
+gate-to-drain capacitance apart than merged, at 0 V and at 1.2 V on the
+gate, against 4.41 fF from 0.2 fF/µm over the nine fingers lost, and no
+difference in drain-to-body capacitance.
+
+``fenstep/fingers.py`` now adds the dropped fringe of every merged device as
+two capacitors, gate to drain and gate to source, of
+0.2 fF/µm · (W − W/ng). Over the first drawn core that is 1,396 fF. The same
+script writes every instance with ``pre_layout=1``. With ``pre_layout=0`` the
+model shortens its gate overlap by 9 nm and leaves the gate-to-contact
+capacitance to the extraction, which Magic does not make, and the same AC run
+gave 3 fF more gate-to-drain capacitance at 0 V on the gate with
+``pre_layout=1``.
+
+``make compare-extraction`` ran the ``core`` bench at tt on the first drawn
+core three times (``signoff sim``, commit ef9da37 with the leaves of
+0a56412): on Magic's netlist as written (``pre_layout=0``), on the same with
+``pre_layout=1`` and every finger apart, and on the merged copy with the
+fringe capacitors. The next table gives the three.
+
+================================  ==========  ============  ==========  ==========  ==========
+Netlist (tt, core alone)          Ref. loss   RMS gain      RMS phase   Input RL    Output RL
+                                  (dB)        error (dB)    (deg)       (dB)        (dB)
+================================  ==========  ============  ==========  ==========  ==========
+Magic's, pre_layout=0             15.920      0.641         1.536       12.30       10.53
+Magic's, pre_layout=1             16.489      0.951         2.946       12.00       10.09
+Merged, fringe added, 1           16.491      0.952         2.953       12.00       10.09
+================================  ==========  ============  ==========  ==========  ==========
+
+The merged netlist agrees with Magic's within 0.002 dB of reference loss,
+0.002 dB of RMS gain error and 0.01° of RMS phase, against the 0.05 dB,
+0.02 dB and 0.2° that ``make compare-extraction`` holds. The CPU time fell
+from about 800 s to about 110 s. Against the netlist that was signed off
+before (15.27 dB and 0.341 dB at tt, section 2.15), the honest core loses
+1.22 dB more in the reference state and its RMS gain error is 0.95 dB, so
+every cell is re-centred on the honest netlist (section 2).
+
 6. Layout
 =========
 

@@ -306,3 +306,118 @@ gives what each fix shows there. The README holds the figures of the CI run.
    * - S2
      - The core is drawn as one cell with every coil terminal as a port, and
        DRC, LVS and extraction run on it whole.
+
+5. Findings of the review of the signed-off chain
+==================================================
+
+After the whole specification was signed off with the core drawn, the landed
+netlists, layout script, extraction, benches and CI records were read once
+more, and the revised plan was reviewed by reading and hand arithmetic. The
+findings are listed in the next table. Section 6 gives the state of each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The kit's model gives each instance one finger's outer gate fringe
+       (cfrw divided by ng), so the merged netlist dropped about 15 fF from a
+       31-finger device. The core at tt lost 15.27 dB merged against
+       15.92 dB on Magic's netlist, and code 63 was 0.10 dB off against
+       0.70 dB.
+     - serious
+     - The merge adds the dropped fringe of each device back as explicit
+       gate-to-drain and gate-to-source capacitors, and sets pre_layout=1,
+       because Magic extracts no gate-to-contact capacitance.
+     - ``make compare-extraction`` (merged against Magic's netlist with
+       every finger apart, within 0.05 dB of reference loss, 0.02 dB of RMS
+       gain error and 0.2° of RMS phase), and ``tests/test_fingers.py``,
+       which checks the merge against the kit's model on ten fingers.
+   * - R17
+     - Line tracks of 0.4 µm Metal4, one Via2 and one Via3 cut at every stack
+       terminal and 0.26 µm Metal2 source bands put about 40 Ω in series with
+       each 8 dB bypass, none of it in a capacitance-only extraction.
+     - serious
+     - The line runs on TopMetal1 at least 2 µm wide with each port at its
+       series element, and every stack terminal reaches it through arrays of
+       cuts. The layout script sums every segment and cut at wcs and prints
+       the table.
+     - The resistance test in CI (0.3 Ω a cell side, 1 Ω a stack terminal),
+       and the reference loss of ``cells`` and ``sparams`` at every corner.
+   * - R18
+     - The p and n halves' vss tracks joined only at the core's left margin,
+       so the differential return of the right-hand shunt arms ran about
+       240 µm, about 35 Ω and 0.25 nH.
+     - serious
+     - The p and n shunt arms of every cell meet at a local vss node between
+       the halves, and a vss bus on thick metal runs the length of the core
+       with vss ports at both ends.
+     - The vss rows of the layout script's resistance table, and the layout
+       plot.
+   * - R19
+     - The cells sat 4 µm apart, so no line coil fits between its ports, and
+       the feed lines of a real coil were in no netlist.
+     - serious
+     - A footprint for each coil pair, sized from the kit's inductor
+       generator, between its cells, and the feed lines as estimated wires in
+       ``spice/atten_core.spice``.
+     - ``sparams`` and ``core`` with the feed lines at every corner.
+   * - R20
+     - Alone in their own sections the cells showed \|Γ\| up to 0.38 and the
+       2, 1 and 0.5 dB cells weights of 2.70, 1.55 and 0.90 dB at fast_cold.
+       The chain met its limits only where those reflections cancelled, and
+       reached 1.40 dB and 10.4° at ss devices with bcs passives.
+     - serious
+     - Every cell holds \|Γ\| ≤ 0.1 in its own section in both states, and
+       the crossings are judged in CI.
+     - The ``cells`` bench at every corner, ``sparams`` (min_step_db) and the
+       crossed configuration.
+   * - R21
+     - The gate-bias resistors of each on stack load the line with about
+       1 kΩ a side, about 0.2 dB a series stack, held to a 0.2 ns time
+       constant for the run time of a bench.
+     - serious
+     - The resistors are sized for loss with every gate time constant under
+       1 ns, and ``compress`` runs a few plateaus of five time constants
+       around the P1dB that the model predicts.
+     - ``cells`` (loss of each cell), ``compress`` at every corner and its
+       run time.
+   * - R22
+     - 100 mV of rail headroom at ss with bcs resistors needs about 35 % more
+       switch width and about 0.45 dB more loss in each 8 dB cell.
+     - serious
+     - The chain's limits are required at every crossing, and the loss of
+       each way of meeting them is counted against the reference gain.
+     - The crossed configuration (``sparams``, ``loop``), and ``sparams`` at
+       slow_hot.
+   * - R23
+     - The clean-clone CI run took 2,052 s with ``settle`` at 1,002 s, and a
+       crossed configuration that includes the chain's would rerun every
+       bench at five more corners.
+     - serious
+     - ``settle`` is cut, ``compress`` runs a few plateaus, and the crossed
+       configuration includes nothing.
+     - The run time of each bench that CI prints, against its budget.
+   * - R24
+     - The amplifier's common mode holds mu above 1 only through an 8 Ω tail,
+       shown with ideal supply and ground, and its temperature-tracking
+       mirror sits at Vce 0.33 V at slow_hot.
+     - moderate
+     - ``stability`` feeds vdd and vss through leads of at least 0.3 nH and
+       0.5 Ω, the amplifier carries about 20 pF of its own decoupling, and
+       every npn13G2 keeps Vce ≥ 0.4 V.
+     - ``stability`` at every corner, and the ``amp`` bench printing the
+       least Vce.
+   * - R25
+     - A body floated in an isolated p-well follows the line by only 7 to
+       10 %, so the junctions still see about 1 V of forward bias at
+       +14 dBm and at most 1 fF a terminal is saved.
+     - moderate
+     - None. Bodies stay tied to vss and the option is withdrawn.
+     - ``compress`` at every corner measures the P1dB with the junctions as
+       they are.
