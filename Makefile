@@ -39,9 +39,9 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 # Magic exits 0 after a Tcl error, so the log is checked for the written GDS
 layout: build/layout/atten_cells.gds
 
-build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py $(ATTEN:%=build/xschem/%.spice)
+build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py spice/atten_core.spice $(ATTEN:%=build/xschem/%.spice)
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && ATTEN_NETLISTS=../xschem ATTEN_GDS=atten_cells.gds \
+	cd build/layout && ATTEN_NETLISTS=../xschem ATTEN_GDS=atten_cells.gds ATTEN_CORE=../../spice/atten_core.spice \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/atten_cells.tcl < /dev/null > magic.log 2>&1
 	@grep -q '^wrote atten_cells.gds' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
 	$(PYTHON) layout/extblock.py $@

@@ -7,6 +7,7 @@ snap internal
 # leaf netlists and output GDS, relative to the run folder (make layout)
 set netdir [expr {[info exists env(ATTEN_NETLISTS)] ? $env(ATTEN_NETLISTS) : "../xschem"}]
 set gdsout [expr {[info exists env(ATTEN_GDS)] ? $env(ATTEN_GDS) : "atten_cells.gds"}]
+set corenet [expr {[info exists env(ATTEN_CORE)] ? $env(ATTEN_CORE) : "../../spice/atten_core.spice"}]
 set line   {att_pi8 att_t4 att_st05 att_t2 att_st1 att_pi8 att_pi8}
 
 # ===========================================================================
@@ -80,6 +81,48 @@ proc port_label {name layer x y index} {
     box values [s $x]um [s $y]um [s $x]um [s $y]um
     label $name c $layer
     port make $index
+}
+
+# Kit resistance at wcs (ohm a square, ohm a cut), from its Magic extraction file
+array set sheet {metal1 0.135 metal2 0.103 metal3 0.103 metal4 0.103 metal5 0.103 metal6 0.021 metal7 0.015}
+array set cutres {ndiffc 22.0 pc 20.0 via1 20.0 via2 20.0 via3 20.0 via4 20.0 via5 4.0 via6 2.2}
+
+# cut size, spacing and border of Magic's GDS output
+array set cutrule {
+    ndiffc {0.16 0.18 0.0}
+    via1   {0.19 0.22 0.005}
+    via2   {0.19 0.22 0.005}
+    via3   {0.19 0.22 0.005}
+    via4   {0.19 0.22 0.005}
+    via5   {0.42 0.42 0.1}
+    via6   {0.9  1.06 0.5}
+}
+
+proc cut_count {layer wx wy} {
+    global cutrule
+    lassign $cutrule($layer) size space border
+    set n 1
+    foreach w [list $wx $wy] {
+        set n [expr {$n * max(0, int(floor(($w - 2.0 * $border + $space + 1e-6) / ($size + $space))))}]
+    }
+    return $n
+}
+
+proc cut_ohms {layer count} {
+    global cutres
+    if {$count < 1} { error "no $layer cut where one is needed" }
+    return [expr {$cutres($layer) / double($count)}]
+}
+
+proc wire_ohms {layer length width} {
+    global sheet
+    return [expr {$sheet($layer) * max(0.0, $length) / $width}]
+}
+
+# via array over a region, returning its cut count
+proc cuts {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    return [cut_count $layer [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
 # via stack from metal1 up to metal3 at one point
@@ -228,9 +271,15 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     set length [expr {min(0.6, $edge - $centre - 0.25)}]
     if {$length < 0.3} { error "$name: fingers too narrow for edge contacts" }
     set bh 0.26
-    set band(s) [expr {-$edge + $length / 2.0}]
+    # Outer strips get two by two via1 cuts on a widened metal1 that stays clear of the inner contacts.
+    set inner [expr {min($edge - $length, max(0.5, $centre + 0.26))}]
+    set band(s) [expr {-($inner - 0.05 + $h + 0.05) / 2.0}]
     set band(mid) 0.0
-    set band(d) [expr {$edge - $length / 2.0}]
+    set band(d) [expr {($inner - 0.05 + $h + 0.05) / 2.0}]
+    set contact(d) [expr {$edge - $length / 2.0}]
+    set contact(s) [expr {-$contact(d)}]
+    array set via1count {d 0 s 0}
+    array set strips {d 0 s 0}
 
     # drain, inner and source bands on metal2
     for {set k 0} {$k <= $fingers} {incr k} {
@@ -242,12 +291,20 @@ proc draw_swstack {w ng lgate lds wgate wds} {
             paint ndiff
             box values [s [expr {$xk - 0.14}]]um [s [expr {-$centre - 0.01}]]um [s [expr {$xk + 0.14}]]um [s [expr {$centre + 0.01}]]um
             erase metal1
-            set ya [expr {$band($net) - $length / 2.0}]
-            set yb [expr {$band($net) + $length / 2.0}]
+            set ya [expr {$contact($net) - $length / 2.0}]
+            set yb [expr {$contact($net) + $length / 2.0}]
             rect ndiffc [expr {$xk - 0.08}] $ya [expr {$xk + 0.08}] $yb
-            rect metal1 [expr {$xk - 0.13}] $ya [expr {$xk + 0.13}] $yb
+            set sign [expr {$net eq "d" ? 1 : -1}]
+            set y1 [expr {$sign * $inner}]
+            set y2 [expr {$sign * ($h + 0.05)}]
+            rect metal1 [expr {$xk - 0.32}] [expr {min($y1, $y2)}] [expr {$xk + 0.32}] [expr {max($y1, $y2)}]
+            set y1 [expr {$sign * ($inner + 0.05)}]
+            set y2 [expr {$sign * $h}]
+            incr via1count($net) [cuts via1 [expr {$xk - 0.31}] [expr {min($y1, $y2)}] [expr {$xk + 0.31}] [expr {max($y1, $y2)}]]
+            incr strips($net)
+        } else {
+            cut via1 $xk $band($net) 0.2 0.2
         }
-        cut via1 $xk $band($net) 0.2 0.2
     }
 
     # resistor rows: g1 R1 g R2 g2, then d R3 mid R4 s
@@ -307,18 +364,68 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     }
 
     # bands reach their verticals
+    set wide [expr {$h + 0.1 - $inner}]
     foreach net {d mid s} {
-        set xa [expr {min(-$ng * $pitch - 0.2, $x($net) - 0.2)}]
-        set xb [expr {max($ng * $pitch + 0.2, $x($net) + 0.2)}]
-        rect metal2 $xa [expr {$band($net) - $bh / 2.0}] $xb [expr {$band($net) + $bh / 2.0}]
+        set xa [expr {min(-$ng * $pitch - 0.35, $x($net) - 0.2)}]
+        set xb [expr {max($ng * $pitch + 0.35, $x($net) + 0.2)}]
+        set bw [expr {$net eq "mid" ? $bh : $wide}]
+        rect metal2 $xa [expr {$band($net) - $bw / 2.0}] $xb [expr {$band($net) + $bw / 2.0}]
         cut via2 $x($net) $band($net) 0.2 0.2
         cut via2 $x($net) $rowd 0.2 0.2
         cut metal2 $x($net) $rowd 0.4 0.5
     }
-    rect metal3 [expr {$x(d) - 0.2}] [expr {$band(d) - 0.2}] [expr {$x(d) + 0.2}] $ytop
-    rect metal3 [expr {$x(mid) - 0.2}] [expr {$band(mid) - 0.2}] [expr {$x(mid) + 0.2}] [expr {$rowd + 0.2}]
-    rect metal3 [expr {$x(s) - 0.2}] [expr {$band(s) - 0.2}] [expr {$x(s) + 0.2}] $ytop
+    foreach net {d mid s} {
+        rect metal3 [expr {$x($net) - 0.2}] [expr {$band($net) - 0.2}] [expr {$x($net) + 0.2}] [expr {$rowd + 0.2}]
+    }
     cut via2 $x(g) $rowg 0.2 0.2
+
+    # Terminal plates: metal3 over each band wherever no vertical crosses it,
+    # metal4 over the left half for d and the right half for s, and a metal5
+    # vertical from there to the top, so the line lands on the device itself.
+    set span [expr {$ng * $pitch}]
+    set crossing(d) [list $x(g2) $x(mid) $x(s)]
+    set crossing(s) [list $x(g2)]
+    set plate(d) [list [expr {-$span - 0.3}] -0.3]
+    set plate(s) [list 0.3 [expr {$span + 0.3}]]
+    foreach net {d s} {
+        set y1 [expr {$band($net) - $wide / 2.0}]
+        set y2 [expr {$band($net) + $wide / 2.0}]
+        set segments [list [list [expr {-$span - 0.3}] [expr {$span + 0.3}]]]
+        foreach xc $crossing($net) {
+            set kept {}
+            foreach seg $segments {
+                lassign $seg a b
+                if {$xc + 0.45 <= $a || $xc - 0.45 >= $b} { lappend kept $seg; continue }
+                if {$xc - 0.45 - $a >= 0.7} { lappend kept [list $a [expr {$xc - 0.45}]] }
+                if {$b - $xc - 0.45 >= 0.7} { lappend kept [list [expr {$xc + 0.45}] $b] }
+            }
+            set segments $kept
+        }
+        lassign $plate($net) pa pb
+        set n2 0
+        set n3 0
+        foreach seg $segments {
+            lassign $seg a b
+            rect metal3 $a $y1 $b $y2
+            incr n2 [cuts via2 [expr {$a + 0.06}] [expr {$y1 + 0.06}] [expr {$b - 0.06}] [expr {$y2 - 0.06}]]
+            set a [expr {max($a, $pa)}]
+            set b [expr {min($b, $pb)}]
+            if {$b - $a >= 0.5} {
+                incr n3 [cuts via3 [expr {$a + 0.06}] [expr {$y1 + 0.06}] [expr {$b - 0.06}] [expr {$y2 - 0.06}]]
+            }
+        }
+        rect metal4 $pa $y1 $pb $y2
+        set n4 [cuts via4 [expr {$pa + 0.06}] [expr {$y1 + 0.06}] [expr {$pb - 0.06}] [expr {$y2 - 0.06}]]
+        rect metal5 $pa $y1 $pb $ytop
+
+        # the far half of the band is fed along its length, so it counts a third of its squares
+        set width [expr {$pb - $pa}]
+        set ohms [expr {[cut_ohms via1 $via1count($net)] + [wire_ohms metal2 [expr {$span / 3.0}] $wide]
+                        + [cut_ohms via2 $n2] + [cut_ohms via3 $n3] + [cut_ohms via4 $n4]
+                        + [wire_ohms metal5 [expr {$ytop - $y2}] $width]}]
+        set terminal($net) [list $ohms [expr {($pa + $pb) / 2.0}] $width]
+        puts [format "%s %s: via1 %d, via2 %d, via3 %d, via4 %d cuts, %.3f ohm to the pin" $name $net $via1count($net) $n2 $n3 $n4 $ohms]
+    }
     rect metal3 [expr {$x(g) - 0.2}] [expr {$rowg - 0.2}] [expr {$x(g) + 0.2}] $ytop
 
     # substrate tie under the device
@@ -329,14 +436,22 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     stack13 $x(vss) $yt
     rect metal3 [expr {$x(vss) - 0.2}] [expr {$yt - 0.2}] [expr {$x(vss) + 0.2}] $ytop
 
+    # pins: net, x, y, width, layer, resistance down to the strips
     set pins {}
     set index 1
     foreach net {d s g vss} {
-        box values [s [expr {$x($net) - 0.2}]]um [s [expr {$ytop - 0.4}]]um [s [expr {$x($net) + 0.2}]]um [s $ytop]um
-        label $net c metal3
+        if {$net in {d s}} {
+            lassign $terminal($net) ohms xp width
+            set layer metal5
+        } else {
+            lassign [list 0.0 $x($net) 0.4] ohms xp width
+            set layer metal3
+        }
+        box values [s [expr {$xp - 0.2}]]um [s [expr {$ytop - 0.4}]]um [s [expr {$xp + 0.2}]]um [s $ytop]um
+        label $net c $layer
         port make $index
         incr index
-        lappend pins $net $x($net) $ytop
+        lappend pins [list $net $xp $ytop $width $layer $ohms]
     }
 
     set bb [top_box]
@@ -350,9 +465,9 @@ proc draw_swstack {w ng lgate lds wgate wds} {
 
 set half_ports [dict create]
 
-# line tracks are narrow to keep their capacitance down
-set linewidth 0.4
-set linegap 1.6
+# line and vss tracks on TopMetal1
+set linewidth 3.0
+set linegap 1.8
 
 # local net name of a p-side node
 proc local_net {node} {
@@ -371,6 +486,59 @@ proc facing {item net toward} {
         set nets [lreplace $nets 0 1 $second $first]
     }
     return [list $ename $model $nets $p]
+}
+
+# Vertical from a pin to its track, with the cuts that the track's layer
+# needs. Returns the resistance from the pin to the track's centre.
+proc land {px py pw player tracks net} {
+    lassign [dict get $tracks $net] layer ybottom width
+    set ytop [expr {$ybottom + $width}]
+    set yc [expr {$ybottom + $width / 2.0}]
+    set x1 [expr {$px - $pw / 2.0}]
+    set x2 [expr {$px + $pw / 2.0}]
+    set ohms 0.0
+    if {$player eq "metal5"} {
+        set ylow [expr {min($py, $ybottom)}]
+        set yhigh [expr {max($py, $ytop)}]
+        rect metal5 $x1 $ylow $x2 $yhigh
+        set narrow 0.0
+        # wide verticals narrow to 2 um where they pass under another line track
+        dict for {other spec} $tracks {
+            lassign $spec olayer oy owidth
+            if {$other eq $net || $olayer ne "metal6" || $oy + $owidth < $ylow || $oy > $yhigh || $pw <= 2.0} continue
+            foreach {a b} [list $x1 [expr {$px - 1.0}] [expr {$px + 1.0}] $x2] {
+                box values [s $a]um [s [expr {$oy - 0.6}]]um [s $b]um [s [expr {$oy + $owidth + 0.6}]]um
+                erase metal5
+            }
+            set narrow [expr {$narrow + $owidth + 1.2}]
+        }
+        set ohms [expr {[wire_ohms metal5 [expr {abs($yc - $py) - $narrow}] $pw] + [wire_ohms metal5 $narrow 2.0]}]
+        if {$layer eq "metal6"} {
+            set n [cuts via5 $x1 [expr {$ybottom + 0.32}] $x2 [expr {$ytop - 0.32}]]
+            set ohms [expr {$ohms + [cut_ohms via5 $n]}]
+        } else {
+            set n [cuts via4 [expr {$x1 + 0.06}] [expr {$ybottom + 0.06}] [expr {$x2 - 0.06}] [expr {$ytop - 0.06}]]
+            set ohms [expr {$ohms + [cut_ohms via4 $n]}]
+        }
+        return $ohms
+    }
+    set ylow [expr {min($py - 0.2, $ybottom)}]
+    set yhigh [expr {max($py + 0.2, $ytop)}]
+    rect metal3 $x1 $ylow $x2 $yhigh
+    set ohms [wire_ohms metal3 [expr {abs($yc - $py)}] $pw]
+    if {$layer eq "metal4"} {
+        set n [cuts via3 [expr {$px - ($pw - 0.1) / 2.0}] [expr {$ybottom + 0.05}] [expr {$px + ($pw - 0.1) / 2.0}] [expr {$ytop - 0.05}]]
+        return [expr {$ohms + [cut_ohms via3 $n]}]
+    }
+    set padw [expr {max($pw, 2.0)}]
+    set p1 [expr {$px - $padw / 2.0}]
+    set p2 [expr {$px + $padw / 2.0}]
+    set n3 [cuts via3 [expr {$px - ($pw - 0.1) / 2.0}] [expr {$ybottom + 0.06}] [expr {$px + ($pw - 0.1) / 2.0}] [expr {$ytop - 0.06}]]
+    rect metal4 $p1 $ybottom $p2 $ytop
+    set n4 [cuts via4 [expr {$p1 + 0.06}] [expr {$ybottom + 0.06}] [expr {$p2 - 0.06}] [expr {$ytop - 0.06}]]
+    rect metal5 $p1 $ybottom $p2 $ytop
+    set n5 [cuts via5 $p1 [expr {$ybottom + 0.32}] $p2 [expr {$ytop - 0.32}]]
+    return [expr {$ohms + [cut_ohms via3 $n3] + [cut_ohms via4 $n4] + [cut_ohms via5 $n5]}]
 }
 
 proc draw_half {cell} {
@@ -481,8 +649,9 @@ proc draw_half {cell} {
                 set b [use_cell $sname $ename $x 0]
                 set ox [expr {[lindex $b 0] - [lindex $sbb 0]}]
                 set oy [expr {[lindex $b 1] - [lindex $sbb 1]}]
-                foreach {pin px py} $spins net $nets {
-                    lappend pins [list $net [expr {$px + $ox}] [expr {$py + $oy}] 0.4]
+                foreach pin $spins net $nets {
+                    lassign $pin - px py pw layer ohms
+                    lappend pins [list $net [expr {$px + $ox}] [expr {$py + $oy}] $pw $layer $ohms $ename]
                 }
             }
             rppd - rsil {
@@ -498,8 +667,8 @@ proc draw_half {cell} {
                     cut via2 $xb [expr {$y1 + 0.17}] [expr {$pw - 0.1}] 0.2
                     cut metal3 $xa [expr {$y2 - 0.17}] $pw 0.4
                     cut metal3 $xb [expr {$y1 + 0.17}] $pw 0.4
-                    lappend pins [list [lindex $nets 0] $xa [expr {$y2 - 0.17}] $pw]
-                    lappend pins [list [lindex $nets 1] $xb [expr {$y1 + 0.17}] $pw]
+                    lappend pins [list [lindex $nets 0] $xa [expr {$y2 - 0.17}] $pw metal3 0.0 $ename]
+                    lappend pins [list [lindex $nets 1] $xb [expr {$y1 + 0.17}] $pw metal3 0.0 $ename]
                 } else {
                     set b [gen $model $ename $x 0 1 w [s $rw] l [s $rl] guard 0 bar 0]
                     lassign $b x1 y1 x2 y2
@@ -508,7 +677,7 @@ proc draw_half {cell} {
                         cut via2 $xp $yc 0.2 0.2
                         cut metal2 $xp $yc 0.4 0.5
                         cut metal3 $xp $yc 0.4 0.4
-                        lappend pins [list $net $xp $yc 0.4]
+                        lappend pins [list $net $xp $yc 0.4 metal3 0.0 $ename]
                     }
                 }
             }
@@ -537,8 +706,8 @@ proc draw_half {cell} {
                 cut metal4 $xc $yc 0.7 0.7
                 cut via3 $xc $yc 0.5 0.5
                 cut metal3 $xc $yc 0.7 0.7
-                lappend pins [list [lindex $nets 0] $xc $yc 0.6]
-                lappend pins [list [lindex $nets 1] $xbp $ybp 0.6]
+                lappend pins [list [lindex $nets 0] $xc $yc 0.6 metal3 0.0 $ename]
+                lappend pins [list [lindex $nets 1] $xbp $ybp 0.6 metal3 0.0 $ename]
                 set b [list $x1 $y1 [expr {max($x2, $xc + 0.82)}] [expr {$yi + 1.04}]]
             }
             default { error "$cell: no drawing for model $model" }
@@ -548,41 +717,57 @@ proc draw_half {cell} {
     }
     set xend [expr {$x - 1.5}]
 
-    # tracks: line nets first, nearest the row
+    # tracks: line nets first, nearest the row, vss last
     set order {in out}
     foreach pin $pins {
         set net [lindex $pin 0]
         if {$net ni $order && $net ni {ctl ctlb vss}} { lappend order $net }
     }
     lappend order ctl ctlb vss
-    set y [expr {$top + 1.2}]
+    # the MIM top plates' TopMetal1 tabs in the row need the line's spacing
+    set y [expr {$top + 2.0}]
     set margin(ctl) -4.0
     set margin(ctlb) -3.0
     set margin(vss) -2.0
     set ports {}
+    set tracks {}
     foreach net $order {
-        set width [expr {$net in {ctl ctlb vss} ? 0.6 : $linewidth}]
-        set yc [expr {$y + $width / 2.0}]
+        if {$net in {in out vss}} {
+            lassign [list metal6 $linewidth $linegap] layer width gap
+        } elseif {$net in {ctl ctlb}} {
+            lassign [list metal4 0.6 0.6] layer width gap
+        } else {
+            lassign [list metal4 0.4 1.6] layer width gap
+        }
+        dict set tracks $net [list $layer $y $width]
+        set y [expr {$y + $width + $gap}]
+    }
+    set landing [dict create]
+    foreach net $order {
+        lassign [dict get $tracks $net] layer ybottom width
+        set yc [expr {$ybottom + $width / 2.0}]
         set xs {}
         foreach pin $pins {
-            lassign $pin pnet px py pw
+            lassign $pin pnet px py pw player pohms ename
             if {$pnet ne $net} continue
-            lappend xs $px
-            rect metal3 [expr {$px - $pw / 2.0}] [expr {$py - 0.2}] [expr {$px + $pw / 2.0}] [expr {$y + $width}]
-            cut via3 $px $yc [expr {$pw - 0.1}] [expr {$width - 0.1}]
+            lappend xs [expr {$px - $pw / 2.0}] [expr {$px + $pw / 2.0}]
+            dict set landing $ename,$net,$player [land $px $py $pw $player $tracks $net]
         }
         # a control input that the cell leaves unused keeps a short track, so the port still lands
         if {[llength $xs] == 0 && $net in {ctl ctlb}} { set xs [list [expr {$margin($net) + 1.0}]] }
         if {[llength $xs] == 0} { error "$cell: net $net has no pin" }
-        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
-        set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-        if {$net in {ctl ctlb vss}} {
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        if {$net in {ctl ctlb}} {
             set xa [expr {$margin($net) - 0.3}]
             cut via3 $margin($net) $yc 0.3 0.5
         }
-        rect metal4 $xa $y $xb [expr {$y + $width}]
-        dict set ports $net [list $xa $xb $yc $y $width]
-        set y [expr {$y + $width + ($net in {ctl ctlb vss} ? 0.6 : $linegap)}]
+        if {$layer eq "metal6"} {
+            set xa [expr {$xa - 0.7}]
+            set xb [expr {$xb + 0.7}]
+        }
+        rect $layer $xa $ybottom $xb [expr {$ybottom + $width}]
+        dict set ports $net [list $xa $xb $yc $ybottom $width]
     }
 
     # DC returns above the tracks; the line pad must clear every vertical below
@@ -593,14 +778,14 @@ proc draw_half {cell} {
         set b [gen $model $ename 0 $yr 1 w [s [to_um [dict get $p w]]] l [s [to_um [dict get $p l]]] guard 0 bar 0]
         set length [expr {[lindex $b 2] - [lindex $b 0]}]
         lassign [dict get $ports $net] xa xb
-        set start [expr {$net eq "in" ? $xb - 0.5 : $xa + 0.5}]
+        set start [expr {$net eq "in" ? $xb - 2.0 : $xa + 2.0}]
         set step [expr {$net eq "in" ? -0.05 : 0.05}]
         set xline ""
         for {set k 0} {$k < 4000} {incr k} {
             set candidate [expr {$start + $k * $step}]
             set clear 1
             foreach pin $pins {
-                if {[lindex $pin 0] ne $net && abs([lindex $pin 1] - $candidate) < [lindex $pin 3] / 2.0 + 0.5} { set clear 0; break }
+                if {[lindex $pin 0] ne $net && abs([lindex $pin 1] - $candidate) < [lindex $pin 3] / 2.0 + 1.5} { set clear 0; break }
             }
             if {$clear} { set xline $candidate; break }
         }
@@ -616,16 +801,46 @@ proc draw_half {cell} {
         set b [place_at $ename $x1 $yr]
         set yc [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
         foreach padnet [list $net vss] xp [list $xline $xother] {
-            lassign [dict get $ports $padnet] xa xb yt ybottom width
             cut via2 $xp $yc 0.2 0.2
             cut metal2 $xp $yc 0.4 0.5
-            rect metal3 [expr {$xp - 0.2}] $ybottom [expr {$xp + 0.2}] [expr {$yc + 0.2}]
-            cut via3 $xp $yt 0.3 [expr {$width - 0.1}]
-            if {$xp - 0.5 < $xa || $xp + 0.5 > $xb} {
-                rect metal4 [expr {min($xa, $xp - 0.5)}] $ybottom [expr {max($xb, $xp + 0.5)}] [expr {$ybottom + $width}]
+            land $xp $yc 0.4 metal3 $tracks $padnet
+            lassign [dict get $ports $padnet] xa xb yt ybottom width
+            if {$xp - 1.5 < $xa || $xp + 1.5 > $xb} {
+                rect metal6 [expr {min($xa, $xp - 1.5)}] $ybottom [expr {max($xb, $xp + 1.5)}] [expr {$ybottom + $width}]
+                dict set ports $padnet [list [expr {min($xa, $xp - 1.5)}] [expr {max($xb, $xp + 1.5)}] $yt $ybottom $width]
             }
         }
     }
+
+    # Ports sit on the line at the series element, the bypass stack where
+    # there is one, so the coil current reaches it without crossing the cell.
+    set series ""
+    foreach item $group(both) {
+        if {[lindex $item 1] eq "swstack"} { set series [lindex $item 0]; break }
+    }
+    if {$series eq ""} { set series [lindex $group(both) 0 0] }
+    set through 0.0
+    foreach net {in out} {
+        set found ""
+        foreach pin $pins {
+            lassign $pin pnet px py pw player pohms ename
+            if {$pnet eq $net && [string tolower $ename] eq $series} { set found $px; set layer $player }
+        }
+        if {$found eq ""} { error "$cell: series element $series has no $net pin" }
+        dict set ports port_$net $found
+        set through [expr {$through + [dict get $landing $series,$net,$layer]}]
+    }
+
+    # resistance of each stack terminal, strips to track
+    set terminals {}
+    foreach pin $pins {
+        lassign $pin pnet px py pw player pohms ename
+        if {$player ne "metal5"} continue
+        lappend terminals [list $ename $pnet [expr {$pohms + [dict get $landing $ename,$pnet,metal5]}] $px $pw $py $pohms]
+    }
+    dict set ports through $through
+    dict set ports terminals $terminals
+    dict set ports series $series
 
     set bb [top_box]
     dict set half_ports $name [list $bb $ports]
@@ -639,7 +854,7 @@ proc draw_half {cell} {
 set cell_info [dict create]
 
 proc draw_cell {cell} {
-    global half_ports cell_info
+    global half_ports cell_info linewidth
     set name "core_[string range $cell 4 end]"
     if {[dict exists $cell_info $name]} { return $name }
     set half [draw_half $cell]
@@ -653,26 +868,108 @@ proc draw_cell {cell} {
     set ox [expr {[lindex $hn 0] - [lindex $hbb 0]}]
     set oy [expr {[lindex $hn 1] - [lindex $hbb 1]}]
 
-    # join the two halves' control and ground tracks at the left margin
+    # join the two halves' control tracks at the left margin
     set margin(ctl) -4.0
     set margin(ctlb) -3.0
-    set margin(vss) -2.0
     set points [dict create]
-    foreach net {ctl ctlb vss} {
+    foreach net {ctl ctlb} {
         set yn [expr {[lindex [dict get $ports $net] 2] + $oy}]
         set xm [expr {$margin($net) + $ox}]
         rect metal3 [expr {$xm - 0.25}] [expr {$yn - 0.35}] [expr {$xm + 0.25}] [expr {$yn + $dy + 0.35}]
         dict set points $net [list $xm [expr {$yn + $dy}]]
     }
+
+    # The n half's vss track, between the halves, is the cell's local vss
+    # node. Each p shunt stack reaches down to it on metal5 under its own
+    # source plate, so the p and n arms return through a few microns.
+    lassign [dict get $ports vss] xa xb yc ybottom width
+    set yv [expr {$ybottom + $oy}]
+    set shunts {}
+    foreach item [dict get $ports terminals] {
+        lassign $item ename net ohms px pw py
+        if {$net ne "vss"} continue
+        set x1 [expr {$px + $ox - $pw / 2.0}]
+        set x2 [expr {$px + $ox + $pw / 2.0}]
+        rect metal5 $x1 $yv $x2 [expr {$py + $oy + $dy}]
+        set n [cuts via5 $x1 [expr {$yv + 0.32}] $x2 [expr {$yv + $width - 0.32}]]
+        set strap [expr {[wire_ohms metal5 [expr {$py + $dy - $ybottom - $width / 2.0}] $pw] + [cut_ohms via5 $n]}]
+        lappend shunts [list $ename $ohms [expr {[lindex $item 6] + $strap}]]
+    }
+    dict set points vss [list [expr {$xa + $ox}] [expr {$yc + $oy}] [expr {$xb + $ox}]]
+
     foreach key {in out} {
         lassign [dict get $ports $key] xa xb yc
-        set xe [expr {$key eq "in" ? $xa + 0.3 : $xb - 0.3}]
-        dict set points ${key}n [list [expr {$xe + $ox}] [expr {$yc + $oy}]]
-        dict set points ${key}p [list [expr {$xe + $ox}] [expr {$yc + $oy + $dy}]]
+        set xe [dict get $ports port_$key]
+        dict set points ${key}n [list [expr {$xe + $ox}] [expr {$yc + $oy}] [expr {$xa + $ox}] [expr {$xb + $ox}]]
+        dict set points ${key}p [list [expr {$xe + $ox}] [expr {$yc + $oy + $dy}] [expr {$xa + $ox}] [expr {$xb + $ox}]]
     }
+    dict set points through [dict get $ports through]
+    dict set points terminals [dict get $ports terminals]
+    dict set points shunts $shunts
+    dict set points series [dict get $ports series]
     set bb [top_box]
     dict set cell_info $name [list $bb $points]
     return $name
+}
+
+# ===========================================================================
+# Coil footprints
+# ===========================================================================
+# The kit has no inductor model, so the line coils stay lumped. Each coil's
+# footprint is the keep-out of the kit's inductor2 generator (2 um wire,
+# 2.1 um space) at the turns and diameter that give its inductance by the
+# current-sheet expression for an octagon, which meets the generator's own
+# estimates (33.3 pH at one turn, 221.5 pH at two) within 4 %.
+
+proc octagon_ph {diameter width space turns} {
+    set outer [expr {$diameter + 2.0 * $turns * $width + 2.0 * ($turns - 1) * $space}]
+    set mean [expr {($outer + $diameter) / 2.0}]
+    set fill [expr {($outer - $diameter) / ($outer + $diameter)}]
+    return [expr {4e-7 * 3.14159265 * $turns * $turns * $mean * 1e-6 * 1.07 / 2.0
+                  * (log(2.29 / $fill) + 0.19 * $fill * $fill) * 1e12}]
+}
+
+proc coil_shape {ph} {
+    set best ""
+    foreach turns {1 2 3} {
+        set low 25.35
+        if {[octagon_ph $low 2.0 2.1 $turns] > $ph} continue
+        set high 400.0
+        while {$high - $low > 0.01} {
+            set mid [expr {($low + $high) / 2.0}]
+            if {[octagon_ph $mid 2.0 2.1 $turns] < $ph} { set low $mid } else { set high $mid }
+        }
+        set outer [expr {$high + 4.0 * $turns + 4.2 * ($turns - 1)}]
+        if {$best eq "" || $outer < [lindex $best 2]} { set best [list $turns [format %.2f $high] $outer] }
+    }
+    if {$best eq ""} { error "no coil shape for $ph pH" }
+    return $best
+}
+
+# coil values from the core netlist, xl0 to xl7
+proc line_coils {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set coils {}
+    for {set k 0} {$k < 8} {incr k} {
+        if {![regexp -line -nocase "^xl${k}p\\s+\\S+\\s+\\S+\\s+coil\\s+l=(\[0-9.\]+)p" $text -> value]} {
+            error "no coil xl${k}p in $path"
+        }
+        lappend coils $value
+    }
+    return $coils
+}
+
+# footprint side of one coil, from the generator drawn in a scratch cell
+proc coil_footprint {turns diameter} {
+    load coil_probe
+    select top cell
+    delete
+    box values 0 0 0 0
+    magic::gencell sg13g2::inductor2 probe diameter $diameter width 2.0 space 2.1 turns $turns
+    set b [inst_bbox probe]
+    return [expr {max([lindex $b 2] - [lindex $b 0], [lindex $b 3] - [lindex $b 1])}]
 }
 
 # ===========================================================================
@@ -681,32 +978,37 @@ proc draw_cell {cell} {
 
 foreach cell [lsort -unique $line] { draw_cell $cell }
 
+set shapes {}
+foreach ph [line_coils $corenet] {
+    lassign [coil_shape $ph] turns diameter outer
+    lappend shapes [list $ph $turns $diameter [coil_footprint $turns $diameter]]
+}
+
+# cells in line order, a coil footprint before each and after the last, the
+# local vss nodes of all cells on one height
 load atten_cells
-set x 0.0
+set busy 0.0
+foreach cell [lsort -unique $line] {
+    set name "core_[string range $cell 4 end]"
+    lassign [dict get $cell_info $name] bb points
+    set busy [expr {max($busy, [lindex [dict get $points vss] 1] - [lindex $bb 1])}]
+}
+set x [lindex $shapes 0 3]
 set placed {}
 set index 0
 foreach cell $line {
     set name "core_[string range $cell 4 end]"
     lassign [dict get $cell_info $name] bb points
-    set b [use_cell $name x$index $x 0]
+    set y [expr {$busy - ([lindex [dict get $points vss] 1] - [lindex $bb 1])}]
+    set b [use_cell $name x$index $x $y]
     lappend placed [list $index $b [expr {[lindex $b 0] - [lindex $bb 0]}] [expr {[lindex $b 1] - [lindex $bb 1]}] $points]
-    set x [expr {[lindex $b 2] + 4.0}]
+    set x [expr {[lindex $b 2] + [lindex $shapes [expr {$index + 1}] 3]}]
     incr index
 }
+set xend $x
 
-# common ground rail above the cells
-set ytop 0.0
-foreach item $placed { set ytop [expr {max($ytop, [lindex $item 1 3])}] }
-set rail [expr {$ytop + 2.0}]
-rect metal4 0 $rail [expr {$x - 4.0}] [expr {$rail + 2.0}]
-foreach item $placed {
-    lassign $item index b ox oy points
-    lassign [dict get $points vss] xv yv
-    set xv [expr {$xv + $ox}]
-    set yv [expr {$yv + $oy}]
-    rect metal3 [expr {$xv - 0.25}] $yv [expr {$xv + 0.25}] [expr {$rail + 2.0}]
-    cut via3 $xv [expr {$rail + 1.0}] 0.3 1.8
-}
+# vss bus on TopMetal1 through every cell's local node, ports at both ends
+rect metal6 0 [expr {$busy - $linewidth / 2.0}] $xend [expr {$busy + $linewidth / 2.0}]
 
 # ports in the schematic's order
 set number 1
@@ -714,7 +1016,7 @@ foreach item $placed {
     lassign $item index b ox oy points
     foreach {port key} [list a${index}p inp a${index}n inn b${index}p outp b${index}n outn] {
         lassign [dict get $points $key] px py
-        port_label $port metal4 [expr {$px + $ox}] [expr {$py + $oy}] $number
+        port_label $port metal6 [expr {$px + $ox}] [expr {$py + $oy}] $number
         incr number
     }
 }
@@ -726,7 +1028,119 @@ foreach net {ctl ctlb} {
         incr number
     }
 }
-port_label vss metal4 1.0 [expr {$rail + 1.0}] $number
+port_label vss metal6 1.0 $busy $number
+box values [s [expr {$xend - 1.0}]]um [s $busy]um [s [expr {$xend - 1.0}]]um [s $busy]um
+label vss c metal6
+
+# ===========================================================================
+# Feed lines and resistance
+# ===========================================================================
+# Each coil's two ports face the line at the middle of its footprint, 2.05 um
+# either side of the centre, the p coil above the p line and the n coil below
+# the n line. A feed runs from the cell's port on the line along the line and
+# across to the coil port. Its inductance is the straight-bar value for the
+# whole length, and its capacitance only for the part that is not drawn,
+# since the drawn track is in the extraction. Both are estimates.
+
+proc bar_ph {length width thick} {
+    if {$length <= 0.0} { return 0.0 }
+    set sum [expr {$width + $thick}]
+    return [expr {0.2 * $length * (log(2.0 * $length / $sum) + 0.5 + 0.2235 * $sum / $length)}]
+}
+
+set feeds {}
+set footprints {}
+for {set k 0} {$k < 8} {incr k} {
+    lassign [lindex $shapes $k] ph turns diameter side
+    if {$k == 0} {
+        set gap0 0.0
+    } else {
+        set gap0 [lindex [lindex $placed [expr {$k - 1}]] 1 2]
+    }
+    set xc [expr {$gap0 + $side / 2.0}]
+    lappend footprints [list xl$k $ph $turns $diameter $side $xc]
+    foreach side_key {p n} {
+        if {$k > 0} {
+            lassign [lindex $placed [expr {$k - 1}]] index b ox oy points
+            lassign [dict get $points out$side_key] px py xa xb
+            set lead [expr {$xc - 2.05}]
+            lappend feeds [list b[expr {$k - 1}]$side_key [expr {$px + $ox}] [expr {$py + $oy}] [expr {$xb + $ox}] $lead]
+        }
+        if {$k < 7} {
+            lassign [lindex $placed $k] index b ox oy points
+            lassign [dict get $points in$side_key] px py xa xb
+            set lead [expr {$xc + 2.05}]
+            lappend feeds [list a$k$side_key [expr {$px + $ox}] [expr {$py + $oy}] [expr {$xa + $ox}] $lead]
+        }
+    }
+}
+
+# straight-bar inductance and kit capacitance (typical) of a TopMetal1 feed
+set feedlines {}
+foreach feed $feeds {
+    lassign $feed port px py xend lead
+    set along [expr {abs($lead - $px)}]
+    set across [expr {($linewidth + $linegap) / 2.0}]
+    set length [expr {$along + $across}]
+    set bare [expr {$across + max(0.0, abs($lead - $px) - abs($xend - $px))}]
+    set ph [bar_ph $length $linewidth 2.0]
+    set ff [expr {$bare * ($linewidth * 5.649 + 2.0 * 37.383) * 1e-3}]
+    set ohms [wire_ohms metal6 $length $linewidth]
+    lappend feedlines [list $port $length $bare $ohms $ph $ff]
+}
+
+set handle [open feed_lines.spice w]
+puts $handle "* feed lines from each cell port to its coil, estimated by layout/atten_cells.tcl"
+puts $handle "* name  coil side  cell side  vss  feed  r (wcs)  l  c (undrawn part only)"
+foreach item $feedlines {
+    lassign $item port length bare ohms ph ff
+    if {[string index $port 0] eq "a"} {
+        set entry [format "xf%-5s %-6s %-10s vss  feed  r=%.4f  l=%.1fp  c=%.2ff" $port $port ${port}_cell $ohms $ph $ff]
+    } else {
+        set entry [format "xf%-5s %-10s %-6s vss  feed  r=%.4f  l=%.1fp  c=%.2ff" $port ${port}_cell $port $ohms $ph $ff]
+    }
+    puts $handle [format "* %s: %.1f um, %.1f um of it undrawn" $port $length $bare]
+    puts $handle $entry
+    puts $entry
+}
+close $handle
+
+set handle [open footprints.txt w]
+puts $handle "# coil footprints written by layout/atten_cells.tcl: name, pH, turns, inner diameter (um), side (um), centre x (um), line y p and n (um)"
+set pline [lindex [dict get [lindex $placed 0 4] inp] 1]
+set nline [lindex [dict get [lindex $placed 0 4] inn] 1]
+set oy0 [lindex $placed 0 3]
+foreach item $footprints {
+    lassign $item name ph turns diameter side xc
+    puts $handle [format "%-4s %6.1f %d %7.2f %7.2f %8.2f %7.2f %7.2f" $name $ph $turns $diameter $side $xc \
+                      [expr {$pline + $oy0}] [expr {$nline + $oy0}]]
+    puts [format "coil %s %.0f pH: %d turns, %.2f um inside, footprint %.1f um" $name $ph $turns $diameter $side]
+}
+close $handle
+
+# Resistance at wcs: through path of each cell side (port, series element,
+# port), each stack terminal to its track, each shunt arm to the local vss node.
+set handle [open resistance.txt w]
+puts $handle "# resistance at wcs written by layout/atten_cells.tcl (ohm): kind, cell, side, element, ohms"
+foreach item $placed {
+    lassign $item index b ox oy points
+    set cell "[string range [lindex $line $index] 4 end]_$index"
+    foreach side {p n} {
+        puts $handle [format "through   %-8s %s  %-10s %.4f" $cell $side [dict get $points series] [dict get $points through]]
+        foreach term [dict get $points terminals] {
+            lassign $term ename net ohms
+            puts $handle [format "terminal  %-8s %s  %-10s %.4f" $cell $side "$ename.$net" $ohms]
+        }
+        foreach shunt [dict get $points shunts] {
+            lassign $shunt ename nohms pohms
+            puts $handle [format "vss       %-8s %s  %-10s %.4f" $cell $side $ename [expr {$side eq "n" ? $nohms : $pohms}]]
+        }
+    }
+}
+close $handle
+set handle [open resistance.txt]
+puts [read $handle]
+close $handle
 
 select top cell
 puts "atten_cells bbox [box values]"
