@@ -1,0 +1,99 @@
+# ---------------------------------------------------------------------------
+# test_resistance.py  drawn wiring resistance against the budgets
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = ROOT / "build" / "layout" / "resistance.txt"
+CASES = Path(__file__).parent / "cases"
+
+# architecture budgets at wcs, ohm
+LIMITS = {"through": 0.3, "terminal": 1.0}
+KINDS = ("through", "terminal", "vss")
+
+
+class TableError(Exception):
+    pass
+
+
+def read_table(path):
+    """(kind, cell, side, element, ohms) of every row that layout/atten_cells.tcl wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no resistance table at {path}")
+    rows = []
+    for number, text in enumerate(path.read_text().splitlines(), 1):
+        text = text.strip()
+        if not text or text.startswith("#"):
+            continue
+        words = text.split()
+        if len(words) != 5 or words[0] not in KINDS or words[2] not in ("p", "n"):
+            raise TableError(f"{path.name} line {number}: cannot parse {text!r}")
+        try:
+            ohms = float(words[4])
+        except ValueError:
+            raise TableError(f"{path.name} line {number}: no resistance in {text!r}") from None
+        if not ohms >= 0.0:
+            raise TableError(f"{path.name} line {number}: resistance {ohms} out of range")
+        rows.append((words[0], words[1], words[2], words[3], ohms))
+    if not rows:
+        raise TableError(f"{path.name} holds no rows")
+    for kind in LIMITS:
+        if not any(row[0] == kind for row in rows):
+            raise TableError(f"{path.name} holds no {kind} row")
+    return rows
+
+
+def over_budget(rows):
+    return [row for row in rows if row[0] in LIMITS and row[4] > LIMITS[row[0]]]
+
+
+def test_built_table():
+    rows = read_table(TABLE)
+    over = over_budget(rows)
+    assert not over, "over budget at wcs: " + "; ".join(
+        f"{kind} {cell} {side} {element} {ohms:.3f} ohm" for kind, cell, side, element, ohms in over)
+
+
+def test_good_case_passes():
+    rows = read_table(CASES / "resistance_good.txt")
+    assert len(rows) == 6
+    assert over_budget(rows) == []
+
+
+def test_over_case_fails():
+    over = over_budget(read_table(CASES / "resistance_over.txt"))
+    assert [(row[0], row[3]) for row in over] == [("through", "xsp"), ("terminal", "xpp.vss")]
+
+
+def test_garbled_case_fails():
+    with pytest.raises(TableError, match="cannot parse"):
+        read_table(CASES / "resistance_garbled.txt")
+
+
+def test_bad_number_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("through   pi8_0    p  xsp  0.1O\n")
+    with pytest.raises(TableError, match="no resistance"):
+        read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TableError, match="no resistance table"):
+        read_table(tmp_path / "absent.txt")
+
+
+def test_empty_table_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("# header only\n\n")
+    with pytest.raises(TableError, match="no rows"):
+        read_table(path)
+
+
+def test_table_without_terminals_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("through   pi8_0    p  xsp  0.1\n")
+    with pytest.raises(TableError, match="no terminal row"):
+        read_table(path)
