@@ -215,9 +215,9 @@ proc stack_length {stack name ng} {
 
 set stack_pins [dict create]
 
-proc draw_swstack {w ng lgate lds wgate wds} {
+proc draw_swstack {w ng lgate lds wgate wds role} {
     global stack_pins
-    set name [string map {. p} "swstack_w${w}_ng${ng}"]
+    set name [string map {. p} "swstack_w${w}_ng${ng}_$role"]
     if {[dict exists $stack_pins $name]} { return $name }
 
     # The generator's contacts, short and centred, serve the inner node only.
@@ -380,14 +380,23 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     cut via2 $x(g) $rowg 0.2 0.2
 
     # Terminal plates: metal3 over each band wherever no vertical crosses it,
-    # metal4 over the left half for d and the right half for s, and a metal5
-    # vertical from there to the top, so the line lands on the device itself.
+    # then metal4 and a metal5 vertical, so the line lands on the device
+    # itself. A series stack takes its input from above and its output from
+    # below, each over the whole device. A shunt stack sends both up, d over
+    # the left half and s over the right half.
     set span [expr {$ng * $pitch}]
+    set ybottom [expr {-$h - 2.4}]
     set crossing(d) [list $x(g2) $x(mid) $x(s)]
     set crossing(s) [list $x(g2)]
-    set plate(d) [list [expr {-$span - 0.3}] -0.3]
-    set plate(s) [list 0.3 [expr {$span + 0.3}]]
+    if {$role eq "series"} {
+        set plate(d) [list [expr {-$span - 0.3}] [expr {$span + 0.3}]]
+        set plate(s) $plate(d)
+    } else {
+        set plate(d) [list [expr {-$span - 0.3}] -0.3]
+        set plate(s) [list 0.3 [expr {$span + 0.3}]]
+    }
     foreach net {d s} {
+        set contacts [expr {$strips($net) * [cut_count ndiffc 0.16 $length]}]
         set y1 [expr {$band($net) - $wide / 2.0}]
         set y2 [expr {$band($net) + $wide / 2.0}]
         set segments [list [list [expr {-$span - 0.3}] [expr {$span + 0.3}]]]
@@ -416,15 +425,26 @@ proc draw_swstack {w ng lgate lds wgate wds} {
         }
         rect metal4 $pa $y1 $pb $y2
         set n4 [cuts via4 [expr {$pa + 0.06}] [expr {$y1 + 0.06}] [expr {$pb - 0.06}] [expr {$y2 - 0.06}]]
-        rect metal5 $pa $y1 $pb $ytop
-
-        # the far half of the band is fed along its length, so it counts a third of its squares
         set width [expr {$pb - $pa}]
-        set ohms [expr {[cut_ohms via1 $via1count($net)] + [wire_ohms metal2 [expr {$span / 3.0}] $wide]
+        if {$role eq "series" && $net eq "s"} {
+            rect metal5 $pa $ybottom $pb $y2
+            lassign [list $ybottom $y2 [expr {$y1 - $ybottom}]] ypin yreach rise
+        } else {
+            rect metal5 $pa $y1 $pb $ytop
+            lassign [list $ytop $y1 [expr {$ytop - $y2}]] ypin yreach rise
+        }
+
+        # A band fed along its length from one end counts a third of its
+        # squares. With half plates the far half is fed that way, with whole
+        # plates only the spread between via2 rows remains.
+        set lateral [expr {$role eq "series" ? $span / 6.0 : $span / 3.0}]
+        set ohms [expr {[cut_ohms ndiffc $contacts] + [cut_ohms via1 $via1count($net)]
+                        + [wire_ohms metal2 $lateral $wide]
                         + [cut_ohms via2 $n2] + [cut_ohms via3 $n3] + [cut_ohms via4 $n4]
-                        + [wire_ohms metal5 [expr {$ytop - $y2}] $width]}]
-        set terminal($net) [list $ohms [expr {($pa + $pb) / 2.0}] $width]
-        puts [format "%s %s: via1 %d, via2 %d, via3 %d, via4 %d cuts, %.3f ohm to the pin" $name $net $via1count($net) $n2 $n3 $n4 $ohms]
+                        + [wire_ohms metal5 $rise $width]}]
+        set terminal($net) [list $ohms [expr {($pa + $pb) / 2.0}] $width $ypin $yreach]
+        puts [format "%s %s: %d contacts, via1 %d, via2 %d, via3 %d, via4 %d cuts, %.3f ohm to the pin" \
+                  $name $net $contacts $via1count($net) $n2 $n3 $n4 $ohms]
     }
     rect metal3 [expr {$x(g) - 0.2}] [expr {$rowg - 0.2}] [expr {$x(g) + 0.2}] $ytop
 
@@ -436,22 +456,23 @@ proc draw_swstack {w ng lgate lds wgate wds} {
     stack13 $x(vss) $yt
     rect metal3 [expr {$x(vss) - 0.2}] [expr {$yt - 0.2}] [expr {$x(vss) + 0.2}] $ytop
 
-    # pins: net, x, y, width, layer, resistance down to the strips
+    # pins: net, x, y, width, layer, resistance down to the strips, far end of the vertical
     set pins {}
     set index 1
     foreach net {d s g vss} {
         if {$net in {d s}} {
-            lassign $terminal($net) ohms xp width
+            lassign $terminal($net) ohms xp width ypin yreach
             set layer metal5
         } else {
-            lassign [list 0.0 $x($net) 0.4] ohms xp width
+            lassign [list 0.0 $x($net) 0.4 $ytop $ytop] ohms xp width ypin yreach
             set layer metal3
         }
-        box values [s [expr {$xp - 0.2}]]um [s [expr {$ytop - 0.4}]]um [s [expr {$xp + 0.2}]]um [s $ytop]um
+        set ylabel [expr {$ypin > 0 ? $ypin - 0.4 : $ypin}]
+        box values [s [expr {$xp - 0.2}]]um [s $ylabel]um [s [expr {$xp + 0.2}]]um [s [expr {$ylabel + 0.4}]]um
         label $net c $layer
         port make $index
         incr index
-        lappend pins [list $net $xp $ytop $width $layer $ohms]
+        lappend pins [list $net $xp $ypin $width $layer $ohms $yreach]
     }
 
     set bb [top_box]
@@ -476,6 +497,11 @@ proc local_net {node} {
     return [string range $node 0 end-1]
 }
 
+# a stack between the line's input and output is the series bypass
+proc stack_role {nets} {
+    return [expr {[lrange $nets 0 1] eq {in out} ? "series" : "shunt"}]
+}
+
 # Resistors are symmetric, so the line node is put on the pad nearer the series element.
 proc facing {item net toward} {
     lassign $item ename model nets p
@@ -490,7 +516,7 @@ proc facing {item net toward} {
 
 # Vertical from a pin to its track, with the cuts that the track's layer
 # needs. Returns the resistance from the pin to the track's centre.
-proc land {px py pw player tracks net} {
+proc land {px py pw player tracks net {reach ""}} {
     lassign [dict get $tracks $net] layer ybottom width
     set ytop [expr {$ybottom + $width}]
     set yc [expr {$ybottom + $width / 2.0}]
@@ -513,6 +539,16 @@ proc land {px py pw player tracks net} {
             set narrow [expr {$narrow + $owidth + 1.2}]
         }
         set ohms [expr {[wire_ohms metal5 [expr {abs($yc - $py) - $narrow}] $pw] + [wire_ohms metal5 $narrow 2.0]}]
+        if {$layer eq "metal6" && $narrow == 0.0 && $reach ne ""} {
+            # The line itself drops over the whole vertical down to the device.
+            # input and output drops over a series stack stay 1.64 um apart
+            set reach [expr {$reach < $ybottom ? $reach + 0.45 : $reach - 0.45}]
+            set ya [expr {min($reach, $ybottom)}]
+            set yb [expr {max($reach, $ytop)}]
+            rect metal6 [expr {$x1 + 0.3}] $ya [expr {$x2 - 0.3}] $yb
+            set n [cuts via5 [expr {$x1 + 0.62}] [expr {$ya + 0.32}] [expr {$x2 - 0.62}] [expr {$yb - 0.32}]]
+            return [cut_ohms via5 $n]
+        }
         if {$layer eq "metal6"} {
             set n [cuts via5 $x1 [expr {$ybottom + 0.32}] $x2 [expr {$ytop - 0.32}]]
             set ohms [expr {$ohms + [cut_ohms via5 $n]}]
@@ -522,8 +558,8 @@ proc land {px py pw player tracks net} {
         }
         return $ohms
     }
-    set ylow [expr {min($py - 0.2, $ybottom)}]
-    set yhigh [expr {max($py + 0.2, $ytop)}]
+    set ylow [expr {min($py - 0.15, $ybottom)}]
+    set yhigh [expr {max($py + 0.15, $ytop)}]
     rect metal3 $x1 $ylow $x2 $yhigh
     set ohms [wire_ohms metal3 [expr {abs($yc - $py)}] $pw]
     if {$layer eq "metal4"} {
@@ -628,7 +664,7 @@ proc draw_half {cell} {
             set ng [dict get $p ng]
             draw_swstack [to_um [dict get $p w]] $ng \
                 [stack_length $stack XR1 $ng] [stack_length $stack XR3 $ng] \
-                [to_um [lindex [dict get $stack XR1] 0]] [to_um [lindex [dict get $stack XR3] 0]]
+                [to_um [lindex [dict get $stack XR1] 0]] [to_um [lindex [dict get $stack XR3] 0]] [stack_role $nets]
         }
     }
 
@@ -643,15 +679,16 @@ proc draw_half {cell} {
                 set ng [dict get $p ng]
                 set sname [draw_swstack [to_um [dict get $p w]] $ng \
                                [stack_length $stack XR1 $ng] [stack_length $stack XR3 $ng] \
-                               [to_um [lindex [dict get $stack XR1] 0]] [to_um [lindex [dict get $stack XR3] 0]]]
+                               [to_um [lindex [dict get $stack XR1] 0]] [to_um [lindex [dict get $stack XR3] 0]] \
+                               [stack_role $nets]]
                 load $name
                 lassign [dict get $stack_pins $sname] sbb spins
                 set b [use_cell $sname $ename $x 0]
                 set ox [expr {[lindex $b 0] - [lindex $sbb 0]}]
                 set oy [expr {[lindex $b 1] - [lindex $sbb 1]}]
                 foreach pin $spins net $nets {
-                    lassign $pin - px py pw layer ohms
-                    lappend pins [list $net [expr {$px + $ox}] [expr {$py + $oy}] $pw $layer $ohms $ename]
+                    lassign $pin - px py pw layer ohms reach
+                    lappend pins [list $net [expr {$px + $ox}] [expr {$py + $oy}] $pw $layer $ohms $ename [expr {$reach + $oy}]]
                 }
             }
             rppd - rsil {
@@ -663,12 +700,27 @@ proc draw_half {cell} {
                     set pw [expr {min(1.0, $rw / 2.0 - 0.5)}]
                     set xa [expr {$x1 + 0.3 + $pw / 2.0}]
                     set xb [expr {$x2 - 0.3 - $pw / 2.0}]
-                    cut via2 $xa [expr {$y2 - 0.17}] [expr {$pw - 0.1}] 0.2
-                    cut via2 $xb [expr {$y1 + 0.17}] [expr {$pw - 0.1}] 0.2
-                    cut metal3 $xa [expr {$y2 - 0.17}] $pw 0.4
-                    cut metal3 $xb [expr {$y1 + 0.17}] $pw 0.4
-                    lappend pins [list [lindex $nets 0] $xa [expr {$y2 - 0.17}] $pw metal3 0.0 $ename]
-                    lappend pins [list [lindex $nets 1] $xb [expr {$y1 + 0.17}] $pw metal3 0.0 $ename]
+                    # An output pin leaves downward from the lower head, so both
+                    # heads can be tapped over their whole width.
+                    if {[lindex $nets 0] eq "out"} { set nets [lreplace $nets 0 1 [lindex $nets 1] out] }
+                    set inset 0.17
+                    set pad 0.4
+                    # wide metal3 needs 0.6 um across a short body, so the cuts move to the heads' outer edges
+                    if {[lindex $nets 1] eq "out"} {
+                        set pw [expr {$rw - 0.8}]
+                        set xa [expr {($x1 + $x2) / 2.0}]
+                        set xb $xa
+                        set inset 0.12
+                        set pad 0.3
+                    }
+                    set ya [expr {$y2 - $inset}]
+                    set yb [expr {$y1 + $inset}]
+                    cut via2 $xa $ya [expr {$pw - 0.1}] 0.2
+                    cut via2 $xb $yb [expr {$pw - 0.1}] 0.2
+                    cut metal3 $xa $ya $pw $pad
+                    cut metal3 $xb $yb $pw $pad
+                    lappend pins [list [lindex $nets 0] $xa $ya $pw metal3 0.0 $ename]
+                    lappend pins [list [lindex $nets 1] $xb $yb $pw metal3 0.0 $ename]
                 } else {
                     set b [gen $model $ename $x 0 1 w [s $rw] l [s $rl] guard 0 bar 0]
                     lassign $b x1 y1 x2 y2
@@ -717,7 +769,7 @@ proc draw_half {cell} {
     }
     set xend [expr {$x - 1.5}]
 
-    # tracks: line nets first, nearest the row, vss last
+    # tracks: the output below the row, the input first above it, vss last
     set order {in out}
     foreach pin $pins {
         set net [lindex $pin 0]
@@ -731,8 +783,10 @@ proc draw_half {cell} {
     set margin(vss) -2.0
     set ports {}
     set tracks {}
+    dict set tracks out [list metal6 [expr {-2.0 - $linewidth}] $linewidth]
     foreach net $order {
-        if {$net in {in out vss}} {
+        if {$net eq "out"} continue
+        if {$net in {in vss}} {
             lassign [list metal6 $linewidth $linegap] layer width gap
         } elseif {$net in {ctl ctlb}} {
             lassign [list metal4 0.6 0.6] layer width gap
@@ -748,10 +802,10 @@ proc draw_half {cell} {
         set yc [expr {$ybottom + $width / 2.0}]
         set xs {}
         foreach pin $pins {
-            lassign $pin pnet px py pw player pohms ename
+            lassign $pin pnet px py pw player pohms ename reach
             if {$pnet ne $net} continue
             lappend xs [expr {$px - $pw / 2.0}] [expr {$px + $pw / 2.0}]
-            dict set landing $ename,$net,$player [land $px $py $pw $player $tracks $net]
+            dict set landing $ename,$net,$player [land $px $py $pw $player $tracks $net $reach]
         }
         # a control input that the cell leaves unused keeps a short track, so the port still lands
         if {[llength $xs] == 0 && $net in {ctl ctlb}} { set xs [list [expr {$margin($net) + 1.0}]] }
@@ -774,7 +828,8 @@ proc draw_half {cell} {
     set yr [expr {$y + 0.4}]
     foreach item $overhead {
         lassign $item ename model nets p
-        set net [expr {"in" in $nets ? "in" : "out"}]
+        if {"in" ni $nets} { error "$cell: DC return $ename is not on the input" }
+        set net in
         set b [gen $model $ename 0 $yr 1 w [s [to_um [dict get $p w]]] l [s [to_um [dict get $p l]]] guard 0 bar 0]
         set length [expr {[lindex $b 2] - [lindex $b 0]}]
         lassign [dict get $ports $net] xa xb
@@ -882,6 +937,7 @@ proc draw_cell {cell} {
     # The n half's vss track, between the halves, is the cell's local vss
     # node. Each p shunt stack reaches down to it on metal5 under its own
     # source plate, so the p and n arms return through a few microns.
+    lassign [dict get $ports out] - - - outbottom outwidth
     lassign [dict get $ports vss] xa xb yc ybottom width
     set yv [expr {$ybottom + $oy}]
     set shunts {}
@@ -892,7 +948,19 @@ proc draw_cell {cell} {
         set x2 [expr {$px + $ox + $pw / 2.0}]
         rect metal5 $x1 $yv $x2 [expr {$py + $oy + $dy}]
         set n [cuts via5 $x1 [expr {$yv + 0.32}] $x2 [expr {$yv + $width - 0.32}]]
-        set strap [expr {[wire_ohms metal5 [expr {$py + $dy - $ybottom - $width / 2.0}] $pw] + [cut_ohms via5 $n]}]
+
+        # narrow to 2 um under the p half's output line
+        set narrow 0.0
+        if {$pw > 2.0} {
+            set yo [expr {$outbottom + $oy + $dy}]
+            foreach {a b} [list $x1 [expr {$px + $ox - 1.0}] [expr {$px + $ox + 1.0}] $x2] {
+                box values [s $a]um [s [expr {$yo - 0.6}]]um [s $b]um [s [expr {$yo + $outwidth + 0.6}]]um
+                erase metal5
+            }
+            set narrow [expr {$outwidth + 1.2}]
+        }
+        set rise [expr {$py + $dy - $ybottom - $width / 2.0}]
+        set strap [expr {[wire_ohms metal5 [expr {$rise - $narrow}] $pw] + [wire_ohms metal5 $narrow 2.0] + [cut_ohms via5 $n]}]
         lappend shunts [list $ename $ohms [expr {[lindex $item 6] + $strap}]]
     }
     dict set points vss [list [expr {$xa + $ox}] [expr {$yc + $oy}] [expr {$xb + $ox}]]
