@@ -428,10 +428,10 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
         set width [expr {$pb - $pa}]
         if {$role eq "series" && $net eq "s"} {
             rect metal5 $pa $ybottom $pb $y2
-            lassign [list $ybottom $y2 [expr {$y1 - $ybottom}]] ypin yreach rise
+            lassign [list $ybottom [expr {$y1 - $ybottom}]] ypin rise
         } else {
             rect metal5 $pa $y1 $pb $ytop
-            lassign [list $ytop $y1 [expr {$ytop - $y2}]] ypin yreach rise
+            lassign [list $ytop [expr {$ytop - $y2}]] ypin rise
         }
 
         # A band fed along its length from one end counts a third of its
@@ -442,7 +442,7 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
                         + [wire_ohms metal2 $lateral $wide]
                         + [cut_ohms via2 $n2] + [cut_ohms via3 $n3] + [cut_ohms via4 $n4]
                         + [wire_ohms metal5 $rise $width]}]
-        set terminal($net) [list $ohms [expr {($pa + $pb) / 2.0}] $width $ypin $yreach]
+        set terminal($net) [list $ohms [expr {($pa + $pb) / 2.0}] $width $ypin]
         puts [format "%s %s: %d contacts, via1 %d, via2 %d, via3 %d, via4 %d cuts, %.3f ohm to the pin" \
                   $name $net $contacts $via1count($net) $n2 $n3 $n4 $ohms]
     }
@@ -456,15 +456,15 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
     stack13 $x(vss) $yt
     rect metal3 [expr {$x(vss) - 0.2}] [expr {$yt - 0.2}] [expr {$x(vss) + 0.2}] $ytop
 
-    # pins: net, x, y, width, layer, resistance down to the strips, far end of the vertical
+    # pins: net, x, y, width, layer, resistance down to the strips
     set pins {}
     set index 1
     foreach net {d s g vss} {
         if {$net in {d s}} {
-            lassign $terminal($net) ohms xp width ypin yreach
+            lassign $terminal($net) ohms xp width ypin
             set layer metal5
         } else {
-            lassign [list 0.0 $x($net) 0.4 $ytop $ytop] ohms xp width ypin yreach
+            lassign [list 0.0 $x($net) 0.4 $ytop] ohms xp width ypin
             set layer metal3
         }
         set ylabel [expr {$ypin > 0 ? $ypin - 0.4 : $ypin}]
@@ -472,7 +472,7 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
         label $net c $layer
         port make $index
         incr index
-        lappend pins [list $net $xp $ypin $width $layer $ohms $yreach]
+        lappend pins [list $net $xp $ypin $width $layer $ohms]
     }
 
     set bb [top_box]
@@ -487,7 +487,7 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
 set half_ports [dict create]
 
 # line and vss tracks on TopMetal1
-set linewidth 3.0
+set linewidth 4.0
 set linegap 1.8
 
 # local net name of a p-side node
@@ -516,7 +516,7 @@ proc facing {item net toward} {
 
 # Vertical from a pin to its track, with the cuts that the track's layer
 # needs. Returns the resistance from the pin to the track's centre.
-proc land {px py pw player tracks net {reach ""}} {
+proc land {px py pw player tracks net} {
     lassign [dict get $tracks $net] layer ybottom width
     set ytop [expr {$ybottom + $width}]
     set yc [expr {$ybottom + $width / 2.0}]
@@ -539,16 +539,6 @@ proc land {px py pw player tracks net {reach ""}} {
             set narrow [expr {$narrow + $owidth + 1.2}]
         }
         set ohms [expr {[wire_ohms metal5 [expr {abs($yc - $py) - $narrow}] $pw] + [wire_ohms metal5 $narrow 2.0]}]
-        if {$layer eq "metal6" && $narrow == 0.0 && $reach ne ""} {
-            # The line itself drops over the whole vertical down to the device.
-            # input and output drops over a series stack stay 1.64 um apart
-            set reach [expr {$reach < $ybottom ? $reach + 0.45 : $reach - 0.45}]
-            set ya [expr {min($reach, $ybottom)}]
-            set yb [expr {max($reach, $ytop)}]
-            rect metal6 [expr {$x1 + 0.3}] $ya [expr {$x2 - 0.3}] $yb
-            set n [cuts via5 [expr {$x1 + 0.62}] [expr {$ya + 0.32}] [expr {$x2 - 0.62}] [expr {$yb - 0.32}]]
-            return [cut_ohms via5 $n]
-        }
         if {$layer eq "metal6"} {
             set n [cuts via5 $x1 [expr {$ybottom + 0.32}] $x2 [expr {$ytop - 0.32}]]
             set ohms [expr {$ohms + [cut_ohms via5 $n]}]
@@ -687,8 +677,8 @@ proc draw_half {cell} {
                 set ox [expr {[lindex $b 0] - [lindex $sbb 0]}]
                 set oy [expr {[lindex $b 1] - [lindex $sbb 1]}]
                 foreach pin $spins net $nets {
-                    lassign $pin - px py pw layer ohms reach
-                    lappend pins [list $net [expr {$px + $ox}] [expr {$py + $oy}] $pw $layer $ohms $ename [expr {$reach + $oy}]]
+                    lassign $pin - px py pw layer ohms
+                    lappend pins [list $net [expr {$px + $ox}] [expr {$py + $oy}] $pw $layer $ohms $ename]
                 }
             }
             rppd - rsil {
@@ -802,10 +792,10 @@ proc draw_half {cell} {
         set yc [expr {$ybottom + $width / 2.0}]
         set xs {}
         foreach pin $pins {
-            lassign $pin pnet px py pw player pohms ename reach
+            lassign $pin pnet px py pw player pohms ename
             if {$pnet ne $net} continue
             lappend xs [expr {$px - $pw / 2.0}] [expr {$px + $pw / 2.0}]
-            dict set landing $ename,$net,$player [land $px $py $pw $player $tracks $net $reach]
+            dict set landing $ename,$net,$player [land $px $py $pw $player $tracks $net]
         }
         # a control input that the cell leaves unused keeps a short track, so the port still lands
         if {[llength $xs] == 0 && $net in {ctl ctlb}} { set xs [list [expr {$margin($net) + 1.0}]] }
