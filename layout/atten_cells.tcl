@@ -524,8 +524,8 @@ proc land {px py pw player tracks net} {
     set x2 [expr {$px + $pw / 2.0}]
     set ohms 0.0
     if {$player eq "metal5"} {
-        set ylow [expr {min($py, $ybottom)}]
-        set yhigh [expr {max($py, $ytop)}]
+        set ylow [expr {min($py, $ybottom, $yc - 0.5)}]
+        set yhigh [expr {max($py, $ytop, $yc + 0.5)}]
         rect metal5 $x1 $ylow $x2 $yhigh
         set narrow 0.0
         # wide verticals narrow to 2 um where they pass under another line track
@@ -543,7 +543,9 @@ proc land {px py pw player tracks net} {
             set n [cuts via5 $x1 [expr {$ybottom + 0.32}] $x2 [expr {$ytop - 0.32}]]
             set ohms [expr {$ohms + [cut_ohms via5 $n]}]
         } else {
-            set n [cuts via4 [expr {$x1 + 0.06}] [expr {$ybottom + 0.06}] [expr {$x2 - 0.06}] [expr {$ytop - 0.06}]]
+            # a 1 um pad on the narrow metal4 track gives the via4 array two rows
+            rect metal4 $x1 [expr {$yc - 0.5}] $x2 [expr {$yc + 0.5}]
+            set n [cuts via4 [expr {$x1 + 0.06}] [expr {$yc - 0.44}] [expr {$x2 - 0.06}] [expr {$yc + 0.44}]]
             set ohms [expr {$ohms + [cut_ohms via4 $n]}]
         }
         return $ohms
