@@ -1108,6 +1108,13 @@ proc bar_ph {length width thick} {
     return [expr {0.2 * $length * (log(2.0 * $length / $sum) + 0.5 + 0.2235 * $sum / $length)}]
 }
 
+# Port heights: the coil's edge lies halfway between the two lines that it joins.
+proc port_point {item key} {
+    lassign $item index b ox oy points
+    lassign [dict get $points $key] px py xa xb
+    return [list [expr {$px + $ox}] [expr {$py + $oy}] [expr {$xa + $ox}] [expr {$xb + $ox}]]
+}
+
 set feeds {}
 set footprints {}
 for {set k 0} {$k < 8} {incr k} {
@@ -1118,29 +1125,41 @@ for {set k 0} {$k < 8} {incr k} {
         set gap0 [lindex [lindex $placed [expr {$k - 1}]] 1 2]
     }
     set xc [expr {$gap0 + $side / 2.0}]
-    lappend footprints [list xl$k $ph $turns $diameter $side $xc]
+    set edges {}
     foreach side_key {p n} {
+        set ys {}
         if {$k > 0} {
-            lassign [lindex $placed [expr {$k - 1}]] index b ox oy points
-            lassign [dict get $points out$side_key] px py xa xb
-            set lead [expr {$xc - 2.05}]
-            lappend feeds [list b[expr {$k - 1}]$side_key [expr {$px + $ox}] [expr {$py + $oy}] [expr {$xb + $ox}] $lead]
+            set left [port_point [lindex $placed [expr {$k - 1}]] out$side_key]
+            lappend ys [lindex $left 1]
         }
         if {$k < 7} {
-            lassign [lindex $placed $k] index b ox oy points
-            lassign [dict get $points in$side_key] px py xa xb
-            set lead [expr {$xc + 2.05}]
-            lappend feeds [list a$k$side_key [expr {$px + $ox}] [expr {$py + $oy}] [expr {$xa + $ox}] $lead]
+            set right [port_point [lindex $placed $k] in$side_key]
+            lappend ys [lindex $right 1]
+        }
+        if {[llength $ys] == 1} {
+            set cell [lindex $placed [expr {$k == 0 ? 0 : 6}]]
+            set ys [list [lindex [port_point $cell in$side_key] 1] [lindex [port_point $cell out$side_key] 1]]
+        }
+        set yedge [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
+        lappend edges $yedge
+        if {$k > 0} {
+            lassign $left px py xa xb
+            lappend feeds [list b[expr {$k - 1}]$side_key $px $py $xb [expr {$xc - 2.05}] $yedge]
+        }
+        if {$k < 7} {
+            lassign $right px py xa xb
+            lappend feeds [list a$k$side_key $px $py $xa [expr {$xc + 2.05}] $yedge]
         }
     }
+    lappend footprints [list xl$k $ph $turns $diameter $side $xc {*}$edges]
 }
 
 # straight-bar inductance and kit capacitance (typical) of a TopMetal1 feed
 set feedlines {}
 foreach feed $feeds {
-    lassign $feed port px py xend lead
+    lassign $feed port px py xend lead yedge
     set along [expr {abs($lead - $px)}]
-    set across [expr {($linewidth + $linegap) / 2.0}]
+    set across [expr {abs($yedge - $py)}]
     set length [expr {$along + $across}]
     set bare [expr {$across + max(0.0, abs($lead - $px) - abs($xend - $px))}]
     set ph [bar_ph $length $linewidth 2.0]
@@ -1166,14 +1185,10 @@ foreach item $feedlines {
 close $handle
 
 set handle [open footprints.txt w]
-puts $handle "# coil footprints written by layout/atten_cells.tcl: name, pH, turns, inner diameter (um), side (um), centre x (um), line y p and n (um)"
-set pline [lindex [dict get [lindex $placed 0 4] inp] 1]
-set nline [lindex [dict get [lindex $placed 0 4] inn] 1]
-set oy0 [lindex $placed 0 3]
+puts $handle "# coil footprints written by layout/atten_cells.tcl: name, pH, turns, inner diameter, side, centre x, port edge y of the p and n coils (um)"
 foreach item $footprints {
-    lassign $item name ph turns diameter side xc
-    puts $handle [format "%-4s %6.1f %d %7.2f %7.2f %8.2f %7.2f %7.2f" $name $ph $turns $diameter $side $xc \
-                      [expr {$pline + $oy0}] [expr {$nline + $oy0}]]
+    lassign $item name ph turns diameter side xc yp yn
+    puts $handle [format "%-4s %6.1f %d %7.2f %7.2f %8.2f %7.2f %7.2f" $name $ph $turns $diameter $side $xc $yp $yn]
     puts [format "coil %s %.0f pH: %d turns, %.2f um inside, footprint %.1f um" $name $ph $turns $diameter $side]
 }
 close $handle

@@ -34,62 +34,62 @@ xl7n  b6n   outn  coil  l=186p
 * feed lines, estimated from the drawn core by layout/atten_cells.tcl
 * (build/layout/feed_lines.spice): r at wcs, l of the whole length, c of
 * the undrawn part only, since the drawn track is in the extraction
-* a0p: 129.0 um, 96.7 um of it undrawn
-xfa0p   a0p    a0p_cell   vss  feed  r=0.6770  l=110.2p  c=9.42f
-* a0n: 129.0 um, 96.7 um of it undrawn
-xfa0n   a0n    a0n_cell   vss  feed  r=0.6770  l=110.2p  c=9.42f
-* b0p: 130.5 um, 93.4 um of it undrawn
-xfb0p   b0p_cell   b0p    vss  feed  r=0.6849  l=111.8p  c=9.09f
-* a1p: 111.2 um, 94.1 um of it undrawn
-xfa1p   a1p    a1p_cell   vss  feed  r=0.5839  l=91.8p  c=9.17f
-* b0n: 130.5 um, 93.4 um of it undrawn
-xfb0n   b0n_cell   b0n    vss  feed  r=0.6849  l=111.8p  c=9.09f
-* a1n: 111.2 um, 94.1 um of it undrawn
-xfa1n   a1n    a1n_cell   vss  feed  r=0.5839  l=91.8p  c=9.17f
-* b1p: 149.0 um, 113.5 um of it undrawn
-xfb1p   b1p_cell   b1p    vss  feed  r=0.7820  l=131.5p  c=11.05f
-* a2p: 123.3 um, 100.7 um of it undrawn
-xfa2p   a2p    a2p_cell   vss  feed  r=0.6476  l=104.3p  c=9.81f
-* b1n: 149.0 um, 113.5 um of it undrawn
-xfb1n   b1n_cell   b1n    vss  feed  r=0.7820  l=131.5p  c=11.05f
-* a2n: 123.3 um, 100.7 um of it undrawn
-xfa2n   a2n    a2n_cell   vss  feed  r=0.6476  l=104.3p  c=9.81f
-* b2p: 142.6 um, 111.3 um of it undrawn
-xfb2p   b2p_cell   b2p    vss  feed  r=0.7485  l=124.6p  c=10.84f
-* a3p: 107.8 um, 92.6 um of it undrawn
-xfa3p   a3p    a3p_cell   vss  feed  r=0.5657  l=88.2p  c=9.02f
-* b2n: 142.6 um, 111.3 um of it undrawn
-xfb2n   b2n_cell   b2n    vss  feed  r=0.7485  l=124.6p  c=10.84f
-* a3n: 107.8 um, 92.6 um of it undrawn
-xfa3n   a3n    a3n_cell   vss  feed  r=0.5657  l=88.2p  c=9.02f
-* b3p: 158.3 um, 102.1 um of it undrawn
-xfb3p   b3p_cell   b3p    vss  feed  r=0.8310  l=141.7p  c=9.94f
-* a4p: 100.2 um, 73.6 um of it undrawn
-xfa4p   a4p    a4p_cell   vss  feed  r=0.5260  l=80.6p  c=7.16f
-* b3n: 158.3 um, 102.1 um of it undrawn
-xfb3n   b3n_cell   b3n    vss  feed  r=0.8310  l=141.7p  c=9.94f
-* a4n: 100.2 um, 73.6 um of it undrawn
-xfa4n   a4n    a4n_cell   vss  feed  r=0.5260  l=80.6p  c=7.16f
-* b4p: 197.4 um, 138.6 um of it undrawn
-xfb4p   b4p_cell   b4p    vss  feed  r=1.0366  l=185.3p  c=13.49f
-* a5p: 144.7 um, 112.5 um of it undrawn
-xfa5p   a5p    a5p_cell   vss  feed  r=0.7599  l=126.9p  c=10.95f
-* b4n: 197.4 um, 138.6 um of it undrawn
-xfb4n   b4n_cell   b4n    vss  feed  r=1.0366  l=185.3p  c=13.49f
-* a5n: 144.7 um, 112.5 um of it undrawn
-xfa5n   a5n    a5n_cell   vss  feed  r=0.7599  l=126.9p  c=10.95f
-* b5p: 129.6 um, 92.5 um of it undrawn
-xfb5p   b5p_cell   b5p    vss  feed  r=0.6803  l=110.8p  c=9.01f
-* a6p: 133.6 um, 101.3 um of it undrawn
-xfa6p   a6p    a6p_cell   vss  feed  r=0.7013  l=115.0p  c=9.87f
-* b5n: 129.6 um, 92.5 um of it undrawn
-xfb5n   b5n_cell   b5n    vss  feed  r=0.6803  l=110.8p  c=9.01f
-* a6n: 133.6 um, 101.3 um of it undrawn
-xfa6n   a6n    a6n_cell   vss  feed  r=0.7013  l=115.0p  c=9.87f
-* b6p: 138.8 um, 101.7 um of it undrawn
-xfb6p   b6p_cell   b6p    vss  feed  r=0.7286  l=120.6p  c=9.90f
-* b6n: 138.8 um, 101.7 um of it undrawn
-xfb6n   b6n_cell   b6n    vss  feed  r=0.7286  l=120.6p  c=9.90f
+* a0p: 134.5 um, 102.2 um of it undrawn
+xfa0p   a0p    a0p_cell   vss  feed  r=0.7059  l=116.0p  c=9.95f
+* a0n: 134.5 um, 102.2 um of it undrawn
+xfa0n   a0n    a0n_cell   vss  feed  r=0.7059  l=116.0p  c=9.95f
+* b0p: 137.2 um, 100.2 um of it undrawn
+xfb0p   b0p_cell   b0p    vss  feed  r=0.7205  l=118.9p  c=9.75f
+* a1p: 118.0 um, 100.9 um of it undrawn
+xfa1p   a1p    a1p_cell   vss  feed  r=0.6195  l=98.7p  c=9.83f
+* b0n: 137.0 um, 99.9 um of it undrawn
+xfb0n   b0n_cell   b0n    vss  feed  r=0.7191  l=118.6p  c=9.73f
+* a1n: 117.7 um, 100.6 um of it undrawn
+xfa1n   a1n    a1n_cell   vss  feed  r=0.6181  l=98.4p  c=9.80f
+* b1p: 154.3 um, 118.8 um of it undrawn
+xfb1p   b1p_cell   b1p    vss  feed  r=0.8099  l=137.3p  c=11.57f
+* a2p: 128.7 um, 106.1 um of it undrawn
+xfa2p   a2p    a2p_cell   vss  feed  r=0.6755  l=109.9p  c=10.33f
+* b1n: 156.7 um, 121.3 um of it undrawn
+xfb1n   b1n_cell   b1n    vss  feed  r=0.8229  l=139.9p  c=11.81f
+* a2n: 131.1 um, 108.5 um of it undrawn
+xfa2n   a2n    a2n_cell   vss  feed  r=0.6884  l=112.4p  c=10.57f
+* b2p: 150.2 um, 119.0 um of it undrawn
+xfb2p   b2p_cell   b2p    vss  feed  r=0.7887  l=132.9p  c=11.59f
+* a3p: 115.4 um, 100.3 um of it undrawn
+xfa3p   a3p    a3p_cell   vss  feed  r=0.6059  l=96.1p  c=9.76f
+* b2n: 146.9 um, 115.7 um of it undrawn
+xfb2n   b2n_cell   b2n    vss  feed  r=0.7712  l=129.3p  c=11.26f
+* a3n: 112.1 um, 96.9 um of it undrawn
+xfa3n   a3n    a3n_cell   vss  feed  r=0.5884  l=92.6p  c=9.44f
+* b3p: 166.0 um, 109.8 um of it undrawn
+xfb3p   b3p_cell   b3p    vss  feed  r=0.8717  l=150.2p  c=10.69f
+* a4p: 107.9 um, 81.3 um of it undrawn
+xfa4p   a4p    a4p_cell   vss  feed  r=0.5666  l=88.4p  c=7.92f
+* b3n: 167.0 um, 110.7 um of it undrawn
+xfb3n   b3n_cell   b3n    vss  feed  r=0.8765  l=151.2p  c=10.78f
+* a4n: 108.9 um, 82.2 um of it undrawn
+xfa4n   a4n    a4n_cell   vss  feed  r=0.5715  l=89.3p  c=8.01f
+* b4p: 202.9 um, 144.1 um of it undrawn
+xfb4p   b4p_cell   b4p    vss  feed  r=1.0654  l=191.6p  c=14.03f
+* a5p: 150.2 um, 118.0 um of it undrawn
+xfa5p   a5p    a5p_cell   vss  feed  r=0.7887  l=132.9p  c=11.49f
+* b4n: 203.2 um, 144.3 um of it undrawn
+xfb4n   b4n_cell   b4n    vss  feed  r=1.0667  l=191.9p  c=14.05f
+* a5n: 150.5 um, 118.2 um of it undrawn
+xfa5n   a5n    a5n_cell   vss  feed  r=0.7900  l=133.1p  c=11.51f
+* b5p: 135.1 um, 98.0 um of it undrawn
+xfb5p   b5p_cell   b5p    vss  feed  r=0.7092  l=116.6p  c=9.54f
+* a6p: 139.1 um, 106.8 um of it undrawn
+xfa6p   a6p    a6p_cell   vss  feed  r=0.7301  l=120.9p  c=10.40f
+* b5n: 135.1 um, 98.0 um of it undrawn
+xfb5n   b5n_cell   b5n    vss  feed  r=0.7092  l=116.6p  c=9.54f
+* a6n: 139.1 um, 106.8 um of it undrawn
+xfa6n   a6n    a6n_cell   vss  feed  r=0.7301  l=120.9p  c=10.40f
+* b6p: 144.3 um, 107.2 um of it undrawn
+xfb6p   b6p_cell   b6p    vss  feed  r=0.7575  l=126.5p  c=10.44f
+* b6n: 144.3 um, 107.2 um of it undrawn
+xfb6n   b6n_cell   b6n    vss  feed  r=0.7575  l=126.5p  c=10.44f
 
 * drawn cells, every coil terminal a port
 xcells  a0p_cell a0n_cell b0p_cell b0n_cell a1p_cell a1n_cell b1p_cell b1n_cell a2p_cell a2n_cell b2p_cell b2n_cell a3p_cell a3n_cell b3p_cell b3n_cell
