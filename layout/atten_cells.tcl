@@ -426,9 +426,16 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
         rect metal4 $pa $y1 $pb $y2
         set n4 [cuts via4 [expr {$pa + 0.06}] [expr {$y1 + 0.06}] [expr {$pb - 0.06}] [expr {$y2 - 0.06}]]
         set width [expr {$pb - $pa}]
+        set riser $width
         if {$role eq "series" && $net eq "s"} {
             rect metal5 $pa $ybottom $pb $y2
             lassign [list $ybottom [expr {$y1 - $ybottom}]] ypin rise
+        } elseif {$role eq "shunt" && $net eq "d"} {
+            set xm [expr {($pa + $pb) / 2.0}]
+            rect metal5 $pa $y1 $pb $y2
+            rect metal5 [expr {$xm - 1.5}] $y2 [expr {$xm + 1.5}] $ytop
+            lassign [list $ytop [expr {$ytop - $y2}]] ypin rise
+            set riser 3.0
         } else {
             rect metal5 $pa $y1 $pb $ytop
             lassign [list $ytop [expr {$ytop - $y2}]] ypin rise
@@ -441,7 +448,7 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
         set ohms [expr {[cut_ohms ndiffc $contacts] + [cut_ohms via1 $via1count($net)]
                         + [wire_ohms metal2 $lateral $wide]
                         + [cut_ohms via2 $n2] + [cut_ohms via3 $n3] + [cut_ohms via4 $n4]
-                        + [wire_ohms metal5 $rise $width]}]
+                        + [wire_ohms metal5 $rise $riser]}]
         set terminal($net) [list $ohms [expr {($pa + $pb) / 2.0}] $width $ypin]
         puts [format "%s %s: %d contacts, via1 %d, via2 %d, via3 %d, via4 %d cuts, %.3f ohm to the pin" \
                   $name $net $contacts $via1count($net) $n2 $n3 $n4 $ohms]
@@ -526,7 +533,15 @@ proc land {px py pw player tracks net} {
     if {$player eq "metal5"} {
         set ylow [expr {min($py, $ybottom, $yc - 0.5)}]
         set yhigh [expr {max($py, $ytop, $yc + 0.5)}]
-        rect metal5 $x1 $ylow $x2 $yhigh
+        # An inner node's vertical is 3 um wide up to its pad on the track,
+        # because its fringe to the substrate sets the node's capacitance.
+        if {$layer eq "metal4" && $pw > 3.0} {
+            rect metal5 [expr {$px - 1.5}] $ylow [expr {$px + 1.5}] $yhigh
+            rect metal5 $x1 [expr {$yc - 0.5}] $x2 [expr {$yc + 0.5}]
+            set pw 3.0
+        } else {
+            rect metal5 $x1 $ylow $x2 $yhigh
+        }
         set narrow 0.0
         # wide verticals narrow to 2 um where they pass under another line track
         dict for {other spec} $tracks {
