@@ -50,11 +50,18 @@ def over_budget(rows):
     return [row for row in rows if row[0] in LIMITS and row[4] > LIMITS[row[0]]]
 
 
-def test_built_table():
-    rows = read_table(TABLE)
-    over = over_budget(rows)
-    assert not over, "over budget at wcs: " + "; ".join(
-        f"{kind} {cell} {side} {element} {ohms:.3f} ohm" for kind, cell, side, element, ohms in over)
+def check_built(kind):
+    over = [row for row in over_budget(read_table(TABLE)) if row[0] == kind]
+    assert not over, f"{kind} over {LIMITS[kind]} ohm at wcs: " + "; ".join(
+        f"{cell} {side} {element} {ohms:.3f}" for _, cell, side, element, ohms in over)
+
+
+def test_built_through_paths():
+    check_built("through")
+
+
+def test_built_terminals():
+    check_built("terminal")
 
 
 def test_good_case_passes():
