@@ -1073,8 +1073,9 @@ The attenuator core is drawn by ``layout/atten_cells.tcl`` in Magic as one cell,
 ``atten_cells``, with the kit's generators for every device. The script reads
 the sizes from the leaf netlists in ``build/xschem`` (``make layout``), so a
 re-centred cell is drawn again with no edit. Each half of a cell is one row of
-elements with its nets on metal4 tracks above the row, and the n half is the
-same cell as the p half, moved down. ``layout/extblock.py`` then adds the
+elements with the input line on TopMetal1 above the row, the output line below
+it and the other nets on metal4 tracks above the input line (section 6.17), and
+the n half is the same cell as the p half, moved down. ``layout/extblock.py`` then adds the
 EXTBlock layer that Magic leaves out of its GDS for rppd. Figures in this
 section come from ``signoff extract signoff/atten_core.toml atten_cells`` and
 ``signoff run signoff/atten_core.toml --only drc,lvs`` on the extracted layout.
@@ -1091,8 +1092,9 @@ below. The generator contacts every strip over the middle 20 % of its width.
 The device is then flattened into the stack cell, where the inner strips keep
 that contact, since the drain-source resistors need the inner node, and the d
 and s strips trade it for one 0.6 µm long near the upper and the lower edge
-(section 6.11). The d, mid and s strips are joined by three metal2
-bands, 0.26 µm wide, across the device at the heights of their own contacts.
+(section 6.11). The mid strips are joined by a metal2 band, 0.26 µm wide,
+across the middle of the device, and the d and s strips by the terminal plates
+of section 6.17.
 Each gate bus is contacted on the two fingers nearest its vertical only
 (section 6.14), and the four rppd resistors lie in two rows above the device. Every
 stack instance has the same orientation, which ``tests/test_layout.py`` checks
@@ -1384,6 +1386,169 @@ on the gate nodes' capacitance to vss (section 6.15), and that comes from the
 poly buses that a device of 14 to 62 fingers needs. Bringing the drawn cells
 to their schematic figures therefore needs the leaf sizes re-centred on the
 extracted core as well, which was not tried here.
+
+6.17 RF floorplan and line
+--------------------------
+
+The core was redrawn so that the resistance and the room for the coils, which
+the capacitance-only extraction cannot see, are set by construction and
+computed by the layout script. The cells are placed in line order with a coil
+footprint before each cell and after the last. Each footprint is the keep-out
+square of the kit's ``sg13g2::inductor2`` generator (2 µm wire, 2.1 µm space),
+drawn by the script in a scratch cell at the turns and inner diameter that give
+the coil's inductance by the current-sheet expression for an octagon. That
+expression gives 33.3 pH for the kit PCell's one-turn default and 214 pH for
+its two-turn default, against the kit's own estimates of 33.3 and 221.5 pH. The
+coils stay undrawn and lumped. The p coil lies above the p line and the n coil
+below the n line, with their ports halfway between the two lines that they
+join. The following table gives the footprints for the coil values of
+``spice/atten_core.spice``.
+
+====  ======  =====  ===================  ==============
+Coil  L (pH)  Turns  Inner diameter (µm)  Footprint (µm)
+====  ======  =====  ===================  ==============
+xl0   220     2      26.5                 98.7
+xl1   328     2      37.5                 109.7
+xl2   167     1      57.0                 121.0
+xl3   150     1      52.1                 116.1
+xl4   96      1      35.9                 99.9
+xl5   200     1      66.3                 130.3
+xl6   491     3      27.5                 107.9
+xl7   186     1      62.3                 126.3
+====  ======  =====  ===================  ==============
+
+The line runs on TopMetal1, 4 µm wide. In each half the input line runs above
+the row and the output line below it, so a series stack takes its input from
+above and its output from below, each over the whole width of the device. The
+ports (a0p to b6n) sit on the line at the series element, the bypass stack
+where there is one and the series resistor in the 0.5 dB cell. Every other pin
+reaches its line on metal3 with a via3, via4 and TopVia1 array under a 2 µm
+pad. A resistor with one pin on the output is tapped over the whole width of
+both heads.
+
+Every outer strip of a switch stack has a 0.64 µm metal1 strap with two by two
+via1 cuts over its edge contact. The d strips are joined by a metal2 band
+0.85 µm high over the upper part of the device and the s strips by one over
+the lower part, each with a metal3 band above it wherever no vertical of the
+stack crosses, via2 and via3 arrays along it, and a metal4 plate and a metal5
+vertical to the line. A series stack has these over the whole device, a shunt
+stack over its left half for d and its right half for s. The inner node's
+vertical of a shunt stack is 3 µm wide above the device, and every metal5
+vertical narrows to 2 µm where it passes under a line that is not its own.
+
+The p and n shunt arms of each cell meet at the n half's vss track, which lies
+between the two halves. Each p shunt stack reaches it on metal5 under its own
+source plate. A 4 µm TopMetal1 vss bus runs through the local vss nodes of all
+seven cells over the whole length of the core, with a vss label at each end.
+The control inputs keep their metal4 tracks and metal3 join at each cell's left
+margin, and every control vertical crosses the lines on metal3 at right angles.
+
+The core measures 1996.5 µm × 82.3 µm without the coil footprints above and
+below it, 164,231 µm² by the sign-off's figure, and Magic extracts 2,441 fF of
+wiring capacitance. It has no DRC error and matches its schematic
+(``signoff run signoff/atten_core.toml --only drc,lvs,pex``), and
+``tests/test_layout.py`` passes on it.
+
+6.18 Resistance of the drawn wiring
+-----------------------------------
+
+The script adds up every segment (sheet resistance times squares) and every
+cut (count by the squares rule of Magic's GDS output, and the kit's value a cut)
+at wcs, and writes ``build/layout/resistance.txt``. A band fed along its
+length from one end counts a third of its squares. The diffusion contacts of
+the stacks are counted in the terminal, and the contacts and via1 of a resistor
+head are counted as part of the resistor, whose model holds its end
+resistance. The following table gives the ranges over the core.
+
+===========================================================  ======  ==============
+Path (wcs)                                                   Budget  Drawn
+===========================================================  ======  ==============
+Through path of a cell side, port to series element to port  0.3 Ω   0.12 to 0.27 Ω
+Stack terminal to its line or vss track                      1 Ω     2.2 to 9.1 Ω
+Shunt arm to the local vss node                              \-      2.7 to 8.3 Ω
+===========================================================  ======  ==============
+
+Every through path meets its budget, and no stack terminal does.
+``tests/test_resistance.py`` holds the table to both budgets, and its terminal
+test fails as a listed miss. The 20-finger bypass of the 8 dB cell, for
+example, has 2.36 Ω on its input terminal: 1.0 Ω in its 22 diffusion contacts,
+0.45 Ω in 44 via1 cuts, about 0.2 Ω in each of the via2, via3 and via4 arrays,
+and 0.2 Ω spreading along its metal2 band. The 7-finger shunt stack of the
+1 dB cell has 8 contacts and 16 via1 cuts on each terminal, which alone give
+4 Ω. The contact count is set by the edge contacts of section 6.11, and more
+cut levels would need more of the plates that section 6.20 shows to be costly,
+so the budget is out of reach with stacks of this shape. The previous layout
+had about 41 Ω on the same bypass, by the count of the design review.
+
+6.19 Feed lines
+---------------
+
+A feed runs from each cell port along its line and across to the coil port,
+2.05 µm either side of the footprint's centre. The script prints each feed and
+writes ``build/layout/feed_lines.spice``, and the same lines are copied into
+``spice/atten_core.spice`` between the coils and the cell ports, whose nodes
+there are named ``a0p_cell`` and so on. Each is an estimate: a series
+inductance by the straight-bar formula for the whole length of 4 µm TopMetal1,
+the resistance at wcs, and the kit's typical area and fringe capacitance for
+the part that is not drawn, half at each end, since the drawn line is in the
+extraction. The feeds are 108 to 203 µm long, with 88 to 192 pH, 0.57 to
+1.07 Ω and 7.9 to 14.1 fF each, mostly from half the footprint's width. Every
+section therefore gains about as much inductance from its feeds as its coil
+holds, and the coil values must be reduced by their feeds.
+
+6.20 Core bench on the new layout
+---------------------------------
+
+The ``core`` bench was run at tt on the extracted (merged) netlist,
+``signoff sim signoff/atten_core.toml core --corner tt --samples 0``, on the
+previous layout, on this layout with the feed lines, and on a copy in which
+every feed was set to 1 µΩ, 1e-18 H and 1e-21 F. The following table gives the
+result.
+
+================================  ===============  ===============  ===============
+Figure (tt, extracted core)       Previous layout  New, no feeds    New, with feeds
+================================  ===============  ===============  ===============
+Reference loss (dB)               15.27            17.39            23.63
+RMS gain error (dB)               0.34             1.40             1.87
+RMS phase (deg)                   1.76             8.63             28.96
+Input return loss, min (dB)       12.60            11.57            5.43
+Output return loss, min (dB)      10.70            8.33             4.37
+================================  ===============  ===============  ===============
+
+None of the resistance of either layout is in these figures, so the previous
+layout's figures leave out the larger loss. The capacitance on the coil
+terminals rose from 10.4 to 22.9 fF to 20.2 to 38.1 fF. A 33-finger shunt stack
+extracted alone shows where: each terminal carries 11 fF to the substrate
+against 4.4 fF before, of which the metal3 bands give about 3.8 fF and the
+metal4 and metal5 plates 2.9 fF, from the fringe along the device's length.
+Input to output of the 8 dB bypass couples 3.9 fF, against about 1.1 fF before.
+The cells and coils must be re-centred on this extraction and the feeds before
+the core's rows can be met again.
+
+6.21 Failures met on the new layout
+-----------------------------------
+
+The following table lists each failure met while the new layout was drawn.
+
+====================  ========================================  =====================================
+Failure               Cause                                     Fix
+====================  ========================================  =====================================
+TV1.d at 286 places,  line tracks ended 0.5 µm past a pin's     tracks span every pin's full width
+V4.c1 at 2            centre, under a wide metal5 vertical
+TM1.b at 6 places     MIM top-plate tabs 1.2 µm under the line  line starts 2 µm above the row
+TM1.b at 12 places    the line dropped onto both sides of a     drops removed (last row)
+                      series stack, 0.9 µm apart
+M3.f at 4 places      wide head pins of a short resistor        cuts moved to the heads' outer edges
+                      0.46 µm apart
+11 Ω on every shunt   the substrate tie's pin overwrote the     landings kept apart by layer
+vss terminal          source's landing in the script
+5.7 fF from input     TopMetal1 drops onto the series stacks    drops removed, line 4 µm wide instead
+to output             faced each other across the device        of 3 µm for the TopVia1 count
+====================  ========================================  =====================================
+
+Keeping the metal4 and metal5 plates to the outer half of each band was also
+tried. It left the coupling from input to output at 4.0 fF and raised the
+terminals by about 1 Ω, so it was reverted.
 
 7. Crossed corners
 ==================
