@@ -1548,7 +1548,12 @@ to output             faced each other across the device        of 3 µm for the
 
 Keeping the metal4 and metal5 plates to the outer half of each band was also
 tried. It left the coupling from input to output at 4.0 fF and raised the
-terminals by about 1 Ω, so it was reverted.
+terminals by about 1 Ω, so it was reverted. A line 2 µm wide throughout takes
+2.8 fF from the 8 dB cell's input terminal (32.3 to 29.5 fF) but leaves one
+row of TopVia1 cuts, too few for the through budget of the small cells. A 2 µm
+line that widens to 4 µm at its pads took only 0.9 fF and broke TV1.d at 572
+places and TM1.b at 16, where the pads of the narrow metal3 pins left no
+enclosure, so the line stays 4 µm wide.
 
 7. Crossed corners
 ==================

@@ -488,7 +488,7 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
 }
 
 # ===========================================================================
-# Half cell: elements in one row, nets on metal4 tracks above
+# Half cell: elements in one row, input line above, output line below
 # ===========================================================================
 
 set half_ports [dict create]
