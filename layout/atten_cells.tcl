@@ -675,6 +675,11 @@ proc draw_half {cell} {
         }
     }
 
+    set bypass 0
+    foreach element $ranked {
+        if {[lindex $element 1] eq "swstack" && [stack_role [lindex $element 2]] eq "series"} { set bypass 1 }
+    }
+
     load $name
     set x 0.0
     set top 0.0
@@ -707,13 +712,14 @@ proc draw_half {cell} {
                     set pw [expr {min(1.0, $rw / 2.0 - 0.5)}]
                     set xa [expr {$x1 + 0.3 + $pw / 2.0}]
                     set xb [expr {$x2 - 0.3 - $pw / 2.0}]
-                    # An output pin leaves downward from the lower head, so both
-                    # heads can be tapped over their whole width.
+                    # An output pin leaves downward from the lower head. The series
+                    # resistor of a cell with no bypass is tapped over the whole
+                    # width of both heads, because it carries the line current.
                     if {[lindex $nets 0] eq "out"} { set nets [lreplace $nets 0 1 [lindex $nets 1] out] }
                     set inset 0.17
                     set pad 0.4
                     # wide metal3 needs 0.6 um across a short body, so the cuts move to the heads' outer edges
-                    if {[lindex $nets 1] eq "out"} {
+                    if {!$bypass && [lrange $nets 0 1] eq {in out}} {
                         set pw [expr {$rw - 0.8}]
                         set xa [expr {($x1 + $x2) / 2.0}]
                         set xb $xa

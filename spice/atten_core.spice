@@ -46,12 +46,12 @@ xfa1p   a1p    a1p_cell   vss  feed  r=0.6195  l=98.7p  c=9.83f
 xfb0n   b0n_cell   b0n    vss  feed  r=0.7191  l=118.6p  c=9.73f
 * a1n: 117.7 um, 100.6 um of it undrawn
 xfa1n   a1n    a1n_cell   vss  feed  r=0.6181  l=98.4p  c=9.80f
-* b1p: 154.3 um, 118.8 um of it undrawn
-xfb1p   b1p_cell   b1p    vss  feed  r=0.8099  l=137.3p  c=11.57f
+* b1p: 154.3 um, 118.7 um of it undrawn
+xfb1p   b1p_cell   b1p    vss  feed  r=0.8099  l=137.3p  c=11.56f
 * a2p: 128.7 um, 106.1 um of it undrawn
 xfa2p   a2p    a2p_cell   vss  feed  r=0.6755  l=109.9p  c=10.33f
-* b1n: 156.7 um, 121.3 um of it undrawn
-xfb1n   b1n_cell   b1n    vss  feed  r=0.8229  l=139.9p  c=11.81f
+* b1n: 156.7 um, 121.2 um of it undrawn
+xfb1n   b1n_cell   b1n    vss  feed  r=0.8229  l=139.9p  c=11.80f
 * a2n: 131.1 um, 108.5 um of it undrawn
 xfa2n   a2n    a2n_cell   vss  feed  r=0.6884  l=112.4p  c=10.57f
 * b2p: 150.2 um, 119.0 um of it undrawn
@@ -62,14 +62,14 @@ xfa3p   a3p    a3p_cell   vss  feed  r=0.6059  l=96.1p  c=9.76f
 xfb2n   b2n_cell   b2n    vss  feed  r=0.7712  l=129.3p  c=11.26f
 * a3n: 112.1 um, 96.9 um of it undrawn
 xfa3n   a3n    a3n_cell   vss  feed  r=0.5884  l=92.6p  c=9.44f
-* b3p: 166.0 um, 109.8 um of it undrawn
-xfb3p   b3p_cell   b3p    vss  feed  r=0.8717  l=150.2p  c=10.69f
-* a4p: 107.9 um, 81.3 um of it undrawn
-xfa4p   a4p    a4p_cell   vss  feed  r=0.5666  l=88.4p  c=7.92f
-* b3n: 167.0 um, 110.7 um of it undrawn
-xfb3n   b3n_cell   b3n    vss  feed  r=0.8765  l=151.2p  c=10.78f
-* a4n: 108.9 um, 82.2 um of it undrawn
-xfa4n   a4n    a4n_cell   vss  feed  r=0.5715  l=89.3p  c=8.01f
+* b3p: 166.0 um, 109.7 um of it undrawn
+xfb3p   b3p_cell   b3p    vss  feed  r=0.8717  l=150.2p  c=10.68f
+* a4p: 107.9 um, 81.2 um of it undrawn
+xfa4p   a4p    a4p_cell   vss  feed  r=0.5666  l=88.4p  c=7.91f
+* b3n: 167.0 um, 110.6 um of it undrawn
+xfb3n   b3n_cell   b3n    vss  feed  r=0.8765  l=151.2p  c=10.77f
+* a4n: 108.9 um, 82.1 um of it undrawn
+xfa4n   a4n    a4n_cell   vss  feed  r=0.5715  l=89.3p  c=8.00f
 * b4p: 202.9 um, 144.1 um of it undrawn
 xfb4p   b4p_cell   b4p    vss  feed  r=1.0654  l=191.6p  c=14.03f
 * a5p: 150.2 um, 118.0 um of it undrawn
