@@ -1423,8 +1423,8 @@ above and its output from below, each over the whole width of the device. The
 ports (a0p to b6n) sit on the line at the series element, the bypass stack
 where there is one and the series resistor in the 0.5 dB cell. Every other pin
 reaches its line on metal3 with a via3, via4 and TopVia1 array under a 2 µm
-pad. A resistor with one pin on the output is tapped over the whole width of
-both heads.
+pad. The series resistor of the 0.5 dB cell, which has no bypass and carries
+the line current, is tapped over the whole width of both heads.
 
 Every outer strip of a switch stack has a 0.64 µm metal1 strap with two by two
 via1 cuts over its edge contact. The d strips are joined by a metal2 band
@@ -1444,7 +1444,7 @@ The control inputs keep their metal4 tracks and metal3 join at each cell's left
 margin, and every control vertical crosses the lines on metal3 at right angles.
 
 The core measures 1996.5 µm × 82.3 µm without the coil footprints above and
-below it, 164,231 µm² by the sign-off's figure, and Magic extracts 2,441 fF of
+below it, 164,231 µm² by the sign-off's figure, and Magic extracts 2,399 fF of
 wiring capacitance. It has no DRC error and matches its schematic
 (``signoff run signoff/atten_core.toml --only drc,lvs,pex``), and
 ``tests/test_layout.py`` passes on it.
@@ -1508,22 +1508,25 @@ result.
 ================================  ===============  ===============  ===============
 Figure (tt, extracted core)       Previous layout  New, no feeds    New, with feeds
 ================================  ===============  ===============  ===============
-Reference loss (dB)               15.27            17.39            23.63
-RMS gain error (dB)               0.34             1.40             1.87
-RMS phase (deg)                   1.76             8.63             28.96
-Input return loss, min (dB)       12.60            11.57            5.43
-Output return loss, min (dB)      10.70            8.33             4.37
+Reference loss (dB)               15.27            17.28            23.14
+RMS gain error (dB)               0.34             1.37             1.72
+RMS phase (deg)                   1.76             8.50             29.27
+Input return loss, min (dB)       12.60            11.52            5.50
+Output return loss, min (dB)      10.70            8.45             4.43
 ================================  ===============  ===============  ===============
 
 None of the resistance of either layout is in these figures, so the previous
 layout's figures leave out the larger loss. The capacitance on the coil
-terminals rose from 10.4 to 22.9 fF to 20.2 to 38.1 fF. A 33-finger shunt stack
-extracted alone shows where: each terminal carries 11 fF to the substrate
-against 4.4 fF before, of which the metal3 bands give about 3.8 fF and the
-metal4 and metal5 plates 2.9 fF, from the fringe along the device's length.
-Input to output of the 8 dB bypass couples 3.9 fF, against about 1.1 fF before.
-The cells and coils must be re-centred on this extraction and the feeds before
-the core's rows can be met again.
+terminals rose from 10.4 to 22.9 fF to 20.2 to 34.5 fF. A 33-finger shunt stack
+extracted alone shows where: each terminal carries 10.7 to 11.5 fF to the
+substrate against 4.4 fF before, of which the wider metal1 straps and metal2
+bands give about 2.4 fF, the metal3 bands 1.4 fF and the metal4 and metal5
+plates 2.9 fF, from the fringe along the device's length. Input to output of
+the first 8 dB cell couples 3.9 fF in the flat extraction, against 0.29 fF
+before. The stack and the half cell extracted alone show only 0.44 fF between
+the bypass stack's terminals, and the rest was not traced. The cells and coils
+must be re-centred on this extraction and the feeds before the core's rows can
+be met again.
 
 6.21 Failures met on the new layout
 -----------------------------------
@@ -1546,7 +1549,11 @@ vss terminal          source's landing in the script
 to output             faced each other across the device        of 3 µm for the TopVia1 count
 ====================  ========================================  =====================================
 
-Keeping the metal4 and metal5 plates to the outer half of each band was also
+Tapping every resistor with a pin on the output over the whole width of its
+heads added 92 fF to the core (2,349 to 2,441 fF) and was kept only for the
+series resistor of the 0.5 dB cell, which the through budget needs (0.18 Ω
+against 8 Ω with 1 µm pins). Keeping the metal4 and metal5 plates to the outer
+half of each band was also
 tried. It left the coupling from input to output at 4.0 fF and raised the
 terminals by about 1 Ω, so it was reverted. A line 2 µm wide throughout takes
 2.8 fF from the 8 dB cell's input terminal (32.3 to 29.5 fF) but leaves one

@@ -67,7 +67,7 @@ The table below is written by `doc/results.py` from the `signoff run signoff/att
 
 The core row is met at every corner but stays open on `signoff/pending`, because its bench drives the controls through `swdrv`, `ronbias` and `da_bias`, which are not drawn, and the sign-off signs off a drawn block's row only when every block of its bench is drawn.
 
-The drawn core `atten_cells` (below, `doc/atten_cells.png`, written by `doc/plot_layout.py`) measures 164,231 µm² by the sign-off's figure, has no DRC error and matches its schematic. Its line runs on 4 µm TopMetal1 with each port at its series element, the p and n shunt arms of every cell meet at a local vss node on a TopMetal1 vss bus, and a footprint sized by the kit's inductor generator is left for each line coil, which stays a lumped model. The feed lines from the ports to the coils are estimated by `layout/atten_cells.tcl` and carried in `spice/atten_core.spice`, and the script writes the resistance of the drawn wiring at wcs to `build/layout/resistance.txt` (`doc/design_notes.rst`, sections 6.17 to 6.21). Magic extracts 1,464 gate fingers and 2,441 fF of wiring capacitance. The tables of section 2 were made on the previous layout. The chain signs off on a copy of that netlist in which `fenstep/fingers.py` merged the fingers of each device into 64 instances. On the first drawn core, `make compare-extraction` gave 0.63 dB less reference loss and 0.28 dB less RMS gain error on the merged netlist than on Magic's (core alone, tt), because the transistor model counts the gate-edge junction of every instance (`doc/design_notes.rst`, section 5.5).
+The drawn core `atten_cells` (below, `doc/atten_cells.png`, written by `doc/plot_layout.py`) measures 164,231 µm² by the sign-off's figure, has no DRC error and matches its schematic. Its line runs on 4 µm TopMetal1 with each port at its series element, the p and n shunt arms of every cell meet at a local vss node on a TopMetal1 vss bus, and a footprint sized by the kit's inductor generator is left for each line coil, which stays a lumped model. The feed lines from the ports to the coils are estimated by `layout/atten_cells.tcl` and carried in `spice/atten_core.spice`, and the script writes the resistance of the drawn wiring at wcs to `build/layout/resistance.txt` (`doc/design_notes.rst`, sections 6.17 to 6.21). Magic extracts 1,464 gate fingers and 2,399 fF of wiring capacitance. The tables of section 2 were made on the previous layout. The chain signs off on a copy of that netlist in which `fenstep/fingers.py` merged the fingers of each device into 64 instances. On the first drawn core, `make compare-extraction` gave 0.63 dB less reference loss and 0.28 dB less RMS gain error on the merged netlist than on Magic's (core alone, tt), because the transistor model counts the gate-edge junction of every instance (`doc/design_notes.rst`, section 5.5).
 
 ![Drawn attenuator core](doc/atten_cells.png)
 
@@ -91,7 +91,7 @@ The make targets are listed in the next table. `make check` is what CI runs thro
 | Target | What it does |
 |---|---|
 | `make` | Builds the leaf netlists and the extracted core, runs the eight main benches (the model among them) at the typical corner at once (`JOBS`, default one a core, into `build/signoff/typical`) and ends with a table of their figures against the limits |
-| `make layout` | Draws the attenuator core with `layout/atten_cells.tcl` in Magic into `build/layout/atten_cells.gds` |
+| `make layout` | Draws the attenuator core with `layout/atten_cells.tcl` in Magic into `build/layout/atten_cells.gds`, and writes beside it the wiring resistance at wcs (`resistance.txt`), the coil footprints (`footprints.txt`) and the estimated feed lines (`feed_lines.spice`) |
 | `make extracted` | Extracts the drawn core (`signoff extract`) and merges each device's gate fingers into `build/merged/atten_cells.spice`, the netlist that the chain benches simulate |
 | `make check` | Runs the tests, then `signoff run` on `signoff/fenstep.toml` and `signoff/atten_core.toml`, prints the run time of each bench against its budget, and prints `signoff/pending` |
 | `make mismatch` | `sparams` with 32 fixed-seed mismatch samples at slow_cold and tt, outside CI |
