@@ -47,14 +47,19 @@ build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py spice/at
 	$(PYTHON) layout/extblock.py $@
 
 # Magic's netlist keeps every gate finger apart, so the chain simulates a copy
-# with the fingers of each device merged. The configuration names that copy as
-# the extracted netlist, so the extraction that makes it runs without it.
+# with the fingers of each device merged and the drawn resistance of each
+# stack terminal, which a capacitance-only extraction leaves out, in series.
+# The configuration names that copy as the extracted netlist, so the
+# extraction that makes it runs without it.
 extracted: build/merged/atten_cells.spice
 
-build/merged/atten_cells.spice: build/layout/atten_cells.gds $(ATTEN:%=build/xschem/%.spice) spice/atten_cells.spice fenstep/fingers.py
+build/merged/fingers.spice: build/layout/atten_cells.gds $(ATTEN:%=build/xschem/%.spice) spice/atten_cells.spice fenstep/fingers.py
 	signoff extract signoff/atten_core.toml atten_cells -D core_netlist= > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	@mkdir -p build/merged
 	$(PYTHON) fenstep/fingers.py build/extracted/atten_cells.spice $@
+
+build/merged/atten_cells.spice: build/merged/fingers.spice fenstep/terminals.py
+	$(PYTHON) fenstep/terminals.py $< build/layout/resistance.txt spice/atten_cells.spice build/xschem $@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -99,9 +104,10 @@ crossed: netlists
 	  --samples 0 --out build/signoff/crossed | tee build/crossed.log
 
 # The core bench at tt on Magic's netlist as written (pre_layout=0), on the
-# same with pre_layout as merged, and on the merged copy. The last two must
-# agree; a missed row still leaves its states, which the script reads.
-build/extracted/atten_cells_apart.spice: build/merged/atten_cells.spice
+# same with pre_layout as merged, and on the merged copy before the terminal
+# resistors. The last two must agree; a missed row still leaves its states,
+# which the script reads.
+build/extracted/atten_cells_apart.spice: build/merged/fingers.spice
 	$(PYTHON) fenstep/fingers.py --apart build/extracted/atten_cells.spice $@
 
 compare-extraction: extracted build/extracted/atten_cells_apart.spice
@@ -111,7 +117,7 @@ compare-extraction: extracted build/extracted/atten_cells_apart.spice
 	signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
 	  -D core_netlist=build/extracted/atten_cells_apart.spice --out build/signoff/compare-apart > build/compare-apart.log 2>&1 & \
 	signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
-	  --out build/signoff/compare-merged > build/compare-merged.log 2>&1 & wait
+	  -D core_netlist=build/merged/fingers.spice --out build/signoff/compare-merged > build/compare-merged.log 2>&1 & wait
 	$(PYTHON) benches/compare_extraction.py magic=build/signoff/compare-magic/spec/core/tt \
 	  apart=build/signoff/compare-apart/spec/core/tt merged=build/signoff/compare-merged/spec/core/tt
 
