@@ -82,7 +82,8 @@ def drive_end(tags, end):
 
 
 def fixture(tag, position, coils):
-    """One atten_cells driven between the ports of one cell, every other port in 50 ohm."""
+    """One atten_fed (the cells with their feed lines) driven between the ports of one cell, every other
+    port in 50 ohm."""
     lines = [f"* {tag}"]
     lines += sources(tag)
     if coils:
@@ -109,12 +110,12 @@ def fixture(tag, position, coils):
             lines.append(f"r{tag}t{other}{end} {node} 0 50")
         controls.append(f"{tag}_hctl")
         controls_bar.append(f"{tag}_hctlb")
-    lines.append(f"xa{tag} " + " ".join(ports + controls + controls_bar) + " 0 atten_cells")
+    lines.append(f"xa{tag} " + " ".join(ports + controls + controls_bar) + " 0 atten_fed")
     return lines
 
 
 def deck(kinds, coils):
-    lines = ["fenstep cells: each cell in place in atten_cells",
+    lines = ["fenstep cells: each cell in place in atten_fed",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {CORE_NETLIST}",

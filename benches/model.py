@@ -93,10 +93,10 @@ def drive_lines(control_caps):
 
 
 def cells_line(ports):
-    """atten_cells on its 28 coil-terminal nodes, cell k driven by xdrvK."""
+    """atten_fed, the cells with their feed lines, on its 28 coil-terminal nodes, cell k driven by xdrvK."""
     return ("xcells " + " ".join(ports) + " "
             + " ".join(f"ctl{position}" for position in range(CELLS)) + " "
-            + " ".join(f"ctlb{position}" for position in range(CELLS)) + " 0 atten_cells")
+            + " ".join(f"ctlb{position}" for position in range(CELLS)) + " 0 atten_fed")
 
 
 def cell_nodes(position):
@@ -106,13 +106,14 @@ def cell_nodes(position):
 def blocks_deck(control_caps):
     """Each cell alone in place between 50 ohm ports, all in one state, and da between 50 ohm ports.
 
-    Ports 1 to 28 are the coil terminals of atten_cells, cell k on 4k+1 to 4k+4; ports 29 to 32 are da's.
+    Ports 1 to 28 are the coil terminals of atten_fed, cell k on 4k+1 to 4k+4; ports 29 to 32 are da's.
     Each port is a source behind 50 ohm. Driving port j with 2 V makes its incident wave 1 V, so column j of
     S is the port voltages less the incident wave. ngspice's sp analysis is not used, because its run time
     grows steeply past about nine ports."""
     lines = ["fenstep model: cells in place and the amplifier",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {cells_bench.CORE_NETLIST}",
              ""] + drive_lines(control_caps)
     lines += [""] + port_lines()
     nodes = port_nodes()

@@ -10,26 +10,10 @@ rf  mid  b    {r}
 cb  b    vss  {c/2}
 .ends feed
 
-.subckt atten_core inp inn outp outn ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6
-+ ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss
-
-* line coils, one a side
-xl0p  inp   a0p   coil  l=220p
-xl0n  inn   a0n   coil  l=220p
-xl1p  b0p   a1p   coil  l=328p
-xl1n  b0n   a1n   coil  l=328p
-xl2p  b1p   a2p   coil  l=167p
-xl2n  b1n   a2n   coil  l=167p
-xl3p  b2p   a3p   coil  l=150p
-xl3n  b2n   a3n   coil  l=150p
-xl4p  b3p   a4p   coil  l=96p
-xl4n  b3n   a4n   coil  l=96p
-xl5p  b4p   a5p   coil  l=200p
-xl5n  b4n   a5n   coil  l=200p
-xl6p  b5p   a6p   coil  l=491p
-xl6n  b5n   a6n   coil  l=491p
-xl7p  b6p   outp  coil  l=186p
-xl7n  b6n   outn  coil  l=186p
+* drawn cells with their feed lines, every coil terminal a port
+.subckt atten_fed a0p a0n b0p b0n a1p a1n b1p b1n a2p a2n b2p b2n a3p a3n b3p b3n
++ a4p a4n b4p b4n a5p a5n b5p b5n a6p a6n b6p b6n
++ ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss
 
 * feed lines, estimated from the drawn core by layout/atten_cells.tcl
 * (build/layout/feed_lines.spice): r at wcs, l of the whole length, c of
@@ -95,5 +79,33 @@ xfb6n   b6n_cell   b6n    vss  feed  r=0.7575  l=126.5p  c=10.44f
 xcells  a0p_cell a0n_cell b0p_cell b0n_cell a1p_cell a1n_cell b1p_cell b1n_cell a2p_cell a2n_cell b2p_cell b2n_cell a3p_cell a3n_cell b3p_cell b3n_cell
 + a4p_cell a4n_cell b4p_cell b4n_cell a5p_cell a5n_cell b5p_cell b5n_cell a6p_cell a6n_cell b6p_cell b6n_cell
 + ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss  atten_cells
+
+.ends atten_fed
+
+.subckt atten_core inp inn outp outn ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6
++ ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss
+
+* line coils, one a side
+xl0p  inp   a0p   coil  l=220p
+xl0n  inn   a0n   coil  l=220p
+xl1p  b0p   a1p   coil  l=328p
+xl1n  b0n   a1n   coil  l=328p
+xl2p  b1p   a2p   coil  l=167p
+xl2n  b1n   a2n   coil  l=167p
+xl3p  b2p   a3p   coil  l=150p
+xl3n  b2n   a3n   coil  l=150p
+xl4p  b3p   a4p   coil  l=96p
+xl4n  b3n   a4n   coil  l=96p
+xl5p  b4p   a5p   coil  l=200p
+xl5n  b4n   a5n   coil  l=200p
+xl6p  b5p   a6p   coil  l=491p
+xl6n  b5n   a6n   coil  l=491p
+xl7p  b6p   outp  coil  l=186p
+xl7n  b6n   outn  coil  l=186p
+
+* cells and feeds
+xfed  a0p a0n b0p b0n a1p a1n b1p b1n a2p a2n b2p b2n a3p a3n b3p b3n
++ a4p a4n b4p b4n a5p a5n b5p b5n a6p a6n b6p b6n
++ ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss  atten_fed
 
 .ends atten_core
