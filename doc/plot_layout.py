@@ -5,7 +5,8 @@
 
 The long core is cut into rows, read from the top left. The coil footprints
 of build/layout/footprints.txt are drawn as outlines, cut to a band above and
-below the cells, with the port names and a 100 um scale bar.
+below the cells, with the port names and a 100 um scale bar. A section
+with the line alone has its name only.
 """
 import sys
 from pathlib import Path
@@ -68,7 +69,8 @@ def annotate(layout, top, footprints, box):
     outline = top.shapes(layout.layer(*FOOTPRINT))
     names = top.shapes(layout.layer(*NAMES))
     for name, ph, side, centre, yp, yn in footprints:
-        for bottom in (yp, yn - side):
+        # a section with the line alone has no footprint
+        for bottom in (yp, yn - side) if side > 0 else ():
             square = db.DBox(centre - side / 2, bottom, centre + side / 2, bottom + side)
             for edge in (db.DBox(square.left, square.bottom, square.left + 0.6, square.top),
                          db.DBox(square.right - 0.6, square.bottom, square.right, square.top),

@@ -1065,8 +1065,119 @@ foreach ph [line_coils $corenet] {
     lappend shapes [list $ph $turns $diameter [coil_footprint $turns $diameter]]
 }
 
-# cells in line order, a coil footprint before each and after the last, the
-# local vss nodes of all cells on one height
+proc bar_ph {length width thick} {
+    if {$length <= 0.0} { return 0.0 }
+    set sum [expr {$width + $thick}]
+    return [expr {0.2 * $length * (log(2.0 * $length / $sum) + 0.5 + 0.2235 * $sum / $length)}]
+}
+
+# kit capacitance (typical) of undrawn 4 um TopMetal1, fF
+proc line_ff {length} {
+    global linewidth
+    return [expr {max(0.0, $length) * ($linewidth * 5.649 + 2.0 * 37.383) * 1e-3}]
+}
+
+# A gap with a coil holds its two feeds side by side at TopMetal1 spacing,
+# and a gap without one the jog of the line from output to input track.
+set feedpitch [expr {($linewidth + 1.64) / 2.0}]
+set gapcoil 13.0
+set gapline 8.0
+
+# Geometry of a cell with its vss node on the bus: width, top, bottom, and for
+# each line port the x from the left edge, the y and the drawn track's ends.
+proc cell_shape {name busy} {
+    global cell_info
+    lassign [dict get $cell_info $name] bb points
+    set oy [expr {$busy - [lindex [dict get $points vss] 1]}]
+    set shape [dict create width [expr {[lindex $bb 2] - [lindex $bb 0]}] \
+                   top [expr {[lindex $bb 3] + $oy}] bottom [expr {[lindex $bb 1] + $oy}]]
+    foreach key {inp inn outp outn} {
+        lassign [dict get $points $key] px py xa xb
+        set x0 [lindex $bb 0]
+        dict set shape $key [list [expr {$px - $x0}] [expr {$py + $oy}] [expr {$xa - $x0}] [expr {$xb - $x0}]]
+    }
+    return $shape
+}
+
+# absolute port point of a placed cell: x, y and its track's ends
+proc port_point {item key} {
+    lassign $item index b ox oy points
+    lassign [dict get $points $key] px py xa xb
+    return [list [expr {$px + $ox}] [expr {$py + $oy}] [expr {$xa + $ox}] [expr {$xb + $ox}]]
+}
+
+# One feed along its track and across to a coil port: name, length, undrawn
+# length, its share of the line's inductance
+proc feed_leg {port along drawn across} {
+    set length [expr {$along + $across}]
+    return [list $port $length [expr {max(0.0, $along - $drawn) + $across}]]
+}
+
+proc finish_feeds {legs lumped} {
+    global linewidth
+    set result {}
+    set total 0.0
+    foreach leg $legs { set total [expr {$total + [lindex $leg 1]}] }
+    foreach leg $legs {
+        lassign $leg port length bare
+        if {$lumped} {
+            set ph [expr {[bar_ph $total $linewidth 2.0] * $length / $total}]
+        } else {
+            set ph [bar_ph $length $linewidth 2.0]
+        }
+        lappend result [list $port $length $bare [wire_ohms metal6 $length $linewidth] $ph [line_ff $bare]]
+    }
+    return $result
+}
+
+# Feeds of a section whose coil sits above the p line and below the n line,
+# its ports feedpitch either side of xc, or of a section with the line alone
+# (left and right: port x, port y, drawn track end, or {} at the core's ends).
+proc section_feeds {k xc yp yn ports} {
+    global feedpitch
+    set legs {}
+    foreach side {p n} {
+        set yedge [expr {$side eq "p" ? $yp : $yn}]
+        lassign [dict get $ports $side] left right
+        if {$left ne ""} {
+            lassign $left px py xend
+            lappend legs [feed_leg b[expr {$k - 1}]$side [expr {$xc - $feedpitch - $px}] [expr {$xend - $px}] [expr {abs($yedge - $py)}]]
+        }
+        if {$right ne ""} {
+            lassign $right px py xend
+            lappend legs [feed_leg a$k$side [expr {$px - $xc - $feedpitch}] [expr {$px - $xend}] [expr {abs($yedge - $py)}]]
+        }
+    }
+    return [finish_feeds $legs 0]
+}
+
+proc line_feeds {k xm ports} {
+    set result {}
+    foreach side {p n} {
+        lassign [dict get $ports $side] left right
+        lassign $left lx ly lend
+        lassign $right rx ry rend
+        set jog [expr {abs($ry - $ly) / 2.0}]
+        set legs [list [feed_leg b[expr {$k - 1}]$side [expr {$xm - $lx}] [expr {$lend - $lx}] $jog] \
+                       [feed_leg a$k$side [expr {$rx - $xm}] [expr {$rx - $rend}] $jog]]
+        set result [concat $result [finish_feeds $legs 1]]
+    }
+    return $result
+}
+
+proc feed_sum {feeds side} {
+    set sum 0.0
+    foreach feed $feeds {
+        if {[string index [lindex $feed 0] end] eq $side} { set sum [expr {$sum + [lindex $feed 4]}] }
+    }
+    return $sum
+}
+
+# Cells in line order on the vss bus. Each coil footprint is centred on its
+# gap, above the p line and below the n line, as close as the cells under it
+# allow, with its ports facing down to the line. A section whose coil is
+# smaller than the feeds that its footprint forces gets no footprint, and its
+# cells close up to the line's own gap.
 load atten_cells
 set busy 0.0
 foreach cell [lsort -unique $line] {
@@ -1074,19 +1185,97 @@ foreach cell [lsort -unique $line] {
     lassign [dict get $cell_info $name] bb points
     set busy [expr {max($busy, [lindex [dict get $points vss] 1] - [lindex $bb 1])}]
 }
-set x [lindex $shapes 0 3]
+
 set placed {}
-set index 0
-foreach cell $line {
-    set name "core_[string range $cell 4 end]"
-    lassign [dict get $cell_info $name] bb points
-    set y [expr {$busy - ([lindex [dict get $points vss] 1] - [lindex $bb 1])}]
-    set b [use_cell $name x$index $x $y]
-    lappend placed [list $index $b [expr {[lindex $b 0] - [lindex $bb 0]}] [expr {[lindex $b 1] - [lindex $bb 1]}] $points]
-    set x [expr {[lindex $b 2] + [lindex $shapes [expr {$index + 1}] 3]}]
-    incr index
+set feedlines {}
+set footprints {}
+set sections {}
+set fpright -1e9
+set x [expr {$gapcoil / 2.0}]
+for {set k 0} {$k <= 7} {incr k} {
+    lassign [lindex $shapes $k] ph turns diameter side
+    set ports [dict create p {{} {}} n {{} {}}]
+    if {$k > 0} {
+        lassign [lindex $placed end] - b ox oy points
+        set xr [lindex $b 2]
+        set previous [cell_shape "core_[string range [lindex $line [expr {$k - 1}]] 4 end]" $busy]
+        foreach s {p n} {
+            lassign [port_point [lindex $placed end] out$s] px py xa xb
+            dict set ports $s [list [list $px $py $xb] {}]
+        }
+    } else {
+        set xr [expr {$x - $gapcoil}]
+        set previous ""
+    }
+    if {$k < 7} {
+        set name "core_[string range [lindex $line $k] 4 end]"
+        set next [cell_shape $name $busy]
+    } else {
+        set next ""
+    }
+
+    # gap with a coil, wide enough to clear the previous footprint
+    set gap [expr {max($gapcoil, 2.0 * ($fpright + $side / 2.0 - $xr))}]
+    if {$k == 0} { set gap $gapcoil }
+    set xc [expr {$xr + $gap / 2.0}]
+    set yp -1e9
+    set yn 1e9
+    foreach shape [list $previous $next] {
+        if {$shape eq ""} continue
+        set yp [expr {max($yp, [dict get $shape top])}]
+        set yn [expr {min($yn, [dict get $shape bottom])}]
+    }
+    set trial $ports
+    if {$next ne ""} {
+        foreach s {p n} {
+            lassign [dict get $next in$s] px py xa xb
+            dict set trial $s [list [lindex [dict get $ports $s] 0] [list [expr {$xr + $gap + $px}] $py [expr {$xr + $gap + $xa}]]]
+        }
+    }
+    set feeds [section_feeds $k $xc $yp $yn $trial]
+    set forced [expr {max([feed_sum $feeds p], [feed_sum $feeds n])}]
+    set drawn 1
+    if {$previous ne "" && $next ne "" && $ph < $forced} {
+        set drawn 0
+        set gap $gapline
+        set xc [expr {$xr + $gap / 2.0}]
+        foreach s {p n} {
+            lassign [dict get $next in$s] px py xa xb
+            dict set ports $s [list [lindex [dict get $ports $s] 0] [list [expr {$xr + $gap + $px}] $py [expr {$xr + $gap + $xa}]]]
+        }
+        set feeds [line_feeds $k $xc $ports]
+        set yp [lindex [dict get $ports p] 1 1]
+        set yn [lindex [dict get $ports n] 1 1]
+        lassign {0 0 0 0} turns diameter side
+    } else {
+        set fpright [expr {$xc + $side / 2.0}]
+    }
+    set feedlines [concat $feedlines $feeds]
+    lappend footprints [list xl$k $ph $turns $diameter $side $xc $yp $yn]
+    lappend sections [list xl$k $ph $drawn $feeds $forced]
+
+    if {$next ne ""} {
+        set x [expr {$xr + $gap}]
+        set cellbb [lindex [dict get $cell_info $name] 0]
+        set y [expr {$busy - ([lindex [dict get [lindex [dict get $cell_info $name] 1] vss] 1] - [lindex $cellbb 1])}]
+        set b [use_cell $name x$k $x $y]
+        lappend placed [list $k $b [expr {[lindex $b 0] - [lindex $cellbb 0]}] [expr {[lindex $b 1] - [lindex $cellbb 1]}] \
+                            [lindex [dict get $cell_info $name] 1]]
+    } else {
+        set xend $xc
+    }
 }
-set xend $x
+
+# every footprint must clear each cell under it
+foreach item $footprints {
+    lassign $item fname ph turns diameter side xc yp yn
+    if {$side == 0} continue
+    foreach cellitem $placed {
+        lassign [lindex $cellitem 1] x1 y1 x2 y2
+        if {$x2 <= $xc - $side / 2.0 || $x1 >= $xc + $side / 2.0} continue
+        if {$y2 > $yp + 1e-3 || $y1 < $yn - 1e-3} { error "footprint $fname overlaps cell [lindex $cellitem 0]" }
+    }
+}
 
 # vss bus on TopMetal1 through every cell's local node, ports at both ends
 rect metal6 0 [expr {$busy - $linewidth / 2.0}] $xend [expr {$busy + $linewidth / 2.0}]
@@ -1116,78 +1305,12 @@ label vss c metal6
 # ===========================================================================
 # Feed lines and resistance
 # ===========================================================================
-# Each coil's two ports face the line at the middle of its footprint, 2.05 um
-# either side of the centre, the p coil above the p line and the n coil below
-# the n line. A feed runs from the cell's port on the line along the line and
-# across to the coil port. Its inductance is the straight-bar value for the
-# whole length, and its capacitance only for the part that is not drawn,
-# since the drawn track is in the extraction. Both are estimates.
-
-proc bar_ph {length width thick} {
-    if {$length <= 0.0} { return 0.0 }
-    set sum [expr {$width + $thick}]
-    return [expr {0.2 * $length * (log(2.0 * $length / $sum) + 0.5 + 0.2235 * $sum / $length)}]
-}
-
-# Port heights: the coil's edge lies halfway between the two lines that it joins.
-proc port_point {item key} {
-    lassign $item index b ox oy points
-    lassign [dict get $points $key] px py xa xb
-    return [list [expr {$px + $ox}] [expr {$py + $oy}] [expr {$xa + $ox}] [expr {$xb + $ox}]]
-}
-
-set feeds {}
-set footprints {}
-for {set k 0} {$k < 8} {incr k} {
-    lassign [lindex $shapes $k] ph turns diameter side
-    if {$k == 0} {
-        set gap0 0.0
-    } else {
-        set gap0 [lindex [lindex $placed [expr {$k - 1}]] 1 2]
-    }
-    set xc [expr {$gap0 + $side / 2.0}]
-    set edges {}
-    foreach side_key {p n} {
-        set ys {}
-        if {$k > 0} {
-            set left [port_point [lindex $placed [expr {$k - 1}]] out$side_key]
-            lappend ys [lindex $left 1]
-        }
-        if {$k < 7} {
-            set right [port_point [lindex $placed $k] in$side_key]
-            lappend ys [lindex $right 1]
-        }
-        if {[llength $ys] == 1} {
-            set cell [lindex $placed [expr {$k == 0 ? 0 : 6}]]
-            set ys [list [lindex [port_point $cell in$side_key] 1] [lindex [port_point $cell out$side_key] 1]]
-        }
-        set yedge [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
-        lappend edges $yedge
-        if {$k > 0} {
-            lassign $left px py xa xb
-            lappend feeds [list b[expr {$k - 1}]$side_key $px $py $xb [expr {$xc - 2.05}] $yedge]
-        }
-        if {$k < 7} {
-            lassign $right px py xa xb
-            lappend feeds [list a$k$side_key $px $py $xa [expr {$xc + 2.05}] $yedge]
-        }
-    }
-    lappend footprints [list xl$k $ph $turns $diameter $side $xc {*}$edges]
-}
-
-# straight-bar inductance and kit capacitance (typical) of a TopMetal1 feed
-set feedlines {}
-foreach feed $feeds {
-    lassign $feed port px py xend lead yedge
-    set along [expr {abs($lead - $px)}]
-    set across [expr {abs($yedge - $py)}]
-    set length [expr {$along + $across}]
-    set bare [expr {$across + max(0.0, abs($lead - $px) - abs($xend - $px))}]
-    set ph [bar_ph $length $linewidth 2.0]
-    set ff [expr {$bare * ($linewidth * 5.649 + 2.0 * 37.383) * 1e-3}]
-    set ohms [wire_ohms metal6 $length $linewidth]
-    lappend feedlines [list $port $length $bare $ohms $ph $ff]
-}
+# A feed runs from the cell's port along its track and across to the coil
+# port, or to the middle of the gap where a section has no coil. Its
+# inductance is the straight-bar value for the whole length (for a section
+# with no coil, the share by length of the whole line's value), and its
+# capacitance only for the part that is not drawn, since the drawn track is in
+# the extraction. Both are estimates.
 
 set handle [open feed_lines.spice w]
 puts $handle "* feed lines from each cell port to its coil, estimated by layout/atten_cells.tcl"
@@ -1205,12 +1328,29 @@ foreach item $feedlines {
 }
 close $handle
 
+# coil against its feeds, each section and side
+foreach item $sections {
+    lassign $item fname ph drawn feeds forced
+    foreach side {p n} {
+        set values {}
+        foreach feed $feeds {
+            if {[string index [lindex $feed 0] end] eq $side} { lappend values [format "%s %.1f" [lindex $feed 0] [lindex $feed 4]] }
+        }
+        puts [format "section %s%s coil %.0f pH, %s: feeds %s, sum %.1f pH" $fname $side $ph \
+                  [expr {$drawn ? "footprint" : "line only"}] [join $values " + "] [feed_sum $feeds $side]]
+    }
+}
+
 set handle [open footprints.txt w]
-puts $handle "# coil footprints written by layout/atten_cells.tcl: name, pH, turns, inner diameter, side, centre x, port edge y of the p and n coils (um)"
+puts $handle "# coil footprints written by layout/atten_cells.tcl: name, pH, turns, inner diameter, side, centre x, bottom of the p footprint and top of the n footprint (um); side 0 for a section with the line alone, at its p and n input line heights"
 foreach item $footprints {
     lassign $item name ph turns diameter side xc yp yn
     puts $handle [format "%-4s %6.1f %d %7.2f %7.2f %8.2f %7.2f %7.2f" $name $ph $turns $diameter $side $xc $yp $yn]
-    puts [format "coil %s %.0f pH: %d turns, %.2f um inside, footprint %.1f um" $name $ph $turns $diameter $side]
+    if {$side > 0} {
+        puts [format "coil %s %.0f pH: %d turns, %.2f um inside, footprint %.1f um" $name $ph $turns $diameter $side]
+    } else {
+        puts [format "coil %s %.0f pH: no footprint" $name $ph]
+    }
 }
 close $handle
 

@@ -32,64 +32,65 @@ xl7p  b6p   outp  coil  l=186p
 xl7n  b6n   outn  coil  l=186p
 
 * feed lines, estimated from the drawn core by layout/atten_cells.tcl
-* (build/layout/feed_lines.spice): r at wcs, l of the whole length, c of
-* the undrawn part only, since the drawn track is in the extraction
-* a0p: 134.5 um, 102.2 um of it undrawn
-xfa0p   a0p    a0p_cell   vss  feed  r=0.7059  l=116.0p  c=9.95f
-* a0n: 134.5 um, 102.2 um of it undrawn
-xfa0n   a0n    a0n_cell   vss  feed  r=0.7059  l=116.0p  c=9.95f
-* b0p: 137.2 um, 100.2 um of it undrawn
-xfb0p   b0p_cell   b0p    vss  feed  r=0.7205  l=118.9p  c=9.75f
-* a1p: 118.0 um, 100.9 um of it undrawn
-xfa1p   a1p    a1p_cell   vss  feed  r=0.6195  l=98.7p  c=9.83f
-* b0n: 137.0 um, 99.9 um of it undrawn
-xfb0n   b0n_cell   b0n    vss  feed  r=0.7191  l=118.6p  c=9.73f
-* a1n: 117.7 um, 100.6 um of it undrawn
-xfa1n   a1n    a1n_cell   vss  feed  r=0.6181  l=98.4p  c=9.80f
-* b1p: 154.3 um, 118.7 um of it undrawn
-xfb1p   b1p_cell   b1p    vss  feed  r=0.8099  l=137.3p  c=11.56f
-* a2p: 128.7 um, 106.1 um of it undrawn
-xfa2p   a2p    a2p_cell   vss  feed  r=0.6755  l=109.9p  c=10.33f
-* b1n: 156.7 um, 121.2 um of it undrawn
-xfb1n   b1n_cell   b1n    vss  feed  r=0.8229  l=139.9p  c=11.80f
-* a2n: 131.1 um, 108.5 um of it undrawn
-xfa2n   a2n    a2n_cell   vss  feed  r=0.6884  l=112.4p  c=10.57f
-* b2p: 150.2 um, 119.0 um of it undrawn
-xfb2p   b2p_cell   b2p    vss  feed  r=0.7887  l=132.9p  c=11.59f
-* a3p: 115.4 um, 100.3 um of it undrawn
-xfa3p   a3p    a3p_cell   vss  feed  r=0.6059  l=96.1p  c=9.76f
-* b2n: 146.9 um, 115.7 um of it undrawn
-xfb2n   b2n_cell   b2n    vss  feed  r=0.7712  l=129.3p  c=11.26f
-* a3n: 112.1 um, 96.9 um of it undrawn
-xfa3n   a3n    a3n_cell   vss  feed  r=0.5884  l=92.6p  c=9.44f
-* b3p: 166.0 um, 109.7 um of it undrawn
-xfb3p   b3p_cell   b3p    vss  feed  r=0.8717  l=150.2p  c=10.68f
-* a4p: 107.9 um, 81.2 um of it undrawn
-xfa4p   a4p    a4p_cell   vss  feed  r=0.5666  l=88.4p  c=7.91f
-* b3n: 167.0 um, 110.6 um of it undrawn
-xfb3n   b3n_cell   b3n    vss  feed  r=0.8765  l=151.2p  c=10.77f
-* a4n: 108.9 um, 82.1 um of it undrawn
-xfa4n   a4n    a4n_cell   vss  feed  r=0.5715  l=89.3p  c=8.00f
-* b4p: 202.9 um, 144.1 um of it undrawn
-xfb4p   b4p_cell   b4p    vss  feed  r=1.0654  l=191.6p  c=14.03f
-* a5p: 150.2 um, 118.0 um of it undrawn
-xfa5p   a5p    a5p_cell   vss  feed  r=0.7887  l=132.9p  c=11.49f
-* b4n: 203.2 um, 144.3 um of it undrawn
-xfb4n   b4n_cell   b4n    vss  feed  r=1.0667  l=191.9p  c=14.05f
-* a5n: 150.5 um, 118.2 um of it undrawn
-xfa5n   a5n    a5n_cell   vss  feed  r=0.7900  l=133.1p  c=11.51f
-* b5p: 135.1 um, 98.0 um of it undrawn
-xfb5p   b5p_cell   b5p    vss  feed  r=0.7092  l=116.6p  c=9.54f
-* a6p: 139.1 um, 106.8 um of it undrawn
-xfa6p   a6p    a6p_cell   vss  feed  r=0.7301  l=120.9p  c=10.40f
-* b5n: 135.1 um, 98.0 um of it undrawn
-xfb5n   b5n_cell   b5n    vss  feed  r=0.7092  l=116.6p  c=9.54f
-* a6n: 139.1 um, 106.8 um of it undrawn
-xfa6n   a6n    a6n_cell   vss  feed  r=0.7301  l=120.9p  c=10.40f
-* b6p: 144.3 um, 107.2 um of it undrawn
-xfb6p   b6p_cell   b6p    vss  feed  r=0.7575  l=126.5p  c=10.44f
-* b6n: 144.3 um, 107.2 um of it undrawn
-xfb6n   b6n_cell   b6n    vss  feed  r=0.7575  l=126.5p  c=10.44f
+* (build/layout/feed_lines.spice): r at wcs, l of the whole length (a share
+* by length of the line where a section has no coil footprint), c of the
+* undrawn part only, since the drawn track is in the extraction
+* a0p: 101.3 um, 69.1 um of it undrawn
+xfa0p   a0p    a0p_cell   vss  feed  r=0.5320  l=81.7p  c=6.73f
+* a0n: 101.2 um, 69.0 um of it undrawn
+xfa0n   a0n    a0n_cell   vss  feed  r=0.5315  l=81.6p  c=6.72f
+* b0p: 114.7 um, 77.6 um of it undrawn
+xfb0p   b0p_cell   b0p    vss  feed  r=0.6022  l=95.3p  c=7.56f
+* a1p: 76.1 um, 59.0 um of it undrawn
+xfa1p   a1p    a1p_cell   vss  feed  r=0.3996  l=57.1p  c=5.75f
+* b0n: 81.0 um, 43.9 um of it undrawn
+xfb0n   b0n_cell   b0n    vss  feed  r=0.4253  l=61.8p  c=4.28f
+* a1n: 80.6 um, 63.5 um of it undrawn
+xfa1n   a1n    a1n_cell   vss  feed  r=0.4230  l=61.3p  c=6.18f
+* b1p: 99.8 um, 64.3 um of it undrawn
+xfb1p   b1p_cell   b1p    vss  feed  r=0.5242  l=91.2p  c=6.26f
+* a2p: 74.2 um, 51.6 um of it undrawn
+xfa2p   a2p    a2p_cell   vss  feed  r=0.3897  l=67.8p  c=5.03f
+* b1n: 102.3 um, 66.8 um of it undrawn
+xfb1n   b1n_cell   b1n    vss  feed  r=0.5371  l=94.0p  c=6.50f
+* a2n: 76.7 um, 54.1 um of it undrawn
+xfa2n   a2n    a2n_cell   vss  feed  r=0.4026  l=70.5p  c=5.27f
+* b2p: 98.2 um, 67.0 um of it undrawn
+xfb2p   b2p_cell   b2p    vss  feed  r=0.5158  l=88.3p  c=6.52f
+* a3p: 63.4 um, 48.3 um of it undrawn
+xfa3p   a3p    a3p_cell   vss  feed  r=0.3330  l=57.0p  c=4.70f
+* b2n: 94.9 um, 63.7 um of it undrawn
+xfb2n   b2n_cell   b2n    vss  feed  r=0.4982  l=84.5p  c=6.20f
+* a3n: 60.1 um, 44.9 um of it undrawn
+xfa3n   a3n    a3n_cell   vss  feed  r=0.3154  l=53.5p  c=4.37f
+* b3p: 122.2 um, 65.8 um of it undrawn
+xfb3p   b3p_cell   b3p    vss  feed  r=0.6413  l=113.2p  c=6.41f
+* a4p: 64.0 um, 37.3 um of it undrawn
+xfa4p   a4p    a4p_cell   vss  feed  r=0.3362  l=59.4p  c=3.63f
+* b3n: 123.1 um, 66.7 um of it undrawn
+xfb3n   b3n_cell   b3n    vss  feed  r=0.6461  l=114.3p  c=6.50f
+* a4n: 65.0 um, 38.2 um of it undrawn
+xfa4n   a4n    a4n_cell   vss  feed  r=0.3411  l=60.4p  c=3.72f
+* b4p: 143.9 um, 85.0 um of it undrawn
+xfb4p   b4p_cell   b4p    vss  feed  r=0.7553  l=140.0p  c=8.27f
+* a5p: 91.2 um, 58.9 um of it undrawn
+xfa5p   a5p    a5p_cell   vss  feed  r=0.4786  l=88.7p  c=5.74f
+* b4n: 144.1 um, 85.2 um of it undrawn
+xfb4n   b4n_cell   b4n    vss  feed  r=0.7566  l=140.3p  c=8.30f
+* a5n: 91.4 um, 59.2 um of it undrawn
+xfa5n   a5n    a5n_cell   vss  feed  r=0.4799  l=89.0p  c=5.76f
+* b5p: 114.1 um, 77.1 um of it undrawn
+xfb5p   b5p_cell   b5p    vss  feed  r=0.5993  l=94.8p  c=7.50f
+* a6p: 101.3 um, 69.1 um of it undrawn
+xfa6p   a6p    a6p_cell   vss  feed  r=0.5320  l=81.7p  c=6.73f
+* b5n: 80.4 um, 43.4 um of it undrawn
+xfb5n   b5n_cell   b5n    vss  feed  r=0.4224  l=61.2p  c=4.22f
+* a6n: 101.2 um, 69.0 um of it undrawn
+xfa6n   a6n    a6n_cell   vss  feed  r=0.5315  l=81.6p  c=6.72f
+* b6p: 114.2 um, 77.1 um of it undrawn
+xfb6p   b6p_cell   b6p    vss  feed  r=0.5993  l=94.8p  c=7.50f
+* b6n: 80.5 um, 43.4 um of it undrawn
+xfb6n   b6n_cell   b6n    vss  feed  r=0.4224  l=61.2p  c=4.22f
 
 * drawn cells, every coil terminal a port
 xcells  a0p_cell a0n_cell b0p_cell b0n_cell a1p_cell a1n_cell b1p_cell b1n_cell a2p_cell a2n_cell b2p_cell b2n_cell a3p_cell a3n_cell b3p_cell b3n_cell
