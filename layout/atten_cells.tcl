@@ -278,6 +278,17 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
     set band(d) [expr {($inner - 0.05 + $h + 0.05) / 2.0}]
     set contact(d) [expr {$edge - $length / 2.0}]
     set contact(s) [expr {-$contact(d)}]
+    # A series stack carries the line current, so its d and s strips are
+    # contacted from their edge to the other band's edge. The shunt stacks
+    # keep the edge contacts, because the column adds more to the line's
+    # capacitance than it takes from their resistance.
+    set column [expr {$role eq "series"}]
+    set strap 0.32
+    if {$column} {
+        set contact(d) [expr {($edge - $inner + 0.05) / 2.0}]
+        set contact(s) [expr {-$contact(d)}]
+        set length [expr {$edge + $inner - 0.05}]
+    }
     array set via1count {d 0 s 0}
     array set strips {d 0 s 0}
 
@@ -294,13 +305,18 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
             set ya [expr {$contact($net) - $length / 2.0}]
             set yb [expr {$contact($net) + $length / 2.0}]
             rect ndiffc [expr {$xk - 0.08}] $ya [expr {$xk + 0.08}] $yb
+            # metal1 endcap at the column's inner end
+            if {$column} {
+                set yend [expr {$net eq "d" ? $ya : $yb}]
+                rect metal1 [expr {$xk - 0.08}] [expr {$yend - 0.07}] [expr {$xk + 0.08}] [expr {$yend + 0.07}]
+            }
             set sign [expr {$net eq "d" ? 1 : -1}]
             set y1 [expr {$sign * $inner}]
             set y2 [expr {$sign * ($h + 0.05)}]
-            rect metal1 [expr {$xk - 0.32}] [expr {min($y1, $y2)}] [expr {$xk + 0.32}] [expr {max($y1, $y2)}]
+            rect metal1 [expr {$xk - $strap}] [expr {min($y1, $y2)}] [expr {$xk + $strap}] [expr {max($y1, $y2)}]
             set y1 [expr {$sign * ($inner + 0.05)}]
             set y2 [expr {$sign * $h}]
-            incr via1count($net) [cuts via1 [expr {$xk - 0.31}] [expr {min($y1, $y2)}] [expr {$xk + 0.31}] [expr {max($y1, $y2)}]]
+            incr via1count($net) [cuts via1 [expr {$xk - $strap + 0.01}] [expr {min($y1, $y2)}] [expr {$xk + $strap - 0.01}] [expr {max($y1, $y2)}]]
             incr strips($net)
         } else {
             cut via1 $xk $band($net) 0.2 0.2
@@ -396,7 +412,10 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
         set plate(s) [list 0.3 [expr {$span + 0.3}]]
     }
     foreach net {d s} {
-        set contacts [expr {$strips($net) * [cut_count ndiffc 0.16 $length]}]
+        set percolumn [cut_count ndiffc 0.16 $length]
+        set contacts [expr {$strips($net) * $percolumn}]
+        # contacts outside the strap reach it along the 0.16 um column
+        set spread [expr {$column ? [wire_ohms metal1 [expr {($inner + $inner - 0.05) / 2.0}] 0.16] / $strips($net) : 0.0}]
         set y1 [expr {$band($net) - $wide / 2.0}]
         set y2 [expr {$band($net) + $wide / 2.0}]
         set segments [list [list [expr {-$span - 0.3}] [expr {$span + 0.3}]]]
@@ -445,7 +464,7 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
         # squares. With half plates the far half is fed that way, with whole
         # plates only the spread between via2 rows remains.
         set lateral [expr {$role eq "series" ? $span / 6.0 : $span / 3.0}]
-        set ohms [expr {[cut_ohms ndiffc $contacts] + [cut_ohms via1 $via1count($net)]
+        set ohms [expr {[cut_ohms ndiffc $contacts] + $spread + [cut_ohms via1 $via1count($net)]
                         + [wire_ohms metal2 $lateral $wide]
                         + [cut_ohms via2 $n2] + [cut_ohms via3 $n3] + [cut_ohms via4 $n4]
                         + [wire_ohms metal5 $rise $riser]}]
