@@ -1356,7 +1356,8 @@ foreach item $sections {
             if {[string index [lindex $feed 0] end] eq $side} { lappend values [format "%s %.1f" [lindex $feed 0] [lindex $feed 4]] }
         }
         puts [format "section %s%s coil %.0f pH, %s: feeds %s, sum %.1f pH" $fname $side $ph \
-                  [expr {$drawn ? "footprint" : "line only"}] [join $values " + "] [feed_sum $feeds $side]]
+                  [expr {$drawn ? "footprint" : [format "line only (a footprint forces %.1f pH)" $forced]}] \
+                  [join $values " + "] [feed_sum $feeds $side]]
     }
 }
 
