@@ -1608,6 +1608,118 @@ line that widens to 4 µm at its pads took only 0.9 fF and broke TV1.d at 572
 places and TM1.b at 16, where the pads of the narrow metal3 pins left no
 enclosure, so the line stays 4 µm wide.
 
+6.22 Coil footprints over the line
+----------------------------------
+
+In the first floorplan each footprint filled the gap between its two cells,
+so every feed ran half a footprint along the line to the coil ports at the
+footprint's centre. Each footprint now lies above the p line and below the n
+line, centred on its gap and as close to the line as the cells under it allow
+(its keep-out edge on the higher cell's top edge, or the lower cell's bottom
+edge for the n coil), with its ports facing down to the line. A gap with a
+coil is 13 µm wide, so that its two 4 µm feeds run side by side at the
+TopMetal1 spacing of 1.64 µm, and it is widened only where two footprints
+would overlap. The feed runs from the port along its drawn track and straight
+up or down through the gap to the coil port, 2.82 µm either side of the gap's
+centre.
+
+Where the coil in ``spice/atten_core.spice`` is smaller than the feeds that
+its footprint forces on one side, the section gets no footprint, and its cells
+close up to an 8 µm gap, which holds the 4 µm jog from the output track to the
+next input track. The TopMetal1 line between the two ports then carries the
+section. It is not drawn, because it would join two ports of the schematic,
+and it enters the netlist as the two feeds, each with its share by length of
+the whole line's inductance. The coil instances keep their values, so these
+sections hold coil and line in series until the coils are re-centred. The
+script prints each section as in the next table (``make layout``).
+
+=======  ======  =========  ==================  ================  ==================
+Coil     L (pH)  Footprint  Forced by one (pH)  Feeds, p (pH)     Feeds, n (pH)
+=======  ======  =========  ==================  ================  ==================
+xl0      220     yes        \-                  81.7              81.6
+xl1      328     yes        \-                  95.3 + 57.1       61.8 + 61.3
+xl2      167     no         174.8               91.2 + 67.8       94.0 + 70.5
+xl3      150     no         157.3               88.3 + 57.0       84.5 + 53.5
+xl4      96      no         183.0               113.2 + 59.4      114.3 + 60.4
+xl5      200     no         238.2               140.0 + 88.7      140.3 + 89.0
+xl6      491     yes        \-                  94.8 + 81.7       61.2 + 81.6
+xl7      186     yes        \-                  94.8              61.2
+=======  ======  =========  ==================  ================  ==================
+
+The feeds are 60 to 144 µm long, with 54 to 140 pH, 0.32 to 0.76 Ω and 3.6 to
+8.3 fF each, against 108 to 203 µm and 88 to 192 pH before, and each section
+now carries 123 to 229 pH of feed instead of about 240 pH. Most of what is
+left lies inside the cells, between a port at the series element and the cell
+edge, so the 8 dB cell's output feeds (b4p, b5p) are the longest. The n feeds
+are shorter than the p feeds wherever the n coil lies closer to its line. The
+core measures 1157.7 µm × 82.3 µm, 95,230 µm² by the sign-off's figure
+(164,231 µm² before). ``tests/test_feeds.py`` fails when the feed lines in
+``spice/atten_core.spice`` differ from ``build/layout/feed_lines.spice`` or
+when that file is missing.
+
+6.23 Contact columns in the series stacks
+-----------------------------------------
+
+Each d and s strip of a series stack is now contacted from its outer edge to
+the inner edge of the other terminal's band, instead of over 0.6 µm at the
+edge, so a 2.55 µm finger has five contacts a strip instead of two. The
+contacts outside the metal1 strap reach it along the 0.16 µm column, which
+the script counts at half the column's length. The column's inner end has its
+own metal1 endcap, since the first try broke M1.c1 at 72 places. Each change
+was measured on one stack cell extracted alone in Magic (``extract all``,
+``ext2spice cthresh 0``), with the resistance from the script at wcs. The
+next table gives the d terminal, its total capacitance and its coupling to s.
+
+===========================  ===========================  =======  ===========  ==========
+Stack                        Layout                       d (Ω)    d total (fF)  d to s (fF)
+===========================  ===========================  =======  ===========  ==========
+8 dB bypass, 51 µm/20        edge contacts                2.30     13.3          3.81
+8 dB bypass, 51 µm/20        columns                      1.74     15.3          4.40
+8 dB bypass, 51 µm/20        columns, 1.24 µm straps      1.59     16.3          4.38
+2 dB series, 25.5 µm/10      edge contacts                3.96     7.7           1.98
+2 dB series, 25.5 µm/10      columns                      2.92     8.8           2.28
+8 dB shunt, 81.4 µm/33       edge contacts                2.41     16.9          4.05
+8 dB shunt, 81.4 µm/33       columns                      2.05     20.0          4.80
+8 dB shunt, 81.4 µm/33       columns, 1.24 µm straps      1.95     21.8          4.98
+1 dB shunt, 18.3 µm/7        edge contacts                7.29     5.1           1.16
+1 dB shunt, 18.3 µm/7        columns                      5.74     5.8           1.32
+1 dB shunt, 18.3 µm/7        columns, 1.24 µm straps      5.33     6.3           1.36
+===========================  ===========================  =======  ===========  ==========
+
+Most of the added capacitance is to the inner node, which the channel shorts
+in the on state, and the d terminal's capacitance to vss grows by under
+0.05 fF. The columns are kept on the series stacks, which carry the line
+current. They were not taken for the shunt stacks, whose terminals are in
+series with the arm's resistor and its own on-resistance, while a 33-finger
+stack gains 3.1 fF on each terminal, 0.75 fF of it across the stack. The wider
+straps, which give three columns of via1 cuts instead of two, were not taken
+either (0.15 Ω for 1.1 fF). The series stack terminals now read 1.65 to
+3.35 Ω at wcs (2.17 to 4.59 Ω before), and the wiring capacitance of the core
+rose from 2,399 fF to 2,434 fF. Every through path still meets 0.3 Ω (0.12 to
+0.27 Ω). The 1 Ω terminal budget is out of reach for every stack, worst the
+1 dB cell's 7-finger shunt stack at 9.06 Ω (8 contacts and 16 via1, via3 and
+via4 cuts on each half plate), so the terminal test of
+``tests/test_resistance.py`` is a strict xfail with that figure.
+
+6.24 Coupling across the 8 dB cell
+----------------------------------
+
+The 3.9 fF from input to output of the first 8 dB cell comes from its bypass
+stack. Extracted alone, the stack as drawn in section 6.17 couples 3.81 fF
+from d to s, not the 0.44 fF given in section 6.20, and the flat core adds
+only about 0.1 fF to it (4.49 fF in the flat extraction now, with 4.40 fF in
+the stack). The d and s terminal plates on metal3, metal4 and metal5 face each
+other across the 0.9 µm between the bands over the whole 20 µm of the device.
+With metal5 erased from the stack the coupling fell to 2.54 fF, with metal4
+and metal5 erased to 1.36 fF, and with metal3 to metal5 erased to 0.49 fF.
+Erasing the inner half of every metal5 plate, which doubles their spacing,
+took only 0.2 fF, and the inner halves of metal4 and metal5 together 0.6 fF,
+because the other layers still face each other. Moving all three plates apart
+halves the via2 to via4 rows, which costs about 0.6 Ω on each bypass terminal
+(section 6.21 found the same with half plates), so it was not done. The line
+crossing, the control wires and the vss bus do not add to it.
+
+
 7. Crossed corners
 ==================
 
