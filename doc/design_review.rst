@@ -364,9 +364,12 @@ findings are listed in the next table. Section 6 gives the state of each fix.
        the feed lines of a real coil were in no netlist.
      - serious
      - A footprint for each coil pair, sized from the kit's inductor
-       generator, between its cells, and the feed lines as estimated wires in
-       ``spice/atten_core.spice``.
-     - ``sparams`` and ``core`` with the feed lines at every corner.
+       generator, centred on the gap between its cells above and below the
+       line, and the feed lines as estimated wires in
+       ``spice/atten_core.spice``. A section whose coil is smaller than the
+       feeds that a footprint forces has none, and the line carries it.
+     - ``sparams`` and ``core`` with the feed lines at every corner, and
+       ``tests/test_feeds.py`` (netlist against the drawn feeds).
    * - R20
      - Alone in their own sections the cells showed \|Γ\| up to 0.38 and the
        2, 1 and 0.5 dB cells weights of 2.70, 1.55 and 0.90 dB at fast_cold.
