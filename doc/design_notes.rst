@@ -1720,6 +1720,33 @@ halves the via2 to via4 rows, which costs about 0.6 Ω on each bypass terminal
 crossing, the control wires and the vss bus do not add to it.
 
 
+6.25 Core bench on the second layout
+------------------------------------
+
+The ``core`` bench was run at tt on the merged extraction of this layout with
+its feed lines, ``signoff sim signoff/atten_core.toml core --corner tt
+--samples 0``. The line coils keep the values of section 2.15, so the sections
+of xl2 to xl5 hold their coil and the line in series. The merged netlist now
+carries the outer gate fringe that ``fenstep/fingers.py`` adds back
+(1,396 fF over the core, section 5.7), which the figures of section 6.20 did
+not. The following table gives the result.
+
+================================  ======================  ======================
+Figure (tt, extracted core)       First layout, feeds     This layout, feeds
+================================  ======================  ======================
+Gate fringe in the netlist        no                      yes
+Reference loss (dB)               23.14                   20.85
+RMS gain error (dB)               1.72                    1.41
+RMS phase (deg)                   29.27                   27.03
+Input return loss, min (dB)       5.50                    7.05
+Output return loss, min (dB)      4.43                    5.59
+================================  ======================  ======================
+
+Every row still misses, and the coils must be re-centred with the feeds in
+place before the core's rows can be met. The resistance of the drawn wiring is
+still outside the extraction and these figures.
+
+
 7. Crossed corners
 ==================
 
