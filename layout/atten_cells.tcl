@@ -284,6 +284,10 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
     # capacitance than it takes from their resistance.
     set column [expr {$role eq "series"}]
     set strap 0.32
+    # The d and s plates of a series stack face each other along the whole
+    # device on metal3 to metal5, so they are pulled 0.45 um apart, past the
+    # band's outer edge, which leaves one row of via2 cuts.
+    set pull [expr {$role eq "series" ? 0.45 : 0.0}]
     if {$column} {
         set contact(d) [expr {($edge - $inner + 0.05) / 2.0}]
         set contact(s) [expr {-$contact(d)}]
@@ -418,8 +422,15 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
         set spread [expr {$column ? [wire_ohms metal1 [expr {($inner + $inner - 0.05) / 2.0}] 0.16] / $strips($net) : 0.0}]
         set y1 [expr {$band($net) - $wide / 2.0}]
         set y2 [expr {$band($net) + $wide / 2.0}]
+        set shift [expr {$role eq "series" ? ($net eq "d" ? $pull : -$pull) : 0.0}]
+        set q1 [expr {$y1 + $shift}]
+        set q2 [expr {$y2 + $shift}]
+        set v1 [expr {max($y1, $q1)}]
+        set v2 [expr {min($y2, $q2)}]
+        set crossings $crossing($net)
+        if {$role eq "series" && $pull > 0} { lappend crossings [expr {$net eq "d" ? $x(g1) : $x(g2)}] }
         set segments [list [list [expr {-$span - 0.3}] [expr {$span + 0.3}]]]
-        foreach xc $crossing($net) {
+        foreach xc [lsort -unique -real $crossings] {
             set kept {}
             foreach seg $segments {
                 lassign $seg a b
@@ -434,20 +445,20 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
         set n3 0
         foreach seg $segments {
             lassign $seg a b
-            rect metal3 $a $y1 $b $y2
-            incr n2 [cuts via2 [expr {$a + 0.06}] [expr {$y1 + 0.06}] [expr {$b - 0.06}] [expr {$y2 - 0.06}]]
+            rect metal3 $a $q1 $b $q2
+            incr n2 [cuts via2 [expr {$a + 0.06}] [expr {$v1 + 0.06}] [expr {$b - 0.06}] [expr {$v2 - 0.06}]]
             set a [expr {max($a, $pa)}]
             set b [expr {min($b, $pb)}]
             if {$b - $a >= 0.5} {
-                incr n3 [cuts via3 [expr {$a + 0.06}] [expr {$y1 + 0.06}] [expr {$b - 0.06}] [expr {$y2 - 0.06}]]
+                incr n3 [cuts via3 [expr {$a + 0.06}] [expr {$q1 + 0.06}] [expr {$b - 0.06}] [expr {$q2 - 0.06}]]
             }
         }
-        rect metal4 $pa $y1 $pb $y2
-        set n4 [cuts via4 [expr {$pa + 0.06}] [expr {$y1 + 0.06}] [expr {$pb - 0.06}] [expr {$y2 - 0.06}]]
+        rect metal4 $pa $q1 $pb $q2
+        set n4 [cuts via4 [expr {$pa + 0.06}] [expr {$q1 + 0.06}] [expr {$pb - 0.06}] [expr {$q2 - 0.06}]]
         set width [expr {$pb - $pa}]
         set riser $width
         if {$role eq "series" && $net eq "s"} {
-            rect metal5 $pa $ybottom $pb $y2
+            rect metal5 $pa $ybottom $pb $q2
             lassign [list $ybottom [expr {$y1 - $ybottom}]] ypin rise
         } elseif {$role eq "shunt" && $net eq "d"} {
             set xm [expr {($pa + $pb) / 2.0}]
@@ -456,7 +467,7 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
             lassign [list $ytop [expr {$ytop - $y2}]] ypin rise
             set riser 3.0
         } else {
-            rect metal5 $pa $y1 $pb $ytop
+            rect metal5 $pa $q1 $pb $ytop
             lassign [list $ytop [expr {$ytop - $y2}]] ypin rise
         }
 
