@@ -1665,60 +1665,71 @@ the inner edge of the other terminal's band, instead of over 0.6 µm at the
 edge, so a 2.55 µm finger has five contacts a strip instead of two. The
 contacts outside the metal1 strap reach it along the 0.16 µm column, which
 the script counts at half the column's length. The column's inner end has its
-own metal1 endcap, since the first try broke M1.c1 at 72 places. Each change
-was measured on one stack cell extracted alone in Magic (``extract all``,
-``ext2spice cthresh 0``), with the resistance from the script at wcs. The
-next table gives the d terminal, its total capacitance and its coupling to s.
+own metal1 endcap, since the first try broke M1.c1 at 72 places. The metal3,
+metal4 and metal5 plates of a series stack are also pulled 0.45 µm away from
+the other terminal (section 6.24). Each change was measured on one stack cell
+extracted alone in Magic (``extract all``, ``ext2spice cthresh 0``), with the
+resistance from the script at wcs. The next table gives the d terminal, its
+total capacitance and its coupling to s.
 
-===========================  ===========================  =======  ===========  ==========
-Stack                        Layout                       d (Ω)    d total (fF)  d to s (fF)
-===========================  ===========================  =======  ===========  ==========
-8 dB bypass, 51 µm/20        edge contacts                2.30     13.3          3.81
-8 dB bypass, 51 µm/20        columns                      1.74     15.3          4.40
-8 dB bypass, 51 µm/20        columns, 1.24 µm straps      1.59     16.3          4.38
-2 dB series, 25.5 µm/10      edge contacts                3.96     7.7           1.98
-2 dB series, 25.5 µm/10      columns                      2.92     8.8           2.28
-8 dB shunt, 81.4 µm/33       edge contacts                2.41     16.9          4.05
-8 dB shunt, 81.4 µm/33       columns                      2.05     20.0          4.80
-8 dB shunt, 81.4 µm/33       columns, 1.24 µm straps      1.95     21.8          4.98
-1 dB shunt, 18.3 µm/7        edge contacts                7.29     5.1           1.16
-1 dB shunt, 18.3 µm/7        columns                      5.74     5.8           1.32
-1 dB shunt, 18.3 µm/7        columns, 1.24 µm straps      5.33     6.3           1.36
-===========================  ===========================  =======  ===========  ==========
+===========================  ============================  =======  ============  ===========
+Stack                        Layout                        d (Ω)    d total (fF)  d to s (fF)
+===========================  ============================  =======  ============  ===========
+8 dB bypass, 51 µm/20        edge contacts                 2.30     13.3          3.81
+8 dB bypass, 51 µm/20        columns                       1.74     15.3          4.40
+8 dB bypass, 51 µm/20        columns, 1.24 µm straps       1.59     16.3          4.38
+8 dB bypass, 51 µm/20        columns, plates pulled apart  1.99     13.9          3.13
+2 dB series, 25.5 µm/10      edge contacts                 3.96     7.7           1.98
+2 dB series, 25.5 µm/10      columns                       2.92     8.8           2.28
+2 dB series, 25.5 µm/10      columns, plates pulled apart  3.40     8.0           1.62
+8 dB shunt, 81.4 µm/33       edge contacts                 2.41     16.9          4.05
+8 dB shunt, 81.4 µm/33       columns                       2.05     20.0          4.80
+8 dB shunt, 81.4 µm/33       columns, 1.24 µm straps       1.95     21.8          4.98
+1 dB shunt, 18.3 µm/7        edge contacts                 7.29     5.1           1.16
+1 dB shunt, 18.3 µm/7        columns                       5.74     5.8           1.32
+1 dB shunt, 18.3 µm/7        columns, 1.24 µm straps       5.33     6.3           1.36
+===========================  ============================  =======  ============  ===========
 
-Most of the added capacitance is to the inner node, which the channel shorts
-in the on state, and the d terminal's capacitance to vss grows by under
-0.05 fF. The columns are kept on the series stacks, which carry the line
-current. They were not taken for the shunt stacks, whose terminals are in
+Most of the capacitance that the columns add is to the inner node, which the
+channel shorts in the on state, and the d terminal's capacitance to vss grows
+by under 0.05 fF. The columns are kept on the series stacks, which carry the
+line current. They were not taken for the shunt stacks, whose terminals are in
 series with the arm's resistor and its own on-resistance, while a 33-finger
 stack gains 3.1 fF on each terminal, 0.75 fF of it across the stack. The wider
 straps, which give three columns of via1 cuts instead of two, were not taken
-either (0.15 Ω for 1.1 fF). The series stack terminals now read 1.65 to
-3.35 Ω at wcs (2.17 to 4.59 Ω before), and the wiring capacitance of the core
-rose from 2,399 fF to 2,434 fF. Every through path still meets 0.3 Ω (0.12 to
-0.27 Ω). The 1 Ω terminal budget is out of reach for every stack, worst the
-1 dB cell's 7-finger shunt stack at 9.06 Ω (8 contacts and 16 via1, via3 and
-via4 cuts on each half plate), so the terminal test of
-``tests/test_resistance.py`` is a strict xfail with that figure.
+either (0.15 Ω for 1.1 fF). With the columns and the pulled plates, the series
+stack terminals read 1.83 to 3.74 Ω at wcs (2.17 to 4.59 Ω before), and the
+wiring capacitance of the core is 2,419 fF (2,399 fF before). Every through
+path still meets 0.3 Ω (0.12 to 0.27 Ω). The 1 Ω terminal budget is out of
+reach for every stack, worst the 1 dB cell's 7-finger shunt stack at 9.06 Ω
+(8 contacts and 16 via1, via3 and via4 cuts on each half plate), so the
+terminal test of ``tests/test_resistance.py`` is a strict xfail with that
+figure.
 
 6.24 Coupling across the 8 dB cell
 ----------------------------------
 
-The 3.9 fF from input to output of the first 8 dB cell comes from its bypass
-stack. Extracted alone, the stack as drawn in section 6.17 couples 3.81 fF
-from d to s, not the 0.44 fF given in section 6.20, and the flat core adds
-only about 0.1 fF to it (4.49 fF in the flat extraction now, with 4.40 fF in
-the stack). The d and s terminal plates on metal3, metal4 and metal5 face each
-other across the 0.9 µm between the bands over the whole 20 µm of the device.
-With metal5 erased from the stack the coupling fell to 2.54 fF, with metal4
-and metal5 erased to 1.36 fF, and with metal3 to metal5 erased to 0.49 fF.
-Erasing the inner half of every metal5 plate, which doubles their spacing,
-took only 0.2 fF, and the inner halves of metal4 and metal5 together 0.6 fF,
-because the other layers still face each other. Moving all three plates apart
-halves the via2 to via4 rows, which costs about 0.6 Ω on each bypass terminal
-(section 6.21 found the same with half plates), so it was not done. The line
-crossing, the control wires and the vss bus do not add to it.
+The 3.9 fF from input to output of the first 8 dB cell came from its bypass
+stack. Extracted alone, the stack as drawn in section 6.17 coupled 3.81 fF
+from d to s, not the 0.44 fF given in section 6.20, and the flat core added
+only about 0.1 fF to it. The line crossing, the control wires and the vss bus
+do not add to it. The d and s terminal plates on metal3, metal4 and metal5
+face each other across the 0.9 µm between the bands over the whole 20 µm of
+the device. With metal5 erased from the stack the coupling fell to 2.54 fF,
+with metal4 and metal5 erased to 1.36 fF, and with metal3 to metal5 erased to
+0.49 fF. Erasing the inner half of every metal5 plate took only 0.2 fF, and
+the inner halves of metal4 and metal5 together 0.6 fF, because the other
+layers still faced each other.
 
+The plates on metal3 to metal5 are now moved 0.45 µm outward as a whole, over
+the edge of the device and the gate bus, so they stay 1.8 µm apart while
+keeping their via3 and via4 cuts. The metal3 plate is cut around the gate
+contact stack of its own side. Only half of the metal2 band then lies under
+metal3, which leaves one row of via2 cuts and adds 0.25 Ω to each bypass
+terminal. The stack's coupling fell from 4.40 to 3.13 fF, and in the flat
+extraction the first 8 dB cell couples 3.24 fF from input to output (4.49 fF
+with the columns alone). The rest comes from the metal2 bands and the metal1
+columns, which the resistance needs.
 
 6.25 Core bench on the second layout
 ------------------------------------
