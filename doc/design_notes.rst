@@ -1728,8 +1728,8 @@ contact stack of its own side. Only half of the metal2 band then lies under
 metal3, which leaves one row of via2 cuts and adds 0.25 Ω to each bypass
 terminal. The stack's coupling fell from 4.40 to 3.13 fF, and in the flat
 extraction the first 8 dB cell couples 3.24 fF from input to output (4.49 fF
-with the columns alone). The rest comes from the metal2 bands and the metal1
-columns, which the resistance needs.
+with the columns alone). The rest comes from the plates at their new
+spacing, the metal2 bands and the metal1 columns.
 
 6.25 Core bench on the second layout
 ------------------------------------
