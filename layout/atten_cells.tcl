@@ -1136,13 +1136,14 @@ proc port_point {item key} {
     return [list [expr {$px + $ox}] [expr {$py + $oy}] [expr {$xa + $ox}] [expr {$xb + $ox}]]
 }
 
-# One feed along its track and across to a coil port: name, length, undrawn
-# length, its share of the line's inductance
+# one feed along its track and across: name, length, undrawn length
 proc feed_leg {port along drawn across} {
     set length [expr {$along + $across}]
     return [list $port $length [expr {max(0.0, $along - $drawn) + $across}]]
 }
 
+# R, L and C of each feed. The two feeds of a section with the line alone
+# share the whole line's inductance by length.
 proc finish_feeds {legs lumped} {
     global linewidth
     set result {}
@@ -1161,8 +1162,8 @@ proc finish_feeds {legs lumped} {
 }
 
 # Feeds of a section whose coil sits above the p line and below the n line,
-# its ports feedpitch either side of xc, or of a section with the line alone
-# (left and right: port x, port y, drawn track end, or {} at the core's ends).
+# its ports feedpitch either side of xc (left and right: port x, port y,
+# drawn track end, or {} at the core's ends).
 proc section_feeds {k xc yp yn ports} {
     global feedpitch
     set legs {}
@@ -1181,6 +1182,7 @@ proc section_feeds {k xc yp yn ports} {
     return [finish_feeds $legs 0]
 }
 
+# feeds of a section with the line alone, split at the gap's centre xm
 proc line_feeds {k xm ports} {
     set result {}
     foreach side {p n} {
@@ -1205,7 +1207,7 @@ proc feed_sum {feeds side} {
 
 # Cells in line order on the vss bus. Each coil footprint is centred on its
 # gap, above the p line and below the n line, as close as the cells under it
-# allow, with its ports facing down to the line. A section whose coil is
+# allow, with its ports facing the line. A section whose coil is
 # smaller than the feeds that its footprint forces gets no footprint, and its
 # cells close up to the line's own gap.
 load atten_cells
@@ -1226,7 +1228,7 @@ for {set k 0} {$k <= 7} {incr k} {
     lassign [lindex $shapes $k] ph turns diameter side
     set ports [dict create p {{} {}} n {{} {}}]
     if {$k > 0} {
-        lassign [lindex $placed end] - b ox oy points
+        set b [lindex $placed end 1]
         set xr [lindex $b 2]
         set previous [cell_shape "core_[string range [lindex $line [expr {$k - 1}]] 4 end]" $busy]
         foreach s {p n} {
