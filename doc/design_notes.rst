@@ -1631,10 +1631,11 @@ section. It is not drawn, because it would join two ports of the schematic,
 and it enters the netlist as the two feeds, each with its share by length of
 the whole line's inductance. The coil instances keep their values, so these
 sections hold coil and line in series until the coils are re-centred. The
-script prints each section as in the next table (``make layout``).
+script prints each section as in the next table (``make layout``), with the
+feed inductance that a footprint would force on the worse side.
 
 =======  ======  =========  ==================  ================  ==================
-Coil     L (pH)  Footprint  Forced by one (pH)  Feeds, p (pH)     Feeds, n (pH)
+Coil     L (pH)  Footprint  Forced (pH)         Feeds, p (pH)     Feeds, n (pH)
 =======  ======  =========  ==================  ================  ==================
 xl0      220     yes        \-                  81.7              81.6
 xl1      328     yes        \-                  95.3 + 57.1       61.8 + 61.3
@@ -1648,9 +1649,10 @@ xl7      186     yes        \-                  94.8              61.2
 
 The feeds are 60 to 144 µm long, with 54 to 140 pH, 0.32 to 0.76 Ω and 3.6 to
 8.3 fF each, against 108 to 203 µm and 88 to 192 pH before, and each section
-now carries 123 to 229 pH of feed instead of about 240 pH. Most of what is
-left lies inside the cells, between a port at the series element and the cell
-edge, so the 8 dB cell's output feeds (b4p, b5p) are the longest. The n feeds
+between two cells now carries 123 to 229 pH of feed instead of about 240 pH.
+Most of what is left lies inside the cells, between a port at the series
+element and the cell edge, so the outputs of the 2 dB and 1 dB cells (b3p,
+b4p) carry the longest feeds. The n feeds
 are shorter than the p feeds wherever the n coil lies closer to its line. The
 core measures 1157.7 µm × 82.3 µm, 95,230 µm² by the sign-off's figure
 (164,231 µm² before). ``tests/test_feeds.py`` fails when the feed lines in
