@@ -1744,21 +1744,22 @@ carries the outer gate fringe that ``fenstep/fingers.py`` adds back
 (1,396 fF over the core, section 5.7), which the figures of section 6.20 did
 not. The following table gives the result.
 
-================================  ======================  ======================
-Figure (tt, extracted core)       First layout, feeds     This layout, feeds
-================================  ======================  ======================
-Gate fringe in the netlist        no                      yes
-Reference loss (dB)               23.14                   20.85
-RMS gain error (dB)               1.72                    1.41
-RMS phase (deg)                   29.27                   27.03
-Input return loss, min (dB)       5.50                    7.05
-Output return loss, min (dB)      4.43                    5.59
-================================  ======================  ======================
+================================  ===============  ===============  ===============
+Figure (tt, extracted core)       First layout     Columns only     Final
+================================  ===============  ===============  ===============
+Gate fringe in the netlist        no               yes              yes
+Reference loss (dB)               23.14            20.85            20.84
+RMS gain error (dB)               1.72             1.41             1.40
+RMS phase (deg)                   29.27            27.03            25.96
+Input return loss, min (dB)       5.50             7.05             7.06
+Output return loss, min (dB)      4.43             5.59             5.59
+================================  ===============  ===============  ===============
 
-Every row still misses, and the coils must be re-centred with the feeds in
-place before the core's rows can be met. The resistance of the drawn wiring is
-still outside the extraction and these figures.
-
+The first layout's figures are those of section 6.20 with its feeds, and the
+middle column is this layout before the plates of section 6.24 were pulled
+apart. Every row still misses, and the coils must be re-centred with the
+feeds in place before the core's rows can be met. The resistance of the
+drawn wiring is still outside the extraction and these figures.
 
 7. Crossed corners
 ==================
