@@ -1138,7 +1138,7 @@ below. The generator contacts every strip over the middle 20 % of its width.
 The device is then flattened into the stack cell, where the inner strips keep
 that contact, since the drain-source resistors need the inner node, and the d
 and s strips trade it for one 0.6 µm long near the upper and the lower edge
-(section 6.11). The mid strips are joined by a metal2 band, 0.26 µm wide,
+(section 6.11), or for a column in the series stacks (section 6.23). The mid strips are joined by a metal2 band, 0.26 µm wide,
 across the middle of the device, and the d and s strips by the terminal plates
 of section 6.17.
 Each gate bus is contacted on the two fingers nearest its vertical only
