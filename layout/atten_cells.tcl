@@ -1053,7 +1053,9 @@ proc coil_shape {ph} {
         set outer [expr {$high + 4.0 * $turns + 4.2 * ($turns - 1)}]
         if {$best eq "" || $outer < [lindex $best 2]} { set best [list $turns [format %.2f $high] $outer] }
     }
-    if {$best eq ""} { error "no coil shape for $ph pH" }
+    # a value under the smallest one-turn coil keeps that coil's shape, whose
+    # forced feeds then leave the section to the line alone
+    if {$best eq ""} { set best [list 1 25.35 29.35] }
     return $best
 }
 

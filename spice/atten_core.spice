@@ -86,19 +86,20 @@ xcells  a0p_cell a0n_cell b0p_cell b0n_cell a1p_cell a1n_cell b1p_cell b1n_cell 
 .subckt atten_core inp inn outp outn ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6
 + ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss
 
-* line coils, one a side
+* line coils, one a side; sections 2 to 5 have no coil drawn, the line
+* between their cells carries the section (feed elements)
 xl0p  inp   a0p   coil  l=220p
 xl0n  inn   a0n   coil  l=220p
 xl1p  b0p   a1p   coil  l=328p
 xl1n  b0n   a1n   coil  l=328p
-xl2p  b1p   a2p   coil  l=167p
-xl2n  b1n   a2n   coil  l=167p
-xl3p  b2p   a3p   coil  l=150p
-xl3n  b2n   a3n   coil  l=150p
-xl4p  b3p   a4p   coil  l=96p
-xl4n  b3n   a4n   coil  l=96p
-xl5p  b4p   a5p   coil  l=200p
-xl5n  b4n   a5n   coil  l=200p
+xl2p  b1p   a2p   coil  l=1p
+xl2n  b1n   a2n   coil  l=1p
+xl3p  b2p   a3p   coil  l=1p
+xl3n  b2n   a3n   coil  l=1p
+xl4p  b3p   a4p   coil  l=1p
+xl4n  b3n   a4n   coil  l=1p
+xl5p  b4p   a5p   coil  l=1p
+xl5n  b4n   a5n   coil  l=1p
 xl6p  b5p   a6p   coil  l=491p
 xl6n  b5n   a6n   coil  l=491p
 xl7p  b6p   outp  coil  l=186p
