@@ -100,6 +100,30 @@ def rms_over_states(values):
     return per_frequency, float(np.max(per_frequency))
 
 
+def adjacent_steps(transmission):
+    """Attenuation step in dB from code k to code k + 1, shape (states - 1, F), attenuation against code 0."""
+    transmission = np.asarray(transmission, dtype=complex)
+    attenuation = db(transmission[0]) - db(transmission)
+    return np.diff(attenuation, axis=0)
+
+
+def min_step(frequency, transmission, planned=None):
+    """Smallest step between adjacent codes over every frequency, with its lower code and frequency.
+
+    A negative step means that the attenuation falls from code k to k + 1."""
+    transmission = np.asarray(transmission, dtype=complex)
+    if transmission.ndim != 2 or transmission.shape[0] != STATES:
+        raise MeasurementError(f"{STATES} states are planned, the transmission has shape {transmission.shape}")
+    check_grid(frequency, planned_frequencies() if planned is None else planned, "frequency grid")
+    if transmission.shape[1] != np.size(frequency):
+        raise MeasurementError("the transmission and the frequency grid differ in length")
+    if not np.all(np.isfinite(transmission)) or np.any(transmission == 0):
+        raise MeasurementError("every transmission must be finite and non-zero")
+    steps = adjacent_steps(transmission)
+    code, index = np.unravel_index(np.argmin(steps), steps.shape)
+    return float(steps[code, index]), int(code), float(np.asarray(frequency)[index])
+
+
 def value_at(frequency, values, at):
     frequency = np.asarray(frequency, dtype=float)
     if not frequency.min() <= at <= frequency.max():

@@ -1,6 +1,10 @@
 # ---------------------------------------------------------------------------
 # test_measure.py  bench figures against signals of known answer
 # ---------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pad
 import pytest
@@ -10,6 +14,7 @@ from fenstep.measure import MeasurementError
 from fenstep.sparams import read_states, state_file, write_record
 
 FREQUENCY = measure.planned_frequencies()
+SPARAMS_POST = Path(__file__).resolve().parents[1] / "benches" / "sparams_post.py"
 
 
 # ---------------------------------------------------------------------------
@@ -53,6 +58,65 @@ def test_rms_picks_worst_frequency_both_orders():
 def test_phase_wraps():
     transmission = np.array([[np.exp(1j * np.radians(170))], [np.exp(-1j * np.radians(170))]])
     assert measure.phase_variation(transmission)[0, 0] == pytest.approx(20.0)
+
+
+# ---------------------------------------------------------------------------
+# Steps between adjacent codes
+# ---------------------------------------------------------------------------
+
+def stepped_transmission(changes=()):
+    """Attenuation of 0.5 dB a code at every frequency, with (code, frequency index, step) changed."""
+    steps = np.full((measure.STATES - 1, FREQUENCY.size), 0.5)
+    for code, index, step in changes:
+        steps[code, index] = step
+    attenuation = np.vstack([np.zeros(FREQUENCY.size), np.cumsum(steps, axis=0)])
+    return 0.8 * 10 ** (-attenuation / 20) * np.exp(-0.3j * np.arange(measure.STATES))[:, None]
+
+
+def test_min_step_of_monotonic_set():
+    step, code, at = measure.min_step(FREQUENCY, stepped_transmission([(31, 12, 0.27), (5, 3, 0.4)]))
+    assert step == pytest.approx(0.27, abs=1e-9)
+    assert code == 31 and at == pytest.approx(27e9)
+
+
+def test_min_step_goes_negative_where_attenuation_falls():
+    step, code, at = measure.min_step(FREQUENCY, stepped_transmission([(15, 24, -0.12)]))
+    assert step == pytest.approx(-0.12, abs=1e-9)
+    assert code == 15 and at == pytest.approx(30e9)
+
+
+def test_min_step_picks_worst_in_both_orders():
+    first, second = (10, 2, 0.3), (40, 20, 0.2)
+    assert measure.min_step(FREQUENCY, stepped_transmission([first, second]))[:2] == pytest.approx((0.2, 40))
+    first, second = (10, 2, 0.2), (40, 20, 0.3)
+    assert measure.min_step(FREQUENCY, stepped_transmission([first, second]))[:2] == pytest.approx((0.2, 10))
+
+
+def test_min_step_of_pad():
+    single = pad.single_ended(FREQUENCY, 0.5)
+    step, code, at = measure.min_step(FREQUENCY, measure.mixed_mode(single)[0][:, :, 1, 0])
+    # Code 31 to 32 trades 0.15 dB of small-bit error for the 16 dB bit's 0.06 dB, scaled 1.5 at 30 GHz.
+    assert step == pytest.approx(0.5 - 0.09 * 1.5, abs=1e-6)
+    assert code == 31 and at == pytest.approx(30e9)
+
+
+def test_min_step_needs_every_state():
+    with pytest.raises(MeasurementError, match="64 states"):
+        measure.min_step(FREQUENCY, stepped_transmission()[:63])
+
+
+def test_min_step_needs_whole_grid():
+    cut = FREQUENCY <= 27e9
+    with pytest.raises(MeasurementError, match="planned 25 points"):
+        measure.min_step(FREQUENCY[cut], stepped_transmission()[:, cut])
+
+
+@pytest.mark.parametrize("garble", [np.nan, 0.0])
+def test_min_step_of_garbled_transmission_fails(garble):
+    transmission = stepped_transmission()
+    transmission[20, 7] = garble
+    with pytest.raises(MeasurementError, match="finite and non-zero"):
+        measure.min_step(FREQUENCY, transmission)
 
 
 # ---------------------------------------------------------------------------
@@ -128,6 +192,25 @@ def test_garbled_record_fails(tmp_path):
     state_file(tmp_path, 7).write_text("2.4e10 0.1 nonsense\n")
     with pytest.raises(MeasurementError):
         read_states(tmp_path)
+
+
+def sparams_post(folder):
+    return subprocess.run([sys.executable, str(SPARAMS_POST)], env={"SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
+
+
+def test_post_script_prints_min_step(tmp_path):
+    write_states(tmp_path, pad.single_ended(FREQUENCY, 0.5))
+    result = sparams_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(printed["min_step_db"]) == pytest.approx(0.365, abs=1e-5)
+
+
+def test_post_script_fails_on_missing_state(tmp_path):
+    write_states(tmp_path, pad.single_ended(FREQUENCY), stop_code=63)
+    result = sparams_post(tmp_path)
+    assert result.returncode == 1 and "min_step_db" not in result.stdout
 
 
 # ---------------------------------------------------------------------------
