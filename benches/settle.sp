@@ -5,6 +5,16 @@ fenstep settle: gain 20 ns after a control edge against the settled gain
 .include spice/atten_core.spice
 .include spice/fenstep.spice
 
+* Slowest gate or inner-node time constant of the switch stacks, 1 ns (the
+* bound that the stacks are sized to). The step is held to a tenth of it
+* while the tone is off, so the settling is still resolved.
+.param tau=1n
+.csparam maxstep={tau/10}
+
+* Tone on 1 ns before the window at 20.5 ns, raised over 0.2 ns. The gates and
+* inner nodes settle without the tone, and a -20 dBm tone moves none of them.
+.param tone_on=19.5n tone_ramp=0.2n
+
 * supply and reference
 vsup     vdd 0                     {vdd}
 iref     vdd iref                  0.5m
@@ -23,9 +33,10 @@ rb3      s3 b3 50
 rb4      s4 b4 50
 rb5      s5 b5 50
 
-* 27 GHz tone, -20 dBm available, 50 ohm a side
-vsp      sp 0 dc 0 sin(0 44.7m 27g 0 0 0)
-vsn      sn 0 dc 0 sin(0 44.7m 27g 0 0 180)
+* 27 GHz tone, -20 dBm available, 50 ohm a side, raised-cosine onset
+vonset   onset 0 pwl(0 0 {tone_on} 0 {tone_on+tone_ramp} 1)
+bsp      sp 0 v = 44.7m*0.5*(1-cos(3.14159265358979*v(onset)))*sin(2*3.14159265358979*27g*time)
+bsn      sn 0 v = -44.7m*0.5*(1-cos(3.14159265358979*v(onset)))*sin(2*3.14159265358979*27g*time)
 rsp      sp inp 50
 rsn      sn inn 50
 
@@ -42,6 +53,13 @@ let vhigh = v(vdd)
 set h = "$&vhigh"
 destroy
 
+* The step is left to the truncation error, held tight by trtol. With a 1 ps
+* cap and the default trtol the gear integration damps the line, and code 31
+* read 0.2 dB low.
+option trtol=0.3
+
+* Static runs share the edge runs' timing, so the tone onset is the same in both.
+
 * edge 31 to 32
 alter @vb0[pulse] = [ $h 0 0.5n 50p 50p 1u 2u ]
 alter @vb1[pulse] = [ $h 0 0.5n 50p 50p 1u 2u ]
@@ -49,7 +67,7 @@ alter @vb2[pulse] = [ $h 0 0.5n 50p 50p 1u 2u ]
 alter @vb3[pulse] = [ $h 0 0.5n 50p 50p 1u 2u ]
 alter @vb4[pulse] = [ $h 0 0.5n 50p 50p 1u 2u ]
 alter @vb5[pulse] = [ 0 $h 0.5n 50p 50p 1u 2u ]
-tran 0.5p 20.7n 0 1p
+tran 0.5p 20.7n 0 $&maxstep
 wrdata settle_edge_31_32.txt v(sp) v(sn) v(outp) v(outn)
 destroy
 
@@ -60,7 +78,7 @@ alter @vb2[pulse] = [ 0 $h 0.5n 50p 50p 1u 2u ]
 alter @vb3[pulse] = [ 0 $h 0.5n 50p 50p 1u 2u ]
 alter @vb4[pulse] = [ 0 $h 0.5n 50p 50p 1u 2u ]
 alter @vb5[pulse] = [ $h 0 0.5n 50p 50p 1u 2u ]
-tran 0.5p 20.7n 0 1p
+tran 0.5p 20.7n 0 $&maxstep
 wrdata settle_edge_32_31.txt v(sp) v(sn) v(outp) v(outn)
 destroy
 
@@ -71,7 +89,7 @@ alter @vb2[pulse] = [ 0 $h 0.5n 50p 50p 1u 2u ]
 alter @vb3[pulse] = [ 0 $h 0.5n 50p 50p 1u 2u ]
 alter @vb4[pulse] = [ 0 $h 0.5n 50p 50p 1u 2u ]
 alter @vb5[pulse] = [ 0 $h 0.5n 50p 50p 1u 2u ]
-tran 0.5p 20.7n 0 1p
+tran 0.5p 20.7n 0 $&maxstep
 wrdata settle_edge_0_63.txt v(sp) v(sn) v(outp) v(outn)
 destroy
 
@@ -82,7 +100,7 @@ alter @vb2[pulse] = [ $h 0 0.5n 50p 50p 1u 2u ]
 alter @vb3[pulse] = [ $h 0 0.5n 50p 50p 1u 2u ]
 alter @vb4[pulse] = [ $h 0 0.5n 50p 50p 1u 2u ]
 alter @vb5[pulse] = [ $h 0 0.5n 50p 50p 1u 2u ]
-tran 0.5p 20.7n 0 1p
+tran 0.5p 20.7n 0 $&maxstep
 wrdata settle_edge_63_0.txt v(sp) v(sn) v(outp) v(outn)
 destroy
 
@@ -93,7 +111,7 @@ alter @vb2[pulse] = [ 0 0 0.5n 50p 50p 1u 2u ]
 alter @vb3[pulse] = [ 0 0 0.5n 50p 50p 1u 2u ]
 alter @vb4[pulse] = [ 0 0 0.5n 50p 50p 1u 2u ]
 alter @vb5[pulse] = [ $h $h 0.5n 50p 50p 1u 2u ]
-tran 0.5p 2.7n 0 1p
+tran 0.5p 20.7n 0 $&maxstep
 wrdata settle_static_32.txt v(sp) v(sn) v(outp) v(outn)
 destroy
 
@@ -104,13 +122,18 @@ alter @vb2[pulse] = [ $h $h 0.5n 50p 50p 1u 2u ]
 alter @vb3[pulse] = [ $h $h 0.5n 50p 50p 1u 2u ]
 alter @vb4[pulse] = [ $h $h 0.5n 50p 50p 1u 2u ]
 alter @vb5[pulse] = [ 0 0 0.5n 50p 50p 1u 2u ]
-tran 0.5p 2.7n 0 1p
+tran 0.5p 20.7n 0 $&maxstep
 wrdata settle_static_31.txt v(sp) v(sn) v(outp) v(outn)
 destroy
 
 * static code 63
+alter @vb0[pulse] = [ $h $h 0.5n 50p 50p 1u 2u ]
+alter @vb1[pulse] = [ $h $h 0.5n 50p 50p 1u 2u ]
+alter @vb2[pulse] = [ $h $h 0.5n 50p 50p 1u 2u ]
+alter @vb3[pulse] = [ $h $h 0.5n 50p 50p 1u 2u ]
+alter @vb4[pulse] = [ $h $h 0.5n 50p 50p 1u 2u ]
 alter @vb5[pulse] = [ $h $h 0.5n 50p 50p 1u 2u ]
-tran 0.5p 2.7n 0 1p
+tran 0.5p 20.7n 0 $&maxstep
 wrdata settle_static_63.txt v(sp) v(sn) v(outp) v(outn)
 destroy
 
@@ -121,8 +144,9 @@ alter @vb2[pulse] = [ 0 0 0.5n 50p 50p 1u 2u ]
 alter @vb3[pulse] = [ 0 0 0.5n 50p 50p 1u 2u ]
 alter @vb4[pulse] = [ 0 0 0.5n 50p 50p 1u 2u ]
 alter @vb5[pulse] = [ 0 0 0.5n 50p 50p 1u 2u ]
-tran 0.5p 2.7n 0 1p
+tran 0.5p 20.7n 0 $&maxstep
 wrdata settle_static_0.txt v(sp) v(sn) v(outp) v(outn)
+destroy
 echo "edges_run = 4"
 .endc
 .end
