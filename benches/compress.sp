@@ -5,9 +5,18 @@ fenstep compress: attenuator input P1dB by transient, codes 0 and 63
 .include spice/atten_core.spice
 .include spice/fenstep.spice
 
-* power plateaus from pmin, 1 dB apart, 10 periods each
-.param freq=27g period={1/27g} tp={10/27g} t0={8/27g} pmin=-10 nstep=27
+* Slowest gate or inner-node time constant of the switch stacks, 1 ns (the
+* bound that the stacks are sized to). Each large plateau lasts five of it.
+.param tau=1n
+
+* Plateaus, each a whole number of periods. Three short ones from -10 dBm
+* give the small-signal gain, and four large ones 1 dB apart follow from the
+* level of vlarge, around the P1dB that the model predicts for the code.
+.param freq=27g t0={8/27g} psmall=-10 nsmall=3 tsmall={10/27g}
+.param nlarge=4 tlarge={ceil(5*tau*freq-1e-6)/freq}
+.param tsplit={t0+nsmall*tsmall} tstop={tsplit+nlarge*tlarge}
 .param vunit={sqrt(800*1e-3)/2}
+.csparam tstop={tstop}
 
 * supply and reference
 vsup     vdd 0                     {vdd}
@@ -27,9 +36,12 @@ rb3      s3 b3 50
 rb4      s4 b4 50
 rb5      s5 b5 50
 
+* First large plateau in dBm, 13 in code 0 and 14 in code 63
+vlarge   plarge 0 dc 13
+
 * Stepped tone. Each plateau starts at a zero crossing, so the EMF has no jump.
-bsp      sp 0 v = vunit*pow(10, (pmin + min(nstep-1, floor(max(0, time - t0)/tp)))/20)*sin(2*3.14159265358979*freq*time)
-bsn      sn 0 v = -vunit*pow(10, (pmin + min(nstep-1, floor(max(0, time - t0)/tp)))/20)*sin(2*3.14159265358979*freq*time)
+bsp      sp 0 v = vunit*pow(10, (time < tsplit ? psmall + floor(max(0, time - t0)/tsmall) : v(plarge) + min(nlarge-1, floor((time - tsplit)/tlarge)))/20)*sin(2*3.14159265358979*freq*time)
+bsn      sn 0 v = -vunit*pow(10, (time < tsplit ? psmall + floor(max(0, time - t0)/tsmall) : v(plarge) + min(nlarge-1, floor((time - tsplit)/tlarge)))/20)*sin(2*3.14159265358979*freq*time)
 rsp      sp inp 50
 rsn      sn inn 50
 
@@ -43,7 +55,7 @@ xdut     inp inn outp outn b0 b1 b2 b3 b4 b5 iref vdd 0 fenstep
 save v(sp) v(sn) v(xdut.aoutp) v(xdut.aoutn) v(vdd)
 
 * reference state
-tran 0.5p 10.3n 0 1p
+tran 0.5p $&tstop 0 1p
 wrdata compress_code0.txt v(sp) v(sn) v(xdut.aoutp) v(xdut.aoutn)
 destroy
 
@@ -57,7 +69,8 @@ alter vb2 dc = $high
 alter vb3 dc = $high
 alter vb4 dc = $high
 alter vb5 dc = $high
-tran 0.5p 10.3n 0 1p
+alter vlarge dc = 14
+tran 0.5p $&tstop 0 1p
 wrdata compress_code63.txt v(sp) v(sn) v(xdut.aoutp) v(xdut.aoutn)
 echo "codes_run = 2"
 .endc

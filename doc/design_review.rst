@@ -85,7 +85,8 @@ first-cut transistor chain.
        S-parameter run that stopped at 27 GHz dropped the worst frequency.
      - serious
      - Every post script checks that the planned grid is whole and exits
-       non-zero otherwise. A P1dB bound is printed only after the whole sweep.
+       non-zero otherwise. A P1dB outside the plateaus run is a failure of
+       the bench, never a bound.
      - ``tests/test_measure.py`` (truncated sweep, cut and missing records)
        and ``tests/test_compress.py`` (truncated sweep, cut record).
    * - R8
@@ -135,8 +136,8 @@ present state.
      - serious
      - P1dB is the lowest power at which the gain has moved 1 dB in either
        direction from its small-signal value, which is taken as the
-       zero-power intercept of the lowest plateaus. A bound is printed only
-       when neither happened over the whole sweep.
+       zero-power intercept of the lowest plateaus. A crossing that lies
+       outside the plateaus run fails the bench.
      - ``tests/test_compress.py`` (expansion, expansion before compression,
        and a cubic record of known P1dB in each direction), and ``compress``
        at every corner.
@@ -268,8 +269,10 @@ gives what each fix shows there. The README holds the figures of the CI run.
        case. The core bench keeps the inp and inn check and drops the
        forward-to-reverse check, which a reciprocal network cannot pass.
    * - R9
-     - Each code of ``compress`` is one stepped transient. The CI run's
-       longest runs are given in the README.
+     - Each code of ``compress`` is one stepped transient of three short
+       plateaus for the small-signal gain and four of five gate time
+       constants each around the model's P1dB (design notes, section 1.7).
+       The CI run's longest runs are given in the README.
    * - R10
      - The model's chain noise figure in the reference state is 19.7 dB at
        tt and 21.7 dB at slow_hot, over the 15 dB stretch row. The core's own

@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from compress_post import CODES  # noqa: E402
 from settle_post import AFTER_S, EDGE_S, STATIC_START_S, WINDOW_PERIODS  # noqa: E402
 
+from fenstep.compress import plans, read_tau  # noqa: E402
 from fenstep.curves import chain_states, compression_curve, settling_curve  # noqa: E402
 from fenstep.measure import MeasurementError, db, gain_error, phase_variation, rms_over_states  # noqa: E402
 from fenstep.runs import bench_runs, configuration, core_source  # noqa: E402
@@ -137,9 +138,8 @@ def plot_compression(curves, bounds, path, note):
     fig, axes = figure(2)
     for axis, (code, figure_name) in zip(axes, CODES):
         for corner, by_code in curves.items():
-            power, gains, value, crossed = by_code[code]
-            how = f"{value:.1f} dBm" if crossed else f"> {value:.0f} dBm"
-            axis.plot(power, gains - gains[0], marker=".", color=COLOURS.get(corner), label=f"{corner}, P1dB {how}")
+            power, gains, value = by_code[code]
+            axis.plot(power, gains - gains[0], marker=".", color=COLOURS.get(corner), label=f"{corner}, P1dB {value:.1f} dBm")
         axis.axhline(-1, color="gray", linestyle=":")
         axis.axhline(1, color="gray", linestyle=":")
         axis.axvline(bounds[f"compress.{figure_name}"], color="gray", linestyle="--", label="limit")
@@ -185,10 +185,12 @@ def main(argv=None):
         bounds = limits(rows, LIMITED)
         sparams = nominal(args.run, "sparams", corners)
         compress = nominal(args.run, "compress", corners)
+        plan_of = plans(read_tau(ROOT / "benches" / "compress.sp"))
         settle = nominal(args.run, "settle", corners)
         sources = {core_source(folder) for bench in (sparams, compress, settle) for folder in bench.values()}
         chains = {corner: chain_states(folder) for corner, folder in sparams.items()}
-        compression = {corner: {code: compression_curve(folder / f"compress_code{code}.txt") for code, _ in CODES}
+        compression = {corner: {code: compression_curve(folder / f"compress_code{code}.txt", plan_of[code])
+                                for code, _ in CODES}
                        for corner, folder in compress.items()}
         start, end = SETTLE_EDGE
         settling = {corner: settling_curve(folder / f"settle_edge_{start}_{end}.txt", folder / f"settle_static_{end}.txt",

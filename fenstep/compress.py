@@ -1,40 +1,89 @@
 # ---------------------------------------------------------------------------
 # compress.py  P1dB from a stepped-power transient record
 # ---------------------------------------------------------------------------
+import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from .measure import MeasurementError, p1db
 from .transient import TONE_HZ, differential_gain_db
 
+# Bound on the slowest gate or inner-node time constant of the switch stacks.
+# The compress deck carries its own copy, which read_tau takes.
+TAU_S = 1e-9
+SETTLE_TAUS = 5
+
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
 
 @dataclass(frozen=True)
 class Plan:
-    """Plateaus of the compress bench: the values of its .param line."""
+    """Plateaus of one code in the compress bench: the values of its .param lines.
 
+    A few short plateaus at low power give the small-signal gain. The large plateaus follow around the
+    P1dB that the model predicts, each at least SETTLE_TAUS of the slowest time constant long."""
+
+    first_large_dbm: float
+    large_steps: int = 4
+    tau_s: float = TAU_S
     frequency: float = TONE_HZ
-    first_dbm: float = -10.0
-    steps: int = 27
-    periods_each: int = 10
+    first_small_dbm: float = -10.0
+    small_steps: int = 3
+    small_periods: int = 10
     start_periods: int = 8
     window_periods: int = 4
 
+    @property
+    def large_periods(self):
+        return math.ceil(SETTLE_TAUS * self.tau_s * self.frequency - 1e-6)
+
     def powers(self):
-        return self.first_dbm + np.arange(self.steps)
+        return np.concatenate([self.first_small_dbm + np.arange(self.small_steps),
+                               self.first_large_dbm + np.arange(self.large_steps)])
+
+    def ends(self):
+        """End of each plateau in s."""
+        small = self.start_periods + self.small_periods * (np.arange(self.small_steps) + 1)
+        large = small[-1] + self.large_periods * (np.arange(self.large_steps) + 1)
+        return np.concatenate([small, large]) / self.frequency
 
     def windows(self):
         """Start of each plateau's window: the last periods of the plateau less one."""
-        period = 1 / self.frequency
-        ends = (self.start_periods + self.periods_each * (np.arange(self.steps) + 1)) * period
-        return ends - (self.window_periods + 1) * period
+        return self.ends() - (self.window_periods + 1) / self.frequency
+
+    def stop(self):
+        return self.ends()[-1]
 
 
-PLAN = Plan()
+def plans(tau_s=TAU_S):
+    """Plan of each code: the model puts P1dB at 13.6 to 14.9 dBm in code 0 and 15.1 to 16.5 dBm in code 63."""
+    return {0: Plan(13.0, tau_s=tau_s), 63: Plan(14.0, tau_s=tau_s)}
 
 
-def compression_point(time, source_p, source_n, output_p, output_n, plan=PLAN):
-    """P1dB in dBm, whether it crossed, and the gain of each plateau that the record holds whole."""
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasurementError(f"{text!r} is not a number")
+    return float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
+
+
+def read_tau(deck):
+    """The time constant that a compress or settle deck sets on its '.param tau=' line."""
+    try:
+        text = Path(deck).read_text()
+    except OSError:
+        raise MeasurementError(f"{deck} is missing") from None
+    found = re.findall(r"^\.param\s+tau\s*=\s*(\S+)", text, flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise MeasurementError(f"{deck}: one '.param tau=' line is needed, found {len(found)}")
+    return spice_number(found[0])
+
+
+def compression_point(time, source_p, source_n, output_p, output_n, plan):
+    """P1dB in dBm, and the gain of every plateau, from a record that must hold every planned plateau."""
     time = np.asarray(time, dtype=float)
     period = 1 / plan.frequency
     gains, powers = [], []
@@ -45,5 +94,5 @@ def compression_point(time, source_p, source_n, output_p, output_n, plan=PLAN):
         powers.append(power)
     if not gains:
         raise MeasurementError("the record holds no whole plateau")
-    value, crossed = p1db(powers, gains, plan.powers())
-    return value, crossed, np.array(gains)
+    value = p1db(powers, gains, plan.powers(), plan.small_steps)
+    return value, np.array(gains)

@@ -5,11 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .compress import PLAN, compression_point
+from .compress import compression_point
 from .measure import MeasurementError, check_grid, check_port_map, mixed_mode, planned_frequencies
 from .records import read_real
 from .sparams import read_states
-from .transient import TONE_HZ, differential_gain_db
+from .transient import TONE_HZ, differential_gain_db, differential_tone
 
 
 def chain_states(folder):
@@ -20,11 +20,11 @@ def chain_states(folder):
     return frequency, mixed_mode(single)[0]
 
 
-def compression_curve(path, plan=PLAN):
-    """Available input power and gain in dB of each plateau of one compress record, P1dB and whether it crossed."""
+def compression_curve(path, plan):
+    """Available input power and gain in dB of each plateau of one compress record, and its P1dB."""
     time, signals = read_real(Path(path), 4)
-    value, crossed, gains = compression_point(time, *signals, plan=plan)
-    return plan.powers()[:gains.size], gains, value, crossed
+    value, gains = compression_point(time, *signals, plan=plan)
+    return plan.powers(), gains, value
 
 
 def settling_curve(edge_path, static_path, edge_s, after_s, static_start_s, window_periods, frequency=TONE_HZ):
@@ -37,7 +37,9 @@ def settling_curve(edge_path, static_path, edge_s, after_s, static_start_s, wind
     period = 1 / frequency
     if time[-1] < edge_s + after_s + window_periods * period:
         raise MeasurementError(f"{edge_path} ends at {time[-1]:.4g} s, before the window {after_s:.3g} s after the edge")
-    # The first window would hold the start of the tone itself, so the windows begin one window in.
-    starts = np.arange(time[0] + window_periods * period, time[-1] - window_periods * period, period)
+    # The bench raises its tone shortly before the window, so only windows of the full tone are kept.
+    starts = np.arange(time[0], time[-1] - window_periods * period, period)
+    level = np.array([abs(differential_tone(time, *signals[:2], start, window_periods, frequency)) for start in starts])
+    starts = starts[level >= (1 - 1e-3) * level.max()]
     gains = np.array([differential_gain_db(time, *signals, start, window_periods, frequency) for start in starts])
     return starts + window_periods * period / 2 - edge_s, gains, settled

@@ -204,9 +204,12 @@ def check_power_sweep(power_dbm, gains, planned_dbm, steps="power steps"):
 def p1db(power_dbm, gain_db, planned_dbm, small_signal_points=3, limit_db=1.0):
     """Input P1dB: the lowest power at which the gain has moved limit_db either way from its small-signal value.
 
-    Returns (value, crossed). Without a crossing, the top of the sweep is a bound, and only when the
-    whole planned sweep ran."""
+    The first small_signal_points plateaus give the small-signal gain, and the crossing must lie between two
+    of the plateaus after them. A P1dB below or above those plateaus fails, because the plateaus run were
+    placed wrong, and no bound is given."""
     power_dbm, gain_db = check_power_sweep(power_dbm, gain_db, planned_dbm, "power steps")
+    if power_dbm.size < small_signal_points + 2:
+        raise MeasurementError(f"{small_signal_points} small-signal plateaus and two more are needed, have {power_dbm.size}")
     # Small-signal gain: linear gain against power, taken to zero power, so a weak cubic term at the
     # lowest plateaus does not shift the reference.
     low_power = 10 ** (power_dbm[:small_signal_points] / 10)
@@ -215,15 +218,17 @@ def p1db(power_dbm, gain_db, planned_dbm, small_signal_points=3, limit_db=1.0):
         raise MeasurementError("the small-signal gain does not extrapolate to a positive value")
     reference = 20 * np.log10(intercept)
     moved = np.abs(gain_db - reference)
-    beyond = np.nonzero(moved >= limit_db)[0]
+    first = power_dbm[small_signal_points]
+    if np.any(moved[:small_signal_points + 1] >= limit_db):
+        raise MeasurementError(f"the gain has moved {limit_db:g} dB by {first:+.1f} dBm: P1dB lies below the plateaus run")
+    beyond = np.nonzero(moved[small_signal_points:] >= limit_db)[0]
     if beyond.size == 0:
-        return float(power_dbm[-1]), False
-    index = beyond[0]
-    if index == 0:
-        raise MeasurementError("the gain is already 1 dB off at the lowest power")
+        raise MeasurementError(f"the gain stays within {limit_db:g} dB from {first:+.1f} to {power_dbm[-1]:+.1f} dBm: "
+                               "P1dB lies above the plateaus run")
+    index = small_signal_points + beyond[0]
     low, high = moved[index - 1], moved[index]
     share = (limit_db - low) / (high - low)
-    return float(power_dbm[index - 1] + share * (power_dbm[index] - power_dbm[index - 1])), True
+    return float(power_dbm[index - 1] + share * (power_dbm[index] - power_dbm[index - 1]))
 
 
 def plateau_gains(time, source, response, frequency, starts, periods):

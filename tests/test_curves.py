@@ -5,9 +5,9 @@ import numpy as np
 import pad
 import pytest
 import runfolder
+import settling
 import stepped
 
-from fenstep.compress import PLAN
 from fenstep.curves import chain_states, compression_curve, settling_curve
 from fenstep.measure import MeasurementError, db, planned_frequencies
 from fenstep.sparams import state_file, write_record
@@ -62,19 +62,19 @@ def test_chain_missing_state_fails(tmp_path):
 
 def test_compression_curve_of_a_cubic(tmp_path):
     path = tmp_path / "compress_code0.txt"
-    cubic = stepped.cubic_for(9.0, -1.0)
+    cubic = stepped.cubic_for(14.3, -1.0)
     runfolder.wrdata(path, *stepped.record(cubic))
-    power, gains, value, crossed = compression_curve(path)
-    assert crossed and value == pytest.approx(9.0, abs=0.15)
-    assert np.allclose(power, PLAN.powers())
-    first = 0.5 * (1 + 0.75 * cubic * stepped.emf_amplitude(PLAN.first_dbm) ** 2)
+    power, gains, value = compression_curve(path, stepped.PLAN)
+    assert value == pytest.approx(14.3, abs=0.15)
+    assert np.allclose(power, stepped.PLAN.powers())
+    first = 0.5 * (1 + 0.75 * cubic * stepped.emf_amplitude(stepped.PLAN.first_small_dbm) ** 2)
     assert gains[0] == pytest.approx(20 * np.log10(first), abs=1e-3)
     assert gains[-1] < gains[0] - 1
 
 
 def test_compression_missing_record_fails(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
-        compression_curve(tmp_path / "compress_code63.txt")
+        compression_curve(tmp_path / "compress_code63.txt", stepped.PLAN)
 
 
 # ---------------------------------------------------------------------------
@@ -120,3 +120,12 @@ def test_settling_missing_static_fails(tmp_path):
     (tmp_path / "static.txt").unlink()
     with pytest.raises(MeasurementError, match="missing"):
         settling_curve(tmp_path / "edge.txt", tmp_path / "static.txt", EDGE_S, 20e-9, 2.5e-9, 4)
+
+
+def test_settling_keeps_only_the_full_tone(tmp_path):
+    settling.record(tmp_path / "edge.txt", 0, 63, 4e-9)
+    settling.record(tmp_path / "static.txt", 63, 63)
+    after, gains, settled = settling_curve(tmp_path / "edge.txt", tmp_path / "static.txt", EDGE_S, 20e-9, 20.5e-9, 4)
+    assert after.min() > settling.TONE_ON_S + settling.TONE_RAMP_S - EDGE_S
+    index = np.argmin(np.abs(after - 20e-9 - 2 / TONE_HZ))
+    assert gains[index] - settled == pytest.approx(settling.expected_error_db(0, 63, 4e-9), rel=0.02)
