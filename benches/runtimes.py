@@ -5,14 +5,15 @@
 # A run's time is taken from its folder: the deck (or a command bench's
 # header) is written as it starts and the log last written as it ends. Each
 # ngspice run has one thread, so on an unloaded core this is its CPU time.
-# Budgets are the design plan's.
+# Budgets are the design plan's. The compress budget is for large plateaus
+# of 5 ns (gate time constant 1 ns) and halves with them.
 import sys
 from pathlib import Path
 
 BUDGET_S = {
     "sparams": 120,
-    "compress": 240,
-    "settle": 480,
+    "compress": 900,
+    "settle": 360,
     "function": 360,
     "power": 90,
     "stability": 90,

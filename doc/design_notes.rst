@@ -46,6 +46,101 @@ fixed level sat 40 mV under the regulated rail and read every weight low. Each
 fixture now has its own switch driver on the regulated rail, fed with the
 amplifier bias block from the corner's supply, as in the chain.
 
+1.5 Smallest step between adjacent codes
+----------------------------------------
+
+The ``sparams`` post script prints ``min_step_db``, the smallest attenuation
+step from code k to code k + 1 over 24 to 30 GHz, taken from Sdd21 against
+code 0. A binding row holds it at 0 dB or more (monotonic) and a stretch row
+at the 0.25 dB design target. The four corners were run with the extracted
+core and every other block from its schematic (``sparams``, no mismatch), and
+gave the figures below.
+
+==========  =============  ===========  ==========
+Corner      Smallest step  Codes        Frequency
+            (dB)                        (GHz)
+==========  =============  ===========  ==========
+tt          0.007          47 to 48     30
+slow_hot    0.241          25 to 26     30
+slow_cold   0.253          47 to 48     30
+fast_cold   -0.273         47 to 48     30
+==========  =============  ===========  ==========
+
+The chain is not monotonic at fast_cold, where the 8 dB bit (47 to 48) and
+the 16 dB bit (31 to 32, -0.21 dB) read light against the smaller bits that
+they replace at the top of the band. The row stands on the pending list. The
+``sparams`` run at tt took 95 s.
+
+1.6 Settling bench with a gated tone
+------------------------------------
+
+The first ``settle`` ran every edge and the 27 GHz tone for 20.7 ns at a
+1 ps step cap, and took 775 s at tt on this machine (with other simulations
+running beside it), against 1,002 s in CI. The gates and inner nodes need no
+tone to settle, so the tone is now raised over 0.2 ns from 19.5 ns, 1 ns
+before the window at 20.5 ns, and the step through the settling is capped at
+a tenth of the gate time constant (``tau`` at the top of the deck, 1 ns).
+The static runs keep the same timing, so both runs of an edge see the same
+tone onset. A static run of code 31 with the tone raised 3 ns before the
+window read within 0.0013 dB of the 1 ns one.
+
+The first try passed the cap as a vector of the operating-point plot, which
+the following ``destroy`` removed, so every run stepped at 0.5 ps. The cap is
+now a ``.csparam``. The second try left the step in the window to the
+truncation error at the default trtol, about 1.1 ps, and read codes 31 and 63
+0.12 dB lower than the old bench. The step sets the absolute gain through the
+damping of the gear integration: a static run of code 31 read -22.902,
+-22.781, -22.606 and -22.554 dB at window steps of about 1.1 ps, 1 ps (the
+old cap), 0.57 ps (trtol 1) and 0.39 ps (trtol 0.3). The bench now runs at
+trtol 0.3. The error cancels between the edge and static runs of one code,
+so the figure moved little either way.
+
+The runs at tt are compared below (schematic blocks with the extracted core).
+
+============  ==============  ==============
+Edge          Old bench (dB)  New bench (dB)
+============  ==============  ==============
+31 to 32      -0.0003         +0.0001
+32 to 31      +0.0005         +0.0001
+0 to 63       -0.0028         -0.0032
+63 to 0       -0.0007         -0.0007
+Figure        0.00279         0.00322
+Run time      775 s           299 s
+============  ==============  ==============
+
+The post script requires the source tone to be steady over the window, and
+``tests/test_settle.py`` holds it to records of known settling, one of which
+(a 31.5 dB edge with a 4 ns time constant) must give about 0.2 dB.
+
+1.7 Compression bench around the predicted P1dB
+-----------------------------------------------
+
+With gate time constants up to 1 ns every large plateau of ``compress`` must
+last at least five of them, so the 27 plateaus of 10 periods each gave way to
+three short plateaus from -10 dBm for the small-signal gain and four large
+ones 1 dB apart around the P1dB that the model predicts (13 to 16 dBm in code
+0, 14 to 17 dBm in code 63), each 135 periods (5 ns at ``tau`` = 1 ns). The
+model puts P1dB at 13.6 to 14.9 dBm in code 0 and 15.1 to 16.5 dBm in code
+63 over the corners. A crossing below the first large plateau or above the
+last one fails the post script, and no bound is printed.
+
+The runs at tt are compared below (schematic blocks with the extracted core,
+same 1 ps step cap).
+
+==================================  ==========  ==========
+Figure                              Old bench   New bench
+==================================  ==========  ==========
+P1dB code 0 (dBm)                   14.58       14.58
+P1dB code 63 (dBm)                  15.68       15.71
+Code 0 gain change at 14 dBm (dB)   -0.67       -0.68
+Run time                            240 s       775 s
+==================================  ==========  ==========
+
+The large plateaus hold the tone at high power for most of the run, where
+the truncation error keeps the step near 0.65 ps, so the run grows faster
+than its simulated time (21.4 ns a code against 10.3 ns). At ``tau`` = 0.5 ns
+the large plateaus halve.
+
 2. Attenuator cells
 ===================
 
