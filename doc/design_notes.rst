@@ -108,9 +108,13 @@ Figure        0.00279         0.00322
 Run time      775 s           299 s
 ============  ==============  ==============
 
-The post script requires the source tone to be steady over the window, and
-``tests/test_settle.py`` holds it to records of known settling, one of which
-(a 31.5 dB edge with a 4 ns time constant) must give about 0.2 dB.
+A scratch copy of the chain with a resistor between each driver and its
+control line of the core, which slows every gate, gave 0.005, 0.51 and
+6.2 dB at tt with 3, 10 and 30 kΩ, so an edge that has not settled is still
+caught. The post script requires the source tone to be steady over the
+window, and ``tests/test_settle.py`` holds it to records of known settling,
+one of which (a 31.5 dB edge with a 4 ns time constant) must give about
+0.2 dB.
 
 1.7 Compression bench around the predicted P1dB
 -----------------------------------------------
