@@ -92,8 +92,11 @@ truncation error at the default trtol, about 1.1 ps, and read codes 31 and 63
 damping of the gear integration: a static run of code 31 read -22.902,
 -22.781, -22.606 and -22.554 dB at window steps of about 1.1 ps, 1 ps (the
 old cap), 0.57 ps (trtol 1) and 0.39 ps (trtol 0.3). The bench now runs at
-trtol 0.3. The error cancels between the edge and static runs of one code,
-so the figure moved little either way.
+trtol 0.3. Code 0 then reads -7.081 dB against -7.053 dB from Sdd21 of the
+``sparams`` bench at 27 GHz (less 6 dB from the EMF), and -7.288 dB at the
+old cap. The error cancels between the edge and static runs of one code, so
+the figure moved little either way. The ``function`` and ``compress`` benches
+keep the 1 ps cap, so their absolute gains read about 0.2 dB low.
 
 The runs at tt are compared below (schematic blocks with the extracted core).
 
