@@ -12,7 +12,7 @@ from pathlib import Path
 
 BUDGET_S = {
     "sparams": 120,
-    "compress": 900,
+    "compress": 960,
     "settle": 360,
     "function": 360,
     "power": 90,

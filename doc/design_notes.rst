@@ -131,17 +131,27 @@ model puts P1dB at 13.6 to 14.9 dBm in code 0 and 15.1 to 16.5 dBm in code
 63 over the corners. A crossing below the first large plateau or above the
 last one fails the post script, and no bound is printed.
 
-The runs at tt are compared below (schematic blocks with the extracted core,
-same 1 ps step cap).
+The new bench was run at the four corners and the old one at tt, both with
+the extracted core and every other block from its schematic, at the same
+1 ps step cap. The figures are given below, with the old bench's other
+corners from the CI run of 60705d7 and section 8.4 (">16" is the old bound).
 
-==================================  ==========  ==========
-Figure                              Old bench   New bench
-==================================  ==========  ==========
-P1dB code 0 (dBm)                   14.58       14.58
-P1dB code 63 (dBm)                  15.68       15.71
-Code 0 gain change at 14 dBm (dB)   -0.67       -0.68
-Run time                            240 s       775 s
-==================================  ==========  ==========
+==========  ===============  ===============  ========
+Corner      P1dB code 0      P1dB code 63     Run time
+            old/new (dBm)    old/new (dBm)    new (s)
+==========  ===============  ===============  ========
+tt          14.58/14.58      15.68/15.71      775
+slow_hot    13.87/13.83      14.83/14.86      674
+slow_cold   15.1/15.08       >16/16.07        818
+fast_cold   14.4/14.39       >16/16.19        872
+==========  ===============  ===============  ========
+
+At tt the code 0 gain moved -0.67 dB at 14 dBm in the old bench and -0.68 dB
+in the new one. Every crossing lies inside the plateaus run, with at least
+0.83 dB to the first one (code 0 at slow_hot, -0.59 dB at 13 dBm) and 0.81 dB
+to the last one (code 63 at fast_cold, -1.26 dB at 17 dBm). The old bench
+took 240 s at tt. Run times are wall times on this machine, with other
+simulations running beside them.
 
 The large plateaus hold the tone at high power for most of the run, where
 the truncation error keeps the step near 0.65 ps, so the run grows faster
