@@ -78,7 +78,7 @@ def deck(gates, inner):
     lines.append("xcore ip in op on " + " ".join(f"ctl{index}" for index in range(7)) + " "
                  + " ".join(f"ctlb{index}" for index in range(7)) + " 0 atten_core")
     for index, node in enumerate(nodes):
-        lines.append(f"iprobe{index} 0 xcore.xcells.{node} dc 0 ac 0")
+        lines.append(f"iprobe{index} 0 xcore.xfed.xcells.{node} dc 0 ac 0")
     lines += ["", ".control", "set num_threads=1", "op",
               "let vhigh = v(vdd)",
               "set high = \"$&vhigh\""]
@@ -87,7 +87,7 @@ def deck(gates, inner):
         for index, node in enumerate(nodes):
             lines += [f"alter iprobe{index} acmag = 1",
                       f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                      f"wrdata {state}_{index}.txt v(xcore.xcells.{node})",
+                      f"wrdata {state}_{index}.txt v(xcore.xfed.xcells.{node})",
                       "destroy",
                       f"alter iprobe{index} acmag = 0"]
     lines += [".endc", ".end", ""]
