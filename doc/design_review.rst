@@ -78,7 +78,8 @@ first-cut transistor chain.
      - serious
      - ``settle`` adds the edges 0 to 63 and 63 to 0, with static runs of
        each end code. Every gate, body and inner-node time constant lies
-       between 66 ps and 0.2 ns.
+       between 66 ps and 1 ns (0.2 ns in the first cut, raised for loss by
+       R21).
      - ``settle`` (settle_error_db) at every corner.
    * - R7
      - A compress sweep cut at +9 dBm printed its top power as a bound, and an
@@ -102,8 +103,10 @@ first-cut transistor chain.
      - Plateaus long enough for 2 ns bias time constants made ``compress``
        about 43 CPU minutes a corner.
      - moderate
-     - Every bias time constant on a signal path is at most 0.2 ns, and each
-       code runs as one transient of stepped plateaus.
+     - Each code runs as one transient of stepped plateaus. The first cut
+       held every bias time constant to 0.2 ns for this bench. R21 withdrew
+       that cap, and the bench now runs four plateaus of five time constants
+       around the P1dB.
      - The CPU time of each bench, recorded from the CI run in the README.
    * - R10
      - With the attenuator's loss at 358 K and a resistive input termination,

@@ -43,6 +43,7 @@ FIGURES = [
     "sparams.rms_phase_deg",
     "sparams.rl_in_min_db",
     "sparams.rl_out_min_db",
+    "sparams.min_step_db",
     "compress.ip1db_ref_dbm",
     "compress.ip1db_max_dbm",
     "settle.settle_error_db",
