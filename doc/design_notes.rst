@@ -1873,6 +1873,30 @@ apart. Every row still misses, and the coils must be re-centred with the
 feeds in place before the core's rows can be met. The resistance of the
 drawn wiring is still outside the extraction and these figures.
 
+6.26 Drawn resistance in the simulated netlist
+----------------------------------------------
+
+The second layout holds every through path to 0.12 to 0.27 Ω a cell side at
+wcs, but no stack terminal reaches the 1 Ω budget: the series terminals are
+1.8 to 3.7 Ω and the shunt terminals with their vss paths 2.7 to 9.1 Ω
+(section 6.23). A 2.4 Ω terminal at each end of the 8 dB bypass is 14 % of its
+35 Ω on-resistance, about 0.2 dB of reference loss a Pi cell, which a
+capacitance-only extraction does not see. The merged netlist therefore
+carries them. ``fenstep/terminals.py`` reads the layout script's table, splits
+the outer node of every merged device (the d pin of the device on ``_g1``,
+the s pin of the device on ``_g2``) and joins it to its net through the
+table's resistance at wcs. A shunt stack's vss pin takes the resistance of its
+whole path to the cell's local vss node, and each pin of a series stack takes
+half of its cell side's through path. The values at wcs are used at every
+corner, so tt and fast_cold carry up to twice their own via resistance. The
+feed elements carry the resistance of the undrawn part of each feed. The sign-off's
+extraction check passes with the 64 resistors in place.
+
+The sections of xl2 to xl5 have no coil footprint, because a footprint forces
+more feed inductance than their coils held (section 6.22). Their line coils
+are set to 1 pH, so the line between the two cells, 138 to 229 pH a side in
+its two feed elements, is the whole series inductance of the section.
+
 7. Crossed corners
 ==================
 
