@@ -62,7 +62,7 @@ build/merged/atten_cells.spice: build/merged/fingers.spice fenstep/terminals.py
 	$(PYTHON) fenstep/terminals.py $< build/layout/resistance.txt spice/atten_cells.spice build/xschem $@
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 # Both configurations run at once, so the drawn core's checks fill the cores
 # that the chain's longest transients leave idle.

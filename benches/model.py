@@ -131,7 +131,7 @@ def blocks_deck(control_caps):
 
 
 def port_lines(resistor_options=""):
-    """A source behind 50 ohm on every coil terminal of atten_cells and every port of da."""
+    """A source behind 50 ohm on every coil terminal of atten_fed and every port of da."""
     nodes = port_nodes()
     lines = []
     for port, node in enumerate(nodes, start=1):
@@ -210,6 +210,7 @@ def compress_cells_deck(control_caps, plan=distortion.CELL_PLAN):
     lines = ["fenstep model: stepped-power tone through every cell in place",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {cells_bench.CORE_NETLIST}",
              "",
              f".param freq={plan.frequency:.6g} tp={plan.periods_each * period:.6g} tr={plan.ramp_periods * period:.6g}",
              f".param pmin={plan.first_dbm:g} pstep={plan.step_db:g} nstep={plan.steps}",
@@ -421,6 +422,7 @@ def noise_deck(control_caps):
     lines = ["fenstep model: noise of the cells in place and the amplifier, reference state",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {cells_bench.CORE_NETLIST}",
              ".options sparse",
              ""] + drive_lines(control_caps)
     lines += [""] + port_lines(" noisy=0")
