@@ -5,15 +5,15 @@ fenstep compress: attenuator input P1dB by transient, codes 0 and 63
 .include spice/atten_core.spice
 .include spice/fenstep.spice
 
-* Slowest gate or inner-node time constant of the switch stacks, 1 ns (the
-* bound that the stacks are sized to). Each large plateau lasts five of it.
-.param tau=1n
+* Slowest gate or inner-node time constant of the switch stacks: the on
+* gate at slow_hot, 0.80 ns by the taus bench. Each large plateau lasts five of it.
+.param tau=0.85n
 
 * Plateaus, each a whole number of periods. Three short ones from -10 dBm
-* give the small-signal gain, and four large ones 1 dB apart follow from the
-* level of vlarge, around the P1dB that the model predicts for the code.
+* give the small-signal gain, and five large ones 1.5 dB apart follow from
+* the level of vlarge, around the P1dB of the code over the corners.
 .param freq=27g t0={8/27g} psmall=-10 nsmall=3 tsmall={10/27g}
-.param nlarge=4 tlarge={ceil(5*tau*freq-1e-6)/freq}
+.param nlarge=5 pstep=1.5 tlarge={ceil(5*tau*freq-1e-6)/freq}
 .param tsplit={t0+nsmall*tsmall} tstop={tsplit+nlarge*tlarge}
 .param vunit={sqrt(800*1e-3)/2}
 .csparam tstop={tstop}
@@ -37,11 +37,11 @@ rb4      s4 b4 50
 rb5      s5 b5 50
 
 * First large plateau in dBm, 13 in code 0 and 14 in code 63
-vlarge   plarge 0 dc 13
+vlarge   plarge 0 dc 11
 
 * Stepped tone. Each plateau starts at a zero crossing, so the EMF has no jump.
-bsp      sp 0 v = vunit*pow(10, (time < tsplit ? psmall + floor(max(0, time - t0)/tsmall) : v(plarge) + min(nlarge-1, floor((time - tsplit)/tlarge)))/20)*sin(2*3.14159265358979*freq*time)
-bsn      sn 0 v = -vunit*pow(10, (time < tsplit ? psmall + floor(max(0, time - t0)/tsmall) : v(plarge) + min(nlarge-1, floor((time - tsplit)/tlarge)))/20)*sin(2*3.14159265358979*freq*time)
+bsp      sp 0 v = vunit*pow(10, (time < tsplit ? psmall + floor(max(0, time - t0)/tsmall) : v(plarge) + pstep*min(nlarge-1, floor((time - tsplit)/tlarge)))/20)*sin(2*3.14159265358979*freq*time)
+bsn      sn 0 v = -vunit*pow(10, (time < tsplit ? psmall + floor(max(0, time - t0)/tsmall) : v(plarge) + pstep*min(nlarge-1, floor((time - tsplit)/tlarge)))/20)*sin(2*3.14159265358979*freq*time)
 rsp      sp inp 50
 rsn      sn inn 50
 
@@ -69,7 +69,7 @@ alter vb2 dc = $high
 alter vb3 dc = $high
 alter vb4 dc = $high
 alter vb5 dc = $high
-alter vlarge dc = 14
+alter vlarge dc = 12
 tran 0.5p $&tstop 0 1p
 wrdata compress_code63.txt v(sp) v(sn) v(xdut.aoutp) v(xdut.aoutn)
 echo "codes_run = 2"

@@ -23,7 +23,7 @@ def figures(folder, deck=DECK):
         plan = plan_of[code]
         time, signals = read_real(folder / f"compress_code{code}.txt", 4)
         value, gains = compression_point(time, *signals, plan=plan)
-        moved = ", ".join(f"{power:+.0f} dBm {gain - gains[0]:+.3f}" for power, gain in zip(plan.powers(), gains))
+        moved = ", ".join(f"{power:+.1f} dBm {gain - gains[0]:+.3f}" for power, gain in zip(plan.powers(), gains))
         print(f"code {code}: gain at {plan.first_small_dbm:+.0f} dBm {gains[0]:.3f} dB, change {moved} dB")
         found[name] = value
     return found

@@ -28,6 +28,7 @@ class Plan:
 
     first_large_dbm: float
     large_steps: int = 4
+    large_step_db: float = 1.0
     tau_s: float = TAU_S
     frequency: float = TONE_HZ
     first_small_dbm: float = -10.0
@@ -42,7 +43,7 @@ class Plan:
 
     def powers(self):
         return np.concatenate([self.first_small_dbm + np.arange(self.small_steps),
-                               self.first_large_dbm + np.arange(self.large_steps)])
+                               self.first_large_dbm + self.large_step_db * np.arange(self.large_steps)])
 
     def ends(self):
         """End of each plateau in s."""
@@ -59,8 +60,10 @@ class Plan:
 
 
 def plans(tau_s=TAU_S):
-    """Plan of each code: the model puts P1dB at 13.6 to 14.9 dBm in code 0 and 15.1 to 16.5 dBm in code 63."""
-    return {0: Plan(13.0, tau_s=tau_s), 63: Plan(14.0, tau_s=tau_s)}
+    """Plan of each code. The honest core compresses at about 12 dBm in code 0 at slow_hot and near
+    15.5 dBm at tt, and at 15 to 16.5 dBm in code 63, so five plateaus 1.5 dB apart cover every corner."""
+    return {0: Plan(11.0, large_steps=5, large_step_db=1.5, tau_s=tau_s),
+            63: Plan(12.0, large_steps=5, large_step_db=1.5, tau_s=tau_s)}
 
 
 def spice_number(text):

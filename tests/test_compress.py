@@ -87,7 +87,7 @@ def test_early_compression_fails():
 
 def test_cut_record_fails():
     cut = PLAN.ends()[5] + 0.5 / PLAN.frequency
-    with pytest.raises(MeasurementError, match="planned 7 power steps"):
+    with pytest.raises(MeasurementError, match="planned 8 power steps"):
         compression_point(*stepped.record(stepped.cubic_for(14.3, -1.0), stop_s=cut), plan=PLAN)
 
 
@@ -111,11 +111,12 @@ def test_spice_numbers(text, value):
 
 def test_deck_agrees_with_the_plans():
     deck = (ROOT / "benches" / "compress.sp").read_text()
-    assert read_tau(ROOT / "benches" / "compress.sp") == pytest.approx(1e-9)
+    assert 0.8e-9 <= read_tau(ROOT / "benches" / "compress.sp") <= 1e-9
     params = dict(re.findall(r"(\w+)=(\S+)", "\n".join(line for line in deck.splitlines() if line.startswith(".param"))))
     code0, code63 = plans()[0], plans()[63]
     assert float(params["psmall"]) == code0.first_small_dbm == code63.first_small_dbm
     assert int(params["nsmall"]) == code0.small_steps and int(params["nlarge"]) == code0.large_steps
+    assert float(params["pstep"]) == code0.large_step_db == code63.large_step_db
     assert params["tsmall"] == f"{{{code0.small_periods}/27g}}" and params["t0"] == f"{{{code0.start_periods}/27g}}"
     assert float(re.search(r"^vlarge\s+\S+\s+0\s+dc\s+(\S+)", deck, re.MULTILINE).group(1)) == code0.first_large_dbm
     assert float(re.search(r"^alter vlarge dc = (\S+)", deck, re.MULTILINE).group(1)) == code63.first_large_dbm
@@ -154,5 +155,5 @@ def test_post_script_reads_both_codes(tmp_path):
 def test_post_script_fails_on_a_cut_record(tmp_path):
     write_code(tmp_path, 0, stepped.cubic_for(14.3, -1.0))
     write_code(tmp_path, 63, stepped.cubic_for(15.6, -1.0), stop_s=plans()[63].ends()[4])
-    with pytest.raises(MeasurementError, match="planned 7 power steps"):
+    with pytest.raises(MeasurementError, match="planned 8 power steps"):
         compress_post.figures(tmp_path)
