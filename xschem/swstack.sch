@@ -23,20 +23,20 @@ C {lab_pin.sym} 180 200 0 0 {name=l6 lab=g2}
 C {lab_pin.sym} 220 230 0 1 {name=l7 lab=s}
 C {lab_pin.sym} 220 200 0 1 {name=l8 lab=vss}
 T {Ron*W 900 ohm*um a device at 0.99 V, fingers 2.5 um wide} 260 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 450 0 0 0 {name=R1 w=0.5e-6 l='(0.105/(2.5e-6*ng)-140)*0.506/258.4*1e-6' model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 450 0 0 0 {name=R1 w=0.5e-6 l='(0.184/(2.5e-6*ng)-140)*0.506/258.4*1e-6' model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 -30 0 0 {name=l9 lab=g}
 C {lab_pin.sym} 450 30 0 0 {name=l10 lab=g1}
-C {sg13g2_pr/rppd.sym} 450 200 0 0 {name=R2 w=0.5e-6 l='(0.105/(2.5e-6*ng)-140)*0.506/258.4*1e-6' model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 450 200 0 0 {name=R2 w=0.5e-6 l='(0.184/(2.5e-6*ng)-140)*0.506/258.4*1e-6' model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 170 0 0 {name=l11 lab=g}
 C {lab_pin.sym} 450 230 0 0 {name=l12 lab=g2}
 T {Lengths use ng (2.5 um fingers) because w inside an rppd instance is its own width.} 160 300 0 0 0.15 0.15 {}
-T {gate bias 105 kohm*um / w, Rg*Cgg 0.17 ns on, 0.10 ns off
-so the gate floats at RF (Rg >> 1/(w*Cgg))} 480 80 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R3 w=0.5e-6 l='(0.3/(2.5e-6*ng)-140)*0.506/258.4*1e-6' model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate bias 184 kohm*um / w, sized for line loss, gate node 0.67 ns on, 0.36 ns off
+at slow_cold on the extracted core (taus bench), under the 1 ns that settling allows} 480 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R3 w=0.5e-6 l='(0.525/(2.5e-6*ng)-140)*0.506/258.4*1e-6' model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l13 lab=d}
 C {lab_pin.sym} 700 30 0 0 {name=l14 lab=mid}
-C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=R4 w=0.5e-6 l='(0.3/(2.5e-6*ng)-140)*0.506/258.4*1e-6' model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=R4 w=0.5e-6 l='(0.525/(2.5e-6*ng)-140)*0.506/258.4*1e-6' model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 170 0 0 {name=l15 lab=mid}
 C {lab_pin.sym} 700 230 0 0 {name=l16 lab=s}
-T {drain-source 300 kohm*um / w, holds mid at the line voltage,
-mid node (Rds/2)*Cmid about 0.15 ns} 730 80 0 0 0.15 0.15 {}
+T {drain-source 525 kohm*um / w, holds mid at the line voltage,
+mid node of an off stack 0.73 ns at slow_cold (taus bench)} 730 80 0 0 0.15 0.15 {}
