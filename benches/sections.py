@@ -39,6 +39,8 @@ LEAVES = {
     "st05": {("rppd", "b", "x"): "Rp", ("cap_cmim", "b", "x"): "Cp"},
 }
 WEIGHTS = {"pi8": (8.0, 0.10), "t4": (4.0, 0.06), "t2": (2.0, 0.06), "st1": (1.0, 0.06), "st05": (0.5, 0.06)}
+BITS = (4, 3, 0, 2, 1, 5, 5)
+SECTION_WEIGHT = float(os.environ.get("SECTION_WEIGHT", 1.0))
 SMALLEST = {"rppd": 0.5, "rsil": 0.5, "cap_cmim": 2.0, "coil": 20.0}
 
 
@@ -289,6 +291,27 @@ def section_figures(bare, coils):
     }
 
 
+def core_states(cells_by_position, bits, coils):
+    """Differential S of the core (cells and line coils, 100 ohm ports) in all 64 codes, shape (64, 4, F)."""
+    codes = np.arange(64)
+    result = np.broadcast_to(series_coil(coils[0]), (64, 2, 2, len(FREQUENCY)))
+    for position, cell in enumerate(cells_by_position):
+        states = np.array([s_to_abcd(cell["ref"]), s_to_abcd(cell["att"])])
+        step = np.einsum("sijf,jkf->sikf", states, series_coil(coils[position + 1]))
+        result = np.einsum("cijf,cjkf->cikf", result, step[(codes >> bits[position]) & 1])
+    return np.moveaxis(abcd_to_s(np.moveaxis(result, 0, -1)), -1, 0)
+
+
+def core_figures(states):
+    """RMS gain error and phase over the codes at each frequency, reference loss at 27 GHz, worst |Gamma|."""
+    through = states[:, 2]
+    loss = -20 * np.log10(np.abs(through))
+    error = (loss[1:] - loss[0]) - 0.5 * np.arange(1, 64)[:, None]
+    phase = (np.degrees(np.angle(through[1:] / through[0])) + 180) % 360 - 180
+    return {"gain_error": error, "phase": phase, "loss": loss[0][AT_27],
+            "gamma": np.abs(np.concatenate([states[:, 0], states[:, 3]]))}
+
+
 # ---------------------------------------------------------------------------
 # Re-centring step over the corners
 # ---------------------------------------------------------------------------
@@ -340,18 +363,22 @@ def model(record):
     return positions
 
 
-def predicted(positions, kinds, logs, names, coils):
-    """Section figures of every position for the log changes of the free sizes."""
+def bare_cells(positions, logs, names):
+    """Bare 2-port of every position for the log changes of the free sizes."""
     shift = dict(zip(names, logs))
     result = []
-    for position, kind in enumerate(kinds):
+    for position in sorted(positions):
         entry = positions[position]
-        bare = {state: entry["base"][state] + sum(shift[name] * columns[state]
-                                                  for name, columns in entry["derivative"].items())
-                for state in ("ref", "att")}
-        line = in_section(bare, cells.section(coils, position))
-        result.append((kind, line))
+        result.append({state: entry["base"][state] + sum(shift[name] * columns[state]
+                                                         for name, columns in entry["derivative"].items())
+                       for state in ("ref", "att")})
     return result
+
+
+def predicted(positions, kinds, logs, names, coils):
+    """Section figures of every position for the log changes of the free sizes."""
+    return [(kind, in_section(bare, cells.section(coils, position)))
+            for position, (kind, bare) in enumerate(zip(kinds, bare_cells(positions, logs, names)))]
 
 
 def residuals(line, kind):
@@ -362,9 +389,17 @@ def residuals(line, kind):
     gammas = np.concatenate([np.abs(ref[0]), np.abs(ref[3]), np.abs(att[0]), np.abs(att[3])])
     loss = -20 * np.log10(np.abs(ref[2][AT_27]))
     return np.concatenate([(weight - weight_target) / (0.6 * tolerance),
-                           phase / 1.0,
-                           np.maximum(0, gammas - 0.075) / 0.01,
-                           [0.5 * loss]])
+                           phase / 0.5,
+                           np.maximum(0, gammas - 0.1) / 0.05])
+
+
+def core_residuals(figures):
+    """The chain's rows on the core alone, scaled so that each group counts as its RMS."""
+    codes = len(figures["gain_error"])
+    return np.concatenate([figures["gain_error"].ravel() / 0.2 / math.sqrt(codes),
+                           figures["phase"].ravel() / 2.0 / math.sqrt(codes),
+                           np.maximum(0, figures["gamma"].ravel() - 0.22) / 0.02 / math.sqrt(2 * codes),
+                           [figures["loss"] / 0.5]])
 
 
 def solve(folders, write, limit):
@@ -387,8 +422,11 @@ def solve(folders, write, limit):
     def objective(logs):
         parts = [0.3 * logs]
         for positions in models:
-            for kind, line in predicted(positions, kinds, logs[:len(names)], names, coils_of(logs)):
-                parts.append(residuals(line, kind))
+            coils = coils_of(logs)
+            for kind, line in predicted(positions, kinds, logs[:len(names)], names, coils):
+                parts.append(SECTION_WEIGHT * residuals(line, kind))
+            parts.append(core_residuals(core_figures(core_states(bare_cells(positions, logs[:len(names)], names),
+                                                                  BITS, coils))))
         return np.concatenate(parts)
 
     fit = least_squares(objective, start, bounds=(lower, upper), x_scale=0.1)
@@ -400,6 +438,12 @@ def solve(folders, write, limit):
             after = section_figures_from(line)
             was = section_figures_from(before)
             print(f"{kind:5s} " + "  ".join(f"{key} {was[key]:.3f}->{after[key]:.3f}" for key in after))
+        for label, logs in (("before", start), ("after", fit.x)):
+            figures = core_figures(core_states(bare_cells(positions, logs[:len(names)], names), BITS, coils_of(logs)))
+            rms = np.sqrt(np.mean(figures["gain_error"] ** 2, axis=0)).max()
+            phase = np.sqrt(np.mean(figures["phase"] ** 2, axis=0)).max()
+            print(f"core {label}: rms gain error {rms:.3f} dB, rms phase {phase:.2f} deg, "
+                  f"reference loss {figures['loss']:.2f} dB, worst |Gamma| {figures['gamma'].max():.3f}")
     new = {name: sizes[name] * math.exp(value) for name, value in zip(free, fit.x)}
     for name in free:
         print(f"{name:12s} {sizes[name]:9.3f} -> {new[name]:9.3f}")
