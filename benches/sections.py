@@ -40,6 +40,7 @@ LEAVES = {
 }
 WEIGHTS = {"pi8": (8.0, 0.10), "t4": (4.0, 0.06), "t2": (2.0, 0.06), "st1": (1.0, 0.06), "st05": (0.5, 0.06)}
 BITS = (4, 3, 0, 2, 1, 5, 5)
+LOSS_CEILING = float(os.environ.get("LOSS_CEILING", 15.8))
 SECTION_WEIGHT = float(os.environ.get("SECTION_WEIGHT", 1.0))
 SMALLEST = {"rppd": 0.5, "rsil": 0.5, "cap_cmim": 2.0, "coil": 20.0}
 
@@ -399,7 +400,7 @@ def core_residuals(figures):
     return np.concatenate([figures["gain_error"].ravel() / 0.2 / math.sqrt(codes),
                            figures["phase"].ravel() / 2.0 / math.sqrt(codes),
                            np.maximum(0, figures["gamma"].ravel() - 0.22) / 0.02 / math.sqrt(2 * codes),
-                           [figures["loss"] / 0.5]])
+                           [max(0.0, figures["loss"] - LOSS_CEILING) / 0.1]])
 
 
 def solve(folders, write, limit):

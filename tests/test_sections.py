@@ -1,0 +1,139 @@
+# ---------------------------------------------------------------------------
+# test_sections.py  section cascade, core codes and stack constants
+# ---------------------------------------------------------------------------
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "sections_cell.spice"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+sections = load("sections")
+taus = load("taus")
+POINTS = len(sections.FREQUENCY)
+
+
+def pad(loss_db, phase_deg=0.0):
+    """Matched 2-port of a given loss and phase, rows S11, S12, S21, S22."""
+    through = 10 ** (-loss_db / 20) * np.exp(1j * np.radians(phase_deg)) * np.ones(POINTS)
+    zero = np.zeros(POINTS, dtype=complex)
+    return np.array([zero, through, through, zero])
+
+
+# ---------------------------------------------------------------------------
+# Cascade
+# ---------------------------------------------------------------------------
+
+def test_abcd_round_trip_of_a_mismatched_two_port():
+    s = np.array([np.full(POINTS, 0.2 + 0.1j), np.full(POINTS, 0.7 - 0.2j),
+                  np.full(POINTS, 0.7 - 0.2j), np.full(POINTS, -0.1 + 0.05j)])
+    assert np.allclose(sections.abcd_to_s(sections.s_to_abcd(s)), s)
+
+
+def test_coil_pair_reflects_as_a_series_impedance():
+    inductance = 200e-12
+    line = sections.in_section({"ref": pad(0.0), "att": pad(0.0)}, (inductance, 0.0))
+    omega = 2 * np.pi * sections.FREQUENCY
+    impedance = 2 * (1j * omega * inductance + 2 * np.pi * 27e9 * inductance / 12)
+    assert np.allclose(line["ref"][0], impedance / (impedance + 200))
+
+
+def test_weight_loss_and_phase_of_matched_pads_in_a_section():
+    figures = sections.section_figures({"ref": pad(3.2), "att": pad(11.2, 2.0)}, (0.0, 0.0))
+    assert figures["weight_db"] == pytest.approx(8.0)
+    assert figures["loss_ref_db"] == pytest.approx(3.2)
+    assert figures["dphase_deg"] == pytest.approx(2.0)
+    assert figures["gamma_ref"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_states_swapped_give_a_negative_weight():
+    figures = sections.section_figures({"ref": pad(11.2), "att": pad(3.2)}, (0.0, 0.0))
+    assert figures["weight_db"] == pytest.approx(-8.0)
+
+
+# ---------------------------------------------------------------------------
+# Core codes
+# ---------------------------------------------------------------------------
+
+def ideal_cells(scale=1.0):
+    weights = (8.0, 4.0, 0.5, 2.0, 1.0, 8.0, 8.0)
+    return [{"ref": pad(1.0), "att": pad(1.0 + scale * weight)} for weight in weights]
+
+
+def test_ideal_weights_give_no_gain_error():
+    figures = sections.core_figures(sections.core_states(ideal_cells(), sections.BITS, [0.0] * 8))
+    assert np.abs(figures["gain_error"]).max() == pytest.approx(0.0, abs=1e-9)
+    assert figures["loss"] == pytest.approx(7.0)
+    assert np.abs(figures["phase"]).max() == pytest.approx(0.0, abs=1e-9)
+
+
+def test_doubled_weights_are_caught_and_the_code_order_holds():
+    figures = sections.core_figures(sections.core_states(ideal_cells(2.0), sections.BITS, [0.0] * 8))
+    error = figures["gain_error"]
+    assert error[0].max() == pytest.approx(0.5)
+    assert error[31].max() == pytest.approx(16.0)
+    assert error[62].max() == pytest.approx(31.5)
+
+
+# ---------------------------------------------------------------------------
+# Netlist split and sized devices
+# ---------------------------------------------------------------------------
+
+def test_sized_devices_of_a_shunt_cell():
+    elements = sections.core_elements(CASE.read_text())
+    found = sections.sized_devices(elements, 0, "st05")
+    assert sorted(found.values()) == [("Cp", "n"), ("Cp", "p"), ("Rp", "n"), ("Rp", "p")]
+    lines = sections.fixture("t", 0, elements, {index: 1.05 for index in found})
+    assert any("l=2.1945u" in line and "rppd" in line for line in lines)
+    assert any("l=3.8325u w=3.8325u" in line for line in lines)
+    assert "rtta1p t_ta1p 0 50" in lines
+
+
+def test_missing_sized_device_fails():
+    elements = [tokens for tokens in sections.core_elements(CASE.read_text()) if tokens[0] != "X10"]
+    with pytest.raises(sections.SectionError):
+        sections.sized_devices(elements, 0, "st05")
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(sections.SectionError):
+        sections.load([tmp_path])
+
+
+# ---------------------------------------------------------------------------
+# Stack constants
+# ---------------------------------------------------------------------------
+
+def test_stack_nodes_of_the_p_half():
+    gates, inner = taus.stack_nodes(CASE.read_text())
+    assert gates == {"x0_xpp_g1": "ctl0", "x0_xpp_g2": "ctl0"}
+    assert inner == ["x0_xpp_mid"]
+
+
+def test_node_constant_of_a_known_rc(tmp_path):
+    resistance, capacitance = 4e3, 150e-15
+    omega = 2 * math.pi * taus.FREQUENCY
+    impedance = resistance / (1 + 1j * omega * resistance * capacitance)
+    path = tmp_path / "b0_0.txt"
+    path.write_text(f"{taus.FREQUENCY:g} {impedance.real:.10g} {impedance.imag:.10g}\n")
+    assert taus.node_constant(path) == pytest.approx(resistance * capacitance, rel=1e-4)
+
+
+def test_garbled_or_missing_record_fails(tmp_path):
+    path = tmp_path / "b0_0.txt"
+    path.write_text("10e6 1e3\n")
+    with pytest.raises(taus.BenchError):
+        taus.node_constant(path)
+    with pytest.raises(taus.BenchError):
+        taus.node_constant(tmp_path / "none.txt")
