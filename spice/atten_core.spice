@@ -5,22 +5,22 @@
 + ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss
 
 * line coils, one a side
-xl0p  inp   a0p   coil  l=187p
-xl0n  inn   a0n   coil  l=187p
-xl1p  b0p   a1p   coil  l=338p
-xl1n  b0n   a1n   coil  l=338p
-xl2p  b1p   a2p   coil  l=192p
-xl2n  b1n   a2n   coil  l=192p
-xl3p  b2p   a3p   coil  l=185p
-xl3n  b2n   a3n   coil  l=185p
-xl4p  b3p   a4p   coil  l=221p
-xl4n  b3n   a4n   coil  l=221p
-xl5p  b4p   a5p   coil  l=310p
-xl5n  b4n   a5n   coil  l=310p
-xl6p  b5p   a6p   coil  l=388p
-xl6n  b5n   a6n   coil  l=388p
-xl7p  b6p   outp  coil  l=206p
-xl7n  b6n   outn  coil  l=206p
+xl0p  inp   a0p   coil  l=166p
+xl0n  inn   a0n   coil  l=166p
+xl1p  b0p   a1p   coil  l=290p
+xl1n  b0n   a1n   coil  l=290p
+xl2p  b1p   a2p   coil  l=188p
+xl2n  b1n   a2n   coil  l=188p
+xl3p  b2p   a3p   coil  l=212p
+xl3n  b2n   a3n   coil  l=212p
+xl4p  b3p   a4p   coil  l=172p
+xl4n  b3n   a4n   coil  l=172p
+xl5p  b4p   a5p   coil  l=257p
+xl5n  b4n   a5n   coil  l=257p
+xl6p  b5p   a6p   coil  l=343p
+xl6n  b5n   a6n   coil  l=343p
+xl7p  b6p   outp  coil  l=183p
+xl7n  b6n   outn  coil  l=183p
 
 * drawn cells, every coil terminal a port
 xcells  a0p a0n b0p b0n a1p a1n b1p b1n a2p a2n b2p b2n a3p a3n b3p b3n

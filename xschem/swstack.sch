@@ -30,8 +30,8 @@ C {sg13g2_pr/rppd.sym} 450 200 0 0 {name=R2 w=0.5e-6 l='(0.184/(2.5e-6*ng)-140)*
 C {lab_pin.sym} 450 170 0 0 {name=l11 lab=g}
 C {lab_pin.sym} 450 230 0 0 {name=l12 lab=g2}
 T {Lengths use ng (2.5 um fingers) because w inside an rppd instance is its own width.} 160 300 0 0 0.15 0.15 {}
-T {gate bias 184 kohm*um / w, sized for line loss, gate node 0.67 ns on, 0.36 ns off
-at slow_cold on the extracted core (taus bench), under the 1 ns that settling allows} 480 80 0 0 0.15 0.15 {}
+T {gate bias 184 kohm*um / w, sized for line loss, gate node 0.80 ns on, 0.36 ns off
+at slow_hot on the extracted core (taus bench), under the 1 ns that settling allows} 480 80 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R3 w=0.5e-6 l='(0.525/(2.5e-6*ng)-140)*0.506/258.4*1e-6' model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l13 lab=d}
 C {lab_pin.sym} 700 30 0 0 {name=l14 lab=mid}
@@ -39,4 +39,4 @@ C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=R4 w=0.5e-6 l='(0.525/(2.5e-6*ng)-140)*
 C {lab_pin.sym} 700 170 0 0 {name=l15 lab=mid}
 C {lab_pin.sym} 700 230 0 0 {name=l16 lab=s}
 T {drain-source 525 kohm*um / w, holds mid at the line voltage,
-mid node of an off stack 0.73 ns at slow_cold (taus bench)} 730 80 0 0 0.15 0.15 {}
+mid node of an off stack 0.74 ns at slow_hot (taus bench)} 730 80 0 0 0.15 0.15 {}
