@@ -430,6 +430,8 @@ def solve(folders, write, limit):
                                                                   BITS, coils))))
         return np.concatenate(parts)
 
+    # The model is linear in the bare 2-ports, so a step is bounded by limit and
+    # the sections are simulated again before the next one.
     fit = least_squares(objective, start, bounds=(lower, upper), x_scale=0.1)
     print(f"cost {0.5 * np.sum(objective(start) ** 2):.4g} -> {fit.cost:.4g}")
     for record, positions in zip(records, models):

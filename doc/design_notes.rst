@@ -612,6 +612,248 @@ Its RMS phase misses the 3.5° design row at slow_cold (3.76°), and its
 reference loss the 14 dB row at every corner (16.10 dB at slow_hot, against
 17.5 dB at tt on the first drawn core).
 
+2.16 Bias resistors sized for loss
+----------------------------------
+
+The gate-bias resistors of ``swstack`` (R1, R2) and its drain-source
+resistors (R3, R4) were scaled together from 105 and 300 kΩ·µm over the
+width, and the core drawn and extracted again at each size
+(``make netlists layout extracted``, which rebuilds the stacks from the new
+lengths). The time constants come from the ``taus`` bench, which drives an AC
+current into every gate and inner node of the p half of the extracted core
+in both states, with every other source quiet, and reads the node's own RC
+from its impedance at 10 MHz. The gate constants are given in the state
+where the stack conducts (on) and where it does not (off), and the inner
+node in the off state. The loss is that of the ``cells`` bench (``signoff
+sim``, extracted core, --samples 0), the core alone between 50 Ω a side at
+27 GHz in the reference state, with the cells and coils of section 2.15.
+
+=================  ==============================  ===================================  ========================
+Gate / drain-      Slowest constant, tt            Slowest constant, slow_cold          Core loss, reference
+source (kΩ·µm)     gate on / off / inner node      gate on / off / inner node           tt / slow_hot
+=================  ==============================  ===================================  ========================
+105 / 300          0.52 / 0.22 / 0.34 ns           not run                              16.49 / 17.25 dB
+142 / 405          0.55 / 0.26 / 0.48 ns           not run                              16.27 dB / not run
+184 / 525          0.60 / 0.33 / 0.66 ns           0.67 / 0.36 / 0.73 ns                16.23 / 17.07 dB
+262 / 750          not run                         0.79 / 0.54 / 1.16 ns                16.41 dB / not run
+=================  ==============================  ===================================  ========================
+
+The slowest gate is that of the 8 dB cell's shunt stacks (33 fingers a
+device) and the slowest inner node that of the 1 dB cell's shunt stack. The
+constants grow much more slowly than the resistors, because the extracted
+gate and inner nodes carry wiring and resistor-body capacitance that does not
+scale, and the longer resistors add their own (1,679 fF of wiring at 105 kΩ·µm,
+1,880 fF at 184 kΩ·µm). From 105 to 184 kΩ·µm the loss of each cell in its
+line section at tt moved by -0.06, -0.05 and -0.07 dB for the three 8 dB
+cells, -0.06 dB for the 4 dB cell, +0.01 dB for the 0.5 dB cell, +0.08 dB
+for the 2 dB cell and +0.03 dB for the 1 dB cell. The small cells lose more because their
+sections were already mismatched and the added capacitance lifts
+\|Γ\|. The bias resistors therefore cost about 0.85 dB of the core's loss at
+105 kΩ·µm (a fit of loss against the inverse of the size), not the 1.5 dB of
+the first estimate.
+
+The longer resistors widen the stacks whose resistor rows are longer than
+their devices, so the drawn core grows with them. Its bounding box (the
+sign-off's area figure) is 65,189 µm² at 105 kΩ·µm (the CI run of the
+README), and 71,827, 79,792 and 96,516 µm² at 142, 184 and 262 kΩ·µm, 1,200
+to 1,612 µm long and 59.9 µm high. The core as committed measures 77,822 µm² and passes
+DRC and LVS (``signoff run signoff/atten_core.toml --only drc,lvs``).
+
+184 and 525 kΩ·µm were taken. At 262 kΩ·µm the inner node of the 1 dB cell's
+shunt stack exceeds 1 ns at slow_cold and the core loses more, because the
+added capacitance costs more mismatch than the resistors save. The constants
+of the design as committed are given in section 2.17.
+
+2.17 Cells re-centred on the faithful merge
+-------------------------------------------
+
+With the outer gate fringe of every finger put back by the merge (1,396 fF
+over the core) and the bias resistors of section 2.16, the cells of
+section 2.15 no longer hold the chain. At tt, before the resistors were
+changed, ``sparams`` gave 0.91 dB of RMS gain error and 3.59° of RMS phase,
+with a reference gain of -2.29 dB (extracted core, --samples 0).
+
+The cells were then re-centred with ``benches/sections.py``. Its bench
+(``sections``) simulates each cell of the extracted core alone between
+50 Ω a side, with every element of the merged netlist that touches the
+cell's nodes and the ports of the other cells terminated as in the ``cells``
+bench. Each free size of each leaf is stepped by 5 % in its own copy, and
+the bench writes the bare 2-ports and their steps to ``sections.json``
+(about 80 s a corner). The re-centring step reads one such run at every
+corner, adds the section coils and the line coils exactly, and sets the
+sizes by a bounded least-squares fit of a model that is linear in the bare
+2-ports. It weighs the weight, phase step and \|Γ\| of every cell in its own
+section, and the RMS gain error, RMS phase, return loss and reference loss
+of the core's 64 codes cascaded from the same 2-ports. Its prediction of the
+core agreed with the chain within 0.07 dB of RMS gain error and 0.4° of
+RMS phase in every run. The free sizes are the resistor lengths and capacitor
+sides of the five leaves (Rpa and Rpb of the 8 dB cell, and Ra and Rb of the
+4 dB cell, apart) and the eight line coils. Device widths, the 1 dB cell's
+strap and series capacitor, and the 2 dB cell's series capacitor at its
+2 µm minimum were held.
+
+Five designs were measured. Run A holds the sizes of section 2.15 with the
+new bias resistors. Run B is one step weighted on the sections alone, run C
+a step of up to 65 % a size weighted on the core, and runs D and E further
+steps, each from a new linearization at the run before it. Run E weighed the
+sections at a tenth of the core and let the core's reference loss rise to
+16.1 dB before weighing it. The cell figures below are from the
+``sections`` bench over the four locked corners, 24 to 30 GHz, with the
+section coils. The weight is the range over corners and frequency, the phase
+step the range at 27 GHz, and \|Γ\| the worst of both states.
+
+=====  ================================  ===============  ===============  ===============  ===============
+Run    8 dB cell, weight, \|Γ\|, step    4 dB cell        2 dB cell        1 dB cell        0.5 dB cell
+=====  ================================  ===============  ===============  ===============  ===============
+A      7.38 to 7.88 dB, 0.42, +0.8 to    3.54 to 3.69,    2.47 to 2.59,    1.30 to 1.50,    0.73 to 0.86,
+       +4.3°                             0.39, +2.6 to    0.35, +2.2 to    0.25, +0.7 to    0.12, -0.8 to
+                                         +3.1°            +2.7°            +2.0°            -0.3°
+B      7.75 to 8.25 dB, 0.34, +1.3 to    3.91 to 4.17,    2.01 to 2.14,    1.05 to 1.20,    0.55 to 0.68,
+       +4.7°                             0.36, +2.1 to    0.30, +3.2 to    0.21, +0.4 to    0.19, -0.4 to
+                                         +2.7°            +3.8°            +1.4°            0.0°
+C      7.78 to 8.43 dB, 0.37, -0.5 to    4.11 to 4.30,    2.02 to 2.17,    1.09 to 1.25,    0.64 to 0.72,
+       +2.3°                             0.41, +2.3 to    0.28, +2.7 to    0.18, +0.3 to    0.09, -2.0 to
+                                         +3.5°            +3.3°            +1.4°            -1.6°
+D      7.69 to 8.25 dB, 0.34, -0.4 to    3.87 to 4.15,    1.90 to 2.08,    0.94 to 1.08,    0.54 to 0.63,
+       +2.6°                             0.38, +1.7 to    0.26, +1.5 to    0.16, +0.2 to    0.14, -0.9 to
+                                         +2.5°            +2.0°            +1.1°            -0.5°
+=====  ================================  ===============  ===============  ===============  ===============
+
+The chain (``sparams``, extracted core, --samples 0) gave the figures below.
+Run A was not run at fast_cold, because it already missed at tt.
+
+=====  ==========================  ==========================  ===========================  ===================
+Run    RMS gain error, tt /        RMS phase, tt / slow_hot    Reference gain, tt /         Return loss in /
+       slow_hot / slow_cold /      / slow_cold / fast_cold     slow_hot / slow_cold /       out, worst corner
+       fast_cold                                               fast_cold
+=====  ==========================  ==========================  ===========================  ===================
+A      0.91 / 0.78 / 0.63 / - dB   5.33 / 4.17 / 2.74 / -°     -2.07 / -4.81 / -3.06 / -    11.7 / 12.7 dB
+B      0.50 / 0.81 / - / - dB      8.74 / 8.43 / - / -°        -2.01 / -4.70 / - / - dB     12.4 / 12.8 dB
+C      0.75 / 1.05 / 1.26 / - dB   1.74 / 1.92 / 2.86 / -°     -0.48 / -3.17 / -1.51 / -    10.6 / 12.8 dB
+D      0.53 / 0.83 / 1.04 / 0.59   1.78 / 1.63 / 3.18 / 4.01°  -0.83 / -3.44 / -1.83 /      11.6 / 12.6 dB
+       dB                                                      +0.84 dB
+E      0.36 / 0.56 / 0.76 / 0.47   1.38 / 1.24 / 2.20 / 3.58°  -1.07 / -3.78 / -2.16 /      12.2 / 12.7 dB
+       dB                                                      +0.73 dB
+=====  ==========================  ==========================  ===========================  ===================
+
+Run E is committed. It meets the RMS phase limit, the reference gain limit
+and the 12 dB return loss target at every corner, and the 0.5 dB RMS gain
+error limit at tt and fast_cold, but misses that limit at slow_hot (0.56 dB)
+and slow_cold (0.76 dB). Its reference gain at slow_hot (-3.78 dB) misses
+the -3.5 dB target, and its RMS phase at fast_cold (3.58°) the 3.5° target.
+Run A, the old sizes with the new resistors, missed the gain error and
+reference gain limits and, at tt, the 5° phase limit.
+
+The gain error is set by the spread of the bit weights over the corners,
+which no common size removes. From fast_cold to slow_cold the 8 dB bit
+reads 0.47 dB heavier and the 16 dB bit 0.83 dB heavier at 27 GHz (run C,
+the core cascaded from the ``sections`` runs), while the 0.5 to 4 dB bits
+move by 0.02 to 0.15 dB. In the 8 dB cell the series arm rises by 20 % from
+bcs to wcs resistors (102.6 to 122.7 Ω at 27 GHz, run C), but the real part
+of each shunt arm by only 11 % (85 to 94 Ω), because the capacitor across
+the shunt resistor, which does not follow the resistor corner, carries much
+of the arm's current in the band. The step weighted on the core moved the
+bit errors between the corners rather than shrinking their spread, and a
+fit that weighed the sections at a tenth of the core still predicted 0.70
+and 0.75 dB at fast_cold and slow_cold.
+
+The cells in their own sections miss \|Γ\| ≤ 0.1 in every run except the
+0.5 dB cell of run C. With the section coils of any value from 50 to 450 pH
+a side, scanned on the 2-ports of run A at tt, the best worst-case \|Γ\| was
+0.29 for the 8 dB cell, 0.28 for the 4 dB cell, 0.29 for the 2 dB cell and
+0.17 for the 1 dB cell. In the reference state the 8 dB cell carries 81 and
+84 fF on its two nodes, which sit only 26 Ω apart, so the section acts as one
+shunt of about 165 fF between its coils, whose cutoff 1/(π·Z0·C) is 39 GHz.
+Its image impedance at 30 GHz is then about 32 Ω a side, and the section
+reflects about 0.2 whatever its coils. Meeting the 0.1 row needs each
+section's capacitance under about 127 fF (the 50 GHz cutoff target of the
+budget), which the drawn core does not have, because each 8 dB node carries
+about 30 fF of wiring and fringe beyond the schematic. The shared coils tie
+the cells further, because the ``cells`` bench gives each cell half of each
+coil beside it, so the 0.5 dB cell between the 4 and 2 dB cells gets about
+95 pH a side, where its best match lies near 60 pH. The 4 dB cell still
+carries about 28 fF more in the reference state than in the attenuating
+state.
+
+The ``cells`` bench on run E gives the figures below (extracted core,
+--samples 0). The 8 dB cell is given as the range over its three places.
+
+=====  ==============================================  ==============  ===============  ================================  ================
+Cell   Weight, 24 to 30 GHz, tt / slow_hot /           Worst \|Γ\|,    Phase step at    Loss, reference, tt / slow_hot    Node C at
+       slow_cold / fast_cold (dB)                      ref / att       27 GHz           / slow_cold / fast_cold (dB)      slow_hot, ref /
+                                                                                                                          att (fF)
+=====  ==============================================  ==============  ===============  ================================  ================
+pi8    7.89-8.02 / 8.01-8.17 / 8.06-8.26 / 7.76-7.85   0.36 / 0.29     +0.05 to +3.06°  3.83 / 4.05 / 3.91 / 3.70         119 / 100
+t4     3.99-4.10 / 4.03-4.09 / 4.14-4.23 / 3.91-4.03   0.36 / 0.27     +1.08 to +1.92°  2.73 / 2.94 / 2.86 / 2.57         128 / 105
+t2     1.94-2.01 / 1.87-1.94 / 1.90-1.97 / 2.02-2.07   0.24 / 0.26     +2.00 to +2.59°  1.16 / 1.26 / 1.15 / 1.10         108 / 105
+st1    1.09-1.19 / 1.06-1.12 / 1.09-1.17 / 1.09-1.21   0.13 / 0.18     -0.21 to +1.03°  0.58 / 0.62 / 0.58 / 0.57         92 / 90
+st05   0.60-0.61 / 0.55-0.55 / 0.56-0.56 / 0.66-0.68   0.15 / 0.18     -0.26 to +0.15°  0.58 / 0.58 / 0.57 / 0.59         40 / 39
+=====  ==============================================  ==============  ===============  ================================  ================
+
+The 1 and 0.5 dB cells meet the ±1.5° phase-step rows at every corner, the
+8 dB cell at slow_hot and slow_cold, the 4 dB cell at every corner but
+slow_hot and the 2 dB cell at none. The weight rows are met only by the 2 dB
+cell at tt and the 0.5 dB cell at slow_hot, and the 4 dB cell's reference
+node capacitance (128 fF at slow_hot) misses its 125 fF row. The step
+weighted on the core moved the cells away from their own sections' targets:
+run D, weighted more on the sections, met the 4 dB cell's weight rows at tt
+and slow_hot and the 1 dB cell's at slow_hot, with 0.12 to 0.28 dB more RMS
+gain error in the chain. The weights that centre the chain differ from
+those that centre each section because the mismatched sections interact.
+The core alone between 50 Ω a side loses 15.36, 16.17, 15.66 and 14.86 dB
+in the reference state at tt, slow_hot, slow_cold and fast_cold (16.49 and
+17.25 dB at tt and slow_hot with the cells of section 2.15 and the old
+resistors), and its return loss is at least 12.0 dB.
+
+The stack time constants of run E (``taus``, extracted core) are given below.
+These set the plateau and window lengths of the ``compress`` and ``settle``
+benches.
+
+==========  ==================  ==================  ==================
+Corner      Gate on             Gate off            Inner node
+==========  ==================  ==================  ==================
+slow_hot    0.80 ns (8 dB       0.36 ns (1 dB       0.74 ns (1 dB
+            shunt stacks)       shunt stack)        shunt stack)
+slow_cold   0.67 ns             0.36 ns             0.73 ns
+==========  ==================  ==================  ==================
+
+The fastest constant at these corners is 0.28 ns, so every constant lies
+between 66 ps and 1 ns. The compress plateaus and the settle window should allow five of
+0.80 ns.
+
+2.18 Re-centring on a new extraction
+------------------------------------
+
+The re-centring runs on whatever the merged extraction holds, so it is
+repeated after every change of the drawn core, in this order:
+
+1. ``make netlists layout extracted``.
+2. ``signoff sim signoff/fenstep.toml sections --corner C --samples 0 --out
+   build/signoff/sections_C`` for C in tt, slow_hot, slow_cold and
+   fast_cold, at most three at once.
+3. ``python3 benches/sections.py build/signoff/sections_*/spec/sections/*
+   --limit 0.25``, which prints the predicted section and core figures at
+   every corner and the new sizes, and with ``--write`` writes them into
+   the leaf schematics (p and n alike) and the coils of
+   ``spice/atten_core.spice``. ``SECTION_WEIGHT`` (default 1) scales the
+   weight of the section terms against the core terms, and
+   ``LOSS_CEILING`` (default 15.8 dB) is the core's reference loss above
+   which loss is weighed. Runs D and E used 0.3 and 15.8 dB, and 0.1 and
+   16.1 dB.
+4. Steps 1 to 3 again until the predicted figures stop moving (two or
+   three rounds), then ``sparams`` and ``cells`` at the four corners.
+
+The leaf netlists do not depend on ``xschem/swstack.sch`` in the
+Makefile, so after a change of the stack the leaf netlists must be removed
+(``rm build/xschem/att_*.spice``) before step 1. The fit runs numpy on one
+thread when ``OMP_NUM_THREADS=1`` is set, as it should be on a shared
+machine.
+
+A step of more than about 30 % in any size leaves the linear model. Run C
+was predicted at 0.56 dB of RMS gain error at slow_hot and measured at
+1.05 dB. The leaf comments that give each resistor's and capacitor's value
+at tt, 27 GHz are not written by the script and must be updated by hand.
+
 3. Driver amplifier and bias
 ============================
 
