@@ -717,6 +717,9 @@ C      7.78 to 8.43 dB, 0.37, -0.5 to    4.11 to 4.30,    2.02 to 2.17,    1.09 
 D      7.69 to 8.25 dB, 0.34, -0.4 to    3.87 to 4.15,    1.90 to 2.08,    0.94 to 1.08,    0.54 to 0.63,
        +2.6°                             0.38, +1.7 to    0.26, +1.5 to    0.16, +0.2 to    0.14, -0.9 to
                                          +2.5°            +2.0°            +1.1°            -0.5°
+E      7.75 to 8.25 dB, 0.36, +0.1 to    3.90 to 4.21,    1.87 to 2.06,    1.06 to 1.20,    0.55 to 0.67,
+       +3.1°                             0.36, +1.2 to    0.27, +2.1 to    0.18, -0.2 to    0.17, -0.2 to
+                                         +2.0°            +2.7°            +1.1°            +0.2°
 =====  ================================  ===============  ===============  ===============  ===============
 
 The chain (``sparams``, extracted core, --samples 0) gave the figures below.
