@@ -758,7 +758,12 @@ the shunt resistor, which does not follow the resistor corner, carries much
 of the arm's current in the band. The step weighted on the core moved the
 bit errors between the corners rather than shrinking their spread, and a
 fit that weighed the sections at a tenth of the core still predicted 0.70
-and 0.75 dB at fast_cold and slow_cold.
+and 0.75 dB at fast_cold and slow_cold. A further step from run E was
+predicted at 0.43, 0.49, 0.67 and 0.56 dB at tt, slow_hot, slow_cold and
+fast_cold, which only moves the error between the corners, and was not
+taken. Holding 0.5 dB at every corner needs a cell whose weight follows the
+resistor corner less, for example shunt arms that are resistive in the band,
+which costs the phase correction that the shunt capacitors now give.
 
 The cells in their own sections miss \|Γ\| ≤ 0.1 in every run except the
 0.5 dB cell of run C. With the section coils of any value from 50 to 450 pH
