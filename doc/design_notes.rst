@@ -622,7 +622,8 @@ width, and the core drawn and extracted again at each size
 lengths). The time constants come from the ``taus`` bench, which drives an AC
 current into every gate and inner node of the p half of the extracted core
 in both states, with every other source quiet, and reads the node's own RC
-from its impedance at 10 MHz. The gate constants are given in the state
+from its impedance at 10 MHz (``signoff sim signoff/fenstep.toml taus
+--corner C --samples 0``, about 2.5 minutes). The gate constants are given in the state
 where the stack conducts (on) and where it does not (off), and the inner
 node in the off state. The loss is that of the ``cells`` bench (``signoff
 sim``, extracted core, --samples 0), the core alone between 50 Ω a side at
@@ -646,9 +647,9 @@ scale, and the longer resistors add their own (1,679 fF of wiring at 105 kΩ·µ
 1,880 fF at 184 kΩ·µm). From 105 to 184 kΩ·µm the loss of each cell in its
 line section at tt moved by -0.06, -0.05 and -0.07 dB for the three 8 dB
 cells, -0.06 dB for the 4 dB cell, +0.01 dB for the 0.5 dB cell, +0.08 dB
-for the 2 dB cell and +0.03 dB for the 1 dB cell. The small cells lose more because their
-sections were already mismatched and the added capacitance lifts
-\|Γ\|. The bias resistors therefore cost about 0.85 dB of the core's loss at
+for the 2 dB cell and +0.03 dB for the 1 dB cell. The small cells lose more
+because their sections were already mismatched and the added capacitance
+lifts \|Γ\|. The bias resistors therefore cost about 0.85 dB of the core's loss at
 105 kΩ·µm (a fit of loss against the inverse of the size), not the 1.5 dB of
 the first estimate.
 
@@ -656,8 +657,9 @@ The longer resistors widen the stacks whose resistor rows are longer than
 their devices, so the drawn core grows with them. Its bounding box (the
 sign-off's area figure) is 65,189 µm² at 105 kΩ·µm (the CI run of the
 README), and 71,827, 79,792 and 96,516 µm² at 142, 184 and 262 kΩ·µm, 1,200
-to 1,612 µm long and 59.9 µm high. The core as committed measures 77,822 µm² and passes
-DRC and LVS (``signoff run signoff/atten_core.toml --only drc,lvs``).
+to 1,612 µm long and 59.9 µm high. The core as committed measures
+77,822 µm² and passes DRC and LVS (``signoff run signoff/atten_core.toml
+--only drc,lvs``).
 
 184 and 525 kΩ·µm were taken. At 262 kΩ·µm the inner node of the 1 dB cell's
 shunt stack exceeds 1 ns at slow_cold and the core loses more, because the
@@ -685,8 +687,8 @@ sizes by a bounded least-squares fit of a model that is linear in the bare
 2-ports. It weighs the weight, phase step and \|Γ\| of every cell in its own
 section, and the RMS gain error, RMS phase, return loss and reference loss
 of the core's 64 codes cascaded from the same 2-ports. Its prediction of the
-core agreed with the chain within 0.07 dB of RMS gain error and 0.4° of
-RMS phase in every run. The free sizes are the resistor lengths and capacitor
+core agreed with the chain within 0.07 dB of RMS gain error and 0.5° of
+RMS phase in runs B to E. The free sizes are the resistor lengths and capacitor
 sides of the five leaves (Rpa and Rpb of the 8 dB cell, and Ra and Rb of the
 4 dB cell, apart) and the eight line coils. Device widths, the 1 dB cell's
 strap and series capacitor, and the 2 dB cell's series capacitor at its
@@ -803,8 +805,8 @@ The 1 and 0.5 dB cells meet the ±1.5° phase-step rows at every corner, the
 slow_hot and the 2 dB cell at none. The weight rows are met only by the 2 dB
 cell at tt and the 0.5 dB cell at slow_hot, and the 4 dB cell's reference
 node capacitance (128 fF at slow_hot) misses its 125 fF row. The step
-weighted on the core moved the cells away from their own sections' targets:
-run D, weighted more on the sections, met the 4 dB cell's weight rows at tt
+weighted on the core moved the cells away from their own sections' targets.
+Run D, weighted more on the sections, met the 4 dB cell's weight rows at tt
 and slow_hot and the 1 dB cell's at slow_hot, with 0.12 to 0.28 dB more RMS
 gain error in the chain. The weights that centre the chain differ from
 those that centre each section because the mismatched sections interact.
@@ -826,8 +828,8 @@ slow_cold   0.67 ns             0.36 ns             0.73 ns
 ==========  ==================  ==================  ==================
 
 The fastest constant at these corners is 0.28 ns, so every constant lies
-between 66 ps and 1 ns. The compress plateaus and the settle window should allow five of
-0.80 ns.
+between 66 ps and 1 ns. The compress plateaus and the settle window should
+allow five of 0.80 ns.
 
 2.18 Re-centring on a new extraction
 ------------------------------------
