@@ -226,9 +226,10 @@ def simulate():
 
     # figures of every cell in its own section, as the cells bench reads them
     coils = cells.line_coils(CORE_NETLIST.read_text())
+    feeds = line_feeds(CORE_NETLIST.read_text())
     for position, kind in enumerate(kinds):
         base = next(item for item in record["fixtures"] if item["position"] == position and not item["parameter"])
-        figures = section_figures(to_arrays(base["s"]), cells.section(coils, position))
+        figures = section_figures(to_arrays(base["s"]), cells.section(coils, position), port_feeds(feeds, position))
         for name, value in figures.items():
             print(f"{kind}_{name} = {value:.6g}")
 
@@ -248,6 +249,32 @@ def series_coil(inductance):
     impedance = 2 * (1j * omega * inductance + 2 * np.pi * 27e9 * inductance / 12)
     one, zero = np.ones_like(omega), np.zeros_like(omega)
     return np.array([[one, impedance], [zero, one]], dtype=complex)
+
+
+def line_feeds(text):
+    """Feed line of each cell port, (end, position) -> (r, l, c) averaged over the two sides; empty if none."""
+    sides = {}
+    pattern = r"^xf([ab])(\d)([pn])\s+.*?\bfeed\s+r=([\d.e+-]+)\s+l=([\d.e+-]+)p\s+c=([\d.e+-]+)f"
+    for match in re.finditer(pattern, text, re.M | re.I):
+        end, position = match.group(1).lower(), int(match.group(2))
+        values = (float(match.group(4)), float(match.group(5)) * 1e-12, float(match.group(6)) * 1e-15)
+        sides.setdefault((end, position), []).append(values)
+    for key, found in sides.items():
+        if len(found) != 2:
+            raise SectionError(f"feed {key[0]}{key[1]}: {len(found)} sides found, 2 expected")
+    return {key: tuple(np.mean(found, axis=0)) for key, found in sides.items()}
+
+
+def feed_line(feed):
+    """ABCD of a differential pair of feeds (half its capacitance at each end a side), identity for none."""
+    omega = 2 * np.pi * FREQUENCY
+    one, zero = np.ones_like(omega), np.zeros_like(omega)
+    if feed is None:
+        return np.array([[one, zero], [zero, one]], dtype=complex)
+    resistance, inductance, capacitance = feed
+    shunt = np.array([[one, zero], [1j * omega * capacitance / 4, one]], dtype=complex)
+    series = np.array([[one, 2 * (resistance + 1j * omega * inductance)], [zero, one]], dtype=complex)
+    return chain(shunt, series, shunt)
 
 
 def s_to_abcd(s, z0=100.0):
@@ -273,14 +300,15 @@ def chain(*matrices):
     return result
 
 
-def in_section(states, coils):
+def in_section(states, coils, feeds=(None, None)):
     left, right = coils
-    return {state: abcd_to_s(chain(series_coil(left), s_to_abcd(s), series_coil(right)))
+    return {state: abcd_to_s(chain(series_coil(left), feed_line(feeds[0]), s_to_abcd(s),
+                                   feed_line(feeds[1]), series_coil(right)))
             for state, s in states.items()}
 
 
-def section_figures(bare, coils):
-    line = in_section(bare, coils)
+def section_figures(bare, coils, feeds=(None, None)):
+    line = in_section(bare, coils, feeds)
     ref, att = line["ref"], line["att"]
     weight = 20 * np.log10(np.abs(ref[2]) / np.abs(att[2]))
     return {
@@ -292,12 +320,14 @@ def section_figures(bare, coils):
     }
 
 
-def core_states(cells_by_position, bits, coils):
-    """Differential S of the core (cells and line coils, 100 ohm ports) in all 64 codes, shape (64, 4, F)."""
+def core_states(cells_by_position, bits, coils, feeds=None):
+    """Differential S of the core (cells, feeds and line coils, 100 ohm ports) in all 64 codes, shape (64, 4, F)."""
+    feeds = feeds or {}
     codes = np.arange(64)
     result = np.broadcast_to(series_coil(coils[0]), (64, 2, 2, len(FREQUENCY)))
     for position, cell in enumerate(cells_by_position):
-        states = np.array([s_to_abcd(cell["ref"]), s_to_abcd(cell["att"])])
+        states = np.array([chain(feed_line(feeds.get(("a", position))), s_to_abcd(cell[state]),
+                                 feed_line(feeds.get(("b", position)))) for state in ("ref", "att")])
         step = np.einsum("sijf,jkf->sikf", states, series_coil(coils[position + 1]))
         result = np.einsum("cijf,cjkf->cikf", result, step[(codes >> bits[position]) & 1])
     return np.moveaxis(abcd_to_s(np.moveaxis(result, 0, -1)), -1, 0)
@@ -376,9 +406,13 @@ def bare_cells(positions, logs, names):
     return result
 
 
-def predicted(positions, kinds, logs, names, coils):
+def port_feeds(feeds, position):
+    return feeds.get(("a", position)), feeds.get(("b", position))
+
+
+def predicted(positions, kinds, logs, names, coils, feeds):
     """Section figures of every position for the log changes of the free sizes."""
-    return [(kind, in_section(bare, cells.section(coils, position)))
+    return [(kind, in_section(bare, cells.section(coils, position), port_feeds(feeds, position)))
             for position, (kind, bare) in enumerate(zip(kinds, bare_cells(positions, logs, names)))]
 
 
@@ -403,55 +437,69 @@ def core_residuals(figures):
                            [max(0.0, figures["loss"] - LOSS_CEILING) / 0.1]])
 
 
-def solve(folders, write, limit):
+def solve(folders, write, limit, hold=()):
     from scipy.optimize import least_squares
 
     records = load(folders)
     kinds = records[0]["kinds"]
     sizes = schematic_sizes(kinds)
+    feeds = line_feeds(CORE_NETLIST.read_text())
     models = [model(record) for record in records]
     names = sorted({name for entry in models[0].values() for name in entry["derivative"]})
     coil_names = [f"coil.xl{index}" for index in range(8)]
-    free = names + coil_names
-    start = np.zeros(len(free))
-    lower = np.array([max(-limit, math.log(SMALLEST[model_of(name)] / sizes[name])) for name in free])
+    every = names + coil_names
+    unknown = set(hold) - set(every)
+    if unknown:
+        raise SectionError(f"no free size {sorted(unknown)} to hold")
+    free = [index for index, name in enumerate(every) if name not in hold]
+    lower = np.array([max(-limit, math.log(SMALLEST[model_of(every[index])] / sizes[every[index]]))
+                      for index in free])
     upper = np.full(len(free), limit)
+
+    def expand(step):
+        logs = np.zeros(len(every))
+        logs[free] = step
+        return logs
 
     def coils_of(logs):
         return [sizes[name] * 1e-12 * math.exp(value) for name, value in zip(coil_names, logs[len(names):])]
 
-    def objective(logs):
-        parts = [0.3 * logs]
+    def core_of(positions, logs):
+        return core_figures(core_states(bare_cells(positions, logs[:len(names)], names), BITS, coils_of(logs), feeds))
+
+    def objective(step):
+        logs = expand(step)
+        parts = [0.3 * step]
         for positions in models:
-            coils = coils_of(logs)
-            for kind, line in predicted(positions, kinds, logs[:len(names)], names, coils):
+            for kind, line in predicted(positions, kinds, logs[:len(names)], names, coils_of(logs), feeds):
                 parts.append(SECTION_WEIGHT * residuals(line, kind))
-            parts.append(core_residuals(core_figures(core_states(bare_cells(positions, logs[:len(names)], names),
-                                                                  BITS, coils))))
+            parts.append(core_residuals(core_of(positions, logs)))
         return np.concatenate(parts)
 
     # The model is linear in the bare 2-ports, so a step is bounded by limit and
     # the sections are simulated again before the next one.
+    start = np.zeros(len(free))
     fit = least_squares(objective, start, bounds=(lower, upper), x_scale=0.1)
     print(f"cost {0.5 * np.sum(objective(start) ** 2):.4g} -> {fit.cost:.4g}")
+    before, after = expand(start), expand(fit.x)
     for record, positions in zip(records, models):
         print(f"-- {record['corner']}")
-        for (kind, line), (_, before) in zip(predicted(positions, kinds, fit.x[:len(names)], names, coils_of(fit.x)),
-                                             predicted(positions, kinds, start[:len(names)], names, coils_of(start))):
-            after = section_figures_from(line)
-            was = section_figures_from(before)
-            print(f"{kind:5s} " + "  ".join(f"{key} {was[key]:.3f}->{after[key]:.3f}" for key in after))
-        for label, logs in (("before", start), ("after", fit.x)):
-            figures = core_figures(core_states(bare_cells(positions, logs[:len(names)], names), BITS, coils_of(logs)))
+        for (kind, line), (_, was_line) in zip(
+                predicted(positions, kinds, after[:len(names)], names, coils_of(after), feeds),
+                predicted(positions, kinds, before[:len(names)], names, coils_of(before), feeds)):
+            now, was = section_figures_from(line), section_figures_from(was_line)
+            print(f"{kind:5s} " + "  ".join(f"{key} {was[key]:.3f}->{now[key]:.3f}" for key in now))
+        for label, logs in (("before", before), ("after", after)):
+            figures = core_of(positions, logs)
             rms = np.sqrt(np.mean(figures["gain_error"] ** 2, axis=0)).max()
             phase = np.sqrt(np.mean(figures["phase"] ** 2, axis=0)).max()
             print(f"core {label}: rms gain error {rms:.3f} dB, rms phase {phase:.2f} deg, "
                   f"reference loss {figures['loss']:.2f} dB, worst |Gamma| {figures['gamma'].max():.3f}")
-    new = {name: sizes[name] * math.exp(value) for name, value in zip(free, fit.x)}
-    for name in free:
-        print(f"{name:12s} {sizes[name]:9.3f} -> {new[name]:9.3f}")
+    new = {name: sizes[name] * math.exp(value) for name, value in zip(every, after)}
+    for name in every:
+        print(f"{name:12s} {sizes[name]:9.3f} -> {new[name]:9.3f}" + ("  held" if name in hold else ""))
     if write:
-        write_sizes(new)
+        write_sizes({name: value for name, value in new.items() if name not in hold})
 
 
 def model_of(name):
@@ -514,9 +562,11 @@ def main():
     parser.add_argument("folders", nargs="+", help="run folders holding sections.json, one a corner")
     parser.add_argument("--write", action="store_true", help="write the new sizes into the leaves and coils")
     parser.add_argument("--limit", type=float, default=0.25, help="largest log change of a size in one step")
+    parser.add_argument("--hold", default="", help="sizes kept as they are, comma-separated (coil.xl2,t2.Cs)")
     arguments = parser.parse_args()
     try:
-        solve(arguments.folders, arguments.write, arguments.limit)
+        solve(arguments.folders, arguments.write, arguments.limit,
+              tuple(name for name in arguments.hold.split(",") if name))
     except (SectionError, OSError) as error:
         print(f"sections: {error}", file=sys.stderr)
         return 1

@@ -853,6 +853,13 @@ repeated after every change of the drawn core, in this order:
 4. Steps 1 to 3 again until the predicted figures stop moving (two or
    three rounds), then ``sparams`` and ``cells`` at the four corners.
 
+The cascade takes the line coils and any ``feed`` elements (``xfa0p`` to
+``xfb6n``) of ``spice/atten_core.spice`` as they stand, each feed as its
+series resistance and inductance with half its capacitance at each end,
+averaged over the two sides. A size that the layout fixes is kept with
+``--hold`` (for example ``--hold coil.xl2,coil.xl3`` where a section has no
+coil drawn).
+
 The leaf netlists do not depend on ``xschem/swstack.sch`` in the
 Makefile, so after a change of the stack the leaf netlists must be removed
 (``rm build/xschem/att_*.spice``) before step 1. The fit runs numpy on one

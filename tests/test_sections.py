@@ -62,6 +62,26 @@ def test_states_swapped_give_a_negative_weight():
     assert figures["weight_db"] == pytest.approx(-8.0)
 
 
+def test_feed_pair_is_a_series_coil_without_its_capacitance():
+    inductance = 100e-12
+    line = sections.in_section({"ref": pad(0.0), "att": pad(0.0)}, (0.0, 0.0), ((0.0, inductance, 0.0), None))
+    impedance = 2j * 2 * np.pi * sections.FREQUENCY * inductance
+    assert np.allclose(line["ref"][0], impedance / (impedance + 200))
+
+
+def test_feeds_are_averaged_over_the_sides_and_a_lone_side_fails():
+    text = (ROOT / "tests" / "cases" / "sections_feeds.spice").read_text()
+    lines = text.splitlines()
+    feeds = sections.line_feeds("\n".join(lines[:5]))
+    resistance, inductance, capacitance = feeds[("a", 0)]
+    assert resistance == pytest.approx(0.4)
+    assert inductance == pytest.approx(70e-12)
+    assert capacitance == pytest.approx(5e-15)
+    with pytest.raises(sections.SectionError):
+        sections.line_feeds(text)
+    assert sections.line_feeds("") == {}
+
+
 # ---------------------------------------------------------------------------
 # Core codes
 # ---------------------------------------------------------------------------
