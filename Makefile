@@ -39,25 +39,30 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 # Magic exits 0 after a Tcl error, so the log is checked for the written GDS
 layout: build/layout/atten_cells.gds
 
-build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py $(ATTEN:%=build/xschem/%.spice)
+build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py spice/atten_core.spice $(ATTEN:%=build/xschem/%.spice)
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && ATTEN_NETLISTS=../xschem ATTEN_GDS=atten_cells.gds \
+	cd build/layout && ATTEN_NETLISTS=../xschem ATTEN_GDS=atten_cells.gds ATTEN_CORE=../../spice/atten_core.spice \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/atten_cells.tcl < /dev/null > magic.log 2>&1
 	@grep -q '^wrote atten_cells.gds' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
 	$(PYTHON) layout/extblock.py $@
 
 # Magic's netlist keeps every gate finger apart, so the chain simulates a copy
-# with the fingers of each device merged. The configuration names that copy as
-# the extracted netlist, so the extraction that makes it runs without it.
+# with the fingers of each device merged and the drawn resistance of each
+# stack terminal, which a capacitance-only extraction leaves out, in series.
+# The configuration names that copy as the extracted netlist, so the
+# extraction that makes it runs without it.
 extracted: build/merged/atten_cells.spice
 
-build/merged/atten_cells.spice: build/layout/atten_cells.gds $(ATTEN:%=build/xschem/%.spice) spice/atten_cells.spice fenstep/fingers.py
+build/merged/fingers.spice: build/layout/atten_cells.gds $(ATTEN:%=build/xschem/%.spice) spice/atten_cells.spice fenstep/fingers.py
 	signoff extract signoff/atten_core.toml atten_cells -D core_netlist= > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	@mkdir -p build/merged
 	$(PYTHON) fenstep/fingers.py build/extracted/atten_cells.spice $@
 
+build/merged/atten_cells.spice: build/merged/fingers.spice fenstep/terminals.py
+	$(PYTHON) fenstep/terminals.py $< build/layout/resistance.txt spice/atten_cells.spice build/xschem $@
+
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 # Both configurations run at once, so the drawn core's checks fill the cores
 # that the chain's longest transients leave idle.
@@ -98,15 +103,23 @@ crossed: netlists
 	set -o pipefail; signoff sim corners/crossed.toml amp stability ron loop drive cells --corner $(CROSSED) \
 	  --samples 0 --out build/signoff/crossed | tee build/crossed.log
 
-# the core bench on Magic's netlist, every finger apart, against the merged
-# copy; a missed row still gives its figures, so each log is checked for them
-compare-extraction: extracted
+# The core bench at tt on Magic's netlist as written (pre_layout=0), on the
+# same with pre_layout as merged, and on the merged copy before the terminal
+# resistors. The last two must agree; a missed row still leaves its states,
+# which the script reads.
+build/extracted/atten_cells_apart.spice: build/merged/fingers.spice
+	$(PYTHON) fenstep/fingers.py --apart build/extracted/atten_cells.spice $@
+
+compare-extraction: extracted build/extracted/atten_cells_apart.spice
+	@rm -rf build/signoff/compare-*
 	-signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
-	  -D core_netlist=build/extracted/atten_cells.spice --out build/signoff/compare-magic > build/compare-magic.log 2>&1
-	-signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
-	  --out build/signoff/compare-merged > build/compare-merged.log 2>&1
-	@grep -h '^core tt:' build/compare-magic.log build/compare-merged.log
-	@test "$$(grep -c '^core tt:' build/compare-magic.log build/compare-merged.log | grep -c ':1$$')" = 2
+	  -D core_netlist=build/extracted/atten_cells.spice --out build/signoff/compare-magic > build/compare-magic.log 2>&1 & \
+	signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
+	  -D core_netlist=build/extracted/atten_cells_apart.spice --out build/signoff/compare-apart > build/compare-apart.log 2>&1 & \
+	signoff sim signoff/atten_core.toml core --corner tt --samples 0 \
+	  -D core_netlist=build/merged/fingers.spice --out build/signoff/compare-merged > build/compare-merged.log 2>&1 & wait
+	$(PYTHON) benches/compare_extraction.py magic=build/signoff/compare-magic/spec/core/tt \
+	  apart=build/signoff/compare-apart/spec/core/tt merged=build/signoff/compare-merged/spec/core/tt
 
 # one 4-port file a state and corner, ports 1 inp, 2 inn, 3 outp, 4 outn
 touchstone: netlists extracted

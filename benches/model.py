@@ -93,10 +93,10 @@ def drive_lines(control_caps):
 
 
 def cells_line(ports):
-    """atten_cells on its 28 coil-terminal nodes, cell k driven by xdrvK."""
+    """atten_fed, the cells with their feed lines, on its 28 coil-terminal nodes, cell k driven by xdrvK."""
     return ("xcells " + " ".join(ports) + " "
             + " ".join(f"ctl{position}" for position in range(CELLS)) + " "
-            + " ".join(f"ctlb{position}" for position in range(CELLS)) + " 0 atten_cells")
+            + " ".join(f"ctlb{position}" for position in range(CELLS)) + " 0 atten_fed")
 
 
 def cell_nodes(position):
@@ -106,13 +106,14 @@ def cell_nodes(position):
 def blocks_deck(control_caps):
     """Each cell alone in place between 50 ohm ports, all in one state, and da between 50 ohm ports.
 
-    Ports 1 to 28 are the coil terminals of atten_cells, cell k on 4k+1 to 4k+4; ports 29 to 32 are da's.
+    Ports 1 to 28 are the coil terminals of atten_fed, cell k on 4k+1 to 4k+4; ports 29 to 32 are da's.
     Each port is a source behind 50 ohm. Driving port j with 2 V makes its incident wave 1 V, so column j of
     S is the port voltages less the incident wave. ngspice's sp analysis is not used, because its run time
     grows steeply past about nine ports."""
     lines = ["fenstep model: cells in place and the amplifier",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {cells_bench.CORE_NETLIST}",
              ""] + drive_lines(control_caps)
     lines += [""] + port_lines()
     nodes = port_nodes()
@@ -130,7 +131,7 @@ def blocks_deck(control_caps):
 
 
 def port_lines(resistor_options=""):
-    """A source behind 50 ohm on every coil terminal of atten_cells and every port of da."""
+    """A source behind 50 ohm on every coil terminal of atten_fed and every port of da."""
     nodes = port_nodes()
     lines = []
     for port, node in enumerate(nodes, start=1):
@@ -209,6 +210,7 @@ def compress_cells_deck(control_caps, plan=distortion.CELL_PLAN):
     lines = ["fenstep model: stepped-power tone through every cell in place",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {cells_bench.CORE_NETLIST}",
              "",
              f".param freq={plan.frequency:.6g} tp={plan.periods_each * period:.6g} tr={plan.ramp_periods * period:.6g}",
              f".param pmin={plan.first_dbm:g} pstep={plan.step_db:g} nstep={plan.steps}",
@@ -420,6 +422,7 @@ def noise_deck(control_caps):
     lines = ["fenstep model: noise of the cells in place and the amplifier, reference state",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {cells_bench.CORE_NETLIST}",
              ".options sparse",
              ""] + drive_lines(control_caps)
     lines += [""] + port_lines(" noisy=0")

@@ -46,6 +46,118 @@ fixed level sat 40 mV under the regulated rail and read every weight low. Each
 fixture now has its own switch driver on the regulated rail, fed with the
 amplifier bias block from the corner's supply, as in the chain.
 
+1.5 Smallest step between adjacent codes
+----------------------------------------
+
+The ``sparams`` post script prints ``min_step_db``, the smallest attenuation
+step from code k to code k + 1 over 24 to 30 GHz, taken from Sdd21 against
+code 0. A binding row holds it at 0 dB or more (monotonic) and a stretch row
+at the 0.25 dB design target. The four corners were run with the extracted
+core and every other block from its schematic (``sparams``, no mismatch), and
+gave the figures below.
+
+==========  =============  ===========  ==========
+Corner      Smallest step  Codes        Frequency
+            (dB)                        (GHz)
+==========  =============  ===========  ==========
+tt          0.007          47 to 48     30
+slow_hot    0.241          25 to 26     30
+slow_cold   0.253          47 to 48     30
+fast_cold   -0.273         47 to 48     30
+==========  =============  ===========  ==========
+
+The chain is not monotonic at fast_cold, where the 8 dB bit (47 to 48) and
+the 16 dB bit (31 to 32, -0.21 dB) read light against the smaller bits that
+they replace at the top of the band. The row stands on the pending list. The
+``sparams`` run at tt took 95 s.
+
+1.6 Settling bench with a gated tone
+------------------------------------
+
+The first ``settle`` ran every edge and the 27 GHz tone for 20.7 ns at a
+1 ps step cap, and took 775 s at tt on this machine (with other simulations
+running beside it), against 1,002 s in CI. The gates and inner nodes need no
+tone to settle, so the tone is now raised over 0.2 ns from 19.5 ns, 1 ns
+before the window at 20.5 ns, and the step through the settling is capped at
+a tenth of the gate time constant (``tau`` at the top of the deck, 1 ns).
+The static runs keep the same timing, so both runs of an edge see the same
+tone onset. A static run of code 31 with the tone raised 3 ns before the
+window read within 0.0013 dB of the 1 ns one.
+
+The first try passed the cap as a vector of the operating-point plot, which
+the following ``destroy`` removed, so every run stepped at 0.5 ps. The cap is
+now a ``.csparam``. The second try left the step in the window to the
+truncation error at the default trtol, about 1.1 ps, and read codes 31 and 63
+0.12 dB lower than the old bench. The step sets the absolute gain through the
+damping of the gear integration: a static run of code 31 read -22.902,
+-22.781, -22.606 and -22.554 dB at window steps of about 1.1 ps, 1 ps (the
+old cap), 0.57 ps (trtol 1) and 0.39 ps (trtol 0.3). The bench now runs at
+trtol 0.3. Code 0 then reads -7.081 dB against -7.053 dB from Sdd21 of the
+``sparams`` bench at 27 GHz (less 6 dB from the EMF), and -7.288 dB at the
+old cap. The error cancels between the edge and static runs of one code, so
+the figure moved little either way. The ``function`` and ``compress`` benches
+keep the 1 ps cap, so their absolute gains read about 0.2 dB low.
+
+The runs at tt are compared below (schematic blocks with the extracted core).
+
+============  ==============  ==============
+Edge          Old bench (dB)  New bench (dB)
+============  ==============  ==============
+31 to 32      -0.0003         +0.0001
+32 to 31      +0.0005         +0.0001
+0 to 63       -0.0028         -0.0032
+63 to 0       -0.0007         -0.0007
+Figure        0.00279         0.00322
+Run time      775 s           299 s
+============  ==============  ==============
+
+A scratch copy of the chain with a resistor between each driver and its
+control line of the core, which slows every gate, gave 0.005, 0.51 and
+6.2 dB at tt with 3, 10 and 30 kΩ, so an edge that has not settled is still
+caught. The post script requires the source tone to be steady over the
+window, and ``tests/test_settle.py`` holds it to records of known settling,
+one of which (a 31.5 dB edge with a 4 ns time constant) must give about
+0.2 dB.
+
+1.7 Compression bench around the predicted P1dB
+-----------------------------------------------
+
+With gate time constants up to 1 ns every large plateau of ``compress`` must
+last at least five of them, so the 27 plateaus of 10 periods each gave way to
+three short plateaus from -10 dBm for the small-signal gain and four large
+ones 1 dB apart around the P1dB that the model predicts (13 to 16 dBm in code
+0, 14 to 17 dBm in code 63), each 135 periods (5 ns at ``tau`` = 1 ns). The
+model puts P1dB at 13.6 to 14.9 dBm in code 0 and 15.1 to 16.5 dBm in code
+63 over the corners. A crossing below the first large plateau or above the
+last one fails the post script, and no bound is printed.
+
+The new bench was run at the four corners and the old one at tt, both with
+the extracted core and every other block from its schematic, at the same
+1 ps step cap. The figures are given below, with the old bench's other
+corners from the CI run of 60705d7 and section 8.4 (">16" is the old bound).
+
+==========  ===============  ===============  ========
+Corner      P1dB code 0      P1dB code 63     Run time
+            old/new (dBm)    old/new (dBm)    new (s)
+==========  ===============  ===============  ========
+tt          14.58/14.58      15.68/15.71      775
+slow_hot    13.87/13.83      14.83/14.86      674
+slow_cold   15.1/15.08       >16/16.07        818
+fast_cold   14.4/14.39       >16/16.19        872
+==========  ===============  ===============  ========
+
+At tt the code 0 gain moved -0.67 dB at 14 dBm in the old bench and -0.68 dB
+in the new one. Every crossing lies inside the plateaus run, with at least
+0.83 dB to the first one (code 0 at slow_hot, -0.59 dB at 13 dBm) and 0.81 dB
+to the last one (code 63 at fast_cold, -1.26 dB at 17 dBm). The old bench
+took 240 s at tt. Run times are wall times on this machine, with other
+simulations running beside them.
+
+The large plateaus hold the tone at high power for most of the run, where
+the truncation error keeps the step near 0.65 ps, so the run grows faster
+than its simulated time (21.4 ns a code against 10.3 ns). At ``tau`` = 0.5 ns
+the large plateaus halve.
+
 2. Attenuator cells
 ===================
 
@@ -1325,6 +1437,52 @@ controls through ``swdrv``, ``ronbias`` and ``da_bias``, which are schematic,
 and the sign-off signs off a row of a drawn block only when every block of its
 bench is drawn. Drawing those blocks is outside the drawn core.
 
+5.7 Outer gate fringe dropped by the merge
+------------------------------------------
+
+Section 5.5 put the difference between the merged and Magic's netlists on
+the drain junction, from a run with zero junction areas. The kit's wrapper
+recomputes those areas, so that run changed nothing. The cause is the outer
+gate fringe: the model gives each instance ``cfrw/ng`` of it a side
+(``cfrw = 2e-16``, 0.2 fF for each µm of finger width), so one instance of
+ng fingers carries the fringe of one finger where Magic's ng instances carry
+ng of them. An AC run of ten 2.45 µm fingers at tt gave 4.39 fF more
+gate-to-drain capacitance apart than merged, at 0 V and at 1.2 V on the
+gate, against 4.41 fF from 0.2 fF/µm over the nine fingers lost, and no
+difference in drain-to-body capacitance.
+
+``fenstep/fingers.py`` now adds the dropped fringe of every merged device as
+two capacitors, gate to drain and gate to source, of
+0.2 fF/µm · (W − W/ng). Over the first drawn core that is 1,396 fF. The same
+script writes every instance with ``pre_layout=1``. With ``pre_layout=0`` the
+model shortens its gate overlap by 9 nm and leaves the gate-to-contact
+capacitance to the extraction, which Magic does not make, and the same AC run
+gave 3 fF more gate-to-drain capacitance at 0 V on the gate with
+``pre_layout=1``.
+
+``make compare-extraction`` ran the ``core`` bench at tt on the first drawn
+core three times (``signoff sim``, commit ef9da37 with the leaves of
+0a56412): on Magic's netlist as written (``pre_layout=0``), on the same with
+``pre_layout=1`` and every finger apart, and on the merged copy with the
+fringe capacitors. The next table gives the three.
+
+================================  ==========  ============  ==========  ==========  ==========
+Netlist (tt, core alone)          Ref. loss   RMS gain      RMS phase   Input RL    Output RL
+                                  (dB)        error (dB)    (deg)       (dB)        (dB)
+================================  ==========  ============  ==========  ==========  ==========
+Magic's, pre_layout=0             15.920      0.641         1.536       12.30       10.53
+Magic's, pre_layout=1             16.489      0.951         2.946       12.00       10.09
+Merged, fringe added, 1           16.491      0.952         2.953       12.00       10.09
+================================  ==========  ============  ==========  ==========  ==========
+
+The merged netlist agrees with Magic's within 0.002 dB of reference loss,
+0.002 dB of RMS gain error and 0.01° of RMS phase, against the 0.05 dB,
+0.02 dB and 0.2° that ``make compare-extraction`` holds. The CPU time fell
+from about 800 s to about 110 s. Against the netlist that was signed off
+before (15.27 dB and 0.341 dB at tt, section 2.15), the honest core loses
+1.22 dB more in the reference state and its RMS gain error is 0.95 dB, so
+every cell is re-centred on the honest netlist (section 2).
+
 6. Layout
 =========
 
@@ -1332,8 +1490,9 @@ The attenuator core is drawn by ``layout/atten_cells.tcl`` in Magic as one cell,
 ``atten_cells``, with the kit's generators for every device. The script reads
 the sizes from the leaf netlists in ``build/xschem`` (``make layout``), so a
 re-centred cell is drawn again with no edit. Each half of a cell is one row of
-elements with its nets on metal4 tracks above the row, and the n half is the
-same cell as the p half, moved down. ``layout/extblock.py`` then adds the
+elements with the input line on TopMetal1 above the row, the output line below
+it and the other nets on metal4 tracks above the input line (section 6.17), and
+the n half is the same cell as the p half, moved down. ``layout/extblock.py`` then adds the
 EXTBlock layer that Magic leaves out of its GDS for rppd. Figures in this
 section come from ``signoff extract signoff/atten_core.toml atten_cells`` and
 ``signoff run signoff/atten_core.toml --only drc,lvs`` on the extracted layout.
@@ -1350,8 +1509,9 @@ below. The generator contacts every strip over the middle 20 % of its width.
 The device is then flattened into the stack cell, where the inner strips keep
 that contact, since the drain-source resistors need the inner node, and the d
 and s strips trade it for one 0.6 µm long near the upper and the lower edge
-(section 6.11). The d, mid and s strips are joined by three metal2
-bands, 0.26 µm wide, across the device at the heights of their own contacts.
+(section 6.11), or for a column in the series stacks (section 6.23). The mid strips are joined by a metal2 band, 0.26 µm wide,
+across the middle of the device, and the d and s strips by the terminal plates
+of section 6.17.
 Each gate bus is contacted on the two fingers nearest its vertical only
 (section 6.14), and the four rppd resistors lie in two rows above the device. Every
 stack instance has the same orientation, which ``tests/test_layout.py`` checks
@@ -1643,6 +1803,358 @@ on the gate nodes' capacitance to vss (section 6.15), and that comes from the
 poly buses that a device of 14 to 62 fingers needs. Bringing the drawn cells
 to their schematic figures therefore needs the leaf sizes re-centred on the
 extracted core as well, which was not tried here.
+
+6.17 RF floorplan and line
+--------------------------
+
+The core was redrawn so that the resistance and the room for the coils, which
+the capacitance-only extraction cannot see, are set by construction and
+computed by the layout script. The cells are placed in line order with a coil
+footprint before each cell and after the last. Each footprint is the keep-out
+square of the kit's ``sg13g2::inductor2`` generator (2 µm wire, 2.1 µm space),
+drawn by the script in a scratch cell at the turns and inner diameter that give
+the coil's inductance by the current-sheet expression for an octagon. That
+expression gives 33.3 pH for the kit PCell's one-turn default and 214 pH for
+its two-turn default, against the kit's own estimates of 33.3 and 221.5 pH. The
+coils stay undrawn and lumped. The p coil lies above the p line and the n coil
+below the n line, with their ports halfway between the two lines that they
+join. The following table gives the footprints for the coil values of
+``spice/atten_core.spice``.
+
+====  ======  =====  ===================  ==============
+Coil  L (pH)  Turns  Inner diameter (µm)  Footprint (µm)
+====  ======  =====  ===================  ==============
+xl0   220     2      26.5                 98.7
+xl1   328     2      37.5                 109.7
+xl2   167     1      57.0                 121.0
+xl3   150     1      52.1                 116.1
+xl4   96      1      35.9                 99.9
+xl5   200     1      66.3                 130.3
+xl6   491     3      27.5                 107.9
+xl7   186     1      62.3                 126.3
+====  ======  =====  ===================  ==============
+
+The line runs on TopMetal1, 4 µm wide. In each half the input line runs above
+the row and the output line below it, so a series stack takes its input from
+above and its output from below, each over the whole width of the device. The
+ports (a0p to b6n) sit on the line at the series element, the bypass stack
+where there is one and the series resistor in the 0.5 dB cell. Every other pin
+reaches its line on metal3 with a via3, via4 and TopVia1 array under a 2 µm
+pad. The series resistor of the 0.5 dB cell, which has no bypass and carries
+the line current, is tapped over the whole width of both heads.
+
+Every outer strip of a switch stack has a 0.64 µm metal1 strap with two by two
+via1 cuts over its edge contact. The d strips are joined by a metal2 band
+0.85 µm high over the upper part of the device and the s strips by one over
+the lower part, each with a metal3 band above it wherever no vertical of the
+stack crosses, via2 and via3 arrays along it, and a metal4 plate and a metal5
+vertical to the line. A series stack has these over the whole device, a shunt
+stack over its left half for d and its right half for s. The inner node's
+vertical of a shunt stack is 3 µm wide above the device, and every metal5
+vertical narrows to 2 µm where it passes under a line that is not its own.
+
+The p and n shunt arms of each cell meet at the n half's vss track, which lies
+between the two halves. Each p shunt stack reaches it on metal5 under its own
+source plate. A 4 µm TopMetal1 vss bus runs through the local vss nodes of all
+seven cells over the whole length of the core, with a vss label at each end.
+The control inputs keep their metal4 tracks and metal3 join at each cell's left
+margin, and every control vertical crosses the lines on metal3 at right angles.
+
+The core measures 1996.5 µm × 82.3 µm without the coil footprints above and
+below it, 164,231 µm² by the sign-off's figure, and Magic extracts 2,399 fF of
+wiring capacitance. It has no DRC error and matches its schematic
+(``signoff run signoff/atten_core.toml --only drc,lvs,pex``), and
+``tests/test_layout.py`` passes on it.
+
+6.18 Resistance of the drawn wiring
+-----------------------------------
+
+The script adds up every segment (sheet resistance times squares) and every
+cut (count by the squares rule of Magic's GDS output, and the kit's value a cut)
+at wcs, and writes ``build/layout/resistance.txt``. A band fed along its
+length from one end counts a third of its squares. The diffusion contacts of
+the stacks are counted in the terminal, and the contacts and via1 of a resistor
+head are counted as part of the resistor, whose model holds its end
+resistance. The following table gives the ranges over the core.
+
+===========================================================  ======  ==============
+Path (wcs)                                                   Budget  Drawn
+===========================================================  ======  ==============
+Through path of a cell side, port to series element to port  0.3 Ω   0.12 to 0.27 Ω
+Stack terminal to its line or vss track                      1 Ω     2.2 to 9.1 Ω
+Shunt arm to the local vss node                              \-      2.7 to 8.3 Ω
+===========================================================  ======  ==============
+
+Every through path meets its budget, and no stack terminal does.
+``tests/test_resistance.py`` holds the table to both budgets, and its terminal
+test fails as a listed miss. The 20-finger bypass of the 8 dB cell, for
+example, has 2.36 Ω on its input terminal: 1.0 Ω in its 22 diffusion contacts,
+0.45 Ω in 44 via1 cuts, about 0.2 Ω in each of the via2, via3 and via4 arrays,
+and 0.2 Ω spreading along its metal2 band. The 7-finger shunt stack of the
+1 dB cell has 8 contacts and 16 via1 cuts on each terminal, which alone give
+4 Ω. The contact count is set by the edge contacts of section 6.11, and more
+cut levels would need more of the plates that section 6.20 shows to be costly,
+so the budget is out of reach with stacks of this shape. The previous layout
+had about 41 Ω on the same bypass, by the count of the design review.
+
+6.19 Feed lines
+---------------
+
+A feed runs from each cell port along its line and across to the coil port,
+2.05 µm either side of the footprint's centre. The script prints each feed and
+writes ``build/layout/feed_lines.spice``, and the same lines are copied into
+``spice/atten_core.spice`` between the coils and the cell ports, whose nodes
+there are named ``a0p_cell`` and so on. Each is an estimate: a series
+inductance by the straight-bar formula for the whole length of 4 µm TopMetal1,
+the resistance at wcs, and the kit's typical area and fringe capacitance for
+the part that is not drawn, half at each end, since the drawn line is in the
+extraction. The feeds are 108 to 203 µm long, with 88 to 192 pH, 0.57 to
+1.07 Ω and 7.9 to 14.1 fF each, mostly from half the footprint's width. Every
+section therefore gains about as much inductance from its feeds as its coil
+holds, and the coil values must be reduced by their feeds.
+
+6.20 Core bench on the new layout
+---------------------------------
+
+The ``core`` bench was run at tt on the extracted (merged) netlist,
+``signoff sim signoff/atten_core.toml core --corner tt --samples 0``, on the
+previous layout, on this layout with the feed lines, and on a copy in which
+every feed was set to 1 µΩ, 1e-18 H and 1e-21 F. The following table gives the
+result.
+
+================================  ===============  ===============  ===============
+Figure (tt, extracted core)       Previous layout  New, no feeds    New, with feeds
+================================  ===============  ===============  ===============
+Reference loss (dB)               15.27            17.28            23.14
+RMS gain error (dB)               0.34             1.37             1.72
+RMS phase (deg)                   1.76             8.50             29.27
+Input return loss, min (dB)       12.60            11.52            5.50
+Output return loss, min (dB)      10.70            8.45             4.43
+================================  ===============  ===============  ===============
+
+None of the resistance of either layout is in these figures, so the previous
+layout's figures leave out the larger loss. The capacitance on the coil
+terminals rose from 10.4 to 22.9 fF to 20.2 to 34.5 fF. A 33-finger shunt stack
+extracted alone shows where: each terminal carries 10.7 to 11.5 fF to the
+substrate against 4.4 fF before, of which the wider metal1 straps and metal2
+bands give about 2.4 fF, the metal3 bands 1.4 fF and the metal4 and metal5
+plates 2.9 fF, from the fringe along the device's length. Input to output of
+the first 8 dB cell couples 3.9 fF in the flat extraction, against 0.29 fF
+before. The stack and the half cell extracted alone show only 0.44 fF between
+the bypass stack's terminals, and the rest was not traced. The cells and coils
+must be re-centred on this extraction and the feeds before the core's rows can
+be met again.
+
+6.21 Failures met on the new layout
+-----------------------------------
+
+The following table lists each failure met while the new layout was drawn.
+
+====================  ========================================  =====================================
+Failure               Cause                                     Fix
+====================  ========================================  =====================================
+TV1.d at 286 places,  line tracks ended 0.5 µm past a pin's     tracks span every pin's full width
+V4.c1 at 2            centre, under a wide metal5 vertical
+TM1.b at 6 places     MIM top-plate tabs 1.2 µm under the line  line starts 2 µm above the row
+TM1.b at 12 places    the line dropped onto both sides of a     drops removed (last row)
+                      series stack, 0.9 µm apart
+M3.f at 4 places      wide head pins of a short resistor        cuts moved to the heads' outer edges
+                      0.46 µm apart
+11 Ω on every shunt   the substrate tie's pin overwrote the     landings kept apart by layer
+vss terminal          source's landing in the script
+5.7 fF from input     TopMetal1 drops onto the series stacks    drops removed, line 4 µm wide instead
+to output             faced each other across the device        of 3 µm for the TopVia1 count
+====================  ========================================  =====================================
+
+Tapping every resistor with a pin on the output over the whole width of its
+heads added 92 fF to the core (2,349 to 2,441 fF) and was kept only for the
+series resistor of the 0.5 dB cell, which the through budget needs (0.18 Ω
+against 8 Ω with 1 µm pins). Keeping the metal4 and metal5 plates to the outer
+half of each band was also
+tried. It left the coupling from input to output at 4.0 fF and raised the
+terminals by about 1 Ω, so it was reverted. A line 2 µm wide throughout takes
+2.8 fF from the 8 dB cell's input terminal (32.3 to 29.5 fF) but leaves one
+row of TopVia1 cuts, too few for the through budget of the small cells. A 2 µm
+line that widens to 4 µm at its pads took only 0.9 fF and broke TV1.d at 572
+places and TM1.b at 16, where the pads of the narrow metal3 pins left no
+enclosure, so the line stays 4 µm wide.
+
+6.22 Coil footprints over the line
+----------------------------------
+
+In the first floorplan each footprint filled the gap between its two cells,
+so every feed ran half a footprint along the line to the coil ports at the
+footprint's centre. Each footprint now lies above the p line and below the n
+line, centred on its gap and as close to the line as the cells under it allow
+(its keep-out edge on the higher cell's top edge, or the lower cell's bottom
+edge for the n coil), with its ports facing down to the line. A gap with a
+coil is 13 µm wide, so that its two 4 µm feeds run side by side at the
+TopMetal1 spacing of 1.64 µm, and it is widened only where two footprints
+would overlap. The feed runs from the port along its drawn track and straight
+up or down through the gap to the coil port, 2.82 µm either side of the gap's
+centre.
+
+Where the coil in ``spice/atten_core.spice`` is smaller than the feeds that
+its footprint forces on one side, the section gets no footprint, and its cells
+close up to an 8 µm gap, which holds the 4 µm jog from the output track to the
+next input track. The TopMetal1 line between the two ports then carries the
+section. It is not drawn, because it would join two ports of the schematic,
+and it enters the netlist as the two feeds, each with its share by length of
+the whole line's inductance. The coil instances keep their values, so these
+sections hold coil and line in series until the coils are re-centred. The
+script prints each section as in the next table (``make layout``), with the
+feed inductance that a footprint would force on the worse side.
+
+=======  ======  =========  ==================  ================  ==================
+Coil     L (pH)  Footprint  Forced (pH)         Feeds, p (pH)     Feeds, n (pH)
+=======  ======  =========  ==================  ================  ==================
+xl0      220     yes        \-                  81.7              81.6
+xl1      328     yes        \-                  95.3 + 57.1       61.8 + 61.3
+xl2      167     no         174.8               91.2 + 67.8       94.0 + 70.5
+xl3      150     no         157.3               88.3 + 57.0       84.5 + 53.5
+xl4      96      no         183.0               113.2 + 59.4      114.3 + 60.4
+xl5      200     no         238.2               140.0 + 88.7      140.3 + 89.0
+xl6      491     yes        \-                  94.8 + 81.7       61.2 + 81.6
+xl7      186     yes        \-                  94.8              61.2
+=======  ======  =========  ==================  ================  ==================
+
+The feeds are 60 to 144 µm long, with 54 to 140 pH, 0.32 to 0.76 Ω and 3.6 to
+8.3 fF each, against 108 to 203 µm and 88 to 192 pH before, and each section
+between two cells now carries 123 to 229 pH of feed instead of about 240 pH.
+Most of what is left lies inside the cells, between a port at the series
+element and the cell edge, so the outputs of the 2 dB and 1 dB cells (b3p,
+b4p) carry the longest feeds. The n feeds
+are shorter than the p feeds wherever the n coil lies closer to its line. The
+core measures 1157.7 µm × 82.3 µm, 95,230 µm² by the sign-off's figure
+(164,231 µm² before). ``tests/test_feeds.py`` fails when the feed lines in
+``spice/atten_core.spice`` differ from ``build/layout/feed_lines.spice`` or
+when that file is missing.
+
+6.23 Contact columns in the series stacks
+-----------------------------------------
+
+Each d and s strip of a series stack is now contacted from its outer edge to
+the inner edge of the other terminal's band, instead of over 0.6 µm at the
+edge, so a 2.55 µm finger has five contacts a strip instead of two. The
+contacts outside the metal1 strap reach it along the 0.16 µm column, which
+the script counts at half the column's length. The column's inner end has its
+own metal1 endcap, since the first try broke M1.c1 at 72 places. The metal3,
+metal4 and metal5 plates of a series stack are also pulled 0.45 µm away from
+the other terminal (section 6.24). Each change was measured on one stack cell
+extracted alone in Magic (``extract all``, ``ext2spice cthresh 0``), with the
+resistance from the script at wcs. The next table gives the d terminal, its
+total capacitance and its coupling to s.
+
+===========================  ============================  =======  ============  ===========
+Stack                        Layout                        d (Ω)    d total (fF)  d to s (fF)
+===========================  ============================  =======  ============  ===========
+8 dB bypass, 51 µm/20        edge contacts                 2.30     13.3          3.81
+8 dB bypass, 51 µm/20        columns                       1.74     15.3          4.40
+8 dB bypass, 51 µm/20        columns, 1.24 µm straps       1.59     16.3          4.38
+8 dB bypass, 51 µm/20        columns, plates pulled apart  1.99     13.9          3.13
+2 dB series, 25.5 µm/10      edge contacts                 3.96     7.7           1.98
+2 dB series, 25.5 µm/10      columns                       2.92     8.8           2.28
+2 dB series, 25.5 µm/10      columns, plates pulled apart  3.40     8.0           1.62
+8 dB shunt, 81.4 µm/33       edge contacts                 2.41     16.9          4.05
+8 dB shunt, 81.4 µm/33       columns                       2.05     20.0          4.80
+8 dB shunt, 81.4 µm/33       columns, 1.24 µm straps       1.95     21.8          4.98
+1 dB shunt, 18.3 µm/7        edge contacts                 7.29     5.1           1.16
+1 dB shunt, 18.3 µm/7        columns                       5.74     5.8           1.32
+1 dB shunt, 18.3 µm/7        columns, 1.24 µm straps       5.33     6.3           1.36
+===========================  ============================  =======  ============  ===========
+
+Most of the capacitance that the columns add is to the inner node, which the
+channel shorts in the on state, and the d terminal's capacitance to vss grows
+by under 0.05 fF. The columns are kept on the series stacks, which carry the
+line current. They were not taken for the shunt stacks, whose terminals are in
+series with the arm's resistor and its own on-resistance, while a 33-finger
+stack gains 3.1 fF on each terminal, 0.75 fF of it across the stack. The wider
+straps, which give three columns of via1 cuts instead of two, were not taken
+either (0.15 Ω for 1.1 fF). With the columns and the pulled plates, the series
+stack terminals read 1.83 to 3.74 Ω at wcs (2.17 to 4.59 Ω before), and the
+wiring capacitance of the core is 2,419 fF (2,399 fF before). Every through
+path still meets 0.3 Ω (0.12 to 0.27 Ω). The 1 Ω terminal budget is out of
+reach for every stack, worst the 1 dB cell's 7-finger shunt stack at 9.06 Ω
+(8 contacts and 16 via1, via3 and via4 cuts on each half plate), so the
+terminal test of ``tests/test_resistance.py`` is a strict xfail with that
+figure.
+
+6.24 Coupling across the 8 dB cell
+----------------------------------
+
+The 3.9 fF from input to output of the first 8 dB cell came from its bypass
+stack. Extracted alone, the stack as drawn in section 6.17 coupled 3.81 fF
+from d to s, not the 0.44 fF given in section 6.20, and the flat core added
+only about 0.1 fF to it. The line crossing, the control wires and the vss bus
+do not add to it. The d and s terminal plates on metal3, metal4 and metal5
+face each other across the 0.9 µm between the bands over the whole 20 µm of
+the device. With metal5 erased from the stack the coupling fell to 2.54 fF,
+with metal4 and metal5 erased to 1.36 fF, and with metal3 to metal5 erased to
+0.49 fF. Erasing the inner half of every metal5 plate took only 0.2 fF, and
+the inner halves of metal4 and metal5 together 0.6 fF, because the other
+layers still faced each other.
+
+The plates on metal3 to metal5 are now moved 0.45 µm outward as a whole, over
+the edge of the device and the gate bus, so they stay 1.8 µm apart while
+keeping their via3 and via4 cuts. The metal3 plate is cut around the gate
+contact stack of its own side. Only half of the metal2 band then lies under
+metal3, which leaves one row of via2 cuts and adds 0.25 Ω to each bypass
+terminal. The stack's coupling fell from 4.40 to 3.13 fF, and in the flat
+extraction the first 8 dB cell couples 3.24 fF from input to output (4.49 fF
+with the columns alone). The rest comes from the plates at their new
+spacing, the metal2 bands and the metal1 columns.
+
+6.25 Core bench on the second layout
+------------------------------------
+
+The ``core`` bench was run at tt on the merged extraction of this layout with
+its feed lines, ``signoff sim signoff/atten_core.toml core --corner tt
+--samples 0``. The line coils keep the values of section 2.15, so the sections
+of xl2 to xl5 hold their coil and the line in series. The merged netlist now
+carries the outer gate fringe that ``fenstep/fingers.py`` adds back
+(1,396 fF over the core, section 5.7), which the figures of section 6.20 did
+not. The following table gives the result.
+
+================================  ===============  ===============  ===============
+Figure (tt, extracted core)       First layout     Columns only     Final
+================================  ===============  ===============  ===============
+Gate fringe in the netlist        no               yes              yes
+Reference loss (dB)               23.14            20.85            20.84
+RMS gain error (dB)               1.72             1.41             1.40
+RMS phase (deg)                   29.27            27.03            25.96
+Input return loss, min (dB)       5.50             7.05             7.06
+Output return loss, min (dB)      4.43             5.59             5.59
+================================  ===============  ===============  ===============
+
+The first layout's figures are those of section 6.20 with its feeds, and the
+middle column is this layout before the plates of section 6.24 were pulled
+apart. Every row still misses, and the coils must be re-centred with the
+feeds in place before the core's rows can be met. The resistance of the
+drawn wiring is still outside the extraction and these figures.
+
+6.26 Drawn resistance in the simulated netlist
+----------------------------------------------
+
+The second layout holds every through path to 0.12 to 0.27 Ω a cell side at
+wcs, but no stack terminal reaches the 1 Ω budget: the series terminals are
+1.8 to 3.7 Ω and the shunt terminals with their vss paths 2.7 to 9.1 Ω
+(section 6.23). A 2.4 Ω terminal at each end of the 8 dB bypass is 14 % of its
+35 Ω on-resistance, about 0.2 dB of reference loss a Pi cell, which a
+capacitance-only extraction does not see. The merged netlist therefore
+carries them. ``fenstep/terminals.py`` reads the layout script's table, splits
+the outer node of every merged device (the d pin of the device on ``_g1``,
+the s pin of the device on ``_g2``) and joins it to its net through the
+table's resistance at wcs. A shunt stack's vss pin takes the resistance of its
+whole path to the cell's local vss node, and each pin of a series stack takes
+half of its cell side's through path. The values at wcs are used at every
+corner, so tt and fast_cold carry up to twice their own via resistance. The
+feed elements carry the resistance of the undrawn part of each feed. The sign-off's
+extraction check passes with the 64 resistors in place.
+
+The sections of xl2 to xl5 have no coil footprint, because a footprint forces
+more feed inductance than their coils held (section 6.22). Their line coils
+are set to 1 pH, so the line between the two cells, 138 to 229 pH a side in
+its two feed elements, is the whole series inductance of the section.
 
 7. Crossed corners
 ==================
