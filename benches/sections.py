@@ -82,7 +82,18 @@ def role(node, position):
 
 
 def own_node(node, position):
+    node = re.sub(r"_t\d+$", "", node)
     return bool(re.fullmatch(rf"([ab]{position}[pn]|x{position}_\S+|ctlb?{position})", node))
+
+
+def terminal_nodes(elements, position):
+    """Nodes between a stack terminal of the cell and its drawn resistance (NODE_tN), vss ones included."""
+    found = set()
+    for tokens in elements:
+        nodes = element_nodes(tokens)
+        if any(own_node(node, position) for node in nodes):
+            found.update(node for node in nodes if re.search(r"_t\d+$", node))
+    return found
 
 
 def sized_devices(elements, position, kind):
@@ -129,9 +140,10 @@ def fixture(tag, position, elements, change):
              f"ctl{position}": f"{tag}_ctl", f"ctlb{position}": f"{tag}_ctlb", "vss": "0"}
     lines, terminated = cells.sources(tag), set()
     lines.append(f"xd{tag} b {tag}_ctl {tag}_ctlb vdrv 0 swdrv")
+    terminals = terminal_nodes(elements, position)
     for index, tokens in enumerate(elements):
         nodes = element_nodes(tokens)
-        if not any(own_node(node, position) for node in nodes):
+        if not any(own_node(node, position) or node in terminals for node in nodes):
             continue
         if index in change:
             tokens = scaled(tokens, change[index])
@@ -139,7 +151,7 @@ def fixture(tag, position, elements, change):
         for node in nodes:
             if node in ports:
                 mapped[node] = ports[node]
-            elif own_node(node, position):
+            elif own_node(node, position) or node in terminals:
                 mapped[node] = f"{tag}_{node}"
             elif re.fullmatch(r"[ab]\d[pn]", node):
                 # another cell's port, terminated as in the cells bench

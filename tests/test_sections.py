@@ -118,6 +118,8 @@ def test_sized_devices_of_a_shunt_cell():
     assert any("l=2.1945u" in line and "rppd" in line for line in lines)
     assert any("l=3.8325u w=3.8325u" in line for line in lines)
     assert "rtta1p t_ta1p 0 50" in lines
+    assert "Rt1_t t_vss_t1 0 2.5" in lines
+    assert any(line.startswith("X2_t ") and " t_vss_t1 0 sg13_lv_nmos" in line for line in lines)
 
 
 def test_missing_sized_device_fails():
