@@ -490,9 +490,11 @@ def solve(folders, write, limit, hold=()):
 
     # The model is linear in the bare 2-ports, so a step is bounded by limit and
     # the sections are simulated again before the next one.
-    start = np.zeros(len(free))
+    # A size at its smallest value sits on its bound, where the fit does not
+    # move at all, so every fit starts just inside the bounds.
+    start = np.clip(np.zeros(len(free)), lower + 1e-6, upper - 1e-6)
     fit = least_squares(objective, start, bounds=(lower, upper), x_scale=0.1)
-    print(f"cost {0.5 * np.sum(objective(start) ** 2):.4g} -> {fit.cost:.4g}")
+    print(f"cost {0.5 * np.sum(objective(start) ** 2):.4g} -> {fit.cost:.4g} ({fit.message})")
     before, after = expand(start), expand(fit.x)
     for record, positions in zip(records, models):
         print(f"-- {record['corner']}")
