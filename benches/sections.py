@@ -445,11 +445,11 @@ def core_residuals(figures):
     codes = len(figures["gain_error"])
     return np.concatenate([figures["gain_error"].ravel() / 0.2 / math.sqrt(codes),
                            figures["phase"].ravel() / 2.0 / math.sqrt(codes),
-                           np.maximum(0, figures["gamma"].ravel() - 0.22) / 0.02 / math.sqrt(2 * codes),
+                           np.maximum(0, figures["gamma"].max(axis=0) - 0.22) / 0.02,
                            [max(0.0, figures["loss"] - LOSS_CEILING) / 0.1]])
 
 
-def solve(folders, write, limit, hold=()):
+def solve(folders, write, limit, hold=(), evaluations=100):
     from scipy.optimize import least_squares
 
     records = load(folders)
@@ -493,7 +493,7 @@ def solve(folders, write, limit, hold=()):
     # A size at its smallest value sits on its bound, where the fit does not
     # move at all, so every fit starts just inside the bounds.
     start = np.clip(np.zeros(len(free)), lower + 1e-6, upper - 1e-6)
-    fit = least_squares(objective, start, bounds=(lower, upper), x_scale=0.1)
+    fit = least_squares(objective, start, bounds=(lower, upper), x_scale=0.1, max_nfev=evaluations)
     print(f"cost {0.5 * np.sum(objective(start) ** 2):.4g} -> {fit.cost:.4g} ({fit.message})")
     before, after = expand(start), expand(fit.x)
     for record, positions in zip(records, models):
@@ -577,10 +577,11 @@ def main():
     parser.add_argument("--write", action="store_true", help="write the new sizes into the leaves and coils")
     parser.add_argument("--limit", type=float, default=0.25, help="largest log change of a size in one step")
     parser.add_argument("--hold", default="", help="sizes kept as they are, comma-separated (coil.xl2,t2.Cs)")
+    parser.add_argument("--evaluations", type=int, default=100, help="most evaluations of the fit in one step")
     arguments = parser.parse_args()
     try:
         solve(arguments.folders, arguments.write, arguments.limit,
-              tuple(name for name in arguments.hold.split(",") if name))
+              tuple(name for name in arguments.hold.split(",") if name), arguments.evaluations)
     except (SectionError, OSError) as error:
         print(f"sections: {error}", file=sys.stderr)
         return 1
