@@ -88,10 +88,10 @@ xcells  a0p_cell a0n_cell b0p_cell b0n_cell a1p_cell a1n_cell b1p_cell b1n_cell 
 
 * line coils, one a side; sections 2 to 5 have no coil drawn, the line
 * between their cells carries the section (feed elements)
-xl0p  inp   a0p   coil  l=220p
-xl0n  inn   a0n   coil  l=220p
-xl1p  b0p   a1p   coil  l=328p
-xl1n  b0n   a1n   coil  l=328p
+xl0p  inp   a0p   coil  l=155p
+xl0n  inn   a0n   coil  l=155p
+xl1p  b0p   a1p   coil  l=231p
+xl1n  b0n   a1n   coil  l=231p
 xl2p  b1p   a2p   coil  l=1p
 xl2n  b1n   a2n   coil  l=1p
 xl3p  b2p   a3p   coil  l=1p
@@ -100,10 +100,10 @@ xl4p  b3p   a4p   coil  l=1p
 xl4n  b3n   a4n   coil  l=1p
 xl5p  b4p   a5p   coil  l=1p
 xl5n  b4n   a5n   coil  l=1p
-xl6p  b5p   a6p   coil  l=491p
-xl6n  b5n   a6n   coil  l=491p
-xl7p  b6p   outp  coil  l=186p
-xl7n  b6n   outn  coil  l=186p
+xl6p  b5p   a6p   coil  l=346p
+xl6n  b5n   a6n   coil  l=346p
+xl7p  b6p   outp  coil  l=161p
+xl7n  b6n   outn  coil  l=161p
 
 * cells and feeds
 xfed  a0p a0n b0p b0n a1p a1n b1p b1n a2p a2n b2p b2n a3p a3n b3p b3n
