@@ -853,7 +853,7 @@ E      0.36 / 0.56 / 0.76 / 0.47   1.38 / 1.24 / 2.20 / 3.58°  -1.07 / -3.78 / 
        dB                                                      +0.73 dB
 =====  ==========================  ==========================  ===========================  ===================
 
-Run E is committed. It meets the RMS phase limit, the reference gain limit
+Run E was taken on the first layout (section 2.19 continues on the second). It meets the RMS phase limit, the reference gain limit
 and the 12 dB return loss target at every corner, and the 0.5 dB RMS gain
 error limit at tt and fast_cold, but misses that limit at slow_hot (0.56 dB)
 and slow_cold (0.76 dB). Its reference gain at slow_hot (-3.78 dB) misses
@@ -982,6 +982,51 @@ A step of more than about 30 % in any size leaves the linear model. Run C
 was predicted at 0.56 dB of RMS gain error at slow_hot and measured at
 1.05 dB. The leaf comments that give each resistor's and capacitor's value
 at tt, 27 GHz are not written by the script and must be updated by hand.
+
+2.19 First steps on the second layout
+-------------------------------------
+
+The second layout (section 6) brought feed lines between each cell port and
+its coil, the drawn resistance of every stack terminal in the merged netlist
+(section 6.26), and sections 2 to 5 without a coil (xl2 to xl5 at 1 pH). The
+``sections`` fixture keeps each stack's terminal resistances with the cell,
+and the cascade adds the feeds of ``spice/atten_core.spice``. With the cells
+of run E on that extraction (tt) each 8 dB cell read 6.8 to 7.3 dB with
+\|Γ\| up to 0.55 and a phase step of 5 to 9° in its section, and the core
+cascaded from the ``sections`` runs lost 20.9 dB in the reference state with
+3.3 dB of RMS gain error and 22° of RMS phase, close to the 20.84 dB that
+the ``core`` bench gave for the cells of section 2.15 (section 6.25).
+
+One step with xl2 to xl5 held (run F, ``SECTION_WEIGHT`` 0.3,
+``LOSS_CEILING`` 16.1 dB, ``--limit 0.35``) was predicted at 0.65 to 1.48 dB
+of RMS gain error, 6 to 8° of RMS phase and 16.3 dB of reference loss at tt.
+The chain (``sparams``, extracted core, --samples 0) gave the figures below.
+
+===========  ==============  ==========  ===========  ==============  ===============
+Corner       RMS gain error  RMS phase   Ref. gain    Return loss in  Return loss out
+===========  ==============  ==========  ===========  ==============  ===============
+tt           0.48 dB         8.91°       -2.57 dB     7.2 dB          13.4 dB
+slow_hot     0.98 dB         10.02°      -5.33 dB     6.5 dB          12.1 dB
+slow_cold    1.21 dB         8.78°       -3.64 dB     6.7 dB          11.9 dB
+fast_cold    0.88 dB         9.52°       -0.83 dB     7.9 dB          13.1 dB
+===========  ==============  ==========  ===========  ==============  ===============
+
+Run F is committed. On this layout it still misses the 10 dB return loss
+limit at the input, the 5° RMS phase limit and the 0.5 dB RMS gain error
+limit at every corner, and the -4 dB reference gain limit at slow_hot. A
+second step from run F, with the worst return loss of each frequency weighed
+more, was predicted at 0.70 to 1.48 dB of RMS gain error, 6.4 to 8.1° of RMS
+phase and a worst \|Γ\| of 0.38 to 0.45 on the core, trading the gain error
+at tt and fast_cold for phase and match, and was not taken. The feed lines
+(54 to 140 pH and 3.6 to 8.3 fF each) now carry much of each section's
+inductance and capacitance, and in sections 2 to 5 all of it, so the cell
+sizes and the four remaining coils cannot centre the sections alone. Further
+steps with the procedure of section 2.18 are open, together with the choice
+of coils for sections 2 to 5.
+
+A fit whose start lay exactly on a bound (the 2 dB cell's series capacitor
+at its 2 µm minimum) stopped without a step, so every fit now starts just
+inside its bounds.
 
 3. Driver amplifier and bias
 ============================
