@@ -1012,8 +1012,9 @@ fast_cold    0.88 dB         9.52°       -0.83 dB     7.9 dB          13.1 dB
 ===========  ==============  ==========  ===========  ==============  ===============
 
 Run F is committed. On this layout it still misses the 10 dB return loss
-limit at the input, the 5° RMS phase limit and the 0.5 dB RMS gain error
-limit at every corner, and the -4 dB reference gain limit at slow_hot. A
+limit at the input and the 5° RMS phase limit at every corner, the 0.5 dB
+RMS gain error limit at every corner but tt, and the -4 dB reference gain
+limit at slow_hot. A
 second step from run F, with the worst return loss of each frequency weighed
 more, was predicted at 0.70 to 1.48 dB of RMS gain error, 6.4 to 8.1° of RMS
 phase and a worst \|Γ\| of 0.38 to 0.45 on the core, trading the gain error
