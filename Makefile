@@ -31,7 +31,7 @@ all: netlists extracted
 netlists: $(NETLIST)
 
 # xschem exits 0 on a missing symbol, so the netlist is checked for its .subckt
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+build/xschem/%.spice: xschem/%.sch xschem/swstack.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
 	cd xschem && $(XSCHEM) -o ../build/xschem $*.sch > ../build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; cat build/xschem/$*.log; exit 1; }
