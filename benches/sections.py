@@ -1,0 +1,480 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# sections.py  cell sensitivities in their line sections, and re-centring
+# ---------------------------------------------------------------------------
+import argparse
+import importlib.util
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS_NETLIST = ROOT / "spice" / "atten_cells.spice"
+CORE_NETLIST = ROOT / "spice" / "atten_core.spice"
+SCHEMATICS = ROOT / "xschem"
+STEP = 0.05
+FREQUENCY = np.linspace(24e9, 30e9, 13)
+AT_27 = 6
+
+_spec = importlib.util.spec_from_file_location("cells_bench", ROOT / "benches" / "cells.py")
+cells = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(cells)
+
+# Free sizes of each leaf: (model, the two node roles) -> schematic instance without its side letter.
+# A node's role is its name in the leaf less the side letter, with the ports as a and b.
+LEAVES = {
+    "pi8":  {("rppd", "a", "m"): "Rs", ("rsil", "b", "m"): "Rt", ("rppd", "a", "xa"): "Rpa",
+             ("rppd", "b", "xb"): "Rpb", ("cap_cmim", "a", "xa"): "Cpa", ("cap_cmim", "b", "xb"): "Cpb"},
+    "t4":   {("rppd", "a", "m"): "Ra", ("rppd", "b", "m"): "Rb", ("rppd", "m", "x"): "Rp",
+             ("cap_cmim", "m", "x"): "Cp"},
+    "t2":   {("rsil", "a", "m"): "Ra", ("rsil", "b", "m"): "Rb", ("cap_cmim", "a", "b"): "Cs",
+             ("rppd", "m", "x"): "Rp", ("cap_cmim", "m", "x"): "Cp"},
+    "st1":  {("rppd", "b", "x"): "Rp", ("cap_cmim", "b", "x"): "Cp"},
+    "st05": {("rppd", "b", "x"): "Rp", ("cap_cmim", "b", "x"): "Cp"},
+}
+WEIGHTS = {"pi8": (8.0, 0.10), "t4": (4.0, 0.06), "t2": (2.0, 0.06), "st1": (1.0, 0.06), "st05": (0.5, 0.06)}
+SMALLEST = {"rppd": 0.5, "rsil": 0.5, "cap_cmim": 2.0, "coil": 20.0}
+
+
+class SectionError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Extracted netlist split into cells
+# ---------------------------------------------------------------------------
+
+def core_elements(text):
+    body = re.search(r"^\.subckt atten_cells\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise SectionError("no atten_cells subcircuit in the extracted netlist")
+    lines = body.group(1).replace("\n+", " ").splitlines()[1:]
+    return [line.split() for line in lines if line.strip() and not line.startswith("*")]
+
+
+def element_nodes(tokens):
+    """Nodes of one element line: every word after the name up to the model or value."""
+    kind = tokens[0][0].lower()
+    if kind in "cr":
+        return tokens[1:3]
+    words = [word for word in tokens[1:] if "=" not in word]
+    return words[:-1]
+
+
+def role(node, position):
+    """(role, side) of a node of the cell at position, None for stack, control and supply nodes."""
+    match = re.fullmatch(rf"([ab]){position}([pn])", node)
+    if match:
+        return match.group(1), match.group(2)
+    match = re.fullmatch(rf"x{position}_([a-z]+)([pn])", node)
+    if match and not match.group(1).startswith("xs") and "_" not in match.group(1):
+        return match.group(1), match.group(2)
+    return None
+
+
+def own_node(node, position):
+    return bool(re.fullmatch(rf"([ab]{position}[pn]|x{position}_\S+|ctlb?{position})", node))
+
+
+def sized_devices(elements, position, kind):
+    """Extracted elements of the cell at position that carry a free size: index -> (instance, side)."""
+    found = {}
+    for index, tokens in enumerate(elements):
+        model = next((word for word in tokens if word in ("rppd", "rsil", "cap_cmim")), None)
+        if not model or tokens[0][0].lower() != "x":
+            continue
+        nodes = element_nodes(tokens)[:2]
+        roles = [role(node, position) for node in nodes]
+        if None in roles or roles[0][1] != roles[1][1]:
+            continue
+        key = (model,) + tuple(sorted(item[0] for item in roles))
+        if key in LEAVES[kind]:
+            found[index] = (LEAVES[kind][key], roles[0][1])
+    names = sorted(set(found.values()))
+    expected = sorted((name, side) for name in LEAVES[kind].values() for side in "pn")
+    if names != expected:
+        raise SectionError(f"cell {position} ({kind}): sized devices {names}, {expected} expected")
+    return found
+
+
+def scaled(tokens, factor):
+    """Element line with its resistor length, or its capacitor sides, scaled."""
+    words = list(tokens)
+    capacitor = "cap_cmim" in words
+    for index, word in enumerate(words):
+        key, _, value = word.partition("=")
+        if key in ("l", "w") and value.endswith("u") and (capacitor or key == "l"):
+            size = float(value[:-1]) * factor
+            words[index] = f"{key}={size:.4f}u"
+    return words
+
+
+# ---------------------------------------------------------------------------
+# Deck: every cell alone between 50 ohm a side, each free size stepped in its own copy
+# ---------------------------------------------------------------------------
+
+def fixture(tag, position, elements, change):
+    """Flat copy of the elements of one cell, its ports as the fixture's, change {index: factor}."""
+    ports = {f"a{position}p": f"{tag}_ip", f"a{position}n": f"{tag}_in",
+             f"b{position}p": f"{tag}_op", f"b{position}n": f"{tag}_on",
+             f"ctl{position}": f"{tag}_ctl", f"ctlb{position}": f"{tag}_ctlb", "vss": "0"}
+    lines, terminated = cells.sources(tag), set()
+    lines.append(f"xd{tag} b {tag}_ctl {tag}_ctlb vdrv 0 swdrv")
+    for index, tokens in enumerate(elements):
+        nodes = element_nodes(tokens)
+        if not any(own_node(node, position) for node in nodes):
+            continue
+        if index in change:
+            tokens = scaled(tokens, change[index])
+        mapped = {}
+        for node in nodes:
+            if node in ports:
+                mapped[node] = ports[node]
+            elif own_node(node, position):
+                mapped[node] = f"{tag}_{node}"
+            elif re.fullmatch(r"[ab]\d[pn]", node):
+                # another cell's port, terminated as in the cells bench
+                mapped[node] = f"{tag}_t{node}"
+                terminated.add(node)
+            else:
+                mapped[node] = "0"
+        count = len(nodes)
+        lines.append(" ".join([f"{tokens[0]}_{tag}"] + [mapped[node] for node in nodes] + tokens[1 + count:]))
+    lines += [f"r{tag}t{node} {tag}_t{node} 0 50" for node in sorted(terminated)]
+    return lines
+
+
+def plan(elements, kinds):
+    """Fixtures: (tag, position, parameter or None, change)."""
+    fixtures = []
+    for position, kind in enumerate(kinds):
+        devices = sized_devices(elements, position, kind)
+        fixtures.append((f"s{position}", position, None, {}))
+        for name in sorted(set(LEAVES[kind].values())):
+            change = {index: 1 + STEP for index, (instance, _) in devices.items() if instance == name}
+            fixtures.append((f"s{position}{name.lower()}", position, f"{kind}.{name}", change))
+    return fixtures
+
+
+def deck(elements, fixtures):
+    lines = ["fenstep sections: each cell alone, its free sizes stepped",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             "",
+             "vsup vdd 0 {vdd}",
+             "iref vdd iref 0.5m",
+             "xdab iref vb ib vdd 0 da_bias",
+             "xrail ib vdrv vdrv vdd 0 ronbias",
+             "vbit bsrc 0 dc 0",
+             "rbit bsrc b 50",
+             ""]
+    for tag, position, _, change in fixtures:
+        lines += fixture(tag, position, elements, change)
+        lines.append("")
+    tags = [tag for tag, *_ in fixtures]
+    vectors = " ".join(f"v({tag}_{node})" for tag in tags for node in ("ip", "in", "op", "on"))
+    lines += [".control", "set num_threads=1", "op",
+              "let vhigh = v(vdd)",
+              "set high = \"$&vhigh\""]
+    for name, att, forward in cells.RUNS:
+        lines.append("alter vbit dc = " + ("$high" if att else "0"))
+        lines += cells.drive_end(tags, "fwd" if forward else "rev")
+        lines += [f"ac lin {cells.POINTS} 24e9 30e9", f"wrdata {name}.txt {vectors}", "destroy"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), tags
+
+
+def four_ports(runs, tag):
+    """Differential S11, S12, S21, S22 of a fixture in each state."""
+    result = {}
+    for state in ("ref", "att"):
+        forward, reverse = runs[f"{state}_fwd"][tag], runs[f"{state}_rev"][tag]
+        result[state] = [forward["ip"] - forward["in"] - 1, reverse["ip"] - reverse["in"],
+                         forward["op"] - forward["on"], reverse["op"] - reverse["on"] - 1]
+    return result
+
+
+def simulate():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    kinds = cells.cell_order(CELLS_NETLIST.read_text())
+    elements = core_elements(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    fixtures = plan(elements, kinds)
+    text, tags = deck(elements, fixtures)
+    (folder / "sections.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "sections.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "sections.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        raise SectionError(f"ngspice failed (exit {result.returncode}), see sections.log")
+    runs = {name: cells.read_run(folder / f"{name}.txt", tags) for name, _, _ in cells.RUNS}
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "kinds": kinds, "step": STEP, "fixtures": []}
+    for tag, position, parameter, _ in fixtures:
+        ports = four_ports(runs, tag)
+        record["fixtures"].append({
+            "position": position, "parameter": parameter,
+            "s": {state: [[[value.real, value.imag] for value in column] for column in columns]
+                  for state, columns in ports.items()}})
+    (folder / "sections.json").write_text(json.dumps(record))
+
+    # figures of every cell in its own section, as the cells bench reads them
+    coils = cells.line_coils(CORE_NETLIST.read_text())
+    for position, kind in enumerate(kinds):
+        base = next(item for item in record["fixtures"] if item["position"] == position and not item["parameter"])
+        figures = section_figures(to_arrays(base["s"]), cells.section(coils, position))
+        for name, value in figures.items():
+            print(f"{kind}_{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------------------
+# Cells in their sections, from their bare 2-ports and the coils
+# ---------------------------------------------------------------------------
+
+def to_arrays(states):
+    return {state: np.array([[complex(*pair) for pair in column] for column in columns])
+            for state, columns in states.items()}
+
+
+def series_coil(inductance):
+    """ABCD of the differential pair of coils, one a side, in a 100 ohm system."""
+    omega = 2 * np.pi * FREQUENCY
+    impedance = 2 * (1j * omega * inductance + 2 * np.pi * 27e9 * inductance / 12)
+    one, zero = np.ones_like(omega), np.zeros_like(omega)
+    return np.array([[one, impedance], [zero, one]], dtype=complex)
+
+
+def s_to_abcd(s, z0=100.0):
+    s11, s12, s21, s22 = s
+    a = ((1 + s11) * (1 - s22) + s12 * s21) / (2 * s21)
+    b = z0 * ((1 + s11) * (1 + s22) - s12 * s21) / (2 * s21)
+    c = ((1 - s11) * (1 - s22) - s12 * s21) / (2 * s21 * z0)
+    d = ((1 - s11) * (1 + s22) + s12 * s21) / (2 * s21)
+    return np.array([[a, b], [c, d]])
+
+
+def abcd_to_s(m, z0=100.0):
+    a, b, c, d = m[0][0], m[0][1], m[1][0], m[1][1]
+    den = a + b / z0 + c * z0 + d
+    return (np.array([(a + b / z0 - c * z0 - d) / den, 2 * (a * d - b * c) / den,
+                      2 / den, (-a + b / z0 - c * z0 + d) / den]))
+
+
+def chain(*matrices):
+    result = matrices[0]
+    for matrix in matrices[1:]:
+        result = np.einsum("ijf,jkf->ikf", result, matrix)
+    return result
+
+
+def in_section(states, coils):
+    left, right = coils
+    return {state: abcd_to_s(chain(series_coil(left), s_to_abcd(s), series_coil(right)))
+            for state, s in states.items()}
+
+
+def section_figures(bare, coils):
+    line = in_section(bare, coils)
+    ref, att = line["ref"], line["att"]
+    weight = 20 * np.log10(np.abs(ref[2]) / np.abs(att[2]))
+    return {
+        "weight_db": weight[AT_27], "weight_lo": weight.min(), "weight_hi": weight.max(),
+        "gamma_ref": max(np.abs(ref[0]).max(), np.abs(ref[3]).max()),
+        "gamma_att": max(np.abs(att[0]).max(), np.abs(att[3]).max()),
+        "loss_ref_db": -20 * np.log10(np.abs(ref[2][AT_27])),
+        "dphase_deg": np.degrees(np.angle(att[2][AT_27] / ref[2][AT_27])),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Re-centring step over the corners
+# ---------------------------------------------------------------------------
+
+def schematic_sizes(kinds):
+    """Current free sizes: kind.instance -> (microns, file, instance of the p side); coils in pH."""
+    sizes = {}
+    for kind in sorted(set(kinds)):
+        path = SCHEMATICS / f"att_{kind}.sch"
+        text = path.read_text()
+        for name in sorted(set(LEAVES[kind].values())):
+            match = re.search(rf"\{{name={name}p (?:model=cap_cmim )?w=([\d.e-]+)u? l=([\d.e-]+)u?", text)
+            if not match:
+                raise SectionError(f"{path.name}: no size of {name}p")
+            value = float(match.group(2))
+            sizes[f"{kind}.{name}"] = value * 1e6 if value < 1e-3 else value
+    for index, value in enumerate(cells.line_coils(CORE_NETLIST.read_text())):
+        sizes[f"coil.xl{index}"] = value * 1e12
+    return sizes
+
+
+def load(folders):
+    records = []
+    for folder in folders:
+        path = Path(folder) / "sections.json"
+        try:
+            records.append(json.loads(path.read_text()))
+        except (OSError, ValueError) as error:
+            raise SectionError(f"{path}: {error}") from None
+    if not records:
+        raise SectionError("no sections.json given")
+    return records
+
+
+def model(record):
+    """Per position: bare 2-ports and their derivative against the log of each free size."""
+    positions = {}
+    for item in record["fixtures"]:
+        entry = positions.setdefault(item["position"], {"derivative": {}})
+        states = to_arrays(item["s"])
+        if item["parameter"] is None:
+            entry["base"] = states
+        else:
+            entry["derivative"][item["parameter"]] = states
+    for entry in positions.values():
+        for name, states in entry["derivative"].items():
+            entry["derivative"][name] = {state: (states[state] - entry["base"][state]) / math.log(1 + record["step"])
+                                         for state in states}
+    return positions
+
+
+def predicted(positions, kinds, logs, names, coils):
+    """Section figures of every position for the log changes of the free sizes."""
+    shift = dict(zip(names, logs))
+    result = []
+    for position, kind in enumerate(kinds):
+        entry = positions[position]
+        bare = {state: entry["base"][state] + sum(shift[name] * columns[state]
+                                                  for name, columns in entry["derivative"].items())
+                for state in ("ref", "att")}
+        line = in_section(bare, cells.section(coils, position))
+        result.append((kind, line))
+    return result
+
+
+def residuals(line, kind):
+    weight_target, tolerance = WEIGHTS[kind]
+    ref, att = line["ref"], line["att"]
+    weight = 20 * np.log10(np.abs(ref[2]) / np.abs(att[2]))
+    phase = np.degrees(np.angle(att[2] / ref[2]))
+    gammas = np.concatenate([np.abs(ref[0]), np.abs(ref[3]), np.abs(att[0]), np.abs(att[3])])
+    loss = -20 * np.log10(np.abs(ref[2][AT_27]))
+    return np.concatenate([(weight - weight_target) / (0.6 * tolerance),
+                           phase / 1.0,
+                           np.maximum(0, gammas - 0.075) / 0.01,
+                           [0.5 * loss]])
+
+
+def solve(folders, write, limit):
+    from scipy.optimize import least_squares
+
+    records = load(folders)
+    kinds = records[0]["kinds"]
+    sizes = schematic_sizes(kinds)
+    models = [model(record) for record in records]
+    names = sorted({name for entry in models[0].values() for name in entry["derivative"]})
+    coil_names = [f"coil.xl{index}" for index in range(8)]
+    free = names + coil_names
+    start = np.zeros(len(free))
+    lower = np.array([max(-limit, math.log(SMALLEST[model_of(name)] / sizes[name])) for name in free])
+    upper = np.full(len(free), limit)
+
+    def coils_of(logs):
+        return [sizes[name] * 1e-12 * math.exp(value) for name, value in zip(coil_names, logs[len(names):])]
+
+    def objective(logs):
+        parts = [0.3 * logs]
+        for positions in models:
+            for kind, line in predicted(positions, kinds, logs[:len(names)], names, coils_of(logs)):
+                parts.append(residuals(line, kind))
+        return np.concatenate(parts)
+
+    fit = least_squares(objective, start, bounds=(lower, upper), x_scale=0.1)
+    print(f"cost {0.5 * np.sum(objective(start) ** 2):.4g} -> {fit.cost:.4g}")
+    for record, positions in zip(records, models):
+        print(f"-- {record['corner']}")
+        for (kind, line), (_, before) in zip(predicted(positions, kinds, fit.x[:len(names)], names, coils_of(fit.x)),
+                                             predicted(positions, kinds, start[:len(names)], names, coils_of(start))):
+            after = section_figures_from(line)
+            was = section_figures_from(before)
+            print(f"{kind:5s} " + "  ".join(f"{key} {was[key]:.3f}->{after[key]:.3f}" for key in after))
+    new = {name: sizes[name] * math.exp(value) for name, value in zip(free, fit.x)}
+    for name in free:
+        print(f"{name:12s} {sizes[name]:9.3f} -> {new[name]:9.3f}")
+    if write:
+        write_sizes(new)
+
+
+def model_of(name):
+    if name.startswith("coil."):
+        return "coil"
+    instance = name.split(".")[1]
+    kind = name.split(".")[0]
+    for key, value in LEAVES[kind].items():
+        if value == instance:
+            return key[0]
+    raise SectionError(f"no model for {name}")
+
+
+def section_figures_from(line):
+    ref, att = line["ref"], line["att"]
+    weight = 20 * np.log10(np.abs(ref[2]) / np.abs(att[2]))
+    return {"w_lo": weight.min(), "w_hi": weight.max(),
+            "g_ref": max(np.abs(ref[0]).max(), np.abs(ref[3]).max()),
+            "g_att": max(np.abs(att[0]).max(), np.abs(att[3]).max()),
+            "dph": np.degrees(np.angle(att[2][AT_27] / ref[2][AT_27])),
+            "loss": -20 * np.log10(np.abs(ref[2][AT_27]))}
+
+
+def write_sizes(new):
+    """New sizes into the leaf schematics (p and n alike) and the line coils."""
+    for name, value in new.items():
+        kind, instance = name.split(".")
+        if kind == "coil":
+            path = CORE_NETLIST
+            text = path.read_text()
+            index = instance[2:]
+            text, count = re.subn(rf"^(xl{index}[pn]\s+\S+\s+\S+\s+coil\s+l=)[\d.]+p",
+                                  lambda match: f"{match.group(1)}{value:.0f}p", text, flags=re.M)
+            if count != 2:
+                raise SectionError(f"coil xl{index}: {count} lines changed, 2 expected")
+        else:
+            path = SCHEMATICS / f"att_{kind}.sch"
+            text = path.read_text()
+            if instance.startswith("C"):
+                pattern = rf"(\{{name={instance}[pn] model=cap_cmim )w=[\d.e-]+ l=[\d.e-]+"
+                replacement = lambda match: f"{match.group(1)}w={value:.2f}e-6 l={value:.2f}e-6"  # noqa: E731
+            else:
+                pattern = rf"(\{{name={instance}[pn] w=[\d.]+u )l=[\d.]+u"
+                replacement = lambda match: f"{match.group(1)}l={value:.3f}u"  # noqa: E731
+            text, count = re.subn(pattern, replacement, text)
+            if count != 2:
+                raise SectionError(f"{path.name} {instance}: {count} instances changed, 2 expected")
+        path.write_text(text)
+
+
+def main():
+    if len(sys.argv) == 1:
+        try:
+            simulate()
+        except (SectionError, cells.BenchError, OSError, KeyError, StopIteration) as error:
+            print(f"sections: {error}", file=sys.stderr)
+            return 1
+        return 0
+    parser = argparse.ArgumentParser(description="re-centre the cells from sections runs at several corners")
+    parser.add_argument("folders", nargs="+", help="run folders holding sections.json, one a corner")
+    parser.add_argument("--write", action="store_true", help="write the new sizes into the leaves and coils")
+    parser.add_argument("--limit", type=float, default=0.25, help="largest log change of a size in one step")
+    arguments = parser.parse_args()
+    try:
+        solve(arguments.folders, arguments.write, arguments.limit)
+    except (SectionError, OSError) as error:
+        print(f"sections: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
