@@ -41,6 +41,9 @@ LEAVES = {
 WEIGHTS = {"pi8": (8.0, 0.10), "t4": (4.0, 0.06), "t2": (2.0, 0.06), "st1": (1.0, 0.06), "st05": (0.5, 0.06)}
 SMALLEST = {"rppd": 0.5, "rsil": 0.5, "cap_cmim": 2.0, "coil": 20.0}
 
+# Sections 2 to 5 have no coil drawn and their line is in the feeds, so their coils stay at 1 pH.
+FREE_COILS = (0, 1, 6, 7)
+
 
 class SectionError(Exception):
     pass
@@ -79,7 +82,26 @@ def role(node, position):
 
 
 def own_node(node, position):
-    return bool(re.fullmatch(rf"([ab]{position}[pn]|x{position}_\S+|ctlb?{position})", node))
+    """Node of the cell at position, a drawn stack terminal (suffix _t and a number) by its base node."""
+    base = re.sub(r"_t\d+$", "", node)
+    return bool(re.fullmatch(rf"([ab]{position}[pn]|x{position}_\S+|ctlb?{position})", base))
+
+
+def terminal_node(node):
+    return bool(re.fullmatch(r"\S+_t\d+", node))
+
+
+def feed_lines(text):
+    """Feed elements of atten_fed by port: a0p -> (r, l, c) words."""
+    body = re.search(r"^\.subckt atten_fed\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise SectionError("no atten_fed subcircuit in the core netlist")
+    feeds = {}
+    for match in re.finditer(r"^xf([ab]\d[pn])\s+\S+\s+\S+\s+vss\s+feed\s+(.*)$", body.group(1), re.M):
+        feeds[match.group(1)] = match.group(2).split()
+    if len(feeds) != 28:
+        raise SectionError(f"{len(feeds)} feed lines in atten_fed, 28 expected")
+    return feeds
 
 
 def sized_devices(elements, position, kind):
@@ -119,24 +141,39 @@ def scaled(tokens, factor):
 # Deck: every cell alone between 50 ohm a side, each free size stepped in its own copy
 # ---------------------------------------------------------------------------
 
-def fixture(tag, position, elements, change):
-    """Flat copy of the elements of one cell, its ports as the fixture's, change {index: factor}."""
-    ports = {f"a{position}p": f"{tag}_ip", f"a{position}n": f"{tag}_in",
-             f"b{position}p": f"{tag}_op", f"b{position}n": f"{tag}_on",
-             f"ctl{position}": f"{tag}_ctl", f"ctlb{position}": f"{tag}_ctlb", "vss": "0"}
+def fixture(tag, position, elements, change, feeds):
+    """Flat copy of the elements of one cell with its own feed lines, its coil-side ports as the fixture's,
+    change {index: factor}."""
+    ports = {f"{end}{position}{side}": f"{tag}_c{end}{side}" for end in "ab" for side in "pn"}
+    ports.update({f"ctl{position}": f"{tag}_ctl", f"ctlb{position}": f"{tag}_ctlb", "vss": "0"})
     lines, terminated = cells.sources(tag), set()
     lines.append(f"xd{tag} b {tag}_ctl {tag}_ctlb vdrv 0 swdrv")
-    for index, tokens in enumerate(elements):
+
+    # feed lines, coil side first on the input end
+    for end, outer in (("a", "i"), ("b", "o")):
+        for side in "pn":
+            pair = (f"{tag}_{outer}{side}", f"{tag}_c{end}{side}")
+            if end == "b":
+                pair = pair[::-1]
+            lines.append(f"x{tag}f{end}{side} {pair[0]} {pair[1]} 0 feed " + " ".join(feeds[f"{end}{position}{side}"]))
+
+    # the cell's elements, and the drawn terminal resistors of its vss stacks
+    inside = [index for index, tokens in enumerate(elements)
+              if any(own_node(node, position) for node in element_nodes(tokens))]
+    terminals = {node for index in inside for node in element_nodes(elements[index]) if terminal_node(node)}
+    inside += [index for index, tokens in enumerate(elements) if index not in inside
+               and any(node in terminals for node in element_nodes(tokens))
+               and all(node in terminals or node == "vss" for node in element_nodes(tokens))]
+    for index in sorted(inside):
+        tokens = elements[index]
         nodes = element_nodes(tokens)
-        if not any(own_node(node, position) for node in nodes):
-            continue
         if index in change:
             tokens = scaled(tokens, change[index])
         mapped = {}
         for node in nodes:
             if node in ports:
                 mapped[node] = ports[node]
-            elif own_node(node, position):
+            elif own_node(node, position) or node in terminals:
                 mapped[node] = f"{tag}_{node}"
             elif re.fullmatch(r"[ab]\d[pn]", node):
                 # another cell's port, terminated as in the cells bench
@@ -162,10 +199,11 @@ def plan(elements, kinds):
     return fixtures
 
 
-def deck(elements, fixtures):
-    lines = ["fenstep sections: each cell alone, its free sizes stepped",
+def deck(elements, fixtures, feeds):
+    lines = ["fenstep sections: each cell alone with its feeds, its free sizes stepped",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {CORE_NETLIST}",
              "",
              "vsup vdd 0 {vdd}",
              "iref vdd iref 0.5m",
@@ -175,7 +213,7 @@ def deck(elements, fixtures):
              "rbit bsrc b 50",
              ""]
     for tag, position, _, change in fixtures:
-        lines += fixture(tag, position, elements, change)
+        lines += fixture(tag, position, elements, change, feeds)
         lines.append("")
     tags = [tag for tag, *_ in fixtures]
     vectors = " ".join(f"v({tag}_{node})" for tag in tags for node in ("ip", "in", "op", "on"))
@@ -205,7 +243,7 @@ def simulate():
     kinds = cells.cell_order(CELLS_NETLIST.read_text())
     elements = core_elements(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     fixtures = plan(elements, kinds)
-    text, tags = deck(elements, fixtures)
+    text, tags = deck(elements, fixtures, feed_lines(CORE_NETLIST.read_text()))
     (folder / "sections.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "sections.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "sections.log").write_text(result.stdout + result.stderr)
@@ -367,7 +405,7 @@ def residuals(line, kind):
                            [0.5 * loss]])
 
 
-def solve(folders, write, limit):
+def solve(folders, write, limit, only):
     from scipy.optimize import least_squares
 
     records = load(folders)
@@ -375,14 +413,21 @@ def solve(folders, write, limit):
     sizes = schematic_sizes(kinds)
     models = [model(record) for record in records]
     names = sorted({name for entry in models[0].values() for name in entry["derivative"]})
-    coil_names = [f"coil.xl{index}" for index in range(8)]
+    coil_names = [f"coil.xl{index}" for index in FREE_COILS]
     free = names + coil_names
     start = np.zeros(len(free))
     lower = np.array([max(-limit, math.log(SMALLEST[model_of(name)] / sizes[name])) for name in free])
     upper = np.full(len(free), limit)
 
+    # sizes left out of the search are held by a narrow bound
+    held = np.array([bool(only) and not re.search(only, name) for name in free])
+    lower[held], upper[held] = -1e-9, 1e-9
+
     def coils_of(logs):
-        return [sizes[name] * 1e-12 * math.exp(value) for name, value in zip(coil_names, logs[len(names):])]
+        values = [sizes[f"coil.xl{index}"] * 1e-12 for index in range(8)]
+        for index, value in zip(FREE_COILS, logs[len(names):]):
+            values[index] *= math.exp(value)
+        return values
 
     def objective(logs):
         parts = [0.3 * logs]
@@ -467,9 +512,10 @@ def main():
     parser.add_argument("folders", nargs="+", help="run folders holding sections.json, one a corner")
     parser.add_argument("--write", action="store_true", help="write the new sizes into the leaves and coils")
     parser.add_argument("--limit", type=float, default=0.25, help="largest log change of a size in one step")
+    parser.add_argument("--only", default="", help="search only the sizes whose names match this pattern")
     arguments = parser.parse_args()
     try:
-        solve(arguments.folders, arguments.write, arguments.limit)
+        solve(arguments.folders, arguments.write, arguments.limit, arguments.only)
     except (SectionError, OSError) as error:
         print(f"sections: {error}", file=sys.stderr)
         return 1

@@ -23,58 +23,58 @@ cb  b    vss  {c/2}
 xfa0p   a0p    a0p_cell   vss  feed  r=0.5320  l=81.7p  c=6.73f
 * a0n: 101.2 um, 69.0 um of it undrawn
 xfa0n   a0n    a0n_cell   vss  feed  r=0.5315  l=81.6p  c=6.72f
-* b0p: 114.7 um, 77.6 um of it undrawn
-xfb0p   b0p_cell   b0p    vss  feed  r=0.6022  l=95.3p  c=7.56f
+* b0p: 132.3 um, 77.6 um of it undrawn
+xfb0p   b0p_cell   b0p    vss  feed  r=0.6948  l=113.7p  c=7.56f
 * a1p: 76.1 um, 59.0 um of it undrawn
 xfa1p   a1p    a1p_cell   vss  feed  r=0.3996  l=57.1p  c=5.75f
-* b0n: 81.0 um, 43.9 um of it undrawn
-xfb0n   b0n_cell   b0n    vss  feed  r=0.4253  l=61.8p  c=4.28f
+* b0n: 98.6 um, 43.9 um of it undrawn
+xfb0n   b0n_cell   b0n    vss  feed  r=0.5178  l=79.0p  c=4.28f
 * a1n: 80.6 um, 63.5 um of it undrawn
 xfa1n   a1n    a1n_cell   vss  feed  r=0.4230  l=61.3p  c=6.18f
-* b1p: 99.8 um, 64.3 um of it undrawn
-xfb1p   b1p_cell   b1p    vss  feed  r=0.5242  l=91.2p  c=6.26f
+* b1p: 118.8 um, 68.6 um of it undrawn
+xfb1p   b1p_cell   b1p    vss  feed  r=0.6238  l=111.0p  c=6.68f
 * a2p: 74.2 um, 51.6 um of it undrawn
-xfa2p   a2p    a2p_cell   vss  feed  r=0.3897  l=67.8p  c=5.03f
-* b1n: 102.3 um, 66.8 um of it undrawn
-xfb1n   b1n_cell   b1n    vss  feed  r=0.5371  l=94.0p  c=6.50f
+xfa2p   a2p    a2p_cell   vss  feed  r=0.3897  l=69.3p  c=5.03f
+* b1n: 121.3 um, 71.1 um of it undrawn
+xfb1n   b1n_cell   b1n    vss  feed  r=0.6367  l=113.9p  c=6.92f
 * a2n: 76.7 um, 54.1 um of it undrawn
-xfa2n   a2n    a2n_cell   vss  feed  r=0.4026  l=70.5p  c=5.27f
-* b2p: 98.2 um, 67.0 um of it undrawn
-xfb2p   b2p_cell   b2p    vss  feed  r=0.5158  l=88.3p  c=6.52f
+xfa2n   a2n    a2n_cell   vss  feed  r=0.4026  l=72.0p  c=5.27f
+* b2p: 133.5 um, 102.3 um of it undrawn
+xfb2p   b2p_cell   b2p    vss  feed  r=0.7008  l=125.2p  c=9.96f
 * a3p: 63.4 um, 48.3 um of it undrawn
-xfa3p   a3p    a3p_cell   vss  feed  r=0.3330  l=57.0p  c=4.70f
-* b2n: 94.9 um, 63.7 um of it undrawn
-xfb2n   b2n_cell   b2n    vss  feed  r=0.4982  l=84.5p  c=6.20f
+xfa3p   a3p    a3p_cell   vss  feed  r=0.3330  l=59.5p  c=4.70f
+* b2n: 130.1 um, 98.9 um of it undrawn
+xfb2n   b2n_cell   b2n    vss  feed  r=0.6833  l=121.2p  c=9.63f
 * a3n: 60.1 um, 44.9 um of it undrawn
-xfa3n   a3n    a3n_cell   vss  feed  r=0.3154  l=53.5p  c=4.37f
-* b3p: 122.2 um, 65.8 um of it undrawn
-xfb3p   b3p_cell   b3p    vss  feed  r=0.6413  l=113.2p  c=6.41f
+xfa3n   a3n    a3n_cell   vss  feed  r=0.3154  l=56.0p  c=4.37f
+* b3p: 175.0 um, 83.4 um of it undrawn
+xfb3p   b3p_cell   b3p    vss  feed  r=0.9189  l=171.0p  c=8.12f
 * a4p: 64.0 um, 37.3 um of it undrawn
-xfa4p   a4p    a4p_cell   vss  feed  r=0.3362  l=59.4p  c=3.63f
-* b3n: 123.1 um, 66.7 um of it undrawn
-xfb3n   b3n_cell   b3n    vss  feed  r=0.6461  l=114.3p  c=6.50f
+xfa4p   a4p    a4p_cell   vss  feed  r=0.3362  l=62.6p  c=3.63f
+* b3n: 175.9 um, 84.4 um of it undrawn
+xfb3n   b3n_cell   b3n    vss  feed  r=0.9237  l=172.1p  c=8.21f
 * a4n: 65.0 um, 38.2 um of it undrawn
-xfa4n   a4n    a4n_cell   vss  feed  r=0.3411  l=60.4p  c=3.72f
-* b4p: 143.9 um, 85.0 um of it undrawn
-xfb4p   b4p_cell   b4p    vss  feed  r=0.7553  l=140.0p  c=8.27f
+xfa4n   a4n    a4n_cell   vss  feed  r=0.3411  l=63.6p  c=3.72f
+* b4p: 226.3 um, 135.3 um of it undrawn
+xfb4p   b4p_cell   b4p    vss  feed  r=1.1879  l=233.8p  c=13.18f
 * a5p: 91.2 um, 58.9 um of it undrawn
-xfa5p   a5p    a5p_cell   vss  feed  r=0.4786  l=88.7p  c=5.74f
-* b4n: 144.1 um, 85.2 um of it undrawn
-xfb4n   b4n_cell   b4n    vss  feed  r=0.7566  l=140.3p  c=8.30f
+xfa5p   a5p    a5p_cell   vss  feed  r=0.4786  l=94.2p  c=5.74f
+* b4n: 226.5 um, 135.6 um of it undrawn
+xfb4n   b4n_cell   b4n    vss  feed  r=1.1892  l=234.1p  c=13.20f
 * a5n: 91.4 um, 59.2 um of it undrawn
-xfa5n   a5n    a5n_cell   vss  feed  r=0.4799  l=89.0p  c=5.76f
-* b5p: 114.1 um, 77.1 um of it undrawn
-xfb5p   b5p_cell   b5p    vss  feed  r=0.5993  l=94.8p  c=7.50f
+xfa5n   a5n    a5n_cell   vss  feed  r=0.4799  l=94.5p  c=5.76f
+* b5p: 131.8 um, 77.1 um of it undrawn
+xfb5p   b5p_cell   b5p    vss  feed  r=0.6918  l=113.1p  c=7.50f
 * a6p: 101.3 um, 69.1 um of it undrawn
 xfa6p   a6p    a6p_cell   vss  feed  r=0.5320  l=81.7p  c=6.73f
-* b5n: 80.4 um, 43.4 um of it undrawn
-xfb5n   b5n_cell   b5n    vss  feed  r=0.4224  l=61.2p  c=4.22f
+* b5n: 98.1 um, 43.4 um of it undrawn
+xfb5n   b5n_cell   b5n    vss  feed  r=0.5149  l=78.5p  c=4.22f
 * a6n: 101.2 um, 69.0 um of it undrawn
 xfa6n   a6n    a6n_cell   vss  feed  r=0.5315  l=81.6p  c=6.72f
-* b6p: 114.2 um, 77.1 um of it undrawn
-xfb6p   b6p_cell   b6p    vss  feed  r=0.5993  l=94.8p  c=7.50f
-* b6n: 80.5 um, 43.4 um of it undrawn
-xfb6n   b6n_cell   b6n    vss  feed  r=0.4224  l=61.2p  c=4.22f
+* b6p: 131.8 um, 77.1 um of it undrawn
+xfb6p   b6p_cell   b6p    vss  feed  r=0.6918  l=113.1p  c=7.50f
+* b6n: 98.1 um, 43.4 um of it undrawn
+xfb6n   b6n_cell   b6n    vss  feed  r=0.5149  l=78.5p  c=4.22f
 
 * drawn cells, every coil terminal a port
 xcells  a0p_cell a0n_cell b0p_cell b0n_cell a1p_cell a1n_cell b1p_cell b1n_cell a2p_cell a2n_cell b2p_cell b2n_cell a3p_cell a3n_cell b3p_cell b3n_cell
