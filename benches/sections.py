@@ -392,7 +392,7 @@ def predicted(positions, kinds, logs, names, coils):
     return result
 
 
-def residuals(line, kind):
+def residuals(line, kind, match=True):
     weight_target, tolerance = WEIGHTS[kind]
     ref, att = line["ref"], line["att"]
     weight = 20 * np.log10(np.abs(ref[2]) / np.abs(att[2]))
@@ -401,11 +401,70 @@ def residuals(line, kind):
     loss = -20 * np.log10(np.abs(ref[2][AT_27]))
     return np.concatenate([(weight - weight_target) / (0.6 * tolerance),
                            phase / 1.0,
-                           np.maximum(0, gammas - 0.075) / 0.01,
+                           np.maximum(0, gammas - 0.075) / 0.01 if match else [],
                            [0.5 * loss]])
 
 
-def solve(folders, write, limit, only):
+# ---------------------------------------------------------------------------
+# The 64 states cascaded from the bare cells and the coils
+# ---------------------------------------------------------------------------
+
+BITS = {"pi8": None, "t4": 3, "t2": 2, "st1": 1, "st05": 0}
+
+
+def cell_bits(kinds):
+    """Bit of each position: the first 8 dB cell is b4, the other two b5."""
+    bits = []
+    for position, kind in enumerate(kinds):
+        bits.append(BITS[kind] if kind != "pi8" else (4 if position == kinds.index("pi8") else 5))
+    return bits
+
+
+def chain_states(positions, kinds, logs, names, coils):
+    """Differential S (64, F, 4 as s11, s12, s21, s22) of the line between 100 ohm ports."""
+    shift = dict(zip(names, logs))
+    bare = []
+    for position in range(len(kinds)):
+        entry = positions[position]
+        bare.append({state: s_to_abcd(entry["base"][state] + sum(shift[name] * columns[state]
+                                                                 for name, columns in entry["derivative"].items()))
+                     for state in ("ref", "att")})
+    bits = cell_bits(kinds)
+    result = []
+    for code in range(64):
+        matrices = [series_coil(coils[0])]
+        for position in range(len(kinds)):
+            state = "att" if code >> bits[position] & 1 else "ref"
+            matrices += [bare[position][state], series_coil(coils[position + 1])]
+        result.append(abcd_to_s(chain(*matrices)))
+    return np.array(result)
+
+
+def chain_figures(states):
+    transmission = states[:, 2]
+    code = np.arange(64)[:, None]
+    loss = 20 * np.log10(np.abs(transmission))
+    error = (loss - loss[0])[1:] + 0.5 * code[1:]
+    phase = (np.degrees(np.angle(transmission[1:] / transmission[0])) + 180) % 360 - 180
+    steps = -np.diff(loss, axis=0)
+    return {"rms_gain_error_db": np.sqrt(np.mean(error ** 2, axis=0)),
+            "rms_phase_deg": np.sqrt(np.mean(phase ** 2, axis=0)),
+            "ref_loss_db": -loss[0][AT_27],
+            "rl_in_db": -20 * np.log10(np.abs(states[:, 0]).max(axis=0)),
+            "rl_out_db": -20 * np.log10(np.abs(states[:, 3]).max(axis=0)),
+            "min_step_db": steps.min()}
+
+
+def chain_residuals(states):
+    figures = chain_figures(states)
+    return np.concatenate([figures["rms_gain_error_db"] / 0.1,
+                           figures["rms_phase_deg"] / 1.0,
+                           np.maximum(0, 14 - figures["rl_in_db"]) / 1.0,
+                           np.maximum(0, 14 - figures["rl_out_db"]) / 1.0,
+                           [figures["ref_loss_db"] / 1.0]])
+
+
+def solve(folders, write, limit, only, whole=False):
     from scipy.optimize import least_squares
 
     records = load(folders)
@@ -432,6 +491,11 @@ def solve(folders, write, limit, only):
     def objective(logs):
         parts = [0.3 * logs]
         for positions in models:
+            if whole:
+                parts.append(chain_residuals(chain_states(positions, kinds, logs[:len(names)], names, coils_of(logs))))
+                for kind, line in predicted(positions, kinds, logs[:len(names)], names, coils_of(logs)):
+                    parts.append(0.3 * residuals(line, kind, match=False))
+                continue
             for kind, line in predicted(positions, kinds, logs[:len(names)], names, coils_of(logs)):
                 parts.append(residuals(line, kind))
         return np.concatenate(parts)
@@ -445,6 +509,10 @@ def solve(folders, write, limit, only):
             after = section_figures_from(line)
             was = section_figures_from(before)
             print(f"{kind:5s} " + "  ".join(f"{key} {was[key]:.3f}->{after[key]:.3f}" for key in after))
+        was = chain_figures(chain_states(positions, kinds, start[:len(names)], names, coils_of(start)))
+        after = chain_figures(chain_states(positions, kinds, fit.x[:len(names)], names, coils_of(fit.x)))
+        print("chain " + "  ".join(f"{key} {np.max(was[key]) if 'rms' in key else np.min(was[key]):.3f}->"
+                                   f"{np.max(after[key]) if 'rms' in key else np.min(after[key]):.3f}" for key in after))
     new = {name: sizes[name] * math.exp(value) for name, value in zip(free, fit.x)}
     for name in free:
         print(f"{name:12s} {sizes[name]:9.3f} -> {new[name]:9.3f}")
@@ -513,9 +581,10 @@ def main():
     parser.add_argument("--write", action="store_true", help="write the new sizes into the leaves and coils")
     parser.add_argument("--limit", type=float, default=0.25, help="largest log change of a size in one step")
     parser.add_argument("--only", default="", help="search only the sizes whose names match this pattern")
+    parser.add_argument("--chain", action="store_true", help="score the 64 states of the cascaded line as well")
     arguments = parser.parse_args()
     try:
-        solve(arguments.folders, arguments.write, arguments.limit, arguments.only)
+        solve(arguments.folders, arguments.write, arguments.limit, arguments.only, arguments.chain)
     except (SectionError, OSError) as error:
         print(f"sections: {error}", file=sys.stderr)
         return 1
