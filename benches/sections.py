@@ -41,8 +41,10 @@ LEAVES = {
 WEIGHTS = {"pi8": (8.0, 0.10), "t4": (4.0, 0.06), "t2": (2.0, 0.06), "st1": (1.0, 0.06), "st05": (0.5, 0.06)}
 SMALLEST = {"rppd": 0.5, "rsil": 0.5, "cap_cmim": 2.0, "coil": 20.0}
 
-# Sections 2 to 5 have no coil drawn and their line is in the feeds, so their coils stay at 1 pH.
-FREE_COILS = (0, 1, 6, 7)
+# A section gets a coil footprint only where its coil is at least the feed inductance that the footprint
+# forces, which the sections between two cells never reach here. Their coils stay at 1 pH and the line
+# between the cells carries them, so only the end coils move.
+FREE_COILS = (0, 7)
 
 
 class SectionError(Exception):

@@ -612,6 +612,157 @@ Its RMS phase misses the 3.5° design row at slow_cold (3.76°), and its
 reference loss the 14 dB row at every corner (16.10 dB at slow_hot, against
 17.5 dB at tt on the first drawn core).
 
+2.16 Feed lines left from the previous drawing
+----------------------------------------------
+
+With the larger stack bias resistors the cells grew, but the feed lines in
+``spice/atten_core.spice`` were still those of the drawing before, so
+``tests/test_feeds.py`` failed. The redrawn core gives 56 to 234 pH a feed
+instead of 54 to 140 pH (b4p from 140.0 to 233.8 pH). The drawn values were
+copied in, and every step below copies them again after the leaves are drawn,
+because the cell lengths and the coil footprints move the feeds.
+
+2.17 Cells re-centred on the fed core
+-------------------------------------
+
+The ``sections`` bench (``benches/sections.py``) simulates every cell of the
+merged extraction alone, with its own four feed lines and the drawn resistance
+of its stack terminals, between its coil-side ports, and again with each free
+size 5 % larger. Its cells in their line sections agree with the ``cells``
+bench within 0.02 dB of weight and 0.01 of \|Γ\| (tt, before the first step).
+The search cascades the bare cells, with their sensitivities, and the line
+coils into the 64 states between 100 Ω ports at the four corners, and scores
+the RMS gain error and phase at every frequency, the return loss of the line
+below 14 dB and the reference loss, with a lighter score on each cell's weight
+and phase step in its own section. Only xl0, xl1, xl6 and xl7 move, and xl2
+to xl5 stay at 1 pH. One step is run as follows:
+
+.. code-block:: sh
+
+   for corner in tt slow_hot slow_cold fast_cold; do
+     signoff sim signoff/fenstep.toml sections --corner $corner --samples 0 \
+       --out build/signoff/sections_$corner &
+   done; wait
+   python3 benches/sections.py build/signoff/sections_*/spec/sections/*/ --chain --limit 0.25 --write
+   make netlists layout extracted
+
+after which the feed lines of ``build/layout/feed_lines.spice`` are copied
+into ``spice/atten_core.spice`` and the core is built once more. The steps are
+given below, each from the ``sections`` runs made on the drawing that it left
+(cascade of the line alone, extracted core). Step 1 still scored each cell's
+\|Γ\| above 0.075, which held every size near the match that no size reaches
+(section 2.18), so later steps leave it to the return loss of the line.
+
+=========================  ========================  ==========================  =========  =============
+Step                       RMS gain error (dB),      RMS phase (deg),            Ref. loss  Return loss,
+                           tt / sh / sc / fc         tt / sh / sc / fc           tt (dB)    in / out (dB)
+=========================  ========================  ==========================  =========  =============
+Feeds copied, no step      3.01 / 2.76 / 2.56 / 3.31  20.2 / 19.1 / 17.5 / 23.2   21.84      5.5 / 4.5
+1, cell \|Γ\|, limit 0.4   0.48 / 0.86 / 1.00 / 0.84  14.1 / 14.8 / 13.1 / 15.4   17.75      7.6 / 5.8
+2, limit 0.4               0.83 / 1.37 / 1.57 / 0.97  7.42 / 8.96 / 7.02 / 8.07   15.91      7.8 / 7.0
+3, limit 0.25              0.69 / 1.11 / 1.31 / 1.24  5.57 / 7.10 / 5.18 / 6.20   15.59      8.2 / 7.9
+4, limit 0.25              0.70 / 1.04 / 1.23 / 1.22  4.44 / 5.90 / 4.05 / 5.10   15.73      8.3 / 7.9
+=========================  ========================  ==========================  =========  =============
+
+The fourth step lowered the search's score by 6 % only, so the search has
+settled. The chain on the sizes of step 4 (``sparams``, extracted core,
+--samples 0, with ``da``) gives the figures below. The lowest step between
+adjacent codes is computed from the same 64 states.
+
+===========  ==============  ==========  ==========  ==============  ===============  =================
+Corner       RMS gain error  RMS phase   Ref. gain   Return loss in  Return loss out  Lowest code step
+===========  ==============  ==========  ==========  ==============  ===============  =================
+tt           0.657 dB        5.16°       -1.46 dB    8.93 dB         13.67 dB         -0.02 dB (47-48)
+slow_hot     0.971 dB        6.59°       -4.14 dB    8.34 dB         12.49 dB         0.28 dB
+slow_cold    1.201 dB        4.90°       -2.59 dB    8.43 dB         12.17 dB         0.23 dB
+fast_cold    1.178 dB        5.72°       +0.30 dB    9.37 dB         12.87 dB         -0.30 dB (47-48)
+===========  ==============  ==========  ==========  ==============  ===============  =================
+
+Every row of the specification on ``sparams`` misses except the output return
+loss, and the steps from code 47 to 48 at 30 GHz are not monotonic at tt and
+fast_cold. The 16 dB bit sets most of the error: it reads 0.94 to 0.23 dB light
+at fast_cold and 0.17 to 1.15 dB heavy at slow_cold, and rises by about 0.8 dB
+over the band at every corner (section 2.19). Against run A of section 2.15
+the reference gain at slow_hot is 0.35 dB lower, which is about the drawn
+terminal and feed resistance that that netlist left out.
+
+The cells in their own sections (``sections``, the four corners) give the
+figures below. No cell meets its \|Γ\| target, and only the 0.5 dB cell its
+phase step.
+
+======  ========================  ==========  =============  ===========
+Cell    Weight, 24 to 30 GHz      Worst \|Γ\|  Phase step     Ref. loss
+======  ========================  ==========  =============  ===========
+pi8     7.47 (fc) to 8.25 (sc)    0.51        +2.1 to +3.9°  4.49 to 4.96
+t4      3.85 (sh) to 4.20 (sc)    0.50        +2.1 to +4.8°  3.07 to 3.55
+t2      1.90 (sh) to 1.97 (fc)    0.43        +3.1 to +3.4°  1.41 to 1.61
+st1     1.04 (sh) to 1.16 (fc)    0.39        +1.2 to +2.2°  0.79 to 0.88
+st05    0.54 (sh) to 0.60 (fc)    0.14        -0.4 to +0.1°  0.33 to 0.37
+======  ========================  ==========  =============  ===========
+
+The sizes moved as given in the next table (resistor lengths and capacitor
+sides in µm, widths unchanged, coils in pH a side).
+
+===========  ================  ================
+Device       Before            After
+===========  ================  ================
+pi8 Rs       2.400             2.421
+pi8 Rt       1.107             0.720
+pi8 Rpa      2.398             3.048
+pi8 Rpb      2.398             1.880
+pi8 Cpa      6.24              7.22
+pi8 Cpb      6.24              8.23
+t4 Ra        1.006             0.610
+t4 Rb        1.006             1.146
+t4 Rp        2.086             5.062
+t4 Cp        8.80              13.37
+t2 Ra        3.424             1.212
+t2 Rb        3.424             2.079
+t2 Rp        1.663             2.339
+t2 Cp        10.57             9.66
+st1 Rp       4.233             5.404
+st1 Cp       10.73             8.82
+st05 Rp      1.361             2.106
+st05 Cp      4.22              4.30
+xl0          220               106
+xl1          328               93
+xl6          491               134
+xl7          186               78
+===========  ================  ================
+
+2.18 Node capacitance against the section match
+-----------------------------------------------
+
+With the feeds taken off, the bare 8 dB cell of step 1 (tt, 24 to 30 GHz) is
+two nodes of 94 fF a side, 32 Ω apart through the on bypass in the reference
+state and 142 Ω in the attenuating state. The bypass is too small an
+impedance for the two nodes to act apart, so the cell is one shunt capacitance
+of about 190 fF a side. A three-element low-pass between 50 Ω a side with
+\|Γ\| ≤ 0.1 up to 30 GHz holds at most about 117 fF in its shunt element, so
+no coil or resistor size brings the 8 dB cell to 0.1. The 4 dB cell (about
+95 fF a node, 20 Ω apart) is in the same position. The node capacitance comes
+from the drawn core. On the input node of the first 8 dB cell the extraction
+gives 15.6 fF of wiring to vss and 16 fF to the bypass gate and inner node, and
+each shunt arm adds its cap_cmim in series with the off shunt stack (17 fF of
+wiring, 24 fF to its gate and inner node and its junction). Meeting the target
+needs less capacitance a node (narrower stacks or less wiring) or the nodes of
+the 8 dB cell split by inductance, which resistor and capacitor sizes cannot
+give.
+
+2.19 Weight against the resistor corners
+----------------------------------------
+
+The 8 dB cell reads 7.47 to 7.53 dB at fast_cold (bcs) and 8.10 to 8.25 dB at
+the slow corners (wcs). Its shunt arms are mostly capacitive in the band
+(about 80 fF across 130 Ω), so its weight is set by the series resistor
+against capacitance and follows the sheet resistance. The ``sections``
+sensitivities give +0.36 dB for every resistor of the cell 10 % longer, where a
+matched resistive Pi of 8 dB moves by 0.02 dB. Each 8 dB cell therefore moves
+by about ±0.35 dB over the rppd corners, and the 16 dB bit by about ±0.7 dB,
+which no centring removes. Lighter shunt capacitors lower that share but raise
+the phase lead of the attenuating state, which the capacitors take back
+(section 2.2), and every step of the search stopped at that trade.
+
 3. Driver amplifier and bias
 ============================
 
