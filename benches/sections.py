@@ -41,10 +41,10 @@ LEAVES = {
 WEIGHTS = {"pi8": (8.0, 0.10), "t4": (4.0, 0.06), "t2": (2.0, 0.06), "st1": (1.0, 0.06), "st05": (0.5, 0.06)}
 SMALLEST = {"rppd": 0.5, "rsil": 0.5, "cap_cmim": 2.0, "coil": 20.0}
 
-# A section gets a coil footprint only where its coil is at least the feed inductance that the footprint
-# forces, which the sections between two cells never reach here. Their coils stay at 1 pH and the line
-# between the cells carries them, so only the end coils move.
-FREE_COILS = (0, 7)
+# A section between two cells gets a coil footprint only where its coil is at least the feed inductance
+# that the footprint forces (make layout prints it). A coil at 1 pH, whose section the line between its
+# cells carries, is therefore held there unless --least gives it a floor above that inductance.
+FREE_COILS = (0, 1, 6, 7)
 
 
 class SectionError(Exception):
@@ -466,7 +466,7 @@ def chain_residuals(states):
                            [figures["ref_loss_db"] / 1.0]])
 
 
-def solve(folders, write, limit, only, whole=False):
+def solve(folders, write, limit, only, whole=False, least=()):
     from scipy.optimize import least_squares
 
     records = load(folders)
@@ -480,8 +480,16 @@ def solve(folders, write, limit, only, whole=False):
     lower = np.array([max(-limit, math.log(SMALLEST[model_of(name)] / sizes[name])) for name in free])
     upper = np.full(len(free), limit)
 
+    for item in least:
+        coil, _, value = item.partition("=")
+        index = free.index(f"coil.{coil}")
+        lower[index] = max(lower[index], math.log(float(value) / sizes[free[index]]))
+        upper[index] = max(upper[index], lower[index] + 1e-9)
+
     # sizes left out of the search are held by a narrow bound
-    held = np.array([bool(only) and not re.search(only, name) for name in free])
+    floors = {f"coil.{item.partition('=')[0]}" for item in least}
+    held = np.array([(bool(only) and not re.search(only, name))
+                     or (name.startswith("coil.") and sizes[name] <= 1 and name not in floors) for name in free])
     lower[held], upper[held] = -1e-9, 1e-9
 
     def coils_of(logs):
@@ -584,9 +592,11 @@ def main():
     parser.add_argument("--limit", type=float, default=0.25, help="largest log change of a size in one step")
     parser.add_argument("--only", default="", help="search only the sizes whose names match this pattern")
     parser.add_argument("--chain", action="store_true", help="score the 64 states of the cascaded line as well")
+    parser.add_argument("--least", action="append", default=[], metavar="COIL=PH",
+                        help="smallest value of a line coil, for example xl1=180")
     arguments = parser.parse_args()
     try:
-        solve(arguments.folders, arguments.write, arguments.limit, arguments.only, arguments.chain)
+        solve(arguments.folders, arguments.write, arguments.limit, arguments.only, arguments.chain, arguments.least)
     except (SectionError, OSError) as error:
         print(f"sections: {error}", file=sys.stderr)
         return 1

@@ -634,8 +634,9 @@ The search cascades the bare cells, with their sensitivities, and the line
 coils into the 64 states between 100 Ω ports at the four corners, and scores
 the RMS gain error and phase at every frequency, the return loss of the line
 below 14 dB and the reference loss, with a lighter score on each cell's weight
-and phase step in its own section. Only xl0, xl1, xl6 and xl7 move, and xl2
-to xl5 stay at 1 pH. One step is run as follows:
+and phase step in its own section. Steps 1 to 4 moved xl0, xl1, xl6 and xl7
+with xl2 to xl5 at 1 pH, and step 5 moved xl0 and xl7 alone (section 2.20).
+One step is run as follows:
 
 .. code-block:: sh
 
@@ -643,7 +644,8 @@ to xl5 stay at 1 pH. One step is run as follows:
      signoff sim signoff/fenstep.toml sections --corner $corner --samples 0 \
        --out build/signoff/sections_$corner &
    done; wait
-   python3 benches/sections.py build/signoff/sections_*/spec/sections/*/ --chain --limit 0.25 --write
+   python3 benches/sections.py build/signoff/sections_*/spec/sections/*/ \
+     --chain --limit 0.25 --write
    make netlists layout extracted
 
 after which the feed lines of ``build/layout/feed_lines.spice`` are copied
@@ -653,87 +655,98 @@ given below, each from the ``sections`` runs made on the drawing that it left
 \|Γ\| above 0.075, which held every size near the match that no size reaches
 (section 2.18), so later steps leave it to the return loss of the line.
 
-=========================  ========================  ==========================  =========  =============
-Step                       RMS gain error (dB),      RMS phase (deg),            Ref. loss  Return loss,
-                           tt / sh / sc / fc         tt / sh / sc / fc           tt (dB)    in / out (dB)
-=========================  ========================  ==========================  =========  =============
-Feeds copied, no step      3.01 / 2.76 / 2.56 / 3.31  20.2 / 19.1 / 17.5 / 23.2   21.84      5.5 / 4.5
-1, cell \|Γ\|, limit 0.4   0.48 / 0.86 / 1.00 / 0.84  14.1 / 14.8 / 13.1 / 15.4   17.75      7.6 / 5.8
-2, limit 0.4               0.83 / 1.37 / 1.57 / 0.97  7.42 / 8.96 / 7.02 / 8.07   15.91      7.8 / 7.0
-3, limit 0.25              0.69 / 1.11 / 1.31 / 1.24  5.57 / 7.10 / 5.18 / 6.20   15.59      8.2 / 7.9
-4, limit 0.25              0.70 / 1.04 / 1.23 / 1.22  4.44 / 5.90 / 4.05 / 5.10   15.73      8.3 / 7.9
-=========================  ========================  ==========================  =========  =============
+========================  =========================  =========================  =========  =============
+Step                      RMS gain error (dB),       RMS phase (deg),           Ref. loss  Return loss,
+                          tt / sh / sc / fc          tt / sh / sc / fc          tt (dB)    in / out (dB)
+========================  =========================  =========================  =========  =============
+Feeds copied, no step     3.01 / 2.76 / 2.56 / 3.31  20.2 / 19.1 / 17.5 / 23.2  21.84      5.5 / 4.5
+1, cell \|Γ\|, limit 0.4  0.48 / 0.86 / 1.00 / 0.84  14.1 / 14.8 / 13.1 / 15.4  17.75      7.6 / 5.8
+2, limit 0.4              0.83 / 1.37 / 1.57 / 0.97  7.42 / 8.96 / 7.02 / 8.07  15.91      7.8 / 7.0
+3, limit 0.25             0.69 / 1.11 / 1.31 / 1.24  5.57 / 7.10 / 5.18 / 6.20  15.59      8.2 / 7.9
+4, limit 0.25             0.70 / 1.04 / 1.23 / 1.22  4.44 / 5.90 / 4.05 / 5.10  15.73      8.3 / 7.9
+xl1 and xl6 set to 1 pH   0.86 / 0.42 / 0.33 / 1.44  5.16 / 6.09 / 5.07 / 5.65  17.91      7.4 / 7.6
+5, end coils, limit 0.25  0.43 / 0.47 / 0.62 / 1.02  3.40 / 4.75 / 3.71 / 3.46  17.75      7.3 / 7.8
+========================  =========================  =========================  =========  =============
 
-The fourth step lowered the search's score by 6 % only, so the search has
-settled. The chain on the sizes of step 4 (``sparams``, extracted core,
+Step 4 lowered the search's score by 6 % only, so the search had settled, but
+it left 93 pH in xl1 and 134 pH in xl6, below the 178 and 200 pH of feed that
+a footprint forces there, so the layout drew no room for either coil
+(section 2.20). Both were set to 1 pH and step 5 moved the end coils and the
+leaves alone. The chain on the sizes of step 5 (``sparams``, extracted core,
 --samples 0, with ``da``) gives the figures below. The lowest step between
 adjacent codes is computed from the same 64 states.
 
-===========  ==============  ==========  ==========  ==============  ===============  =================
-Corner       RMS gain error  RMS phase   Ref. gain   Return loss in  Return loss out  Lowest code step
-===========  ==============  ==========  ==========  ==============  ===============  =================
-tt           0.657 dB        5.16°       -1.46 dB    8.93 dB         13.67 dB         -0.02 dB (47-48)
-slow_hot     0.971 dB        6.59°       -4.14 dB    8.34 dB         12.49 dB         0.28 dB
-slow_cold    1.201 dB        4.90°       -2.59 dB    8.43 dB         12.17 dB         0.23 dB
-fast_cold    1.178 dB        5.72°       +0.30 dB    9.37 dB         12.87 dB         -0.30 dB (47-48)
-===========  ==============  ==========  ==========  ==============  ===============  =================
+=========  ==============  =========  =========  ==============  ===============  ================
+Corner     RMS gain error  RMS phase  Ref. gain  Return loss in  Return loss out  Lowest code step
+=========  ==============  =========  =========  ==============  ===============  ================
+tt         0.436 dB        3.24°      -3.51 dB   7.44 dB         13.34 dB         0.07 dB
+slow_hot   0.559 dB        4.84°      -6.47 dB   7.42 dB         12.29 dB         0.20 dB
+slow_cold  0.733 dB        3.64°      -4.90 dB   7.43 dB         11.95 dB         0.20 dB
+fast_cold  1.030 dB        3.24°      -1.46 dB   7.39 dB         12.47 dB         -0.07 dB (39-40)
+=========  ==============  =========  =========  ==============  ===============  ================
 
-Every row of the specification on ``sparams`` misses except the output return
-loss, and the steps from code 47 to 48 at 30 GHz are not monotonic at tt and
-fast_cold. The 16 dB bit sets most of the error: it reads 0.94 to 0.23 dB light
-at fast_cold and 0.17 to 1.15 dB heavy at slow_cold, and rises by about 0.8 dB
-over the band at every corner (section 2.19). Against run A of section 2.15
-the reference gain at slow_hot is 0.35 dB lower, which is about the drawn
-terminal and feed resistance that that netlist left out.
+The RMS phase meets its limit at every corner and the 3.5° target at tt and
+fast_cold, and the output return loss meets its limit at every corner and the
+12 dB target at all but slow_cold. The RMS gain error meets its limit at tt
+only, the input return loss misses at every corner, the reference gain
+misses at slow_hot and slow_cold, and the step from code 39 to 40 near 29 GHz is not
+monotonic at fast_cold. The 16 dB bit reads 0.63 to 0.91 dB light at fast_cold
+and 0.28 to 0.75 dB heavy at slow_cold (section 2.19), and the 2 dB bit 0.2 to
+0.5 dB heavy at every corner. The sizes of step 4, with xl1 and xl6 at 93 and
+134 pH and so not drawable, gave 0.66 to 1.20 dB, 4.9 to 6.6°, -4.14 dB at
+slow_hot and 8.3 to 9.4 dB of input return loss on the same bench. In the
+cascade the two line-only sections add 2.2 dB of reference loss at tt (step 4
+against the row after it).
 
-The cells in their own sections (``sections``, the four corners) give the
-figures below. No cell meets its \|Γ\| target, and only the 0.5 dB cell its
-phase step.
+The cells in their own sections (``sections``, step 5, the four corners) give
+the figures below. No cell meets its \|Γ\| target, and only the 0.5 and 1 dB
+cells their phase step at every corner.
 
-======  ========================  ==========  =============  ===========
-Cell    Weight, 24 to 30 GHz      Worst \|Γ\|  Phase step     Ref. loss
-======  ========================  ==========  =============  ===========
-pi8     7.47 (fc) to 8.25 (sc)    0.51        +2.1 to +3.9°  4.49 to 4.96
-t4      3.85 (sh) to 4.20 (sc)    0.50        +2.1 to +4.8°  3.07 to 3.55
-t2      1.90 (sh) to 1.97 (fc)    0.43        +3.1 to +3.4°  1.41 to 1.61
-st1     1.04 (sh) to 1.16 (fc)    0.39        +1.2 to +2.2°  0.79 to 0.88
-st05    0.54 (sh) to 0.60 (fc)    0.14        -0.4 to +0.1°  0.33 to 0.37
-======  ========================  ==========  =============  ===========
+====  ======================  ===========  =============  ==============
+Cell  Weight, 24 to 30 GHz    Worst \|Γ\|  Phase step     Ref. loss (dB)
+====  ======================  ===========  =============  ==============
+pi8   7.68 (fc) to 8.51 (sc)  0.54         +2.0 to +3.4°  4.50 to 5.06
+t4    3.91 (sh) to 4.25 (sc)  0.54         +1.3 to +4.0°  3.26 to 3.75
+t2    1.84 (fc) to 1.92 (sc)  0.43         +2.2 to +2.7°  1.34 to 1.52
+st1   1.02 (sh) to 1.14 (fc)  0.39         +1.1 to +2.1°  0.79 to 0.88
+st05  0.55 (sh) to 0.61 (fc)  0.15         -0.7 to -0.2°  0.31 to 0.35
+====  ======================  ===========  =============  ==============
 
 The sizes moved as given in the next table (resistor lengths and capacitor
 sides in µm, widths unchanged, coils in pH a side).
 
-===========  ================  ================
-Device       Before            After
-===========  ================  ================
-pi8 Rs       2.400             2.421
-pi8 Rt       1.107             0.720
-pi8 Rpa      2.398             3.048
-pi8 Rpb      2.398             1.880
-pi8 Cpa      6.24              7.22
-pi8 Cpb      6.24              8.23
-t4 Ra        1.006             0.610
-t4 Rb        1.006             1.146
-t4 Rp        2.086             5.062
-t4 Cp        8.80              13.37
-t2 Ra        3.424             1.212
-t2 Rb        3.424             2.079
-t2 Rp        1.663             2.339
-t2 Cp        10.57             9.66
-st1 Rp       4.233             5.404
-st1 Cp       10.73             8.82
-st05 Rp      1.361             2.106
-st05 Cp      4.22              4.30
-xl0          220               106
-xl1          328               93
-xl6          491               134
-xl7          186               78
-===========  ================  ================
+=======  ======  =====
+Device   Before  After
+=======  ======  =====
+pi8 Rs   2.400   2.229
+pi8 Rt   1.107   0.561
+pi8 Rpa  2.398   2.374
+pi8 Rpb  2.398   1.778
+pi8 Cpa  6.24    8.29
+pi8 Cpb  6.24    8.51
+t4 Ra    1.006   0.689
+t4 Rb    1.006   1.293
+t4 Rp    2.086   6.500
+t4 Cp    8.80    13.14
+t2 Ra    3.424   0.944
+t2 Rb    3.424   1.619
+t2 Rp    1.663   3.001
+t2 Cp    10.57   9.56
+st1 Rp   4.233   6.049
+st1 Cp   10.73   8.68
+st05 Rp  1.361   2.306
+st05 Cp  4.22    4.50
+xl0      220     83
+xl1      328     1
+xl6      491     1
+xl7      186     61
+=======  ======  =====
 
 2.18 Node capacitance against the section match
 -----------------------------------------------
 
-With the feeds taken off, the bare 8 dB cell of step 1 (tt, 24 to 30 GHz) is
+With the feeds taken off, the bare 8 dB cell on the drawing of step 1 (tt, 24
+to 30 GHz) is
 two nodes of 94 fF a side, 32 Ω apart through the on bypass in the reference
 state and 142 Ω in the attenuating state. The bypass is too small an
 impedance for the two nodes to act apart, so the cell is one shunt capacitance
@@ -752,16 +765,34 @@ give.
 2.19 Weight against the resistor corners
 ----------------------------------------
 
-The 8 dB cell reads 7.47 to 7.53 dB at fast_cold (bcs) and 8.10 to 8.25 dB at
-the slow corners (wcs). Its shunt arms are mostly capacitive in the band
+After step 4 the 8 dB cell read 7.47 to 7.53 dB at fast_cold (bcs) and 8.10
+to 8.25 dB at the slow corners (wcs). Its shunt arms are mostly capacitive in the band
 (about 80 fF across 130 Ω), so its weight is set by the series resistor
 against capacitance and follows the sheet resistance. The ``sections``
-sensitivities give +0.36 dB for every resistor of the cell 10 % longer, where a
+sensitivities on the drawing of step 1 give +0.36 dB for every resistor of
+the cell 10 % longer, where a
 matched resistive Pi of 8 dB moves by 0.02 dB. Each 8 dB cell therefore moves
 by about ±0.35 dB over the rppd corners, and the 16 dB bit by about ±0.7 dB,
 which no centring removes. Lighter shunt capacitors lower that share but raise
 the phase lead of the attenuating state, which the capacitors take back
 (section 2.2), and every step of the search stopped at that trade.
+
+2.20 Coils between two cells and their footprints
+-------------------------------------------------
+
+The layout script draws a footprint for a coil between two cells only where
+the coil is at least the feed inductance that the footprint forces (177.8 pH
+for xl1 and 200.1 pH for xl6 on the drawing of step 5). Below that, the cells
+close up and the line alone carries the section, so a smaller coil has no room
+and must be 1 pH. The search wanted 261 and 323 pH in these two sections,
+between the line alone (167 and 189 pH) and the least with a footprint (356
+and 400 pH). From step 5 with xl1 and xl6 held at 182 and 204 pH
+(``--least xl1=182 --least xl6=204``), one step of the search gave in the
+cascade 0.76 to 1.35 dB of RMS gain error, 5.2 to 7.0° and 15.2 to 16.3 dB of
+reference loss, against 0.43 to 1.02 dB, 3.4 to 4.8° and 16.9 to 18.9 dB for
+step 5. It was not drawn. Step 5 is kept, because its gain error and phase are
+nearer their limits. The reference gain at the slow corners stays open until
+a coil of 260 to 320 pH fits between these cells.
 
 3. Driver amplifier and bias
 ============================
