@@ -712,8 +712,14 @@ st1   1.02 (sh) to 1.14 (fc)  0.39         +1.1 to +2.1°  0.79 to 0.88
 st05  0.55 (sh) to 0.61 (fc)  0.15         -0.7 to -0.2°  0.31 to 0.35
 ====  ======================  ===========  =============  ==============
 
-The sizes moved as given in the next table (resistor lengths and capacitor
-sides in µm, widths unchanged, coils in pH a side).
+The longer shunt resistors and larger capacitors lengthen the core from
+1157.7 µm to 1404.6 µm (122,760 µm² by the sign-off's figure, 87.2 µm high).
+It has no DRC error, matches its schematic and extracts
+(``signoff run signoff/atten_core.toml --only drc,lvs,pex``), and
+``tests/test_feeds.py``, ``tests/test_layout.py`` and
+``tests/test_resistance.py`` pass, with the terminal budget still the listed
+miss of section 6.23. The sizes moved as given in the next table (resistor
+lengths and capacitor sides in µm, widths unchanged, coils in pH a side).
 
 =======  ======  =====
 Device   Before  After

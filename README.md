@@ -67,7 +67,7 @@ The table below is written by `doc/results.py` from the `signoff run signoff/att
 
 The core row is met at every corner but stays open on `signoff/pending`, because its bench drives the controls through `swdrv`, `ronbias` and `da_bias`, which are not drawn, and the sign-off signs off a drawn block's row only when every block of its bench is drawn.
 
-The drawn core `atten_cells` (below, `doc/atten_cells.png`, written by `doc/plot_layout.py`) measures 1157.7 µm × 82.3 µm, 95,230 µm² by the sign-off's figure, has no DRC error and matches its schematic. Its line runs on 4 µm TopMetal1 with each port at its series element, and the p and n shunt arms of every cell meet at a local vss node on a TopMetal1 vss bus. The line coils stay lumped models. A footprint sized by the kit's inductor generator is left above the p line and below the n line, centred on its gap, for the coils xl0, xl1, xl6 and xl7. The sections of xl2 to xl5 would gain more inductance from the feeds to a footprint than their coils hold, so their cells sit 8 µm apart and the line between them carries the section. The feed lines from the ports to the coils (54 to 140 pH each) are estimated by `layout/atten_cells.tcl` and carried in `spice/atten_core.spice`, which `tests/test_feeds.py` holds to the drawing, and the script writes the resistance of the drawn wiring at wcs to `build/layout/resistance.txt` (`doc/design_notes.rst`, sections 6.17 to 6.24). Magic extracts 1,464 gate fingers and 2,419 fF of wiring capacitance. With the coils not yet re-centred on the feeds, the `core` bench at tt on this layout (merged extraction, with the feeds and the added gate fringe) gives 20.84 dB of reference loss, 1.40 dB of RMS gain error, 26.0° of RMS phase and 7.06 and 5.59 dB of input and output return loss (`doc/design_notes.rst`, section 6.25). The tables of section 2 were made on the previous layout. The chain signs off on a copy of that netlist in which `fenstep/fingers.py` merged the fingers of each device into 64 instances. On the first drawn core, `make compare-extraction` gave 0.63 dB less reference loss and 0.28 dB less RMS gain error on the merged netlist than on Magic's (core alone, tt), because the transistor model counts the gate-edge junction of every instance (`doc/design_notes.rst`, section 5.5).
+The drawn core `atten_cells` (below, `doc/atten_cells.png`, written by `doc/plot_layout.py`) measures 1404.6 µm × 87.2 µm, 122,760 µm² by the sign-off's figure, has no DRC error and matches its schematic. Its line runs on 4 µm TopMetal1 with each port at its series element, and the p and n shunt arms of every cell meet at a local vss node on a TopMetal1 vss bus. The line coils stay lumped models. A footprint sized by the kit's inductor generator is left above the p line and below the n line for the end coils xl0 and xl7. The sections between two cells would gain more inductance from the feeds to a footprint than the re-centred line needs, so their cells sit 8 µm apart, the line between them carries the section and their coils are 1 pH. The feed lines from the ports to the coils (56 to 233 pH each) are estimated by `layout/atten_cells.tcl` and carried in `spice/atten_core.spice`, which `tests/test_feeds.py` holds to the drawing, and the script writes the resistance of the drawn wiring at wcs to `build/layout/resistance.txt` (`doc/design_notes.rst`, sections 6.17 to 6.24). Magic extracts 1,464 gate fingers and 2,419 fF of wiring capacitance. With the cells and coils re-centred on this layout, its feeds and the added gate fringe, `sparams` (merged extraction, --samples 0) gives, over the four corners, 0.44 to 1.03 dB of RMS gain error, 3.2 to 4.8° of RMS phase, 7.4 dB of input return loss and a reference gain of -3.51 dB at tt and -6.47 dB at slow_hot (`doc/design_notes.rst`, sections 2.16 to 2.20). The cells cannot reach |Γ| ≤ 0.1 in their sections with the node capacitance of this layout. The tables of section 2 were made on the previous layout. The chain signs off on a copy of that netlist in which `fenstep/fingers.py` merged the fingers of each device into 64 instances. On the first drawn core, `make compare-extraction` gave 0.63 dB less reference loss and 0.28 dB less RMS gain error on the merged netlist than on Magic's (core alone, tt), because the transistor model counts the gate-edge junction of every instance (`doc/design_notes.rst`, section 5.5).
 
 ![Drawn attenuator core](doc/atten_cells.png)
 
