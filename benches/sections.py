@@ -39,10 +39,12 @@ LEAVES = {
     "st05": {("rppd", "b", "x"): "Rp", ("cap_cmim", "b", "x"): "Cp"},
 }
 WEIGHTS = {"pi8": (8.0, 0.10), "t4": (4.0, 0.06), "t2": (2.0, 0.06), "st1": (1.0, 0.06), "st05": (0.5, 0.06)}
-BITS = (4, 3, 0, 2, 1, 5, 5)
-LOSS_CEILING = float(os.environ.get("LOSS_CEILING", 15.8))
-SECTION_WEIGHT = float(os.environ.get("SECTION_WEIGHT", 1.0))
 SMALLEST = {"rppd": 0.5, "rsil": 0.5, "cap_cmim": 2.0, "coil": 20.0}
+
+# A section between two cells gets a coil footprint only where its coil is at least the feed inductance
+# that the footprint forces (make layout prints it). A coil at 1 pH, whose section the line between its
+# cells carries, is therefore held there unless --least gives it a floor above that inductance.
+FREE_COILS = (0, 1, 6, 7)
 
 
 class SectionError(Exception):
@@ -82,18 +84,26 @@ def role(node, position):
 
 
 def own_node(node, position):
-    node = re.sub(r"_t\d+$", "", node)
-    return bool(re.fullmatch(rf"([ab]{position}[pn]|x{position}_\S+|ctlb?{position})", node))
+    """Node of the cell at position, a drawn stack terminal (suffix _t and a number) by its base node."""
+    base = re.sub(r"_t\d+$", "", node)
+    return bool(re.fullmatch(rf"([ab]{position}[pn]|x{position}_\S+|ctlb?{position})", base))
 
 
-def terminal_nodes(elements, position):
-    """Nodes between a stack terminal of the cell and its drawn resistance (NODE_tN), vss ones included."""
-    found = set()
-    for tokens in elements:
-        nodes = element_nodes(tokens)
-        if any(own_node(node, position) for node in nodes):
-            found.update(node for node in nodes if re.search(r"_t\d+$", node))
-    return found
+def terminal_node(node):
+    return bool(re.fullmatch(r"\S+_t\d+", node))
+
+
+def feed_lines(text):
+    """Feed elements of atten_fed by port: a0p -> (r, l, c) words."""
+    body = re.search(r"^\.subckt atten_fed\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise SectionError("no atten_fed subcircuit in the core netlist")
+    feeds = {}
+    for match in re.finditer(r"^xf([ab]\d[pn])\s+\S+\s+\S+\s+vss\s+feed\s+(.*)$", body.group(1), re.M):
+        feeds[match.group(1)] = match.group(2).split()
+    if len(feeds) != 28:
+        raise SectionError(f"{len(feeds)} feed lines in atten_fed, 28 expected")
+    return feeds
 
 
 def sized_devices(elements, position, kind):
@@ -133,18 +143,32 @@ def scaled(tokens, factor):
 # Deck: every cell alone between 50 ohm a side, each free size stepped in its own copy
 # ---------------------------------------------------------------------------
 
-def fixture(tag, position, elements, change):
-    """Flat copy of the elements of one cell, its ports as the fixture's, change {index: factor}."""
-    ports = {f"a{position}p": f"{tag}_ip", f"a{position}n": f"{tag}_in",
-             f"b{position}p": f"{tag}_op", f"b{position}n": f"{tag}_on",
-             f"ctl{position}": f"{tag}_ctl", f"ctlb{position}": f"{tag}_ctlb", "vss": "0"}
+def fixture(tag, position, elements, change, feeds):
+    """Flat copy of the elements of one cell with its own feed lines, its coil-side ports as the fixture's,
+    change {index: factor}."""
+    ports = {f"{end}{position}{side}": f"{tag}_c{end}{side}" for end in "ab" for side in "pn"}
+    ports.update({f"ctl{position}": f"{tag}_ctl", f"ctlb{position}": f"{tag}_ctlb", "vss": "0"})
     lines, terminated = cells.sources(tag), set()
     lines.append(f"xd{tag} b {tag}_ctl {tag}_ctlb vdrv 0 swdrv")
-    terminals = terminal_nodes(elements, position)
-    for index, tokens in enumerate(elements):
+
+    # feed lines, coil side first on the input end
+    for end, outer in (("a", "i"), ("b", "o")):
+        for side in "pn":
+            pair = (f"{tag}_{outer}{side}", f"{tag}_c{end}{side}")
+            if end == "b":
+                pair = pair[::-1]
+            lines.append(f"x{tag}f{end}{side} {pair[0]} {pair[1]} 0 feed " + " ".join(feeds[f"{end}{position}{side}"]))
+
+    # the cell's elements, and the drawn terminal resistors of its vss stacks
+    inside = [index for index, tokens in enumerate(elements)
+              if any(own_node(node, position) for node in element_nodes(tokens))]
+    terminals = {node for index in inside for node in element_nodes(elements[index]) if terminal_node(node)}
+    inside += [index for index, tokens in enumerate(elements) if index not in inside
+               and any(node in terminals for node in element_nodes(tokens))
+               and all(node in terminals or node == "vss" for node in element_nodes(tokens))]
+    for index in sorted(inside):
+        tokens = elements[index]
         nodes = element_nodes(tokens)
-        if not any(own_node(node, position) or node in terminals for node in nodes):
-            continue
         if index in change:
             tokens = scaled(tokens, change[index])
         mapped = {}
@@ -177,10 +201,11 @@ def plan(elements, kinds):
     return fixtures
 
 
-def deck(elements, fixtures):
-    lines = ["fenstep sections: each cell alone, its free sizes stepped",
+def deck(elements, fixtures, feeds):
+    lines = ["fenstep sections: each cell alone with its feeds, its free sizes stepped",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {CORE_NETLIST}",
              "",
              "vsup vdd 0 {vdd}",
              "iref vdd iref 0.5m",
@@ -190,7 +215,7 @@ def deck(elements, fixtures):
              "rbit bsrc b 50",
              ""]
     for tag, position, _, change in fixtures:
-        lines += fixture(tag, position, elements, change)
+        lines += fixture(tag, position, elements, change, feeds)
         lines.append("")
     tags = [tag for tag, *_ in fixtures]
     vectors = " ".join(f"v({tag}_{node})" for tag in tags for node in ("ip", "in", "op", "on"))
@@ -220,7 +245,7 @@ def simulate():
     kinds = cells.cell_order(CELLS_NETLIST.read_text())
     elements = core_elements(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     fixtures = plan(elements, kinds)
-    text, tags = deck(elements, fixtures)
+    text, tags = deck(elements, fixtures, feed_lines(CORE_NETLIST.read_text()))
     (folder / "sections.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "sections.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "sections.log").write_text(result.stdout + result.stderr)
@@ -238,10 +263,9 @@ def simulate():
 
     # figures of every cell in its own section, as the cells bench reads them
     coils = cells.line_coils(CORE_NETLIST.read_text())
-    feeds = line_feeds(CORE_NETLIST.read_text())
     for position, kind in enumerate(kinds):
         base = next(item for item in record["fixtures"] if item["position"] == position and not item["parameter"])
-        figures = section_figures(to_arrays(base["s"]), cells.section(coils, position), port_feeds(feeds, position))
+        figures = section_figures(to_arrays(base["s"]), cells.section(coils, position))
         for name, value in figures.items():
             print(f"{kind}_{name} = {value:.6g}")
 
@@ -261,32 +285,6 @@ def series_coil(inductance):
     impedance = 2 * (1j * omega * inductance + 2 * np.pi * 27e9 * inductance / 12)
     one, zero = np.ones_like(omega), np.zeros_like(omega)
     return np.array([[one, impedance], [zero, one]], dtype=complex)
-
-
-def line_feeds(text):
-    """Feed line of each cell port, (end, position) -> (r, l, c) averaged over the two sides; empty if none."""
-    sides = {}
-    pattern = r"^xf([ab])(\d)([pn])\s+.*?\bfeed\s+r=([\d.e+-]+)\s+l=([\d.e+-]+)p\s+c=([\d.e+-]+)f"
-    for match in re.finditer(pattern, text, re.M | re.I):
-        end, position = match.group(1).lower(), int(match.group(2))
-        values = (float(match.group(4)), float(match.group(5)) * 1e-12, float(match.group(6)) * 1e-15)
-        sides.setdefault((end, position), []).append(values)
-    for key, found in sides.items():
-        if len(found) != 2:
-            raise SectionError(f"feed {key[0]}{key[1]}: {len(found)} sides found, 2 expected")
-    return {key: tuple(np.mean(found, axis=0)) for key, found in sides.items()}
-
-
-def feed_line(feed):
-    """ABCD of a differential pair of feeds (half its capacitance at each end a side), identity for none."""
-    omega = 2 * np.pi * FREQUENCY
-    one, zero = np.ones_like(omega), np.zeros_like(omega)
-    if feed is None:
-        return np.array([[one, zero], [zero, one]], dtype=complex)
-    resistance, inductance, capacitance = feed
-    shunt = np.array([[one, zero], [1j * omega * capacitance / 4, one]], dtype=complex)
-    series = np.array([[one, 2 * (resistance + 1j * omega * inductance)], [zero, one]], dtype=complex)
-    return chain(shunt, series, shunt)
 
 
 def s_to_abcd(s, z0=100.0):
@@ -312,15 +310,14 @@ def chain(*matrices):
     return result
 
 
-def in_section(states, coils, feeds=(None, None)):
+def in_section(states, coils):
     left, right = coils
-    return {state: abcd_to_s(chain(series_coil(left), feed_line(feeds[0]), s_to_abcd(s),
-                                   feed_line(feeds[1]), series_coil(right)))
+    return {state: abcd_to_s(chain(series_coil(left), s_to_abcd(s), series_coil(right)))
             for state, s in states.items()}
 
 
-def section_figures(bare, coils, feeds=(None, None)):
-    line = in_section(bare, coils, feeds)
+def section_figures(bare, coils):
+    line = in_section(bare, coils)
     ref, att = line["ref"], line["att"]
     weight = 20 * np.log10(np.abs(ref[2]) / np.abs(att[2]))
     return {
@@ -330,29 +327,6 @@ def section_figures(bare, coils, feeds=(None, None)):
         "loss_ref_db": -20 * np.log10(np.abs(ref[2][AT_27])),
         "dphase_deg": np.degrees(np.angle(att[2][AT_27] / ref[2][AT_27])),
     }
-
-
-def core_states(cells_by_position, bits, coils, feeds=None):
-    """Differential S of the core (cells, feeds and line coils, 100 ohm ports) in all 64 codes, shape (64, 4, F)."""
-    feeds = feeds or {}
-    codes = np.arange(64)
-    result = np.broadcast_to(series_coil(coils[0]), (64, 2, 2, len(FREQUENCY)))
-    for position, cell in enumerate(cells_by_position):
-        states = np.array([chain(feed_line(feeds.get(("a", position))), s_to_abcd(cell[state]),
-                                 feed_line(feeds.get(("b", position)))) for state in ("ref", "att")])
-        step = np.einsum("sijf,jkf->sikf", states, series_coil(coils[position + 1]))
-        result = np.einsum("cijf,cjkf->cikf", result, step[(codes >> bits[position]) & 1])
-    return np.moveaxis(abcd_to_s(np.moveaxis(result, 0, -1)), -1, 0)
-
-
-def core_figures(states):
-    """RMS gain error and phase over the codes at each frequency, reference loss at 27 GHz, worst |Gamma|."""
-    through = states[:, 2]
-    loss = -20 * np.log10(np.abs(through))
-    error = (loss[1:] - loss[0]) - 0.5 * np.arange(1, 64)[:, None]
-    phase = (np.degrees(np.angle(through[1:] / through[0])) + 180) % 360 - 180
-    return {"gain_error": error, "phase": phase, "loss": loss[0][AT_27],
-            "gamma": np.abs(np.concatenate([states[:, 0], states[:, 3]]))}
 
 
 # ---------------------------------------------------------------------------
@@ -406,29 +380,21 @@ def model(record):
     return positions
 
 
-def bare_cells(positions, logs, names):
-    """Bare 2-port of every position for the log changes of the free sizes."""
+def predicted(positions, kinds, logs, names, coils):
+    """Section figures of every position for the log changes of the free sizes."""
     shift = dict(zip(names, logs))
     result = []
-    for position in sorted(positions):
+    for position, kind in enumerate(kinds):
         entry = positions[position]
-        result.append({state: entry["base"][state] + sum(shift[name] * columns[state]
-                                                         for name, columns in entry["derivative"].items())
-                       for state in ("ref", "att")})
+        bare = {state: entry["base"][state] + sum(shift[name] * columns[state]
+                                                  for name, columns in entry["derivative"].items())
+                for state in ("ref", "att")}
+        line = in_section(bare, cells.section(coils, position))
+        result.append((kind, line))
     return result
 
 
-def port_feeds(feeds, position):
-    return feeds.get(("a", position)), feeds.get(("b", position))
-
-
-def predicted(positions, kinds, logs, names, coils, feeds):
-    """Section figures of every position for the log changes of the free sizes."""
-    return [(kind, in_section(bare, cells.section(coils, position), port_feeds(feeds, position)))
-            for position, (kind, bare) in enumerate(zip(kinds, bare_cells(positions, logs, names)))]
-
-
-def residuals(line, kind):
+def residuals(line, kind, match=True):
     weight_target, tolerance = WEIGHTS[kind]
     ref, att = line["ref"], line["att"]
     weight = 20 * np.log10(np.abs(ref[2]) / np.abs(att[2]))
@@ -436,84 +402,132 @@ def residuals(line, kind):
     gammas = np.concatenate([np.abs(ref[0]), np.abs(ref[3]), np.abs(att[0]), np.abs(att[3])])
     loss = -20 * np.log10(np.abs(ref[2][AT_27]))
     return np.concatenate([(weight - weight_target) / (0.6 * tolerance),
-                           phase / 0.5,
-                           np.maximum(0, gammas - 0.1) / 0.05])
+                           phase / 1.0,
+                           np.maximum(0, gammas - 0.075) / 0.01 if match else [],
+                           [0.5 * loss]])
 
 
-def core_residuals(figures):
-    """The chain's rows on the core alone, scaled so that each group counts as its RMS."""
-    codes = len(figures["gain_error"])
-    return np.concatenate([figures["gain_error"].ravel() / 0.2 / math.sqrt(codes),
-                           figures["phase"].ravel() / 2.0 / math.sqrt(codes),
-                           np.maximum(0, figures["gamma"].max(axis=0) - 0.22) / 0.02,
-                           [max(0.0, figures["loss"] - LOSS_CEILING) / 0.1]])
+# ---------------------------------------------------------------------------
+# The 64 states cascaded from the bare cells and the coils
+# ---------------------------------------------------------------------------
+
+BITS = {"pi8": None, "t4": 3, "t2": 2, "st1": 1, "st05": 0}
 
 
-def solve(folders, write, limit, hold=(), evaluations=100):
+def cell_bits(kinds):
+    """Bit of each position: the first 8 dB cell is b4, the other two b5."""
+    bits = []
+    for position, kind in enumerate(kinds):
+        bits.append(BITS[kind] if kind != "pi8" else (4 if position == kinds.index("pi8") else 5))
+    return bits
+
+
+def chain_states(positions, kinds, logs, names, coils):
+    """Differential S (64, F, 4 as s11, s12, s21, s22) of the line between 100 ohm ports."""
+    shift = dict(zip(names, logs))
+    bare = []
+    for position in range(len(kinds)):
+        entry = positions[position]
+        bare.append({state: s_to_abcd(entry["base"][state] + sum(shift[name] * columns[state]
+                                                                 for name, columns in entry["derivative"].items()))
+                     for state in ("ref", "att")})
+    bits = cell_bits(kinds)
+    result = []
+    for code in range(64):
+        matrices = [series_coil(coils[0])]
+        for position in range(len(kinds)):
+            state = "att" if code >> bits[position] & 1 else "ref"
+            matrices += [bare[position][state], series_coil(coils[position + 1])]
+        result.append(abcd_to_s(chain(*matrices)))
+    return np.array(result)
+
+
+def chain_figures(states):
+    transmission = states[:, 2]
+    code = np.arange(64)[:, None]
+    loss = 20 * np.log10(np.abs(transmission))
+    error = (loss - loss[0])[1:] + 0.5 * code[1:]
+    phase = (np.degrees(np.angle(transmission[1:] / transmission[0])) + 180) % 360 - 180
+    steps = -np.diff(loss, axis=0)
+    return {"rms_gain_error_db": np.sqrt(np.mean(error ** 2, axis=0)),
+            "rms_phase_deg": np.sqrt(np.mean(phase ** 2, axis=0)),
+            "ref_loss_db": -loss[0][AT_27],
+            "rl_in_db": -20 * np.log10(np.abs(states[:, 0]).max(axis=0)),
+            "rl_out_db": -20 * np.log10(np.abs(states[:, 3]).max(axis=0)),
+            "min_step_db": steps.min()}
+
+
+def chain_residuals(states):
+    figures = chain_figures(states)
+    return np.concatenate([figures["rms_gain_error_db"] / 0.1,
+                           figures["rms_phase_deg"] / 1.0,
+                           np.maximum(0, 14 - figures["rl_in_db"]) / 1.0,
+                           np.maximum(0, 14 - figures["rl_out_db"]) / 1.0,
+                           [figures["ref_loss_db"] / 1.0]])
+
+
+def solve(folders, write, limit, only, whole=False, least=()):
     from scipy.optimize import least_squares
 
     records = load(folders)
     kinds = records[0]["kinds"]
     sizes = schematic_sizes(kinds)
-    feeds = line_feeds(CORE_NETLIST.read_text())
     models = [model(record) for record in records]
     names = sorted({name for entry in models[0].values() for name in entry["derivative"]})
-    coil_names = [f"coil.xl{index}" for index in range(8)]
-    every = names + coil_names
-    unknown = set(hold) - set(every)
-    if unknown:
-        raise SectionError(f"no free size {sorted(unknown)} to hold")
-    free = [index for index, name in enumerate(every) if name not in hold]
-    lower = np.array([max(-limit, math.log(SMALLEST[model_of(every[index])] / sizes[every[index]]))
-                      for index in free])
+    coil_names = [f"coil.xl{index}" for index in FREE_COILS]
+    free = names + coil_names
+    start = np.zeros(len(free))
+    lower = np.array([max(-limit, math.log(SMALLEST[model_of(name)] / sizes[name])) for name in free])
     upper = np.full(len(free), limit)
 
-    def expand(step):
-        logs = np.zeros(len(every))
-        logs[free] = step
-        return logs
+    for item in least:
+        coil, _, value = item.partition("=")
+        index = free.index(f"coil.{coil}")
+        lower[index] = max(lower[index], math.log(float(value) / sizes[free[index]]))
+        upper[index] = max(upper[index], lower[index] + 1e-9)
+
+    # sizes left out of the search are held by a narrow bound
+    floors = {f"coil.{item.partition('=')[0]}" for item in least}
+    held = np.array([(bool(only) and not re.search(only, name))
+                     or (name.startswith("coil.") and sizes[name] <= 1 and name not in floors) for name in free])
+    lower[held], upper[held] = -1e-9, 1e-9
 
     def coils_of(logs):
-        return [sizes[name] * 1e-12 * math.exp(value) for name, value in zip(coil_names, logs[len(names):])]
+        values = [sizes[f"coil.xl{index}"] * 1e-12 for index in range(8)]
+        for index, value in zip(FREE_COILS, logs[len(names):]):
+            values[index] *= math.exp(value)
+        return values
 
-    def core_of(positions, logs):
-        return core_figures(core_states(bare_cells(positions, logs[:len(names)], names), BITS, coils_of(logs), feeds))
-
-    def objective(step):
-        logs = expand(step)
-        parts = [0.3 * step]
+    def objective(logs):
+        parts = [0.3 * logs]
         for positions in models:
-            for kind, line in predicted(positions, kinds, logs[:len(names)], names, coils_of(logs), feeds):
-                parts.append(SECTION_WEIGHT * residuals(line, kind))
-            parts.append(core_residuals(core_of(positions, logs)))
+            if whole:
+                parts.append(chain_residuals(chain_states(positions, kinds, logs[:len(names)], names, coils_of(logs))))
+                for kind, line in predicted(positions, kinds, logs[:len(names)], names, coils_of(logs)):
+                    parts.append(0.3 * residuals(line, kind, match=False))
+                continue
+            for kind, line in predicted(positions, kinds, logs[:len(names)], names, coils_of(logs)):
+                parts.append(residuals(line, kind))
         return np.concatenate(parts)
 
-    # The model is linear in the bare 2-ports, so a step is bounded by limit and
-    # the sections are simulated again before the next one.
-    # A size at its smallest value sits on its bound, where the fit does not
-    # move at all, so every fit starts just inside the bounds.
-    start = np.clip(np.zeros(len(free)), lower + 1e-6, upper - 1e-6)
-    fit = least_squares(objective, start, bounds=(lower, upper), x_scale=0.1, max_nfev=evaluations)
-    print(f"cost {0.5 * np.sum(objective(start) ** 2):.4g} -> {fit.cost:.4g} ({fit.message})")
-    before, after = expand(start), expand(fit.x)
+    fit = least_squares(objective, start, bounds=(lower, upper), x_scale=0.1)
+    print(f"cost {0.5 * np.sum(objective(start) ** 2):.4g} -> {fit.cost:.4g}")
     for record, positions in zip(records, models):
         print(f"-- {record['corner']}")
-        for (kind, line), (_, was_line) in zip(
-                predicted(positions, kinds, after[:len(names)], names, coils_of(after), feeds),
-                predicted(positions, kinds, before[:len(names)], names, coils_of(before), feeds)):
-            now, was = section_figures_from(line), section_figures_from(was_line)
-            print(f"{kind:5s} " + "  ".join(f"{key} {was[key]:.3f}->{now[key]:.3f}" for key in now))
-        for label, logs in (("before", before), ("after", after)):
-            figures = core_of(positions, logs)
-            rms = np.sqrt(np.mean(figures["gain_error"] ** 2, axis=0)).max()
-            phase = np.sqrt(np.mean(figures["phase"] ** 2, axis=0)).max()
-            print(f"core {label}: rms gain error {rms:.3f} dB, rms phase {phase:.2f} deg, "
-                  f"reference loss {figures['loss']:.2f} dB, worst |Gamma| {figures['gamma'].max():.3f}")
-    new = {name: sizes[name] * math.exp(value) for name, value in zip(every, after)}
-    for name in every:
-        print(f"{name:12s} {sizes[name]:9.3f} -> {new[name]:9.3f}" + ("  held" if name in hold else ""))
+        for (kind, line), (_, before) in zip(predicted(positions, kinds, fit.x[:len(names)], names, coils_of(fit.x)),
+                                             predicted(positions, kinds, start[:len(names)], names, coils_of(start))):
+            after = section_figures_from(line)
+            was = section_figures_from(before)
+            print(f"{kind:5s} " + "  ".join(f"{key} {was[key]:.3f}->{after[key]:.3f}" for key in after))
+        was = chain_figures(chain_states(positions, kinds, start[:len(names)], names, coils_of(start)))
+        after = chain_figures(chain_states(positions, kinds, fit.x[:len(names)], names, coils_of(fit.x)))
+        print("chain " + "  ".join(f"{key} {np.max(was[key]) if 'rms' in key else np.min(was[key]):.3f}->"
+                                   f"{np.max(after[key]) if 'rms' in key else np.min(after[key]):.3f}" for key in after))
+    new = {name: sizes[name] * math.exp(value) for name, value in zip(free, fit.x)}
+    for name in free:
+        print(f"{name:12s} {sizes[name]:9.3f} -> {new[name]:9.3f}")
     if write:
-        write_sizes({name: value for name, value in new.items() if name not in hold})
+        write_sizes(new)
 
 
 def model_of(name):
@@ -576,12 +590,13 @@ def main():
     parser.add_argument("folders", nargs="+", help="run folders holding sections.json, one a corner")
     parser.add_argument("--write", action="store_true", help="write the new sizes into the leaves and coils")
     parser.add_argument("--limit", type=float, default=0.25, help="largest log change of a size in one step")
-    parser.add_argument("--hold", default="", help="sizes kept as they are, comma-separated (coil.xl2,t2.Cs)")
-    parser.add_argument("--evaluations", type=int, default=100, help="most evaluations of the fit in one step")
+    parser.add_argument("--only", default="", help="search only the sizes whose names match this pattern")
+    parser.add_argument("--chain", action="store_true", help="score the 64 states of the cascaded line as well")
+    parser.add_argument("--least", action="append", default=[], metavar="COIL=PH",
+                        help="smallest value of a line coil, for example xl1=180")
     arguments = parser.parse_args()
     try:
-        solve(arguments.folders, arguments.write, arguments.limit,
-              tuple(name for name in arguments.hold.split(",") if name), arguments.evaluations)
+        solve(arguments.folders, arguments.write, arguments.limit, arguments.only, arguments.chain, arguments.least)
     except (SectionError, OSError) as error:
         print(f"sections: {error}", file=sys.stderr)
         return 1

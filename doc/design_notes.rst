@@ -946,42 +946,13 @@ allow five of 0.80 ns.
 2.18 Re-centring on a new extraction
 ------------------------------------
 
-The re-centring runs on whatever the merged extraction holds, so it is
-repeated after every change of the drawn core, in this order:
-
-1. ``make netlists layout extracted``.
-2. ``signoff sim signoff/fenstep.toml sections --corner C --samples 0 --out
-   build/signoff/sections_C`` for C in tt, slow_hot, slow_cold and
-   fast_cold, at most three at once.
-3. ``python3 benches/sections.py build/signoff/sections_*/spec/sections/*
-   --limit 0.25``, which prints the predicted section and core figures at
-   every corner and the new sizes, and with ``--write`` writes them into
-   the leaf schematics (p and n alike) and the coils of
-   ``spice/atten_core.spice``. ``SECTION_WEIGHT`` (default 1) scales the
-   weight of the section terms against the core terms, and
-   ``LOSS_CEILING`` (default 15.8 dB) is the core's reference loss above
-   which loss is weighed. Runs D and E used 0.3 and 15.8 dB, and 0.1 and
-   16.1 dB.
-4. Steps 1 to 3 again until the predicted figures stop moving (two or
-   three rounds), then ``sparams`` and ``cells`` at the four corners.
-
-The cascade takes the line coils and any ``feed`` elements (``xfa0p`` to
-``xfb6n``) of ``spice/atten_core.spice`` as they stand, each feed as its
-series resistance and inductance with half its capacitance at each end,
-averaged over the two sides. A size that the layout fixes is kept with
-``--hold`` (for example ``--hold coil.xl2,coil.xl3`` where a section has no
-coil drawn).
-
-The leaf netlists do not depend on ``xschem/swstack.sch`` in the
-Makefile, so after a change of the stack the leaf netlists must be removed
-(``rm build/xschem/att_*.spice``) before step 1. The fit runs numpy on one
-thread when ``OMP_NUM_THREADS=1`` is set, as it should be on a shared
-machine.
-
-A step of more than about 30 % in any size leaves the linear model. Run C
-was predicted at 0.56 dB of RMS gain error at slow_hot and measured at
-1.05 dB. The leaf comments that give each resistor's and capacitor's value
-at tt, 27 GHz are not written by the script and must be updated by hand.
+The re-centring is repeated after every change of the drawn core, because it
+runs on whatever the merged extraction holds. The ``sections`` bench and
+search that were kept, and one step of them, are given in section 2.21. A
+step of more than about 30 % in any size leaves the linear model: run C was
+predicted at 0.56 dB of RMS gain error at slow_hot and measured at 1.05 dB.
+The leaf comments that give each resistor's and capacitor's value at tt,
+27 GHz are not written by the search and are updated by hand.
 
 2.19 First steps on the second layout
 -------------------------------------
@@ -1028,6 +999,198 @@ of coils for sections 2 to 5.
 A fit whose start lay exactly on a bound (the 2 dB cell's series capacitor
 at its 2 µm minimum) stopped without a step, so every fit now starts just
 inside its bounds.
+2.20 Feed lines left from the previous drawing
+----------------------------------------------
+
+With the larger stack bias resistors the cells grew, but the feed lines in
+``spice/atten_core.spice`` were still those of the drawing before, so
+``tests/test_feeds.py`` failed. The redrawn core gives 56 to 234 pH a feed
+instead of 54 to 140 pH (b4p from 140.0 to 233.8 pH). The drawn values were
+copied in, and every step below copies them again after the leaves are drawn,
+because the cell lengths and the coil footprints move the feeds.
+
+2.21 Cells re-centred on the fed core
+-------------------------------------
+
+The ``sections`` bench (``benches/sections.py``) simulates every cell of the
+merged extraction alone, with its own four feed lines and the drawn resistance
+of its stack terminals, between its coil-side ports, and again with each free
+size 5 % larger. Its cells in their line sections agree with the ``cells``
+bench within 0.02 dB of weight and 0.01 of \|Γ\| (tt, before the first step).
+The search cascades the bare cells, with their sensitivities, and the line
+coils into the 64 states between 100 Ω ports at the four corners, and scores
+the RMS gain error and phase at every frequency, the return loss of the line
+below 14 dB and the reference loss, with a lighter score on each cell's weight
+and phase step in its own section. Steps 1 to 4 moved xl0, xl1, xl6 and xl7
+with xl2 to xl5 at 1 pH, and step 5 moved xl0 and xl7 alone (section 2.24).
+One step is run as follows:
+
+.. code-block:: sh
+
+   for corner in tt slow_hot slow_cold fast_cold; do
+     signoff sim signoff/fenstep.toml sections --corner $corner --samples 0 \
+       --out build/signoff/sections_$corner &
+   done; wait
+   python3 benches/sections.py build/signoff/sections_*/spec/sections/*/ \
+     --chain --limit 0.25 --write
+   make netlists layout extracted
+
+after which the feed lines of ``build/layout/feed_lines.spice`` are copied
+into ``spice/atten_core.spice`` and the core is built once more. The steps are
+given below, each from the ``sections`` runs made on the drawing that it left
+(cascade of the line alone, extracted core). Step 1 still scored each cell's
+\|Γ\| above 0.075, which held every size near the match that no size reaches
+(section 2.22), so later steps leave it to the return loss of the line.
+
+========================  =========================  =========================  =========  =============
+Step                      RMS gain error (dB),       RMS phase (deg),           Ref. loss  Return loss,
+                          tt / sh / sc / fc          tt / sh / sc / fc          tt (dB)    in / out (dB)
+========================  =========================  =========================  =========  =============
+Feeds copied, no step     3.01 / 2.76 / 2.56 / 3.31  20.2 / 19.1 / 17.5 / 23.2  21.84      5.5 / 4.5
+1, cell \|Γ\|, limit 0.4  0.48 / 0.86 / 1.00 / 0.84  14.1 / 14.8 / 13.1 / 15.4  17.75      7.6 / 5.8
+2, limit 0.4              0.83 / 1.37 / 1.57 / 0.97  7.42 / 8.96 / 7.02 / 8.07  15.91      7.8 / 7.0
+3, limit 0.25             0.69 / 1.11 / 1.31 / 1.24  5.57 / 7.10 / 5.18 / 6.20  15.59      8.2 / 7.9
+4, limit 0.25             0.70 / 1.04 / 1.23 / 1.22  4.44 / 5.90 / 4.05 / 5.10  15.73      8.3 / 7.9
+xl1 and xl6 set to 1 pH   0.86 / 0.42 / 0.33 / 1.44  5.16 / 6.09 / 5.07 / 5.65  17.91      7.4 / 7.6
+5, end coils, limit 0.25  0.43 / 0.47 / 0.62 / 1.02  3.40 / 4.75 / 3.71 / 3.46  17.75      7.3 / 7.8
+========================  =========================  =========================  =========  =============
+
+Step 4 lowered the search's score by 6 % only, so the search had settled, but
+it left 93 pH in xl1 and 134 pH in xl6, below the 178 and 200 pH of feed that
+a footprint forces there, so the layout drew no room for either coil
+(section 2.24). Both were set to 1 pH and step 5 moved the end coils and the
+leaves alone. The chain on the sizes of step 5 (``sparams``, extracted core,
+--samples 0, with ``da``) gives the figures below. The lowest step between
+adjacent codes is computed from the same 64 states.
+
+=========  ==============  =========  =========  ==============  ===============  ================
+Corner     RMS gain error  RMS phase  Ref. gain  Return loss in  Return loss out  Lowest code step
+=========  ==============  =========  =========  ==============  ===============  ================
+tt         0.436 dB        3.24°      -3.51 dB   7.44 dB         13.34 dB         0.07 dB
+slow_hot   0.559 dB        4.84°      -6.47 dB   7.42 dB         12.29 dB         0.20 dB
+slow_cold  0.733 dB        3.64°      -4.90 dB   7.43 dB         11.95 dB         0.20 dB
+fast_cold  1.030 dB        3.24°      -1.46 dB   7.39 dB         12.47 dB         -0.07 dB (39-40)
+=========  ==============  =========  =========  ==============  ===============  ================
+
+The RMS phase meets its limit at every corner and the 3.5° target at tt and
+fast_cold, and the output return loss meets its limit at every corner and the
+12 dB target at all but slow_cold. The RMS gain error meets its limit at tt
+only, the input return loss misses at every corner, the reference gain
+misses at slow_hot and slow_cold, and the step from code 39 to 40 near 29 GHz is not
+monotonic at fast_cold. The 16 dB bit reads 0.63 to 0.91 dB light at fast_cold
+and 0.28 to 0.75 dB heavy at slow_cold (section 2.23), and the 2 dB bit 0.2 to
+0.5 dB heavy at every corner. The sizes of step 4, with xl1 and xl6 at 93 and
+134 pH and so not drawable, gave 0.66 to 1.20 dB, 4.9 to 6.6°, -4.14 dB at
+slow_hot and 8.3 to 9.4 dB of input return loss on the same bench. In the
+cascade the two line-only sections add 2.2 dB of reference loss at tt (step 4
+against the row after it).
+
+The ``cells`` bench on the sizes of step 5 (extracted core, --samples 0, the
+four corners) gives the figures below, within 0.02 dB and 0.01 of the
+``sections`` runs. No cell meets its \|Γ\| target, and only the 0.5 and 1 dB
+cells their phase step at every corner. The core between 50 Ω a side loses
+17.68 dB at tt, 18.82 dB at slow_hot, 18.27 dB at slow_cold and 16.88 dB at
+fast_cold in the reference state, with at least 7.41 dB of return loss. One
+more step of the search from these sizes lowered its score by 1.5 % only and
+was not drawn.
+
+====  ======================  ===========  =============  ==============
+Cell  Weight, 24 to 30 GHz    Worst \|Γ\|  Phase step     Ref. loss (dB)
+====  ======================  ===========  =============  ==============
+pi8   7.69 (fc) to 8.53 (sc)  0.54         +2.0 to +3.4°  4.48 to 5.04
+t4    3.93 (sh) to 4.27 (sc)  0.54         +1.3 to +4.0°  3.22 to 3.71
+t2    1.85 (fc) to 1.93 (sc)  0.43         +2.1 to +2.7°  1.32 to 1.50
+st1   1.02 (sh) to 1.15 (fc)  0.38         +1.1 to +2.1°  0.79 to 0.88
+st05  0.55 (sh) to 0.62 (fc)  0.14         -0.7 to -0.2°  0.30 to 0.34
+====  ======================  ===========  =============  ==============
+
+The longer shunt resistors and larger capacitors lengthen the core from
+1157.7 µm to 1404.6 µm (122,760 µm² by the sign-off's figure, 87.2 µm high).
+It has no DRC error, matches its schematic and extracts
+(``signoff run signoff/atten_core.toml --only drc,lvs,pex``), and
+``tests/test_feeds.py``, ``tests/test_layout.py`` and
+``tests/test_resistance.py`` pass, with the terminal budget still the listed
+miss of section 6.23. The sizes moved as given in the next table (resistor
+lengths and capacitor sides in µm, widths unchanged, coils in pH a side).
+
+=======  ======  =====
+Device   Before  After
+=======  ======  =====
+pi8 Rs   2.400   2.229
+pi8 Rt   1.107   0.561
+pi8 Rpa  2.398   2.374
+pi8 Rpb  2.398   1.778
+pi8 Cpa  6.24    8.29
+pi8 Cpb  6.24    8.51
+t4 Ra    1.006   0.689
+t4 Rb    1.006   1.293
+t4 Rp    2.086   6.500
+t4 Cp    8.80    13.14
+t2 Ra    3.424   0.944
+t2 Rb    3.424   1.619
+t2 Rp    1.663   3.001
+t2 Cp    10.57   9.56
+st1 Rp   4.233   6.049
+st1 Cp   10.73   8.68
+st05 Rp  1.361   2.306
+st05 Cp  4.22    4.50
+xl0      220     83
+xl1      328     1
+xl6      491     1
+xl7      186     61
+=======  ======  =====
+
+2.22 Node capacitance against the section match
+-----------------------------------------------
+
+With the feeds taken off, the bare 8 dB cell on the drawing of step 1 (tt, 24
+to 30 GHz) is
+two nodes of 94 fF a side, 32 Ω apart through the on bypass in the reference
+state and 142 Ω in the attenuating state. The bypass is too small an
+impedance for the two nodes to act apart, so the cell is one shunt capacitance
+of about 190 fF a side. A three-element low-pass between 50 Ω a side with
+\|Γ\| ≤ 0.1 up to 30 GHz holds at most about 117 fF in its shunt element, so
+no coil or resistor size brings the 8 dB cell to 0.1. The 4 dB cell (about
+95 fF a node, 20 Ω apart) is in the same position. The node capacitance comes
+from the drawn core. On the input node of the first 8 dB cell the extraction
+gives 15.6 fF of wiring to vss and 16 fF to the bypass gate and inner node, and
+each shunt arm adds its cap_cmim in series with the off shunt stack (17 fF of
+wiring, 24 fF to its gate and inner node and its junction). Meeting the target
+needs less capacitance a node (narrower stacks or less wiring) or the nodes of
+the 8 dB cell split by inductance, which resistor and capacitor sizes cannot
+give.
+
+2.23 Weight against the resistor corners
+----------------------------------------
+
+After step 4 the 8 dB cell read 7.47 to 7.53 dB at fast_cold (bcs) and 8.10
+to 8.25 dB at the slow corners (wcs). Its shunt arms are mostly capacitive in the band
+(about 80 fF across 130 Ω), so its weight is set by the series resistor
+against capacitance and follows the sheet resistance. The ``sections``
+sensitivities on the drawing of step 1 give +0.36 dB for every resistor of
+the cell 10 % longer, where a
+matched resistive Pi of 8 dB moves by 0.02 dB. Each 8 dB cell therefore moves
+by about ±0.35 dB over the rppd corners, and the 16 dB bit by about ±0.7 dB,
+which no centring removes. Lighter shunt capacitors lower that share but raise
+the phase lead of the attenuating state, which the capacitors take back
+(section 2.2), and every step of the search stopped at that trade.
+
+2.24 Coils between two cells and their footprints
+-------------------------------------------------
+
+The layout script draws a footprint for a coil between two cells only where
+the coil is at least the feed inductance that the footprint forces (177.8 pH
+for xl1 and 200.1 pH for xl6 on the drawing of step 5). Below that, the cells
+close up and the line alone carries the section, so a smaller coil has no room
+and must be 1 pH. The search wanted 261 and 323 pH in these two sections,
+between the line alone (167 and 189 pH) and the least with a footprint (356
+and 400 pH). From step 5 with xl1 and xl6 held at 182 and 204 pH
+(``--least xl1=182 --least xl6=204``), one step of the search gave in the
+cascade 0.76 to 1.35 dB of RMS gain error, 5.2 to 7.0° and 15.2 to 16.3 dB of
+reference loss, against 0.43 to 1.02 dB, 3.4 to 4.8° and 16.9 to 18.9 dB for
+step 5. It was not drawn. Step 5 is kept, because its gain error and phase are
+nearer their limits. The reference gain at the slow corners stays open until
+a coil of 260 to 320 pH fits between these cells.
 
 3. Driver amplifier and bias
 ============================
