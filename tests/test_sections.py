@@ -62,48 +62,45 @@ def test_states_swapped_give_a_negative_weight():
     assert figures["weight_db"] == pytest.approx(-8.0)
 
 
-def test_feed_pair_is_a_series_coil_without_its_capacitance():
-    inductance = 100e-12
-    line = sections.in_section({"ref": pad(0.0), "att": pad(0.0)}, (0.0, 0.0), ((0.0, inductance, 0.0), None))
-    impedance = 2j * 2 * np.pi * sections.FREQUENCY * inductance
-    assert np.allclose(line["ref"][0], impedance / (impedance + 200))
-
-
-def test_feeds_are_averaged_over_the_sides_and_a_lone_side_fails():
-    text = (ROOT / "tests" / "cases" / "sections_feeds.spice").read_text()
-    lines = text.splitlines()
-    feeds = sections.line_feeds("\n".join(lines[:5]))
-    resistance, inductance, capacitance = feeds[("a", 0)]
-    assert resistance == pytest.approx(0.4)
-    assert inductance == pytest.approx(70e-12)
-    assert capacitance == pytest.approx(5e-15)
+def test_feed_lines_of_every_port_and_a_missing_one_fails():
+    text = (ROOT / "spice" / "atten_core.spice").read_text()
+    feeds = sections.feed_lines(text)
+    assert len(feeds) == 28 and all(word.split("=")[0] in ("r", "l", "c") for word in feeds["a0p"])
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith("xfb3n"))
     with pytest.raises(sections.SectionError):
-        sections.line_feeds(text)
-    assert sections.line_feeds("") == {}
+        sections.feed_lines(cut)
+    with pytest.raises(sections.SectionError):
+        sections.feed_lines("")
 
 
 # ---------------------------------------------------------------------------
 # Core codes
 # ---------------------------------------------------------------------------
 
-def ideal_cells(scale=1.0):
+KINDS = ["pi8", "t4", "st05", "t2", "st1", "pi8", "pi8"]
+
+
+def ideal_line(scale=1.0):
     weights = (8.0, 4.0, 0.5, 2.0, 1.0, 8.0, 8.0)
-    return [{"ref": pad(1.0), "att": pad(1.0 + scale * weight)} for weight in weights]
+    positions = [{"base": {"ref": pad(1.0), "att": pad(1.0 + scale * weight)}, "derivative": {}}
+                 for weight in weights]
+    return sections.chain_figures(sections.chain_states(positions, KINDS, [], [], [0.0] * 8))
 
 
 def test_ideal_weights_give_no_gain_error():
-    figures = sections.core_figures(sections.core_states(ideal_cells(), sections.BITS, [0.0] * 8))
-    assert np.abs(figures["gain_error"]).max() == pytest.approx(0.0, abs=1e-9)
-    assert figures["loss"] == pytest.approx(7.0)
-    assert np.abs(figures["phase"]).max() == pytest.approx(0.0, abs=1e-9)
+    figures = ideal_line()
+    assert np.abs(figures["rms_gain_error_db"]).max() == pytest.approx(0.0, abs=1e-9)
+    assert figures["ref_loss_db"] == pytest.approx(7.0)
+    assert np.abs(figures["rms_phase_deg"]).max() == pytest.approx(0.0, abs=1e-9)
+    assert figures["min_step_db"] == pytest.approx(0.5)
 
 
 def test_doubled_weights_are_caught_and_the_code_order_holds():
-    figures = sections.core_figures(sections.core_states(ideal_cells(2.0), sections.BITS, [0.0] * 8))
-    error = figures["gain_error"]
-    assert error[0].max() == pytest.approx(0.5)
-    assert error[31].max() == pytest.approx(16.0)
-    assert error[62].max() == pytest.approx(31.5)
+    figures = ideal_line(2.0)
+    # code k reads 0.5 k dB heavy, so the RMS over codes 1 to 63 is 0.5 sqrt(mean k^2)
+    expected = 0.5 * math.sqrt(np.mean(np.arange(1, 64) ** 2))
+    assert figures["rms_gain_error_db"].max() == pytest.approx(expected)
+    assert figures["min_step_db"] == pytest.approx(1.0)
 
 
 # ---------------------------------------------------------------------------
@@ -114,10 +111,12 @@ def test_sized_devices_of_a_shunt_cell():
     elements = sections.core_elements(CASE.read_text())
     found = sections.sized_devices(elements, 0, "st05")
     assert sorted(found.values()) == [("Cp", "n"), ("Cp", "p"), ("Rp", "n"), ("Rp", "p")]
-    lines = sections.fixture("t", 0, elements, {index: 1.05 for index in found})
+    feeds = {f"{end}0{side}": ["r=0.4", "l=70p", "c=5f"] for end in "ab" for side in "pn"}
+    lines = sections.fixture("t", 0, elements, {index: 1.05 for index in found}, feeds)
     assert any("l=2.1945u" in line and "rppd" in line for line in lines)
     assert any("l=3.8325u w=3.8325u" in line for line in lines)
     assert "rtta1p t_ta1p 0 50" in lines
+    assert "xtfap t_ip t_cap 0 feed r=0.4 l=70p c=5f" in lines
     assert "Rt1_t t_vss_t1 0 2.5" in lines
     assert any(line.startswith("X2_t ") and " t_vss_t1 0 sg13_lv_nmos" in line for line in lines)
 
