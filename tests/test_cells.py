@@ -80,9 +80,9 @@ def test_line_order_and_coils_of_the_project():
     kinds = cells.cell_order(cells.CELLS_NETLIST.read_text())
     assert kinds == ["pi8", "t4", "st05", "t2", "st1", "pi8", "pi8"]
     coils = cells.line_coils(cells.CORE_NETLIST.read_text())
-    # sections 2 to 5 are carried by the line between their cells, with a 1 pH coil
-    assert len(coils) == 8 and all(50e-12 < coils[index] < 1e-9 for index in (0, 1, 6, 7))
-    assert all(coils[index] == pytest.approx(1e-12) for index in (2, 3, 4, 5))
+    # the sections between two cells are carried by the line alone, with a 1 pH coil
+    assert len(coils) == 8 and all(50e-12 < coils[index] < 1e-9 for index in (0, 7))
+    assert all(coils[index] == pytest.approx(1e-12) for index in range(1, 7))
     left, right = cells.section(coils, 0)
     assert left == coils[0] and right == coils[1] / 2
     left, right = cells.section(coils, 6)
