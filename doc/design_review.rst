@@ -430,3 +430,71 @@ findings are listed in the next table. Section 6 gives the state of each fix.
      - None. Bodies stay tied to vss and the option is withdrawn.
      - ``compress`` at every corner measures the P1dB with the junctions as
        they are.
+
+6. State of the later fixes
+===========================
+
+The next table gives what each fix of section 5 shows on the honest core,
+that is the RF layout of ``layout/atten_cells.tcl`` extracted by Magic, merged
+with its gate fringe put back, with the drawn terminal resistance and the
+feed lines, and the cells re-centred on it. The chain's figures at every
+corner are those of the CI run named in the README, and every row that misses
+stands on ``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Ref
+     - State
+   * - R16
+     - ``make compare-extraction`` on the first drawn core gave 16.491 dB
+       of reference loss, 0.952 dB of RMS gain error and 2.953° of RMS phase
+       merged, against 16.489 dB, 0.951 dB and 2.946° with every finger apart
+       at the same ``pre_layout`` (design notes, section 5.7). The fringe
+       and ``pre_layout=1`` together cost 1.22 dB of reference loss at tt.
+       ``tests/test_fingers.py`` checks the merge against the kit's model.
+   * - R17
+     - The line runs on 4 µm TopMetal1, and every through path is 0.12 to
+       0.27 Ω a cell side at wcs. No stack terminal reaches 1 Ω (1.8 to
+       9.1 Ω with the diffusion contacts counted), so the terminal test is a
+       listed miss and the budget stands on ``signoff/pending``. Every
+       terminal's drawn resistance is put in series in the merged netlist
+       (design notes, section 6.26), so the signed-off figures include it.
+   * - R18
+     - The p and n shunt arms of every cell meet at the n half's vss track,
+       and a TopMetal1 vss bus with a port at each end runs the length of
+       the core. The vss path of each shunt arm is 2.7 to 9.1 Ω at wcs and
+       is in the merged netlist with its terminal.
+   * - R19
+     - Footprints sized from the kit's inductor2 generator are left for the
+       end coils. Between two cells a footprint forces more feed inductance
+       (178 to 238 pH a side) than the re-centred sections need, so those
+       cells sit 8 µm apart and the line carries the section. Every feed is
+       a ``feed`` element of ``spice/atten_core.spice``, held to the drawing
+       by ``tests/test_feeds.py``.
+   * - R20
+     - No cell reaches \|Γ\| ≤ 0.1 in its own section: each 8 dB cell acts as
+       one shunt capacitance of about 190 fF a side, where a three-element
+       section holds at most about 117 fF for 0.1 up to 30 GHz (design notes,
+       section 2.22). The weights of the 8 dB cells follow the rppd corner by
+       about ±0.35 dB (section 2.23). Both stand on ``signoff/pending``, and
+       the crossed configuration follows in the next stage of work.
+   * - R21
+     - The stack resistors are 184 and 525 kΩ·µm, and the slowest time
+       constant is 0.80 ns (on gate, slow_hot, ``taus`` bench). They gave
+       back about 0.26 dB of core loss at tt, less than estimated, because
+       the longer resistors add capacitance (design notes, section 2.16).
+       ``compress`` runs five plateaus of five time constants, 1.5 dB apart.
+   * - R22
+     - Not addressed in this stage. The chain at the crossings is judged
+       with the crossed configuration in the next stage.
+   * - R23
+     - ``settle`` holds its tone off until 1 ns before the window, which cut
+       it from 775 s to 299 s at tt (design notes, section 1.6). The run
+       time of every bench in the CI run is given in the README.
+   * - R24
+     - Not addressed in this stage.
+   * - R25
+     - Bodies stay tied to vss. ``compress`` measures the P1dB with the
+       junctions as they are.
