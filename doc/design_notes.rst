@@ -1692,6 +1692,74 @@ before (15.27 dB and 0.341 dB at tt, section 2.15), the honest core loses
 1.22 dB more in the reference state and its RMS gain error is 0.95 dB, so
 every cell is re-centred on the honest netlist (section 2).
 
+5.8 Rows missed on the honest core
+----------------------------------
+
+On the honest core (RF layout, gate fringe put back, drawn terminal
+resistance and feed lines in the netlist, bias resistors sized for loss) the
+chain misses several binding rows. The runs below are ``signoff sim`` of
+``sparams``, ``function``, ``cascade`` and ``model`` at the four corners,
+--samples 0, on commit c217717, with the core extracted and every other block
+from its schematic. The CI run named in the README gives the same figures.
+
+=========================  =========  =========  =========  =========  =============
+Figure                     tt         slow_hot   slow_cold  fast_cold  Limit
+=========================  =========  =========  =========  =========  =============
+RMS gain error (dB)        0.436      0.559      0.733      1.030      at most 0.5
+RMS phase (deg)            3.24       4.84       3.64       3.24       at most 5
+Reference gain (dB)        -3.51      -6.47      -4.90      -1.46      at least -4
+Input return loss (dB)     7.44       7.42       7.43       7.39       at least 10
+Output return loss (dB)    13.34      12.29      11.95      12.47      at least 10
+Smallest code step (dB)    0.070      0.196      0.202      -0.067     at least 0
+Transient bit error (dB)   0.54       0.55       0.60       1.14       at most 1
+Model less chain, gain     0.002      0.003      0.002      0.002      at most 0.15
+=========================  =========  =========  =========  =========  =============
+
+The attempts on these rows, each with its figures, are the following.
+
+1. Bias resistors sized for loss at 105, 142, 184 and 262 kΩ·µm (section
+   2.16). The best, 184 kΩ·µm, took 0.26 dB off the core's reference loss at
+   tt, because the longer resistors add capacitance to the nodes.
+2. Cells re-centred on the first layout with the fringe put back, runs A to E
+   (section 2.17). Run E gave 0.36, 0.56, 0.76 and 0.47 dB of RMS gain error
+   and -3.78 dB of reference gain at slow_hot, on a layout whose
+   unextracted wiring resistance was estimated at 3 to 5 dB.
+3. One search step on the second layout, run F (section 2.19): 0.48 to
+   1.21 dB, 8.8 to 10.0°, -5.33 dB at slow_hot and 6.5 to 7.9 dB of input
+   return loss.
+4. Five search steps on the final drawing with the feeds and terminals in
+   place (section 2.21). Step 4 reached 0.66 to 1.20 dB, 4.9 to 6.6°,
+   -4.14 dB at slow_hot and 8.3 to 9.4 dB of input return loss, but with
+   93 and 134 pH coils between cells that have no room for a footprint.
+   Step 5, with those coils at 1 pH, is the design as committed (table
+   above).
+5. The same search with the two inner coils held at 182 and 204 pH, so that
+   their footprints are drawn (section 2.24). The cascade gave 15.2 to
+   16.3 dB of reference loss but 0.76 to 1.35 dB of RMS gain error and 5.2
+   to 7.0° of phase, so it was not drawn.
+6. The amplifier's load resistors raised by 30 % (372 to 485 Ω) in a scratch
+   run of ``amp`` at slow_hot: 0.3 dB more gain (12.58 to 12.88 dB) for 1 dB
+   less output return loss (13.2 to 12.2 dB), so the amplifier cannot pay
+   for the core's loss either (section 3.10 found that its gain no longer
+   follows its current).
+
+Three causes remain, and none of them is a size that the search can move.
+Each 8 dB cell acts as one shunt capacitance of about 190 fF a side, where a
+section matched to |Γ| = 0.1 up to 30 GHz holds about 117 fF, so the first
+cell sets the input return loss at 7.4 dB whatever its coil (section 2.22).
+The shunt arms of the 8 dB cells are mostly capacitive in the band, so their
+weights follow the rppd corner by about ±0.35 dB each, and the 16 dB bit reads
+0.63 to 0.91 dB light at fast_cold and 0.28 to 0.75 dB heavy at slow_cold
+(section 2.23). That sets the RMS gain error at the corners, the step from
+code 39 to 40 at fast_cold and the transient bit error there. The core's
+honest reference loss is 16.9 to 18.8 dB, of which the fringe and
+``pre_layout=1`` are 1.2 dB, the line-only sections about 2.2 dB in the
+cascade, and the terminal resistance about 0.2 dB a Pi cell. Winning these
+rows back needs less capacitance on the line nodes (narrower stacks at more
+loss, or the 8 dB cells split by a coil) or resistive shunt arms with the
+phase taken back elsewhere, which changes the cells' topology and layout.
+The rows stand on ``signoff/pending`` with these figures.
+
 6. Layout
 =========
 
