@@ -26,7 +26,8 @@ MARKERS = {
                    "<!-- end of core results -->"),
 }
 SOURCE = ("Every figure is from ngspice, with the attenuator core taken from its drawn layout (Magic's extraction with "
-          "the fingers of each device merged) and every other block from its schematic, at the corner or mismatch "
+          "the fingers of each device merged, their dropped gate fringe put back, the drawn resistance of every "
+          "stack terminal in series and the estimated feed lines) and every other block from its schematic, at the corner or mismatch "
           "sample named under Where, which is the worst over every corner and sample that the row covers. The sign-off "
           "words a status as on the schematic while any block of the bench is undrawn, although the core in it is "
           "the extracted one.")
