@@ -92,11 +92,11 @@ The make targets are listed in the next table. `make check` is what CI runs thro
 |---|---|
 | `make` | Builds the leaf netlists and the extracted core, runs the eight main benches (the model among them) at the typical corner at once (`JOBS`, default one a core, into `build/signoff/typical`) and ends with a table of their figures against the limits |
 | `make layout` | Draws the attenuator core with `layout/atten_cells.tcl` in Magic into `build/layout/atten_cells.gds`, and writes beside it the wiring resistance at wcs (`resistance.txt`), the coil footprints (`footprints.txt`) and the estimated feed lines (`feed_lines.spice`) |
-| `make extracted` | Extracts the drawn core (`signoff extract`) and merges each device's gate fingers into `build/merged/atten_cells.spice`, the netlist that the chain benches simulate |
+| `make extracted` | Extracts the drawn core (`signoff extract`), merges each device's gate fingers with their dropped fringe (`build/merged/fingers.spice`) and puts the drawn resistance of each stack terminal in series (`build/merged/atten_cells.spice`, the netlist that the chain benches simulate) |
 | `make check` | Runs the tests, then `signoff run` on `signoff/fenstep.toml` and `signoff/atten_core.toml`, prints the run time of each bench against its budget, and prints `signoff/pending` |
 | `make mismatch` | `sparams` with 32 fixed-seed mismatch samples at slow_cold and tt, outside CI |
 | `make crossed` | The short block benches at the crossed corners of `corners/crossed.toml`, outside CI |
-| `make compare-extraction` | The `core` bench at tt on Magic's netlist, every finger apart, and on the merged one |
+| `make compare-extraction` | The `core` bench at tt on Magic's netlist as written, on the same with `pre_layout` as merged, and on the merged copy before the terminal resistors; the last two must agree within 0.05 dB of reference loss, 0.02 dB of RMS gain error and 0.2° of RMS phase (`benches/compare_extraction.py`) |
 | `make touchstone` | `sparams` at the four corners, then one Touchstone file for each state and corner in `build/touchstone` |
 | `make iip3` | One two-tone transient of code 0 at tt through the attenuator core loaded by `da` (`benches/twotone.sp`), whose IM3 products check the model's IIP3, outside CI |
 
@@ -117,7 +117,7 @@ The project needs the following tools. CI expects the design tools and the kit o
 | xschem | Leaf netlists, with the kit's xschemrc |
 | Magic, Netgen, KLayout | Layout of the core, its extraction, LVS and DRC |
 | IHP SG13G2 kit | Devices, models and device generators, under `$PDK_ROOT/ihp-sg13g2` |
-| Python 3 with numpy, scipy, scikit-rf, pytest and klayout | Post scripts, measurement code, the model, the finger merge, the layout test and plot (installed from PyPI by `.ci/run`) |
+| Python 3 with numpy, scipy, scikit-rf, pytest and klayout | Post scripts, measurement code, the model, the finger merge and terminal resistors, the layout tests and plot (installed from PyPI by `.ci/run`) |
 | matplotlib | The datasheet curves, `doc/plots.py`, outside CI (`pip install matplotlib`) |
 
 ## 5. Files
@@ -127,10 +127,10 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf schematics and symbols, `xschemrc` |
-| `spice/` | `atten_cells.spice` (the drawn cell), `atten_core.spice` (line coils around it), `fenstep.spice`, `coil.spice` |
-| `layout/` | `atten_cells.tcl` (Magic script of the core), `extblock.py` (EXTBlock over the rppd bodies) |
-| `benches/` | ngspice decks, the `cells`, `model` and `cascade` command benches, post scripts, `runtimes.py` (run time of each bench), `typical.py` (the table of `make`) |
-| `fenstep/` | Measurement functions shared by the benches, the model (`model.py` cascade, `noise.py` noise waves, `distortion.py` compression and IIP3), `fingers.py` (finger merge), `runs.py` and `curves.py` (readers of run folders), `touchstone.py` |
+| `spice/` | `atten_cells.spice` (the drawn cell), `atten_core.spice` (`atten_fed`, the drawn cell with its estimated feed lines, and the line coils around it), `fenstep.spice`, `coil.spice` |
+| `layout/` | `atten_cells.tcl` (Magic script of the core, with its wiring resistance, coil footprints and feed lines), `extblock.py` (EXTBlock over the rppd bodies) |
+| `benches/` | ngspice decks, the `cells`, `model`, `cascade`, `taus` (stack time constants) and `sections` (cells in their sections, and the re-centring search) command benches, post scripts, `compare_extraction.py`, `runtimes.py` (run time of each bench), `typical.py` (the table of `make`) |
+| `fenstep/` | Measurement functions shared by the benches, the model (`model.py` cascade, `noise.py` noise waves, `distortion.py` compression and IIP3), `fingers.py` (finger merge with the dropped gate fringe), `terminals.py` (drawn terminal resistance into the merged core), `runs.py` and `curves.py` (readers of run folders), `touchstone.py` |
 | `signoff/` | Sign-off configurations, the locked limits copies, `pending` |
 | `corners/` | `crossed.toml`, crossed corners for runs outside CI |
 | `tests/` | pytest, `cases/`, `faults/` |
