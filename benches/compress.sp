@@ -10,10 +10,10 @@ fenstep compress: attenuator input P1dB by transient, codes 0 and 63
 .param tau=0.85n
 
 * Plateaus, each a whole number of periods. Three short ones from -10 dBm
-* give the small-signal gain, and five large ones 1.5 dB apart follow from
+* give the small-signal gain, and six large ones 1.5 dB apart follow from
 * the level of vlarge, around the P1dB of the code over the corners.
 .param freq=27g t0={8/27g} psmall=-10 nsmall=3 tsmall={10/27g}
-.param nlarge=5 pstep=1.5 tlarge={ceil(5*tau*freq-1e-6)/freq}
+.param nlarge=6 pstep=1.5 tlarge={ceil(5*tau*freq-1e-6)/freq}
 .param tsplit={t0+nsmall*tsmall} tstop={tsplit+nlarge*tlarge}
 .param vunit={sqrt(800*1e-3)/2}
 .csparam tstop={tstop}
@@ -37,7 +37,7 @@ rb4      s4 b4 50
 rb5      s5 b5 50
 
 * First large plateau in dBm, 13 in code 0 and 14 in code 63
-vlarge   plarge 0 dc 11
+vlarge   plarge 0 dc 12.5
 
 * Stepped tone. Each plateau starts at a zero crossing, so the EMF has no jump.
 bsp      sp 0 v = vunit*pow(10, (time < tsplit ? psmall + floor(max(0, time - t0)/tsmall) : v(plarge) + pstep*min(nlarge-1, floor((time - tsplit)/tlarge)))/20)*sin(2*3.14159265358979*freq*time)
@@ -69,7 +69,7 @@ alter vb2 dc = $high
 alter vb3 dc = $high
 alter vb4 dc = $high
 alter vb5 dc = $high
-alter vlarge dc = 12
+alter vlarge dc = 14
 tran 0.5p $&tstop 0 1p
 wrdata compress_code63.txt v(sp) v(sn) v(xdut.aoutp) v(xdut.aoutn)
 echo "codes_run = 2"

@@ -60,10 +60,11 @@ class Plan:
 
 
 def plans(tau_s=TAU_S):
-    """Plan of each code. The honest core compresses at about 12 dBm in code 0 at slow_hot and near
-    15.5 dBm at tt, and at 15 to 16.5 dBm in code 63, so five plateaus 1.5 dB apart cover every corner."""
-    return {0: Plan(11.0, large_steps=5, large_step_db=1.5, tau_s=tau_s),
-            63: Plan(12.0, large_steps=5, large_step_db=1.5, tau_s=tau_s)}
+    """Plan of each code. The CI run of c217717 put P1dB at 15.2 to 16.4 dBm in code 0, with up to 0.35 dB of
+    expansion below it, and at 17.5 dBm to over 18 dBm in code 63, so six plateaus 1.5 dB apart cover every
+    corner with a plateau to spare at each end."""
+    return {0: Plan(12.5, large_steps=6, large_step_db=1.5, tau_s=tau_s),
+            63: Plan(14.0, large_steps=6, large_step_db=1.5, tau_s=tau_s)}
 
 
 def spice_number(text):

@@ -87,7 +87,7 @@ def test_early_compression_fails():
 
 def test_cut_record_fails():
     cut = PLAN.ends()[5] + 0.5 / PLAN.frequency
-    with pytest.raises(MeasurementError, match="planned 8 power steps"):
+    with pytest.raises(MeasurementError, match="planned 9 power steps"):
         compression_point(*stepped.record(stepped.cubic_for(14.3, -1.0), stop_s=cut), plan=PLAN)
 
 
@@ -155,5 +155,5 @@ def test_post_script_reads_both_codes(tmp_path):
 def test_post_script_fails_on_a_cut_record(tmp_path):
     write_code(tmp_path, 0, stepped.cubic_for(14.3, -1.0))
     write_code(tmp_path, 63, stepped.cubic_for(15.6, -1.0), stop_s=plans()[63].ends()[4])
-    with pytest.raises(MeasurementError, match="planned 8 power steps"):
+    with pytest.raises(MeasurementError, match="planned 9 power steps"):
         compress_post.figures(tmp_path)
