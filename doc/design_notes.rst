@@ -1760,6 +1760,31 @@ loss, or the 8 dB cells split by a coil) or resistive shunt arms with the
 phase taken back elsewhere, which changes the cells' topology and layout.
 The rows stand on ``signoff/pending`` with these figures.
 
+5.9 Late settling at fast_cold
+------------------------------
+
+The CI run of c217717 gave 0.112 dB of settling error at fast_cold, on the
+edge from code 0 to code 63, against 0.1 dB (0.005 to 0.02 dB at the other
+corners and on the other edges). The gain 20 ns after that edge read 0.11 dB
+more attenuation than the static code 63. The attempts so far are listed
+below (``settle`` at fast_cold, extracted core, --samples 0, scratch copies).
+
+====================================================  ===================
+Run                                                   settle_error_db
+====================================================  ===================
+As committed, window 20 ns after the edge             0.112
+Window moved to 40 ns after the edge                  0.002
+Every line DC return (Rdc) halved, window at 20 ns    0.112
+====================================================  ===================
+
+The edge does settle, so a node of several nanoseconds is slow, and the
+bench measures it correctly. Halving the DC returns of the line nodes moved
+nothing, so it is not their discharge. The 0 to 63 edge is the only one on
+which all seven drivers toggle at once, and the drive rail takes 10.7 to
+19.9 ns to come back within 1 mV (``drive`` bench), so the rail's recovery
+and the shunt stacks' on-resistance that follows it are the next suspect. The
+row stands on ``signoff/pending`` with its figure.
+
 6. Layout
 =========
 
