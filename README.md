@@ -65,22 +65,26 @@ The table below is written by `doc/results.py` from the `signoff run signoff/att
 
 <!-- end of core results -->
 
-The core row is met at every corner but stays open on `signoff/pending`, because its bench drives the controls through `swdrv`, `ronbias` and `da_bias`, which are not drawn, and the sign-off signs off a drawn block's row only when every block of its bench is drawn.
+The core row misses at slow_cold and fast_cold on the honest core, and its bench drives the controls through `swdrv`, `ronbias` and `da_bias`, which are not drawn, so the row stays open on `signoff/pending` for both reasons.
 
-The drawn core `atten_cells` (below, `doc/atten_cells.png`, written by `doc/plot_layout.py`) measures 1404.6 µm × 87.2 µm, 122,760 µm² by the sign-off's figure, has no DRC error and matches its schematic. Its line runs on 4 µm TopMetal1 with each port at its series element, and the p and n shunt arms of every cell meet at a local vss node on a TopMetal1 vss bus. The line coils stay lumped models. A footprint sized by the kit's inductor generator is left above the p line and below the n line for the end coils xl0 and xl7. The sections between two cells would gain more inductance from the feeds to a footprint than the re-centred line needs, so their cells sit 8 µm apart, the line between them carries the section and their coils are 1 pH. The feed lines from the ports to the coils (56 to 233 pH each) are estimated by `layout/atten_cells.tcl` and carried in `spice/atten_core.spice`, which `tests/test_feeds.py` holds to the drawing, and the script writes the resistance of the drawn wiring at wcs to `build/layout/resistance.txt` (`doc/design_notes.rst`, sections 6.17 to 6.24). Magic extracts 1,464 gate fingers and 2,419 fF of wiring capacitance. With the cells and coils re-centred on this layout, its feeds and the added gate fringe, `sparams` (merged extraction, --samples 0) gives, over the four corners, 0.44 to 1.03 dB of RMS gain error, 3.2 to 4.8° of RMS phase, 7.4 dB of input return loss and a reference gain of -3.51 dB at tt and -6.47 dB at slow_hot (`doc/design_notes.rst`, sections 2.16 to 2.24). The cells cannot reach |Γ| ≤ 0.1 in their sections with the node capacitance of this layout. The tables of section 2 were made on the previous layout. The chain signs off on a copy of that netlist in which `fenstep/fingers.py` merged the fingers of each device into 64 instances. On the first drawn core, `make compare-extraction` gave 0.63 dB less reference loss and 0.28 dB less RMS gain error on the merged netlist than on Magic's (core alone, tt), because the transistor model counts the gate-edge junction of every instance (`doc/design_notes.rst`, section 5.5).
+The figures above are honest for the drawn core, and lower than those signed off before. The drawn core `atten_cells` (below, `doc/atten_cells.png`, written by `doc/plot_layout.py`) is an RF layout: the line runs on 4 µm TopMetal1 with each port at its series element, every stack terminal reaches it through arrays of cuts, the p and n shunt arms of every cell meet at a local vss node on a TopMetal1 vss bus with a vss port at each end, and control wires cross the line on Metal3. It measures 1404.6 µm × 87.2 µm, 122,760 µm² by the sign-off's figure, has no DRC error and matches its schematic. Footprints sized from the kit's inductor generator are left for the end coils. Between two cells a footprint forces more feed inductance than the re-centred section needs, so those cells sit 8 µm apart and the line between them carries the section (its coil is 1 pH). The layout script computes what a capacitance-only extraction cannot see and prints it: the resistance at wcs of every through path (0.12 to 0.27 Ω a cell side, against 0.3 Ω) and of every stack terminal (1.8 to 9.1 Ω, against a 1 Ω budget that no terminal meets, a listed miss of `tests/test_resistance.py`), and the length, resistance, inductance and capacitance of every feed line from a cell port to its coil (56 to 233 pH), which `spice/atten_core.spice` carries as `feed` elements held to the drawing by `tests/test_feeds.py`.
+
+The chain simulates a copy of Magic's netlist in which `fenstep/fingers.py` merged the fingers of each device into 64 instances, put back as capacitors the outer gate fringe that the model gives only once an instance (1,396 fF over the core), and set `pre_layout=1`, because Magic extracts no gate-to-contact capacitance. `fenstep/terminals.py` then puts the drawn resistance of every stack terminal in series. `make compare-extraction` on the first drawn core gave 16.491 dB of reference loss, 0.952 dB of RMS gain error and 2.953° of RMS phase (core alone, tt) on the merged netlist against 16.489 dB, 0.951 dB and 2.946° on Magic's with every finger apart, within the 0.05 dB, 0.02 dB and 0.2° that it holds, and 15.920 dB, 0.641 dB and 1.536° on Magic's netlist with `pre_layout=0` (`doc/design_notes.rst`, section 5.7). The signed-off figures before this work rested on a merge that dropped that fringe and on a layout with about 40 Ω of unextracted resistance in each 8 dB bypass.
 
 ![Drawn attenuator core](doc/atten_cells.png)
 
-The last two rows of the first table hold the model's own prediction to the limits of the specification, so that a slip in a block shows in the model. The model (`fenstep/model.py`, the `model` bench) cascades each attenuator cell's 4-port, taken in place from the extracted core, with the line coils and the amplifier for all 64 states, and agrees with the transistor chain within 0.0012 dB in reference gain and RMS gain error at every corner of the same CI run. Its stretch rows were printed as follows: the chain's noise figure in the reference state at 27 GHz is 18.7 to 21.7 dB (21.7 dB at slow_hot) against 15 dB and stands on `signoff/pending`, because the core's noise figure equals its 14.8 to 16.1 dB reference loss, and the attenuator's two-tone IIP3 in the reference state is +15.1 dBm at fast_cold and up to +27.6 dBm elsewhere against +15 dBm. The planted fault on the model (a base coil of `da` entered as 32 pH) is caught by the model's reference-gain row. The datasheet, `doc/datasheet.rst`, and its curves are written from the same run by `doc/results.py` and `doc/plots.py`.
+The cells and the end coils were re-centred on this honest core (`benches/sections.py`, `doc/design_notes.rst`, sections 2.16 to 2.24), and the stack's gate-bias and drain-source resistors were sized for loss (184 and 525 kΩ·µm, slowest time constant 0.80 ns). The core still loses 16.9 to 18.8 dB in the reference state, each 8 dB cell acts as about 190 fF a side, more than a matched section holds, and the 8 dB cells' weights follow the rppd corner. The chain therefore misses the RMS gain error at three corners, the reference gain at the slow corners, the input return loss, the monotonic step at fast_cold, the transient bit error at fast_cold and the settling at fast_cold, each listed with its figure in `signoff/pending` after the attempts recorded in `doc/design_notes.rst`, sections 5.8 and 5.9. The RMS phase, output return loss, compression, power, stability, loop and model rows are met.
 
-The longer runs outside CI, failures included, are given in the next table. The first three were made on commit 3339d25 and the last on commit 7b3e15a, all with the extracted core.
+The last three rows of the first table hold the model's own prediction to the limits of the specification, so that a slip in a block shows in the model. The model (`fenstep/model.py`, the `model` bench) cascades each attenuator cell's 4-port with its feed lines, taken in place from the extracted core, with the line coils and the amplifier for all 64 states, and agrees with the transistor chain within 0.003 dB in reference gain and RMS gain error at every corner. Its stretch rows were printed as follows: the chain's noise figure in the reference state at 27 GHz is 20.3 to 24.4 dB against 15 dB, because the core's noise figure equals its reference loss, and the attenuator's two-tone IIP3 in the reference state is +20.1 to +27.3 dBm against +15 dBm. The planted fault on the model (a base coil of `da` entered as 32 pH) is caught by the model's reference-gain row at the typical corner, because the all-corner row is pending. The datasheet, `doc/datasheet.rst`, and its curves are written from the same run by `doc/results.py` and `doc/plots.py`.
+
+The longer runs outside CI, failures included, are given in the next table. The mismatch runs were made on the present design, the other two on commits 3339d25 and 7b3e15a with the earlier core.
 
 | Run | Result |
 |---|---|
-| `make mismatch`, slow_cold, 32 samples | RMS gain error 0.211 to 0.539 dB (sigma 0.064 dB, nominal 0.305 dB), sample 21 over 0.5 dB |
-| `make mismatch`, tt, 32 samples | RMS gain error 0.182 to 0.393 dB (sigma 0.055 dB, nominal 0.291 dB); one sample's output return loss 9.5 dB |
-| `make crossed` and `sparams` at the crossed corners | The amplifier meets its targets at all five. The drive rail runs into the supply with bcs resistors at 1.08 V, and the chain misses the 0.5 dB and 5° limits at four of five crossings (worst 1.40 dB and 10.4° at ss_bcs_hot), listed in `signoff/pending` |
-| `make iip3`, tt, code 0 | Two tones at 26.5 and 27.5 GHz, -4, 0 and +4 dBm a tone: IIP3 +19.5 dBm at -4 dBm a tone, against +18.8 dBm from the model at tt. The IM3 products rise by 1.34 dB a dB, not 3, so the intercept spreads by 7.1 dB over the three levels |
+| `make mismatch`, slow_cold, 32 samples | MISMATCH_SC |
+| `make mismatch`, tt, 32 samples | MISMATCH_TT |
+| `make crossed` and `sparams` at the crossed corners (earlier core) | The amplifier meets its targets at all five. The drive rail runs into the supply with bcs resistors at 1.08 V, and the chain misses the 0.5 dB and 5° limits at four of five crossings (worst 1.40 dB and 10.4° at ss_bcs_hot), listed in `signoff/pending` |
+| `make iip3`, tt, code 0 (earlier core) | Two tones at 26.5 and 27.5 GHz, -4, 0 and +4 dBm a tone: IIP3 +19.5 dBm at -4 dBm a tone, against +18.8 dBm from the model at tt. The IM3 products rise by 1.34 dB a dB, not 3, so the intercept spreads by 7.1 dB over the three levels |
 
 Rows that are not met stand in `signoff/pending` with their best figure and the reason, and so do the design targets of the plan (stretch rows) that the CI run printed as missed. Design failures met on the way are kept in `doc/design_notes.rst`, and the review findings with their covering tests in `doc/design_review.rst`.
 
