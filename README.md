@@ -110,7 +110,7 @@ On commit fee2162, with the netlists and the extracted core already built, `make
 
 `make touchstone` writes the S-parameters of the chain as single-ended 4-port files (`fenstep_tt_code00.s4p` to `fenstep_fast_cold_code63.s4p`), simulated with the extracted core and every other block from its schematic. Ports 1 to 4 are inp, inn, outp and outn, each referred to 50 Ω, and the header of each file names its corner, its code and the run. `fenstep/touchstone.py` writes no file if any state of any corner is missing.
 
-The CI run that made the tables above took 1320 s of wall time on 8 cores, with both configurations running at once. Its longest single runs were `settle` 556 s, `model` 260 s, `function` 202 s, `compress` 182 s, `cells` 151 s, `sparams` 120 s, `core` 107 s and `cascade` 82 s, and the two planted faults of the chain took 201 s. `settle` was 76 s over its planned 480 s and `sparams` a fraction of a second over its 120 s. The CI runs of commits 7b3e15a and 4513170, with the same circuits and every figure the same, took 1150 s and 1160 s with `settle` at 480 and 473 s, so the times move with the load.
+The CI run that made the tables above took 2011 s of wall time on 8 cores, with both configurations running at once, over the 30 minutes that CI aims at. Its longest single runs were `compress` 1155 s, `model` 368 s, `function` 327 s, `settle` 255 s, `cells` 172 s, `sparams` 145 s, `core` 145 s and `cascade` 95 s, and the two planted faults of the chain took 255 s. `settle` was cut from 1,002 s by raising its tone only 1 ns before the window, and `compress` grew, because each of its twelve large plateaus lasts five of the stacks' slowest time constant (0.80 ns at slow_hot); both stand in `signoff/pending` as `ci_time`.
 
 ## 4. Tools
 
