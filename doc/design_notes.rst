@@ -2439,7 +2439,7 @@ drawn wiring is still outside the extraction and these figures.
 
 The second layout holds every through path to 0.12 to 0.27 Ω a cell side at
 wcs, but no stack terminal reaches the 1 Ω budget: the series terminals are
-1.8 to 3.7 Ω and the shunt terminals with their vss paths 2.7 to 9.1 Ω
+1.8 to 3.7 Ω and the shunt terminals with their vss paths 2.7 to 9.0 Ω
 (section 6.23). A 2.4 Ω terminal at each end of the 8 dB bypass is 14 % of its
 35 Ω on-resistance, about 0.2 dB of reference loss a Pi cell, which a
 capacitance-only extraction does not see. The merged netlist therefore

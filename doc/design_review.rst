@@ -455,16 +455,16 @@ stands on ``signoff/pending`` with its figure.
        and ``pre_layout=1`` together cost 1.22 dB of reference loss at tt.
        ``tests/test_fingers.py`` checks the merge against the kit's model.
    * - R17
-     - The line runs on 4 µm TopMetal1, and every through path is 0.12 to
-       0.27 Ω a cell side at wcs. No stack terminal reaches 1 Ω (1.8 to
-       9.1 Ω with the diffusion contacts counted), so the terminal test is a
+     - The line runs on 4 µm TopMetal1, and every through path is 0.13 to
+       0.26 Ω a cell side at wcs. No stack terminal reaches 1 Ω (1.84 to
+       8.99 Ω with the diffusion contacts counted), so the terminal test is a
        listed miss and the budget stands on ``signoff/pending``. Every
        terminal's drawn resistance is put in series in the merged netlist
        (design notes, section 6.26), so the signed-off figures include it.
    * - R18
      - The p and n shunt arms of every cell meet at the n half's vss track,
        and a TopMetal1 vss bus with a port at each end runs the length of
-       the core. The vss path of each shunt arm is 2.7 to 9.1 Ω at wcs and
+       the core. The vss path of each shunt arm is 2.7 to 8.3 Ω at wcs and
        is in the merged netlist with its terminal.
    * - R19
      - Footprints sized from the kit's inductor2 generator are left for the
