@@ -83,8 +83,8 @@ The longer runs outside CI, failures included, are given in the next table. The 
 
 | Run | Result |
 |---|---|
-| `make mismatch`, slow_cold, 32 samples | MISMATCH_SC |
-| `make mismatch`, tt, 32 samples | MISMATCH_TT |
+| `make mismatch`, slow_cold, 32 samples, commit 602c9b6 | RMS gain error 0.607 to 0.875 dB (sigma 0.073 dB, nominal 0.733 dB), every sample over 0.45 and 0.5 dB, worst sample 5; input return loss 7.4 dB and output return loss at least 10.2 dB in every sample; RMS phase at most 4.08° |
+| `make mismatch`, tt, 32 samples, commit 602c9b6 | RMS gain error 0.320 to 0.529 dB (sigma 0.058 dB, nominal 0.436 dB), 10 samples over 0.45 dB and 3 over 0.5 dB, worst sample 32; input return loss 7.4 dB, output return loss down to 9.66 dB in one sample; smallest code step down to -0.027 dB |
 | `make crossed` and `sparams` at the crossed corners (earlier core) | The amplifier meets its targets at all five. The drive rail runs into the supply with bcs resistors at 1.08 V, and the chain misses the 0.5 dB and 5° limits at four of five crossings (worst 1.40 dB and 10.4° at ss_bcs_hot), listed in `signoff/pending` |
 | `make iip3`, tt, code 0 (earlier core) | Two tones at 26.5 and 27.5 GHz, -4, 0 and +4 dBm a tone: IIP3 +19.5 dBm at -4 dBm a tone, against +18.8 dBm from the model at tt. The IM3 products rise by 1.34 dB a dB, not 3, so the intercept spreads by 7.1 dB over the three levels |
 
