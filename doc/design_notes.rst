@@ -1760,6 +1760,12 @@ loss, or the 8 dB cells split by a coil) or resistive shunt arms with the
 phase taken back elsewhere, which changes the cells' topology and layout.
 The rows stand on ``signoff/pending`` with these figures.
 
+``make mismatch`` on commit 602c9b6 (32 fixed-seed samples of ``sparams``)
+gave 0.607 to 0.875 dB of RMS gain error at slow_cold (sigma 0.073 dB, every
+sample over 0.45 dB) and 0.320 to 0.529 dB at tt (sigma 0.058 dB, 10 samples
+over 0.45 dB and 3 over 0.5 dB). The input return loss stayed at 7.4 dB in
+every sample, and one tt sample had 9.66 dB of output return loss.
+
 5.9 Late settling at fast_cold
 ------------------------------
 
