@@ -1687,7 +1687,11 @@ Merged, fringe added, 1           16.491      0.952         2.953       12.00   
 The merged netlist agrees with Magic's within 0.002 dB of reference loss,
 0.002 dB of RMS gain error and 0.01° of RMS phase, against the 0.05 dB,
 0.02 dB and 0.2° that ``make compare-extraction`` holds. The CPU time fell
-from about 800 s to about 110 s. Against the netlist that was signed off
+from about 800 s to about 110 s. On the final drawing of commit 602c9b6 the
+same target gave 16.837 dB, 1.266 dB and 9.383° merged against 16.836 dB,
+1.267 dB and 9.391° apart, and 16.390 dB, 1.586 dB and 11.03° on Magic's
+netlist as written (all before the terminal resistors of section 6.26, with
+which the cells were centred). Against the netlist that was signed off
 before (15.27 dB and 0.341 dB at tt, section 2.15), the honest core loses
 1.22 dB more in the reference state and its RMS gain error is 0.95 dB, so
 every cell is re-centred on the honest netlist (section 2).

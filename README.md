@@ -71,7 +71,7 @@ The core row misses at slow_cold and fast_cold on the honest core, and its bench
 
 The figures above are honest for the drawn core, and lower than those signed off before. The drawn core `atten_cells` (below, `doc/atten_cells.png`, written by `doc/plot_layout.py`) is an RF layout: the line runs on 4 µm TopMetal1 with each port at its series element, every stack terminal reaches it through arrays of cuts, the p and n shunt arms of every cell meet at a local vss node on a TopMetal1 vss bus with a vss port at each end, and control wires cross the line on Metal3. It measures 1404.6 µm × 87.2 µm, 122,760 µm² by the sign-off's figure, has no DRC error and matches its schematic. Footprints sized from the kit's inductor generator are left for the end coils. Between two cells a footprint forces more feed inductance than the re-centred section needs, so those cells sit 8 µm apart and the line between them carries the section (its coil is 1 pH). The layout script computes what a capacitance-only extraction cannot see and prints it: the resistance at wcs of every through path (0.13 to 0.26 Ω a cell side, against 0.3 Ω) and of every stack terminal (1.84 to 8.99 Ω, against a 1 Ω budget that no terminal meets, a listed miss of `tests/test_resistance.py`), and the length, resistance, inductance and capacitance of every feed line from a cell port to its coil (56 to 233 pH), which `spice/atten_core.spice` carries as `feed` elements held to the drawing by `tests/test_feeds.py`.
 
-The chain simulates a copy of Magic's netlist in which `fenstep/fingers.py` merged the fingers of each device into 64 instances, put back as capacitors the outer gate fringe that the model gives only once an instance (1,396 fF over the core), and set `pre_layout=1`, because Magic extracts no gate-to-contact capacitance. `fenstep/terminals.py` then puts the drawn resistance of every stack terminal in series. `make compare-extraction` on the first drawn core gave 16.491 dB of reference loss, 0.952 dB of RMS gain error and 2.953° of RMS phase (core alone, tt) on the merged netlist against 16.489 dB, 0.951 dB and 2.946° on Magic's with every finger apart, within the 0.05 dB, 0.02 dB and 0.2° that it holds, and 15.920 dB, 0.641 dB and 1.536° on Magic's netlist with `pre_layout=0` (`doc/design_notes.rst`, section 5.7). The signed-off figures before this work rested on a merge that dropped that fringe and on a layout with about 40 Ω of unextracted resistance in each 8 dB bypass.
+The chain simulates a copy of Magic's netlist in which `fenstep/fingers.py` merged the fingers of each device into 64 instances, put back as capacitors the outer gate fringe that the model gives only once an instance (1,396 fF over the core), and set `pre_layout=1`, because Magic extracts no gate-to-contact capacitance. `fenstep/terminals.py` then puts the drawn resistance of every stack terminal in series. `make compare-extraction` on the final drawing of 602c9b6 (core alone, tt, before the terminal resistors) gave 16.837 dB of reference loss, 1.266 dB of RMS gain error and 9.383° of RMS phase on the merged netlist against 16.836 dB, 1.267 dB and 9.391° on Magic's with every finger apart, within the 0.05 dB, 0.02 dB and 0.2° that it holds, and 16.390 dB, 1.586 dB and 11.03° on Magic's netlist with `pre_layout=0`; on the first drawn core the merged and apart netlists agreed as closely (`doc/design_notes.rst`, section 5.7). The cells were centred with the terminal resistors in place, so these figures without them are not the core's. The signed-off figures before this work rested on a merge that dropped that fringe and on a layout with about 40 Ω of unextracted resistance in each 8 dB bypass.
 
 ![Drawn attenuator core](doc/atten_cells.png)
 
