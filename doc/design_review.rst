@@ -453,7 +453,10 @@ stands on ``signoff/pending`` with its figure.
        merged, against 16.489 dB, 0.951 dB and 2.946° with every finger apart
        at the same ``pre_layout`` (design notes, section 5.7). The fringe
        and ``pre_layout=1`` together cost 1.22 dB of reference loss at tt.
-       ``tests/test_fingers.py`` checks the merge against the kit's model.
+       On the final drawing of 602c9b6 the same target gave 16.837 dB,
+       1.266 dB and 9.383° merged against 16.836 dB, 1.267 dB and 9.391°
+       apart. ``tests/test_fingers.py`` checks the merge against the kit's
+       model.
    * - R17
      - The line runs on 4 µm TopMetal1, and every through path is 0.13 to
        0.26 Ω a cell side at wcs. No stack terminal reaches 1 Ω (1.84 to
