@@ -501,3 +501,129 @@ stands on ``signoff/pending`` with its figure.
    * - R25
      - Bodies stay tied to vss. ``compress`` measures the P1dB with the
        junctions as they are.
+
+7. Findings of the review of the honest core
+============================================
+
+The honest core (RF layout, fringe put back, drawn terminal resistance and
+feed lines in the netlist) missed four binding rows. Its netlists, the
+``sparams`` records read bit by bit and a hand model of the 8 dB cell were
+reviewed, and the findings are listed in the next table. Section 8 gives the
+state of each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - fast_cold against slow_cold. The 8 dB cell's shunt arms carry 59 fF
+       across each 111 Ω resistor and are mostly capacitive in the band, so
+       its weight moves +0.36 dB for its resistors 10 % longer. The 16 dB
+       bit reads 0.63 to 0.91 dB light at fast_cold and up to 0.75 dB heavy
+       at slow_cold (RMS gain error 1.03 dB, a -0.07 dB step from code 39
+       to 40, a 1.14 dB transient bit error).
+     - serious
+     - Weights that are ratios of resistances in the band. The phase lead is
+       taken back in the series arm (a line drawn in the cell near
+       L = Rs²·C) or by another topology that holds the bit-error budget at
+       every locked and crossed corner, chosen by running both.
+     - ``sections`` (weight and phase step against the four corner
+       variables of R29), ``cells`` and ``sparams`` at every corner, the
+       crossed configuration.
+   * - R27
+     - Every corner and state: 7.4 dB of input return loss. The first 8 dB
+       cell's two nodes carry about 94 fF each and sit 32 Ω apart through
+       the on bypass, where a matched section holds about 117 fF.
+     - serious
+     - Capacitance budgeted a section (R30), node wiring drawn for
+       capacitance, the cell order free to change.
+     - ``cells`` (node capacitance, \|Γ\| in both states) and ``sparams``
+       (rl_in_min_db) at every corner.
+   * - R28
+     - All six inner coils are 1 pH stand-ins, because a footprint forces
+       more feed than a section needs. The mismatched sections cost about
+       2.2 dB of reference loss.
+     - serious
+     - Cells spaced so that the line alone carries a section's wanted
+       inductance, and a coil with its forced feeds where a section needs
+       at least that.
+     - A project test holding each section's drawn inductance within 10 %
+       of the centring's value, ``sparams`` (ref_gain_db).
+   * - R29
+     - A locked corner moves the resistors with the on-resistance that the
+       rail holds to them, and the MOS corner moves the capacitance. A rule
+       on resistors alone measures neither. Even a resistive Pi with 58 fF a
+       node moves -0.065 dB for every resistance 10 % higher.
+     - serious
+     - The rule is each cell's bit-error budget at every locked and crossed
+       corner. ``sections`` prints the weight and phase step against every
+       resistor with the rail tracking, every resistor at fixed vdrv, the MOS
+       capacitance and the cap_cmim capacitance.
+     - ``sections`` at the locked corners, ``sparams`` at the crossings.
+   * - R30
+     - A line-only section of about 400 pH between two 117 fF cells adds
+       about 43 fF of its own and holds about 160 fF (|Γ| near 0.2 at
+       30 GHz). A footprint forces 157 to 238 pH of feed, more than a
+       series-arm inductance needs.
+     - serious
+     - The section's shunt capacitance (cell, feeds and the line's own)
+       is held to 117 fF a side. The series-arm inductance is a short line
+       drawn in the cell, its L, R and C computed by the layout script.
+     - ``cells`` (node capacitance) and the layout script's tables, read
+       by the section test of R28.
+   * - R31
+     - fast_cold, the 0 to 63 edge: 0.112 dB 20 ns after the edge and
+       0.002 dB at 40 ns, a time constant of about 5 ns. The rail is back
+       within 1 mV by 19.9 ns, worth about 0.006 dB.
+     - serious
+     - The 5 ns rail target is withdrawn. ``settle`` at fast_cold is probed
+       for the slow node, which is fixed.
+     - ``settle`` at every corner, the probed nodes and their time
+       constants in the design notes.
+   * - R32
+     - ss devices with bcs resistors at 85 °C and 1.08 V, where the rail
+       saturates 13.4 % high. At a shunt-switch share of 0.47 the 8 dB cell
+       moves about -0.36 dB.
+     - serious
+     - The shunt switch carries at most about a fifth of its arm.
+     - ``sections`` (weight at fixed vdrv), ``sparams`` at the crossings.
+   * - R33
+     - ss devices with bcs resistors: the rail sits at 1.072 V on 1.08 V and
+       the loop never crosses unity. About 100 mV of headroom needs about
+       35 % more switch width.
+     - serious
+     - Switch widths set for regulation at every crossing first, the cells'
+       budgets at those widths.
+     - ``ron`` and ``loop`` at the crossed corners, ``sparams``
+       (ref_gain_db) at slow_hot.
+   * - R34
+     - The output port's p and n feeds differ (117.9 and 80.7 pH), because
+       one end coil sits above the p half and the other below the n half.
+     - moderate
+     - End coils placed where both halves reach them alike.
+     - The feed test holding each port's p and n feeds within 5 %.
+   * - R35
+     - 32 samples with sigma 0.06 to 0.07 dB put the worst sample about
+       2.2 sigma above nominal, so 0.45 dB in every sample needs about
+       0.30 dB nominal at slow_cold and tt.
+     - moderate
+     - The nominal target is 0.30 dB at slow_cold and tt.
+     - ``make mismatch``.
+   * - R36
+     - A replica signal well over 36 mV adds a triode error of about
+       Vds/(2·Vov), which moves with the overdrive (3.5 to 4.4 % at 40 mV).
+     - moderate
+     - Counted in the ±2 % budget, or cancelled by the replica's design.
+     - ``ron`` at every locked and crossed corner.
+   * - R37
+     - The layout script is 1,400 lines and computes its resistance and
+       feed tables from what it means to draw, not from the drawing.
+     - moderate
+     - The tables read back from the GDS by a short Python script with the
+       klayout module, with the drive blocks' layout.
+     - The resistance and feed tests on the GDS-derived tables.
