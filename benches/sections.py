@@ -19,6 +19,10 @@ CELLS_NETLIST = ROOT / "spice" / "atten_cells.spice"
 CORE_NETLIST = ROOT / "spice" / "atten_core.spice"
 SCHEMATICS = ROOT / "xschem"
 STEP = 0.05
+CORNER_STEP = 0.10
+CORNERS = ("r_track", "r_fixed", "c_mos", "c_mim")
+CORNER_TAGS = {"r_track": "qrt", "r_fixed": "qrf", "c_mos": "qcm", "c_mim": "qcc"}
+PROBE_WIDTH = 10.0
 FREQUENCY = np.linspace(24e9, 30e9, 13)
 AT_27 = 6
 
@@ -106,6 +110,16 @@ def feed_lines(text):
     return feeds
 
 
+def leaf_instances(kind):
+    """Free-size instances of LEAVES that the leaf schematic holds, so a cell may drop one."""
+    path = SCHEMATICS / f"att_{kind}.sch"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SectionError(f"{path}: {error}") from None
+    return sorted(name for name in set(LEAVES[kind].values()) if re.search(rf"\{{name={name}p\s", text))
+
+
 def sized_devices(elements, position, kind):
     """Extracted elements of the cell at position that carry a free size: index -> (instance, side)."""
     found = {}
@@ -121,7 +135,7 @@ def sized_devices(elements, position, kind):
         if key in LEAVES[kind]:
             found[index] = (LEAVES[kind][key], roles[0][1])
     names = sorted(set(found.values()))
-    expected = sorted((name, side) for name in LEAVES[kind].values() for side in "pn")
+    expected = sorted((name, side) for name in leaf_instances(kind) for side in "pn")
     if names != expected:
         raise SectionError(f"cell {position} ({kind}): sized devices {names}, {expected} expected")
     return found
@@ -143,13 +157,29 @@ def scaled(tokens, factor):
 # Deck: every cell alone between 50 ohm a side, each free size stepped in its own copy
 # ---------------------------------------------------------------------------
 
-def fixture(tag, position, elements, change, feeds):
-    """Flat copy of the elements of one cell with its own feed lines, its coil-side ports as the fixture's,
-    change {index: factor}."""
+def fixture_ports(tag, position):
     ports = {f"{end}{position}{side}": f"{tag}_c{end}{side}" for end in "ab" for side in "pn"}
     ports.update({f"ctl{position}": f"{tag}_ctl", f"ctlb{position}": f"{tag}_ctlb", "vss": "0"})
+    return ports
+
+
+def cell_indices(elements, position):
+    """Elements of the cell at position, with the drawn terminal resistors of its vss stacks."""
+    inside = [index for index, tokens in enumerate(elements)
+              if any(own_node(node, position) for node in element_nodes(tokens))]
+    terminals = {node for index in inside for node in element_nodes(elements[index]) if terminal_node(node)}
+    inside += [index for index, tokens in enumerate(elements) if index not in inside
+               and any(node in terminals for node in element_nodes(tokens))
+               and all(node in terminals or node == "vss" for node in element_nodes(tokens))]
+    return sorted(inside), terminals
+
+
+def fixture(tag, position, elements, change, feeds, rail="vdrv"):
+    """Flat copy of the elements of one cell with its own feed lines, its coil-side ports as the fixture's,
+    change {index: factor}."""
+    ports = fixture_ports(tag, position)
     lines, terminated = cells.sources(tag), set()
-    lines.append(f"xd{tag} b {tag}_ctl {tag}_ctlb vdrv 0 swdrv")
+    lines.append(f"xd{tag} b {tag}_ctl {tag}_ctlb {rail} 0 swdrv")
 
     # feed lines, coil side first on the input end
     for end, outer in (("a", "i"), ("b", "o")):
@@ -159,14 +189,8 @@ def fixture(tag, position, elements, change, feeds):
                 pair = pair[::-1]
             lines.append(f"x{tag}f{end}{side} {pair[0]} {pair[1]} 0 feed " + " ".join(feeds[f"{end}{position}{side}"]))
 
-    # the cell's elements, and the drawn terminal resistors of its vss stacks
-    inside = [index for index, tokens in enumerate(elements)
-              if any(own_node(node, position) for node in element_nodes(tokens))]
-    terminals = {node for index in inside for node in element_nodes(elements[index]) if terminal_node(node)}
-    inside += [index for index, tokens in enumerate(elements) if index not in inside
-               and any(node in terminals for node in element_nodes(tokens))
-               and all(node in terminals or node == "vss" for node in element_nodes(tokens))]
-    for index in sorted(inside):
+    inside, terminals = cell_indices(elements, position)
+    for index in inside:
         tokens = elements[index]
         nodes = element_nodes(tokens)
         if index in change:
@@ -189,19 +213,227 @@ def fixture(tag, position, elements, change, feeds):
     return lines
 
 
+# ---------------------------------------------------------------------------
+# Corner copies: resistors with and without the rail, MOS and MIM capacitance
+# ---------------------------------------------------------------------------
+
+def model_name(tokens):
+    return next((word for word in tokens if word in ("rppd", "rsil", "cap_cmim", "sg13_lv_nmos")), None)
+
+
+def corner_change(elements, position, corner):
+    """{index: factor} of a corner copy: every resistor length, or every cap_cmim side for the area step."""
+    if corner in ("r_track", "r_fixed"):
+        models, factor = ("rppd", "rsil"), 1 + CORNER_STEP
+    elif corner == "c_mim":
+        models, factor = ("cap_cmim",), math.sqrt(1 + CORNER_STEP)
+    else:
+        return {}
+    inside, _ = cell_indices(elements, position)
+    return {index: factor for index in inside
+            if elements[index][0][0].lower() == "x" and model_name(elements[index]) in models}
+
+
+def gate_controls(elements, position):
+    """Control net (ctl or ctlb) of every switch device of the cell, traced through its gate resistor."""
+    inside, _ = cell_indices(elements, position)
+    controls = {f"ctl{position}": "ctl", f"ctlb{position}": "ctlb"}
+    links = {}
+    for index in inside:
+        if model_name(elements[index]) in ("rppd", "rsil"):
+            first, second = element_nodes(elements[index])[:2]
+            for near, far in ((first, second), (second, first)):
+                if far in controls:
+                    links[near] = controls[far]
+    found = {}
+    for index in inside:
+        tokens = elements[index]
+        if model_name(tokens) != "sg13_lv_nmos":
+            continue
+        gate = element_nodes(tokens)[1]
+        control = controls.get(gate) or links.get(gate)
+        if control is None:
+            raise SectionError(f"cell {position}: gate {gate} of {tokens[0]} reaches no control net")
+        found[index] = control
+    if not found:
+        raise SectionError(f"cell {position}: no switch device")
+    return found
+
+
+def width_of(tokens):
+    value = next((word[2:] for word in tokens if word.startswith("w=")), None)
+    if value is None:
+        raise SectionError(f"{tokens[0]}: no width")
+    return float(value[:-1]) * 1e-6 if value.endswith("u") else float(value)
+
+
+def mos_capacitors(tag, position, elements, capacitance):
+    """Capacitors of CORNER_STEP times each switch terminal's capacitance to the body and to the gate, and
+    the alter lines that set them in each cell state. capacitance: {"on"|"off": (to body, to gate) in F/m}."""
+    ports = fixture_ports(tag, position)
+    lines, alters = [], {"ref": [], "att": []}
+    for index, control in sorted(gate_controls(elements, position).items()):
+        tokens = elements[index]
+        drain, gate, source = element_nodes(tokens)[:3]
+        width = width_of(tokens)
+        values = {state: [CORNER_STEP * width * value
+                          for value in capacitance["on" if (control == "ctlb") == (state == "ref") else "off"]]
+                  for state in alters}
+        for end, node in (("d", drain), ("s", source)):
+            mapped = ports.get(node, f"{tag}_{node}")
+            if mapped == "0":
+                continue
+            pins = {"b": (mapped, "0"), "g": (mapped, ports.get(gate, f"{tag}_{gate}"))}
+            for slot, (kind, pair) in enumerate(pins.items()):
+                name = f"c{tag}m{index}{end}{kind}"
+                lines.append(f"{name} {pair[0]} {pair[1]} {values['ref'][slot]:.4e}")
+                for state in alters:
+                    alters[state].append(f"alter {name} = {values[state][slot]:.4e}")
+    return lines, alters
+
+
+def probe_deck():
+    """Rail and one switch device of the cells' 2.5 um fingers: on-resistance against gate voltage, and the
+    drain's capacitance to the body and to the gate on at the rail and off, 27 GHz."""
+    return "\n".join([
+        "fenstep sections probe: switch on-resistance and capacitance at the rail",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        "",
+        "vsup vdd 0 {vdd}",
+        "iref vdd iref 0.5m",
+        "xdab iref vb ib vdd 0 da_bias",
+        "xrail ib vdrv vdrv vdd 0 ronbias",
+        f"xprobe drain gate source body sg13_lv_nmos w={PROBE_WIDTH:g}u l=0.13u ng=4 m=1",
+        "vgate gate 0 dc 0 ac 0",
+        "vdrain drain 0 dc 0.01 ac 1",
+        "vsource source 0 dc 0",
+        "vbody body 0 dc 0",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let rail = v(vdrv)",
+        'set railv = "$&rail"',
+        'echo "rail = $&rail"',
+        "dc vgate 0.3 1.4 0.002",
+        "wrdata probe_ron.txt i(vdrain)",
+        "alter vdrain dc = 0",
+        "alter vgate dc = $railv",
+        "ac lin 1 27e9 27e9",
+        "wrdata probe_on.txt i(vbody) i(vgate)",
+        "alter vgate dc = 0",
+        "ac lin 1 27e9 27e9",
+        "wrdata probe_off.txt i(vbody) i(vgate)",
+        ".endc",
+        ".end",
+        ""])
+
+
+def probe_figures(folder, log):
+    """Rail voltage, the driver rail that gives CORNER_STEP more on-resistance, and F/m of the probe."""
+    match = re.search(r"^rail = ([-+\d.eE]+)", log, re.M)
+    if not match:
+        raise SectionError("the probe run printed no rail voltage")
+    rail = float(match.group(1))
+    try:
+        sweep = np.loadtxt(folder / "probe_ron.txt", ndmin=2)
+        runs = {state: np.loadtxt(folder / f"probe_{state}.txt", ndmin=2) for state in ("on", "off")}
+    except (OSError, ValueError) as error:
+        raise SectionError(f"probe records: {error}") from None
+    gate, resistance = sweep[:, 0], 0.01 / np.abs(sweep[:, 1])
+    window = gate > rail - 0.3
+    if not gate[0] < rail < gate[-1] or np.any(np.diff(resistance[window]) >= 0):
+        raise SectionError(f"on-resistance not falling with the gate around the rail at {rail:.4f} V")
+    target = (1 + CORNER_STEP) * np.interp(rail, gate, resistance)
+    track = float(np.interp(target, resistance[window][::-1], gate[window][::-1]))
+    omega = 2 * np.pi * 27e9
+    capacitance = {}
+    for state, table in runs.items():
+        if table.shape != (1, 6):
+            raise SectionError(f"probe_{state}.txt: shape {table.shape}, (1, 6) expected")
+        values = (table[0, 2] / omega / (PROBE_WIDTH * 1e-6), table[0, 5] / omega / (PROBE_WIDTH * 1e-6))
+        if min(values) <= 0:
+            raise SectionError(f"probe {state}: capacitance {values} not positive")
+        capacitance[state] = values
+    return {"vdrv": rail, "track": track, "capacitance": capacitance}
+
+
+def run_probe(folder):
+    (folder / "probe.sp").write_text(probe_deck())
+    result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "probe.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        raise SectionError(f"ngspice failed on the probe (exit {result.returncode}), see probe.log")
+    return probe_figures(folder, result.stdout)
+
+
+def weight_and_phase(bare, coils):
+    line = in_section(bare, coils)
+    ref, att = line["ref"], line["att"]
+    return 20 * np.log10(np.abs(ref[2]) / np.abs(att[2])), att[2][AT_27] / ref[2][AT_27]
+
+
+def sensitivities(record, coils):
+    """Each cell's weight and phase step against its base in every corner copy: rows of (position, kind,
+    corner, weight change at 27 GHz, worst weight change over the band, phase step change, simulated)."""
+    rows = []
+    for position, kind in enumerate(record["kinds"]):
+        items = [item for item in record["fixtures"] if item["position"] == position]
+        base = [item for item in items if item["parameter"] is None and not item.get("corner")]
+        if len(base) != 1:
+            raise SectionError(f"cell {position}: {len(base)} base fixtures, 1 expected")
+        section = cells.section(coils, position)
+        weight, step = weight_and_phase(to_arrays(base[0]["s"]), section)
+        for corner in CORNERS:
+            found = [item for item in items if item.get("corner") == corner]
+            if len(found) != 1:
+                raise SectionError(f"cell {position}: {len(found)} {corner} fixtures, 1 expected")
+            if found[0].get("absent"):
+                rows.append((position, kind, corner, 0.0, 0.0, 0.0, False))
+                continue
+            changed, changed_step = weight_and_phase(to_arrays(found[0]["s"]), section)
+            change = changed - weight
+            rows.append((position, kind, corner, float(change[AT_27]), float(change[np.argmax(np.abs(change))]),
+                         float(np.degrees(np.angle(changed_step / step))), True))
+    return rows
+
+
+def sensitivity_report(rows):
+    """Table lines for the log and figure lines, the first cell of a kind by its kind alone."""
+    table = [f"{'cell':6s} {'at':>2s}  {'copy':8s} {'dw 27 GHz':>10s} {'dw worst':>10s} {'dph':>8s}",
+             f"{'':6s} {'':2s}  {'':8s} {'(dB)':>10s} {'(dB)':>10s} {'(deg)':>8s}"]
+    figures, first = [], {}
+    for position, kind, corner, change, worst, phase, simulated in rows:
+        prefix = kind if first.setdefault(kind, position) == position else f"{kind}_at{position}"
+        note = "" if simulated else "  no cap_cmim"
+        table.append(f"{kind:6s} {position:2d}  {corner:8s} {change:+10.4f} {worst:+10.4f} {phase:+8.3f}{note}")
+        figures += [f"{prefix}_dw_{corner}_db = {change:.6g}", f"{prefix}_dwmax_{corner}_db = {worst:.6g}",
+                    f"{prefix}_dph_{corner}_deg = {phase:.6g}"]
+    return table, figures
+
+
 def plan(elements, kinds):
-    """Fixtures: (tag, position, parameter or None, change)."""
+    """Fixtures: (tag, position, parameter or None, change, corner copy or None)."""
     fixtures = []
     for position, kind in enumerate(kinds):
         devices = sized_devices(elements, position, kind)
-        fixtures.append((f"s{position}", position, None, {}))
-        for name in sorted(set(LEAVES[kind].values())):
+        fixtures.append((f"s{position}", position, None, {}, None))
+        for name in sorted(set(value for value, _ in devices.values())):
             change = {index: 1 + STEP for index, (instance, _) in devices.items() if instance == name}
-            fixtures.append((f"s{position}{name.lower()}", position, f"{kind}.{name}", change))
+            fixtures.append((f"s{position}{name.lower()}", position, f"{kind}.{name}", change, None))
+        for corner in CORNERS:
+            fixtures.append((f"s{position}{CORNER_TAGS[corner]}", position, None,
+                             corner_change(elements, position, corner), corner))
     return fixtures
 
 
-def deck(elements, fixtures, feeds):
+def simulated(fixture_entry):
+    """False for a c_mim copy of a cell without cap_cmim, which is left out of the deck."""
+    _, _, _, change, corner = fixture_entry
+    return corner != "c_mim" or bool(change)
+
+
+def deck(elements, fixtures, feeds, probe=None):
     lines = ["fenstep sections: each cell alone with its feeds, its free sizes stepped",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -214,16 +446,29 @@ def deck(elements, fixtures, feeds):
              "vbit bsrc 0 dc 0",
              "rbit bsrc b 50",
              ""]
-    for tag, position, _, change in fixtures:
-        lines += fixture(tag, position, elements, change, feeds)
+    alters = {"ref": [], "att": []}
+    for tag, position, _, change, corner in filter(simulated, fixtures):
+        rail = "vdrv"
+        if corner in ("r_track", "c_mos") and probe is None:
+            raise SectionError(f"{tag}: the {corner} copy needs the probe run")
+        if corner == "r_track":
+            rail = f"{tag}_rail"
+            lines.append(f"v{tag}rail {rail} 0 dc {probe['track']:.6f}")
+        lines += fixture(tag, position, elements, change, feeds, rail)
+        if corner == "c_mos":
+            extra, states = mos_capacitors(tag, position, elements, probe["capacitance"])
+            lines += extra
+            for state in alters:
+                alters[state] += states[state]
         lines.append("")
-    tags = [tag for tag, *_ in fixtures]
+    tags = [tag for tag, *_ in filter(simulated, fixtures)]
     vectors = " ".join(f"v({tag}_{node})" for tag in tags for node in ("ip", "in", "op", "on"))
     lines += [".control", "set num_threads=1", "op",
               "let vhigh = v(vdd)",
               "set high = \"$&vhigh\""]
     for name, att, forward in cells.RUNS:
         lines.append("alter vbit dc = " + ("$high" if att else "0"))
+        lines += alters["att" if att else "ref"]
         lines += cells.drive_end(tags, "fwd" if forward else "rev")
         lines += [f"ac lin {cells.POINTS} 24e9 30e9", f"wrdata {name}.txt {vectors}", "destroy"]
     lines += [".endc", ".end", ""]
@@ -245,29 +490,43 @@ def simulate():
     kinds = cells.cell_order(CELLS_NETLIST.read_text())
     elements = core_elements(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     fixtures = plan(elements, kinds)
-    text, tags = deck(elements, fixtures, feed_lines(CORE_NETLIST.read_text()))
+    probe = run_probe(folder)
+    text, tags = deck(elements, fixtures, feed_lines(CORE_NETLIST.read_text()), probe)
     (folder / "sections.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "sections.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "sections.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stderr.lower():
         raise SectionError(f"ngspice failed (exit {result.returncode}), see sections.log")
     runs = {name: cells.read_run(folder / f"{name}.txt", tags) for name, _, _ in cells.RUNS}
-    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "kinds": kinds, "step": STEP, "fixtures": []}
-    for tag, position, parameter, _ in fixtures:
-        ports = four_ports(runs, tag)
-        record["fixtures"].append({
-            "position": position, "parameter": parameter,
-            "s": {state: [[[value.real, value.imag] for value in column] for column in columns]
-                  for state, columns in ports.items()}})
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "kinds": kinds, "step": STEP,
+              "corner_step": CORNER_STEP, "probe": probe, "fixtures": []}
+    for entry in fixtures:
+        tag, position, parameter, _, corner = entry
+        item = {"position": position, "parameter": parameter, "corner": corner}
+        if simulated(entry):
+            ports = four_ports(runs, tag)
+            item["s"] = {state: [[[value.real, value.imag] for value in column] for column in columns]
+                         for state, columns in ports.items()}
+        else:
+            item["absent"] = True
+        record["fixtures"].append(item)
     (folder / "sections.json").write_text(json.dumps(record))
 
     # figures of every cell in its own section, as the cells bench reads them
     coils = cells.line_coils(CORE_NETLIST.read_text())
     for position, kind in enumerate(kinds):
-        base = next(item for item in record["fixtures"] if item["position"] == position and not item["parameter"])
+        base = next(item for item in record["fixtures"]
+                    if item["position"] == position and not item["parameter"] and not item["corner"])
         figures = section_figures(to_arrays(base["s"]), cells.section(coils, position))
         for name, value in figures.items():
             print(f"{kind}_{name} = {value:.6g}")
+
+    # corner copies against the base, each cell in its section
+    print(f"rail {probe['vdrv']:.4f} V, r_track copies at {probe['track']:.4f} V; switch capacitance per um "
+          + ", ".join(f"{state} {1e9 * body:.3f} fF to body and {1e9 * gate:.3f} fF to gate"
+                      for state, (body, gate) in probe["capacitance"].items()))
+    table, figures = sensitivity_report(sensitivities(record, coils))
+    print("\n".join(table + figures))
 
 
 # ---------------------------------------------------------------------------
@@ -339,7 +598,7 @@ def schematic_sizes(kinds):
     for kind in sorted(set(kinds)):
         path = SCHEMATICS / f"att_{kind}.sch"
         text = path.read_text()
-        for name in sorted(set(LEAVES[kind].values())):
+        for name in leaf_instances(kind):
             match = re.search(rf"\{{name={name}p (?:model=cap_cmim )?w=([\d.e-]+)u? l=([\d.e-]+)u?", text)
             if not match:
                 raise SectionError(f"{path.name}: no size of {name}p")
@@ -367,6 +626,8 @@ def model(record):
     """Per position: bare 2-ports and their derivative against the log of each free size."""
     positions = {}
     for item in record["fixtures"]:
+        if item.get("corner"):
+            continue
         entry = positions.setdefault(item["position"], {"derivative": {}})
         states = to_arrays(item["s"])
         if item["parameter"] is None:

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_sections.py  section cascade, core codes and stack constants
+# test_sections.py  section cascade, corner copies, core codes, stacks
 # ---------------------------------------------------------------------------
 import importlib.util
 import math
@@ -158,3 +158,116 @@ def test_garbled_or_missing_record_fails(tmp_path):
         taus.node_constant(path)
     with pytest.raises(taus.BenchError):
         taus.node_constant(tmp_path / "none.txt")
+
+
+# ---------------------------------------------------------------------------
+# Corner copies
+# ---------------------------------------------------------------------------
+
+def recorded(states):
+    return {state: [[[value.real, value.imag] for value in column] for column in columns]
+            for state, columns in states.items()}
+
+
+def corner_record(skip=None):
+    copies = {"r_track": pad(11.2), "r_fixed": pad(11.56), "c_mos": pad(11.0, 1.5), "c_mim": None}
+    fixtures = [{"position": 0, "parameter": None, "corner": None, "s": recorded({"ref": pad(3.2), "att": pad(11.2)})},
+                {"position": 0, "parameter": "pi8.Rs", "corner": None, "s": recorded({"ref": pad(3.0), "att": pad(11.0)})}]
+    for corner, att in copies.items():
+        if corner == skip:
+            continue
+        item = {"position": 0, "parameter": None, "corner": corner}
+        if att is None:
+            item["absent"] = True
+        else:
+            item["s"] = recorded({"ref": pad(3.2), "att": att})
+        fixtures.append(item)
+    return {"corner": "tt", "kinds": ["pi8"], "step": 0.05, "corner_step": 0.1, "fixtures": fixtures}
+
+
+def test_corner_changes_of_known_pads():
+    rows = sections.sensitivities(corner_record(), [0.0] * 8)
+    found = {row[2]: row for row in rows}
+    assert found["r_track"][3] == pytest.approx(0.0, abs=1e-9)
+    assert found["r_fixed"][3] == pytest.approx(0.36)
+    assert found["r_fixed"][4] == pytest.approx(0.36)
+    assert found["c_mos"][3] == pytest.approx(-0.2)
+    assert found["c_mos"][5] == pytest.approx(1.5)
+    assert found["c_mim"][3:] == (0.0, 0.0, 0.0, False)
+    table, figures = sections.sensitivity_report(rows)
+    assert "pi8_dw_r_fixed_db = 0.36" in figures
+    assert "pi8_dph_c_mos_deg = 1.5" in figures
+    assert any(line.endswith("no cap_cmim") for line in table)
+
+
+def test_corner_copies_stay_out_of_the_search():
+    positions = sections.model(corner_record())
+    assert sorted(positions[0]["derivative"]) == ["pi8.Rs"]
+
+
+def test_missing_corner_copy_fails():
+    with pytest.raises(sections.SectionError):
+        sections.sensitivities(corner_record(skip="r_fixed"), [0.0] * 8)
+    record = corner_record()
+    record["fixtures"] = record["fixtures"][1:]
+    with pytest.raises(sections.SectionError):
+        sections.sensitivities(record, [0.0] * 8)
+
+
+def test_corner_steps_of_a_shunt_cell():
+    elements = sections.core_elements(CASE.read_text())
+    resistors = sections.corner_change(elements, 0, "r_fixed")
+    assert len(resistors) == 8 and set(resistors.values()) == {1.1}
+    capacitors = sections.corner_change(elements, 0, "c_mim")
+    assert sorted(elements[index][0] for index in capacitors) == ["X10", "X8"]
+    assert list(capacitors.values()) == pytest.approx([math.sqrt(1.1)] * 2)
+    assert sections.corner_change(elements, 0, "c_mos") == {}
+
+
+def test_mos_capacitors_follow_the_state_of_each_stack():
+    elements = sections.core_elements(CASE.read_text())
+    capacitance = {"on": (0.25e-9, 0.8e-9), "off": (0.2e-9, 0.4e-9)}
+    lines, alters = sections.mos_capacitors("t", 0, elements, capacitance)
+    # shunt stacks on ctl0 are off in the reference state; a terminal at the port keeps its fixture name
+    assert "ctm0db t_cbp 0 5.0000e-16" in lines
+    assert any(" t_cbp t_x0_xpp_g1 1.0000e-15" in line for line in lines)
+    assert len(lines) == 12
+    assert all(line.startswith("alter ") for line in alters["att"])
+    assert any(line.endswith("= 6.2500e-16") for line in alters["att"])
+
+
+def test_gate_without_control_fails():
+    elements = [tokens for tokens in sections.core_elements(CASE.read_text()) if tokens[0] != "X3"]
+    with pytest.raises(sections.SectionError):
+        sections.gate_controls(elements, 0)
+
+
+def probe_records(folder, rail=0.9, threshold=0.4):
+    gate = np.arange(0.3, 1.4001, 0.002)
+    current = 0.01 * 1e-3 * np.maximum(gate - threshold, 1e-3)
+    np.savetxt(folder / "probe_ron.txt", np.column_stack([gate, -current]))
+    omega = 2 * np.pi * 27e9
+    width = sections.PROBE_WIDTH * 1e-6
+    for state, (body, to_gate) in {"on": (0.25e-9, 0.8e-9), "off": (0.2e-9, 0.4e-9)}.items():
+        row = [27e9, 0.0, body * omega * width, 27e9, 0.0, to_gate * omega * width]
+        np.savetxt(folder / f"probe_{state}.txt", [row])
+    return f"rail = {rail}\n"
+
+
+def test_probe_gives_the_tracking_rail_and_capacitance(tmp_path):
+    log = probe_records(tmp_path)
+    probe = sections.probe_figures(tmp_path, log)
+    assert probe["vdrv"] == pytest.approx(0.9)
+    # Ron goes as 1/(vg - 0.4), so 10 % more is 0.5 V of overdrive divided by 1.1
+    assert probe["track"] == pytest.approx(0.4 + 0.5 / 1.1, abs=2e-4)
+    assert probe["capacitance"]["on"] == pytest.approx((0.25e-9, 0.8e-9))
+    assert probe["capacitance"]["off"] == pytest.approx((0.2e-9, 0.4e-9))
+
+
+def test_missing_or_unparsed_probe_fails(tmp_path):
+    log = probe_records(tmp_path)
+    with pytest.raises(sections.SectionError):
+        sections.probe_figures(tmp_path, "no rail here\n")
+    (tmp_path / "probe_off.txt").unlink()
+    with pytest.raises(sections.SectionError):
+        sections.probe_figures(tmp_path, log)
