@@ -1192,6 +1192,47 @@ step 5. It was not drawn. Step 5 is kept, because its gain error and phase are
 nearer their limits. The reference gain at the slow corners stays open until
 a coil of 260 to 320 pH fits between these cells.
 
+2.25 Cells against the four corner variables
+--------------------------------------------
+
+The ``sections`` bench now steps, for every cell in its own line section,
+four corner variables by 10 %, each in its own copy of the cell:
+``r_track`` (every rppd and rsil of the cell 10 % longer, with the copy's own
+driver on a fixed rail that gives its switches 10 % more on-resistance),
+``r_fixed`` (the same resistors at the regulated rail), ``c_mos`` (capacitors
+of 10 % of each switch terminal's capacitance to the body and to the gate,
+from per-µm figures of a 10 µm, ng = 4 device measured at 27 GHz in each
+state in the same run) and ``c_mim`` (every cap_cmim 10 % larger in area).
+The next table gives the change of each cell's weight at 27 GHz and of its
+phase step, at tt, on the extracted core of c961ff7 with the committed
+``ronbias`` (rail 0.994 V, r_track copies at 0.950 V). Where the three 8 dB
+cells differ, the range is given.
+
+=====  ================  ================  ================  ================
+Cell   r_track           r_fixed           c_mos             c_mim
+       dB / deg          dB / deg          dB / deg          dB / deg
+=====  ================  ================  ================  ================
+pi8    +0.04..+0.05 /    +0.32..+0.33 /    -0.15..-0.17 /    +0.31..+0.33 /
+       +0.17..+0.19      -0.70..-0.75      +0.70..+0.76      -0.64..-0.68
+t4     -0.076 / +0.39    +0.154 / -0.16    -0.120 / +0.44    +0.146 / +0.58
+t2     -0.111 / +0.17    -0.013 / -0.13    -0.063 / +0.36    +0.123 / -0.06
+st1    -0.092 / +0.25    -0.011 / +0.08    -0.035 / +0.31    +0.058 / +0.07
+st05   -0.040 / -0.02    -0.020 / -0.12    -0.011 / +0.05    +0.036 / -0.19
+=====  ================  ================  ================  ================
+
+The 8 dB cell moves +0.32 to +0.33 dB for its resistors 10 % longer at a
+fixed rail. This is near the +0.36 dB of section 2.23, which stepped only the
+cell's free-size resistors, where ``r_fixed`` also lengthens the gate-bias and
+drain-source resistors. With the rail tracking, the 8 dB cell moves only
++0.04 dB, but its weight follows the cap_cmim corner by about as much as the
+resistors, so the kit's separate resistor and capacitor corners still move
+it. The worst change over 24 to 30 GHz is printed as well (``dwmax``) and is
+within about 0.02 dB of the 27 GHz change for every cell. The same run with the
+rail at the new target (commit 881765d, rail 0.869 V) read the committed
+8 dB cells at 7.13 to 7.17 dB against 8.06 to 8.10 dB, because their switches
+were sized for the old rail. Its sensitivities were within about 0.05 dB and
+0.25° of the table. That run took 134 s of wall time.
+
 3. Driver amplifier and bias
 ============================
 
@@ -1489,6 +1530,171 @@ now spans -0.74 to +1.42 % over the corners and sigma is 1.0 to 1.35 % over
 eight samples at each corner, with one slow_cold sample at -3.2 %. The
 regulator draws 0.38 mW at tt (0.34 mW before), over its 0.3 mW design
 target.
+
+4.11 Target raised for regulation at the crossings
+--------------------------------------------------
+
+With the target at 3.43 µm times the rppd sheet (Ron·W a device), the rail
+ran into the 1.08 V supply with bcs resistors. The ``ron`` bench at the
+committed design (c961ff7, schematic) gave the figures below.
+
+=============  ===============  ========
+Corner         ron_error_pct    vdrv (V)
+=============  ===============  ========
+tt             +0.44            0.994
+slow_hot       +0.40            1.031
+slow_cold      -0.74            0.992
+fast_cold      +1.42            0.989
+ss_bcs_hot     +13.4            1.072
+ss_bcs_cold    +1.25            1.071
+fast_hot_low   +5.9             1.039
+=============  ===============  ========
+
+The target is now 4.63 µm times the sheet, 1.35 times the old one (about
+2,410 Ω·µm for the two-device stack at tt), and the cells' switches are
+widened by the same ratio. The rail then sits 110 to 130 mV lower at every
+corner. A DC sweep of one switch device (10 µm, ng = 4) against the rppd sheet
+put the rail that meets the new target 102 mV under the supply at ss_bcs_hot
+and 135 mV under it at ss_bcs_cold.
+
+4.12 Replica triode error at the lower rail
+-------------------------------------------
+
+The replica stack carries its signal V across its channel, whose mean then
+sits V/2 above the source, while a switch of the cells carries no DC. The
+replica therefore reads Ron high by about (1 + δ)·V/(2·Vov), where δ is the
+body-effect factor. At the old target this was 4.6 % at tt and was absorbed
+in the replica resistor's length (the old "trim for the rppd heads"). A DC
+sweep of the replica stack and the switch device alone (models only, no
+regulator) gave the replica's reading against the switch at the new target,
+listed below for replica currents of 40 and 20 µA.
+
+=============  ===============  ===============
+Corner         40 µA (%)        20 µA (%)
+=============  ===============  ===============
+tt             +9.8             +4.3
+slow_hot       +10.6            +4.6
+slow_cold      +13.6            +5.8
+fast_cold      +7.7             +3.5
+ss_bcs_hot     +6.4             +2.9
+ss_bcs_cold    +8.4             +3.8
+fast_hot_low   +5.7             +2.6
+=============  ===============  ===============
+
+The overdrive at the new rail is lower, so the spread over the corners (7.9 %
+at 40 µA, 3.2 % at 20 µA) no longer fits the ±2 % budget however the
+resistor is trimmed. The same sweep with the replica gates lifted above the
+rail by c·V (an ideal source) gave a spread of 0.4 % for c = 0.6 (-0.19 to
+-0.55 %) and 0.6 % for c = 0.5 (+0.70 to +1.33 %). The replica gates are
+therefore lifted by about 0.6·V: a 5 µA current into an rppd (RLS, 2 µm ×
+42 µm) from the gate node ``vgr`` down to ``vsense``. The shift tracks the
+rppd sheet and ib as V does, so the cancellation holds over the corners to
+the accuracy of that current. The replica resistor is 36.5 µm long (9.1
+squares) at 20 µA, and the replica signal rises from about 45 to about 60 mV
+at tt, which makes the amplifier's offset count less.
+
+4.13 Shift current with 70 mV of headroom
+-----------------------------------------
+
+The shift node sits about 35 mV over the rail, so at ss_bcs_hot the current
+source feeding it has only about 70 mV. Four sources were tried, with the
+``ron`` bench at the seven corners (working tree of branch ``rail``,
+schematic). The next table gives the shift as a fraction of V and the
+on-resistance error.
+
+=======================================  ===============  ==================
+Shift current source                     Shift / V        ron_error_pct
+=======================================  ===============  ==================
+PMOS, l = 2 µm, from ib (vsg 0.53 V)     0.30 to 0.55     -2.26 to +2.29
+PMOS near weak inversion, l = 0.5 µm     0.40 to 0.63     -1.49 to +3.13
+The same, every device l = 2 µm          0.53 to 0.70     +0.57 to +4.02
+The same, NMOS mirror l = 8 µm           0.52 to 0.66     +0.23 to +3.68
+=======================================  ===============  ==================
+
+The second to fourth sources feed a wide PMOS diode from an NMOS copy of a
+reference current and mirror it into RLS. The first source leaves saturation at ss_bcs_hot. In the second, whose NMOS
+copy came from the fast amplifier's reference, the l = 0.5 µm mirrors moved with their drain voltage. The NMOS mirror at
+l = 2 µm still gave 1.10 to 1.24 times its reference current over the corners
+with its drain 0.25 V above its diode, so it was lengthened to 8 µm. The
+kept source is MPLN (l = 2 µm, the density of MPRES) into the NMOS diode
+MNLD, mirrored by MNLS into the PMOS diode MPLD, which MPLS (w = 200 µm,
+l = 2 µm, near weak inversion) copies into RLS. It adds 15 µA.
+
+4.14 Replica amplifier loads at fast_hot_low
+--------------------------------------------
+
+In every run of section 4.13 the replica amplifier's systematic offset was
+near 0.2 mV, except at fast_hot_low, where it read 1.68 mV (about +2.7 %). At ff devices and 85 °C the
+80 µm loads MSN1 and MSN2 ran at 0.10 V of Vgs, so MSN2's drain (o1, 87 mV)
+left saturation while MSN3 at 0.68 V drew more current at the same gate
+voltage. The loads are now 20 µm wide (MSN3 40 µm), at the same 16 µm length,
+and the systematic offset is 0.11 to 0.26 mV at the seven corners.
+
+4.15 Figures at the new target
+------------------------------
+
+The next table gives the ``ron`` and ``loop`` benches at the seven corners on
+commit be49402 (schematic, ``signoff sim signoff/fenstep.toml`` for the locked
+corners and ``corners/crossed.toml`` for the crossings).
+
+=============  ===============  ========  =========  ==========  =========
+Corner         ron_error_pct    vdrv (V)  Loop gain  Unity gain  Phase
+                                          (dB)       (MHz)       margin
+=============  ===============  ========  =========  ==========  =========
+tt             +1.01            0.869     97.2       39.4        69.4°
+slow_hot       +0.56            0.901     90.8       28.5        75.7°
+slow_cold      +0.96            0.886     97.3       35.5        70.7°
+fast_cold      +0.98            0.852     97.9       49.5        64.6°
+ss_bcs_hot     -1.24            0.989     74.6       32.8        77.2°
+ss_bcs_cold    +0.10            0.951     90.1       42.8        69.0°
+fast_hot_low   +0.17            0.888     83.0       34.4        75.0°
+=============  ===============  ========  =========  ==========  =========
+
+Every corner is within ±2 %, and the loop crosses unity with at least 64.6°
+at each. The ±2 % budget holds the terms below.
+
+==================================  ==========================================
+Term                                Figure
+==================================  ==========================================
+Replica triode error, uncorrected   +5.7 to +13.6 % (section 4.12)
+Residual after the gate shift       -1.24 to +1.01 % over the corners, set
+                                    mainly by the shift current (0.52 of V at
+                                    ss_bcs_hot for about 0.6 elsewhere)
+Replica amplifier offset            0.11 to 0.26 mV systematic, 0.2 to 0.4 %
+                                    of the 53 to 68 mV signal, included above
+Mismatch, one sigma                 1.44 % at tt, 1.62 % at slow_cold
+==================================  ==========================================
+
+The mismatch figures come from ``ron`` with eight fixed-seed samples at tt and
+slow_cold (same commit). The samples lie between -2.19 and +2.10 % at tt and
+between -2.66 and +2.18 % at slow_cold, against 1.08 and 1.29 % sigma for the
+committed design at its own target. The one-sigma target of 1 % is missed.
+The rail's part, from the spread of vdrv (4.0 and 3.8 mV) times the
+switch's slope (-2.9 and -3.5 % for each 10 mV), is about 1.2 and 1.3 %.
+The rest is the bench's own switch device and sheet resistor. The rail's part
+grew because the lower overdrive makes each millivolt of rail worth more
+on-resistance. Larger replica devices and currents would lower it and were
+not tried.
+
+The ``drive`` bench at the four locked corners (same commit) gave the
+figures below.
+
+==========  =========  =========  ========  ===========  ===========
+Corner      ctl rise   ctl fall   Rail dip  Rail settle  Power
+            (ps)       (ps)       (mV)      (ns)         (mW)
+==========  =========  =========  ========  ===========  ===========
+tt          1,443      1,829      74.9      13.6         0.381
+slow_hot    2,010      2,300      77.9      15.6         0.352
+slow_cold   2,169      2,740      69.5      14.9         0.303
+fast_cold   946        1,289      76.5      17.8         0.429
+==========  =========  =========  ========  ===========  ===========
+
+The committed design gave 906 and 920 ps of rise and fall, 87.7 mV of dip,
+10.7 ns of settling and 0.377 mW at tt. The control edges are 1.6 to 2 times
+slower at the lower rail, because the drivers' gates see less drive. The
+drivers and their gate loads (still the estimate of the ``drive`` bench, not
+the widened switches) were not changed, and the edge, settling and power
+stretch rows stay missed. The ``settle`` bench was not run on the new rail.
 
 5. Whole chain
 ==============
@@ -2508,6 +2714,11 @@ with the replica resistor lengthened to match, which adds about 20 % to every
 switch capacitance and so to the core's loss. It was not made, because the
 reference gain has less margin than the crossed weights need, and the case
 stands on ``signoff/pending``.
+
+The target was later raised to 4.63 µm times the rppd sheet, with the
+switches widened to match, and the rail now regulates at all seven corners
+within -1.24 to +1.01 % (section 4.15). The figures above are those of the
+old target.
 
 7.2 Attenuator and chain
 ------------------------
