@@ -42,13 +42,44 @@ def cell_order(text):
 
 
 def line_coils(text):
-    """Coil values in henry, xl0 to xl7, from the core netlist."""
+    """Coil values in henry, xl0 to xl7, from the core netlist; 0 for a section that the line alone carries.
+
+    A section without a coil must join its two feeds in the cells' instance of atten_core: the input node
+    for section 0, b(k-1) for an inner one, the output node for section 7."""
+    body = re.search(r"^\.subckt atten_core\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise BenchError("no atten_core subcircuit")
+    lines = body.group(1).replace("\n+", " ").splitlines()
     coils = {}
-    for match in re.finditer(r"^xl(\d)p\s+\S+\s+\S+\s+coil\s+l=([\d.]+)p", text, re.M | re.I):
-        coils[int(match.group(1))] = float(match.group(2)) * 1e-12
-    if sorted(coils) != list(range(8)):
-        raise BenchError(f"line coils {sorted(coils)} found, xl0p to xl7p expected")
-    return [coils[index] for index in range(8)]
+    for line in lines:
+        tokens = line.split()
+        if not tokens or not tokens[0].lower().startswith("xl"):
+            continue
+        match = re.fullmatch(r"xl(\d)([pn])\s+\S+\s+\S+\s+coil\s+l=([\d.]+)p", " ".join(tokens), re.I)
+        if not match or (int(match.group(1)), match.group(2)) in coils:
+            raise BenchError(f"unreadable or repeated line coil: {line.strip()!r}")
+        coils[(int(match.group(1)), match.group(2))] = float(match.group(3)) * 1e-12
+    instance = [line.split() for line in lines if line.split()[:1] == ["xfed"]]
+    if len(instance) != 1 or len(instance[0]) < 30:
+        raise BenchError("no instance of atten_fed in atten_core")
+    nodes = instance[0][1:29]
+    values = []
+    for index in range(8):
+        sides = [(index, side) in coils for side in "pn"]
+        if all(sides):
+            if coils[(index, "p")] != coils[(index, "n")]:
+                raise BenchError(f"line coils xl{index}p and xl{index}n differ")
+            values.append(coils[(index, "p")])
+            continue
+        if any(sides):
+            raise BenchError(f"line coil xl{index} on one side only")
+        for position, side in enumerate("pn"):
+            before = f"in{side}" if index == 0 else nodes[4 * (index - 1) + 2 + position]
+            after = f"out{side}" if index == 7 else nodes[4 * index + position]
+            if before != after:
+                raise BenchError(f"section {index} has no coil and its feeds do not meet on side {side}")
+        values.append(0.0)
+    return values
 
 
 def section(coils, position):
@@ -86,15 +117,17 @@ def fixture(tag, position, coils):
     port in 50 ohm."""
     lines = [f"* {tag}"]
     lines += sources(tag)
-    if coils:
-        left, right = coils
+    # a side with no coil, whose section the line alone carries, meets its source directly
+    left, right = coils if coils else (0.0, 0.0)
+    ends = [f"{tag}_ip", f"{tag}_in", f"{tag}_op", f"{tag}_on"]
+    if left > 0:
         lines += [f"x{tag}lip {tag}_ip {tag}_ap coil l={left:.4g}",
-                  f"x{tag}lin {tag}_in {tag}_an coil l={left:.4g}",
-                  f"x{tag}lop {tag}_bp {tag}_op coil l={right:.4g}",
+                  f"x{tag}lin {tag}_in {tag}_an coil l={left:.4g}"]
+        ends[0:2] = [f"{tag}_ap", f"{tag}_an"]
+    if right > 0:
+        lines += [f"x{tag}lop {tag}_bp {tag}_op coil l={right:.4g}",
                   f"x{tag}lon {tag}_bn {tag}_on coil l={right:.4g}"]
-        ends = (f"{tag}_ap", f"{tag}_an", f"{tag}_bp", f"{tag}_bn")
-    else:
-        ends = (f"{tag}_ip", f"{tag}_in", f"{tag}_op", f"{tag}_on")
+        ends[2:4] = [f"{tag}_bp", f"{tag}_bn"]
     lines.append(f"xd{tag} b {tag}_ctl {tag}_ctlb vdrv 0 swdrv")
     lines.append(f"xh{tag} h {tag}_hctl {tag}_hctlb vdrv 0 swdrv")
     ports, controls, controls_bar = [], [], []

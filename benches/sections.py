@@ -41,9 +41,9 @@ LEAVES = {
 WEIGHTS = {"pi8": (8.0, 0.10), "t4": (4.0, 0.06), "t2": (2.0, 0.06), "st1": (1.0, 0.06), "st05": (0.5, 0.06)}
 SMALLEST = {"rppd": 0.5, "rsil": 0.5, "cap_cmim": 2.0, "coil": 20.0}
 
-# A section between two cells gets a coil footprint only where its coil is at least the feed inductance
-# that the footprint forces (make layout prints it). A coil at 1 pH, whose section the line between its
-# cells carries, is therefore held there unless --least gives it a floor above that inductance.
+# The layout script draws each section at the wanted inductance of spice/atten_core.spice (.param
+# section_l0 to section_l7), with a coil only where that reaches the feeds a footprint forces, so a coil
+# is the section less its feeds. A step of a coil here is written as the same step of its section.
 FREE_COILS = (0, 1, 6, 7)
 
 
@@ -474,6 +474,10 @@ def solve(folders, write, limit, only, whole=False, least=()):
     sizes = schematic_sizes(kinds)
     models = [model(record) for record in records]
     names = sorted({name for entry in models[0].values() for name in entry["derivative"]})
+    absent = [index for index in FREE_COILS if sizes[f"coil.xl{index}"] <= 0]
+    if absent:
+        raise SectionError(f"sections {absent} have no coil, their line alone carries them; step their "
+                           f".param section_l values in {CORE_NETLIST.name} and run make layout instead")
     coil_names = [f"coil.xl{index}" for index in FREE_COILS]
     free = names + coil_names
     start = np.zeros(len(free))
@@ -527,7 +531,7 @@ def solve(folders, write, limit, only, whole=False, least=()):
     for name in free:
         print(f"{name:12s} {sizes[name]:9.3f} -> {new[name]:9.3f}")
     if write:
-        write_sizes(new)
+        write_sizes(new, sizes)
 
 
 def model_of(name):
@@ -551,18 +555,20 @@ def section_figures_from(line):
             "loss": -20 * np.log10(np.abs(ref[2][AT_27]))}
 
 
-def write_sizes(new):
-    """New sizes into the leaf schematics (p and n alike) and the line coils."""
+def write_sizes(new, old):
+    """New sizes into the leaf schematics (p and n alike), and each coil's change into its section."""
     for name, value in new.items():
         kind, instance = name.split(".")
         if kind == "coil":
             path = CORE_NETLIST
             text = path.read_text()
             index = instance[2:]
-            text, count = re.subn(rf"^(xl{index}[pn]\s+\S+\s+\S+\s+coil\s+l=)[\d.]+p",
-                                  lambda match: f"{match.group(1)}{value:.0f}p", text, flags=re.M)
-            if count != 2:
-                raise SectionError(f"coil xl{index}: {count} lines changed, 2 expected")
+            pattern = rf"(\bsection_l{index}=)([\d.]+)p"
+            match = re.search(pattern, text)
+            if not match:
+                raise SectionError(f"no .param section_l{index} in {path.name}")
+            wanted = float(match.group(2)) + value - old[name]
+            text = re.sub(pattern, lambda found: f"{found.group(1)}{wanted:.0f}p", text, count=1)
         else:
             path = SCHEMATICS / f"att_{kind}.sch"
             text = path.read_text()

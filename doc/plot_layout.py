@@ -46,7 +46,7 @@ LAYERS = [
 
 
 def read_footprints(path):
-    """(name, pH, side, centre x, p edge y, n edge y) of every coil, in um."""
+    """(name, pH, side, p centre x, p edge y, n centre x, n edge y) of every coil, in um."""
     if not path.is_file():
         sys.exit(f"no footprint list at {path}; run make layout first")
     rows = []
@@ -54,10 +54,10 @@ def read_footprints(path):
         if not text.strip() or text.startswith("#"):
             continue
         words = text.split()
-        if len(words) != 8:
+        if len(words) != 9:
             sys.exit(f"cannot read footprint line {text!r}")
-        name, ph, _, _, side, centre, yp, yn = words
-        rows.append((name, float(ph), float(side), float(centre), float(yp), float(yn)))
+        name, ph, _, _, side, xp, yp, xn, yn = words
+        rows.append((name, float(ph), float(side), float(xp), float(yp), float(xn), float(yn)))
     if len(rows) != 8:
         sys.exit(f"{len(rows)} coil footprints in {path}, 8 expected")
     return rows
@@ -68,16 +68,16 @@ def annotate(layout, top, footprints, box):
     dbu = layout.dbu
     outline = top.shapes(layout.layer(*FOOTPRINT))
     names = top.shapes(layout.layer(*NAMES))
-    for name, ph, side, centre, yp, yn in footprints:
+    for name, ph, side, xp, yp, xn, yn in footprints:
         # a section with the line alone has no footprint
-        for bottom in (yp, yn - side) if side > 0 else ():
+        for centre, bottom in ((xp, yp), (xn, yn - side)) if side > 0 else ():
             square = db.DBox(centre - side / 2, bottom, centre + side / 2, bottom + side)
             for edge in (db.DBox(square.left, square.bottom, square.left + 0.6, square.top),
                          db.DBox(square.right - 0.6, square.bottom, square.right, square.top),
                          db.DBox(square.left, square.bottom, square.right, square.bottom + 0.6),
                          db.DBox(square.left, square.top - 0.6, square.right, square.top)):
                 outline.insert(edge.to_itype(dbu))
-        names.insert(db.DText(f"{name} {ph:.0f} pH", db.DTrans(centre, (yp + yn) / 2)).to_itype(dbu))
+        names.insert(db.DText(f"{name} {ph:.0f} pH", db.DTrans((xp + xn) / 2, (yp + yn) / 2)).to_itype(dbu))
     for layer, datatype in TEXT_LAYERS:
         for shape in top.shapes(layout.layer(layer, datatype)).each():
             if shape.is_text():

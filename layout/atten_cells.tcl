@@ -119,6 +119,98 @@ proc wire_ohms {layer length width} {
     return [expr {$sheet($layer) * max(0.0, $length) / $width}]
 }
 
+# ===========================================================================
+# Inductance of drawn lines (pH, microns)
+# ===========================================================================
+
+proc bar_ph {length width thick} {
+    if {$length <= 0.0} { return 0.0 }
+    set sum [expr {$width + $thick}]
+    return [expr {0.2 * $length * (log(2.0 * $length / $sum) + 0.5 + 0.2235 * $sum / $length)}]
+}
+
+# mutual of two parallel filaments spanning a1..b1 and a2..b2 along their axis, d apart
+proc parallel_ph {a1 b1 a2 b2 d} {
+    set total 0.0
+    foreach {u sign} [list [expr {$b1 - $a2}] 1 [expr {$b1 - $b2}] -1 [expr {$a1 - $a2}] -1 [expr {$a1 - $b2}] 1] {
+        set r [expr {$u / $d}]
+        set total [expr {$total + $sign * ($u * log($r + sqrt(1.0 + $r * $r)) - sqrt($u * $u + $d * $d))}]
+    }
+    return [expr {0.1 * $total}]
+}
+
+# segments of a path of axis-parallel steps: axis, start, end, fixed coordinate
+proc path_segments {points} {
+    set segments {}
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a x1 y1
+        lassign $b x2 y2
+        if {abs($y2 - $y1) < 1e-6 && abs($x2 - $x1) > 1e-6} {
+            lappend segments [list x $x1 $x2 $y1]
+        } elseif {abs($x2 - $x1) < 1e-6 && abs($y2 - $y1) > 1e-6} {
+            lappend segments [list y $y1 $y2 $x1]
+        } elseif {abs($x2 - $x1) > 1e-6} {
+            error "path step from $a to $b is not axis-parallel"
+        }
+    }
+    return $segments
+}
+
+proc path_length {points} {
+    set length 0.0
+    foreach segment [path_segments $points] {
+        set length [expr {$length + abs([lindex $segment 2] - [lindex $segment 1])}]
+    }
+    return $length
+}
+
+# Mutual of two segments with the sign of their directions. Parallel
+# segments closer than the geometric mean distance of a 2 um by 2 um bar are
+# taken at that distance.
+proc segment_ph {s t} {
+    lassign $s axis a1 b1 c1
+    lassign $t other a2 b2 c2
+    if {$axis ne $other} { return 0.0 }
+    set sign [expr {(($b1 > $a1) == ($b2 > $a2)) ? 1.0 : -1.0}]
+    set d [expr {max(abs($c1 - $c2), 0.894)}]
+    return [expr {$sign * [parallel_ph [expr {min($a1, $b1)}] [expr {max($a1, $b1)}] \
+                                       [expr {min($a2, $b2)}] [expr {max($a2, $b2)}] $d]}]
+}
+
+# Own inductance of a path: every segment's bar value and the mutual of
+# every pair of its segments.
+proc path_ph {points width} {
+    set segments [path_segments $points]
+    set total 0.0
+    foreach s $segments { set total [expr {$total + [bar_ph [expr {abs([lindex $s 2] - [lindex $s 1])}] $width 2.0]}] }
+    for {set i 0} {$i < [llength $segments]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $segments]} {incr j} {
+            set total [expr {$total + 2.0 * [segment_ph [lindex $segments $i] [lindex $segments $j]]}]
+        }
+    }
+    return $total
+}
+
+# mutual of two paths, each in its own direction
+proc paths_ph {first second} {
+    set total 0.0
+    foreach s [path_segments $first] {
+        foreach t [path_segments $second] { set total [expr {$total + [segment_ph $s $t]}] }
+    }
+    return $total
+}
+
+proc moved {points dx dy} {
+    set result {}
+    foreach point $points { lappend result [list [expr {[lindex $point 0] + $dx}] [expr {[lindex $point 1] + $dy}]] }
+    return $result
+}
+
+# kit capacitance (typical) of undrawn TopMetal1 of a given width, fF
+proc metal6_ff {length width} {
+    return [expr {max(0.0, $length) * ($width * 5.649 + 2.0 * 37.383) * 1e-3}]
+}
+
 # via array over a region, returning its cut count
 proc cuts {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -158,6 +250,25 @@ proc params {words} {
         if {[regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} { dict set result $key $value }
     }
     return $result
+}
+
+# .param values of the core netlist, in pH
+proc core_params {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set values [dict create]
+    foreach text [split [string map {"\n+" " "} $text] "\n"] {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $text -> rest]} continue
+        foreach {- name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $rest] {
+            if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([pn]?)$} $value -> number unit]} {
+                error "unreadable .param $name=$value in $path"
+            }
+            set scale [dict get {p 1.0 n 1000.0 {} 1e12} [string tolower $unit]]
+            dict set values [string tolower $name] [expr {$number * $scale}]
+        }
+    }
+    return $values
 }
 
 # Elements of one leaf subcircuit, and swstack's resistor lengths as Tcl expressions of ng.
@@ -527,6 +638,10 @@ set half_ports [dict create]
 set linewidth 4.0
 set linegap 1.8
 
+# series-arm line on TopMetal1, and its bar's space under the vss track
+set serieswidth 2.0
+set seriesgap 2.0
+
 # local net name of a p-side node
 proc local_net {node} {
     if {$node in {ctl ctlb vss}} { return $node }
@@ -614,8 +729,42 @@ proc land {px py pw player tracks net} {
     return [expr {$ohms + [cut_ohms via3 $n3] + [cut_ohms via4 $n4] + [cut_ohms via5 $n5]}]
 }
 
+# layer, width and gap above of each track
+proc track_spec {net} {
+    global linewidth linegap
+    if {$net in {in vss}} { return [list metal6 $linewidth $linegap] }
+    if {$net in {ctl ctlb}} { return {metal4 0.6 0.6} }
+    return {metal4 0.4 1.6}
+}
+
+# height of a track's lower edge over the input track's, or of the space above the last
+proc track_offset {order net} {
+    set offset 0.0
+    foreach other $order {
+        if {$other eq "out"} continue
+        if {$other eq $net} { return $offset }
+        lassign [track_spec $other] layer width gap
+        set offset [expr {$offset + $width + $gap}]
+    }
+    if {$net eq "end"} { return $offset }
+    error "no track $net"
+}
+
+# x of a resistor's first pin over its left edge, as drawn in the row
+proc arm_pin_offset {model width} {
+    if {$width < 2.0} { return 0.17 }
+    set pw [expr {min(1.0, $width / 2.0 - 0.5)}]
+    return [expr {0.3 + ($width + 0.4 - 0.9 - $pw - 0.6) / 2.0}]
+}
+
+# series line of a given bar length: up from the input track, along, down to the pin
+proc series_ph {length rise} {
+    global serieswidth
+    return [path_ph [list {0 0} [list 0 $rise] [list $length $rise] [list $length 0]] $serieswidth]
+}
+
 proc draw_half {cell} {
-    global half_ports stack_pins linewidth linegap
+    global half_ports stack_pins linewidth linegap coreparams serieswidth seriesgap
     set name "half_[string range $cell 4 end]"
     if {[dict exists $half_ports $name]} { return $name }
     lassign [read_leaf $cell] elements stack
@@ -659,6 +808,33 @@ proc draw_half {cell} {
         }
     }
 
+    # The series-arm resistor, from the input to a node that a second
+    # resistor joins to the output, is fed through a drawn line where the
+    # core netlist asks for one. It moves beside the bypass, on its output
+    # side, with the line in a slot of the row before it.
+    set kind [string range $cell 4 end]
+    set arm ""
+    if {[dict exists $coreparams series_$kind]} {
+        set found {}
+        foreach item $group(in) {
+            lassign $item ename model nets p
+            if {$model ni {rppd rsil}} continue
+            set other [lindex [lsearch -all -inline -not -exact [lrange $nets 0 1] in] 0]
+            if {$other in {out ctl ctlb vss}} continue
+            foreach candidate $group(out) {
+                if {[lindex $candidate 1] in {rppd rsil} && $other in [lrange [lindex $candidate 2] 0 1]} {
+                    lappend found [list $item $other]
+                    break
+                }
+            }
+        }
+        if {[llength $found] != 1} { error "$cell: [llength $found] series-arm resistors, one expected" }
+        lassign [lindex $found 0] item other
+        set group(in) [lsearch -all -inline -not -exact $group(in) $item]
+        lassign $item ename model nets p
+        set arm [list $ename $model [lreplace $nets 0 1 line $other] $p]
+    }
+
     # inner parts: side and distance from the line, by shared inner nets
     set reach [dict create]
     foreach key {in out} {
@@ -692,7 +868,23 @@ proc draw_half {cell} {
         set inner $rest
     }
     set left [concat $inner $left]
-    set ranked [concat $left $group(in) $group(both) $group(out) $right]
+    set slot {}
+    if {$arm ne ""} { set slot [list [list slot slot {} {}] $arm] }
+    set ranked [concat $left $group(in) $group(both) $slot $group(out) $right]
+
+    # nets of the tracks, in the order their pins are met
+    set order {in out}
+    foreach element $ranked {
+        lassign $element ename model nets
+        set used [expr {$model eq "swstack" ? $nets : [lrange $nets 0 1]}]
+        foreach net $used { if {$net ni $order && $net ni {ctl ctlb vss line slot}} { lappend order $net } }
+    }
+    lappend order ctl ctlb vss
+
+    # The series line's bar runs seriesgap under the vss track, as far from
+    # the output line as the half allows, so its height over the input
+    # track follows from the tracks alone.
+    set rise [expr {[track_offset $order vss] - [track_offset $order in] - $linewidth / 2.0 - $seriesgap - $serieswidth / 2.0}]
 
     # build the swstack cells first, since load switches the edit cell
     foreach element $ranked {
@@ -714,9 +906,34 @@ proc draw_half {cell} {
     set x 0.0
     set top 0.0
     set pins {}
+    set series {}
     foreach element $ranked {
         lassign $element ename model nets p
         switch -- $model {
+            slot {
+                # The line leaves the input track's end, rises, runs along and
+                # drops onto the arm resistor's line pin, whose x sets the bar.
+                set xe -1e9
+                foreach pin $pins {
+                    lassign $pin pnet px py pw
+                    if {$pnet eq "in"} { set xe [expr {max($xe, $px + $pw / 2.0 + 1.0)}] }
+                }
+                set xleft [expr {$xe - $serieswidth / 2.0}]
+                lassign $arm - amodel - ap
+                set offset [arm_pin_offset $amodel [to_um [dict get $ap w]]]
+                set wanted [dict get $coreparams series_$kind]
+                set low [expr {max($offset + $serieswidth / 2.0 + 1.34, $x + $offset - $xleft)}]
+                set high [expr {$low + 2000.0}]
+                if {[series_ph $low $rise] < $wanted} {
+                    while {$high - $low > 0.005} {
+                        set mid [expr {($low + $high) / 2.0}]
+                        if {[series_ph $mid $rise] < $wanted} { set low $mid } else { set high $mid }
+                    }
+                }
+                set xright [expr {$xleft + $low}]
+                set series [list $xleft $xright $wanted]
+                set b [list $x 0 [expr {$xright - $offset - 1.5}] 0]
+            }
             swstack {
                 set ng [dict get $p ng]
                 set sname [draw_swstack [to_um [dict get $p w]] $ng \
@@ -756,13 +973,20 @@ proc draw_half {cell} {
                         set inset 0.12
                         set pad 0.3
                     }
+                    # The series-arm resistor takes its line over its upper head, up
+                    # to 0.6 um short of the lower pin's vertical.
+                    set pwa $pw
+                    if {[lindex $nets 0] eq "line"} {
+                        set pwa [expr {$xb - $pw / 2.0 - 0.6 - $x1 - 0.3}]
+                        set xa [expr {$x1 + 0.3 + $pwa / 2.0}]
+                    }
                     set ya [expr {$y2 - $inset}]
                     set yb [expr {$y1 + $inset}]
-                    cut via2 $xa $ya [expr {$pw - 0.1}] 0.2
+                    cut via2 $xa $ya [expr {$pwa - 0.1}] 0.2
                     cut via2 $xb $yb [expr {$pw - 0.1}] 0.2
-                    cut metal3 $xa $ya $pw $pad
+                    cut metal3 $xa $ya $pwa $pad
                     cut metal3 $xb $yb $pw $pad
-                    lappend pins [list [lindex $nets 0] $xa $ya $pw metal3 0.0 $ename]
+                    lappend pins [list [lindex $nets 0] $xa $ya $pwa metal3 0.0 $ename]
                     lappend pins [list [lindex $nets 1] $xb $yb $pw metal3 0.0 $ename]
                 } else {
                     set b [gen $model $ename $x 0 1 w [s $rw] l [s $rl] guard 0 bar 0]
@@ -813,14 +1037,8 @@ proc draw_half {cell} {
     set xend [expr {$x - 1.5}]
 
     # tracks: the output below the row, the input first above it, vss last
-    set order {in out}
-    foreach pin $pins {
-        set net [lindex $pin 0]
-        if {$net ni $order && $net ni {ctl ctlb vss}} { lappend order $net }
-    }
-    lappend order ctl ctlb vss
     # the MIM top plates' TopMetal1 tabs in the row need the line's spacing
-    set y [expr {$top + 2.0}]
+    set y0 [expr {$top + 2.0}]
     set margin(ctl) -4.0
     set margin(ctlb) -3.0
     set margin(vss) -2.0
@@ -829,16 +1047,10 @@ proc draw_half {cell} {
     dict set tracks out [list metal6 [expr {-2.0 - $linewidth}] $linewidth]
     foreach net $order {
         if {$net eq "out"} continue
-        if {$net in {in vss}} {
-            lassign [list metal6 $linewidth $linegap] layer width gap
-        } elseif {$net in {ctl ctlb}} {
-            lassign [list metal4 0.6 0.6] layer width gap
-        } else {
-            lassign [list metal4 0.4 1.6] layer width gap
-        }
-        dict set tracks $net [list $layer $y $width]
-        set y [expr {$y + $width + $gap}]
+        lassign [track_spec $net] layer width gap
+        dict set tracks $net [list $layer [expr {$y0 + [track_offset $order $net]}] $width]
     }
+    set y [expr {$y0 + [track_offset $order end]}]
     set landing [dict create]
     foreach net $order {
         lassign [dict get $tracks $net] layer ybottom width
@@ -867,6 +1079,39 @@ proc draw_half {cell} {
         dict set ports $net [list $xa $xb $yc $ybottom $width]
     }
 
+    # series line on TopMetal1, its bar under the vss track, dropping onto a
+    # pad over the resistor's line pin at the input track's height
+    if {$arm ne ""} {
+        lassign $series xleft xright wanted
+        set found ""
+        foreach pin $pins {
+            lassign $pin pnet px py pw player pohms ename
+            if {$pnet eq "line"} { set found [list $px $py $pw $player $ename] }
+        }
+        if {$found eq ""} { error "$cell: the series-arm resistor has no line pin" }
+        lassign $found px py pw player ename
+        if {abs($px - $xright) > 0.05} { error "$cell: line pin at $px, line drawn to $xright" }
+        set xright $px
+        lassign [dict get $tracks in] - ybottom width
+        set yin [expr {$ybottom + $width / 2.0}]
+        set yline [expr {$yin + $rise}]
+        set half [expr {$serieswidth / 2.0}]
+        set padw [expr {max($pw, $serieswidth) / 2.0}]
+        rect metal6 [expr {$xleft - $half}] [expr {$yin - $half}] [expr {$xleft + $half}] [expr {$yline + $half}]
+        rect metal6 [expr {$xleft - $half}] [expr {$yline - $half}] [expr {$xright + $half}] [expr {$yline + $half}]
+        rect metal6 [expr {$xright - $half}] $ybottom [expr {$xright + $half}] [expr {$yline + $half}]
+        rect metal6 [expr {$px - $padw}] $ybottom [expr {$px + $padw}] [expr {$ybottom + $width}]
+        set pad [land $px $py $pw $player [dict create line [dict get $tracks in]] line]
+        set points [list [list $xleft $yin] [list $xleft $yline] [list $xright $yline] [list $xright $yin]]
+        set length [path_length $points]
+        set ph [path_ph $points $serieswidth]
+        set ohms [expr {[wire_ohms metal6 $length $serieswidth] + $pad}]
+        set ff [metal6_ff $length $serieswidth]
+        dict set ports series_line [list $ename [lindex $arm 2 1] $wanted $length $ph $ohms $ff $points]
+        puts [format "%s series line to %s: %.1f um, %.1f pH (%.1f wanted), %.3f ohm, %.1f fF" \
+                  $name $ename $length $ph $wanted $ohms $ff]
+    }
+
     # DC returns above the tracks; the line pad must clear every vertical below
     set yr [expr {$y + 0.4}]
     foreach item $overhead {
@@ -888,10 +1133,15 @@ proc draw_half {cell} {
             if {$clear} { set xline $candidate; break }
         }
         if {$xline eq ""} { error "$cell: no room for the line pad of $ename" }
-        # line pad faces the series element
-        if {$net eq "in"} {
+        # The line pad faces the series element. Where the input track ends
+        # at a bypass with nothing before it, the resistor turns the other
+        # way so that it stays over the row.
+        if {$net eq "in" && ($xline + 0.17 - $length >= 0.0 || $xline - 0.17 + $length > $xend)} {
             set x1 [expr {$xline + 0.17 - $length}]
             set xother [expr {$x1 + 0.17}]
+        } elseif {$net eq "in"} {
+            set x1 [expr {$xline - 0.17}]
+            set xother [expr {$x1 + $length - 0.17}]
         } else {
             set x1 [expr {$xline - 0.17}]
             set xother [expr {$x1 + $length - 0.17}]
@@ -952,7 +1202,7 @@ proc draw_half {cell} {
 set cell_info [dict create]
 
 proc draw_cell {cell} {
-    global half_ports cell_info linewidth
+    global half_ports cell_info linewidth halfpitch
     set name "core_[string range $cell 4 end]"
     if {[dict exists $cell_info $name]} { return $name }
     set half [draw_half $cell]
@@ -961,7 +1211,7 @@ proc draw_cell {cell} {
     load $name
     set hn [use_cell $half xn 0 0]
     set height [expr {[lindex $hn 3] - [lindex $hn 1]}]
-    set hp [use_cell $half xp 0 [expr {[lindex $hn 1] + $height + 2.0}]]
+    set hp [use_cell $half xp 0 [expr {[lindex $hn 1] + $halfpitch}]]
     set dy [expr {[lindex $hp 1] - [lindex $hn 1]}]
     set ox [expr {[lindex $hn 0] - [lindex $hbb 0]}]
     set oy [expr {[lindex $hn 1] - [lindex $hbb 1]}]
@@ -1018,6 +1268,25 @@ proc draw_cell {cell} {
     dict set points terminals [dict get $ports terminals]
     dict set points shunts $shunts
     dict set points series [dict get $ports series]
+
+    # The series line's mutual with the line through its own half (input
+    # track from the half's left edge to the port, output track from the
+    # port to the right edge) and with the other half's line and its own,
+    # whose differential current runs the other way. None of it is in the
+    # netlist.
+    if {[dict exists $ports series_line]} {
+        lassign [dict get $ports series_line] ename other wanted length ph ohms ff path
+        lassign [dict get $ports in] - - yin
+        lassign [dict get $ports out] - - yout
+        set feeds [list [list [list [lindex $hbb 0] $yin] [list [dict get $ports port_in] $yin]] \
+                        [list [list [dict get $ports port_out] $yout] [list [lindex $hbb 2] $yout]]]
+        set mutual [expr {-[paths_ph $path [moved $path 0 [expr {-$dy}]]]}]
+        foreach feed $feeds {
+            set mutual [expr {$mutual + [paths_ph $path $feed] - [paths_ph $path [moved $feed 0 [expr {-$dy}]]]}]
+        }
+        dict set points series_line [list $ename $other $wanted $length $ph $ohms $ff $mutual]
+        puts [format "%s series line %s: %.1f pH own, %.1f pH differential mutual with the line" $name $ename $ph $mutual]
+    }
     set bb [top_box]
     dict set cell_info $name [list $bb $points]
     return $name
@@ -1059,21 +1328,6 @@ proc coil_shape {ph} {
     return $best
 }
 
-# coil values from the core netlist, xl0 to xl7
-proc line_coils {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set coils {}
-    for {set k 0} {$k < 8} {incr k} {
-        if {![regexp -line -nocase "^xl${k}p\\s+\\S+\\s+\\S+\\s+coil\\s+l=(\[0-9.\]+)p" $text -> value]} {
-            error "no coil xl${k}p in $path"
-        }
-        lappend coils $value
-    }
-    return $coils
-}
-
 # footprint side of one coil, from the generator drawn in a scratch cell
 proc coil_footprint {turns diameter} {
     load coil_probe
@@ -1089,24 +1343,44 @@ proc coil_footprint {turns diameter} {
 # Top cell
 # ===========================================================================
 
+set coreparams [core_params $corenet]
+
+# Every cell's p half sits one pitch above its n half, the tallest half and
+# 2 um, so that the p and n lines of every section jog alike between cells.
+set halfpitch 0.0
+foreach cell [lsort -unique $line] {
+    set half [draw_half $cell]
+    lassign [dict get $half_ports $half] hbb
+    set halfpitch [expr {max($halfpitch, [lindex $hbb 3] - [lindex $hbb 1] + 2.0)}]
+}
 foreach cell [lsort -unique $line] { draw_cell $cell }
 
-set shapes {}
-foreach ph [line_coils $corenet] {
-    lassign [coil_shape $ph] turns diameter outer
-    lappend shapes [list $ph $turns $diameter [coil_footprint $turns $diameter]]
+# wanted inductance of each section a side, line and coil together
+set wanted {}
+for {set k 0} {$k <= 7} {incr k} {
+    if {![dict exists $coreparams section_l$k]} { error "no .param section_l$k in $corenet" }
+    lappend wanted [dict get $coreparams section_l$k]
 }
 
-proc bar_ph {length width thick} {
-    if {$length <= 0.0} { return 0.0 }
-    set sum [expr {$width + $thick}]
-    return [expr {0.2 * $length * (log(2.0 * $length / $sum) + 0.5 + 0.2235 * $sum / $length)}]
+# least coil the generator draws, one turn at its smallest inner diameter
+set leastcoil [octagon_ph 25.35 2.0 2.1 1]
+
+# turns, inner diameter and footprint side of one coil value
+set footprint_cache [dict create]
+proc footprint_of {ph} {
+    global footprint_cache
+    lassign [coil_shape $ph] turns diameter
+    if {![dict exists $footprint_cache "$turns $diameter"]} {
+        dict set footprint_cache "$turns $diameter" [coil_footprint $turns $diameter]
+        load atten_cells
+    }
+    return [list $turns $diameter [dict get $footprint_cache "$turns $diameter"]]
 }
 
-# kit capacitance (typical) of undrawn 4 um TopMetal1, fF
+# kit capacitance (typical) of undrawn line, fF
 proc line_ff {length} {
     global linewidth
-    return [expr {max(0.0, $length) * ($linewidth * 5.649 + 2.0 * 37.383) * 1e-3}]
+    return [metal6_ff $length $linewidth]
 }
 
 # A gap with a coil holds its two feeds side by side at TopMetal1 spacing,
@@ -1114,6 +1388,11 @@ proc line_ff {length} {
 set feedpitch [expr {($linewidth + 1.64) / 2.0}]
 set gapcoil 13.0
 set gapline 8.0
+
+# a coil's port edge lies coilrise past its line's centre, and an end
+# footprint endclear beyond the cell
+set coilrise [expr {$linewidth / 2.0 + 1.64}]
+set endclear 2.0
 
 # Geometry of a cell with its vss node on the bus: width, top, bottom, and for
 # each line port the x from the left edge, the y and the drawn track's ends.
@@ -1163,40 +1442,45 @@ proc finish_feeds {legs lumped} {
     return $result
 }
 
-# Feeds of a section whose coil sits above the p line and below the n line,
-# its ports feedpitch either side of xc (left and right: port x, port y,
-# drawn track end, or {} at the core's ends).
-proc section_feeds {k xc yp yn ports} {
+# Feeds to the coils of a section, the p coil above its line and the n coil
+# below, each with its ports feedpitch either side of its centre. prev and
+# next hold the port x, port y and drawn track end of each side, or nothing
+# at the core's ends.
+proc coil_feeds {k xcp ycp xcn ycn prev next} {
     global feedpitch
     set legs {}
-    foreach side {p n} {
-        set yedge [expr {$side eq "p" ? $yp : $yn}]
-        lassign [dict get $ports $side] left right
-        if {$left ne ""} {
-            lassign $left px py xend
-            lappend legs [feed_leg b[expr {$k - 1}]$side [expr {$xc - $feedpitch - $px}] [expr {$xend - $px}] [expr {abs($yedge - $py)}]]
+    foreach side {p n} xc [list $xcp $xcn] yc [list $ycp $ycn] {
+        if {[dict exists $prev $side]} {
+            lassign [dict get $prev $side] px py xend
+            lappend legs [feed_leg b[expr {$k - 1}]$side [expr {$xc - $feedpitch - $px}] [expr {$xend - $px}] [expr {abs($yc - $py)}]]
         }
-        if {$right ne ""} {
-            lassign $right px py xend
-            lappend legs [feed_leg a$k$side [expr {$px - $xc - $feedpitch}] [expr {$px - $xend}] [expr {abs($yedge - $py)}]]
+        if {[dict exists $next $side]} {
+            lassign [dict get $next $side] px py xend
+            lappend legs [feed_leg a$k$side [expr {$px - $xc - $feedpitch}] [expr {$px - $xend}] [expr {abs($yc - $py)}]]
         }
     }
     return [finish_feeds $legs 0]
 }
 
-# feeds of a section with the line alone, split at the gap's centre xm
-proc line_feeds {k xm ports} {
+# feeds of an inner section with the line alone, split at the gap's centre xm
+proc line_feeds {k xm prev next} {
     set result {}
     foreach side {p n} {
-        lassign [dict get $ports $side] left right
-        lassign $left lx ly lend
-        lassign $right rx ry rend
+        lassign [dict get $prev $side] lx ly lend
+        lassign [dict get $next $side] rx ry rend
         set jog [expr {abs($ry - $ly) / 2.0}]
         set legs [list [feed_leg b[expr {$k - 1}]$side [expr {$xm - $lx}] [expr {$lend - $lx}] $jog] \
                        [feed_leg a$k$side [expr {$rx - $xm}] [expr {$rx - $rend}] $jog]]
         set result [concat $result [finish_feeds $legs 1]]
     }
     return $result
+}
+
+# feed of an end section with the line alone, from the cell port to the core's port
+proc end_feeds {port length drawn} {
+    set legs {}
+    foreach side {p n} { lappend legs [feed_leg $port$side $length $drawn 0.0] }
+    return [finish_feeds $legs 0]
 }
 
 proc feed_sum {feeds side} {
@@ -1207,11 +1491,39 @@ proc feed_sum {feeds side} {
     return $sum
 }
 
-# Cells in line order on the vss bus. Each coil footprint is centred on its
-# gap, above the p line and below the n line, as close as the cells under it
-# allow, with its ports facing the line. A section whose coil is
-# smaller than the feeds that its footprint forces gets no footprint, and its
-# cells close up to the line's own gap.
+proc feed_mean {feeds} {
+    return [expr {([feed_sum $feeds p] + [feed_sum $feeds n]) / 2.0}]
+}
+
+# input ports of a cell shape placed at x: port x, port y, drawn track start
+proc entry_ports {shape x} {
+    set ports [dict create]
+    foreach s {p n} {
+        lassign [dict get $shape in$s] px py xa xb
+        dict set ports $s [list [expr {$x + $px}] $py [expr {$x + $xa}]]
+    }
+    return $ports
+}
+
+# bar length that carries a given inductance on the line
+proc line_length {ph} {
+    global linewidth
+    set low 0.0
+    set high 5000.0
+    while {$high - $low > 0.005} {
+        set mid [expr {($low + $high) / 2.0}]
+        if {[bar_ph $mid $linewidth 2.0] < $ph} { set low $mid } else { set high $mid }
+    }
+    return $low
+}
+
+# Cells in line order on the vss bus, the first at x = 0. Each section gets a
+# coil where its wanted inductance reaches the feeds that a footprint forces
+# plus the least coil, and otherwise its two cells are spaced so that the line
+# alone carries it. Coils of a section lie above the p line and below the n
+# line, the n coil shifted along the line against the p coil so that every
+# port reaches its two coils by feeds of one length. The end coils lie
+# beyond the core's ends.
 load atten_cells
 set busy 0.0
 foreach cell [lsort -unique $line] {
@@ -1224,90 +1536,162 @@ set placed {}
 set feedlines {}
 set footprints {}
 set sections {}
-set fpright -1e9
-set x [expr {$gapcoil / 2.0}]
+array set fpright {p -1e9 n -1e9}
+set xr 0.0
 for {set k 0} {$k <= 7} {incr k} {
-    lassign [lindex $shapes $k] ph turns diameter side
-    set ports [dict create p {{} {}} n {{} {}}]
+    set ph [lindex $wanted $k]
+    set prev [dict create]
+    set previous ""
     if {$k > 0} {
-        set b [lindex $placed end 1]
-        set xr [lindex $b 2]
+        set xr [lindex [lindex $placed end 1] 2]
         set previous [cell_shape "core_[string range [lindex $line [expr {$k - 1}]] 4 end]" $busy]
         foreach s {p n} {
             lassign [port_point [lindex $placed end] out$s] px py xa xb
-            dict set ports $s [list [list $px $py $xb] {}]
+            dict set prev $s [list $px $py $xb]
         }
-    } else {
-        set xr [expr {$x - $gapcoil}]
-        set previous ""
     }
-    if {$k < 7} {
-        set name "core_[string range [lindex $line $k] 4 end]"
-        set next [cell_shape $name $busy]
-    } else {
-        set next ""
-    }
+    set next ""
+    if {$k < 7} { set next [cell_shape "core_[string range [lindex $line $k] 4 end]" $busy] }
 
-    # gap with a coil, wide enough to clear the previous footprint
-    set gap [expr {max($gapcoil, 2.0 * ($fpright + $side / 2.0 - $xr))}]
-    if {$k == 0} { set gap $gapcoil }
-    set xc [expr {$xr + $gap / 2.0}]
-    set yp -1e9
-    set yn 1e9
-    foreach shape [list $previous $next] {
-        if {$shape eq ""} continue
-        set yp [expr {max($yp, [dict get $shape top])}]
-        set yn [expr {min($yn, [dict get $shape bottom])}]
-    }
-    set trial $ports
-    if {$next ne ""} {
-        foreach s {p n} {
-            lassign [dict get $next in$s] px py xa xb
-            dict set trial $s [list [lindex [dict get $ports $s] 0] [list [expr {$xr + $gap + $px}] $py [expr {$xr + $gap + $xa}]]]
+    if {$k == 0 || $k == 7} {
+        # end section: the line from the port to the core's edge, or a coil beyond it
+        if {$k == 0} {
+            set ends [entry_ports $next 0.0]
+            lassign [dict get $ends p] px py xtrack
+            set inside $px
+            set drawn [expr {$px - $xtrack}]
+        } else {
+            lassign [dict get $prev p] px py xtrack
+            set inside [expr {$xr - $px}]
+            set drawn [expr {$xtrack - $px}]
         }
-    }
-    set feeds [section_feeds $k $xc $yp $yn $trial]
-    set forced [expr {max([feed_sum $feeds p], [feed_sum $feeds n])}]
-    set drawn 1
-    if {$previous ne "" && $next ne "" && $ph < $forced} {
-        set drawn 0
-        set gap $gapline
-        set xc [expr {$xr + $gap / 2.0}]
-        foreach s {p n} {
-            lassign [dict get $next in$s] px py xa xb
-            dict set ports $s [list [lindex [dict get $ports $s] 0] [list [expr {$xr + $gap + $px}] $py [expr {$xr + $gap + $xa}]]]
+        set port [expr {$k == 0 ? "a0" : "b6"}]
+        set leastline [feed_mean [end_feeds $port $inside $drawn]]
+        set coil $leastcoil
+        set leastfoot ""
+        for {set pass 0} {$pass < 6} {incr pass} {
+            lassign [footprint_of $coil] turns diameter side
+            set xc [expr {$k == 0 ? -$endclear - $side / 2.0 : $xr + $endclear + $side / 2.0}]
+            if {$k == 0} {
+                set ycp [expr {[lindex [dict get $ends p] 1] + $coilrise}]
+                set ycn [expr {[lindex [dict get $ends n] 1] - $coilrise}]
+                set feeds [coil_feeds 0 $xc $ycp $xc $ycn {} $ends]
+            } else {
+                set ycp [expr {[lindex [dict get $prev p] 1] + $coilrise}]
+                set ycn [expr {[lindex [dict get $prev n] 1] - $coilrise}]
+                set feeds [coil_feeds 7 $xc $ycp $xc $ycn $prev {}]
+            }
+            set forced [feed_mean $feeds]
+            if {$leastfoot eq ""} { set leastfoot [expr {$forced + $leastcoil}] }
+            if {$ph < $leastfoot} break
+            set coil [expr {max($ph - $forced, $leastcoil)}]
         }
-        set feeds [line_feeds $k $xc $ports]
-        set yp [lindex [dict get $ports p] 1 1]
-        set yn [lindex [dict get $ports n] 1 1]
-        lassign {0 0 0 0} turns diameter side
+        if {$ph >= $leastfoot} {
+            set kind coil
+            set gap 0.0
+            lappend footprints [list xl$k $coil $turns $diameter $side $xc $ycp $xc $ycn]
+        } else {
+            set kind line
+            set length [expr {max([line_length $ph], $inside)}]
+            set gap [expr {$length - $inside}]
+            set feeds [end_feeds $port $length $drawn]
+            set coil 0.0
+            set xedge [expr {$k == 0 ? $px - $length : $px + $length}]
+            set endports [expr {$k == 0 ? $ends : $prev}]
+            lappend footprints [list xl$k 0.0 0 0.0 0.0 $xedge [lindex [dict get $endports p] 1] $xedge [lindex [dict get $endports n] 1]]
+        }
     } else {
-        set fpright [expr {$xc + $side / 2.0}]
+        # inner section, line alone at the closest spacing first
+        set trial [entry_ports $next [expr {$xr + $gapline}]]
+        set leastline [feed_mean [line_feeds $k [expr {$xr + $gapline / 2.0}] $prev $trial]]
+
+        # coil heights and the shift of the p coil against the n coil
+        set top [expr {max([dict get $previous top], [dict get $next top])}]
+        set bottom [expr {min([dict get $previous bottom], [dict get $next bottom])}]
+        set ay [dict create]
+        foreach s {p n} {
+            dict set by $s [lindex [dict get $prev $s] 1]
+            dict set ay $s [lindex [dict get $trial $s] 1]
+        }
+        set shift [expr {([dict get $by p] + [dict get $by n] - [dict get $ay p] - [dict get $ay n]) / 2.0}]
+        set sum [expr {([dict get $by p] + [dict get $by n] + [dict get $ay p] + [dict get $ay n]) / 2.0}]
+        set ycp [expr {max($top, $sum - $bottom)}]
+        set ycn [expr {$sum - $ycp}]
+
+        set coil $leastcoil
+        set leastfoot ""
+        for {set pass 0} {$pass < 6} {incr pass} {
+            lassign [footprint_of $coil] turns diameter side
+            set gap [expr {max($gapcoil + abs($shift), 2.0 * ($fpright(p) + $side / 2.0 - $xr) - $shift,
+                                2.0 * ($fpright(n) + $side / 2.0 - $xr) + $shift)}]
+            set xcn [expr {$xr + $gap / 2.0 - $shift / 2.0}]
+            set xcp [expr {$xcn + $shift}]
+            set feeds [coil_feeds $k $xcp $ycp $xcn $ycn $prev [entry_ports $next [expr {$xr + $gap}]]]
+            set forced [feed_mean $feeds]
+            if {$leastfoot eq ""} { set leastfoot [expr {$forced + $leastcoil}] }
+            if {$ph < $leastfoot} break
+            set coil [expr {max($ph - $forced, $leastcoil)}]
+        }
+        if {$ph >= $leastfoot} {
+            set kind coil
+            lappend footprints [list xl$k $coil $turns $diameter $side $xcp $ycp $xcn $ycn]
+            set fpright(p) [expr {$xcp + $side / 2.0}]
+            set fpright(n) [expr {$xcn + $side / 2.0}]
+        } else {
+            # spacing for the wanted line: the line runs from port to port and jogs once
+            set kind line
+            set coil 0.0
+            set low $gapline
+            set high [expr {$gapline + 5000.0}]
+            if {$leastline < $ph} {
+                while {$high - $low > 0.005} {
+                    set mid [expr {($low + $high) / 2.0}]
+                    set trial [entry_ports $next [expr {$xr + $mid}]]
+                    if {[feed_mean [line_feeds $k [expr {$xr + $mid / 2.0}] $prev $trial]] < $ph} { set low $mid } else { set high $mid }
+                }
+            }
+            set gap $low
+            set feeds [line_feeds $k [expr {$xr + $gap / 2.0}] $prev [entry_ports $next [expr {$xr + $gap}]]]
+            lappend footprints [list xl$k 0.0 0 0.0 0.0 [expr {$xr + $gap / 2.0}] [dict get $ay p] [expr {$xr + $gap / 2.0}] [dict get $ay n]]
+        }
     }
     set feedlines [concat $feedlines $feeds]
-    lappend footprints [list xl$k $ph $turns $diameter $side $xc $yp $yn]
-    lappend sections [list xl$k $ph $drawn $feeds $forced]
+    lappend sections [list $k $ph $kind $gap $leastline $leastfoot $feeds $coil]
 
     if {$next ne ""} {
-        set x [expr {$xr + $gap}]
+        set x [expr {$k == 0 ? 0.0 : $xr + $gap}]
+        set name "core_[string range [lindex $line $k] 4 end]"
         set cellbb [lindex [dict get $cell_info $name] 0]
         set y [expr {$busy - ([lindex [dict get [lindex [dict get $cell_info $name] 1] vss] 1] - [lindex $cellbb 1])}]
         set b [use_cell $name x$k $x $y]
         lappend placed [list $k $b [expr {[lindex $b 0] - [lindex $cellbb 0]}] [expr {[lindex $b 1] - [lindex $cellbb 1]}] \
                             [lindex [dict get $cell_info $name] 1]]
-    } else {
-        set xend $xc
     }
 }
+set xend $xr
 
-# every footprint must clear each cell under it
+# every footprint must clear each cell and every other footprint on its side
+set boxes {}
 foreach item $footprints {
-    lassign $item fname ph turns diameter side xc yp yn
+    lassign $item fname ph turns diameter side xcp ycp xcn ycn
     if {$side == 0} continue
+    lappend boxes [list $fname p [expr {$xcp - $side / 2.0}] $ycp [expr {$xcp + $side / 2.0}] [expr {$ycp + $side}]]
+    lappend boxes [list $fname n [expr {$xcn - $side / 2.0}] [expr {$ycn - $side}] [expr {$xcn + $side / 2.0}] $ycn]
+}
+foreach box $boxes {
+    lassign $box fname fside x1 y1 x2 y2
     foreach cellitem $placed {
-        lassign [lindex $cellitem 1] x1 y1 x2 y2
-        if {$x2 <= $xc - $side / 2.0 || $x1 >= $xc + $side / 2.0} continue
-        if {$y2 > $yp + 1e-3 || $y1 < $yn - 1e-3} { error "footprint $fname overlaps cell [lindex $cellitem 0]" }
+        lassign [lindex $cellitem 1] cx1 cy1 cx2 cy2
+        if {$cx2 > $x1 + 1e-3 && $cx1 < $x2 - 1e-3 && $cy2 > $y1 + 1e-3 && $cy1 < $y2 - 1e-3} {
+            error "footprint $fname$fside overlaps cell [lindex $cellitem 0]"
+        }
+    }
+    foreach other $boxes {
+        lassign $other oname oside ox1 oy1 ox2 oy2
+        if {$oname eq $fname && $oside eq $fside} continue
+        if {$ox2 > $x1 + 1e-3 && $ox1 < $x2 - 1e-3 && $oy2 > $y1 + 1e-3 && $oy1 < $y2 - 1e-3} {
+            error "footprint $fname$fside overlaps footprint $oname$oside"
+        }
     }
 }
 
@@ -1337,14 +1721,30 @@ box values [s [expr {$xend - 1.0}]]um [s $busy]um [s [expr {$xend - 1.0}]]um [s 
 label vss c metal6
 
 # ===========================================================================
-# Feed lines and resistance
+# Feed lines, coils and sections
 # ===========================================================================
 # A feed runs from the cell's port along its track and across to the coil
-# port, or to the middle of the gap where a section has no coil. Its
-# inductance is the straight-bar value for the whole length (for a section
-# with no coil, the share by length of the whole line's value), and its
-# capacitance only for the part that is not drawn, since the drawn track is in
-# the extraction. Both are estimates.
+# port, to the middle of the gap where an inner section has no coil, or to
+# the core's port where an end section has none. Its inductance is the
+# straight-bar value for the whole length (for an inner section with no coil,
+# the share by length of the whole line's value), and its capacitance only
+# for the part that is not drawn, since the drawn track is in the
+# extraction. Both are estimates. A section without a coil joins its two
+# feeds in the core netlist.
+
+set coiled {}
+foreach item $sections { lappend coiled [expr {[lindex $item 2] eq "coil"}] }
+
+# node of each feed's coil side in atten_core
+proc feed_node {port coiled} {
+    regexp {^([ab])(\d)([pn])$} $port -> end index side
+    if {$end eq "a"} {
+        if {[lindex $coiled $index]} { return $port }
+        return [expr {$index == 0 ? "in$side" : "b[expr {$index - 1}]$side"}]
+    }
+    if {$index == 6 && ![lindex $coiled 7]} { return out$side }
+    return $port
+}
 
 set handle [open feed_lines.spice w]
 puts $handle "* feed lines from each cell port to its coil, estimated by layout/atten_cells.tcl"
@@ -1360,31 +1760,69 @@ foreach item $feedlines {
     puts $handle $entry
     puts $entry
 }
-close $handle
-
-# coil against its feeds, each section and side
+puts $handle ""
+puts $handle "* line coils of atten_core, written by layout/atten_cells.tcl: each the"
+puts $handle "* section's wanted inductance less its feeds"
 foreach item $sections {
-    lassign $item fname ph drawn feeds forced
+    lassign $item k ph kind gap leastline leastfoot feeds coil
+    if {$kind ne "coil"} continue
     foreach side {p n} {
-        set values {}
-        foreach feed $feeds {
-            if {[string index [lindex $feed 0] end] eq $side} { lappend values [format "%s %.1f" [lindex $feed 0] [lindex $feed 4]] }
-        }
-        puts [format "section %s%s coil %.0f pH, %s: feeds %s, sum %.1f pH" $fname $side $ph \
-                  [expr {$drawn ? "footprint" : [format "line only (a footprint forces %.1f pH)" $forced]}] \
-                  [join $values " + "] [feed_sum $feeds $side]]
+        set from [expr {$k == 0 ? "in$side" : "b[expr {$k - 1}]$side"}]
+        set to [expr {$k == 7 ? "out$side" : "a$k$side"}]
+        set value [expr {$ph - [feed_sum $feeds $side]}]
+        puts $handle [format "xl%d%s  %-5s %-5s coil  l=%.1fp" $k $side $from $to $value]
     }
 }
+puts $handle ""
+puts $handle "* cells and feeds in atten_core, written by layout/atten_cells.tcl"
+set nodes {}
+for {set k 0} {$k < 7} {incr k} {
+    foreach port [list a${k}p a${k}n b${k}p b${k}n] { lappend nodes [feed_node $port $coiled] }
+}
+puts $handle "xfed  [join [lrange $nodes 0 15] " "]"
+puts $handle "+ [join [lrange $nodes 16 end] " "]"
+puts $handle "+ ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 vss  atten_fed"
+close $handle
+
+# wanted against drawn inductance, each section and side
+set handle [open sections.txt w]
+puts $handle "# line sections written by layout/atten_cells.tcl (pH a side, gap in um): section, wanted, least with the line alone, least with a footprint, line p, line n, coil p, coil n, total p, total n, gap, kind"
+foreach item $sections {
+    lassign $item k ph kind gap leastline leastfoot feeds coil
+    set row [list xl$k $ph $leastline $leastfoot]
+    foreach side {p n} { lappend row [feed_sum $feeds $side] }
+    foreach side {p n} { lappend row [expr {$kind eq "coil" ? $ph - [feed_sum $feeds $side] : 0.0}] }
+    foreach side {p n} { lappend row [expr {$kind eq "coil" ? $ph : [feed_sum $feeds $side]}] }
+    lappend row $gap $kind
+    puts $handle [format "%-4s %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f %8.2f %s" {*}$row]
+    puts [format "section %s: %s" xl$k [join $row " "]]
+}
+close $handle
 
 set handle [open footprints.txt w]
-puts $handle "# coil footprints written by layout/atten_cells.tcl: name, pH, turns, inner diameter, side, centre x, bottom of the p footprint and top of the n footprint (um); side 0 for a section with the line alone, at its p and n input line heights"
+puts $handle "# coil footprints written by layout/atten_cells.tcl: name, pH, turns, inner diameter, side, p centre x, bottom of the p footprint, n centre x, top of the n footprint (um); side 0 for a section with the line alone, at the middle of its gap or its core port and the p and n line heights"
 foreach item $footprints {
-    lassign $item name ph turns diameter side xc yp yn
-    puts $handle [format "%-4s %6.1f %d %7.2f %7.2f %8.2f %7.2f %7.2f" $name $ph $turns $diameter $side $xc $yp $yn]
+    lassign $item name ph turns diameter side xcp ycp xcn ycn
+    puts $handle [format "%-4s %6.1f %d %7.2f %7.2f %8.2f %7.2f %8.2f %7.2f" $name $ph $turns $diameter $side $xcp $ycp $xcn $ycn]
     if {$side > 0} {
         puts [format "coil %s %.0f pH: %d turns, %.2f um inside, footprint %.1f um" $name $ph $turns $diameter $side]
     } else {
-        puts [format "coil %s %.0f pH: no footprint" $name $ph]
+        puts [format "coil %s: no footprint" $name]
+    }
+}
+close $handle
+
+# series-arm lines, one row a cell and side
+set handle [open series_lines.txt w]
+puts $handle "# series-arm lines written by layout/atten_cells.tcl: cell, side, resistor, its inner node, wanted pH, length um, L pH, R ohm (wcs), C fF (typical, in the extraction), differential mutual with the cell's line pH (in no netlist)"
+foreach item $placed {
+    lassign $item index b ox oy points
+    if {![dict exists $points series_line]} continue
+    lassign [dict get $points series_line] ename other wanted length ph ohms ff mutual
+    set cell "[string range [lindex $line $index] 4 end]_$index"
+    foreach side {p n} {
+        puts $handle [format "line  %-8s %s  %-6s %-4s %7.1f %7.1f %7.1f %7.4f %6.2f %6.1f" \
+                          $cell $side $ename $other $wanted $length $ph $ohms $ff $mutual]
     }
 }
 close $handle

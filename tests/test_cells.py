@@ -80,9 +80,8 @@ def test_line_order_and_coils_of_the_project():
     kinds = cells.cell_order(cells.CELLS_NETLIST.read_text())
     assert kinds == ["pi8", "t4", "st05", "t2", "st1", "pi8", "pi8"]
     coils = cells.line_coils(cells.CORE_NETLIST.read_text())
-    # the sections between two cells are carried by the line alone, with a 1 pH coil
-    assert len(coils) == 8 and all(50e-12 < coils[index] < 1e-9 for index in (0, 7))
-    assert all(coils[index] == pytest.approx(1e-12) for index in range(1, 7))
+    # a section that the line alone carries has no coil, and none is a stand-in
+    assert len(coils) == 8 and all(coil == 0.0 or 30e-12 < coil < 1e-9 for coil in coils)
     left, right = cells.section(coils, 0)
     assert left == coils[0] and right == coils[1] / 2
     left, right = cells.section(coils, 6)
@@ -95,6 +94,9 @@ def test_missing_cell_or_coil_fails():
         cells.cell_order(text.replace("x3 ", "x9 "))
     with pytest.raises(cells.BenchError):
         cells.line_coils(cells.CORE_NETLIST.read_text().replace("xl4p", "xlxp"))
+    # a coil removed without joining its feeds
+    with pytest.raises(cells.BenchError):
+        cells.line_coils(cells.CORE_NETLIST.read_text().replace("xl4n", "* xl4n").replace("xl4p", "* xl4p"))
 
 
 def test_cut_or_missing_record_fails(tmp_path):

@@ -78,3 +78,33 @@ def test_empty_file_fails(tmp_path):
     path.write_text("* header only\n")
     with pytest.raises(FeedError, match="no feed line"):
         read_feeds(path)
+
+
+# ---------------------------------------------------------------------------
+# Coils and the cells' instance of atten_core
+# ---------------------------------------------------------------------------
+
+def core_block(path):
+    """(coil lines, atten_fed instance) of atten_core in the core netlist, or of the drawing's copy."""
+    path = Path(path)
+    if not path.is_file():
+        raise FeedError(f"no netlist at {path}")
+    text = path.read_text().replace("\n+", " ")
+    body = re.search(r"^\.subckt atten_core\b.*?^\.ends", text, re.M | re.S)
+    lines = (body.group(0) if body else text).splitlines()
+    coils = sorted(" ".join(line.split()) for line in lines if re.match(r"xl\d[pn]\s", line))
+    instances = [line.split() for line in lines if line.startswith("xfed ")]
+    if len(instances) != 1:
+        raise FeedError(f"{path.name}: {len(instances)} instances of atten_fed, one expected")
+    return coils, instances[0]
+
+
+def test_coils_and_instance_match_drawn_core():
+    assert core_block(CORE) == core_block(BUILT)
+
+
+def test_stand_in_coil_fails(tmp_path):
+    path = tmp_path / "atten_core.spice"
+    text = CORE.read_text()
+    path.write_text(text.replace("* cells and feeds\n", "xl5p  b4p   a5p   coil  l=1p\n* cells and feeds\n"))
+    assert core_block(path) != core_block(BUILT)

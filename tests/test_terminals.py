@@ -61,3 +61,51 @@ def test_unused_row_fails():
 def test_empty_or_garbled_table_fails(table):
     with pytest.raises(NetlistError):
         terminals.read_table(table)
+
+
+# ---------------------------------------------------------------------------
+# Series-arm lines
+# ---------------------------------------------------------------------------
+
+def fed():
+    rows = terminals.read_lines((CASES / "series_lines.txt").read_text())
+    return terminals.insert_lines((CASES / "series_merged.spice").read_text(), rows)
+
+
+def test_arm_resistor_is_fed_through_its_line():
+    text, count = fed()
+    assert count == 2
+    assert "X7 x0_mp x0_slp vss rppd l=2.23u w=7.45u" in text
+    assert "Lsl0p a0p x0_slp_l 119.9p" in text
+    assert "Rsl0p x0_slp_l x0_slp 2.217" in text
+    assert "X8 x0_sln x0_mn vss rppd l=2.23u w=7.45u" in text
+    # the shunt arm and the input's capacitance stay on the input
+    assert "X9 a0p x0_xap vss rppd" in text
+    assert "C3 a0p vss 12f" in text
+
+
+def test_missing_arm_resistor_fails():
+    rows = terminals.read_lines((CASES / "series_lines.txt").read_text())
+    text = (CASES / "series_merged.spice").read_text().replace("X8 a0n x0_mn", "X8 a0n x0_mx")
+    with pytest.raises(NetlistError, match="0 resistors"):
+        terminals.insert_lines(text, rows)
+
+
+@pytest.mark.parametrize("damage", ["no header", "short row", "repeated row"])
+def test_garbled_line_table_fails(damage):
+    lines = (CASES / "series_lines.txt").read_text().splitlines()
+    if damage == "no header":
+        lines = lines[1:]
+    elif damage == "short row":
+        lines[1] = lines[1].rsplit(None, 1)[0]
+    else:
+        lines[2] = lines[1]
+    with pytest.raises(NetlistError):
+        terminals.read_lines("\n".join(lines))
+
+
+def test_header_alone_asks_for_no_line():
+    header = (CASES / "series_lines.txt").read_text().splitlines()[0]
+    assert terminals.read_lines(header + "\n") == {}
+    with pytest.raises(NetlistError):
+        terminals.read_lines("")
