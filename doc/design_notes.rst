@@ -2468,6 +2468,156 @@ more feed inductance than their coils held (section 6.22). Their line coils
 are set to 1 pH, so the line between the two cells, 138 to 229 pH a side in
 its two feed elements, is the whole series inductance of the section.
 
+6.27 Line sections at their wanted inductance
+---------------------------------------------
+
+Every section of the line is now drawn at the inductance a side that
+``spice/atten_core.spice`` asks for (``.param section_l0`` to
+``section_l7``, line and coil together). For each section the layout
+script first works out the least inductance with a coil, which is the feeds
+that its footprint forces plus the least coil that the kit's generator
+draws (one turn at 25.35 µm inside, 63.3 pH by the
+current-sheet expression of section 6.17). Where the wanted value reaches
+that, the footprint is placed and the coil element is the wanted value less
+its feeds. Elsewhere the two cells are spaced so that the line alone, feeds
+and jog included, carries the wanted value, and the section has no coil
+element: its two feeds meet in the cells' instance of ``atten_core``. An end
+section with the line alone runs from the cell's port to the core's port.
+The script writes the feeds, the coils and that instance to
+``build/layout/feed_lines.spice``, and ``tests/test_feeds.py`` holds
+``spice/atten_core.spice`` equal to it. No 1 pH stand-in is left.
+
+The coils of a section lie above the p line and below the n line, and the n
+coil is shifted along the line against the p coil by half the difference of
+the output and input line heights, so every port reaches its p and n coils by
+feeds of one length. Every cell's p half now sits one common pitch above its
+n half (the tallest half and 2 µm, 44.8 µm), because the halves of unequal
+cells otherwise jog by different heights between cells (the 0.5 dB cell's
+input feeds were 69.7 and 74.9 pH). The end coils lie beyond the core's ends,
+2 µm clear of the cell, above the p line and below the n line, and the p and
+n feeds of each port are equal (the output feeds were 117.9 and 80.7 pH).
+
+The next table gives ``build/layout/sections.txt`` for the committed leaves
+and placeholder values (working tree of branch ``layout``, ``make layout``).
+The placeholders are 170 pH at the input, 320 pH for every inner section and
+190 pH at the output, until the centring writes its own.
+
+=======  ======  ===========  ================  ==============  ==========  ========  ========
+Section  Wanted  Least, line  Least, footprint  Line p and n    Coil        Gap (µm)  Kind
+=======  ======  ===========  ================  ==============  ==========  ========  ========
+xl0      170     61.6         172.8             170.0           \-          103.05    line
+xl1      320     148.0        244.0             180.7           139.3       34.07     coil
+xl2      320     153.4        251.7             188.3           131.7       38.70     coil
+xl3      320     152.7        244.3             181.0           139.0       27.44     coil
+xl4      320     211.0        304.0             240.7           79.3        35.12     coil
+xl5      320     326.0        408.7             326.0           \-          8.00      line
+xl6      320     191.2        284.7             221.3           98.7        32.07     coil
+xl7      190     75.1         187.5             124.6           65.4        0.00      coil
+=======  ======  ===========  ================  ==============  ==========  ========  ========
+
+All figures are in pH a side, p and n alike. The gap of an end section is the
+line beyond the cell (xl0) or the coil's 2 µm clearance (xl7). Section 5 is
+drawn at its closest spacing and carries 326 pH, 1.9 % over its 320 pH,
+because the 1 dB cell's output feed alone is 230.6 pH at that spacing, most
+of it inside the cell.
+The core measures 1424.8 µm × 87.2 µm without the footprints, 124,528 µm²
+by the sign-off's figure (122,760 µm² before), and passes DRC, LVS and the
+extraction check (``signoff run signoff/atten_core.toml --only
+drc,lvs,pex``). ``tests/test_sections_drawn.py`` holds every section a side
+within 10 % of its wanted value and the p and n feeds of every port within
+5 % of each other, and fails on a missing or unreadable table or a drawing
+older than the wanted values.
+
+With these placeholders the chain at tt (``signoff sim signoff/fenstep.toml
+sparams --corner tt --samples 0``, extracted core, other blocks from their
+schematics) gave 2.47 dB of RMS gain error, 8.50° of RMS phase, −1.92 dB of
+reference gain, 7.71 and 13.39 dB of input and output return loss and a
+smallest step of −1.04 dB. The ``sections`` bench at tt gave 8.11 to 8.18,
+4.33, 0.67, 2.17 and 1.14 dB of weight for the 8, 4, 0.5, 2 and 1 dB cells,
+with 4.69 to 4.73 dB of reference loss and |Γ| up to 0.51 in each 8 dB
+cell. The cells and the section values are not centred together yet, so
+these figures show only that the chain simulates.
+
+6.28 Series-arm line in the 8 dB and 4 dB cells
+-----------------------------------------------
+
+Where the core netlist holds ``.param series_pi8`` or ``series_t4``, the
+layout script draws a TopMetal1 line of that inductance in the cell's series
+arm. The arm resistor (the one from the input to a node that a second
+resistor joins to the output, Rs of the 8 dB cell and Ra of the 4 dB cell)
+moves to the output side of the bypass, with a slot in the row before it.
+The line leaves the input track's end, rises 2 µm wide to a bar 2 µm under
+the vss track, runs along the slot and drops onto a TopMetal1 pad over the
+resistor's upper head, which is tapped over its whole width less the room
+for the lower pin's vertical. Its inductance is the bar value of each
+segment with the mutual of every pair, solved for the wanted value. The
+script also sums the line's mutual with the input and output line through its
+own half and with the other half's line and tracks, whose differential current
+runs the other way. That mutual is in no netlist. The bar lies over the full
+length of the output track, and the other half's line takes most of it back.
+The script writes ``build/layout/series_lines.txt``, and
+``fenstep/terminals.py`` splits the resistor's input pin off the input net
+of the merged netlist and puts the line's inductance and resistance between
+them. The table below is from the committed leaves with 120 and 80 pH asked
+for (working tree of branch ``layout``, ``make layout``).
+
+=====  ===========  ===========  ===========  =================  ==================
+Cell   Length (µm)  L (pH)       R, wcs (Ω)   C, typical (fF)    Mutual, diff. (pH)
+=====  ===========  ===========  ===========  =================  ==================
+pi8    140.0        119.9        2.217        12.05              −3.9
+t4     101.5        80.0         1.306        8.73               −0.6
+=====  ===========  ===========  ===========  =================  ==================
+
+The same run on a scratch copy of the leaves without the cap_cmim capacitors
+of the 8 dB and 4 dB cells, and with their switches 35 % wider, drew the same
+lines (119.9 and 80.0 pH, 2.171 and 1.268 Ω). The resistance includes the
+via stack onto the resistor head. The slot widens the 8 dB half from
+175.5 µm to 269.6 µm and the 4 dB half from 166.6 µm to 212.5 µm, and
+because the output line runs through the slot, the least inductance with the
+line alone rises by about the series line's own value in the sections after
+these cells (302.5 instead of 191.2 pH between the last two 8 dB cells) and
+the core grows to 1830.5 µm.
+
+The series line is not in the committed drawing, because the sign-off cannot
+take it. The extraction check refuses the merged netlist with the line's
+inductors in it ("Lsl6p is no kit device, resistor or capacitor", ``signoff
+run signoff/atten_core.toml --only drc,lvs,pex`` on the working tree with
+the lines drawn, where LVS passed), and the netlist that the benches simulate
+is that same file. An inductance outside the extracted netlist needs the
+resistor's line side as a pin of the leaf (for example ``sp`` and ``sn`` on
+``att_pi8`` and ``att_t4``), drawn as its own net with a port of
+``atten_cells``, so that the line can stand in ``atten_fed`` with the feeds.
+Until the leaves carry that pin, ``spice/atten_core.spice`` holds no
+``series_`` value, the script draws no line and the table holds its header
+alone.
+
+6.29 Failures met on the sections and the series line
+-----------------------------------------------------
+
+The next table lists each failure met while this layout was drawn.
+
+==============================  ==========================================  ===========================================
+Failure                         Cause                                       Fix
+==============================  ==========================================  ===========================================
+Series line 4.78 Ω on the       1 µm pin on the resistor head, so the via3  pin over the whole head, less the lower
+8 dB cell, 5.01 Ω on the 4 dB   and TopVia1 arrays onto the line were       pin's vertical and 0.6 µm (2.22 and
+cell                            small                                       1.31 Ω)
+DC return of the 4 dB cell      its pad found no room on the bypass, whose  resistor turned to run over the row when
+23 µm further out               output plate spans the device, and the      it would leave the half's left edge
+                                resistor turned away from it
+p and n feeds of the 0.5 dB     the two halves of unequal cells jog by      one half pitch for every cell
+cell's input 69.7 and 74.9 pH   different heights between cells
+Extraction check refuses the    ideal inductors in the extracted netlist    not drawn until the leaves bring the
+merged netlist                                                              line side out as a pin (section 6.28)
+==============================  ==========================================  ===========================================
+
+Two other shapes were estimated by hand with the same formulas and not
+drawn. A bar at the input track's height would lie 17.7 µm over the output
+track of its own half, about 47 pH of mutual for 130 µm, so the bar sits
+under the vss track instead. A meander of vertical runs would have no mutual
+with the tracks, but its runs of about 26 µm cancel so much of each other
+that it needs about as much width of the row as the straight bar.
+
 7. Crossed corners
 ==================
 
