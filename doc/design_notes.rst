@@ -1795,6 +1795,166 @@ which all seven drivers toggle at once, and the drive rail takes 10.7 to
 and the shunt stacks' on-resistance that follows it are the next suspect. The
 row stands on ``signoff/pending`` with its figure.
 
+5.10 Drive-rail overshoot after the 0 to 63 edge
+------------------------------------------------
+
+The slow node of section 5.9 is the drive rail itself, through its overshoot
+after the dip. The runs below are scratch copies of the ``settle`` deck that
+``signoff sim`` wrote at fast_cold on commit c961ff7 (working tree of branch
+``settle``, extracted core, every other block from its schematic). The edge
+from code 0 to code 63 was run to 80 ns with the tone off and a 100 ps step
+cap, and every node was saved. A static run of code 63 gave each node's
+settled value. For each node the deviation from that value was read 5, 10,
+20 and 40 ns after the edge, and the time constant was taken from the
+deviations at 10 and 20 ns, where the node was still more than 0.05 mV off at
+10 ns and both had the same sign. The next table gives the worst node of
+each group, so it bounds every node probed. Temperatures are the junction
+temperature rise of the npn13G2 thermal node, in mK.
+
+=======================================  ====  ========  ======  ======  ======  ======  =======
+Node (worst of the group)                Of    Settled   5 ns    10 ns   20 ns   40 ns   τ
+                                                         (mV)    (mV)    (mV)    (mV)    (ns)
+=======================================  ====  ========  ======  ======  ======  ======  =======
+Rail at ronbias (vdrv)                   1     0.9887 V  46.34   33.41   9.67    -0.19   8.1
+Rail at the far driver (vdrvf)           1     0.9886 V  46.29   33.45   9.71    -0.19   8.1
+Rail sense (vsense)                      1     0.9885 V  46.29   33.45   9.71    -0.19   8.1
+Pass gate (pg)                           1     0.9358 V  207.6   216.8   86.59   -0.16   10.9
+Shunt switch gates (x6_xpbp_g2)          40    0.9886 V  43.24   35.18   11.29   -0.20   8.8
+Series switch gates (x0_xsn_g1)          24    0 V       0.06    -0.01   -0.01   0.00    settled
+ronbias reference (vref)                 1     0.7786 V  -0.10   -0.23   -0.00   0.15    1.9
+ronbias filtered reference (vreff)       1     0.7786 V  1.24    1.03    0.16    -0.14   5.4
+ronbias replica amplifier (o1)           1     0.1493 V  -0.04   -0.17   -0.06   0.07    10.1
+ronbias replica switch (vsw)             1     0.0428 V  -0.61   -2.37   -1.28   -0.01   16.2
+ronbias replica resistor (vres)          1     0.0426 V  -0.63   -0.74   0.12    0.07    reverses
+ronbias mirror (nd)                      1     0.3614 V  0.57    -0.11   -0.13   0.00    reverses
+Bias current node (ib)                   1     0.8351 V  -0.08   -0.02   0.01    0.00    settled
+da bias (vb)                             1     0.9253 V  -0.03   -0.00   -0.00   -0.00   settled
+da bases (basep, basen)                  2     0.9253 V  -0.03   -0.00   -0.00   -0.00   settled
+da base feeds (bp, bn)                   2     0.9253 V  -0.03   -0.00   -0.00   -0.00   settled
+da tail                                  1     0.0718 V  -0.02   0.00    0.00    -0.00   settled
+da collectors (cp, cn)                   2     1.2945 V  0.01    -0.00   -0.00   0.00    settled
+da junction temperature (mK)             2     8.599 K   6.45    2.58    0.45    0.02    5.8
+da_bias reference (iref)                 1     0.9272 V  0.01    -0.00   -0.00   -0.00   settled
+da_bias emitters (ve, ie)                2     0.0684 V  -0.02   -0.00   0.00    -0.00   settled
+da_bias junction temperature (mK)        2     4.817 K   0.47    0.25    0.10    0.02    11.3
+Line at the core input (inp, inn)        2     0 V       0.01    -0.00   -0.00   0.00    settled
+Line at the amplifier (aoutp, aoutn)     2     0 V       0.02    -0.01   -0.01   0.00    settled
+Line nodes at the cell ports             28    0 V       0.02    -0.01   -0.01   0.00    settled
+Pi series midpoints (mp, mn)             10    0 V       0.02    -0.01   -0.01   0.00    settled
+Shunt arm nodes (xap to xbn)             20    0 V       0.02    -0.01   -0.01   0.00    settled
+Shunt stack inner nodes                  20    0 V       0.01    -0.01   -0.01   0.00    settled
+Series stack inner nodes                 12    0 V       -0.10   -0.01   -0.01   0.00    settled
+=======================================  ====  ========  ======  ======  ======  ======  =======
+
+Only the rail, its pass gate and the nodes that the rail feeds (the control
+lines, the switch gates and the replica switch) are more than 0.2 mV off at
+20 ns. The line, its common mode and the inner nodes of every stack are
+within 0.02 mV from 10 ns, which is why halving the DC returns changed
+nothing. The amplifier and its bias are within 0.03 mV by 5 ns. The
+amplifier's junction temperature follows the model's thermal time constant
+(rth times cth, about 5.6 ns for Nx = 10) and is the only other node near
+5 ns, but it is 0.45 mK off at 20 ns, which moves no figure. The replica
+nodes of ``ronbias`` follow the rail inside the outer loop and do not reach
+the signal. Besides these, the extraction holds 186 floating nets (metal with
+no device, tied to ground through 1e15 Ω), which keep the charge that the
+edge couples into them, up to 0.22 V, and reach the circuit through
+capacitance alone.
+
+The rail dips by 103 mV at 1 ns as the gates charge, and the pass device then
+overshoots, so that the rail is 46 mV high at 5 ns. The fast amplifier then
+holds the pass device off (its gate 217 mV above the settled value at 10 ns),
+and only the bleed (MNB, about 50 µA) and the sense divider (about 11 µA)
+discharge the 29 pF of XCL. The rail
+therefore falls as a slew of about 2.4 mV/ns, not as an exponential, and is
+still 9.7 mV high at 20 ns. The 8 ns fitted above describes that slew. An AC
+run of the chain in code 63 at fast_cold, with a DC source in place of
+``rsense`` that raised the rail by -10, 0, 5 and 10 mV, gave -37.653,
+-37.758, -37.809 and -37.860 dB at 27 GHz, about -0.0104 dB for each mV
+(+0.0085 dB/mV in code 0). The shunt gates are 11.3 mV high at 20 ns, which
+predicts 0.117 dB more attenuation, against the 0.112 dB read by the bench.
+
+The ``drive`` bench missed this. It loads each control pin with the
+estimated gate branches (eight of 20 kΩ into 80 fF) instead of the drawn
+core, and its rail wiring is an estimate of its own. At fast_cold its rail
+overshoots by 28.9 mV at 5 ns and is 2.5 mV high at 15 ns, against 46.3 mV
+and 21.3 mV in the chain, so its 17.0 ns back within 1 mV does not describe
+the chain.
+
+The node belongs to ``ronbias``, which is being changed in another branch,
+so the fix is proposed there and was tried only on scratch copies. The
+overshoot is cleared sooner by a larger bleed and made smaller by a faster
+fast amplifier, whose tail current sets how quickly the pass gate recovers
+(section 4.6). Each variant below edits the ``ronbias`` subcircuit in the
+``cells.spice`` of a copy of the run folder, with the same probe deck at
+fast_cold and the ``loop`` bench at fast_cold, the corner of least phase
+margin. The extra current is the nominal one, for ib = 50 µA.
+
+==============================  ========  ===========  =========  ===============
+Variant of ronbias              Extra     Rail at      Phase      settle_error_db
+                                current   20 ns (mV)   margin     (fast_cold)
+                                (µA)                   (deg)
+==============================  ========  ===========  =========  ===============
+As committed                    0         9.71         64.4       0.112
+MNB 20 µm, ng 10 (bleed x2)     50        -0.90        52.6       0.0117
+MNB 16 µm, ng 8 (bleed x1.6)    30        -0.86        56.6       not run
+MNT 40 µm, ng 20 (tail x2)      100       1.84         71.2       not run
+MNT 30 µm, MNB 16 µm            80        -0.50        61.0       not run
+MNT 40 µm, MNB 16 µm            130       -0.21        64.0       0.0021
+==============================  ========  ===========  =========  ===============
+
+A larger bleed alone raises the pass device's standing current and with it
+the loop's unity-gain frequency (53 to 78 MHz for twice the bleed), so its
+phase margin falls. A faster pass gate moves the loop's second pole out and
+gives that margin back. The proposed fix is therefore the last row: the fast
+amplifier's tail device MNT at 40 µm (ng 20, 200 µA) and the bleed MNB at
+16 µm (ng 8, 80 µA), with every other device of ``ronbias`` unchanged. The
+bleed alone at 16 µm is the choice if the regulator's power must stay near
+its target, at 56.6° of margin.
+
+The proposed fix was run over the corners on the same scratch copies
+(``settle`` as a whole deck, ``loop``, ``drive``, ``power``, ``amp`` and
+``stability`` from their run folders of ``signoff sim`` with ``ronbias``
+edited). The next table gives the figures before and after.
+
+====================================  ==========  ==========  ==========  ==========
+Figure (before / after)               tt          slow_hot    slow_cold   fast_cold
+====================================  ==========  ==========  ==========  ==========
+settle_error_db                       0.0132 /    0.0052 /    0.0058 /    0.1120 /
+                                      0.0008      0.0037      0.0025      0.0021
+Rail at 20 ns, probe deck (mV)        0.66 /      -0.26 /     0.22 /      9.71 /
+                                      0.05        -0.16       0.13        -0.21
+Loop phase margin (deg)               69.8 /      89.4 /      73.3 /      64.4 /
+                                      69.0        95.3        74.0        64.0
+Loop unity gain (MHz)                 41.3 /      21.8 /      34.5 /      52.9 /
+                                      57.3        25.1        45.4        73.0
+Rail back within 1 mV, drive (ns)     10.7 /      19.9 /      12.4 /      17.0 /
+                                      10.9        19.0        13.3        9.1
+On-resistance error, drive (%)        0.38 /      0.32 /      -0.81 /     1.38 /
+                                      0.38        0.31        -0.81       1.38
+Regulator power, drive (mW)           0.377 /     0.349 /     0.299 /     0.425 /
+                                      0.535       0.493       0.418       0.607
+====================================  ==========  ==========  ==========  ==========
+
+The amplifier's figures do not move, because ib and the amplifier are
+untouched: at fast_cold and slow_hot the ``amp`` bench gave 15.767 and
+12.583 dB of gain, 16.18 and 17.30 dB of input and 13.60 and 13.19 dB of
+output return loss, and ``stability`` a mu of 1.2975 and 1.4478, before and
+after alike. The ``power`` bench at tt read 14.047 mW before and 13.839 mW
+after. Its code 63 window (4 to 5 ns after the edge) falls inside the rail's
+recovery, so the figure before held about 0.4 mW of recovery current. The
+static code 0 figure of the same bench rose from 13.620 to 13.776 mW, which
+is the fix's real cost. At the crossed corners of ``corners/crossed.toml``
+the phase margin went from 66.9 to 66.3° at ff_wcs_cold and stayed at 74.0°
+at ff_wcs_hot. Where the rail already runs into the supply (section 7.1), the
+larger standing current lowers it by 0.5 mV at ss_bcs_cold, where the loop
+gain falls from 22.0 to 1.9 dB, and by 2.1 mV at ss_bcs_hot, where the loop
+crosses unity neither before nor after. At fast_hot_low the margin went from
+95.1 to 104.7°.
+
+The settling row stays on ``signoff/pending`` until ``ronbias`` takes the
+fix, and the ``drive`` bench's gate load should then be brought to the drawn
+core's, so that its rail figures describe the chain.
+
 6. Layout
 =========
 
