@@ -75,7 +75,7 @@ The chain simulates a copy of Magic's netlist in which `fenstep/fingers.py` merg
 
 ![Drawn attenuator core](doc/atten_cells.png)
 
-The cells and the end coils were re-centred on this honest core (`benches/sections.py`, `doc/design_notes.rst`, sections 2.16 to 2.24), and the stack's gate-bias and drain-source resistors were sized for loss (184 and 525 kΩ·µm, slowest time constant 0.80 ns). The core still loses 16.9 to 18.8 dB in the reference state, each 8 dB cell acts as about 190 fF a side, more than a matched section holds, and the 8 dB cells' weights follow the rppd corner. The chain therefore misses the RMS gain error at three corners, the reference gain at the slow corners, the input return loss, the monotonic step at fast_cold, the transient bit error at fast_cold and the settling at fast_cold, each listed with its figure in `signoff/pending` after the attempts recorded in `doc/design_notes.rst`, sections 5.8 and 5.9. The RMS phase, output return loss, compression, power, stability, loop and model rows are met.
+The cells and the end coils were re-centred on this honest core (`benches/sections.py`, `doc/design_notes.rst`, sections 2.16 to 2.24), and the stack's gate-bias and drain-source resistors were sized for loss (184 and 525 kΩ·µm, slowest time constant 0.80 ns). The core still loses 16.9 to 18.8 dB in the reference state, each 8 dB cell acts as about 190 fF a side, more than a matched section holds, and the 8 dB cells' weights follow the rppd corner. The chain therefore misses the RMS gain error at three corners, the reference gain at the slow corners, the input return loss, the monotonic step at fast_cold, the transient bit error at fast_cold and the settling at fast_cold, each listed with its figure in `signoff/pending` after the attempts recorded in `doc/design_notes.rst`, sections 5.8 to 5.10. The RMS phase, output return loss, compression, power, stability, loop and model rows are met.
 
 The last three rows of the first table hold the model's own prediction to the limits of the specification, so that a slip in a block shows in the model. The model (`fenstep/model.py`, the `model` bench) cascades each attenuator cell's 4-port with its feed lines, taken in place from the extracted core, with the line coils and the amplifier for all 64 states, and agrees with the transistor chain within 0.003 dB in reference gain and RMS gain error at every corner. Its stretch rows were printed as follows: the chain's noise figure in the reference state at 27 GHz is 20.3 to 24.4 dB against 15 dB, because the core's noise figure equals its reference loss, and the attenuator's two-tone IIP3 in the reference state is +20.1 to +27.3 dBm against +15 dBm. The planted fault on the model (a base coil of `da` entered as 32 pH) is caught by the model's reference-gain row at the typical corner, because the all-corner row is pending. The datasheet, `doc/datasheet.rst`, and its curves are written from the same run by `doc/results.py` and `doc/plots.py`.
 
