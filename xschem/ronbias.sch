@@ -52,18 +52,18 @@ C {lab_pin.sym} 3580 0 0 0 {name=l26 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 3620 30 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {NMOS reference diode, 10 uA} 3660 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=MNT l=0.5u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=MNT l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -30 0 1 {name=l29 sig_type=std_logic lab=ftail}
 C {lab_pin.sym} 4180 0 0 0 {name=l30 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 4220 30 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4220 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {fast amplifier tail, 100 uA so pg slews back before the rail overshoots} 4260 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=MNB l=0.5u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast amplifier tail, 200 uA, keeps the phase margin with the heavier bleed} 4260 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=MNB l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 -30 0 1 {name=l33 sig_type=std_logic lab=vdrv}
 C {lab_pin.sym} 4780 0 0 0 {name=l34 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 4820 30 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4820 0 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {rail bleed, 50 uA, gives the pass device its gm} 4860 -40 0 0 0.2 0.2 {}
+T {rail bleed, 80 uA, pulls the rail back after the overshoot of the all-bits edge} 4860 -40 0 0 0.2 0.2 {}
 T {Replica switch and replica resistor} 0 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MS1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l37 sig_type=std_logic lab=vsw}
