@@ -46,9 +46,10 @@ WEIGHTS = {"pi8": (8.0, 0.10), "t4": (4.0, 0.06), "t2": (2.0, 0.06), "st1": (1.0
 SMALLEST = {"rppd": 0.5, "rsil": 0.5, "cap_cmim": 2.0, "coil": 20.0}
 
 # The layout script draws each section at the wanted inductance of spice/atten_core.spice (.param
-# section_l0 to section_l7), with a coil only where that reaches the feeds a footprint forces, so a coil
-# is the section less its feeds. A step of a coil here is written as the same step of its section.
-FREE_COILS = (0, 1, 6, 7)
+# section_l0 to section_l7), with a coil only where that reaches the feeds a footprint forces, and
+# otherwise spaces the cells so that the line carries it. The search trims every section by an inductance
+# added to its coil, or to the line where it has none, and writes the trim into its .param.
+SECTIONS = range(8)
 
 
 class SectionError(Exception):
@@ -541,7 +542,7 @@ def to_arrays(states):
 def series_coil(inductance):
     """ABCD of the differential pair of coils, one a side, in a 100 ohm system."""
     omega = 2 * np.pi * FREQUENCY
-    impedance = 2 * (1j * omega * inductance + 2 * np.pi * 27e9 * inductance / 12)
+    impedance = 2 * (1j * omega * inductance + 2 * np.pi * 27e9 * abs(inductance) / 12)
     one, zero = np.ones_like(omega), np.zeros_like(omega)
     return np.array([[one, impedance], [zero, one]], dtype=complex)
 
@@ -735,32 +736,29 @@ def solve(folders, write, limit, only, whole=False, least=()):
     sizes = schematic_sizes(kinds)
     models = [model(record) for record in records]
     names = sorted({name for entry in models[0].values() for name in entry["derivative"]})
-    absent = [index for index in FREE_COILS if sizes[f"coil.xl{index}"] <= 0]
-    if absent:
-        raise SectionError(f"sections {absent} have no coil, their line alone carries them; step their "
-                           f".param section_l values in {CORE_NETLIST.name} and run make layout instead")
-    coil_names = [f"coil.xl{index}" for index in FREE_COILS]
+    totals = section_totals(CORE_NETLIST.read_text())
+    coil_names = [f"coil.xl{index}" for index in SECTIONS]
     free = names + coil_names
     start = np.zeros(len(free))
-    lower = np.array([max(-limit, math.log(SMALLEST[model_of(name)] / sizes[name])) for name in free])
+    lower = np.array([-limit if name.startswith("coil.") else max(-limit, math.log(SMALLEST[model_of(name)] / sizes[name]))
+                      for name in free])
     upper = np.full(len(free), limit)
 
     for item in least:
         coil, _, value = item.partition("=")
         index = free.index(f"coil.{coil}")
-        lower[index] = max(lower[index], math.log(float(value) / sizes[free[index]]))
+        lower[index] = max(lower[index], float(value) / totals[int(coil[2:])] - 1)
         upper[index] = max(upper[index], lower[index] + 1e-9)
 
     # sizes left out of the search are held by a narrow bound
-    floors = {f"coil.{item.partition('=')[0]}" for item in least}
-    held = np.array([(bool(only) and not re.search(only, name))
-                     or (name.startswith("coil.") and sizes[name] <= 1 and name not in floors) for name in free])
+    held = np.array([bool(only) and not re.search(only, name) for name in free])
     lower[held], upper[held] = -1e-9, 1e-9
 
+    # a section's trim is a share of its whole inductance, added to its coil or line
     def coils_of(logs):
         values = [sizes[f"coil.xl{index}"] * 1e-12 for index in range(8)]
-        for index, value in zip(FREE_COILS, logs[len(names):]):
-            values[index] *= math.exp(value)
+        for index, value in zip(SECTIONS, logs[len(names):]):
+            values[index] += value * totals[index] * 1e-12
         return values
 
     def objective(logs):
@@ -788,11 +786,20 @@ def solve(folders, write, limit, only, whole=False, least=()):
         after = chain_figures(chain_states(positions, kinds, fit.x[:len(names)], names, coils_of(fit.x)))
         print("chain " + "  ".join(f"{key} {np.max(was[key]) if 'rms' in key else np.min(was[key]):.3f}->"
                                    f"{np.max(after[key]) if 'rms' in key else np.min(after[key]):.3f}" for key in after))
-    new = {name: sizes[name] * math.exp(value) for name, value in zip(free, fit.x)}
+    new = {name: sizes[name] + value * totals[int(name[7:])] if name.startswith("coil.") else sizes[name] * math.exp(value)
+           for name, value in zip(free, fit.x)}
     for name in free:
         print(f"{name:12s} {sizes[name]:9.3f} -> {new[name]:9.3f}")
     if write:
         write_sizes(new, sizes)
+
+
+def section_totals(text):
+    """Wanted inductance of each section in pH, from the .param lines of the core netlist."""
+    found = {int(index): float(value) for index, value in re.findall(r"\bsection_l(\d)=([\d.]+)p", text)}
+    if sorted(found) != list(SECTIONS):
+        raise SectionError(f"sections {sorted(found)} in the core netlist, 0 to 7 expected")
+    return found
 
 
 def model_of(name):
