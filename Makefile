@@ -90,7 +90,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Longer runs outside CI
 # ---------------------------------------------------------------------------
-.PHONY: mismatch crossed compare-extraction touchstone iip3
+.PHONY: mismatch crossed candidates compare-extraction touchstone iip3
 
 # 32 fixed-seed samples of the chain at slow_cold and tt
 mismatch: netlists
@@ -102,6 +102,13 @@ CROSSED := fast_hot_low,ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ff_wcs_hot
 crossed: netlists
 	set -o pipefail; signoff sim corners/crossed.toml amp stability ron loop drive cells --corner $(CROSSED) \
 	  --samples 0 --out build/signoff/crossed | tee build/crossed.log
+
+# phase corrections of the 8 and 4 dB cells, locked and crossed corners
+candidates: netlists
+	set -o pipefail; signoff sim $(CONFIG) candidates --corner $(CORNERS) --samples 0 -j 3 \
+	  --out build/signoff/candidates | tee build/candidates.log
+	set -o pipefail; signoff sim corners/crossed.toml candidates --corner $(CROSSED) --samples 0 -j 3 \
+	  --out build/signoff/candidates-crossed | tee -a build/candidates.log
 
 # The core bench at tt on Magic's netlist as written (pre_layout=0), on the
 # same with pre_layout as merged, and on the merged copy before the terminal

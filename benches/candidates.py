@@ -22,6 +22,7 @@ DIRECTIONS = ("fwd", "rev")
 RON_W = 2410.0              # ohm*um at the typical rppd sheet
 PROBE_WIDTH = 20.0          # um, ng = 8
 SWEEP = (0.6, 1.32, 0.004)  # V
+GATES = np.arange(SWEEP[0], SWEEP[1] + SWEEP[2] / 2, SWEEP[2])
 RPPD_PROBE_TT = 2619.505    # ohm, the 2 um x 20 um probe resistor at tt and 27 C
 
 # Estimated wiring and kit geometry
@@ -213,17 +214,20 @@ def deck(header, gate):
 def read_record(path, names, scale, complex_values):
     """Columns of a wrdata record by vector name, checked against its header and sweep."""
     try:
-        with open(path) as record:
-            header = record.readline().split()
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
+        lines = Path(path).read_text().splitlines()
+        if len(lines) < 2:
+            raise CandidateError(f"{path}: no data")
+        table = np.loadtxt(lines[1:], ndmin=2)
     except (OSError, ValueError) as error:
         raise CandidateError(f"{path}: {error}") from None
     width = 2 if complex_values else 1
-    expected = [header[0]] + [name for name in names for _ in range(width)] if header else []
-    if not header or [word.lower() for word in header[1:]] != [word.lower() for word in expected[1:]]:
-        raise CandidateError(f"{path}: header {header[:4]}..., vectors {names[:2]}... expected")
+    header = [word.lower() for word in lines[0].split()[1:]]
+    if header != [name.lower() for name in names for _ in range(width)]:
+        raise CandidateError(f"{path}: header {header[:2]}..., vectors {names[:2]}... expected")
     if table.shape != (len(scale), 1 + width * len(names)):
         raise CandidateError(f"{path}: shape {table.shape}, ({len(scale)}, {1 + width * len(names)}) expected")
+    if not np.all(np.isfinite(table)):
+        raise CandidateError(f"{path}: values not finite")
     if not np.allclose(table[:, 0], scale, rtol=1e-6):
         raise CandidateError(f"{path}: sweep {table[0, 0]:g} to {table[-1, 0]:g} differs from the deck's")
     if complex_values:
@@ -235,7 +239,6 @@ def read_record(path, names, scale, complex_values):
 
 def gate_voltage(record):
     """Gate voltage at which the probe stack has RON_W / PROBE_WIDTH scaled by the rppd probe against tt."""
-    gate = np.arange(SWEEP[0], SWEEP[1] + SWEEP[2] / 2, SWEEP[2])
     resistance = 0.01 / np.abs(record["i(vdrain)"])
     sheet = 1.0 / np.abs(record["i(vsheet)"])
     ratio = float(np.mean(sheet)) / RPPD_PROBE_TT
@@ -245,7 +248,7 @@ def gate_voltage(record):
     if not resistance[-1] <= target <= resistance[0]:
         raise CandidateError(f"target {target:.2f} ohm outside {resistance[-1]:.2f} to {resistance[0]:.2f} ohm "
                              f"over the gate sweep")
-    return float(np.interp(target, resistance[::-1], gate[::-1])), ratio
+    return float(np.interp(target, resistance[::-1], GATES[::-1])), ratio
 
 
 def rail_voltage(log):
@@ -302,8 +305,7 @@ def simulate():
         raise CandidateError(f"{STACKS} missing, make netlists first")
 
     log = ngspice(folder, "rail.sp", rail_deck(header, os.environ["SIGNOFF_NETLIST"]))
-    sweep = np.arange(SWEEP[0], SWEEP[1] + SWEEP[2] / 2, SWEEP[2])
-    gate, ratio = gate_voltage(read_record(folder / "rail.txt", ["i(vdrain)", "i(vsheet)"], sweep, False))
+    gate, ratio = gate_voltage(read_record(folder / "rail.txt", ["i(vdrain)", "i(vsheet)"], GATES, False))
     print(f"rppd_ratio = {ratio:.6g}")
     print(f"gate_v = {gate:.6g}")
     print(f"rail_v = {rail_voltage(log):.6g}")
