@@ -1233,6 +1233,149 @@ rail at the new target (commit 881765d, rail 0.869 V) read the committed
 were sized for the old rail. Its sensitivities were within about 0.05 dB and
 0.25° of the table. That run took 134 s of wall time.
 
+2.26 Phase correction of the 8 and 4 dB cells
+---------------------------------------------
+
+The attenuating state of the 8 dB Pi and the 4 dB T cell leads the reference
+state in phase, because the off bypass and the wiring sit across the series
+arm. Two corrections were compared. The shunt-capacitor correction, which the
+committed leaves carry, places a cap_cmim across each shunt resistor. The
+series-arm correction places an inductance of about Rs²·C in series with the
+series resistor (Rs of the Pi, Ra of the T) and keeps the shunt arms
+resistive. Each of the four candidates was sized beforehand by a
+differential-evolution search of the same fixture over tt, slow_cold,
+fast_cold and ss_bcs_hot, with the shunt switch at a fifth of its arm. That
+search is not kept in the project, and its results are the size table in
+``benches/candidates.py``. The committed leaves were sized from the
+shunt-capacitor candidates but differ in detail (whole fingers, DC returns and
+the 8 dB cell's rsil strap), so their own figures are those of the ``cells``
+and ``sections`` benches.
+
+The ``candidates`` bench simulates every candidate as one single-ended half
+cell between 50 Ω ports, inside its line section of two Q = 12 coils of half
+the section inductance each. The devices are the kit's: ``swstack`` stacks
+from the leaf netlist, rppd resistors and cap_cmim capacitors. The wiring is
+estimated from fixed capacitance a node and a µm of stack width, and the
+series-arm inductance is ideal, with none of the resistance or own
+capacitance that a drawn line would add. The figures are therefore from a
+schematic-level fixture, not from the extracted core, and the feeds, terminal
+resistance and coupling of the drawing are not in them. The switch gates are
+held at the voltage where a 20 µm stack has Ron·W = 2410 Ω·µm times the
+corner's rppd sheet over its typical value, found by a DC sweep in the same
+run.
+
+All figures below come from ``make candidates`` on commit 9b48eb4, which runs
+the ``candidates`` bench at the four corners of ``signoff/fenstep.toml`` and
+the five of ``corners/crossed.toml``. The nine corners took
+14 s of wall time on three ngspice processes. The candidates were not run in
+the chain, on a drawn cell or with mismatch. The next table compares the gate
+voltage with the ``ronbias`` rail of the same runs, which it follows within
+8 mV.
+
+============  ===========  ========  ===========
+Corner        rppd sheet   Gate      ronbias
+              over tt      (V)       rail (V)
+============  ===========  ========  ===========
+tt            1.000        0.874     0.869
+slow_hot      1.110        0.905     0.901
+slow_cold     1.094        0.889     0.886
+fast_cold     0.898        0.857     0.852
+ss_bcs_hot    0.911        0.985     0.989
+ss_bcs_cold   0.898        0.952     0.951
+ff_wcs_cold   1.094        0.789     0.781
+ff_wcs_hot    1.110        0.803     0.796
+fast_hot_low  0.911        0.891     0.888
+============  ===========  ========  ===========
+
+The figures of the 8 dB cell are given in the next table. Weight and phase
+step are the lowest and highest over 24 to 30 GHz, the RMS phase is that of
+the phase step over the band, \|Γ\| is the worst of both ports in each state,
+and the loss is that of the reference state at 27 GHz.
+
+============  ==========  ===============  ===============  =======  ===============  =====
+Corner        Correction  Weight           Phase step       RMS      \|Γ\|            Loss
+                          (dB)             (deg)            phase    reference /      (dB)
+                                                            (deg)    attenuating
+============  ==========  ===============  ===============  =======  ===============  =====
+tt            shunt       7.998 to 8.009   +3.36 to +4.37   3.79     0.139 / 0.122    4.75
+\             series      7.690 to 8.249   +3.35 to +6.44   5.04     0.189 / 0.187    6.97
+slow_hot      shunt       8.066 to 8.095   +2.77 to +3.95   3.29     0.156 / 0.139    4.91
+\             series      7.463 to 8.009   +3.69 to +6.81   5.38     0.183 / 0.221    7.31
+slow_cold     shunt       8.126 to 8.193   +2.16 to +3.21   2.61     0.159 / 0.136    4.83
+\             series      7.559 to 8.100   +3.56 to +6.64   5.24     0.178 / 0.220    7.19
+fast_cold     shunt       7.898 to 7.945   +4.46 to +5.49   4.91     0.121 / 0.111    4.64
+\             series      7.942 to 8.506   +2.95 to +5.96   4.61     0.200 / 0.152    6.65
+ss_bcs_hot    shunt       7.648 to 7.800   +6.06 to +7.43   6.70     0.114 / 0.106    4.82
+\             series      7.647 to 8.243   +3.16 to +6.41   4.95     0.218 / 0.150    6.93
+ss_bcs_cold   shunt       7.748 to 7.863   +5.50 to +6.77   6.09     0.105 / 0.106    4.74
+\             series      7.754 to 8.339   +2.98 to +6.16   4.74     0.213 / 0.150    6.80
+ff_wcs_cold   shunt       8.206 to 8.348   +1.08 to +1.87   1.38     0.171 / 0.139    4.73
+\             series      7.723 to 8.249   +3.60 to +6.55   5.21     0.167 / 0.222    7.06
+ff_wcs_hot    shunt       8.155 to 8.262   +1.61 to +2.53   1.99     0.169 / 0.142    4.80
+\             series      7.633 to 8.166   +3.71 to +6.70   5.33     0.171 / 0.223    7.17
+fast_hot_low  shunt       7.813 to 7.891   +4.94 to +6.08   5.45     0.117 / 0.112    4.71
+\             series      7.843 to 8.419   +3.11 to +6.19   4.81     0.205 / 0.153    6.76
+============  ==========  ===============  ===============  =======  ===============  =====
+
+The figures of the 4 dB cell, from the same runs, are given in the next table.
+
+============  ==========  ===============  ===============  =======  ===============  =====
+Corner        Correction  Weight           Phase step       RMS      \|Γ\|            Loss
+                          (dB)             (deg)            phase    reference /      (dB)
+                                                            (deg)    attenuating
+============  ==========  ===============  ===============  =======  ===============  =====
+tt            shunt       3.898 to 4.117   -1.02 to +2.87   1.47     0.136 / 0.088    2.37
+\             series      3.739 to 4.244   +0.78 to +4.85   3.11     0.164 / 0.225    6.99
+slow_hot      shunt       3.844 to 3.949   +0.80 to +4.83   3.02     0.142 / 0.066    2.55
+\             series      3.747 to 4.208   +0.57 to +4.53   2.84     0.164 / 0.261    7.24
+slow_cold     shunt       3.916 to 4.054   +0.25 to +4.20   2.48     0.144 / 0.067    2.51
+\             series      3.776 to 4.237   +0.44 to +4.38   2.72     0.160 / 0.260    7.14
+fast_cold     shunt       3.877 to 4.207   -2.75 to +0.91   1.54     0.130 / 0.109    2.22
+\             series      3.739 to 4.290   +1.11 to +5.24   3.46     0.170 / 0.209    6.77
+ss_bcs_hot    shunt       3.774 to 4.019   -1.20 to +2.88   1.47     0.131 / 0.112    2.30
+\             series      3.613 to 4.157   +1.23 to +5.43   3.61     0.183 / 0.201    6.96
+ss_bcs_cold   shunt       3.840 to 4.120   -1.80 to +2.17   1.24     0.122 / 0.112    2.27
+\             series      3.644 to 4.185   +1.07 to +5.24   3.44     0.179 / 0.204    6.85
+ff_wcs_cold   shunt       3.958 to 4.145   -0.65 to +3.01   1.59     0.151 / 0.066    2.46
+\             series      3.857 to 4.326   +0.43 to +4.39   2.72     0.157 / 0.260    7.07
+ff_wcs_hot    shunt       3.892 to 4.052   -0.16 to +3.59   2.01     0.149 / 0.063    2.49
+\             series      3.831 to 4.302   +0.55 to +4.53   2.84     0.159 / 0.262    7.17
+fast_hot_low  shunt       3.818 to 4.118   -2.22 to +1.55   1.26     0.127 / 0.108    2.25
+\             series      3.712 to 4.268   +1.26 to +5.44   3.63     0.174 / 0.206    6.87
+============  ==========  ===============  ===============  =======  ===============  =====
+
+Bit error is judged against the budget of each cell, ±0.10 dB for the 8 dB
+cell and ±0.06 dB for the 4 dB cell. No candidate holds it at all nine
+corners. The shunt-capacitor 8 dB cell is flat over the band (0.01 to 0.15 dB
+from lowest to highest at a corner) and holds the budget at tt and slow_hot,
+but its weight follows the corners from 7.65 dB at ss_bcs_hot to 8.35 dB at
+ff_wcs_cold, as in section 2.23. The series-arm 8 dB cell ripples by 0.53 to
+0.60 dB over the band at every corner and spans 7.46 to 8.51 dB. For the
+4 dB cell the band ripple is 0.11 to 0.33 dB with the shunt capacitor and
+0.46 to 0.56 dB with the series arm, and the weights span 3.77 to 4.21 dB and
+3.61 to 4.33 dB.
+
+Neither correction takes back the phase lead of the 8 dB cell, whose
+attenuating state still leads by +1.1 to +7.4° with the shunt capacitors and
++3.0 to +6.8° with the series arm. The RMS phase of the shunt-capacitor 8 dB
+cell follows the passive corner, from 1.38° at ff_wcs_cold to 6.70° at
+ss_bcs_hot, and is larger than the series arm's (4.61 to 5.38°) at the four
+corners with bcs passives (fast_cold, ss_bcs_hot, ss_bcs_cold and
+fast_hot_low). Taken over the nine corners it is 4.39° against 5.04°. The
+shunt-capacitor 4 dB cell has the smaller RMS phase at every corner but
+slow_hot (1.24 to 3.02° against 2.72 to 3.63°).
+
+The shunt-capacitor correction is kept. At the same corners the series-arm
+candidates lose 2.01 to 2.40 dB more in the reference state on the 8 dB cell
+(2.22 dB at tt) and 4.55 to 4.69 dB more on the 4 dB cell (4.62 dB at tt),
+their weight ripples more over the band, and their \|Γ\| is higher (up to
+0.223 and 0.262 against 0.171 and 0.151). The series arm is better only in the
+RMS phase of the 8 dB cell at the bcs corners, and with three 8 dB cells and
+one 4 dB cell it would add about 11 dB to a reference loss that already misses
+the reference-gain limit at slow_hot. The weight of the kept 8 dB cell still
+moves by ±0.35 dB over the nine corners, so the choice of correction does not
+close its bit error.
+
 3. Driver amplifier and bias
 ============================
 
