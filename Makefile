@@ -59,7 +59,7 @@ build/merged/fingers.spice: build/layout/atten_cells.gds $(ATTEN:%=build/xschem/
 	$(PYTHON) fenstep/fingers.py build/extracted/atten_cells.spice $@
 
 build/merged/atten_cells.spice: build/merged/fingers.spice fenstep/terminals.py
-	$(PYTHON) fenstep/terminals.py $< build/layout/resistance.txt build/layout/series_lines.txt spice/atten_cells.spice build/xschem $@
+	$(PYTHON) fenstep/terminals.py $< build/layout/resistance.txt spice/atten_cells.spice build/xschem $@
 
 test:
 	$(PYTHON) -m pytest -q -rx tests

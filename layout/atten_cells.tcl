@@ -129,83 +129,6 @@ proc bar_ph {length width thick} {
     return [expr {0.2 * $length * (log(2.0 * $length / $sum) + 0.5 + 0.2235 * $sum / $length)}]
 }
 
-# mutual of two parallel filaments spanning a1..b1 and a2..b2 along their axis, d apart
-proc parallel_ph {a1 b1 a2 b2 d} {
-    set total 0.0
-    foreach {u sign} [list [expr {$b1 - $a2}] 1 [expr {$b1 - $b2}] -1 [expr {$a1 - $a2}] -1 [expr {$a1 - $b2}] 1] {
-        set r [expr {$u / $d}]
-        set total [expr {$total + $sign * ($u * log($r + sqrt(1.0 + $r * $r)) - sqrt($u * $u + $d * $d))}]
-    }
-    return [expr {0.1 * $total}]
-}
-
-# segments of a path of axis-parallel steps: axis, start, end, fixed coordinate
-proc path_segments {points} {
-    set segments {}
-    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
-        lassign $a x1 y1
-        lassign $b x2 y2
-        if {abs($y2 - $y1) < 1e-6 && abs($x2 - $x1) > 1e-6} {
-            lappend segments [list x $x1 $x2 $y1]
-        } elseif {abs($x2 - $x1) < 1e-6 && abs($y2 - $y1) > 1e-6} {
-            lappend segments [list y $y1 $y2 $x1]
-        } elseif {abs($x2 - $x1) > 1e-6} {
-            error "path step from $a to $b is not axis-parallel"
-        }
-    }
-    return $segments
-}
-
-proc path_length {points} {
-    set length 0.0
-    foreach segment [path_segments $points] {
-        set length [expr {$length + abs([lindex $segment 2] - [lindex $segment 1])}]
-    }
-    return $length
-}
-
-# Mutual of two segments with the sign of their directions. Parallel
-# segments closer than the geometric mean distance of a 2 um by 2 um bar are
-# taken at that distance.
-proc segment_ph {s t} {
-    lassign $s axis a1 b1 c1
-    lassign $t other a2 b2 c2
-    if {$axis ne $other} { return 0.0 }
-    set sign [expr {(($b1 > $a1) == ($b2 > $a2)) ? 1.0 : -1.0}]
-    set d [expr {max(abs($c1 - $c2), 0.894)}]
-    return [expr {$sign * [parallel_ph [expr {min($a1, $b1)}] [expr {max($a1, $b1)}] \
-                                       [expr {min($a2, $b2)}] [expr {max($a2, $b2)}] $d]}]
-}
-
-# Own inductance of a path: every segment's bar value and the mutual of
-# every pair of its segments.
-proc path_ph {points width} {
-    set segments [path_segments $points]
-    set total 0.0
-    foreach s $segments { set total [expr {$total + [bar_ph [expr {abs([lindex $s 2] - [lindex $s 1])}] $width 2.0]}] }
-    for {set i 0} {$i < [llength $segments]} {incr i} {
-        for {set j [expr {$i + 1}]} {$j < [llength $segments]} {incr j} {
-            set total [expr {$total + 2.0 * [segment_ph [lindex $segments $i] [lindex $segments $j]]}]
-        }
-    }
-    return $total
-}
-
-# mutual of two paths, each in its own direction
-proc paths_ph {first second} {
-    set total 0.0
-    foreach s [path_segments $first] {
-        foreach t [path_segments $second] { set total [expr {$total + [segment_ph $s $t]}] }
-    }
-    return $total
-}
-
-proc moved {points dx dy} {
-    set result {}
-    foreach point $points { lappend result [list [expr {[lindex $point 0] + $dx}] [expr {[lindex $point 1] + $dy}]] }
-    return $result
-}
-
 # kit capacitance (typical) of undrawn TopMetal1 of a given width, fF
 proc metal6_ff {length width} {
     return [expr {max(0.0, $length) * ($width * 5.649 + 2.0 * 37.383) * 1e-3}]
@@ -638,10 +561,6 @@ set half_ports [dict create]
 set linewidth 4.0
 set linegap 1.8
 
-# series-arm line on TopMetal1, and its bar's space under the vss track
-set serieswidth 2.0
-set seriesgap 2.0
-
 # local net name of a p-side node
 proc local_net {node} {
     if {$node in {ctl ctlb vss}} { return $node }
@@ -750,21 +669,8 @@ proc track_offset {order net} {
     error "no track $net"
 }
 
-# x of a resistor's first pin over its left edge, as drawn in the row
-proc arm_pin_offset {model width} {
-    if {$width < 2.0} { return 0.17 }
-    set pw [expr {min(1.0, $width / 2.0 - 0.5)}]
-    return [expr {0.3 + ($width + 0.4 - 0.9 - $pw - 0.6) / 2.0}]
-}
-
-# series line of a given bar length: up from the input track, along, down to the pin
-proc series_ph {length rise} {
-    global serieswidth
-    return [path_ph [list {0 0} [list 0 $rise] [list $length $rise] [list $length 0]] $serieswidth]
-}
-
 proc draw_half {cell} {
-    global half_ports stack_pins linewidth linegap coreparams serieswidth seriesgap
+    global half_ports stack_pins linewidth linegap
     set name "half_[string range $cell 4 end]"
     if {[dict exists $half_ports $name]} { return $name }
     lassign [read_leaf $cell] elements stack
@@ -808,33 +714,6 @@ proc draw_half {cell} {
         }
     }
 
-    # The series-arm resistor, from the input to a node that a second
-    # resistor joins to the output, is fed through a drawn line where the
-    # core netlist asks for one. It moves beside the bypass, on its output
-    # side, with the line in a slot of the row before it.
-    set kind [string range $cell 4 end]
-    set arm ""
-    if {[dict exists $coreparams series_$kind]} {
-        set found {}
-        foreach item $group(in) {
-            lassign $item ename model nets p
-            if {$model ni {rppd rsil}} continue
-            set other [lindex [lsearch -all -inline -not -exact [lrange $nets 0 1] in] 0]
-            if {$other in {out ctl ctlb vss}} continue
-            foreach candidate $group(out) {
-                if {[lindex $candidate 1] in {rppd rsil} && $other in [lrange [lindex $candidate 2] 0 1]} {
-                    lappend found [list $item $other]
-                    break
-                }
-            }
-        }
-        if {[llength $found] != 1} { error "$cell: [llength $found] series-arm resistors, one expected" }
-        lassign [lindex $found 0] item other
-        set group(in) [lsearch -all -inline -not -exact $group(in) $item]
-        lassign $item ename model nets p
-        set arm [list $ename $model [lreplace $nets 0 1 line $other] $p]
-    }
-
     # inner parts: side and distance from the line, by shared inner nets
     set reach [dict create]
     foreach key {in out} {
@@ -868,23 +747,16 @@ proc draw_half {cell} {
         set inner $rest
     }
     set left [concat $inner $left]
-    set slot {}
-    if {$arm ne ""} { set slot [list [list slot slot {} {}] $arm] }
-    set ranked [concat $left $group(in) $group(both) $slot $group(out) $right]
+    set ranked [concat $left $group(in) $group(both) $group(out) $right]
 
     # nets of the tracks, in the order their pins are met
     set order {in out}
     foreach element $ranked {
         lassign $element ename model nets
         set used [expr {$model eq "swstack" ? $nets : [lrange $nets 0 1]}]
-        foreach net $used { if {$net ni $order && $net ni {ctl ctlb vss line slot}} { lappend order $net } }
+        foreach net $used { if {$net ni $order && $net ni {ctl ctlb vss}} { lappend order $net } }
     }
     lappend order ctl ctlb vss
-
-    # The series line's bar runs seriesgap under the vss track, as far from
-    # the output line as the half allows, so its height over the input
-    # track follows from the tracks alone.
-    set rise [expr {[track_offset $order vss] - [track_offset $order in] - $linewidth / 2.0 - $seriesgap - $serieswidth / 2.0}]
 
     # build the swstack cells first, since load switches the edit cell
     foreach element $ranked {
@@ -906,34 +778,9 @@ proc draw_half {cell} {
     set x 0.0
     set top 0.0
     set pins {}
-    set series {}
     foreach element $ranked {
         lassign $element ename model nets p
         switch -- $model {
-            slot {
-                # The line leaves the input track's end, rises, runs along and
-                # drops onto the arm resistor's line pin, whose x sets the bar.
-                set xe -1e9
-                foreach pin $pins {
-                    lassign $pin pnet px py pw
-                    if {$pnet eq "in"} { set xe [expr {max($xe, $px + $pw / 2.0 + 1.0)}] }
-                }
-                set xleft [expr {$xe - $serieswidth / 2.0}]
-                lassign $arm - amodel - ap
-                set offset [arm_pin_offset $amodel [to_um [dict get $ap w]]]
-                set wanted [dict get $coreparams series_$kind]
-                set low [expr {max($offset + $serieswidth / 2.0 + 1.34, $x + $offset - $xleft)}]
-                set high [expr {$low + 2000.0}]
-                if {[series_ph $low $rise] < $wanted} {
-                    while {$high - $low > 0.005} {
-                        set mid [expr {($low + $high) / 2.0}]
-                        if {[series_ph $mid $rise] < $wanted} { set low $mid } else { set high $mid }
-                    }
-                }
-                set xright [expr {$xleft + $low}]
-                set series [list $xleft $xright $wanted]
-                set b [list $x 0 [expr {$xright - $offset - 1.5}] 0]
-            }
             swstack {
                 set ng [dict get $p ng]
                 set sname [draw_swstack [to_um [dict get $p w]] $ng \
@@ -973,20 +820,13 @@ proc draw_half {cell} {
                         set inset 0.12
                         set pad 0.3
                     }
-                    # The series-arm resistor takes its line over its upper head, up
-                    # to 0.6 um short of the lower pin's vertical.
-                    set pwa $pw
-                    if {[lindex $nets 0] eq "line"} {
-                        set pwa [expr {$xb - $pw / 2.0 - 0.6 - $x1 - 0.3}]
-                        set xa [expr {$x1 + 0.3 + $pwa / 2.0}]
-                    }
                     set ya [expr {$y2 - $inset}]
                     set yb [expr {$y1 + $inset}]
-                    cut via2 $xa $ya [expr {$pwa - 0.1}] 0.2
+                    cut via2 $xa $ya [expr {$pw - 0.1}] 0.2
                     cut via2 $xb $yb [expr {$pw - 0.1}] 0.2
-                    cut metal3 $xa $ya $pwa $pad
+                    cut metal3 $xa $ya $pw $pad
                     cut metal3 $xb $yb $pw $pad
-                    lappend pins [list [lindex $nets 0] $xa $ya $pwa metal3 0.0 $ename]
+                    lappend pins [list [lindex $nets 0] $xa $ya $pw metal3 0.0 $ename]
                     lappend pins [list [lindex $nets 1] $xb $yb $pw metal3 0.0 $ename]
                 } else {
                     set b [gen $model $ename $x 0 1 w [s $rw] l [s $rl] guard 0 bar 0]
@@ -1077,39 +917,6 @@ proc draw_half {cell} {
         }
         rect $layer $xa $ybottom $xb [expr {$ybottom + $width}]
         dict set ports $net [list $xa $xb $yc $ybottom $width]
-    }
-
-    # series line on TopMetal1, its bar under the vss track, dropping onto a
-    # pad over the resistor's line pin at the input track's height
-    if {$arm ne ""} {
-        lassign $series xleft xright wanted
-        set found ""
-        foreach pin $pins {
-            lassign $pin pnet px py pw player pohms ename
-            if {$pnet eq "line"} { set found [list $px $py $pw $player $ename] }
-        }
-        if {$found eq ""} { error "$cell: the series-arm resistor has no line pin" }
-        lassign $found px py pw player ename
-        if {abs($px - $xright) > 0.05} { error "$cell: line pin at $px, line drawn to $xright" }
-        set xright $px
-        lassign [dict get $tracks in] - ybottom width
-        set yin [expr {$ybottom + $width / 2.0}]
-        set yline [expr {$yin + $rise}]
-        set half [expr {$serieswidth / 2.0}]
-        set padw [expr {max($pw, $serieswidth) / 2.0}]
-        rect metal6 [expr {$xleft - $half}] [expr {$yin - $half}] [expr {$xleft + $half}] [expr {$yline + $half}]
-        rect metal6 [expr {$xleft - $half}] [expr {$yline - $half}] [expr {$xright + $half}] [expr {$yline + $half}]
-        rect metal6 [expr {$xright - $half}] $ybottom [expr {$xright + $half}] [expr {$yline + $half}]
-        rect metal6 [expr {$px - $padw}] $ybottom [expr {$px + $padw}] [expr {$ybottom + $width}]
-        set pad [land $px $py $pw $player [dict create line [dict get $tracks in]] line]
-        set points [list [list $xleft $yin] [list $xleft $yline] [list $xright $yline] [list $xright $yin]]
-        set length [path_length $points]
-        set ph [path_ph $points $serieswidth]
-        set ohms [expr {[wire_ohms metal6 $length $serieswidth] + $pad}]
-        set ff [metal6_ff $length $serieswidth]
-        dict set ports series_line [list $ename [lindex $arm 2 1] $wanted $length $ph $ohms $ff $points]
-        puts [format "%s series line to %s: %.1f um, %.1f pH (%.1f wanted), %.3f ohm, %.1f fF" \
-                  $name $ename $length $ph $wanted $ohms $ff]
     }
 
     # DC returns above the tracks; the line pad must clear every vertical below
@@ -1269,24 +1076,6 @@ proc draw_cell {cell} {
     dict set points shunts $shunts
     dict set points series [dict get $ports series]
 
-    # The series line's mutual with the line through its own half (input
-    # track from the half's left edge to the port, output track from the
-    # port to the right edge) and with the other half's line and its own,
-    # whose differential current runs the other way. None of it is in the
-    # netlist.
-    if {[dict exists $ports series_line]} {
-        lassign [dict get $ports series_line] ename other wanted length ph ohms ff path
-        lassign [dict get $ports in] - - yin
-        lassign [dict get $ports out] - - yout
-        set feeds [list [list [list [lindex $hbb 0] $yin] [list [dict get $ports port_in] $yin]] \
-                        [list [list [dict get $ports port_out] $yout] [list [lindex $hbb 2] $yout]]]
-        set mutual [expr {-[paths_ph $path [moved $path 0 [expr {-$dy}]]]}]
-        foreach feed $feeds {
-            set mutual [expr {$mutual + [paths_ph $path $feed] - [paths_ph $path [moved $feed 0 [expr {-$dy}]]]}]
-        }
-        dict set points series_line [list $ename $other $wanted $length $ph $ohms $ff $mutual]
-        puts [format "%s series line %s: %.1f pH own, %.1f pH differential mutual with the line" $name $ename $ph $mutual]
-    }
     set bb [top_box]
     dict set cell_info $name [list $bb $points]
     return $name
@@ -1808,21 +1597,6 @@ foreach item $footprints {
         puts [format "coil %s %.0f pH: %d turns, %.2f um inside, footprint %.1f um" $name $ph $turns $diameter $side]
     } else {
         puts [format "coil %s: no footprint" $name]
-    }
-}
-close $handle
-
-# series-arm lines, one row a cell and side
-set handle [open series_lines.txt w]
-puts $handle "# series-arm lines written by layout/atten_cells.tcl: cell, side, resistor, its inner node, wanted pH, length um, L pH, R ohm (wcs), C fF (typical, in the extraction), differential mutual with the cell's line pH (in no netlist)"
-foreach item $placed {
-    lassign $item index b ox oy points
-    if {![dict exists $points series_line]} continue
-    lassign [dict get $points series_line] ename other wanted length ph ohms ff mutual
-    set cell "[string range [lindex $line $index] 4 end]_$index"
-    foreach side {p n} {
-        puts $handle [format "line  %-8s %s  %-6s %-4s %7.1f %7.1f %7.1f %7.4f %6.2f %6.1f" \
-                          $cell $side $ename $other $wanted $length $ph $ohms $ff $mutual]
     }
 }
 close $handle

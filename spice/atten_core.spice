@@ -3,9 +3,7 @@
 * ---------------------------------------------------------------------------
 * Wanted inductance a side of each line section, line and coil together.
 * The layout script spaces the cells from these values and writes the feed
-* lines, the coils and the cells' instance below. A .param series_<cell>
-* (series_pi8, series_t4) would draw a line of that inductance in the
-* cell's series arm, which the sign-off cannot take yet (design notes 6.28).
+* lines, the coils and the cells' instance below.
 .param section_l0=297p section_l1=520p section_l2=300p section_l3=200p
 + section_l4=250p section_l5=400p section_l6=594p section_l7=297p
 

@@ -6,8 +6,6 @@ from pathlib import Path
 
 import pytest
 
-from fenstep import terminals
-from fenstep.fingers import NetlistError
 from test_feeds import FeedError, read_feeds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -91,20 +89,6 @@ def side_misses(feeds):
     return misses
 
 
-def line_misses(lines, wanted):
-    misses = []
-    for (index, side), (kind, resistor, inner, ph, ohms) in sorted(lines.items()):
-        name = f"series_{kind}"
-        if name not in wanted:
-            misses.append(f"line drawn in {kind}_{index} with no .param {name}")
-        elif abs(ph - wanted[name]) > SECTION_TOLERANCE * wanted[name]:
-            misses.append(f"line of {kind}_{index} {side}: {ph} pH against {wanted[name]} pH")
-    kinds = {kind for kind, *_ in lines.values()}
-    misses += [f"no line drawn for .param {name}" for name in sorted(wanted)
-               if name.startswith("series_") and name[7:] not in kinds]
-    return misses
-
-
 # ---------------------------------------------------------------------------
 # The drawn core
 # ---------------------------------------------------------------------------
@@ -116,14 +100,6 @@ def test_drawn_sections_meet_their_wanted_inductance():
 
 def test_drawn_feeds_alike_on_both_sides():
     misses = side_misses(read_feeds(BUILT / "feed_lines.spice"))
-    assert not misses, "; ".join(misses)
-
-
-def test_drawn_series_lines_meet_their_wanted_inductance():
-    path = BUILT / "series_lines.txt"
-    if not path.is_file():
-        raise SectionError(f"no series-line table at {path}")
-    misses = line_misses(terminals.read_lines(path.read_text()), read_wanted(CORE.read_text()))
     assert not misses, "; ".join(misses)
 
 
@@ -156,13 +132,6 @@ def test_lopsided_output_feeds_fail():
     assert side_misses(read_feeds(CASES / "feeds_lopsided.spice")) == ["b6: p 117.9 pH, n 80.7 pH"]
 
 
-def test_line_off_its_wanted_value_fails():
-    lines = terminals.read_lines((CASES / "series_lines.txt").read_text())
-    assert line_misses(lines, {"series_pi8": 120.0}) == []
-    assert line_misses(lines, {"series_pi8": 150.0})[0] == "line of pi8_0 n: 119.9 pH against 150.0 pH"
-    assert line_misses(lines, {"series_pi8": 120.0, "series_t4": 80.0}) == ["no line drawn for .param series_t4"]
-
-
 def test_missing_table_fails(tmp_path):
     with pytest.raises(SectionError, match="no section table"):
         read_sections(tmp_path / "sections.txt")
@@ -183,14 +152,6 @@ def test_garbled_table_fails(tmp_path, damage):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SectionError):
         read_sections(path)
-
-
-def test_garbled_series_table_fails():
-    text = (CASES / "series_lines.txt").read_text()
-    with pytest.raises(NetlistError):
-        terminals.read_lines(text.replace("119.9", "119.9 pH", 1))
-    with pytest.raises(NetlistError):
-        terminals.read_lines("\n".join(text.splitlines()[1:]))
 
 
 def test_unreadable_param_fails():
