@@ -2907,55 +2907,49 @@ these figures show only that the chain simulates.
 6.28 Series-arm line in the 8 dB and 4 dB cells
 -----------------------------------------------
 
-Where the core netlist holds ``.param series_pi8`` or ``series_t4``, the
-layout script draws a TopMetal1 line of that inductance in the cell's series
-arm. The arm resistor (the one from the input to a node that a second
-resistor joins to the output, Rs of the 8 dB cell and Ra of the 4 dB cell)
-moves to the output side of the bypass, with a slot in the row before it.
-The line leaves the input track's end, rises 2 µm wide to a bar 2 µm under
-the vss track, runs along the slot and drops onto a TopMetal1 pad over the
-resistor's upper head, which is tapped over its whole width less the room
-for the lower pin's vertical. Its inductance is the bar value of each
-segment with the mutual of every pair, solved for the wanted value. The
-script also sums the line's mutual with the input and output line through its
-own half and with the other half's line and tracks, whose differential current
-runs the other way. That mutual is in no netlist. The bar lies over the full
-length of the output track, and the other half's line takes most of it back.
-The script writes ``build/layout/series_lines.txt``, and
-``fenstep/terminals.py`` splits the resistor's input pin off the input net
-of the merged netlist and puts the line's inductance and resistance between
-them. The table below is from the committed leaves with 120 and 80 pH asked
-for (working tree of branch ``layout``, ``make layout``).
+A TopMetal1 line in the series arm of the 8 dB and 4 dB cells was drawn on a
+trial, as the inductance between the two nodes of each cell that section
+2.22 calls for. The layout script took its value from a ``.param
+series_pi8`` or ``series_t4`` of the core netlist. The arm resistor (Rs of
+the 8 dB cell, Ra of the 4 dB cell) moved to the output side of the bypass,
+and the line, 2 µm wide, left the input track's end, ran along a bar 2 µm
+under the vss track and dropped onto a pad over the resistor's upper head.
+``fenstep/terminals.py`` split the resistor's input pin off the input net of
+the merged netlist and put the line's inductance and resistance between
+them. The next table gives the lines drawn for 120 and 80 pH on the leaves
+of that time (working tree of branch ``layout``, ``make layout``).
 
-=====  ===========  ===========  ===========  =================  ==================
-Cell   Length (µm)  L (pH)       R, wcs (Ω)   C, typical (fF)    Mutual, diff. (pH)
-=====  ===========  ===========  ===========  =================  ==================
-pi8    140.0        119.9        2.217        12.05              −3.9
-t4     101.5        80.0         1.306        8.73               −0.6
-=====  ===========  ===========  ===========  =================  ==================
+=====  ===========  ======  ==========  ===============  ==================
+Cell   Length (µm)  L (pH)  R, wcs (Ω)  C, typical (fF)  Mutual, diff. (pH)
+=====  ===========  ======  ==========  ===============  ==================
+pi8    140.0        119.9   2.217       12.05            −3.9
+t4     101.5        80.0    1.306       8.73             −0.6
+=====  ===========  ======  ==========  ===============  ==================
 
-The same run on a scratch copy of the leaves without the cap_cmim capacitors
-of the 8 dB and 4 dB cells, and with their switches 35 % wider, drew the same
-lines (119.9 and 80.0 pH, 2.171 and 1.268 Ω). The resistance includes the
-via stack onto the resistor head. The slot widens the 8 dB half from
-175.5 µm to 269.6 µm and the 4 dB half from 166.6 µm to 212.5 µm, and
-because the output line runs through the slot, the least inductance with the
-line alone rises by about the series line's own value in the sections after
-these cells (302.5 instead of 191.2 pH between the last two 8 dB cells) and
-the core grows to 1830.5 µm.
+L is the bar value of each segment with the mutual of every pair. R includes
+the via stack onto the resistor head. The mutual with the line through the
+cell and with the other half was in no netlist. The slot for the line
+widened the 8 dB half from 175.5 µm to 269.6 µm and the 4 dB half from
+166.6 µm to 212.5 µm. Because the output line ran through the slot, the
+least inductance with the line alone rose by about the series line's own
+value in the sections after these cells (302.5 instead of 191.2 pH between
+the last two 8 dB cells), and the core grew to 1830.5 µm.
 
-The series line is not in the committed drawing, because the sign-off cannot
-take it. The extraction check refuses the merged netlist with the line's
-inductors in it ("Lsl6p is no kit device, resistor or capacitor", ``signoff
-run signoff/atten_core.toml --only drc,lvs,pex`` on the working tree with
-the lines drawn, where LVS passed), and the netlist that the benches simulate
-is that same file. An inductance outside the extracted netlist needs the
-resistor's line side as a pin of the leaf (for example ``sp`` and ``sn`` on
-``att_pi8`` and ``att_t4``), drawn as its own net with a port of
-``atten_cells``, so that the line can stand in ``atten_fed`` with the feeds.
-Until the leaves carry that pin, ``spice/atten_core.spice`` holds no
-``series_`` value, the script draws no line and the table holds its header
-alone.
+The extraction check refused the merged netlist that carried the line's
+inductors ("Lsl6p is no kit device, resistor or capacitor", ``signoff run
+signoff/atten_core.toml --only drc,lvs,pex`` with the lines drawn, where LVS
+passed). The benches simulate that same file. Carrying the line would need
+the resistor's line side as a pin of the leaf (for example ``sp`` and ``sn``
+on ``att_pi8`` and ``att_t4``), drawn as its own net with a port of
+``atten_cells``, so that the line's L can stand in ``atten_fed`` with the
+feeds.
+
+The cells kept the shunt-capacitor phase correction of section 2.2, and the
+line was removed from the layout script, ``fenstep/terminals.py`` and the
+tests. No ``build/layout/series_lines.txt`` is written. The drawing without
+a series value is unchanged by the removal. The GDS before and after gave an
+empty XOR on every layer, and the resistance, section, footprint and feed
+tables were byte-identical.
 
 6.29 Failures met on the sections and the series line
 -----------------------------------------------------
@@ -2973,16 +2967,16 @@ DC return of the 4 dB cell      its pad found no room on the bypass, whose  resi
                                 resistor turned away from it
 p and n feeds of the 0.5 dB     the two halves of unequal cells jog by      one half pitch for every cell
 cell's input 69.7 and 74.9 pH   different heights between cells
-Extraction check refuses the    ideal inductors in the extracted netlist    not drawn until the leaves bring the
-merged netlist                                                              line side out as a pin (section 6.28)
+Extraction check refuses the    ideal inductors in the extracted netlist    line removed, the cells keep the shunt
+merged netlist                                                              capacitors (section 6.28)
 ==============================  ==========================================  ===========================================
 
-Two other shapes were estimated by hand with the same formulas and not
-drawn. A bar at the input track's height would lie 17.7 µm over the output
-track of its own half, about 47 pH of mutual for 130 µm, so the bar sits
-under the vss track instead. A meander of vertical runs would have no mutual
-with the tracks, but its runs of about 26 µm cancel so much of each other
-that it needs about as much width of the row as the straight bar.
+Two other shapes of the series line were estimated by hand with the same
+formulas and not drawn. A bar at the input track's height would lie 17.7 µm
+over the output track of its own half, about 47 pH of mutual for 130 µm, so
+the bar sat under the vss track instead. A meander of vertical runs would
+have no mutual with the tracks, but its runs of about 26 µm cancel so much of
+each other that it needs about as much width of the row as the straight bar.
 
 7. Crossed corners
 ==================
