@@ -728,7 +728,7 @@ def chain_residuals(states):
                            [figures["ref_loss_db"] / 1.0]])
 
 
-def solve(folders, write, limit, only, whole=False, least=()):
+def solve(folders, write, limit, only, whole=False, least=(), evaluations=40):
     from scipy.optimize import least_squares
 
     records = load(folders)
@@ -773,7 +773,7 @@ def solve(folders, write, limit, only, whole=False, least=()):
                 parts.append(residuals(line, kind))
         return np.concatenate(parts)
 
-    fit = least_squares(objective, start, bounds=(lower, upper), x_scale=0.1)
+    fit = least_squares(objective, start, bounds=(lower, upper), x_scale=0.1, max_nfev=evaluations)
     print(f"cost {0.5 * np.sum(objective(start) ** 2):.4g} -> {fit.cost:.4g}")
     for record, positions in zip(records, models):
         print(f"-- {record['corner']}")
@@ -868,9 +868,11 @@ def main():
     parser.add_argument("--chain", action="store_true", help="score the 64 states of the cascaded line as well")
     parser.add_argument("--least", action="append", default=[], metavar="COIL=PH",
                         help="smallest value of a line coil, for example xl1=180")
+    parser.add_argument("--evaluations", type=int, default=40, help="most objective evaluations of one step")
     arguments = parser.parse_args()
     try:
-        solve(arguments.folders, arguments.write, arguments.limit, arguments.only, arguments.chain, arguments.least)
+        solve(arguments.folders, arguments.write, arguments.limit, arguments.only, arguments.chain, arguments.least,
+              arguments.evaluations)
     except (SectionError, OSError) as error:
         print(f"sections: {error}", file=sys.stderr)
         return 1
