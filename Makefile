@@ -94,7 +94,7 @@ clean:
 
 # 32 fixed-seed samples of the chain at slow_cold and tt
 mismatch: netlists
-	set -o pipefail; signoff sim $(CONFIG) sparams --corner slow_cold,tt --samples 32 --out build/signoff/mismatch \
+	set -o pipefail; signoff sim $(CONFIG) sparams --corner slow_cold,tt --samples 32 -j $(JOBS) --out build/signoff/mismatch \
 	  | tee build/mismatch.log
 
 # shortest bench of each block at the crossed corners of corners/crossed.toml

@@ -1376,6 +1376,139 @@ the reference-gain limit at slow_hot. The weight of the kept 8 dB cell still
 moves by ±0.35 dB over the nine corners, so the choice of correction does not
 close its bit error.
 
+2.27 Cells from their equations
+-------------------------------
+
+Each cell is sized from its resistive network first and centred second. A
+matched Pi of attenuation A between Z0 = 50 Ω a side has, with
+K = 10^(A/20),
+
+.. code-block:: text
+
+   Rse = Z0·(K² − 1)/(2K)        Rsh = Z0·(K + 1)/(K − 1)
+
+and a matched T has series arms R1 = Z0·(K − 1)/(K + 1) and a shunt arm
+R2 = 2·Z0·K/(K² − 1). A cell's weight is its attenuating-state loss less its
+own reference loss L0, so the attenuating state is a network of about A + L0.
+The ideal values of each weight are given in the next table.
+
+======  ===============  ===============  ====================
+Weight  Pi Rse / Rsh     T R1 / R2        Shunt arm alone
+(dB)    (Ω)              (Ω)              Z0/(2(K − 1)) (Ω)
+======  ===============  ===============  ====================
+8       52.8 / 116.1     21.5 / 47.3
+4       23.8 / 221.0     11.3 / 104.8
+2       11.6 / 436.2     5.73 / 215.2
+1                                         204.9
+0.5                                       421.9
+======  ===============  ===============  ====================
+
+The switches are sized from the figures of a two-device stack at the rail
+that regulates at every crossing (section 4.11), measured at tt on a 20 µm
+stack (``ron`` bench rail, 0.87 V, schematic model): Ron·W = 2394 Ω·µm,
+0.83 fF/µm at each terminal when on, 0.54 fF/µm from drain to vss and
+0.028 fF/µm across when off. The extraction adds about 0.2 fF/µm of gate
+fringe and 0.2 to 0.3 fF/µm of wiring a terminal. The shunt switch takes at
+most a fifth of its arm, so Wp ≥ 5·2410 Ω·µm/Rarm.
+
+The reference loss of a cell has two first-order terms. The series element
+in the reference state, Zs = Ron,b ∥ Rs, costs 20·log10(1 + Zs/(2·Z0)). Each
+off shunt arm is Rp in series with the off stack's capacitance Coff = 0.54
+fF/µm·Wp plus its wiring, and costs 20·log10(1 + G·Z0/2) with
+G = Rp/(Rp² + (1/ωCoff)²). A cap_cmim Csh across Rp bypasses Rp at RF and makes
+the off arm nearly lossless, but then the arm is capacitive in the
+attenuating state too and the weight follows Rp·Csh, which is the corner
+dependence of section 2.23. The node capacitance is Cw + 0.83 fF/µm·Wb (on)
+or 0.54 fF/µm·Wb (off) for the bypass, plus the arm as seen through Rp.
+
+For the 8 dB cell at the share of a fifth, an arm of about 116 Ω needs
+Wp ≈ 104 µm and so Coff ≈ 56 fF plus about 20 fF of wiring behind about
+93 Ω. That arm alone costs about 1.2 dB a node in the reference state, or puts
+about 70 fF on the node when it is made lossless by Csh. A bypass whose on
+capacitance fits the 117 fF section budget with the arms (about 30 µm) is
+about 80 Ω, and 80 Ω ∥ 53 Ω costs another 2.0 dB. The first-order loss of
+the 8 dB cell at these widths is therefore about 4 to 4.5 dB, against the
+3.2 dB target, and no size meets the loss target, the share rule and the
+section's capacitance budget together. The 4 dB T cell has one arm of about
+105 Ω and meets its 2 dB loss target only with a capacitive arm, and the
+2, 1 and 0.5 dB cells keep their topology with the switch widths raised by
+35 % for the new Ron·W, which keeps their on-resistance.
+
+The 8 and 4 dB cells were then sized in the half-cell fixture of section
+2.26 by a search over tt, slow_cold, fast_cold and ss_bcs_hot (weight, phase
+step, \|Γ\| over 0.1 and reference loss), with the shunt switch at a fifth of
+its arm, and the shunt-capacitor candidates were taken into the leaves with
+whole fingers: the 8 dB cell with a 27.5 µm bypass (88 Ω), 60 µm shunt
+stacks (40 Ω), Rs and Rt of 205 Ω, Rp of 163 Ω and 41 fF across it; the 4 dB
+cell with a 32.5 µm bypass (74 Ω), a 35 µm shunt stack (69 Ω), Ra and Rb of
+22 Ω, Rp of 281 Ω and 197 fF across it. The fixture leaves out about 30 fF a
+node of drawn wiring, feeds and coupling, which the extracted cells carry, so
+its figures are a starting point, not the cells' (section 2.28).
+
+2.28 Centring on the 2410 Ω·µm switches
+---------------------------------------
+
+The leaves of section 2.27 were drawn, extracted and run in their sections
+(``sections`` at tt, slow_hot, slow_cold and fast_cold, --samples 0, extracted
+core, rail of section 4.11 with the settling change of section 5.10). The
+section inductances were first set from the fixture's section values (297 pH
+at the input, 520, 300, 200, 250, 400 and 594 pH between the cells, 297 pH at
+the output), and the layout script drew coils or spaced the cells for them
+(section 6.27). The steps are given in the next table. The chain figures of
+step 0 are the search's cascade of the bare cells, the others are the
+``sparams`` bench on the drawn step (--samples 0).
+
+=================================  ============  ============  =====  =============  ============  ============
+Step                               8 dB weight   8 dB loss     8 dB   8 dB phase     Chain RMS     Chain RMS
+                                   (dB)          (dB)          \|Γ\|  step (deg)     error (dB)    phase (deg)
+=================================  ============  ============  =====  =============  ============  ============
+0, fixture sizes                   6.86 to 7.35  5.5 to 6.2    0.42   +9 to +11      1.89 to 2.31  26.8 to 28.3
+1, one chain step                  8.05 to 8.93  5.06 to 5.69  0.48   +2.7 to +3.9   0.69 to 1.86  7.2 to 11.9
+Committed leaves, wider switches   7.08 to 7.66  5.38 to 5.99  0.58   +5.7 to +6.2   0.82 to 1.85  9.5 to 12.4
+=================================  ============  ============  =====  =============  ============  ============
+
+Step 1 was written into the leaves and the sections by hand from the
+search's printout (``benches/sections.py --chain --limit 0.3`` on the step 0
+runs), and moved the 8 dB cell's shunt capacitors from 41 to 74 fF and its
+shunt resistors up by 35 and 15 %, the 4 dB cell's capacitor from 197 to
+330 fF, and the inner sections to 364, 210, 209, 312, 418 and 418 pH. The
+search had predicted 0.68 to 1.23 dB and 4.4 to 6.9° for the chain, against
+the 0.69 to 1.86 dB and 7.2 to 11.9° that ``sparams`` gave, because the
+bare-cell sensitivities are linear and the step was large. With the larger
+capacitors the 8 dB cell follows the corners again (8.05 dB at fast_cold
+against 8.93 dB at slow_cold), and its sensitivities at tt (``sections``,
+step 1) are +0.02 to +0.03 dB for r_track, +0.37 to +0.39 dB for r_fixed,
+-0.14 to -0.16 dB for c_mos and +0.33 to +0.36 dB for c_mim. A second chain
+step did not finish within 30 minutes of search and was stopped. The same
+step bounded to six evaluations (``--evaluations 6``) lowered the search's
+score by 0.15 % and moved no figure by more than 0.003 dB, so the search has
+settled on these cells. A step that moved only the main resistor of each
+cell (pi8 Rs, t4, t2 and st1 Rp) to centre the weights in their own sections
+predicted 0.72 to 1.94 dB becoming 1.21 to 2.25 dB for the chain, with the
+smallest code step down to -0.86 dB, because each cell's weight in the chain
+differs from its weight alone, and it was not drawn. A step of
+the cells alone in their sections (capacitors and resistors free) predicted
+7.35 to 7.70 dB for the 8 dB cells and a larger phase step in every cell,
+because the \|Γ\| term of its score, which no size can meet, outweighs the
+weights and phases, and it was not drawn. Step 1 is the design as committed.
+Its cells in their sections gave, at the four corners, the figures below.
+
+====  ======================  ===========  =============  ==============
+Cell  Weight, 24 to 30 GHz    Worst \|Γ\|  Phase step     Ref. loss (dB)
+====  ======================  ===========  =============  ==============
+pi8   8.05 (fc) to 8.93 (sc)  0.48         +2.7 to +3.9°  5.06 to 5.69
+t4    3.56 (sh) to 3.97 (fc)  0.34         +4.6 to +5.8°  3.51 to 4.11
+t2    1.68 (sh) to 1.78 (fc)  0.47         +3.1 to +3.7°  1.69 to 1.91
+st1   1.02 (sh) to 1.20 (fc)  0.35         +1.5 to +2.9°  0.99 to 1.12
+st05  0.52 (sh) to 0.57 (fc)  0.14         -0.4 to +0.1°  0.36 to 0.41
+====  ======================  ===========  =============  ==============
+
+The core of step 1 measures 1496.8 µm × 90.5 µm without the coil
+footprints. Sections 0, 1, 4, 5, 6 and 7 have coils of 167, 152, 111, 145,
+165 and 100 pH a side beyond their feeds, and sections 2 and 3 are carried by
+the line alone (section 2 at 222 pH, 6 % over its wanted 210 pH, because its
+cells sit at the least gap).
+
 3. Driver amplifier and bias
 ============================
 
@@ -2300,9 +2433,12 @@ gain falls from 22.0 to 1.9 dB, and by 2.1 mV at ss_bcs_hot, where the loop
 crosses unity neither before nor after. At fast_hot_low the margin went from
 95.1 to 104.7°.
 
-The settling row stays on ``signoff/pending`` until ``ronbias`` takes the
-fix, and the ``drive`` bench's gate load should then be brought to the drawn
-core's, so that its rail figures describe the chain.
+The fix was then taken into ``ronbias`` (MNT 40 µm, MNB 16 µm) on top of the
+replica of section 4.12, whose rail sits about 120 mV lower. On the cells of
+section 2.28 the ``loop`` bench gave 68.1° at tt and 63.9° at fast_cold, and
+78.3°, 68.7° and 74.9° at ss_bcs_hot, ss_bcs_cold and fast_hot_low, where the
+rail now regulates. The ``drive`` bench's gate load is still the estimate, not
+the drawn core's, so its rail figures do not describe the chain.
 
 6. Layout
 =========

@@ -627,3 +627,64 @@ state of each fix.
      - The tables read back from the GDS by a short Python script with the
        klayout module, with the drive blocks' layout.
      - The resistance and feed tests on the GDS-derived tables.
+
+8. State of the fixes of the honest-core review
+===============================================
+
+The state of each fix of section 7 is given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Ref
+     - State
+   * - R26
+     - Both corrections were run at the nine corners in the half-cell
+       fixture of the ``candidates`` bench (design notes, section 2.26). The
+       series-arm candidates lost 2.0 to 2.4 dB more on the 8 dB cell and
+       4.6 to 4.7 dB more on the 4 dB cell and rippled more over the band,
+       so the shunt-capacitor correction is kept. Its 8 dB weight still
+       follows the passive corners (r_fixed +0.37 to +0.39 dB and c_mim
+       +0.33 to +0.36 dB for 10 %, ``sections`` at tt), so the bit error is
+       not closed and the RMS gain error row stays on ``signoff/pending``.
+   * - R27
+     - The input return loss rose from 7.4 dB to 9.6 to 10.8 dB
+       (``sparams``, four corners), with the first cell still the limit.
+       No cell reaches 0.1 in its own section (design notes, section 2.28).
+   * - R28
+     - Every section is drawn at its wanted inductance, with a coil beyond
+       its feeds or with the cells spaced so that the line carries it, and no
+       stand-in coil is left. ``tests/test_sections_drawn.py`` holds each
+       section within 10 % and each port's p and n feeds within 5 %.
+   * - R29
+     - ``sections`` prints the weight and phase step of every cell against
+       r_track, r_fixed, c_mos and c_mim (design notes, sections 2.25 and
+       2.28).
+   * - R30
+     - The section budget is in the design of each cell (design notes,
+       section 2.27). The series-arm line was drawn on a trial and removed
+       with the series-arm correction (section 6.28).
+   * - R31
+     - The slow node is the drive rail's overshoot after the all-bits edge,
+       not a bias node (design notes, section 5.10). A larger bleed with a
+       faster amplifier tail in ``ronbias`` brings it back by 20 ns.
+   * - R32
+     - Every shunt switch takes a fifth of its arm or less.
+   * - R33
+     - The switches are sized for Ron·W = 4.63 µm times the rppd sheet a
+       device. ``ron`` and ``loop`` regulate at ss_bcs_hot, ss_bcs_cold and
+       fast_hot_low within ±2 % and with at least 64° of phase margin
+       (design notes, section 4.15).
+   * - R34
+     - The end coils sit beyond the core's ends, and every port's p and n
+       feeds are equal (design notes, section 6.27).
+   * - R35
+     - ``make mismatch`` was run on the committed design and is recorded in
+       the README, failures included.
+   * - R36
+     - The replica's gates are lifted by about 0.6 times its drain voltage,
+       which cancels the triode error (design notes, section 4.12).
+   * - R37
+     - Not addressed in this stage. The script was shortened by the series
+       line's removal only.
