@@ -100,10 +100,10 @@ meas tran vhigh    find v(ctl1) at=140n
 meas tran trise    trig v(ctl1) val='0.1*vhigh' rise=2 targ v(ctl1) val='0.9*vhigh' rise=2
 meas tran tfall    trig v(ctl1) val='0.9*vhigh' fall=2 targ v(ctl1) val='0.1*vhigh' fall=2
 
-* Ron*W / Rsheet held to 4.63 um
+* Ron*W / Rsheet held to 3.43 um
 let rsheet         = -1/ish*2/20
 let ron_w          = -0.01/ids_on*10
-let ron_error_pct  = 100*(ron_w/(4.63*rsheet)-1)
+let ron_error_pct  = 100*(ron_w/(3.43*rsheet)-1)
 let drv_rise_ps    = trise*1e12
 let drv_fall_ps    = tfall*1e12
 let ronbias_power_mw = -ivdd*vsupply*1e3

@@ -25,10 +25,10 @@ vsh  sheet 0 1
 set num_threads=1
 op
 
-* Ron*W / Rsheet held to 4.63 um
+* Ron*W / Rsheet held to 3.43 um
 let rsheet        = -1/i(vsh)*2/20
 let ron_w         = -0.01/i(vds)*10
-let ron_error_pct = 100*(ron_w/(4.63*rsheet)-1)
+let ron_error_pct = 100*(ron_w/(3.43*rsheet)-1)
 let vdrv_v        = v(vdrv)
 echo "ron_error_pct = $&ron_error_pct"
 echo "vdrv_v = $&vdrv_v"

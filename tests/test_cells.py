@@ -2,7 +2,6 @@
 # test_cells.py  in-place cell figures against known two-ports
 # ---------------------------------------------------------------------------
 import importlib.util
-import re
 from pathlib import Path
 
 import numpy as np
@@ -93,13 +92,13 @@ def test_missing_cell_or_coil_fails():
     text = cells.CELLS_NETLIST.read_text()
     with pytest.raises(cells.BenchError):
         cells.cell_order(text.replace("x3 ", "x9 "))
-    core = cells.CORE_NETLIST.read_text()
-    coil = re.search(r"^(xl\d)p ", core, re.M).group(1)
+    core = (ROOT / "tests" / "cases" / "core_coils.spice").read_text()
+    assert len(cells.line_coils(core)) == 8
     with pytest.raises(cells.BenchError):
-        cells.line_coils(core.replace(f"{coil}p", "xlxp"))
+        cells.line_coils(core.replace("xl4p", "xlxp"))
     # a coil removed without joining its feeds
     with pytest.raises(cells.BenchError):
-        cells.line_coils(core.replace(f"{coil}n", f"* {coil}n").replace(f"{coil}p", f"* {coil}p"))
+        cells.line_coils(core.replace("xl4n", "* xl4n").replace("xl4p", "* xl4p"))
 
 
 def test_cut_or_missing_record_fails(tmp_path):

@@ -25,7 +25,7 @@ C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=4.50e-6 l=4.50
 C {lab_pin.sym} 700 470 0 0 {name=l5 lab=outp}
 C {lab_pin.sym} 700 530 0 0 {name=l6 lab=xp}
 T {27 fF, weight and phase step set with the drawn node capacitance} 730 490 0 0 0.2 0.2 {}
-C {swstack.sym} 300 650 0 0 {name=xpp w=32.5u ng=13}
+C {swstack.sym} 300 650 0 0 {name=xpp w=23.8u ng=10}
 C {lab_pin.sym} 280 620 0 0 {name=l7 lab=xp}
 C {lab_pin.sym} 280 680 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 320 620 0 1 {name=l9 lab=ctl}
@@ -48,7 +48,7 @@ C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=4.50e-6 l=4.5
 C {lab_pin.sym} 1900 470 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 1900 530 0 0 {name=l26 lab=xn}
 T {27 fF, weight and phase step set with the drawn node capacitance} 1930 490 0 0 0.2 0.2 {}
-C {swstack.sym} 1500 650 0 0 {name=xpn w=32.5u ng=13}
+C {swstack.sym} 1500 650 0 0 {name=xpn w=23.8u ng=10}
 C {lab_pin.sym} 1480 620 0 0 {name=l27 lab=xn}
 C {lab_pin.sym} 1480 680 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 1520 620 0 1 {name=l29 lab=ctl}

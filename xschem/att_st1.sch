@@ -20,7 +20,7 @@ C {sg13g2_pr/cap_cmim.sym} 300 150 0 0 {name=Csp model=cap_cmim w=3.31e-6 l=3.31
 C {lab_pin.sym} 300 120 0 0 {name=l3 lab=inp}
 C {lab_pin.sym} 300 180 0 0 {name=l4 lab=outp}
 T {17 fF, kept across the strap, where it has no effect} 330 140 0 0 0.2 0.2 {}
-C {swstack.sym} 300 300 0 0 {name=xsp w=37.5u ng=15}
+C {swstack.sym} 300 300 0 0 {name=xsp w=26.9u ng=11}
 C {lab_pin.sym} 280 270 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 280 330 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 320 270 0 1 {name=l7 lab=ctlb}
@@ -34,7 +34,7 @@ C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=8.68e-6 l=8.68
 C {lab_pin.sym} 700 470 0 0 {name=l11 lab=outp}
 C {lab_pin.sym} 700 530 0 0 {name=l12 lab=xp}
 T {174 fF, weight and phase step set with the drawn node capacitance} 730 490 0 0 0.2 0.2 {}
-C {swstack.sym} 300 650 0 0 {name=xpp w=25.0u ng=10}
+C {swstack.sym} 300 650 0 0 {name=xpp w=18.3u ng=7}
 C {lab_pin.sym} 280 620 0 0 {name=l13 lab=xp}
 C {lab_pin.sym} 280 680 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 320 620 0 1 {name=l15 lab=ctl}
@@ -53,7 +53,7 @@ C {sg13g2_pr/cap_cmim.sym} 1500 150 0 0 {name=Csn model=cap_cmim w=3.31e-6 l=3.3
 C {lab_pin.sym} 1500 120 0 0 {name=l21 lab=inn}
 C {lab_pin.sym} 1500 180 0 0 {name=l22 lab=outn}
 T {17 fF, kept across the strap, where it has no effect} 1530 140 0 0 0.2 0.2 {}
-C {swstack.sym} 1500 300 0 0 {name=xsn w=37.5u ng=15}
+C {swstack.sym} 1500 300 0 0 {name=xsn w=26.9u ng=11}
 C {lab_pin.sym} 1480 270 0 0 {name=l23 lab=inn}
 C {lab_pin.sym} 1480 330 0 0 {name=l24 lab=outn}
 C {lab_pin.sym} 1520 270 0 1 {name=l25 lab=ctlb}
@@ -67,7 +67,7 @@ C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=8.68e-6 l=8.6
 C {lab_pin.sym} 1900 470 0 0 {name=l29 lab=outn}
 C {lab_pin.sym} 1900 530 0 0 {name=l30 lab=xn}
 T {174 fF, weight and phase step set with the drawn node capacitance} 1930 490 0 0 0.2 0.2 {}
-C {swstack.sym} 1500 650 0 0 {name=xpn w=25.0u ng=10}
+C {swstack.sym} 1500 650 0 0 {name=xpn w=18.3u ng=7}
 C {lab_pin.sym} 1480 620 0 0 {name=l31 lab=xn}
 C {lab_pin.sym} 1480 680 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 1520 620 0 1 {name=l33 lab=ctl}

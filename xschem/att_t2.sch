@@ -24,7 +24,7 @@ C {sg13g2_pr/cap_cmim.sym} 300 150 0 0 {name=Csp model=cap_cmim w=2.00e-6 l=2.00
 C {lab_pin.sym} 300 120 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 300 180 0 0 {name=l6 lab=outp}
 T {6 fF, at the 2 um minimum of the capacitor} 330 140 0 0 0.2 0.2 {}
-C {swstack.sym} 300 300 0 0 {name=xsp w=35.0u ng=14}
+C {swstack.sym} 300 300 0 0 {name=xsp w=25.5u ng=10}
 C {lab_pin.sym} 280 270 0 0 {name=l7 lab=inp}
 C {lab_pin.sym} 280 330 0 0 {name=l8 lab=outp}
 C {lab_pin.sym} 320 270 0 1 {name=l9 lab=ctlb}
@@ -38,7 +38,7 @@ C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=9.56e-6 l=9.56
 C {lab_pin.sym} 700 470 0 0 {name=l13 lab=mp}
 C {lab_pin.sym} 700 530 0 0 {name=l14 lab=xp}
 T {169 fF, offsets the series stack lead, weight set with the drawn node capacitance} 730 490 0 0 0.2 0.2 {}
-C {swstack.sym} 300 650 0 0 {name=xpp w=70.0u ng=28}
+C {swstack.sym} 300 650 0 0 {name=xpp w=51.2u ng=20}
 C {lab_pin.sym} 280 620 0 0 {name=l15 lab=xp}
 C {lab_pin.sym} 280 680 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} 320 620 0 1 {name=l17 lab=ctl}
@@ -61,7 +61,7 @@ C {sg13g2_pr/cap_cmim.sym} 1500 150 0 0 {name=Csn model=cap_cmim w=2.00e-6 l=2.0
 C {lab_pin.sym} 1500 120 0 0 {name=l25 lab=inn}
 C {lab_pin.sym} 1500 180 0 0 {name=l26 lab=outn}
 T {6 fF, at the 2 um minimum of the capacitor} 1530 140 0 0 0.2 0.2 {}
-C {swstack.sym} 1500 300 0 0 {name=xsn w=35.0u ng=14}
+C {swstack.sym} 1500 300 0 0 {name=xsn w=25.5u ng=10}
 C {lab_pin.sym} 1480 270 0 0 {name=l27 lab=inn}
 C {lab_pin.sym} 1480 330 0 0 {name=l28 lab=outn}
 C {lab_pin.sym} 1520 270 0 1 {name=l29 lab=ctlb}
@@ -75,7 +75,7 @@ C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=9.56e-6 l=9.5
 C {lab_pin.sym} 1900 470 0 0 {name=l33 lab=mn}
 C {lab_pin.sym} 1900 530 0 0 {name=l34 lab=xn}
 T {169 fF, offsets the series stack lead, weight set with the drawn node capacitance} 1930 490 0 0 0.2 0.2 {}
-C {swstack.sym} 1500 650 0 0 {name=xpn w=70.0u ng=28}
+C {swstack.sym} 1500 650 0 0 {name=xpn w=51.2u ng=20}
 C {lab_pin.sym} 1480 620 0 0 {name=l35 lab=xn}
 C {lab_pin.sym} 1480 680 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 1520 620 0 1 {name=l37 lab=ctl}

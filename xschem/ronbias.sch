@@ -67,38 +67,38 @@ T {rail bleed, 80 uA, pulls the rail back after the overshoot of the all-bits ed
 T {Replica switch and replica resistor} 0 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MS1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l37 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} -20 500 0 0 {name=l38 sig_type=std_logic lab=vgr}
+C {lab_pin.sym} -20 500 0 0 {name=l38 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 20 530 0 1 {name=l39 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 20 500 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {two cell fingers of 2.5 um, five in series, about 60 mV at tt} 60 460 0 0 0.2 0.2 {}
+T {two cell fingers of 2.5 um, five in series for 36 mV at 40 uA} 60 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MS2 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l41 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 580 500 0 0 {name=l42 sig_type=std_logic lab=vgr}
+C {lab_pin.sym} 580 500 0 0 {name=l42 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 620 530 0 1 {name=l43 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 620 500 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {stack} 660 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MS3 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l45 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1180 500 0 0 {name=l46 sig_type=std_logic lab=vgr}
+C {lab_pin.sym} 1180 500 0 0 {name=l46 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1220 530 0 1 {name=l47 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1220 500 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {stack} 1260 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MS4 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 1 {name=l49 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 1780 500 0 0 {name=l50 sig_type=std_logic lab=vgr}
+C {lab_pin.sym} 1780 500 0 0 {name=l50 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1820 530 0 1 {name=l51 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1820 500 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {stack} 1860 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MS5 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 470 0 1 {name=l53 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 2380 500 0 0 {name=l54 sig_type=std_logic lab=vgr}
+C {lab_pin.sym} 2380 500 0 0 {name=l54 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 2420 530 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 500 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {stack} 2460 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 500 0 0 {name=RREP w=4e-6 l=36.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 500 0 0 {name=RREP w=4e-6 l=28.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 470 0 0 {name=l57 sig_type=std_logic lab=vres}
 C {lab_pin.sym} 3000 530 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {twice the stack resistance at half its current, 4 um wide for matching} 3040 460 0 0 0.2 0.2 {}
+T {twice the stack resistance at half its current, 4 um wide for matching, trimmed for the rppd heads} 3040 460 0 0 0.2 0.2 {}
 T {Outer loop amplifier, replica balance} 0 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MSP1 l=8u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l59 sig_type=std_logic lab=o1d}
@@ -112,19 +112,19 @@ C {lab_pin.sym} 580 1000 0 0 {name=l64 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 620 970 0 1 {name=l65 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 1000 0 1 {name=l66 sig_type=std_logic lab=vdd}
 T {matched to MSP1} 660 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MSN1 l=16u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MSN1 l=16u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l67 sig_type=std_logic lab=o1d}
 C {lab_pin.sym} 1180 1000 0 0 {name=l68 sig_type=std_logic lab=o1d}
 C {lab_pin.sym} 1220 1030 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1000 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {narrow enough that o1 stays saturated at ff and 85 C, long for gain} 1260 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MSN2 l=16u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {low vgs keeps the pair saturated, long for gain} 1260 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MSN2 l=16u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 1 {name=l71 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1780 1000 0 0 {name=l72 sig_type=std_logic lab=o1d}
 C {lab_pin.sym} 1820 1030 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1000 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {matched to MSN1} 1860 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=MSN3 l=16u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=MSN3 l=16u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 1 {name=l75 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 2380 1000 0 0 {name=l76 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 2420 1030 0 1 {name=l77 sig_type=std_logic lab=vss}
@@ -185,38 +185,3 @@ C {sg13g2_pr/cap_cmim.sym} 5400 1500 0 0 {name=CF model=cap_cmim w=25e-6 l=25e-6
 C {lab_pin.sym} 5400 1470 0 0 {name=l109 sig_type=std_logic lab=vreff}
 C {lab_pin.sym} 5400 1530 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {0.94 pF. The 20 kohm vref node took a 9 mV kick from pg through MF2, so the fast pair sees vref through a 3 MHz pole, far above the outer loop} 5440 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 500 0 0 {name=RLS w=2e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 470 0 0 {name=l115 sig_type=std_logic lab=vgr}
-C {lab_pin.sym} 3600 530 0 0 {name=l116 sig_type=std_logic lab=vsense}
-T {lifts the replica gates over the rail by about 0.6 times the replica signal, so the stack's mean channel sits at the rail as the cells' switch channels sit at 0 V. This cancels the triode error Vds/(2 Vov) of the replica, 6 to 14 % over the corners, and tracks the rppd sheet and ib} 3640 460 0 0 0.2 0.2 {}
-T {Replica gate shift, long devices so the current holds from 70 mV of headroom up} 0 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MPLN l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -210 0 1 {name=l111 sig_type=std_logic lab=lsn}
-C {lab_pin.sym} -20 -240 0 0 {name=l112 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 -270 0 1 {name=l113 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -240 0 1 {name=l114 sig_type=std_logic lab=vdd}
-T {5 uA, same density and length as MPRES} 60 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -240 0 0 {name=MNLD l=8u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -270 0 1 {name=l117 sig_type=std_logic lab=lsn}
-C {lab_pin.sym} 580 -240 0 0 {name=l118 sig_type=std_logic lab=lsn}
-C {lab_pin.sym} 620 -210 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 -240 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {diode} 660 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -240 0 0 {name=MNLS l=8u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -270 0 1 {name=l121 sig_type=std_logic lab=lsb}
-C {lab_pin.sym} 1180 -240 0 0 {name=l122 sig_type=std_logic lab=lsn}
-C {lab_pin.sym} 1220 -210 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 -240 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {matched to MNLD} 1260 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -240 0 0 {name=MPLD l=2u w=200u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -210 0 1 {name=l125 sig_type=std_logic lab=lsb}
-C {lab_pin.sym} 1780 -240 0 0 {name=l126 sig_type=std_logic lab=lsb}
-C {lab_pin.sym} 1820 -270 0 1 {name=l127 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 -240 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {diode near weak inversion} 1860 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -240 0 0 {name=MPLS l=2u w=200u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -210 0 1 {name=l129 sig_type=std_logic lab=vgr}
-C {lab_pin.sym} 2380 -240 0 0 {name=l130 sig_type=std_logic lab=lsb}
-C {lab_pin.sym} 2420 -270 0 1 {name=l131 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 -240 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {5 uA into RLS, saturated down to about 70 mV} 2460 -280 0 0 0.2 0.2 {}
