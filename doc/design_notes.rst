@@ -1438,7 +1438,7 @@ The 8 and 4 dB cells were then sized in the half-cell fixture of section
 2.26 by a search over tt, slow_cold, fast_cold and ss_bcs_hot (weight, phase
 step, \|Γ\| over 0.1 and reference loss), with the shunt switch at a fifth of
 its arm, and the shunt-capacitor candidates were taken into the leaves with
-whole fingers: the 8 dB cell with a 27.5 µm bypass (88 Ω), 60 µm shunt
+whole fingers (on a branch, not committed): the 8 dB cell with a 27.5 µm bypass (88 Ω), 60 µm shunt
 stacks (40 Ω), Rs and Rt of 205 Ω, Rp of 163 Ω and 41 fF across it; the 4 dB
 cell with a 32.5 µm bypass (74 Ω), a 35 µm shunt stack (69 Ω), Ra and Rb of
 22 Ω, Rp of 281 Ω and 197 fF across it. The fixture leaves out about 30 fF a
@@ -1490,8 +1490,8 @@ differs from its weight alone, and it was not drawn. A step of
 the cells alone in their sections (capacitors and resistors free) predicted
 7.35 to 7.70 dB for the 8 dB cells and a larger phase step in every cell,
 because the \|Γ\| term of its score, which no size can meet, outweighs the
-weights and phases, and it was not drawn. Step 1 is the design as committed.
-Its cells in their sections gave, at the four corners, the figures below.
+weights and phases, and it was not drawn. Step 1 was the best of these steps, and its cells in their sections gave,
+at the four corners, the figures below.
 
 ====  ======================  ===========  =============  ==============
 Cell  Weight, 24 to 30 GHz    Worst \|Γ\|  Phase step     Ref. loss (dB)
@@ -1503,7 +1503,11 @@ st1   1.02 (sh) to 1.20 (fc)  0.35         +1.5 to +2.9°  0.99 to 1.12
 st05  0.52 (sh) to 0.57 (fc)  0.14         -0.4 to +0.1°  0.36 to 0.41
 ====  ======================  ===========  =============  ==============
 
-The core of step 1 measures 1496.8 µm × 90.5 µm without the coil
+None of these cells is committed. Against the committed cells with the rail
+of section 4.10, step 1 loses 2.6 to 3.6 dB of reference gain and raises the
+RMS phase from 3.2 to 4.8° to 7.2 to 11.9°, so the committed cells stay and
+the crossing target waits for a cell design that pays for its widths
+(section 5.11). The core of step 1 measured 1496.8 µm × 90.5 µm without the coil
 footprints. Sections 0, 1, 4, 5, 6 and 7 have coils of 167, 152, 111, 145,
 165 and 100 pH a side beyond their feeds, and sections 2 and 3 are carried by
 the line alone (section 2 at 222 pH, 6 % over its wanted 210 pH, because its
@@ -1972,6 +1976,23 @@ drivers and their gate loads (still the estimate of the ``drive`` bench, not
 the widened switches) were not changed, and the edge, settling and power
 stretch rows stay missed. The ``settle`` bench was not run on the new rail.
 
+4.16 Target kept at 3.43 µm
+---------------------------
+
+The 4.63 µm target of sections 4.11 to 4.15 regulates at every crossing, but
+it needs switches 35 % wider for the same on-resistance, and the cells sized
+for it in sections 2.27 and 2.28 lost more than the chain can pay (section
+5.11). Those cells are not committed, so the target and the replica go back
+to the design of section 4.10 (RREP 4 µm × 28.75 µm, no gate shift), with
+the larger bleed and amplifier tail of section 5.10. The replica of section
+4.12 was also run at the old target (RREP 27.0 µm, ``ron`` at the four
+locked corners, commit of section 5.11): +2.19 % at tt, -2.55 % at slow_hot
+(vdrv 1.046 V), +2.05 % at slow_cold and +1.68 % at fast_cold, because its
+gate shift takes headroom that the higher rail does not have, so it was not
+kept at that target either. The rail therefore still runs into the supply
+with bcs resistors at 1.08 V (section 7.1), which stands on
+``signoff/pending``.
+
 5. Whole chain
 ==============
 
@@ -2433,12 +2454,67 @@ gain falls from 22.0 to 1.9 dB, and by 2.1 mV at ss_bcs_hot, where the loop
 crosses unity neither before nor after. At fast_hot_low the margin went from
 95.1 to 104.7°.
 
-The fix was then taken into ``ronbias`` (MNT 40 µm, MNB 16 µm) on top of the
-replica of section 4.12, whose rail sits about 120 mV lower. On the cells of
-section 2.28 the ``loop`` bench gave 68.1° at tt and 63.9° at fast_cold, and
-78.3°, 68.7° and 74.9° at ss_bcs_hot, ss_bcs_cold and fast_hot_low, where the
-rail now regulates. The ``drive`` bench's gate load is still the estimate, not
-the drawn core's, so its rail figures do not describe the chain.
+The fix was then taken into ``ronbias`` (MNT 40 µm, MNB 16 µm), on the
+replica of section 4.10 (section 4.16). On the committed cells the chain's
+``settle`` bench gave 0.0005 to 0.0041 dB at the four corners and the
+``loop`` bench 64.0° of phase margin at fast_cold (69.0 to 95.3° elsewhere),
+as in the table above (section 5.11). On the cells sized for the crossings
+(section 2.28) with the replica of section 4.12 it gave 0.0006 to 0.0046 dB,
+and 63.9 to 78.3° of margin at the four corners and the three crossings
+where that rail regulates. The ``drive`` bench's gate load is still the
+estimate, not the drawn core's, so its rail figures do not describe the
+chain.
+
+5.11 Rows on the cells sized for the crossings
+----------------------------------------------
+
+The cells of section 2.28 (step 1, switches sized for the 4.63 µm target of
+section 4.11) and the committed cells at the 3.43 µm target with the
+settling change of section 5.10 were both run through the chain
+(``sparams``, --samples 0, extracted core, every other block from its
+schematic). The next table compares them at the four corners, as
+tt / slow_hot / slow_cold / fast_cold.
+
+=========================  ===============================  ===============================  =========
+Figure                     Cells for 4.63 µm, step 1        Committed cells, 3.43 µm         Limit
+=========================  ===============================  ===============================  =========
+RMS gain error (dB)        1.27 / 1.73 / 1.86 / 0.69        0.44 / 0.57 / 0.75 / 1.04        ≤ 0.5
+RMS phase (deg)            8.9 / 11.9 / 10.8 / 7.2          3.2 / 4.8 / 3.6 / 3.3            ≤ 5
+Reference gain (dB)        -6.64 / -9.84 / -8.33 / -4.29    -3.33 / -6.29 / -4.73 / -1.28    ≥ -4
+Input return loss (dB)     10.17 / 9.57 / 9.70 / 10.84      7.23 / 7.18 / 7.19 / 7.20        ≥ 10
+Output return loss (dB)    13.32 / 12.17 / 11.85 / 13.12    13.09 / 12.09 / 11.74 / 12.32    ≥ 10
+Smallest code step (dB)    0.28 / 0.29 / 0.28 / 0.25        0.08 / 0.21 / 0.22 / -0.07       ≥ 0
+Transient bit error (dB)   1.23 / 1.57 / 1.82 / 0.52        see the README                   ≤ 1
+=========================  ===============================  ===============================  =========
+
+The cells for the crossing target meet the monotonic step and raise the input
+return loss by 2.4 to 3.6 dB, because the first 8 dB cell carries less
+capacitance, but they lose 3 to 3.5 dB of reference gain, and their RMS gain
+error and RMS phase are about twice the committed cells'. The committed cells
+are therefore kept, with the rail at the 3.43 µm target, and the rows below
+stand on ``signoff/pending`` with the figures of the CI run that the README
+names. The attempts of this stage, on top of those of section 5.8, are the
+following.
+
+1. Cells from their equations and the half-cell fixture, switches for the
+   4.63 µm target (section 2.27, step 0 of section 2.28): 1.89 to 2.31 dB
+   of RMS gain error and 27° of RMS phase in the search's cascade.
+2. One chain step of the sections search on those cells (step 1): the
+   figures of the table above.
+3. The committed cells with every switch 35 % wider for the 4.63 µm target,
+   not centred: 0.82 to 1.85 dB, 9.5 to 12.4°, -3.15 to -8.28 dB of
+   reference gain and 6.3 to 6.5 dB of input return loss (``sparams``, four
+   corners).
+4. A second chain step bounded to six evaluations, and a step of each cell's
+   main resistor alone (section 2.28): no gain, and a predicted non-monotonic
+   chain, so neither was drawn.
+5. The committed cells with every line section drawn at its inductance
+   (section 6.27) and the settling change: the right-hand column above.
+
+The reference gain, RMS gain error and input return loss need a cell that is
+both lighter in capacitance and lower in loss at the widths the crossings
+ask for, which none of the sizes tried reaches (section 2.27). The settling
+row is met at every corner with the change of section 5.10.
 
 6. Layout
 =========

@@ -567,7 +567,7 @@ state of each fix.
      - ``sections`` at the locked corners, ``sparams`` at the crossings.
    * - R30
      - A line-only section of about 400 pH between two 117 fF cells adds
-       about 43 fF of its own and holds about 160 fF (|Γ| near 0.2 at
+       about 43 fF of its own and holds about 160 fF (\|Γ\| near 0.2 at
        30 GHz). A footprint forces 157 to 238 pH of feed, more than a
        series-arm inductance needs.
      - serious
@@ -644,14 +644,18 @@ The state of each fix of section 7 is given in the next table.
        fixture of the ``candidates`` bench (design notes, section 2.26). The
        series-arm candidates lost 2.0 to 2.4 dB more on the 8 dB cell and
        4.6 to 4.7 dB more on the 4 dB cell and rippled more over the band,
-       so the shunt-capacitor correction is kept. Its 8 dB weight still
-       follows the passive corners (r_fixed +0.37 to +0.39 dB and c_mim
-       +0.33 to +0.36 dB for 10 %, ``sections`` at tt), so the bit error is
-       not closed and the RMS gain error row stays on ``signoff/pending``.
+       so the shunt-capacitor correction is kept. Cells sized from their
+       equations for the crossing widths were drawn and centred one step,
+       and doubled the chain's RMS gain error and phase (section 5.11), so
+       the committed cells stay. Their 8 dB weight still follows the
+       passive corners (r_fixed +0.32 dB and c_mim +0.31 dB for 10 %,
+       ``sections`` at tt), and the RMS gain error row stays on
+       ``signoff/pending``.
    * - R27
-     - The input return loss rose from 7.4 dB to 9.6 to 10.8 dB
-       (``sparams``, four corners), with the first cell still the limit.
-       No cell reaches 0.1 in its own section (design notes, section 2.28).
+     - Not closed. The cells sized for the crossings raised the input return
+       loss to 9.6 to 10.8 dB at the cost of the gain rows and were not
+       kept, and the committed cells give 7.2 dB (design notes, section
+       5.11).
    * - R28
      - Every section is drawn at its wanted inductance, with a coil beyond
        its feeds or with the cells spaced so that the line carries it, and no
@@ -672,19 +676,25 @@ The state of each fix of section 7 is given in the next table.
    * - R32
      - Every shunt switch takes a fifth of its arm or less.
    * - R33
-     - The switches are sized for Ron·W = 4.63 µm times the rppd sheet a
-       device. ``ron`` and ``loop`` regulate at ss_bcs_hot, ss_bcs_cold and
-       fast_hot_low within ±2 % and with at least 64° of phase margin
-       (design notes, section 4.15).
+     - A target of Ron·W = 4.63 µm times the rppd sheet regulates at
+       ss_bcs_hot, ss_bcs_cold and fast_hot_low within ±2 % with 64° or
+       more of phase margin (design notes, section 4.15), but the switches
+       35 % wider that it needs cost the chain 3 to 3.5 dB of reference
+       gain and double its RMS error on the cells tried (section 5.11). The
+       3.43 µm target is kept, and the rail still runs into the supply at
+       ss_bcs_hot, which stands on ``signoff/pending``.
    * - R34
      - The end coils sit beyond the core's ends, and every port's p and n
        feeds are equal (design notes, section 6.27).
    * - R35
      - ``make mismatch`` was run on the committed design and is recorded in
-       the README, failures included.
+       the README, failures included. The nominal error at slow_cold is
+       0.75 dB, so the 0.45 dB target of every sample is not met.
    * - R36
-     - The replica's gates are lifted by about 0.6 times its drain voltage,
-       which cancels the triode error (design notes, section 4.12).
+     - A replica whose gates are lifted by about 0.6 times its drain voltage
+       cancels the triode error at the 4.63 µm target (design notes, section
+       4.12). At the kept 3.43 µm target it lacks headroom (section 4.16),
+       so the replica of section 4.10 stays, with its 36 mV signal.
    * - R37
      - Not addressed in this stage. The script was shortened by the series
        line's removal only.
