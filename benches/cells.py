@@ -178,7 +178,7 @@ def deck(kinds, coils):
     tags = [f"c{position}{variant}" for position in range(7) for variant in "lb"] + ["core"]
     vectors = " ".join(f"v({tag}_{node})" for tag in tags for node in ("ip", "in", "op", "on"))
     lines += ["", ".control", "set num_threads=1", "op",
-              "let line_dc = 1e3*maximum(abs(v(c0l_ap)), abs(v(core_ip)))",
+              "let line_dc = 1e3*maximum(abs(v(c0l_ip)), abs(v(core_ip)))",
               "echo \"line_dc_mv = $&line_dc\"",
               "let vhigh = v(vdd)",
               "set high = \"$&vhigh\""]
