@@ -687,9 +687,12 @@ The state of each fix of section 7 is given in the next table.
      - The end coils sit beyond the core's ends, and every port's p and n
        feeds are equal (design notes, section 6.27).
    * - R35
-     - ``make mismatch`` was run on the committed design and is recorded in
-       the README, failures included. The nominal error at slow_cold is
-       0.75 dB, so the 0.45 dB target of every sample is not met.
+     - Not run on this design. The 32-sample run was started on the cells
+       sized for the crossings and stopped when they were not kept, and no
+       time was left for a run on the kept cells, so the README's run is
+       still that of 602c9b6 on the same cells. The nominal error at
+       slow_cold is 0.75 dB, so the 0.45 dB target of every sample cannot be
+       met there.
    * - R36
      - A replica whose gates are lifted by about 0.6 times its drain voltage
        cancels the triode error at the 4.63 µm target (design notes, section
