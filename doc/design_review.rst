@@ -687,12 +687,11 @@ The state of each fix of section 7 is given in the next table.
      - The end coils sit beyond the core's ends, and every port's p and n
        feeds are equal (design notes, section 6.27).
    * - R35
-     - Not run on this design. The 32-sample run was started on the cells
-       sized for the crossings and stopped when they were not kept, and no
-       time was left for a run on the kept cells, so the README's run is
-       still that of 602c9b6 on the same cells. The nominal error at
-       slow_cold is 0.75 dB, so the 0.45 dB target of every sample cannot be
-       met there.
+     - ``make mismatch`` on the kept design (commit 0bd27d2) gave 0.621 to
+       0.894 dB at slow_cold (sigma 0.070 dB, every sample over 0.45 dB) and
+       0.314 to 0.523 dB at tt (sigma 0.058 dB, 12 samples over 0.45 dB and
+       4 over 0.5 dB), recorded in the README. The nominal 0.75 dB at
+       slow_cold keeps the target out of reach.
    * - R36
      - A replica whose gates are lifted by about 0.6 times its drain voltage
        cancels the triode error at the 4.63 µm target (design notes, section

@@ -79,12 +79,12 @@ The cells are those of the honest core, centred on it in `doc/design_notes.rst`,
 
 The last three rows of the first table hold the model's own prediction to the limits of the specification, so that a slip in a block shows in the model. The model (`fenstep/model.py`, the `model` bench) cascades each attenuator cell's 4-port with its feed lines, taken in place from the extracted core, with the line coils and the amplifier for all 64 states, and agrees with the transistor chain within 0.003 dB in reference gain and RMS gain error at every corner. Its stretch rows were printed as follows: the chain's noise figure in the reference state at 27 GHz is 20.3 to 24.4 dB against 15 dB, because the core's noise figure equals its reference loss, and the attenuator's two-tone IIP3 in the reference state is +20.1 to +27.3 dBm against +15 dBm. The planted fault on the model (a base coil of `da` entered as 32 pH) is caught by the model's reference-gain row at the typical corner, because the all-corner row is pending. The datasheet, `doc/datasheet.rst`, and its curves are written from the same run by `doc/results.py` and `doc/plots.py`.
 
-The longer runs outside CI, failures included, are given in the next table. The mismatch runs were made on commit 602c9b6, whose cells are the present ones but whose inner sections were 1 pH stand-ins and whose rail lacked the settling change, and they were not repeated on the present drawing. The other two were made on commits 3339d25 and 7b3e15a with the earlier core. `make candidates` gave the comparison of the two phase corrections at the nine corners on commit 9b48eb4 (design notes, section 2.26).
+The longer runs outside CI, failures included, are given in the next table. The mismatch runs were made on the present design (commit 0bd27d2) after the CI run, with `JOBS=8`. The other two were made on commits 3339d25 and 7b3e15a with the earlier core. `make candidates` gave the comparison of the two phase corrections at the nine corners on commit 9b48eb4 (design notes, section 2.26).
 
 | Run | Result |
 |---|---|
-| `make mismatch`, slow_cold, 32 samples, commit 602c9b6 | RMS gain error 0.607 to 0.875 dB (sigma 0.073 dB, nominal 0.733 dB), every sample over 0.45 and 0.5 dB, worst sample 5; input return loss 7.4 dB and output return loss at least 10.2 dB in every sample; RMS phase at most 4.08° |
-| `make mismatch`, tt, 32 samples, commit 602c9b6 | RMS gain error 0.320 to 0.529 dB (sigma 0.058 dB, nominal 0.436 dB), 10 samples over 0.45 dB and 3 over 0.5 dB, worst sample 32; input return loss 7.4 dB, output return loss down to 9.66 dB in one sample; smallest code step down to -0.027 dB |
+| `make mismatch`, slow_cold, 32 samples, commit 0bd27d2 | RMS gain error 0.621 to 0.894 dB (sigma 0.070 dB, nominal 0.749 dB), every sample over 0.45 and 0.5 dB, worst sample 25; input return loss 7.19 dB and output return loss 11.74 dB nominal; the bench exits non-zero because these rows miss |
+| `make mismatch`, tt, 32 samples, commit 0bd27d2 | RMS gain error 0.314 to 0.523 dB (sigma 0.058 dB, nominal 0.442 dB), 12 samples over 0.45 dB and 4 over 0.5 dB, worst sample 6 |
 | `make crossed` and `sparams` at the crossed corners (earlier core) | The amplifier meets its targets at all five. The drive rail runs into the supply with bcs resistors at 1.08 V, and the chain misses the 0.5 dB and 5° limits at four of five crossings (worst 1.40 dB and 10.4° at ss_bcs_hot), listed in `signoff/pending` |
 | `make iip3`, tt, code 0 (earlier core) | Two tones at 26.5 and 27.5 GHz, -4, 0 and +4 dBm a tone: IIP3 +19.5 dBm at -4 dBm a tone, against +18.8 dBm from the model at tt. The IM3 products rise by 1.34 dB a dB, not 3, so the intercept spreads by 7.1 dB over the three levels |
 
