@@ -48,10 +48,12 @@ def main():
     while end < len(core) and core[end].startswith("+"):
         end += 1
     core[start:end] = fed
+
+    # coils go where they stood, or just above the cells' instance
     if coil_rows:
         core[coil_rows[0]:coil_rows[-1] + 1] = coils
     elif coils:
-        raise SystemExit("sync_core: the drawing has coils and atten_core.spice has no place for them")
+        core[start:start] = coils + [""]
     CORE.write_text("\n".join(core) + "\n")
     print(f"sync_core: {len([f for f in feeds if f.startswith('xf')])} feeds, {len(coils)} coils")
 
