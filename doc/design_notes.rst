@@ -2516,6 +2516,16 @@ both lighter in capacitance and lower in loss at the widths the crossings
 ask for, which none of the sizes tried reaches (section 2.27). The settling
 row is met at every corner with the change of section 5.10.
 
+5.12 Drawn resistance and extraction on the kept drawing
+--------------------------------------------------------
+
+``make layout`` on commit 3c39fc5 (the CI run's drawing, every section carried
+by the line) printed 0.13 to 0.26 Ω at wcs for every through path and 1.84
+to 8.99 Ω for every stack terminal, as before the sections were redrawn,
+because the cells and their terminals are unchanged. ``make
+compare-extraction`` was started on commit 8ef3526 before the stop, and its
+figures were not read back in this stage.
+
 6. Layout
 =========
 
