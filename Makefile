@@ -10,6 +10,7 @@ CONFIG  := signoff/fenstep.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KITRES  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib
 ATTEN   := att_pi8 att_t4 att_t2 att_st1 att_st05
 TYPICAL := sparams compress settle function power stability loop model
 CORNERS := tt,slow_hot,slow_cold,fast_cold
@@ -48,7 +49,8 @@ build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py spice/at
 
 # Magic's netlist keeps every gate finger apart, so the chain simulates a copy
 # with the fingers of each device merged and the drawn resistance of each
-# stack terminal, which a capacitance-only extraction leaves out, in series.
+# stack terminal, which a capacitance-only extraction leaves out, in series,
+# with the temperature coefficient of the kit's wiring model.
 # The configuration names that copy as the extracted netlist, so the
 # extraction that makes it runs without it.
 extracted: build/merged/atten_cells.spice
@@ -59,7 +61,7 @@ build/merged/fingers.spice: build/layout/atten_cells.gds $(ATTEN:%=build/xschem/
 	$(PYTHON) fenstep/fingers.py build/extracted/atten_cells.spice $@
 
 build/merged/atten_cells.spice: build/merged/fingers.spice fenstep/terminals.py
-	$(PYTHON) fenstep/terminals.py $< build/layout/resistance.txt spice/atten_cells.spice build/xschem $@
+	$(PYTHON) fenstep/terminals.py $< build/layout/resistance.txt spice/atten_cells.spice build/xschem $(KITRES) $@
 
 test:
 	$(PYTHON) -m pytest -q -rx tests

@@ -826,8 +826,11 @@ proc draw_half {cell} {
                     cut via2 $xb $yb [expr {$pw - 0.1}] 0.2
                     cut metal3 $xa $ya $pw $pad
                     cut metal3 $xb $yb $pw $pad
-                    lappend pins [list [lindex $nets 0] $xa $ya $pw metal3 0.0 $ename]
-                    lappend pins [list [lindex $nets 1] $xb $yb $pw metal3 0.0 $ename]
+                    # The head's metal2 strap is fed along its length from the via2 row.
+                    set head [expr {[wire_ohms metal2 [expr {($rw - $pw) / 3.0}] 0.37]
+                                    + [cut_ohms via2 [cut_count via2 [expr {$pw - 0.1}] 0.2]]}]
+                    lappend pins [list [lindex $nets 0] $xa $ya $pw metal3 $head $ename]
+                    lappend pins [list [lindex $nets 1] $xb $yb $pw metal3 $head $ename]
                 } else {
                     set b [gen $model $ename $x 0 1 w [s $rw] l [s $rl] guard 0 bar 0]
                     lassign $b x1 y1 x2 y2
@@ -836,7 +839,7 @@ proc draw_half {cell} {
                         cut via2 $xp $yc 0.2 0.2
                         cut metal2 $xp $yc 0.4 0.5
                         cut metal3 $xp $yc 0.4 0.4
-                        lappend pins [list $net $xp $yc 0.4 metal3 0.0 $ename]
+                        lappend pins [list $net $xp $yc 0.4 metal3 [cut_ohms via2 [cut_count via2 0.2 0.2]] $ename]
                     }
                 }
             }
@@ -865,8 +868,14 @@ proc draw_half {cell} {
                 cut metal4 $xc $yc 0.7 0.7
                 cut via3 $xc $yc 0.5 0.5
                 cut metal3 $xc $yc 0.7 0.7
-                lappend pins [list [lindex $nets 0] $xc $yc 0.6 metal3 0.0 $ename]
-                lappend pins [list [lindex $nets 1] $xbp $ybp 0.6 metal3 0.0 $ename]
+                # plates down to their metal3 pads: tab, then one array a via level
+                set topohms [expr {[wire_ohms metal6 [expr {$yi + 1.04 - $y2}] 1.64]
+                                   + [cut_ohms via5 [cut_count via5 0.62 0.62]]
+                                   + [cut_ohms via4 [cut_count via4 0.5 0.5]] + [cut_ohms via3 [cut_count via3 0.5 0.5]]}]
+                set bottomohms [expr {[wire_ohms metal5 1.5 1.0]
+                                      + [cut_ohms via4 [cut_count via4 0.5 0.5]] + [cut_ohms via3 [cut_count via3 0.5 0.5]]}]
+                lappend pins [list [lindex $nets 0] $xc $yc 0.6 metal3 $topohms $ename]
+                lappend pins [list [lindex $nets 1] $xbp $ybp 0.6 metal3 $bottomohms $ename]
                 set b [list $x1 $y1 [expr {max($x2, $xc + 0.82)}] [expr {$yi + 1.04}]]
             }
             default { error "$cell: no drawing for model $model" }
@@ -986,6 +995,33 @@ proc draw_half {cell} {
         set through [expr {$through + [dict get $landing $series,$net,$layer]}]
     }
 
+    # Each line and inner-node track carries its current between the pins
+    # along it, so it is one resistor between each two neighbouring pins.
+    # A resistor or capacitor pin counts its own cuts and its landing.
+    set segments {}
+    set passives {}
+    foreach net $order {
+        if {$net in {ctl ctlb vss}} continue
+        lassign [dict get $tracks $net] layer ybottom width
+        set along {}
+        foreach pin $pins {
+            lassign $pin pnet px py pw player pohms ename
+            if {$pnet ne $net} continue
+            lappend along [list $px $ename]
+            if {$player ne "metal5"} {
+                lappend passives [list $ename $net [expr {$pohms + [dict get $landing $ename,$net,$player]}]]
+            }
+        }
+        set along [lsort -real -index 0 $along]
+        for {set k 1} {$k < [llength $along]} {incr k} {
+            lassign [lindex $along [expr {$k - 1}]] xa ea
+            lassign [lindex $along $k] xb eb
+            lappend segments [list $net $ea $eb [wire_ohms $layer [expr {$xb - $xa}] $width]]
+        }
+    }
+    dict set ports segments $segments
+    dict set ports passives $passives
+
     # resistance of each stack terminal, strips to track
     set terminals {}
     foreach pin $pins {
@@ -1075,6 +1111,8 @@ proc draw_cell {cell} {
     dict set points terminals [dict get $ports terminals]
     dict set points shunts $shunts
     dict set points series [dict get $ports series]
+    dict set points segments [dict get $ports segments]
+    dict set points passives [dict get $ports passives]
 
     set bb [top_box]
     dict set cell_info $name [list $bb $points]
@@ -1602,9 +1640,11 @@ foreach item $footprints {
 close $handle
 
 # Resistance at wcs: through path of each cell side (port, series element,
-# port), each stack terminal to its track, each shunt arm to the local vss node.
+# port), each stack terminal to its track, each shunt arm to the local vss
+# node, each resistor and capacitor pin to its track, and each track between
+# two neighbouring pins.
 set handle [open resistance.txt w]
-puts $handle "# resistance at wcs written by layout/atten_cells.tcl (ohm): kind, cell, side, element, ohms"
+puts $handle "# resistance at wcs written by layout/atten_cells.tcl (ohm): kind, cell, side, element, ohms; segment rows name the track and the elements at its two ends"
 foreach item $placed {
     lassign $item index b ox oy points
     set cell "[string range [lindex $line $index] 4 end]_$index"
@@ -1617,6 +1657,14 @@ foreach item $placed {
         foreach shunt [dict get $points shunts] {
             lassign $shunt ename nohms pohms
             puts $handle [format "vss       %-8s %s  %-10s %.4f" $cell $side $ename [expr {$side eq "n" ? $nohms : $pohms}]]
+        }
+        foreach passive [dict get $points passives] {
+            lassign $passive ename net ohms
+            puts $handle [format "pin       %-8s %s  %-10s %.4f" $cell $side "$ename.$net" $ohms]
+        }
+        foreach segment [dict get $points segments] {
+            lassign $segment net ea eb ohms
+            puts $handle [format "segment   %-8s %s  %-4s %-6s %-6s %.4f" $cell $side $net $ea $eb $ohms]
         }
     }
 }

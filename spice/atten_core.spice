@@ -8,12 +8,13 @@
 + section_l4=230p section_l5=331p section_l6=191p section_l7=179p
 
 * Feed line from a cell port to its coil, as an estimate until the coils are
-* drawn. Half the undrawn part's capacitance sits at each end.
+* drawn. Half the undrawn part's capacitance sits at each end, and the
+* resistance is the kit's wiring model, which follows temperature.
 .subckt feed a b vss r=0.01 l=1p c=1f
-ca  a    vss  {c/2}
-lf  a    mid  {l}
-rf  mid  b    {r}
-cb  b    vss  {c/2}
+ca   a    vss  {c/2}
+lf   a    mid  {l}
+xrf  mid  b    Rparasitic R={r}
+cb   b    vss  {c/2}
 .ends feed
 
 * drawn cells with their feed lines, every coil terminal a port

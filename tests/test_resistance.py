@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 
 # architecture budgets at wcs, ohm
 LIMITS = {"through": 0.3, "terminal": 1.0}
-KINDS = ("through", "terminal", "vss")
+KINDS = ("through", "terminal", "vss", "pin")
 
 
 class TableError(Exception):
@@ -29,7 +29,10 @@ def read_table(path):
         if not text or text.startswith("#"):
             continue
         words = text.split()
-        if len(words) != 5 or words[0] not in KINDS or words[2] not in ("p", "n"):
+        # a segment row names its track and the elements at its two ends
+        if len(words) == 7 and words[0] == "segment" and words[2] in ("p", "n"):
+            words = [words[0], words[1], words[2], f"{words[3]}:{words[4]}-{words[5]}", words[6]]
+        if len(words) != 5 or words[0] not in KINDS + ("segment",) or words[2] not in ("p", "n"):
             raise TableError(f"{path.name} line {number}: cannot parse {text!r}")
         try:
             ohms = float(words[4])
