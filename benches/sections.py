@@ -33,7 +33,7 @@ _spec.loader.exec_module(cells)
 # Free sizes of each leaf: (model, the two node roles) -> schematic instance without its side letter.
 # A node's role is its name in the leaf less the side letter, with the ports as a and b.
 LEAVES = {
-    "pi8":  {("rppd", "a", "m"): "Rs", ("rsil", "b", "m"): "Rt", ("rppd", "a", "xa"): "Rpa",
+    "pi8":  {("rppd", "a", "b"): "Rs", ("rppd", "a", "xa"): "Rpa",
              ("rppd", "b", "xb"): "Rpb", ("cap_cmim", "a", "xa"): "Cpa", ("cap_cmim", "b", "xb"): "Cpb"},
     "t4":   {("rppd", "a", "m"): "Ra", ("rppd", "b", "m"): "Rb", ("rppd", "m", "x"): "Rp",
              ("cap_cmim", "m", "x"): "Cp"},
@@ -77,8 +77,15 @@ def element_nodes(tokens):
     return words[:-1]
 
 
+def base_node(node):
+    """Node of the extracted netlist that a drawn terminal, pin or track node (suffix _t, _e or _w and a
+    number) was split from."""
+    return re.sub(r"_[tew]\d+$", "", node)
+
+
 def role(node, position):
     """(role, side) of a node of the cell at position, None for stack, control and supply nodes."""
+    node = base_node(node)
     match = re.fullmatch(rf"([ab]){position}([pn])", node)
     if match:
         return match.group(1), match.group(2)
@@ -89,9 +96,8 @@ def role(node, position):
 
 
 def own_node(node, position):
-    """Node of the cell at position, a drawn stack terminal (suffix _t and a number) by its base node."""
-    base = re.sub(r"_t\d+$", "", node)
-    return bool(re.fullmatch(rf"([ab]{position}[pn]|x{position}_\S+|ctlb?{position})", base))
+    """Node of the cell at position, a split node by its base node."""
+    return bool(re.fullmatch(rf"([ab]{position}[pn]|x{position}_\S+|ctlb?{position})", base_node(node)))
 
 
 def terminal_node(node):

@@ -557,8 +557,9 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
 
 set half_ports [dict create]
 
-# line and vss tracks on TopMetal1
+# line, inner-node and vss tracks on TopMetal1
 set linewidth 4.0
+set innerwidth 3.0
 set linegap 1.8
 
 # local net name of a p-side node
@@ -585,6 +586,36 @@ proc facing {item net toward} {
     return [list $ename $model $nets $p]
 }
 
+# Via stack from a resistor head to a metal5 pad, edge being the end of the
+# head. The metal1 to metal4 pads cover the whole head and reach 2 um beyond
+# it, where more rows of via1 join the head's metal1 to its metal2. The
+# metal5 pad and its via4 cover only va..vb, where the other head's vertical
+# passes beside it. Returns the pad's centre and its resistance from the
+# head.
+proc head_stack {x1 x2 va vb edge sign} {
+    set inner [expr {$edge - 0.28 * $sign}]
+    set outer [expr {$edge + 2.0 * $sign}]
+    set ylo [expr {min($inner, $outer)}]
+    set yhi [expr {max($inner, $outer)}]
+    set m1 [expr {$edge - 0.3 * $sign}]
+    rect metal1 $x1 [expr {min($m1, $outer)}] $x2 [expr {max($m1, $outer)}]
+    set start [expr {$edge + 0.19 * $sign}]
+    set n1 [cuts via1 [expr {$x1 + 0.06}] [expr {min($start, $outer - 0.06 * $sign)}] \
+                [expr {$x2 - 0.06}] [expr {max($start, $outer - 0.06 * $sign)}]]
+    set ohms [cut_ohms via1 $n1]
+    foreach metal {metal2 metal3 metal4} via {via2 via3 via4} {
+        rect $metal $x1 $ylo $x2 $yhi
+        if {$via eq "via4"} { lassign [list $va $vb] x1 x2 }
+        set n [cuts $via [expr {$x1 + 0.06}] [expr {$ylo + 0.06}] [expr {$x2 - 0.06}] [expr {$yhi - 0.06}]]
+        set ohms [expr {$ohms + [cut_ohms $via $n]}]
+    }
+    # the far part of the metal4 pad feeds the via4 array from one side
+    set ohms [expr {$ohms + [wire_ohms metal4 [expr {([lindex [info level 0] 2] - [lindex [info level 0] 1]
+                                                      - ($vb - $va)) / 3.0}] [expr {$yhi - $ylo}]]}]
+    rect metal5 $va $ylo $vb $yhi
+    return [list [expr {($ylo + $yhi) / 2.0}] $ohms]
+}
+
 # Vertical from a pin to its track, with the cuts that the track's layer
 # needs. Returns the resistance from the pin to the track's centre.
 proc land {px py pw player tracks net} {
@@ -594,6 +625,22 @@ proc land {px py pw player tracks net} {
     set x1 [expr {$px - $pw / 2.0}]
     set x2 [expr {$px + $pw / 2.0}]
     set ohms 0.0
+
+    # A capacitor's TopMetal1 plate reaches its line directly, which must be
+    # the nearest TopMetal1 track on that side.
+    if {$player eq "metal6"} {
+        if {$layer ne "metal6"} { error "TopMetal1 pin on $net, whose track is $layer" }
+        set ylow [expr {min($py, $ybottom)}]
+        set yhigh [expr {max($py, $ytop)}]
+        dict for {other spec} $tracks {
+            lassign $spec olayer oy owidth
+            if {$other ne $net && $olayer eq "metal6" && $oy < $yhigh && $oy + $owidth > $ylow} {
+                error "TopMetal1 pin on $net crosses track $other"
+            }
+        }
+        rect metal6 $x1 $ylow $x2 $yhigh
+        return [wire_ohms metal6 [expr {abs($yc - $py)}] $pw]
+    }
     if {$player eq "metal5"} {
         set ylow [expr {min($py, $ybottom, $yc - 0.5)}]
         set yhigh [expr {max($py, $ytop, $yc + 0.5)}]
@@ -650,10 +697,10 @@ proc land {px py pw player tracks net} {
 
 # layer, width and gap above of each track
 proc track_spec {net} {
-    global linewidth linegap
+    global linewidth linegap innerwidth
     if {$net in {in vss}} { return [list metal6 $linewidth $linegap] }
     if {$net in {ctl ctlb}} { return {metal4 0.6 0.6} }
-    return {metal4 0.4 1.6}
+    return [list metal6 $innerwidth $linegap]
 }
 
 # height of a track's lower edge over the input track's, or of the space above the last
@@ -803,34 +850,24 @@ proc draw_half {cell} {
                 if {$rw >= 2.0} {
                     set b [gen $model $ename $x 0 0 w [s $rw] l [s $rl] guard 0 bar 0]
                     lassign $b x1 y1 x2 y2
-                    set pw [expr {min(1.0, $rw / 2.0 - 0.5)}]
-                    set xa [expr {$x1 + 0.3 + $pw / 2.0}]
-                    set xb [expr {$x2 - 0.3 - $pw / 2.0}]
-                    # An output pin leaves downward from the lower head. The series
-                    # resistor of a cell with no bypass is tapped over the whole
-                    # width of both heads, because it carries the line current.
+                    # An output leaves downward from the lower head, so both
+                    # heads take the whole width. Two heads that both leave
+                    # upward share it, the upper one on the left.
                     if {[lindex $nets 0] eq "out"} { set nets [lreplace $nets 0 1 [lindex $nets 1] out] }
-                    set inset 0.17
-                    set pad 0.4
-                    # wide metal3 needs 0.6 um across a short body, so the cuts move to the heads' outer edges
-                    if {!$bypass && [lrange $nets 0 1] eq {in out}} {
-                        set pw [expr {$rw - 0.8}]
-                        set xa [expr {($x1 + $x2) / 2.0}]
-                        set xb $xa
-                        set inset 0.12
-                        set pad 0.3
+                    set xm [expr {($x1 + $x2) / 2.0}]
+                    set xa [expr {$x1 + 0.25}]
+                    set xb [expr {$x2 - 0.25}]
+                    if {[lindex $nets 1] eq "out"} {
+                        set spans [list [list $xa $xb $xa $xb] [list $xa $xb $xa $xb]]
+                    } else {
+                        set spans [list [list $xa $xb $xa [expr {$xm - 0.35}]] [list $xa $xb [expr {$xm + 0.35}] $xb]]
                     }
-                    set ya [expr {$y2 - $inset}]
-                    set yb [expr {$y1 + $inset}]
-                    cut via2 $xa $ya [expr {$pw - 0.1}] 0.2
-                    cut via2 $xb $yb [expr {$pw - 0.1}] 0.2
-                    cut metal3 $xa $ya $pw $pad
-                    cut metal3 $xb $yb $pw $pad
-                    # The head's metal2 strap is fed along its length from the via2 row.
-                    set head [expr {[wire_ohms metal2 [expr {($rw - $pw) / 3.0}] 0.37]
-                                    + [cut_ohms via2 [cut_count via2 [expr {$pw - 0.1}] 0.2]]}]
-                    lappend pins [list [lindex $nets 0] $xa $ya $pw metal3 $head $ename]
-                    lappend pins [list [lindex $nets 1] $xb $yb $pw metal3 $head $ename]
+                    foreach net [lrange $nets 0 1] span $spans edge [list $y2 $y1] sign {1 -1} {
+                        lassign $span a c va vb
+                        lassign [head_stack $a $c $va $vb $edge $sign] yp ohms
+                        lappend pins [list $net [expr {($va + $vb) / 2.0}] $yp [expr {$vb - $va}] metal5 $ohms $ename]
+                    }
+                    set b [list $x1 [expr {$y1 - 2.0}] $x2 [expr {$y2 + 2.0}]]
                 } else {
                     set b [gen $model $ename $x 0 1 w [s $rw] l [s $rl] guard 0 bar 0]
                     lassign $b x1 y1 x2 y2
@@ -848,35 +885,36 @@ proc draw_half {cell} {
                 set cl [to_um [dict get $p l]]
                 set b [gen cap_cmim $ename $x 0 0 w [s $cw] l [s $cl]]
                 lassign $b x1 y1 x2 y2
-                # bottom plate: metal5 tab with a via stack down to metal3
-                set xbp [expr {$x1 + 0.5}]
-                set ybp [expr {$y2 + 1.0}]
-                rect metal5 $x1 [expr {$y2 - 0.1}] [expr {$x1 + 1.0}] [expr {$y2 + 1.4}]
-                cut via4 $xbp $ybp 0.5 0.5
-                cut metal4 $xbp $ybp 0.7 0.7
-                cut via3 $xbp $ybp 0.5 0.5
-                cut metal3 $xbp $ybp 0.7 0.7
-                # top plate: TopMetal1 tab to a TopVia1 on its own metal5 island
-                set xi [expr {max($x2 - 1.3, $x1 + 1.31)}]
-                set yi [expr {$y2 + 0.32}]
-                set xc [expr {$xi + 0.31}]
-                set yc [expr {$yi + 0.31}]
-                rect metal6 [expr {$xc - 0.82}] [expr {$y1 + 1.0}] [expr {$xc + 0.82}] [expr {$yi + 1.04}]
-                cut via5 $xc $yc 0.62 0.62
-                cut metal5 $xc $yc 0.82 0.82
-                cut via4 $xc $yc 0.5 0.5
-                cut metal4 $xc $yc 0.7 0.7
-                cut via3 $xc $yc 0.5 0.5
-                cut metal3 $xc $yc 0.7 0.7
-                # plates down to their metal3 pads: tab, then one array a via level
-                set topohms [expr {[wire_ohms metal6 [expr {$yi + 1.04 - $y2}] 1.64]
-                                   + [cut_ohms via5 [cut_count via5 0.62 0.62]]
-                                   + [cut_ohms via4 [cut_count via4 0.5 0.5]] + [cut_ohms via3 [cut_count via3 0.5 0.5]]}]
-                set bottomohms [expr {[wire_ohms metal5 1.5 1.0]
-                                      + [cut_ohms via4 [cut_count via4 0.5 0.5]] + [cut_ohms via3 [cut_count via3 0.5 0.5]]}]
-                lappend pins [list [lindex $nets 0] $xc $yc 0.6 metal3 $topohms $ename]
-                lappend pins [list [lindex $nets 1] $xbp $ybp 0.6 metal3 $bottomohms $ename]
-                set b [list $x1 $y1 [expr {max($x2, $xc + 0.82)}] [expr {$yi + 1.04}]]
+                lassign [lrange $nets 0 1] topnet bottomnet
+                set xm [expr {($x1 + $x2) / 2.0}]
+                # The metal5 bottom plate is its own pad, on the left half.
+                set a [expr {$x1 + 0.3}]
+                set c [expr {$xm - 0.5}]
+                set yp [expr {$bottomnet eq "out" ? $y1 + 0.3 : $y2 - 0.3}]
+                lappend pins [list $bottomnet [expr {($a + $c) / 2.0}] $yp [expr {$c - $a}] metal5 \
+                                  [wire_ohms metal5 [expr {$cl / 3.0}] [expr {$c - $a}]] $ename]
+                # The TopMetal1 plate reaches a line directly. For an inner
+                # node it drops through TopVia1 to a metal5 island above the
+                # cap, on the right half.
+                if {$topnet in {in out}} {
+                    set a [expr {min($x1 + 0.8, $xm - 0.82)}]
+                    set c [expr {max($x2 - 0.8, $xm + 0.82)}]
+                    set yp [expr {$topnet eq "out" ? $y1 + 0.9 : $y2 - 0.9}]
+                    lappend pins [list $topnet [expr {($a + $c) / 2.0}] $yp [expr {$c - $a}] metal6 0.0 $ename]
+                    set b [list $x1 $y1 $x2 $y2]
+                } else {
+                    set a [expr {$xm + 0.5}]
+                    set c [expr {max($x2 - 0.8, $a + 1.7)}]
+                    set yi [expr {$y2 + 0.4}]
+                    set yj [expr {$y2 + 2.4}]
+                    rect metal6 $a [expr {$y2 - 1.5}] $c $yj
+                    rect metal5 $a $yi $c $yj
+                    # TopMetal1 encloses TopVia1 by 0.42 um
+                    set n [cuts via5 [expr {$a + 0.32}] [expr {$yi + 0.1}] [expr {$c - 0.32}] [expr {$yj - 0.32}]]
+                    lappend pins [list $topnet [expr {($a + $c) / 2.0}] [expr {($yi + $yj) / 2.0}] [expr {$c - $a}] metal5 \
+                                      [expr {[cut_ohms via5 $n] + [wire_ohms metal6 2.4 [expr {$c - $a}]]}] $ename]
+                    set b [list $x1 $y1 $x2 $yj]
+                }
             }
             default { error "$cell: no drawing for model $model" }
         }
@@ -998,6 +1036,10 @@ proc draw_half {cell} {
     # Each line and inner-node track carries its current between the pins
     # along it, so it is one resistor between each two neighbouring pins.
     # A resistor or capacitor pin counts its own cuts and its landing.
+    set stacks {}
+    foreach element $ranked {
+        if {[lindex $element 1] eq "swstack"} { lappend stacks [string tolower [lindex $element 0]] }
+    }
     set segments {}
     set passives {}
     foreach net $order {
@@ -1008,7 +1050,7 @@ proc draw_half {cell} {
             lassign $pin pnet px py pw player pohms ename
             if {$pnet ne $net} continue
             lappend along [list $px $ename]
-            if {$player ne "metal5"} {
+            if {$ename ni $stacks} {
                 lappend passives [list $ename $net [expr {$pohms + [dict get $landing $ename,$net,$player]}]]
             }
         }
@@ -1026,7 +1068,7 @@ proc draw_half {cell} {
     set terminals {}
     foreach pin $pins {
         lassign $pin pnet px py pw player pohms ename
-        if {$player ne "metal5"} continue
+        if {$ename ni $stacks || $player ne "metal5"} continue
         lappend terminals [list $ename $pnet [expr {$pohms + [dict get $landing $ename,$pnet,metal5]}] $px $pw $py $pohms]
     }
     dict set ports through $through

@@ -12,14 +12,10 @@ C {ipin.sym} 0 160 0 0 {name=p5 lab=ctl}
 C {ipin.sym} 0 200 0 0 {name=p6 lab=ctlb}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=vss}
 T {p half} 300 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rsp w=7.446u l=2.229u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rsp w=7.446u l=2.273u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=inp}
-C {lab_pin.sym} 300 30 0 0 {name=l2 lab=mp}
-T {series arm 99.6 ohm with Rt, bypass Ron 35 ohm across it in reference} 330 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 150 0 0 {name=Rtp w=2.556u l=0.561u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 120 0 0 {name=l101 lab=mp}
-C {lab_pin.sym} 300 180 0 0 {name=l102 lab=outp}
-T {6.5 ohm rsil, its temperature coefficient trims the weight drift from 0 to 85 C} 330 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 30 0 0 {name=l2 lab=outp}
+T {series arm, bypass Ron 35 ohm across it in reference} 330 -10 0 0 0.2 0.2 {}
 C {swstack.sym} 300 300 0 0 {name=xsp w=51.0u ng=20}
 C {lab_pin.sym} 280 270 0 0 {name=l3 lab=inp}
 C {lab_pin.sym} 280 330 0 0 {name=l4 lab=outp}
@@ -59,14 +55,10 @@ C {lab_pin.sym} 300 1220 0 0 {name=l23 lab=inp}
 C {lab_pin.sym} 300 1280 0 0 {name=l24 lab=vss}
 T {line rests at 0 V DC} 330 1240 0 0 0.2 0.2 {}
 T {n half} 1500 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=Rsn w=7.446u l=2.229u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=Rsn w=7.446u l=2.273u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l25 lab=inn}
-C {lab_pin.sym} 1500 30 0 0 {name=l26 lab=mn}
-T {series arm 99.6 ohm with Rt, bypass Ron 35 ohm across it in reference} 1530 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1500 150 0 0 {name=Rtn w=2.556u l=0.561u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 120 0 0 {name=l111 lab=mn}
-C {lab_pin.sym} 1500 180 0 0 {name=l112 lab=outn}
-T {6.5 ohm rsil, its temperature coefficient trims the weight drift from 0 to 85 C} 1530 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 30 0 0 {name=l26 lab=outn}
+T {series arm, bypass Ron 35 ohm across it in reference} 1530 -10 0 0 0.2 0.2 {}
 C {swstack.sym} 1500 300 0 0 {name=xsn w=51.0u ng=20}
 C {lab_pin.sym} 1480 270 0 0 {name=l27 lab=inn}
 C {lab_pin.sym} 1480 330 0 0 {name=l28 lab=outn}
