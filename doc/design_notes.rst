@@ -3343,6 +3343,66 @@ the bar sat under the vss track instead. A meander of vertical runs would
 have no mutual with the tracks, but its runs of about 26 µm cancel so much of
 each other that it needs about as much width of the row as the straight bar.
 
+6.30 Terminals of the shunt stacks
+----------------------------------
+
+The shunt stacks now have the contact columns of section 6.23 on their d and
+s strips. Metal4 covers each band over the whole device, with via3 cuts
+wherever the metal3 band lies under it, and via4 stays under the terminal's
+own metal5 half, d on the left and s on the right. There the metal4 and
+metal5 plates are 1.5 µm high, reaching past the band, d up over the gate bus
+and s down towards the substrate tie, which gives three rows of via4 instead
+of two. The s vertical narrows to 3 µm where it crosses the d band, so it
+lies over little of the d plate. The stacks of up to ten fingers a device,
+in the 0.5 dB and 1 dB cells, have 1.05 µm straps with three via1 columns
+instead of two.
+
+The script counts the far half of each band as fed from one end on metal2
+and metal4 side by side, and each plate as feeding its 3 µm vertical from
+both sides on metal4 and metal5. The previous count left that last part out,
+about 0.07 Ω on the d terminal of the 33-finger stack. Magic spaces the cuts
+of an array 0.29 µm apart once it fills a 1.42 µm square, which
+``cut_count`` does not model, so the plates stop at 1.5 µm. The contact and
+via1 to via4 counts of every shunt stack were checked against the GDS. The
+next table gives each stack's part of its terminals at wcs, from the strips
+to its pin, and the wiring capacitance of the cell node on its d terminal
+(xa and xb, or x) in Magic's extraction of the core, p side. The n side
+gains 0.05 to 0.8 fF less.
+
+===========================  ==========  ==========  ==========  ==========  ===========  ===========
+Stack                        d before    d after     s before    s after     d node       d node
+                             (Ω)         (Ω)         (Ω)         (Ω)         before (fF)  after (fF)
+===========================  ==========  ==========  ==========  ==========  ===========  ===========
+8 dB shunt, 81.4 µm/33       2.42        1.49        2.28        1.49        34.9, 38.2   42.2, 45.4
+4 dB shunt, 68.2 µm/27       2.60        1.63        2.49        1.62        40.9         46.9
+2 dB shunt, 51.2 µm/20       2.99        1.90        3.12        2.00        32.7         37.2
+0.5 dB shunt, 23.8 µm/10     5.07        2.91        5.58        3.21        14.3         17.1
+1 dB shunt, 18.3 µm/7        7.29        4.10        7.32        4.17        15.8         17.8
+===========================  ==========  ==========  ==========  ==========  ===========  ===========
+
+With the landing on the track, the shunt terminals of
+``build/layout/resistance.txt`` read 1.86 to 5.16 Ω (2.79 to 8.31 Ω before)
+and the shunt arms' paths to the local vss node 1.95 to 5.49 Ω (2.74 to
+8.64 Ω). No terminal reaches the 1 Ω budget, and the worst is still the 1 dB
+cell's stack. The series stacks are unchanged.
+
+Of the 7.2 fF that each 8 dB cell node gains, 4.7 fF is to vss, 2.1 fF to
+the stack's inner node and 0.4 fF to its gates. The 33-finger stack
+extracted alone couples 7.7 fF from d to s instead of 4.0 fF, about 1 fF of
+it from the columns and the rest from the metal4 bands, which face each other
+across 0.9 µm over the whole device. The stacks' inner nodes gain 1.2 to
+4.1 fF, and the core's wiring capacitance rises from 2,911 fF to 3,059 fF.
+
+The ``core`` bench at tt (``signoff sim signoff/atten_core.toml core
+--corner tt --samples 0``) gave 19.08 dB of reference loss (18.73 dB before),
+0.557 dB of RMS gain error (0.502 dB), 5.43° of RMS phase (6.01°) and 7.57
+and 7.62 dB of input and output return loss (7.69 and 7.65 dB). Trial
+drawings with one change at a time, with the via4 plates then 1.2 µm past
+the band, put 0.15 dB of the reference loss on the columns, 0.22 dB on the
+whole metal4 bands together with the via4 plates and the neck, and 0.03 dB on
+the via4 plates alone. The drawing passes DRC, LVS and the extraction check
+(``signoff run signoff/atten_core.toml --only drc,lvs,pex``).
+
 7. Crossed corners
 ==================
 

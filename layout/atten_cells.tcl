@@ -256,8 +256,9 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
 
     # The generator's contacts, short and centred, serve the inner node only.
     # The device is flattened, and the d and s strips trade their centre
-    # contact for one near the top or the bottom edge, so no two nets' metal1
-    # face each other across a finger.
+    # contact for a column that runs from their own edge to the far band's
+    # edge, so only the short inner contacts face a terminal's metal1 across
+    # a finger.
     set coverage 0.2
     set pitch 0.51
     set fingers [expr {2 * $ng}]
@@ -299,34 +300,28 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
                   [expr {[lindex $fingerset end] + 0.16}] [expr {max($ya, $yb)}]
     }
 
-    # edge contacts of the d and s strips
+    # contact columns of the d and s strips
     set centre [expr {($wf - 0.14) * $coverage / 2.0}]
     set edge [expr {$h - 0.07}]
     set length [expr {min(0.6, $edge - $centre - 0.25)}]
-    if {$length < 0.3} { error "$name: fingers too narrow for edge contacts" }
+    if {$length < 0.3} { error "$name: fingers too narrow for the straps" }
     set bh 0.26
-    # Outer strips get two by two via1 cuts on a widened metal1 that stays clear of the inner contacts.
+    # Outer strips get two rows of via1 cuts on a widened metal1 that stays clear of the inner contacts.
     set inner [expr {min($edge - $length, max(0.5, $centre + 0.26))}]
     set band(s) [expr {-($inner - 0.05 + $h + 0.05) / 2.0}]
     set band(mid) 0.0
     set band(d) [expr {($inner - 0.05 + $h + 0.05) / 2.0}]
-    set contact(d) [expr {$edge - $length / 2.0}]
+    set contact(d) [expr {($edge - $inner + 0.05) / 2.0}]
     set contact(s) [expr {-$contact(d)}]
-    # A series stack carries the line current, so its d and s strips are
-    # contacted from their edge to the other band's edge. The shunt stacks
-    # keep the edge contacts, because the column adds more to the line's
-    # capacitance than it takes from their resistance.
-    set column [expr {$role eq "series"}]
-    set strap 0.32
+    set length [expr {$edge + $inner - 0.05}]
+    # Shunt stacks of up to ten fingers a device have so few via1 cuts that
+    # their straps are widened to three columns. On wider stacks a third
+    # column saves 0.15 ohm or less a terminal and adds about 1 fF to it.
+    set strap [expr {$role eq "shunt" && $ng <= 10 ? 0.525 : 0.32}]
     # The d and s plates of a series stack face each other along the whole
     # device on metal3 to metal5, so they are pulled 0.45 um apart, past the
     # band's outer edge, which leaves one row of via2 cuts.
     set pull [expr {$role eq "series" ? 0.45 : 0.0}]
-    if {$column} {
-        set contact(d) [expr {($edge - $inner + 0.05) / 2.0}]
-        set contact(s) [expr {-$contact(d)}]
-        set length [expr {$edge + $inner - 0.05}]
-    }
     array set via1count {d 0 s 0}
     array set strips {d 0 s 0}
 
@@ -344,10 +339,8 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
             set yb [expr {$contact($net) + $length / 2.0}]
             rect ndiffc [expr {$xk - 0.08}] $ya [expr {$xk + 0.08}] $yb
             # metal1 endcap at the column's inner end
-            if {$column} {
-                set yend [expr {$net eq "d" ? $ya : $yb}]
-                rect metal1 [expr {$xk - 0.08}] [expr {$yend - 0.07}] [expr {$xk + 0.08}] [expr {$yend + 0.07}]
-            }
+            set yend [expr {$net eq "d" ? $ya : $yb}]
+            rect metal1 [expr {$xk - 0.08}] [expr {$yend - 0.07}] [expr {$xk + 0.08}] [expr {$yend + 0.07}]
             set sign [expr {$net eq "d" ? 1 : -1}]
             set y1 [expr {$sign * $inner}]
             set y2 [expr {$sign * ($h + 0.05)}]
@@ -417,11 +410,12 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
         cut metal2 $x($net) $rowg 0.4 0.5
     }
 
-    # bands reach their verticals
+    # bands reach their verticals, and 0.05 um past the outer via1 of a wide strap
     set wide [expr {$h + 0.1 - $inner}]
+    set overhang [expr {$strap > 0.35 ? $strap + 0.05 : 0.35}]
     foreach net {d mid s} {
-        set xa [expr {min(-$ng * $pitch - 0.35, $x($net) - 0.2)}]
-        set xb [expr {max($ng * $pitch + 0.35, $x($net) + 0.2)}]
+        set xa [expr {min(-$ng * $pitch - $overhang, $x($net) - 0.2)}]
+        set xb [expr {max($ng * $pitch + $overhang, $x($net) + 0.2)}]
         set bw [expr {$net eq "mid" ? $bh : $wide}]
         rect metal2 $xa [expr {$band($net) - $bw / 2.0}] $xb [expr {$band($net) + $bw / 2.0}]
         cut via2 $x($net) $band($net) 0.2 0.2
@@ -434,26 +428,29 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
     cut via2 $x(g) $rowg 0.2 0.2
 
     # Terminal plates: metal3 over each band wherever no vertical crosses it,
-    # then metal4 and a metal5 vertical, so the line lands on the device
-    # itself. A series stack takes its input from above and its output from
-    # below, each over the whole device. A shunt stack sends both up, d over
-    # the left half and s over the right half.
+    # metal4 over the whole band with via3 wherever both lie, then a metal5
+    # vertical, so the line lands on the device itself. A series stack takes
+    # its input from above and its output from below, each over the whole
+    # device. A shunt stack sends both up, d over the left half and s over the
+    # right half, with via4 only under each terminal's own metal5.
     set span [expr {$ng * $pitch}]
     set ybottom [expr {-$h - 2.4}]
     set crossing(d) [list $x(g2) $x(mid) $x(s)]
     set crossing(s) [list $x(g2)]
+    set whole [list [expr {-$span - 0.3}] [expr {$span + 0.3}]]
     if {$role eq "series"} {
-        set plate(d) [list [expr {-$span - 0.3}] [expr {$span + 0.3}]]
-        set plate(s) $plate(d)
+        set plate(d) $whole
+        set plate(s) $whole
     } else {
         set plate(d) [list [expr {-$span - 0.3}] -0.3]
         set plate(s) [list 0.3 [expr {$span + 0.3}]]
     }
+    set neck 3.0
     foreach net {d s} {
         set percolumn [cut_count ndiffc 0.16 $length]
         set contacts [expr {$strips($net) * $percolumn}]
         # contacts outside the strap reach it along the 0.16 um column
-        set spread [expr {$column ? [wire_ohms metal1 [expr {($inner + $inner - 0.05) / 2.0}] 0.16] / $strips($net) : 0.0}]
+        set spread [expr {[wire_ohms metal1 [expr {($inner + $inner - 0.05) / 2.0}] 0.16] / $strips($net)}]
         set y1 [expr {$band($net) - $wide / 2.0}]
         set y2 [expr {$band($net) + $wide / 2.0}]
         set shift [expr {$role eq "series" ? ($net eq "d" ? $pull : -$pull) : 0.0}]
@@ -463,7 +460,7 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
         set v2 [expr {min($y2, $q2)}]
         set crossings $crossing($net)
         if {$role eq "series" && $pull > 0} { lappend crossings [expr {$net eq "d" ? $x(g1) : $x(g2)}] }
-        set segments [list [list [expr {-$span - 0.3}] [expr {$span + 0.3}]]]
+        set segments [list $whole]
         foreach xc [lsort -unique -real $crossings] {
             set kept {}
             foreach seg $segments {
@@ -474,46 +471,76 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
             }
             set segments $kept
         }
-        lassign $plate($net) pa pb
         set n2 0
         set n3 0
         foreach seg $segments {
             lassign $seg a b
             rect metal3 $a $q1 $b $q2
             incr n2 [cuts via2 [expr {$a + 0.06}] [expr {$v1 + 0.06}] [expr {$b - 0.06}] [expr {$v2 - 0.06}]]
-            set a [expr {max($a, $pa)}]
-            set b [expr {min($b, $pb)}]
-            if {$b - $a >= 0.5} {
-                incr n3 [cuts via3 [expr {$a + 0.06}] [expr {$q1 + 0.06}] [expr {$b - 0.06}] [expr {$q2 - 0.06}]]
-            }
+            incr n3 [cuts via3 [expr {$a + 0.06}] [expr {$q1 + 0.06}] [expr {$b - 0.06}] [expr {$q2 - 0.06}]]
         }
-        rect metal4 $pa $q1 $pb $q2
-        set n4 [cuts via4 [expr {$pa + 0.06}] [expr {$q1 + 0.06}] [expr {$pb - 0.06}] [expr {$q2 - 0.06}]]
+        lassign $whole wa wb
+        rect metal4 $wa $q1 $wb $q2
+
+        # Under its own half a shunt plate is 1.5 um high, past the band, d up
+        # over the gate bus and s down towards the substrate tie. That gives
+        # three rows of via4 and keeps the array under 1.42 um, past which
+        # Magic spaces the cuts 0.29 um apart and cut_count would overstate them.
+        lassign $plate($net) pa pb
+        set reach [expr {$role eq "shunt" ? 1.5 - ($q2 - $q1) : 0.0}]
+        set r1 [expr {$net eq "s" ? $q1 - $reach : $q1}]
+        set r2 [expr {$net eq "d" ? $q2 + $reach : $q2}]
+        rect metal4 $pa $r1 $pb $r2
+        set n4 [cuts via4 [expr {$pa + 0.06}] [expr {$r1 + 0.06}] [expr {$pb - 0.06}] [expr {$r2 - 0.06}]]
         set width [expr {$pb - $pa}]
+        set xm [expr {($pa + $pb) / 2.0}]
         set riser $width
+        set feed 0.0
         if {$role eq "series" && $net eq "s"} {
             rect metal5 $pa $ybottom $pb $q2
             lassign [list $ybottom [expr {$y1 - $ybottom}]] ypin rise
-        } elseif {$role eq "shunt" && $net eq "d"} {
-            set xm [expr {($pa + $pb) / 2.0}]
-            rect metal5 $pa $y1 $pb $y2
-            rect metal5 [expr {$xm - 1.5}] $y2 [expr {$xm + 1.5}] $ytop
-            lassign [list $ytop [expr {$ytop - $y2}]] ypin rise
-            set riser 3.0
-        } else {
+        } elseif {$role eq "series"} {
             rect metal5 $pa $q1 $pb $ytop
             lassign [list $ytop [expr {$ytop - $y2}]] ypin rise
+        } else {
+            # The metal4 and metal5 plates feed a 3 um vertical in their
+            # middle from both sides. The d vertical keeps that width up to
+            # its pin, for less fringe on the cell's node. The s vertical is
+            # 3 um wide only where it crosses the d band, so it lies over
+            # little of the d plate.
+            rect metal5 $pa $r1 $pb $r2
+            set feed [expr {[wire_ohms metal5 [expr {($width - $neck) / 6.0}] [expr {$r2 - $r1}]] / 4.0}]
+            if {$net eq "d"} {
+                rect metal5 [expr {$xm - $neck / 2.0}] $r2 [expr {$xm + $neck / 2.0}] $ytop
+                lassign [list $ytop [expr {$ytop - $r2}]] ypin rise
+                set riser $neck
+            } else {
+                set top [expr {$band(d) + $wide / 2.0}]
+                rect metal5 [expr {$xm - $neck / 2.0}] $r2 [expr {$xm + $neck / 2.0}] $top
+                rect metal5 $pa $top $pb $ytop
+                lassign [list $ytop [expr {$ytop - $top}]] ypin rise
+                set feed [expr {$feed + [wire_ohms metal5 [expr {$top - $r2}] $neck]
+                                + [wire_ohms metal5 [expr {($width - $neck) / 6.0}] [expr {$ytop - $top}]] / 2.0}]
+            }
         }
 
         # A band fed along its length from one end counts a third of its
-        # squares. With half plates the far half is fed that way, with whole
-        # plates only the spread between via2 rows remains.
-        set lateral [expr {$role eq "series" ? $span / 6.0 : $span / 3.0}]
+        # squares. With whole plates only the spread between via2 rows
+        # remains. The far half of a shunt band is fed that way, on metal2
+        # and metal4 side by side, and the reach of its metal4 plate from the
+        # band side.
+        if {$role eq "series"} {
+            set along [wire_ohms metal2 [expr {$span / 6.0}] $wide]
+        } else {
+            set m2 [wire_ohms metal2 [expr {$span / 3.0}] $wide]
+            set m4 [wire_ohms metal4 [expr {$span / 3.0}] [expr {$q2 - $q1}]]
+            set along [expr {$m2 * $m4 / ($m2 + $m4) + [wire_ohms metal4 [expr {$reach / 3.0}] $width]}]
+        }
         set ohms [expr {[cut_ohms ndiffc $contacts] + $spread + [cut_ohms via1 $via1count($net)]
-                        + [wire_ohms metal2 $lateral $wide]
+                        + $along
                         + [cut_ohms via2 $n2] + [cut_ohms via3 $n3] + [cut_ohms via4 $n4]
-                        + [wire_ohms metal5 $rise $riser]}]
-        set terminal($net) [list $ohms [expr {($pa + $pb) / 2.0}] $width $ypin]
+                        + $feed + [wire_ohms metal5 $rise $riser]}]
+        set terminal($net) [list $ohms $xm $width $ypin]
         puts [format "%s %s: %d contacts, via1 %d, via2 %d, via3 %d, via4 %d cuts, %.3f ohm to the pin" \
                   $name $net $contacts $via1count($net) $n2 $n3 $n4 $ohms]
     }

@@ -69,7 +69,7 @@ The table below is written by `doc/results.py` from the `signoff run signoff/att
 
 The core row misses at slow_hot, slow_cold and fast_cold on the honest core, and its bench drives the controls through `swdrv`, `ronbias` and `da_bias`, which are not drawn, so the row stays open on `signoff/pending` for both reasons.
 
-The drawn core `atten_cells` (below, `doc/atten_cells.png`, written by `doc/plot_layout.py`) is an RF layout: the line runs on 4 µm TopMetal1 with each port at its series element, every stack terminal reaches it through arrays of cuts, the p and n shunt arms of every cell meet at a local vss node on a TopMetal1 vss bus with a vss port at each end, and control wires cross the line on Metal3. It measures 1391.8 µm × 87.2 µm, has no DRC error and matches its schematic. Every line section is drawn at the inductance that `spice/atten_core.spice` asks for: where that is at least what a coil footprint forces, a footprint is left for a lumped coil beyond its feeds, and elsewhere the two cells are spaced so that the line alone carries it. On the committed cells every section, the two end sections included, is carried by the line (167 to 331 pH a side, the section between the two 8 dB cells of the 16 dB bit at the least gap of 8 µm), no section keeps a stand-in coil, and the p and n feeds of every port are equal (`tests/test_sections_drawn.py`). The layout script computes what a capacitance-only extraction cannot see and prints it: the resistance at wcs of every through path (0.13 to 0.26 Ω a cell side, against 0.3 Ω) and of every stack terminal (1.84 to 8.99 Ω, against a 1 Ω budget that no terminal meets, a listed miss of `tests/test_resistance.py`), and the length, resistance, inductance and capacitance of every feed line, which `spice/atten_core.spice` carries as `feed` elements held to the drawing by `tests/test_feeds.py`.
+The drawn core `atten_cells` (below, `doc/atten_cells.png`, written by `doc/plot_layout.py`) is an RF layout: the line runs on 4 µm TopMetal1 with each port at its series element, every stack terminal reaches it through arrays of cuts, the p and n shunt arms of every cell meet at a local vss node on a TopMetal1 vss bus with a vss port at each end, and control wires cross the line on Metal3. It measures 1391.8 µm × 87.2 µm, has no DRC error and matches its schematic. Every line section is drawn at the inductance that `spice/atten_core.spice` asks for: where that is at least what a coil footprint forces, a footprint is left for a lumped coil beyond its feeds, and elsewhere the two cells are spaced so that the line alone carries it. On the committed cells every section, the two end sections included, is carried by the line (167 to 331 pH a side, the section between the two 8 dB cells of the 16 dB bit at the least gap of 8 µm), no section keeps a stand-in coil, and the p and n feeds of every port are equal (`tests/test_sections_drawn.py`). The layout script computes what a capacitance-only extraction cannot see and prints it: the resistance at wcs of every through path (0.13 to 0.26 Ω a cell side, against 0.3 Ω) and of every stack terminal (1.84 to 5.16 Ω, against a 1 Ω budget that no terminal meets, a listed miss of `tests/test_resistance.py`), and the length, resistance, inductance and capacitance of every feed line, which `spice/atten_core.spice` carries as `feed` elements held to the drawing by `tests/test_feeds.py`.
 
 The chain simulates a copy of Magic's netlist in which `fenstep/fingers.py` merged the fingers of each device into 64 instances, put back as capacitors the outer gate fringe that the model gives only once an instance (1,396 fF over the core), and set `pre_layout=1`, because Magic extracts no gate-to-contact capacitance. `fenstep/terminals.py` then puts the drawn resistance of every stack terminal in series. `make compare-extraction` on the final drawing of 602c9b6 (core alone, tt, before the terminal resistors) gave 16.837 dB of reference loss, 1.266 dB of RMS gain error and 9.383° of RMS phase on the merged netlist against 16.836 dB, 1.267 dB and 9.391° on Magic's with every finger apart, within the 0.05 dB, 0.02 dB and 0.2° that it holds, and 16.390 dB, 1.586 dB and 11.03° on Magic's netlist with `pre_layout=0`; on the first drawn core the merged and apart netlists agreed as closely (`doc/design_notes.rst`, section 5.7). The cells were centred with the terminal resistors in place, so these figures without them are not the core's. The signed-off figures before this work rested on a merge that dropped that fringe and on a layout with about 40 Ω of unextracted resistance in each 8 dB bypass.
 
