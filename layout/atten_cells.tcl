@@ -98,9 +98,23 @@ array set cutrule {
     via6   {0.9  1.06 0.5}
 }
 
+# least side of an array with the wider spacing, and that spacing
+array set largerule {
+    ndiffc {1.51 0.20}
+    via1   {1.42 0.29}
+    via2   {1.42 0.29}
+    via3   {1.42 0.29}
+    via4   {1.42 0.29}
+}
+
 proc cut_count {layer wx wy} {
-    global cutrule
+    global cutrule largerule
     lassign $cutrule($layer) size space border
+    # Magic spaces the cuts wider where the array fills a large square.
+    if {[info exists largerule($layer)]} {
+        lassign $largerule($layer) side wide
+        if {min($wx, $wy) >= $side} { set space $wide }
+    }
     set n 1
     foreach w [list $wx $wy] {
         set n [expr {$n * max(0, int(floor(($w - 2.0 * $border + $space + 1e-6) / ($size + $space))))}]

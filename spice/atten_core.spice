@@ -4,8 +4,8 @@
 * Wanted inductance a side of each line section, line and coil together.
 * The layout script spaces the cells from these values and writes the feed
 * lines, the coils and the cells' instance below.
-.param section_l0=167p section_l1=168p section_l2=185p section_l3=184p
-+ section_l4=230p section_l5=331p section_l6=191p section_l7=179p
+.param section_l0=167p section_l1=241p section_l2=156p section_l3=235p
++ section_l4=216p section_l5=324p section_l6=274p section_l7=167p
 
 * Feed line from a cell port to its coil, as an estimate until the coils are
 * drawn. Half the undrawn part's capacitance sits at each end, and the
@@ -26,62 +26,62 @@ cb   b    vss  {c/2}
 * (build/layout/feed_lines.spice): r at wcs, l of the whole length (a share
 * by length of the line where a section has no coil footprint), c of the
 * undrawn part only, since the drawn track is in the extraction
-* a0p: 181.2 um, 146.9 um of it undrawn
-xfa0p   a0p    a0p_cell   vss  feed  r=0.9512  l=167.0p  c=14.30f
-* a0n: 181.2 um, 146.9 um of it undrawn
-xfa0n   a0n    a0n_cell   vss  feed  r=0.9512  l=167.0p  c=14.30f
-* b0p: 118.2 um, 61.2 um of it undrawn
-xfb0p   b0p_cell   b0p    vss  feed  r=0.6206  l=109.1p  c=5.96f
-* a1p: 63.9 um, 46.8 um of it undrawn
-xfa1p   a1p    a1p_cell   vss  feed  r=0.3354  l=58.9p  c=4.56f
-* b0n: 118.2 um, 61.2 um of it undrawn
-xfb0n   b0n_cell   b0n    vss  feed  r=0.6206  l=109.1p  c=5.96f
-* a1n: 63.9 um, 46.8 um of it undrawn
-xfa1n   a1n    a1n_cell   vss  feed  r=0.3354  l=58.9p  c=4.56f
-* b1p: 141.9 um, 91.7 um of it undrawn
-xfb1p   b1p_cell   b1p    vss  feed  r=0.7449  l=133.1p  c=8.93f
-* a2p: 55.3 um, 32.7 um of it undrawn
-xfa2p   a2p    a2p_cell   vss  feed  r=0.2901  l=51.8p  c=3.18f
-* b1n: 141.9 um, 91.7 um of it undrawn
-xfb1n   b1n_cell   b1n    vss  feed  r=0.7449  l=133.1p  c=8.93f
-* a2n: 55.3 um, 32.7 um of it undrawn
-xfa2n   a2n    a2n_cell   vss  feed  r=0.2901  l=51.8p  c=3.18f
-* b2p: 144.4 um, 112.9 um of it undrawn
-xfb2p   b2p_cell   b2p    vss  feed  r=0.7581  l=135.4p  c=10.99f
-* a3p: 51.9 um, 36.7 um of it undrawn
-xfa3p   a3p    a3p_cell   vss  feed  r=0.2723  l=48.6p  c=3.57f
-* b2n: 144.4 um, 112.9 um of it undrawn
-xfb2n   b2n_cell   b2n    vss  feed  r=0.7581  l=135.4p  c=10.99f
-* a3n: 51.9 um, 36.7 um of it undrawn
-xfa3n   a3n    a3n_cell   vss  feed  r=0.2723  l=48.6p  c=3.57f
-* b3p: 182.6 um, 91.0 um of it undrawn
-xfb3p   b3p_cell   b3p    vss  feed  r=0.9584  l=177.9p  c=8.86f
-* a4p: 53.5 um, 26.8 um of it undrawn
-xfa4p   a4p    a4p_cell   vss  feed  r=0.2810  l=52.1p  c=2.61f
-* b3n: 182.6 um, 91.0 um of it undrawn
-xfb3n   b3n_cell   b3n    vss  feed  r=0.9584  l=177.9p  c=8.86f
-* a4n: 53.5 um, 26.8 um of it undrawn
-xfa4n   a4n    a4n_cell   vss  feed  r=0.2810  l=52.1p  c=2.61f
-* b4p: 225.4 um, 136.6 um of it undrawn
-xfb4p   b4p_cell   b4p    vss  feed  r=1.1836  l=233.3p  c=13.30f
-* a5p: 94.4 um, 60.1 um of it undrawn
-xfa5p   a5p    a5p_cell   vss  feed  r=0.4958  l=97.7p  c=5.86f
-* b4n: 225.4 um, 136.6 um of it undrawn
-xfb4n   b4n_cell   b4n    vss  feed  r=1.1836  l=233.3p  c=13.30f
-* a5n: 94.4 um, 60.1 um of it undrawn
-xfa5n   a5n    a5n_cell   vss  feed  r=0.4958  l=97.7p  c=5.86f
-* b5p: 108.2 um, 51.2 um of it undrawn
-xfb5p   b5p_cell   b5p    vss  feed  r=0.5680  l=102.1p  c=4.99f
-* a6p: 94.3 um, 60.0 um of it undrawn
-xfa6p   a6p    a6p_cell   vss  feed  r=0.4953  l=89.0p  c=5.85f
-* b5n: 108.2 um, 51.2 um of it undrawn
-xfb5n   b5n_cell   b5n    vss  feed  r=0.5680  l=102.1p  c=4.99f
-* a6n: 94.3 um, 60.0 um of it undrawn
-xfa6n   a6n    a6n_cell   vss  feed  r=0.4953  l=89.0p  c=5.85f
-* b6p: 191.8 um, 134.9 um of it undrawn
-xfb6p   b6p_cell   b6p    vss  feed  r=1.0072  l=179.0p  c=13.13f
-* b6n: 191.8 um, 134.9 um of it undrawn
-xfb6n   b6n_cell   b6n    vss  feed  r=1.0072  l=179.0p  c=13.13f
+* a0p: 181.2 um, 145.1 um of it undrawn
+xfa0p   a0p    a0p_cell   vss  feed  r=0.9512  l=167.0p  c=14.13f
+* a0n: 181.2 um, 145.1 um of it undrawn
+xfa0n   a0n    a0n_cell   vss  feed  r=0.9512  l=167.0p  c=14.13f
+* b0p: 148.1 um, 94.8 um of it undrawn
+xfb0p   b0p_cell   b0p    vss  feed  r=0.7776  l=145.5p  c=9.23f
+* a1p: 97.3 um, 71.2 um of it undrawn
+xfa1p   a1p    a1p_cell   vss  feed  r=0.5108  l=95.5p  c=6.94f
+* b0n: 148.1 um, 94.8 um of it undrawn
+xfb0n   b0n_cell   b0n    vss  feed  r=0.7776  l=145.5p  c=9.23f
+* a1n: 97.3 um, 71.2 um of it undrawn
+xfa1n   a1n    a1n_cell   vss  feed  r=0.5108  l=95.5p  c=6.94f
+* b1p: 128.0 um, 77.8 um of it undrawn
+xfb1p   b1p_cell   b1p    vss  feed  r=0.6720  l=116.6p  c=7.57f
+* a2p: 43.3 um, 20.6 um of it undrawn
+xfa2p   a2p    a2p_cell   vss  feed  r=0.2274  l=39.4p  c=2.00f
+* b1n: 128.0 um, 77.8 um of it undrawn
+xfb1n   b1n_cell   b1n    vss  feed  r=0.6720  l=116.6p  c=7.57f
+* a2n: 43.3 um, 20.6 um of it undrawn
+xfa2n   a2n    a2n_cell   vss  feed  r=0.2274  l=39.4p  c=2.00f
+* b2p: 166.4 um, 135.0 um of it undrawn
+xfb2p   b2p_cell   b2p    vss  feed  r=0.8739  l=162.8p  c=13.14f
+* a3p: 73.9 um, 55.6 um of it undrawn
+xfa3p   a3p    a3p_cell   vss  feed  r=0.3879  l=72.2p  c=5.42f
+* b2n: 166.4 um, 135.0 um of it undrawn
+xfb2n   b2n_cell   b2n    vss  feed  r=0.8739  l=162.8p  c=13.14f
+* a3n: 73.9 um, 55.6 um of it undrawn
+xfa3n   a3n    a3n_cell   vss  feed  r=0.3879  l=72.2p  c=5.42f
+* b3p: 176.5 um, 84.9 um of it undrawn
+xfb3p   b3p_cell   b3p    vss  feed  r=0.9267  l=170.1p  c=8.26f
+* a4p: 47.6 um, 20.8 um of it undrawn
+xfa4p   a4p    a4p_cell   vss  feed  r=0.2498  l=45.9p  c=2.03f
+* b3n: 176.5 um, 84.9 um of it undrawn
+xfb3n   b3n_cell   b3n    vss  feed  r=0.9267  l=170.1p  c=8.26f
+* a4n: 47.6 um, 20.8 um of it undrawn
+xfa4n   a4n    a4n_cell   vss  feed  r=0.2498  l=45.9p  c=2.03f
+* b4p: 222.9 um, 134.4 um of it undrawn
+xfb4p   b4p_cell   b4p    vss  feed  r=1.1704  l=229.9p  c=13.09f
+* a5p: 91.3 um, 55.2 um of it undrawn
+xfa5p   a5p    a5p_cell   vss  feed  r=0.4792  l=94.1p  c=5.38f
+* b4n: 222.9 um, 134.4 um of it undrawn
+xfb4n   b4n_cell   b4n    vss  feed  r=1.1704  l=229.9p  c=13.09f
+* a5n: 91.3 um, 55.2 um of it undrawn
+xfa5n   a5n    a5n_cell   vss  feed  r=0.4792  l=94.1p  c=5.38f
+* b5p: 142.2 um, 88.8 um of it undrawn
+xfb5p   b5p_cell   b5p    vss  feed  r=0.7465  l=142.6p  c=8.65f
+* a6p: 130.9 um, 94.9 um of it undrawn
+xfa6p   a6p    a6p_cell   vss  feed  r=0.6874  l=131.3p  c=9.24f
+* b5n: 142.2 um, 88.8 um of it undrawn
+xfb5n   b5n_cell   b5n    vss  feed  r=0.7465  l=142.6p  c=8.65f
+* a6n: 130.9 um, 94.9 um of it undrawn
+xfa6n   a6n    a6n_cell   vss  feed  r=0.6874  l=131.3p  c=9.24f
+* b6p: 181.2 um, 127.8 um of it undrawn
+xfb6p   b6p_cell   b6p    vss  feed  r=0.9512  l=167.0p  c=12.45f
+* b6n: 181.2 um, 127.8 um of it undrawn
+xfb6n   b6n_cell   b6n    vss  feed  r=0.9512  l=167.0p  c=12.45f
 
 * drawn cells, every coil terminal a port
 xcells  a0p_cell a0n_cell b0p_cell b0n_cell a1p_cell a1n_cell b1p_cell b1n_cell a2p_cell a2n_cell b2p_cell b2n_cell a3p_cell a3n_cell b3p_cell b3n_cell

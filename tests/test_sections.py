@@ -103,6 +103,26 @@ def test_doubled_weights_are_caught_and_the_code_order_holds():
     assert figures["min_step_db"] == pytest.approx(1.0)
 
 
+def line_states(scale):
+    weights = (8.0, 4.0, 0.5, 2.0, 1.0, 8.0, 8.0)
+    positions = [{"base": {"ref": pad(1.0), "att": pad(1.0 + scale * weight)}, "derivative": {}}
+                 for weight in weights]
+    return sections.chain_states(positions, KINDS, [], [], [0.0] * 8)
+
+
+def test_gain_weight_and_step_floor_of_the_chain_residuals():
+    states = line_states(1.1)
+    plain = sections.chain_residuals(states)
+    weighted = sections.chain_residuals(states, 0.25)
+    frequencies = len(sections.FREQUENCY)
+    assert weighted[:frequencies] == pytest.approx(0.25 * plain[:frequencies])
+    assert weighted[frequencies:] == pytest.approx(plain[frequencies:])
+    # the smallest step is 0.55 dB, 0.15 dB under a floor of 0.7 dB and none under 0.5 dB
+    assert sections.chain_residuals(states, step_floor=0.7)[frequencies] == pytest.approx(0.15 / 0.05)
+    assert sections.chain_residuals(states, step_floor=0.5)[frequencies] == pytest.approx(0.0)
+    assert len(sections.chain_residuals(states, step_floor=0.5)) == len(plain) + 1
+
+
 # ---------------------------------------------------------------------------
 # Netlist split and sized devices
 # ---------------------------------------------------------------------------

@@ -12,11 +12,11 @@ C {ipin.sym} 0 160 0 0 {name=p5 lab=ctl}
 C {ipin.sym} 0 200 0 0 {name=p6 lab=ctlb}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=vss}
 T {p half} 300 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rap w=21.255u l=0.689u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rap w=21.255u l=0.500u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 300 30 0 0 {name=l2 lab=mp}
 T {each series half 15.6 ohm, bypass Ron 32 ohm across it in reference} 330 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=Rbp w=21.255u l=1.293u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=Rbp w=21.255u l=1.987u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l3 lab=mp}
 C {lab_pin.sym} 700 30 0 0 {name=l4 lab=outp}
 T {each series half 15.6 ohm, bypass Ron 32 ohm across it in reference} 730 -10 0 0 0.2 0.2 {}
@@ -26,11 +26,11 @@ C {lab_pin.sym} 280 330 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 320 270 0 1 {name=l7 lab=ctlb}
 C {lab_pin.sym} 320 330 0 1 {name=l8 lab=vss}
 T {bypass, wider stacks lower loss but add 1.04 fF/um to the node} 360 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rpp w=7.884u l=6.500u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rpp w=7.884u l=10.074u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 470 0 0 {name=l9 lab=mp}
 C {lab_pin.sym} 300 530 0 0 {name=l10 lab=xp}
 T {shunt arm 78 ohm plus 26 ohm of its stack} 330 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=13.14e-6 l=13.14e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=11.20e-6 l=11.20e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 700 470 0 0 {name=l11 lab=mp}
 C {lab_pin.sym} 700 530 0 0 {name=l12 lab=xp}
 T {118 fF, offsets the phase lead of the series stack and of the drawn coupling across it} 730 490 0 0 0.2 0.2 {}
@@ -45,11 +45,11 @@ C {lab_pin.sym} 300 870 0 0 {name=l17 lab=inp}
 C {lab_pin.sym} 300 930 0 0 {name=l18 lab=vss}
 T {line rests at 0 V DC} 330 890 0 0 0.2 0.2 {}
 T {n half} 1500 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=Ran w=21.255u l=0.689u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=Ran w=21.255u l=0.500u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l19 lab=inn}
 C {lab_pin.sym} 1500 30 0 0 {name=l20 lab=mn}
 T {each series half 15.6 ohm, bypass Ron 32 ohm across it in reference} 1530 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 0 0 0 {name=Rbn w=21.255u l=1.293u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 0 0 0 {name=Rbn w=21.255u l=1.987u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -30 0 0 {name=l21 lab=mn}
 C {lab_pin.sym} 1900 30 0 0 {name=l22 lab=outn}
 T {each series half 15.6 ohm, bypass Ron 32 ohm across it in reference} 1930 -10 0 0 0.2 0.2 {}
@@ -59,11 +59,11 @@ C {lab_pin.sym} 1480 330 0 0 {name=l24 lab=outn}
 C {lab_pin.sym} 1520 270 0 1 {name=l25 lab=ctlb}
 C {lab_pin.sym} 1520 330 0 1 {name=l26 lab=vss}
 T {bypass, wider stacks lower loss but add 1.04 fF/um to the node} 1560 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rpn w=7.884u l=6.500u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rpn w=7.884u l=10.074u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 470 0 0 {name=l27 lab=mn}
 C {lab_pin.sym} 1500 530 0 0 {name=l28 lab=xn}
 T {shunt arm 78 ohm plus 26 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=13.14e-6 l=13.14e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=11.20e-6 l=11.20e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1900 470 0 0 {name=l29 lab=mn}
 C {lab_pin.sym} 1900 530 0 0 {name=l30 lab=xn}
 T {118 fF, offsets the phase lead of the series stack and of the drawn coupling across it} 1930 490 0 0 0.2 0.2 {}
