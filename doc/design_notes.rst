@@ -1513,6 +1513,60 @@ footprints. Sections 0, 1, 4, 5, 6 and 7 have coils of 167, 152, 111, 145,
 the line alone (section 2 at 222 pH, 6 % over its wanted 210 pH, because its
 cells sit at the least gap).
 
+2.29 Cells re-centred on the drawn wiring
+----------------------------------------
+
+Once every pin and track of the drawing was in the simulated netlist
+(section 5.14), the cells were re-centred by two steps of the sections
+search (``benches/sections.py --chain``) over tt, slow_hot, slow_cold,
+fast_cold and fast_hot_low (ff, 1.08 V, 85 °C, bcs, from
+``corners/crossed.toml``). The search now takes a weight on each corner's
+chain gain error and a floor on the smallest code step. Both steps weighted
+the gain error by 0.3 away from tt and held the step at 0.1 dB or more, so
+that the typical corner's gain error and the monotonic step were kept while
+phase was traded between the hot and cold corners. Step 2 also held the three
+sections that the line carries at the least gap (xl2, xl4 and xl5) at their
+drawn inductance. The next table gives the sizes before and after, for the
+p and n halves alike.
+
+==========  ===============  ==============================  ==============================
+Cell        Element          Before                          After step 2
+==========  ===============  ==============================  ==============================
+pi8         Rs (rppd 7.45)   l 2.229 µm, with an rsil trim   l 2.461 µm, no trim (95 Ω)
+pi8         Rpa, Rpb (6.26)  l 2.374, 1.778 µm               l 2.342, 2.297 µm (108, 107 Ω)
+pi8         Cpa, Cpb         8.29, 8.51 µm                   7.38, 9.07 µm (83, 125 fF)
+t4          Ra, Rb (21.3)    l 0.689, 1.293 µm               l 0.500, 1.987 µm (9.4, 27.6 Ω)
+t4          Rp (7.88), Cp    l 6.500 µm, 13.14 µm            l 10.074 µm, 11.20 µm (190 fF)
+t2          Ra, Rb (rsil)    l 0.944, 1.619 µm               l 0.704, 1.132 µm (1.5, 1.8 Ω)
+t2          Rp (7.86), Cp    l 3.001 µm, 9.56 µm             l 4.908 µm, 9.44 µm (135 fF)
+st1         Rp (3.83), Cp    l 6.049 µm, 8.68 µm             l 8.666 µm, 8.41 µm (107 fF)
+st05        Rp (2.51), Cp    l 2.306 µm, 4.50 µm             l 3.241 µm, 4.54 µm (32 fF)
+Sections    xl0 to xl7       167 168 185 184 230 331 191 179 167 241 156 235 216 324 274 167 pH
+==========  ===============  ==============================  ==============================
+
+Every section is carried by the line. The t2 series capacitor stays at the
+2 µm least size of the search. The cells of step 2 in their own sections
+(``sections`` at the four locked corners on commit 044a5ef, extracted core)
+give the figures below.
+
+====  ======================  ===========  =============  ==============
+Cell  Weight, 24 to 30 GHz    Worst \|Γ\|  Phase step     Ref. loss (dB)
+====  ======================  ===========  =============  ==============
+pi8   7.63 (fc) to 8.53 (sc)  0.51         +1.6 to +3.1°  4.47 to 5.10
+t4    3.87 (sh) to 4.24 (sc)  0.56         -0.3 to +2.5°  3.91 to 4.59
+t2    1.89 (fc) to 2.00 (sc)  0.44         +1.5 to +3.1°  1.92 to 2.32
+st1   0.93 (sh) to 1.06 (fc)  0.40         +1.1 to +2.3°  0.99 to 1.18
+st05  0.48 (sh) to 0.56 (sc)  0.20         -1.0 to -0.6°  0.36 to 0.41
+====  ======================  ===========  =============  ==============
+
+The 8 dB cell still follows the passive corners. At tt its weight moves
++0.05 to +0.06 dB for r_track, +0.33 to +0.34 dB for r_fixed, -0.15 to
+-0.16 dB for c_mos and +0.33 to +0.34 dB for c_mim (10 % steps), and its
+phase step -0.56 to -0.60° for r_fixed and +0.68 to +0.72° for c_mos. The
+4 dB cell moves +0.18 dB for r_fixed and +0.15 dB for c_mim, and the 2 and
+1 dB cells -0.12 and -0.09 dB for r_track. The chain figures of both steps
+are in section 5.14.
+
 3. Driver amplifier and bias
 ============================
 
@@ -2526,6 +2580,103 @@ because the cells and their terminals are unchanged. ``make
 compare-extraction`` was started on commit 8ef3526 before the stop, and its
 figures were not read back in this stage.
 
+5.13 Drawn wiring against temperature
+-------------------------------------
+
+The kit models wiring resistance with its ``Rparasitic`` subcircuit, whose
+first-order coefficient is 3.53e-3 per kelvin from 27 °C, 20.5 % more at
+85 °C and 9.5 % less at 0 °C. The stack terminals were simulated as plain
+resistors at their wcs value, so every corner saw the room-temperature
+resistance. ``fenstep/terminals.py`` now writes that coefficient, read from
+the kit's resistor library, on every wiring resistor, and the feed lines use
+``Rparasitic`` itself. On the drawing of commit 93e1781 the chain
+(``sparams``, --samples 0) then gave the figures below, against 0.57 dB,
+4.83° and -6.29 dB at slow_hot without the coefficient.
+
+=====================  =================  ===============  ===============
+Corner                 RMS gain error     RMS phase        Reference gain
+=====================  =================  ===============  ===============
+tt                     0.44 dB            3.19°            -3.33 dB
+slow_hot               0.37 dB            6.15°            -6.71 dB
+ff, bcs, 85 °C, 1.08 V 1.57 dB            6.10°            -3.37 dB
+ff, bcs, 85 °C, 1.32 V 1.54 dB            5.95°            -3.17 dB
+=====================  =================  ===============  ===============
+
+Halving the terminals of one group of stacks at a time at slow_hot gave
+4.05° for the 8 dB cells' shunt stacks, 5.17° for the 4 and 2 dB cells' shunt
+stacks, 5.55° for the 8 dB bypasses and 6.18° for the 4 and 2 dB bypasses.
+The shunt arm is its resistor with the phase-correction capacitor across it,
+in series with the switch and its terminals. In the band the capacitor
+shorts the resistor, so the switch and its wiring set how much the arm
+corrects, and the wiring, which the rail does not track, takes the
+correction away as it warms. At tt the same changes raised the RMS phase
+(4.33° and 4.13°), because the phase at 24 GHz turns negative.
+
+5.14 Wiring left out of the simulated netlist
+---------------------------------------------
+
+The layout script summed only the stack terminals and the through path.
+Every resistor head reached its pin through two via2 cuts and one or two
+via3 cuts, every cap_cmim plate through single via3 and via4 cuts, and the
+inner nodes (the series arms' middle nodes and the shunt arms' inner nodes)
+ran on 0.4 µm metal4 tracks up to 104 µm long, in the 2 dB cell's series arm
+for example. The script now counts every resistor and capacitor pin and
+every track between two neighbouring pins, and ``fenstep/terminals.py``
+splits each track at its pins. On the drawing of commit 93e1781 the pins
+read 12 to 24 Ω at each resistor head and 48 to 66 Ω at each capacitor
+plate, and the inner tracks 5 to 27 Ω, at wcs. The chain then gave 7.34 dB
+of RMS gain error, 57.1° of RMS phase and -15.0 dB of reference gain at tt,
+and 7.67 dB, 59.4° and -19.9 dB at slow_hot, so the signed-off figures of
+that drawing rested on a netlist that left out up to a hundred ohms an arm.
+
+The drawing was mended (section 6.30), the shunt stacks' terminals lowered
+(section 6.31) and the cells re-centred (section 2.29). The chain's figures
+at each stage are given in the next table as tt / slow_hot, all with the
+wiring coefficient (``sparams``, --samples 0, extracted core).
+
+=========================================  ==================  ==============  ================  ===============
+Stage                                      RMS gain error      RMS phase       Reference gain    Smallest step
+                                           (dB)                (deg)           (dB)              (dB)
+=========================================  ==================  ==============  ================  ===============
+Pads and TopMetal1 tracks, with rsil trim  2.81 / 3.40         6.58 / 10.80    -5.84 / -9.67     0.27 / 0.26
+Full via arrays, no rsil trim              0.54 / 0.32         5.76 / 9.12     -4.52 / -8.10     -0.41 / -0.06
+Shunt stack terminals lowered              0.56 / 0.35         5.22 / 8.35     -4.95 / -8.52     -0.50 / -0.18
+Re-centring step 1                         0.67 / 0.88         2.96 / 6.94     -3.64 / -7.13     0.09 / 0.23
+Re-centring step 2 (kept)                  0.73 / 1.07         2.82 / 7.03     -3.08 / -6.51     0.26 / 0.25
+=========================================  ==================  ==============  ================  ===============
+
+Step 2 (commit 044a5ef) gave 1.59 dB, 3.06°, -4.05 dB and 0.25 dB at
+slow_cold, 0.92 dB, 3.19°, -0.90 dB and 0.11 dB at fast_cold, and with fast
+devices and bcs passives at 85 °C 1.43 dB and 5.89° at 1.08 V and 1.40 dB
+and 5.73° at 1.32 V. Step 1 gave 0.82 dB of RMS gain error at fast_cold and
+1.44 dB at slow_cold, with -0.09 dB as the smallest step at fast_cold.
+Step 2 is kept because its step is monotonic at every corner and its
+reference gain is 0.6 dB higher, for 0.1 to 0.2 dB more RMS gain error, a
+row that stands on ``signoff/pending`` at every corner on this core.
+
+The RMS phase limit of 5° is missed at slow_hot and with fast devices at
+85 °C. The attempts on it, with the wiring coefficient in the netlist, are
+the following.
+
+1. Shunt stack terminals lowered by 35 to 45 % with contact columns, whole
+   metal4 bands and taller via4 plates (section 6.31): 8.35° at slow_hot
+   against 9.12°, 5.22° at tt against 5.76°, the cells not re-centred.
+2. Re-centring step 1 over the five corners: 6.94° at slow_hot and 5.80°
+   with fast devices at 85 °C and 1.08 V.
+3. Re-centring step 2: 7.03° at slow_hot, 5.89° and 5.73° with fast devices
+   at 85 °C.
+
+On step 1, slow_hot gave 4.15° at 27 °C, 5.42° at 85 °C with the wiring
+held at its 27 °C value and 6.94° with the coefficient, so about 1.5° comes
+from the wiring and 1.3° from the devices' own change with temperature. The
+search moves phase from the hot corners to the cold ones, which sit at
+about 3°, but each step costs gain error at slow_cold. The shunt arms still
+carry 1.9 to 5.2 Ω of terminal and 1.9 to 5.4 Ω of path to the local vss
+node in series with 22 to 99 Ω of switch, and halving the stack terminals
+of the re-centred core was worth about 3.5° at slow_hot before step 1. A
+rail whose replica carries wiring in the share that the shunt arms do would
+let the switches take up the wiring's rise, which was not tried.
+
 6. Layout
 =========
 
@@ -3343,7 +3494,56 @@ the bar sat under the vss track instead. A meander of vertical runs would
 have no mutual with the tracks, but its runs of about 26 µm cancel so much of
 each other that it needs about as much width of the row as the straight bar.
 
-6.30 Terminals of the shunt stacks
+6.30 Resistor and capacitor pins and inner-node tracks
+-----------------------------------------------------
+
+Every resistor head now has metal1 to metal4 pads over its whole width,
+reaching 2 µm beyond its end, with two to four more rows of via1 between
+the head's metal1 and metal2 and via2 and via3 arrays over the pads. Via4 and
+the metal5 pad cover only the part of the head whose vertical leaves from it.
+A head whose net is the output line leaves downward and the other head
+upward, so both take the whole width. Where both leave upward the upper
+head takes the left half and the lower head the right half, and the lower
+head's vertical passes beside the upper head's pad. The metal5 bottom plate
+of a cap_cmim is its own pad, on the left half. Its TopMetal1 plate reaches
+the input or output line directly, since that line is the nearest TopMetal1
+track on its side, or drops through a TopVia1 array to a metal5 island above
+the capacitor for an inner node. The inner-node tracks are 3 µm of TopMetal1,
+so each is a few tenths of an ohm end to end.
+
+The pi8 series arm is now Rs alone. Its rsil trim, kept for its temperature
+coefficient (section 2.12), was 2.6 µm wide, so its heads carried 9 Ω at wcs
+with the track between them, about the trim's own value again, and the
+wiring in the netlist now rises with temperature as the trim did.
+
+Magic writes via1 to via4 arrays that fill a 1.42 µm square with 0.29 µm
+spacing instead of 0.22 µm, and contact arrays over 1.51 µm with 0.20 µm
+instead of 0.18 µm. ``cut_count`` now counts them so, and the via1 to via4
+counts of a pi8 series resistor head (56 and 70 cuts) match the GDS.
+
+The following table gives the ranges over the core at wcs (``make layout``
+of commit 044a5ef). A line or inner track is given from end to end.
+
+=============================================  ==============
+Path (wcs)                                     Drawn
+=============================================  ==============
+Through path of a cell side                    0.08 to 0.27 Ω
+Series stack terminal to its line              1.84 to 3.74 Ω
+Shunt stack terminal to its track              1.86 to 5.20 Ω
+Shunt arm to the local vss node                1.93 to 5.38 Ω
+Resistor pin, head to track                    0.24 to 5.57 Ω
+Capacitor pin, plate to track                  0.01 to 1.64 Ω
+Inner-node track                               0.10 to 0.91 Ω
+Line track from its port                       0.08 to 0.55 Ω
+=============================================  ==============
+
+The worst resistor pins are the 0.5 dB cell's 2.5 µm shunt resistor (4.9
+and 5.6 Ω), whose head is narrow. The core measures 1523.2 µm × 96.6 µm
+without the coil footprints, passes DRC and LVS, and its netlist passes the
+sign-off's extraction check (``signoff run signoff/atten_core.toml --only
+drc,lvs,pex``).
+
+6.31 Terminals of the shunt stacks
 ----------------------------------
 
 The shunt stacks now have the contact columns of section 6.23 on their d and
@@ -3360,9 +3560,8 @@ instead of two.
 The script counts the far half of each band as fed from one end on metal2
 and metal4 side by side, and each plate as feeding its 3 µm vertical from
 both sides on metal4 and metal5. The previous count left that last part out,
-about 0.07 Ω on the d terminal of the 33-finger stack. Magic spaces the cuts
-of an array 0.29 µm apart once it fills a 1.42 µm square, which
-``cut_count`` does not model, so the plates stop at 1.5 µm. The contact and
+about 0.07 Ω on the d terminal of the 33-finger stack. The plates stop at 1.5 µm, so that their via arrays keep the closer
+spacing of arrays that fill no 1.42 µm square (section 6.30). The contact and
 via1 to via4 counts of every shunt stack were checked against the GDS. The
 next table gives each stack's part of its terminals at wcs, from the strips
 to its pin, and the wiring capacitance of the cell node on its d terminal

@@ -685,15 +685,8 @@ proc land {px py pw player tracks net} {
     if {$player eq "metal5"} {
         set ylow [expr {min($py, $ybottom, $yc - 0.5)}]
         set yhigh [expr {max($py, $ytop, $yc + 0.5)}]
-        # An inner node's vertical is 3 um wide up to its pad on the track,
-        # because its fringe to the substrate sets the node's capacitance.
-        if {$layer eq "metal4" && $pw > 3.0} {
-            rect metal5 [expr {$px - 1.5}] $ylow [expr {$px + 1.5}] $yhigh
-            rect metal5 $x1 [expr {$yc - 0.5}] $x2 [expr {$yc + 0.5}]
-            set pw 3.0
-        } else {
-            rect metal5 $x1 $ylow $x2 $yhigh
-        }
+        if {$layer ne "metal6"} { error "metal5 pin on $net, whose track is $layer" }
+        rect metal5 $x1 $ylow $x2 $yhigh
         set narrow 0.0
         # wide verticals narrow to 2 um where they pass under another line track
         dict for {other spec} $tracks {
@@ -706,16 +699,8 @@ proc land {px py pw player tracks net} {
             set narrow [expr {$narrow + $owidth + 1.2}]
         }
         set ohms [expr {[wire_ohms metal5 [expr {abs($yc - $py) - $narrow}] $pw] + [wire_ohms metal5 $narrow 2.0]}]
-        if {$layer eq "metal6"} {
-            set n [cuts via5 $x1 [expr {$ybottom + 0.32}] $x2 [expr {$ytop - 0.32}]]
-            set ohms [expr {$ohms + [cut_ohms via5 $n]}]
-        } else {
-            # a 1 um pad on the narrow metal4 track gives the via4 array two rows
-            rect metal4 $x1 [expr {$yc - 0.5}] $x2 [expr {$yc + 0.5}]
-            set n [cuts via4 [expr {$x1 + 0.06}] [expr {$yc - 0.44}] [expr {$x2 - 0.06}] [expr {$yc + 0.44}]]
-            set ohms [expr {$ohms + [cut_ohms via4 $n]}]
-        }
-        return $ohms
+        set n [cuts via5 $x1 [expr {$ybottom + 0.32}] $x2 [expr {$ytop - 0.32}]]
+        return [expr {$ohms + [cut_ohms via5 $n]}]
     }
     set ylow [expr {min($py - 0.15, $ybottom)}]
     set yhigh [expr {max($py + 0.15, $ytop)}]

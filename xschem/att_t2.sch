@@ -15,11 +15,11 @@ T {p half} 300 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 0 0 0 {name=Rap w=9.527u l=0.704u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 300 30 0 0 {name=l2 lab=mp}
-T {each series half 3.5 ohm, bypass Ron 71 ohm across it in reference} 330 -10 0 0 0.2 0.2 {}
+T {input half 1.5 ohm, bypass Ron 71 ohm across both in reference} 330 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 700 0 0 0 {name=Rbp w=9.527u l=1.132u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l3 lab=mp}
 C {lab_pin.sym} 700 30 0 0 {name=l4 lab=outp}
-T {each series half 3.5 ohm, bypass Ron 71 ohm across it in reference} 730 -10 0 0 0.2 0.2 {}
+T {output half 1.8 ohm, the drawn wiring adds about 2 ohm to each half} 730 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 150 0 0 {name=Csp model=cap_cmim w=2.00e-6 l=2.00e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 300 120 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 300 180 0 0 {name=l6 lab=outp}
@@ -33,11 +33,11 @@ T {bypass, wider stacks lower loss but add 1.04 fF/um to the node} 360 290 0 0 0
 C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rpp w=7.857u l=4.908u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 470 0 0 {name=l11 lab=mp}
 C {lab_pin.sym} 300 530 0 0 {name=l12 lab=xp}
-T {shunt arm 64 ohm plus 35 ohm of its stack} 330 490 0 0 0.2 0.2 {}
+T {shunt arm 171 ohm plus 35 ohm of its stack} 330 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=9.44e-6 l=9.44e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 700 470 0 0 {name=l13 lab=mp}
 C {lab_pin.sym} 700 530 0 0 {name=l14 lab=xp}
-T {169 fF, offsets the series stack lead, weight set with the drawn node capacitance} 730 490 0 0 0.2 0.2 {}
+T {135 fF, offsets the series stack lead, weight set with the drawn node capacitance} 730 490 0 0 0.2 0.2 {}
 C {swstack.sym} 300 650 0 0 {name=xpp w=51.2u ng=20}
 C {lab_pin.sym} 280 620 0 0 {name=l15 lab=xp}
 C {lab_pin.sym} 280 680 0 0 {name=l16 lab=vss}
@@ -52,11 +52,11 @@ T {n half} 1500 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1500 0 0 0 {name=Ran w=9.527u l=0.704u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l21 lab=inn}
 C {lab_pin.sym} 1500 30 0 0 {name=l22 lab=mn}
-T {each series half 3.5 ohm, bypass Ron 71 ohm across it in reference} 1530 -10 0 0 0.2 0.2 {}
+T {input half 1.5 ohm, bypass Ron 71 ohm across both in reference} 1530 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1900 0 0 0 {name=Rbn w=9.527u l=1.132u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -30 0 0 {name=l23 lab=mn}
 C {lab_pin.sym} 1900 30 0 0 {name=l24 lab=outn}
-T {each series half 3.5 ohm, bypass Ron 71 ohm across it in reference} 1930 -10 0 0 0.2 0.2 {}
+T {output half 1.8 ohm, the drawn wiring adds about 2 ohm to each half} 1930 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 150 0 0 {name=Csn model=cap_cmim w=2.00e-6 l=2.00e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1500 120 0 0 {name=l25 lab=inn}
 C {lab_pin.sym} 1500 180 0 0 {name=l26 lab=outn}
@@ -70,11 +70,11 @@ T {bypass, wider stacks lower loss but add 1.04 fF/um to the node} 1560 290 0 0 
 C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rpn w=7.857u l=4.908u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 470 0 0 {name=l31 lab=mn}
 C {lab_pin.sym} 1500 530 0 0 {name=l32 lab=xn}
-T {shunt arm 64 ohm plus 35 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
+T {shunt arm 171 ohm plus 35 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=9.44e-6 l=9.44e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1900 470 0 0 {name=l33 lab=mn}
 C {lab_pin.sym} 1900 530 0 0 {name=l34 lab=xn}
-T {169 fF, offsets the series stack lead, weight set with the drawn node capacitance} 1930 490 0 0 0.2 0.2 {}
+T {135 fF, offsets the series stack lead, weight set with the drawn node capacitance} 1930 490 0 0 0.2 0.2 {}
 C {swstack.sym} 1500 650 0 0 {name=xpn w=51.2u ng=20}
 C {lab_pin.sym} 1480 620 0 0 {name=l35 lab=xn}
 C {lab_pin.sym} 1480 680 0 0 {name=l36 lab=vss}
