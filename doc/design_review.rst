@@ -458,12 +458,13 @@ stands on ``signoff/pending`` with its figure.
        apart. ``tests/test_fingers.py`` checks the merge against the kit's
        model.
    * - R17
-     - The line runs on 4 µm TopMetal1, and every through path is 0.13 to
-       0.26 Ω a cell side at wcs. No stack terminal reaches 1 Ω (1.84 to
-       8.99 Ω with the diffusion contacts counted), so the terminal test is a
-       listed miss and the budget stands on ``signoff/pending``. Every
-       terminal's drawn resistance is put in series in the merged netlist
-       (design notes, section 6.26), so the signed-off figures include it.
+     - The line runs on 4 µm TopMetal1, and every through path is 0.08 to
+       0.27 Ω a cell side at wcs. No stack terminal reaches 1 Ω (1.84 to
+       5.20 Ω with the diffusion contacts counted), so the terminal test is a
+       listed miss and the budget stands on ``signoff/pending``. Every stack
+       terminal, resistor and capacitor pin and track is put in the merged
+       netlist with the kit's wiring coefficient (design notes, sections
+       5.13 and 5.14), so the signed-off figures include them.
    * - R18
      - The p and n shunt arms of every cell meet at the n half's vss track,
        and a TopMetal1 vss bus with a port at each end runs the length of
@@ -627,6 +628,13 @@ state of each fix.
      - The tables read back from the GDS by a short Python script with the
        klayout module, with the drive blocks' layout.
      - The resistance and feed tests on the GDS-derived tables.
+   * - R38
+     - slow_hot: 6.0° RMS phase once terminals follow the kit's wiring
+       coefficient. Resistor and capacitor pins and inner tracks were
+       unsimulated.
+     - serious
+     - All drawn wiring simulated, with the coefficient.
+     - ``sparams`` at 85 °C.
 
 8. State of the fixes of the honest-core review
 ===============================================

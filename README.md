@@ -98,7 +98,7 @@ The make targets are listed in the next table. `make check` is what CI runs thro
 |---|---|
 | `make` | Builds the leaf netlists and the extracted core, runs the eight main benches (the model among them) at the typical corner at once (`JOBS`, default one a core, into `build/signoff/typical`) and ends with a table of their figures against the limits |
 | `make layout` | Draws the attenuator core with `layout/atten_cells.tcl` in Magic into `build/layout/atten_cells.gds`, each line section at the inductance that `.param section_l0` to `section_l7` of `spice/atten_core.spice` ask for, and writes beside it the wiring resistance at wcs (`resistance.txt`), the sections (`sections.txt`), the coil footprints (`footprints.txt`) and the feed lines, coils and cells' instance of `atten_core` (`feed_lines.spice`), which `python3 layout/sync_core.py` copies into `spice/atten_core.spice` |
-| `make extracted` | Extracts the drawn core (`signoff extract`), merges each device's gate fingers with their dropped fringe (`build/merged/fingers.spice`) and puts the drawn resistance of each stack terminal in series (`build/merged/atten_cells.spice`, the netlist that the chain benches simulate) |
+| `make extracted` | Extracts the drawn core (`signoff extract`), merges each device's gate fingers with their dropped fringe (`build/merged/fingers.spice`) and puts in the drawn resistance of every stack terminal, resistor and capacitor pin and track, with the temperature coefficient of the kit's wiring model (`build/merged/atten_cells.spice`, the netlist that the chain benches simulate) |
 | `make check` | Runs the tests, then `signoff run` on `signoff/fenstep.toml` and `signoff/atten_core.toml`, prints the run time of each bench against its budget, and prints `signoff/pending` |
 | `make mismatch` | `sparams` with 32 fixed-seed mismatch samples at slow_cold and tt (`JOBS` at once), outside CI |
 | `make crossed` | The short block benches at the crossed corners of `corners/crossed.toml`, outside CI |
@@ -137,7 +137,7 @@ The repository is laid out as follows.
 | `spice/` | `atten_cells.spice` (the drawn cell), `atten_core.spice` (`atten_fed`, the drawn cell with its estimated feed lines, and the line coils around it), `fenstep.spice`, `coil.spice` |
 | `layout/` | `atten_cells.tcl` (Magic script of the core, with its wiring resistance, line sections, coil footprints and feed lines), `extblock.py` (EXTBlock over the rppd bodies), `sync_core.py` (the drawn feeds and coils into `spice/atten_core.spice`) |
 | `benches/` | ngspice decks, the `cells`, `model`, `cascade`, `taus` (stack time constants), `sections` (cells in their sections with their four corner sensitivities, and the re-centring search) and `candidates` (the two phase corrections as half cells) command benches, post scripts, `compare_extraction.py`, `runtimes.py` (run time of each bench), `typical.py` (the table of `make`) |
-| `fenstep/` | Measurement functions shared by the benches, the model (`model.py` cascade, `noise.py` noise waves, `distortion.py` compression and IIP3), `fingers.py` (finger merge with the dropped gate fringe), `terminals.py` (drawn terminal resistance into the merged core), `runs.py` and `curves.py` (readers of run folders), `touchstone.py` |
+| `fenstep/` | Measurement functions shared by the benches, the model (`model.py` cascade, `noise.py` noise waves, `distortion.py` compression and IIP3), `fingers.py` (finger merge with the dropped gate fringe), `terminals.py` (drawn wiring resistance into the merged core), `runs.py` and `curves.py` (readers of run folders), `touchstone.py` |
 | `signoff/` | Sign-off configurations, the locked limits copies, `pending` |
 | `corners/` | `crossed.toml`, crossed corners for runs outside CI |
 | `tests/` | pytest, `cases/`, `faults/` |
