@@ -3538,7 +3538,13 @@ Line track from its port                       0.08 to 0.55 Ω
 =============================================  ==============
 
 The worst resistor pins are the 0.5 dB cell's 2.5 µm shunt resistor (4.9
-and 5.6 Ω), whose head is narrow. The core measures 1523.2 µm × 96.6 µm
+and 5.6 Ω), whose head is narrow. ``make compare-extraction`` on the drawing
+of commit 2a33f71 (core alone, tt, before the wiring resistors) gave
+15.386 dB of reference loss, 1.283 dB of RMS gain error and 8.503° of RMS
+phase on the merged netlist against 15.386 dB, 1.284 dB and 8.510° on
+Magic's with every finger apart, within the 0.05 dB, 0.02 dB and 0.2° that
+it holds, and 15.080 dB, 1.523 dB and 10.08° on Magic's netlist with
+``pre_layout=0``. The core measures 1523.2 µm × 96.6 µm
 without the coil footprints, passes DRC and LVS, and its netlist passes the
 sign-off's extraction check (``signoff run signoff/atten_core.toml --only
 drc,lvs,pex``).

@@ -27,7 +27,8 @@ MARKERS = {
 }
 SOURCE = ("Every figure is from ngspice, with the attenuator core taken from its drawn layout (Magic's extraction with "
           "the fingers of each device merged, their dropped gate fringe put back, the drawn resistance of every "
-          "stack terminal in series and the estimated feed lines) and every other block from its schematic, at the corner or mismatch "
+          "stack terminal, resistor and capacitor pin and track, following temperature as the kit's wiring model "
+          "does, and the estimated feed lines) and every other block from its schematic, at the corner or mismatch "
           "sample named under Where, which is the worst over every corner and sample that the row covers. The sign-off "
           "words a status as on the schematic while any block of the bench is undrawn, although the core in it is "
           "the extracted one.")
@@ -138,7 +139,8 @@ def characteristics(run, config):
         if not plain:
             raise MeasurementError(f"{config} has no row on {figure} without samples")
         main = next((row for row in plain if not row.get("corners")), plain[0])
-        nominal = {corner: value for row in plain for corner, seed, value in measured.get(row["name"], []) if seed is None}
+        nominal = {corner: value for row in plain for corner, seed, value in measured.get(row["name"], [])
+                   if seed is None and "=" not in corner}
         samples = [(value, f"{corner} sample {seed}") for row in named if row.get("samples")
                    for corner, seed, value in measured.get(row["name"], []) if seed is not None]
         if not nominal and not samples:
@@ -178,9 +180,28 @@ def electrical_lines(run, config, run_name):
     lines = [ELECTRICAL_MARKERS[0], "", *textwrap.wrap(intro, 79), ""]
     lines += list_table([30, 8, 7, 7, 7, 14, 10, 5, 10],
                         ["Parameter", "Corners", "Min", "Typ", "Max", "Worst sample", "Limit", "Unit", "Source"], body)
+    points = off_corner_lines(run, config)
+    if points:
+        lines += ["", "The rows below hold a figure at conditions away from the four corners, each at every point "
+                  "that it names.", ""] + points
     if absent:
         lines += ["", f"Not in this run: {', '.join(f'``{figure}``' for figure in absent)}."]
     return lines + ["", ELECTRICAL_MARKERS[1]], len(entries), absent
+
+
+def off_corner_lines(run, config):
+    """Table of the nominal values that a run measured at corners with changed conditions."""
+    _, rows = configuration(config)
+    by_name = {row["name"]: row for row in rows}
+    body = []
+    for name, where, seed, value, unit in read_values(run):
+        if seed is not None or "=" not in where or name not in by_name:
+            continue
+        corner, *conditions = where.split()
+        row = by_name[name]
+        body.append([row.get("about", name), f"{corner}, {', '.join(conditions)}", number(value), limit_text(row),
+                     unit])
+    return list_table([40, 24, 10, 14, 8], ["Parameter", "Conditions", "Value", "Limit", "Unit"], body) if body else []
 
 
 def printed_figures(log):

@@ -10,7 +10,7 @@ from .measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLE = re.compile(r"(?P<corner>\w+?)_sample_(?P<seed>\d+)")
-WHERE = re.compile(r"(?P<corner>\w+)(?: sample (?P<seed>\d+))?")
+WHERE = re.compile(r"(?P<corner>\w+(?: \w+=[-+0-9.eE]+)*)(?: sample (?P<seed>\d+))?")
 EXTRACTED_CORE = "* atten_cells, extracted by the project"
 
 
@@ -73,10 +73,11 @@ def core_source(point):
 # ---------------------------------------------------------------------------
 
 def split_where(where):
-    """Corner and mismatch seed (None for a nominal run) of a Where entry such as 'fast_cold sample 3'."""
+    """Corner and mismatch seed (None for a nominal run) of a Where entry such as 'fast_cold sample 3'. A point
+    with changed conditions, such as 'fast_cold temp=85 vdd=1.08', keeps its conditions in the corner's name."""
     match = WHERE.fullmatch(where.strip())
     if not match:
-        raise MeasurementError(f"'{where}' names no corner, or a point with changed conditions")
+        raise MeasurementError(f"'{where}' names no corner, nor a corner with changed conditions")
     return match["corner"], None if match["seed"] is None else int(match["seed"])
 
 

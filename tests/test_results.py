@@ -52,6 +52,20 @@ def test_table_lines_of_a_known_run(tmp_path):
     assert "     - 0.45 (fast_cold sample 3)" in lines
 
 
+def test_points_off_the_corners_get_their_own_table(tmp_path):
+    run = known_run(tmp_path)
+    runfolder.values(run, runfolder.VALUES + "rms_phase_fast_hot,fast_cold temp=85 vdd=1.08,5.9,deg,configured\n"
+                     "rms_phase_fast_hot,fast_cold temp=85 vdd=1.32,4.2,deg,configured\n")
+    lines, count, _ = results.electrical_lines(run, "signoff/fenstep.toml", "the probe run")
+    # the points stay out of the corner columns and appear once each, in the order of the run
+    assert count == 3
+    first = lines.index("     - fast_cold, temp=85, vdd=1.08")
+    second = lines.index("     - fast_cold, temp=85, vdd=1.32")
+    assert lines[first + 1:first + 3] == ["     - 5.9", "     - ≤ 5 (fast_cold)"]
+    assert lines[second + 1] == "     - 4.2" and second > first
+    assert not results.off_corner_lines(known_run(tmp_path / "plain"), "signoff/fenstep.toml")
+
+
 def test_missing_values_fail(tmp_path):
     runfolder.point(tmp_path, "sparams", "tt")
     with pytest.raises(MeasurementError, match="missing"):

@@ -80,8 +80,10 @@ def test_core_source_missing_or_foreign_fails(tmp_path):
 def test_where_of_corners_and_samples():
     assert split_where("fast_cold sample 3") == ("fast_cold", 3)
     assert split_where("tt") == ("tt", None)
-    with pytest.raises(MeasurementError):
-        split_where("tt temp=85")
+    assert split_where("fast_cold temp=85 vdd=1.08") == ("fast_cold temp=85 vdd=1.08", None)
+    for where in ("tt temp=", "tt temp=hot", "fast cold"):
+        with pytest.raises(MeasurementError):
+            split_where(where)
 
 
 def test_values_read_back(tmp_path):
