@@ -1559,6 +1559,13 @@ st1   0.93 (sh) to 1.06 (fc)  0.40         +1.1 to +2.3°  0.99 to 1.18
 st05  0.48 (sh) to 0.56 (sc)  0.20         -1.0 to -0.6°  0.36 to 0.41
 ====  ======================  ===========  =============  ==============
 
+The input node capacitance of each cell alone (``cells`` bench of the CI
+run of commit 2a33f71, worst corner) is 142 fF in the reference state and
+116 fF attenuating for the 8 dB cell, 160 and 87 fF for the 4 dB cell, 105
+and 73 fF for the 2 dB cell, 69 and 58 fF for the 1 dB cell and 20 and 22 fF
+for the 0.5 dB cell, so the 8 and 4 dB cells still hold more than the
+117 fF a matched section takes.
+
 The 8 dB cell still follows the passive corners. At tt its weight moves
 +0.05 to +0.06 dB for r_track, +0.33 to +0.34 dB for r_fixed, -0.15 to
 -0.16 dB for c_mos and +0.33 to +0.34 dB for c_mim (10 % steps), and its

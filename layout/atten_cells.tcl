@@ -644,15 +644,13 @@ proc head_stack {x1 x2 va vb edge sign} {
     set n1 [cuts via1 [expr {$x1 + 0.06}] [expr {min($start, $outer - 0.06 * $sign)}] \
                 [expr {$x2 - 0.06}] [expr {max($start, $outer - 0.06 * $sign)}]]
     set ohms [cut_ohms via1 $n1]
-    foreach metal {metal2 metal3 metal4} via {via2 via3 via4} {
+    foreach metal {metal2 metal3 metal4} via {via2 via3 via4} a [list $x1 $x1 $va] b [list $x2 $x2 $vb] {
         rect $metal $x1 $ylo $x2 $yhi
-        if {$via eq "via4"} { lassign [list $va $vb] x1 x2 }
-        set n [cuts $via [expr {$x1 + 0.06}] [expr {$ylo + 0.06}] [expr {$x2 - 0.06}] [expr {$yhi - 0.06}]]
+        set n [cuts $via [expr {$a + 0.06}] [expr {$ylo + 0.06}] [expr {$b - 0.06}] [expr {$yhi - 0.06}]]
         set ohms [expr {$ohms + [cut_ohms $via $n]}]
     }
     # the far part of the metal4 pad feeds the via4 array from one side
-    set ohms [expr {$ohms + [wire_ohms metal4 [expr {([lindex [info level 0] 2] - [lindex [info level 0] 1]
-                                                      - ($vb - $va)) / 3.0}] [expr {$yhi - $ylo}]]}]
+    set ohms [expr {$ohms + [wire_ohms metal4 [expr {($x2 - $x1 - ($vb - $va)) / 3.0}] [expr {$yhi - $ylo}]]}]
     rect metal5 $va $ylo $vb $yhi
     return [list [expr {($ylo + $yhi) / 2.0}] $ohms]
 }
