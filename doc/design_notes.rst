@@ -1514,7 +1514,7 @@ the line alone (section 2 at 222 pH, 6 % over its wanted 210 pH, because its
 cells sit at the least gap).
 
 2.29 Cells re-centred on the drawn wiring
-----------------------------------------
+-----------------------------------------
 
 Once every pin and track of the drawing was in the simulated netlist
 (section 5.14), the cells were re-centred by two steps of the sections
@@ -1541,10 +1541,11 @@ t2          Ra, Rb (rsil)    l 0.944, 1.619 µm               l 0.704, 1.132 µm
 t2          Rp (7.86), Cp    l 3.001 µm, 9.56 µm             l 4.908 µm, 9.44 µm (135 fF)
 st1         Rp (3.83), Cp    l 6.049 µm, 8.68 µm             l 8.666 µm, 8.41 µm (107 fF)
 st05        Rp (2.51), Cp    l 2.306 µm, 4.50 µm             l 3.241 µm, 4.54 µm (32 fF)
-Sections    xl0 to xl7       167 168 185 184 230 331 191 179 167 241 156 235 216 324 274 167 pH
 ==========  ===============  ==============================  ==============================
 
-Every section is carried by the line. The t2 series capacitor stays at the
+The sections xl0 to xl7 moved from 167, 168, 185, 184, 230, 331, 191 and
+179 pH a side to 167, 241, 156, 235, 216, 324, 274 and 167 pH, and every
+section is carried by the line. The t2 series capacitor stays at the
 2 µm least size of the search. The cells of step 2 in their own sections
 (``sections`` at the four locked corners on commit 044a5ef, extracted core)
 give the figures below.
@@ -2600,14 +2601,14 @@ the kit's resistor library, on every wiring resistor, and the feed lines use
 (``sparams``, --samples 0) then gave the figures below, against 0.57 dB,
 4.83° and -6.29 dB at slow_hot without the coefficient.
 
-=====================  =================  ===============  ===============
-Corner                 RMS gain error     RMS phase        Reference gain
-=====================  =================  ===============  ===============
-tt                     0.44 dB            3.19°            -3.33 dB
-slow_hot               0.37 dB            6.15°            -6.71 dB
-ff, bcs, 85 °C, 1.08 V 1.57 dB            6.10°            -3.37 dB
-ff, bcs, 85 °C, 1.32 V 1.54 dB            5.95°            -3.17 dB
-=====================  =================  ===============  ===============
+=======================  =================  ===============  ===============
+Corner                   RMS gain error     RMS phase        Reference gain
+=======================  =================  ===============  ===============
+tt                       0.44 dB            3.19°            -3.33 dB
+slow_hot                 0.37 dB            6.15°            -6.71 dB
+ff, bcs, 85 °C, 1.08 V   1.57 dB            6.10°            -3.37 dB
+ff, bcs, 85 °C, 1.32 V   1.54 dB            5.95°            -3.17 dB
+=======================  =================  ===============  ===============
 
 Halving the terminals of one group of stacks at a time at slow_hot gave
 4.05° for the 8 dB cells' shunt stacks, 5.17° for the 4 and 2 dB cells' shunt
@@ -2679,8 +2680,9 @@ from the wiring and 1.3° from the devices' own change with temperature. The
 search moves phase from the hot corners to the cold ones, which sit at
 about 3°, but each step costs gain error at slow_cold. The shunt arms still
 carry 1.9 to 5.2 Ω of terminal and 1.9 to 5.4 Ω of path to the local vss
-node in series with 22 to 99 Ω of switch, and halving the stack terminals
-of the re-centred core was worth about 3.5° at slow_hot before step 1. A
+node in series with 22 to 99 Ω of switch, and halving every stack
+terminal of the core with full via arrays, before the shunt stacks were
+redrawn, was worth about 3.5° at slow_hot. A
 rail whose replica carries wiring in the share that the shunt arms do would
 let the switches take up the wiring's rise, which was not tried.
 
@@ -3502,7 +3504,7 @@ have no mutual with the tracks, but its runs of about 26 µm cancel so much of
 each other that it needs about as much width of the row as the straight bar.
 
 6.30 Resistor and capacitor pins and inner-node tracks
------------------------------------------------------
+------------------------------------------------------
 
 Every resistor head now has metal1 to metal4 pads over its whole width,
 reaching 2 µm beyond its end, with two to four more rows of via1 between
