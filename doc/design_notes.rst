@@ -2662,6 +2662,13 @@ Step 2 is kept because its step is monotonic at every corner and its
 reference gain is 0.6 dB higher, for 0.1 to 0.2 dB more RMS gain error, a
 row that stands on ``signoff/pending`` at every corner on this core.
 
+The input return loss over the same stages read 7.69 / 7.56, 7.57 / 7.35,
+8.12 / 7.78 and 8.49 / 8.01 dB (tt / slow_hot, from the full via arrays on),
+against 10 dB. The clean-clone CI run of commit d271996 on step 2 gave 7.91
+to 9.09 dB of input return loss, 1.18 dB of transient bit error at slow_cold
+(0.25 dB at tt, ``function``) and 0.69 to 1.56 dB of RMS gain error on the
+drawn core alone (``core``), each on ``signoff/pending``.
+
 The RMS phase limit of 5° is missed at slow_hot and with fast devices at
 85 °C. The attempts on it, with the wiring coefficient in the netlist, are
 the following.
