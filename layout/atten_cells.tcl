@@ -328,10 +328,9 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
     set contact(d) [expr {($edge - $inner + 0.05) / 2.0}]
     set contact(s) [expr {-$contact(d)}]
     set length [expr {$edge + $inner - 0.05}]
-    # Shunt stacks of up to ten fingers a device have so few via1 cuts that
-    # their straps are widened to three columns. On wider stacks a third
-    # column saves 0.15 ohm or less a terminal and adds about 1 fF to it.
-    set strap [expr {$role eq "shunt" && $ng <= 10 ? 0.525 : 0.32}]
+    # Shunt straps take three columns of via1: the shunt arm's series
+    # resistance sets the cell's phase more than its fringe does.
+    set strap [expr {$role eq "shunt" ? 0.525 : 0.32}]
     # The d and s plates of a series stack face each other along the whole
     # device on metal3 to metal5, so they are pulled 0.45 um apart, past the
     # band's outer edge, which leaves one row of via2 cuts.
@@ -508,6 +507,15 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
         set n4 [cuts via4 [expr {$pa + 0.06}] [expr {$r1 + 0.06}] [expr {$pb - 0.06}] [expr {$r2 - 0.06}]]
         set width [expr {$pb - $pa}]
         set xm [expr {($pa + $pb) / 2.0}]
+        # The s plate of a shunt stack also covers the left half's band on
+        # metal5, with via4 over it. The d plate cannot take the right half:
+        # the vss strap of the p half runs down over it on metal5 (draw_cell).
+        set open [expr {$role eq "shunt" ? $span : 0.0}]
+        if {$role eq "shunt" && $net eq "s"} {
+            rect metal5 $wa $q1 [expr {$pa + 0.1}] $q2
+            incr n4 [cuts via4 [expr {$wa + 0.06}] [expr {$q1 + 0.06}] [expr {$pa - 0.06}] [expr {$q2 - 0.06}]]
+            set open 0.0
+        }
         set riser $width
         set feed 0.0
         if {$role eq "series" && $net eq "s"} {
@@ -517,12 +525,13 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
             rect metal5 $pa $q1 $pb $ytop
             lassign [list $ytop [expr {$ytop - $y2}]] ypin rise
         } else {
-            # The metal4 and metal5 plates feed a 3 um vertical in their
-            # middle from both sides. The d vertical keeps that width up to
-            # its pin, for less fringe on the cell's node. The s vertical is
-            # 3 um wide only where it crosses the d band, so it lies over
-            # little of the d plate.
+            # The metal4 and metal5 plates feed a vertical in their middle
+            # from both sides. The d vertical is 6 um wide, or the plate's
+            # width where that is less, up to its pin. The s vertical is 3 um
+            # wide only where it crosses the d band, so it lies over little
+            # of the d plate.
             rect metal5 $pa $r1 $pb $r2
+            if {$net eq "d"} { set neck [expr {min(6.0, $width)}] } else { set neck 3.0 }
             set feed [expr {[wire_ohms metal5 [expr {($width - $neck) / 6.0}] [expr {$r2 - $r1}]] / 4.0}]
             if {$net eq "d"} {
                 rect metal5 [expr {$xm - $neck / 2.0}] $r2 [expr {$xm + $neck / 2.0}] $ytop
@@ -540,15 +549,16 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
 
         # A band fed along its length from one end counts a third of its
         # squares. With whole plates only the spread between via2 rows
-        # remains. The far half of a shunt band is fed that way, on metal2
-        # and metal4 side by side, and the reach of its metal4 plate from the
-        # band side.
+        # remains. The band past a shunt plate's end is fed that way, on
+        # metal2 and metal4 side by side, and the reach of its metal4 plate
+        # from the band side.
         if {$role eq "series"} {
             set along [wire_ohms metal2 [expr {$span / 6.0}] $wide]
         } else {
-            set m2 [wire_ohms metal2 [expr {$span / 3.0}] $wide]
-            set m4 [wire_ohms metal4 [expr {$span / 3.0}] [expr {$q2 - $q1}]]
-            set along [expr {$m2 * $m4 / ($m2 + $m4) + [wire_ohms metal4 [expr {$reach / 3.0}] $width]}]
+            set m2 [wire_ohms metal2 [expr {$open / 3.0}] $wide]
+            set m4 [wire_ohms metal4 [expr {$open / 3.0}] [expr {$q2 - $q1}]]
+            set far [expr {$open > 0.0 ? $m2 * $m4 / ($m2 + $m4) : 0.0}]
+            set along [expr {$far + [wire_ohms metal4 [expr {$reach / 3.0}] $width]}]
         }
         set ohms [expr {[cut_ohms ndiffc $contacts] + $spread + [cut_ohms via1 $via1count($net)]
                         + $along
@@ -601,6 +611,8 @@ set half_ports [dict create]
 # line, inner-node and vss tracks on TopMetal1
 set linewidth 4.0
 set innerwidth 3.0
+# width of a metal5 vertical where it passes under a TopMetal1 track
+set underwidth 6.0
 set linegap 1.8
 
 # local net name of a p-side node
@@ -658,6 +670,7 @@ proc head_stack {x1 x2 va vb edge sign} {
 # Vertical from a pin to its track, with the cuts that the track's layer
 # needs. Returns the resistance from the pin to the track's centre.
 proc land {px py pw player tracks net} {
+    global underwidth
     lassign [dict get $tracks $net] layer ybottom width
     set ytop [expr {$ybottom + $width}]
     set yc [expr {$ybottom + $width / 2.0}]
@@ -686,17 +699,17 @@ proc land {px py pw player tracks net} {
         if {$layer ne "metal6"} { error "metal5 pin on $net, whose track is $layer" }
         rect metal5 $x1 $ylow $x2 $yhigh
         set narrow 0.0
-        # wide verticals narrow to 2 um where they pass under another line track
+        # wide verticals narrow to underwidth where they pass under another line track
         dict for {other spec} $tracks {
             lassign $spec olayer oy owidth
-            if {$other eq $net || $olayer ne "metal6" || $oy + $owidth < $ylow || $oy > $yhigh || $pw <= 2.0} continue
-            foreach {a b} [list $x1 [expr {$px - 1.0}] [expr {$px + 1.0}] $x2] {
+            if {$other eq $net || $olayer ne "metal6" || $oy + $owidth < $ylow || $oy > $yhigh || $pw <= $underwidth} continue
+            foreach {a b} [list $x1 [expr {$px - $underwidth / 2.0}] [expr {$px + $underwidth / 2.0}] $x2] {
                 box values [s $a]um [s [expr {$oy - 0.6}]]um [s $b]um [s [expr {$oy + $owidth + 0.6}]]um
                 erase metal5
             }
             set narrow [expr {$narrow + $owidth + 1.2}]
         }
-        set ohms [expr {[wire_ohms metal5 [expr {abs($yc - $py) - $narrow}] $pw] + [wire_ohms metal5 $narrow 2.0]}]
+        set ohms [expr {[wire_ohms metal5 [expr {abs($yc - $py) - $narrow}] $pw] + [wire_ohms metal5 $narrow [expr {min($pw, $underwidth)}]]}]
         set n [cuts via5 $x1 [expr {$ybottom + 0.32}] $x2 [expr {$ytop - 0.32}]]
         return [expr {$ohms + [cut_ohms via5 $n]}]
     }
@@ -911,9 +924,11 @@ proc draw_half {cell} {
                 lassign $b x1 y1 x2 y2
                 lassign [lrange $nets 0 1] topnet bottomnet
                 set xm [expr {($x1 + $x2) / 2.0}]
-                # The metal5 bottom plate is its own pad, on the left half.
+                # The metal5 bottom plate is its own pad: across the whole cap
+                # where the top plate reaches a line, else on the left half,
+                # beside the top plate's island.
                 set a [expr {$x1 + 0.3}]
-                set c [expr {$xm - 0.5}]
+                set c [expr {$topnet in {in out} ? $x2 - 0.3 : $xm - 0.5}]
                 set yp [expr {$bottomnet eq "out" ? $y1 + 0.3 : $y2 - 0.3}]
                 lappend pins [list $bottomnet [expr {($a + $c) / 2.0}] $yp [expr {$c - $a}] metal5 \
                                   [wire_ohms metal5 [expr {$cl / 3.0}] [expr {$c - $a}]] $ename]
@@ -1111,7 +1126,7 @@ proc draw_half {cell} {
 set cell_info [dict create]
 
 proc draw_cell {cell} {
-    global half_ports cell_info linewidth halfpitch
+    global half_ports cell_info linewidth halfpitch underwidth
     set name "core_[string range $cell 4 end]"
     if {[dict exists $cell_info $name]} { return $name }
     set half [draw_half $cell]
@@ -1151,18 +1166,18 @@ proc draw_cell {cell} {
         rect metal5 $x1 $yv $x2 [expr {$py + $oy + $dy}]
         set n [cuts via5 $x1 [expr {$yv + 0.32}] $x2 [expr {$yv + $width - 0.32}]]
 
-        # narrow to 2 um under the p half's output line
+        # narrow to underwidth under the p half's output line
         set narrow 0.0
-        if {$pw > 2.0} {
+        if {$pw > $underwidth} {
             set yo [expr {$outbottom + $oy + $dy}]
-            foreach {a b} [list $x1 [expr {$px + $ox - 1.0}] [expr {$px + $ox + 1.0}] $x2] {
+            foreach {a b} [list $x1 [expr {$px + $ox - $underwidth / 2.0}] [expr {$px + $ox + $underwidth / 2.0}] $x2] {
                 box values [s $a]um [s [expr {$yo - 0.6}]]um [s $b]um [s [expr {$yo + $outwidth + 0.6}]]um
                 erase metal5
             }
             set narrow [expr {$outwidth + 1.2}]
         }
         set rise [expr {$py + $dy - $ybottom - $width / 2.0}]
-        set strap [expr {[wire_ohms metal5 [expr {$rise - $narrow}] $pw] + [wire_ohms metal5 $narrow 2.0] + [cut_ohms via5 $n]}]
+        set strap [expr {[wire_ohms metal5 [expr {$rise - $narrow}] $pw] + [wire_ohms metal5 $narrow [expr {min($pw, $underwidth)}]] + [cut_ohms via5 $n]}]
         lappend shunts [list $ename $ohms [expr {[lindex $item 6] + $strap}]]
     }
     dict set points vss [list [expr {$xa + $ox}] [expr {$yc + $oy}] [expr {$xb + $ox}]]

@@ -56,28 +56,28 @@ xfb2n   b2n_cell   b2n    vss  feed  r=0.8739  l=162.8p  c=13.14f
 xfa3n   a3n    a3n_cell   vss  feed  r=0.3879  l=72.2p  c=5.42f
 * b3p: 176.5 um, 84.9 um of it undrawn
 xfb3p   b3p_cell   b3p    vss  feed  r=0.9267  l=170.1p  c=8.26f
-* a4p: 47.6 um, 20.8 um of it undrawn
-xfa4p   a4p    a4p_cell   vss  feed  r=0.2498  l=45.9p  c=2.03f
+* a4p: 47.6 um, 18.8 um of it undrawn
+xfa4p   a4p    a4p_cell   vss  feed  r=0.2498  l=45.9p  c=1.83f
 * b3n: 176.5 um, 84.9 um of it undrawn
 xfb3n   b3n_cell   b3n    vss  feed  r=0.9267  l=170.1p  c=8.26f
-* a4n: 47.6 um, 20.8 um of it undrawn
-xfa4n   a4n    a4n_cell   vss  feed  r=0.2498  l=45.9p  c=2.03f
+* a4n: 47.6 um, 18.8 um of it undrawn
+xfa4n   a4n    a4n_cell   vss  feed  r=0.2498  l=45.9p  c=1.83f
 * b4p: 222.9 um, 134.4 um of it undrawn
-xfb4p   b4p_cell   b4p    vss  feed  r=1.1704  l=229.9p  c=13.09f
-* a5p: 91.3 um, 55.2 um of it undrawn
-xfa5p   a5p    a5p_cell   vss  feed  r=0.4792  l=94.1p  c=5.38f
+xfb4p   b4p_cell   b4p    vss  feed  r=1.1703  l=229.9p  c=13.09f
+* a5p: 91.5 um, 55.4 um of it undrawn
+xfa5p   a5p    a5p_cell   vss  feed  r=0.4803  l=94.4p  c=5.40f
 * b4n: 222.9 um, 134.4 um of it undrawn
-xfb4n   b4n_cell   b4n    vss  feed  r=1.1704  l=229.9p  c=13.09f
-* a5n: 91.3 um, 55.2 um of it undrawn
-xfa5n   a5n    a5n_cell   vss  feed  r=0.4792  l=94.1p  c=5.38f
-* b5p: 142.2 um, 88.8 um of it undrawn
-xfb5p   b5p_cell   b5p    vss  feed  r=0.7465  l=142.6p  c=8.65f
-* a6p: 130.9 um, 94.9 um of it undrawn
-xfa6p   a6p    a6p_cell   vss  feed  r=0.6874  l=131.3p  c=9.24f
-* b5n: 142.2 um, 88.8 um of it undrawn
-xfb5n   b5n_cell   b5n    vss  feed  r=0.7465  l=142.6p  c=8.65f
-* a6n: 130.9 um, 94.9 um of it undrawn
-xfa6n   a6n    a6n_cell   vss  feed  r=0.6874  l=131.3p  c=9.24f
+xfb4n   b4n_cell   b4n    vss  feed  r=1.1703  l=229.9p  c=13.09f
+* a5n: 91.5 um, 55.4 um of it undrawn
+xfa5n   a5n    a5n_cell   vss  feed  r=0.4803  l=94.4p  c=5.40f
+* b5p: 142.1 um, 88.7 um of it undrawn
+xfb5p   b5p_cell   b5p    vss  feed  r=0.7459  l=142.5p  c=8.64f
+* a6p: 131.0 um, 95.0 um of it undrawn
+xfa6p   a6p    a6p_cell   vss  feed  r=0.6879  l=131.5p  c=9.25f
+* b5n: 142.1 um, 88.7 um of it undrawn
+xfb5n   b5n_cell   b5n    vss  feed  r=0.7459  l=142.5p  c=8.64f
+* a6n: 131.0 um, 95.0 um of it undrawn
+xfa6n   a6n    a6n_cell   vss  feed  r=0.6879  l=131.5p  c=9.25f
 * b6p: 181.2 um, 127.8 um of it undrawn
 xfb6p   b6p_cell   b6p    vss  feed  r=0.9512  l=167.0p  c=12.45f
 * b6n: 181.2 um, 127.8 um of it undrawn
