@@ -725,19 +725,20 @@ def chain_figures(states):
             "min_step_db": steps.min()}
 
 
-def chain_residuals(states, gain_weight=1.0, step_floor=None):
-    """Residuals of the cascaded line: gain error scaled by gain_weight, phase, return loss, loss, and the
-    smallest code step below step_floor where one is given."""
+def chain_residuals(states, gain_weight=1.0, step_floor=None, phase_weight=1.0):
+    """Residuals of the cascaded line: gain error scaled by gain_weight, phase scaled by phase_weight,
+    return loss, loss, and the smallest code step below step_floor where one is given."""
     figures = chain_figures(states)
     floor = [] if step_floor is None else [max(0.0, step_floor - figures["min_step_db"]) / 0.05]
     return np.concatenate([gain_weight * figures["rms_gain_error_db"] / 0.1, floor,
-                           figures["rms_phase_deg"] / 1.0,
+                           phase_weight * figures["rms_phase_deg"] / 1.0,
                            np.maximum(0, 14 - figures["rl_in_db"]) / 1.0,
                            np.maximum(0, 14 - figures["rl_out_db"]) / 1.0,
                            [figures["ref_loss_db"] / 1.0]])
 
 
-def solve(folders, write, limit, only, whole=False, least=(), evaluations=40, gain_weights=(), step_floor=None):
+def solve(folders, write, limit, only, whole=False, least=(), evaluations=40, gain_weights=(), step_floor=None,
+          phase_weights=()):
     from scipy.optimize import least_squares
 
     records = load(folders)
@@ -759,12 +760,8 @@ def solve(folders, write, limit, only, whole=False, least=(), evaluations=40, ga
         lower[index] = max(lower[index], float(value) / totals[int(coil[2:])] - 1)
         upper[index] = max(upper[index], lower[index] + 1e-9)
 
-    weights = {}
-    for item in gain_weights:
-        corner, _, value = item.partition("=")
-        if corner not in [record["corner"] for record in records]:
-            raise SectionError(f"--gain-weight names {corner}, which no run folder holds")
-        weights[corner] = float(value)
+    weights = corner_weights(gain_weights, records, "--gain-weight")
+    phase_scale = corner_weights(phase_weights, records, "--phase-weight")
 
     # sizes left out of the search are held by a narrow bound
     held = np.array([bool(only) and not re.search(only, name) for name in free])
@@ -782,7 +779,8 @@ def solve(folders, write, limit, only, whole=False, least=(), evaluations=40, ga
         for record, positions in zip(records, models):
             if whole:
                 parts.append(chain_residuals(chain_states(positions, kinds, logs[:len(names)], names, coils_of(logs)),
-                                             weights.get(record["corner"], 1.0), step_floor))
+                                             weights.get(record["corner"], 1.0), step_floor,
+                                             phase_scale.get(record["corner"], 1.0)))
                 for kind, line in predicted(positions, kinds, logs[:len(names)], names, coils_of(logs)):
                     parts.append(0.3 * residuals(line, kind, match=False))
                 continue
@@ -809,6 +807,17 @@ def solve(folders, write, limit, only, whole=False, least=(), evaluations=40, ga
         print(f"{name:12s} {sizes[name]:9.3f} -> {new[name]:9.3f}")
     if write:
         write_sizes(new, sizes)
+
+
+def corner_weights(items, records, option):
+    """{corner: factor} of CORNER=FACTOR items, each corner one of the run folders'."""
+    found = {}
+    for item in items:
+        corner, _, value = item.partition("=")
+        if corner not in [record["corner"] for record in records]:
+            raise SectionError(f"{option} names {corner}, which no run folder holds")
+        found[corner] = float(value)
+    return found
 
 
 def section_totals(text):
@@ -888,12 +897,14 @@ def main():
     parser.add_argument("--evaluations", type=int, default=40, help="most objective evaluations of one step")
     parser.add_argument("--gain-weight", action="append", default=[], metavar="CORNER=FACTOR",
                         help="scale of the chain's gain error at one corner, 1 by default")
+    parser.add_argument("--phase-weight", action="append", default=[], metavar="CORNER=FACTOR",
+                        help="scale of the chain's RMS phase at one corner, 1 by default")
     parser.add_argument("--step-floor", type=float, default=None, metavar="DB",
                         help="smallest code step of the chain below which the search is penalised")
     arguments = parser.parse_args()
     try:
         solve(arguments.folders, arguments.write, arguments.limit, arguments.only, arguments.chain, arguments.least,
-              arguments.evaluations, arguments.gain_weight, arguments.step_floor)
+              arguments.evaluations, arguments.gain_weight, arguments.step_floor, arguments.phase_weight)
     except (SectionError, OSError) as error:
         print(f"sections: {error}", file=sys.stderr)
         return 1

@@ -63,8 +63,8 @@ def test_built_through_paths():
     check_built("through")
 
 
-@pytest.mark.xfail(strict=True, reason="stack terminals 1.84 to 5.20 ohm at wcs against 1 ohm, "
-                   "worst the 1 dB cell's 7-finger shunt stack (st1_4 xpp.vss 5.20 ohm)")
+@pytest.mark.xfail(strict=True, reason="stack terminals 1.32 to 4.77 ohm at wcs against 1 ohm, "
+                   "worst the 1 dB cell's 7-finger shunt stack (st1_4 xpp.x 4.77 ohm)")
 def test_built_terminals():
     check_built("terminal")
 

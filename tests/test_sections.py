@@ -103,9 +103,9 @@ def test_doubled_weights_are_caught_and_the_code_order_holds():
     assert figures["min_step_db"] == pytest.approx(1.0)
 
 
-def line_states(scale):
+def line_states(scale, phase_deg=0.0):
     weights = (8.0, 4.0, 0.5, 2.0, 1.0, 8.0, 8.0)
-    positions = [{"base": {"ref": pad(1.0), "att": pad(1.0 + scale * weight)}, "derivative": {}}
+    positions = [{"base": {"ref": pad(1.0), "att": pad(1.0 + scale * weight, phase_deg)}, "derivative": {}}
                  for weight in weights]
     return sections.chain_states(positions, KINDS, [], [], [0.0] * 8)
 
@@ -121,6 +121,26 @@ def test_gain_weight_and_step_floor_of_the_chain_residuals():
     assert sections.chain_residuals(states, step_floor=0.7)[frequencies] == pytest.approx(0.15 / 0.05)
     assert sections.chain_residuals(states, step_floor=0.5)[frequencies] == pytest.approx(0.0)
     assert len(sections.chain_residuals(states, step_floor=0.5)) == len(plain) + 1
+
+
+def test_phase_weight_of_the_chain_residuals():
+    # each cell leads by 2 degrees in its attenuating state
+    states = line_states(1.1, 2.0)
+    plain = sections.chain_residuals(states)
+    weighted = sections.chain_residuals(states, phase_weight=3.0)
+    frequencies = len(sections.FREQUENCY)
+    phase = slice(frequencies, 2 * frequencies)
+    assert plain[phase].min() > 1.0
+    assert weighted[phase] == pytest.approx(3.0 * plain[phase])
+    assert weighted[:frequencies] == pytest.approx(plain[:frequencies])
+    assert weighted[2 * frequencies:] == pytest.approx(plain[2 * frequencies:])
+
+
+def test_corner_weights_name_a_run_folder():
+    records = [{"corner": "tt"}, {"corner": "slow_hot"}]
+    assert sections.corner_weights(["slow_hot=3"], records, "--phase-weight") == {"slow_hot": 3.0}
+    with pytest.raises(sections.SectionError, match="--phase-weight names nokit_hot"):
+        sections.corner_weights(["nokit_hot=2"], records, "--phase-weight")
 
 
 # ---------------------------------------------------------------------------

@@ -17,11 +17,11 @@ C {sg13g2_pr/rsil.sym} 300 0 0 0 {name=Rsp w=40.000u l=0.500u model=rsil body=vs
 C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 300 30 0 0 {name=l2 lab=outp}
 T {0.31 ohm rsil strap joins the ports, because a wire between two pins leaves one unconnected in the netlist} 330 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rpp w=2.505u l=3.241u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rpp w=2.505u l=3.212u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 470 0 0 {name=l3 lab=outp}
 C {lab_pin.sym} 300 530 0 0 {name=l4 lab=xp}
-T {shunt arm 364 ohm plus 76 ohm of its stack} 330 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=4.54e-6 l=4.54e-6 spiceprefix=X m=1}
+T {shunt arm 360 ohm plus 76 ohm of its stack} 330 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=4.55e-6 l=4.55e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 700 470 0 0 {name=l5 lab=outp}
 C {lab_pin.sym} 700 530 0 0 {name=l6 lab=xp}
 T {32 fF, weight and phase step set with the drawn node capacitance} 730 490 0 0 0.2 0.2 {}
@@ -40,11 +40,11 @@ C {sg13g2_pr/rsil.sym} 1500 0 0 0 {name=Rsn w=40.000u l=0.500u model=rsil body=v
 C {lab_pin.sym} 1500 -30 0 0 {name=l21 lab=inn}
 C {lab_pin.sym} 1500 30 0 0 {name=l22 lab=outn}
 T {0.31 ohm rsil strap joins the ports, because a wire between two pins leaves one unconnected in the netlist} 1530 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rpn w=2.505u l=3.241u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rpn w=2.505u l=3.212u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 470 0 0 {name=l23 lab=outn}
 C {lab_pin.sym} 1500 530 0 0 {name=l24 lab=xn}
-T {shunt arm 364 ohm plus 76 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=4.54e-6 l=4.54e-6 spiceprefix=X m=1}
+T {shunt arm 360 ohm plus 76 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=4.55e-6 l=4.55e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1900 470 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 1900 530 0 0 {name=l26 lab=xn}
 T {32 fF, weight and phase step set with the drawn node capacitance} 1930 490 0 0 0.2 0.2 {}

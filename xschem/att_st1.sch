@@ -26,14 +26,14 @@ C {lab_pin.sym} 280 330 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 320 270 0 1 {name=l7 lab=ctlb}
 C {lab_pin.sym} 320 330 0 1 {name=l8 lab=vss}
 T {bypass, wider stacks lower loss but add 1.04 fF/um to the node} 360 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rpp w=3.826u l=8.666u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rpp w=3.826u l=8.694u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 470 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 300 530 0 0 {name=l10 lab=xp}
-T {shunt arm 606 ohm plus 99 ohm of its stack, mostly capacitive in the band} 330 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=8.41e-6 l=8.41e-6 spiceprefix=X m=1}
+T {shunt arm 608 ohm plus 99 ohm of its stack, mostly capacitive in the band} 330 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=8.59e-6 l=8.59e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 700 470 0 0 {name=l11 lab=outp}
 C {lab_pin.sym} 700 530 0 0 {name=l12 lab=xp}
-T {107 fF, weight and phase step set with the drawn node capacitance} 730 490 0 0 0.2 0.2 {}
+T {112 fF, weight and phase step set with the drawn node capacitance} 730 490 0 0 0.2 0.2 {}
 C {swstack.sym} 300 650 0 0 {name=xpp w=18.3u ng=7}
 C {lab_pin.sym} 280 620 0 0 {name=l13 lab=xp}
 C {lab_pin.sym} 280 680 0 0 {name=l14 lab=vss}
@@ -59,14 +59,14 @@ C {lab_pin.sym} 1480 330 0 0 {name=l24 lab=outn}
 C {lab_pin.sym} 1520 270 0 1 {name=l25 lab=ctlb}
 C {lab_pin.sym} 1520 330 0 1 {name=l26 lab=vss}
 T {bypass, wider stacks lower loss but add 1.04 fF/um to the node} 1560 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rpn w=3.826u l=8.666u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rpn w=3.826u l=8.694u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 470 0 0 {name=l27 lab=outn}
 C {lab_pin.sym} 1500 530 0 0 {name=l28 lab=xn}
-T {shunt arm 606 ohm plus 99 ohm of its stack, mostly capacitive in the band} 1530 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=8.41e-6 l=8.41e-6 spiceprefix=X m=1}
+T {shunt arm 608 ohm plus 99 ohm of its stack, mostly capacitive in the band} 1530 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=8.59e-6 l=8.59e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1900 470 0 0 {name=l29 lab=outn}
 C {lab_pin.sym} 1900 530 0 0 {name=l30 lab=xn}
-T {107 fF, weight and phase step set with the drawn node capacitance} 1930 490 0 0 0.2 0.2 {}
+T {112 fF, weight and phase step set with the drawn node capacitance} 1930 490 0 0 0.2 0.2 {}
 C {swstack.sym} 1500 650 0 0 {name=xpn w=18.3u ng=7}
 C {lab_pin.sym} 1480 620 0 0 {name=l31 lab=xn}
 C {lab_pin.sym} 1480 680 0 0 {name=l32 lab=vss}
