@@ -1575,6 +1575,42 @@ phase step -0.56 to -0.60° for r_fixed and +0.68 to +0.72° for c_mos. The
 1 dB cells -0.12 and -0.09 dB for r_track. The chain figures of both steps
 are in section 5.14.
 
+2.30 Cells re-centred on the lowered shunt wiring
+-------------------------------------------------
+
+After the drawing of section 6.32, one step of the sections search
+(``benches/sections.py --chain --limit 0.25``) re-centred the cells over tt,
+slow_hot, slow_cold, fast_cold and fast_hot_low, from ``sections`` runs on
+commit a6c69bf. The chain's gain error was weighted 0.3 away from tt and the
+smallest step held at 0.1 dB or more, as in section 2.29, and the RMS phase
+was weighted 3 at slow_hot and 2 at fast_hot_low (``--phase-weight``). The
+same search with every corner's phase weighted alike traded phase from the
+cold corners to slow_hot, 4.22° to 5.10° there in the search's cascade of the
+line alone. The next table gives the sizes before and after, p and n alike.
+
+=====  ===============  ======================  ======================
+Cell   Element          Before                  After
+=====  ===============  ======================  ======================
+pi8    Rs (rppd 7.45)   l 2.461 µm (95 Ω)       l 2.387 µm (93 Ω)
+pi8    Rpa, Rpb (6.26)  l 2.342, 2.297 µm       l 2.367, 2.280 µm (109, 106 Ω)
+pi8    Cpa, Cpb         7.38, 9.07 µm           7.39, 9.15 µm (83, 127 fF)
+t4     Rb (21.3)        l 1.987 µm (27.6 Ω)     l 1.998 µm (27.7 Ω)
+t4     Rp (7.88), Cp    l 10.074 µm, 11.20 µm   l 10.003 µm (339 Ω), 11.03 µm (184 fF)
+t2     Rp (7.86), Cp    l 4.908 µm, 9.44 µm     l 4.913 µm (171 Ω), 9.36 µm (133 fF)
+st1    Rp (3.83), Cp    l 8.666 µm, 8.41 µm     l 8.694 µm (608 Ω), 8.59 µm (112 fF)
+st05   Rp (2.51), Cp    l 3.241 µm, 4.54 µm     l 3.212 µm (360 Ω), 4.55 µm (32 fF)
+=====  ===============  ======================  ======================
+
+The t4 input half and the t2 halves moved by 0.001 µm or less. The sections
+xl0, xl3, xl4, xl5 and xl7 moved from 167, 235, 216, 324 and 167 pH a side to
+179, 238, 206, 323 and 175 pH. xl4 and xl5 stay at the least gap of 8 µm,
+where the line alone carries 215 and 325 pH, more than the search asks, and
+the simulated netlist takes the drawn figures. The input section now needs
+more than its line carries, so it has a coil of 69.2 pH a side, one turn of
+27.3 µm inside in a 91.3 µm footprint (``build/layout/magic.log``), simulated
+as ``spice/coil.spice`` with a Q of 12 and not drawn. The chain's figures of
+the step are in section 5.15.
+
 3. Driver amplifier and bias
 ============================
 
@@ -2693,6 +2729,99 @@ redrawn, was worth about 3.5° at slow_hot. A
 rail whose replica carries wiring in the share that the shunt arms do would
 let the switches take up the wiring's rise, which was not tried.
 
+5.15 Shunt-arm series resistance and the phase at 85 °C
+-------------------------------------------------------
+
+The runs below are ``sparams`` at slow_hot (ss, wcs, 1.08 V, 85 °C, --samples
+0) on the extracted core of commit 1a1a5d3, each in its own copy of the
+build, unless another corner is named.
+
+=====================================================  ==========
+Netlist                                                RMS phase
+=====================================================  ==========
+As built, wiring with the coefficient                  7.03°
+Same corner at 27 °C                                   3.99°
+85 °C, every wiring resistor held at its 27 °C value   5.31°
+Coefficient held on the feed lines only                6.90°
+Coefficient held on the resistor and capacitor pins    6.68°
+Coefficient held on the track segments                 6.92°
+Coefficient held on the stack terminals                5.91°
+Every shunt stack terminal halved                      4.02°
+Shunt terminals on the inner node halved               5.25°
+Shunt terminals on the source halved                   5.87°
+Every bypass stack terminal halved                     6.62°
+Shunt terminals on the inner node at 80 %              6.33°
+=====================================================  ==========
+
+The ``core`` bench alone gave 3.27°, 4.56° and 6.33° for the first three
+rows. So the phase at 85 °C rests on the shunt arms' series resistance, and
+most on the terminal between the phase-correcting capacitor and the switch.
+In the 8 dB cell at 30 GHz the 83 fF capacitor and the arm's 36 Ω of switch
+and wiring give ωRC ≈ 0.56, so the capacitance the arm puts on its node,
+C/(1 + (ωRC)²), falls by about 1.4 % for 3 % more resistance, which leaves
+the lead of the off bypass stack less corrected. Per ohm in the shunt arms,
+the inner-node terminal moved the phase about twice as much as the drive
+rail's change of the switches' own resistance did in part 1 below.
+
+Attempt 4 on the RMS phase row (attempts 1 to 3 are in section 5.14) had two parts.
+
+1. Drive rail whose replica carries wiring. A resistor with the kit's wiring
+   coefficient in series with the replica stack's drain, with the replica
+   rppd lengthened by twice its value so that the on-resistance at 27 °C
+   holds, lowers the switches' resistance when hot. 240 Ω gave 6.58° and
+   480 Ω gave 6.11° at slow_hot (4.99° with fast devices at 85 °C, 4.54° at
+   slow_cold, 2.80° at tt), with the on-resistance 3.4 % low at slow_hot and
+   6.7 % high at slow_cold (``ron``). A first try with the resistor at the
+   replica's source lifted its source and moved the on-resistance at tt by
+   -2.8 % at 240 Ω. It was not kept: the arms carry about 8 % of their
+   switch's resistance in terminals, so a replica with their share (about
+   75 Ω) is worth about 0.15°, and a larger one makes the switches follow
+   the metal's sheet resistance, which the kit's extraction values put 20 %
+   apart between typical and wcs.
+2. The shunt arms' wiring lowered in the drawing (section 6.32) and one
+   re-centring step with the hot corners' phase weighted (section 2.30).
+
+The chain at each stage of part 2, in its own build (``sparams``,
+--samples 0; the first three drawings with the feed lines of commit
+1a1a5d3), with fast devices, bcs passives, 85 °C and 1.08 V as "fast hot":
+
+==========================================  ============  ============  ============  ============  ============
+Stage                                       tt            slow_hot      slow_cold     fast_cold     fast hot
+==========================================  ============  ============  ============  ============  ============
+Commit 1a1a5d3 (CI run of d271996)          2.82° 0.73    7.03° 1.07    3.06° 1.59    3.19° 0.92    5.89° 1.43
+Verticals, straps and d neck (items 1-3)    3.21° 0.81    5.74° 1.18    3.78° 1.67    3.73° 0.90    4.74° 1.38
+With the s plate over the band (item 4)     3.38° 0.85    5.46° 1.24    3.95° 1.71    3.86° 0.88    4.46° 1.35
+With the whole capacitor pads (item 5)      3.66° 0.88    4.94° 1.26    4.26° 1.74    4.09° 0.86    3.96° 1.33
+Re-centring step (commit 5e9358f)           3.96° 0.71    4.25° 1.09    4.64° 1.56    4.30° 1.05    3.34° 1.52
+==========================================  ============  ============  ============  ============  ============
+
+Each cell gives the RMS phase and the RMS gain error in dB. The last stage
+gave 3.17° and 1.49 dB with fast devices at 85 °C and 1.32 V, reference
+gains of -3.09, -6.46, -4.05 and -0.95 dB at the four corners, input return
+losses of 8.02 to 9.07 dB, output return losses of 12.01 dB or more, and a
+smallest step of 0.063 dB at fast_cold (0.20 to 0.25 dB elsewhere). Fitting
+the best offset of each bit's phase to the five corners' states, the same
+for every corner, bounds what re-centring can reach: 5.14° on commit
+1a1a5d3 and 4.60° after item 5, where the step reached 4.64°.
+
+The clean-clone CI run of commit 5e9358f gave the figures of the last row:
+RMS phase 3.96°, 4.25°, 4.64° and 4.30° at tt, slow_hot, slow_cold and
+fast_cold, and 3.34° and 3.17° with fast devices at 85 °C at 1.08 and
+1.32 V, so ``rms_phase`` and ``rms_phase_fast_hot`` are met. That run's
+sign-off failed only on those two rows, which ``signoff/pending`` still
+listed and the sign-off refuses once nothing fails under them. Commit
+4077136 took them off the list, and its clean-clone run (exit 0 in 2666 s)
+gave the same ``values.csv``. The RMS gain error stays on the list at 0.71
+to 1.56 dB at the four corners (0.54 to 1.74 dB over the mismatch samples),
+the transient bit error at slow_cold fell from 1.18 to 1.02 dB against
+1 dB, and the drawn core alone gives 3.51 to 4.68° of RMS phase against
+its 3.5° design target (``core``). The margin to 5° is 0.36° at slow_cold,
+the worst corner after the step. The specification holds the RMS phase at
+the corners, not over mismatch, so no row reads the mismatch samples' phase;
+the eight samples a corner that the same run simulated for the gain-error
+row give 3.49 to 5.18°, and slow_cold sample 4 passes 5° by 0.18°
+(``post.log`` of each sample folder of ``sparams``).
+
 6. Layout
 =========
 
@@ -3623,6 +3752,60 @@ the band, put 0.15 dB of the reference loss on the columns, 0.22 dB on the
 whole metal4 bands together with the via4 plates and the neck, and 0.03 dB on
 the via4 plates alone. The drawing passes DRC, LVS and the extraction check
 (``signoff run signoff/atten_core.toml --only drc,lvs,pex``).
+
+6.32 Shunt-arm wiring lowered
+-----------------------------
+
+The series resistance in a shunt arm sets the phase at 85 °C (section 5.15),
+so the drawing of commit a6c69bf lowers it in five ways.
+
+1. Every metal5 vertical that passes under another TopMetal1 track narrows to
+   6 µm there (``underwidth``), not 2 µm. That is the inner node's vertical
+   under the input line and the source vertical under the line and the inner
+   tracks, and the p shunt arms' straps to the vss node under the output
+   line.
+2. Every shunt strap takes three via1 columns, not only those of the stacks
+   of up to ten fingers.
+3. The d vertical of a shunt stack is 6 µm wide, or its plate's width where
+   that is less, where it was 3 µm.
+4. The s plate of a shunt stack covers the band of the left half too on
+   metal5, with via4 over it, so no part of the s band is fed along its
+   length. The d plate cannot take the right half, over which the p half's
+   vss strap runs down on metal5; a trial that gave it the right half up to
+   the s neck shorted nine inner nodes to vss in LVS.
+5. A capacitor whose top plate reaches a line has its metal5 bottom pad
+   across the whole cap, where it took the left half only. The caps of the 4
+   and 2 dB cells, whose top plates drop to a metal5 island for an inner
+   node, keep the half pad.
+
+The next table gives the resistance of ``build/layout/resistance.txt`` at
+wcs, p side, before (commit 1a1a5d3) and after (commit 5e9358f): the shunt
+stack's inner-node terminal, its source terminal, its path to the local vss
+node, and the capacitor's bottom-plate pin on the inner node. The wiring
+capacitance of the inner node in Magic's extraction is in the last column.
+
+============  ==============  ==============  ==============  ==============  ==============
+Cell          Inner terminal  Source term.    vss path        Cap pin         Inner node
+              (Ω)             (Ω)             (Ω)             (Ω)             (fF)
+============  ==============  ==============  ==============  ==============  ==============
+8 dB, xa      1.86 → 1.53     2.30 → 1.32     1.93 → 1.24     0.85 → 0.35     45.6 → 50.8
+8 dB, xb      2.08 → 1.60     2.30 → 1.32     1.93 → 1.24     0.94 → 0.37     42.5 → 45.2
+4 dB          2.28 → 1.78     2.49 → 1.55     2.07 → 1.42     0.92 → 0.62     44.8 → 47.7
+2 dB          2.59 → 2.05     2.91 → 1.97     2.53 → 1.88     0.99 → 0.72     37.0 → 39.6
+1 dB          4.91 → 4.77     5.20 → 4.54     5.38 → 4.81     0.77 → 0.31     18.1 → 19.1
+0.5 dB        3.48 → 3.27     4.02 → 3.37     4.19 → 3.67     1.36 → 0.50     17.1 → 18.5
+============  ==============  ==============  ==============  ==============  ==============
+
+The series capacitors' output pins of the 2 and 1 dB cells fell from 1.64 to
+0.53 Ω and from 1.38 to 0.39 Ω. The stack terminals now read 1.32 to 4.77 Ω
+(1.84 to 5.20 Ω before), still over the 1 Ω budget, the worst the 1 dB
+cell's seven-finger stack, whose contacts and via1 alone hold 1.9 Ω. The
+core's wiring capacitance rose from 3,074 fF to 3,143 fF (``make
+extracted``), most of it on the shunt nodes and the lines over the wider
+verticals. The drawing passes DRC, LVS and the extraction check
+(``signoff run signoff/atten_core.toml --only drc,lvs,pex``), and measures
+147,170 µm² by the sign-off's figure, with the input section's coil of
+section 2.30.
 
 7. Crossed corners
 ==================

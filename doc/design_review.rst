@@ -459,12 +459,12 @@ stands on ``signoff/pending`` with its figure.
        model.
    * - R17
      - The line runs on 4 µm TopMetal1, and every through path is 0.08 to
-       0.27 Ω a cell side at wcs. No stack terminal reaches 1 Ω (1.84 to
-       5.20 Ω with the diffusion contacts counted), so the terminal test is a
+       0.27 Ω a cell side at wcs. No stack terminal reaches 1 Ω (1.32 to
+       4.77 Ω with the diffusion contacts counted), so the terminal test is a
        listed miss and the budget stands on ``signoff/pending``. Every stack
        terminal, resistor and capacitor pin and track is put in the merged
        netlist with the kit's wiring coefficient (design notes, sections
-       5.13 and 5.14), so the signed-off figures include them.
+       5.13 to 5.15), so the signed-off figures include them.
    * - R18
      - The p and n shunt arms of every cell meet at the n half's vss track,
        and a TopMetal1 vss bus with a port at each end runs the length of
