@@ -458,7 +458,6 @@ proc draw_swstack {w ng lgate lds wgate wds role} {
         set plate(d) [list [expr {-$span - 0.3}] -0.3]
         set plate(s) [list 0.3 [expr {$span + 0.3}]]
     }
-    set neck 3.0
     foreach net {d s} {
         set percolumn [cut_count ndiffc 0.16 $length]
         set contacts [expr {$strips($net) * $percolumn}]
@@ -667,6 +666,16 @@ proc head_stack {x1 x2 va vb edge sign} {
     return [list [expr {($ylo + $yhi) / 2.0}] $ohms]
 }
 
+# A metal5 vertical from x1 to x2 keeps only underwidth about xc between y1
+# and y2, where it passes under a TopMetal1 track that is not its own.
+proc narrow_under {x1 x2 xc y1 y2} {
+    global underwidth
+    foreach {a b} [list $x1 [expr {$xc - $underwidth / 2.0}] [expr {$xc + $underwidth / 2.0}] $x2] {
+        box values [s $a]um [s $y1]um [s $b]um [s $y2]um
+        erase metal5
+    }
+}
+
 # Vertical from a pin to its track, with the cuts that the track's layer
 # needs. Returns the resistance from the pin to the track's centre.
 proc land {px py pw player tracks net} {
@@ -703,10 +712,7 @@ proc land {px py pw player tracks net} {
         dict for {other spec} $tracks {
             lassign $spec olayer oy owidth
             if {$other eq $net || $olayer ne "metal6" || $oy + $owidth < $ylow || $oy > $yhigh || $pw <= $underwidth} continue
-            foreach {a b} [list $x1 [expr {$px - $underwidth / 2.0}] [expr {$px + $underwidth / 2.0}] $x2] {
-                box values [s $a]um [s [expr {$oy - 0.6}]]um [s $b]um [s [expr {$oy + $owidth + 0.6}]]um
-                erase metal5
-            }
+            narrow_under $x1 $x2 $px [expr {$oy - 0.6}] [expr {$oy + $owidth + 0.6}]
             set narrow [expr {$narrow + $owidth + 1.2}]
         }
         set ohms [expr {[wire_ohms metal5 [expr {abs($yc - $py) - $narrow}] $pw] + [wire_ohms metal5 $narrow [expr {min($pw, $underwidth)}]]}]
@@ -1170,10 +1176,7 @@ proc draw_cell {cell} {
         set narrow 0.0
         if {$pw > $underwidth} {
             set yo [expr {$outbottom + $oy + $dy}]
-            foreach {a b} [list $x1 [expr {$px + $ox - $underwidth / 2.0}] [expr {$px + $ox + $underwidth / 2.0}] $x2] {
-                box values [s $a]um [s [expr {$yo - 0.6}]]um [s $b]um [s [expr {$yo + $outwidth + 0.6}]]um
-                erase metal5
-            }
+            narrow_under $x1 $x2 [expr {$px + $ox}] [expr {$yo - 0.6}] [expr {$yo + $outwidth + 0.6}]
             set narrow [expr {$outwidth + 1.2}]
         }
         set rise [expr {$py + $dy - $ybottom - $width / 2.0}]
