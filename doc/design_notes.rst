@@ -2759,9 +2759,10 @@ most on the terminal between the phase-correcting capacitor and the switch.
 In the 8 dB cell at 30 GHz the 83 fF capacitor and the arm's 36 Ω of switch
 and wiring give ωRC ≈ 0.56, so the capacitance the arm puts on its node,
 C/(1 + (ωRC)²), falls by about 1.4 % for 3 % more resistance, which leaves
-the lead of the off bypass stack less corrected. Per ohm in the shunt arms,
-the inner-node terminal moved the phase about twice as much as the drive
-rail's change of the switches' own resistance did in part 1 below.
+the lead of the off bypass stack less corrected. Halving the inner-node
+terminals, 0.9 to 2.5 Ω an arm, took 1.78° off; the 480 Ω replica of part 1
+below, which lowered every switch by 3.75 % (1.2 to 5.3 Ω a shunt arm, and
+the bypass stacks too), took 0.92° off.
 
 Attempt 4 on the RMS phase row (attempts 1 to 3 are in section 5.14) had two parts.
 
