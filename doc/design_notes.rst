@@ -1611,6 +1611,42 @@ more than its line carries, so it has a coil of 69.2 pH a side, one turn of
 as ``spice/coil.spice`` with a Q of 12 and not drawn. The chain's figures of
 the step are in section 5.15.
 
+The sizes still follow the equations of section 2.27: each 8 dB and 4 dB
+weight is set by its series resistance against the shunt arm's capacitance,
+and each phase step by that capacitance against the off bypass stack's. The
+step moved no resistor by more than 3 % and no capacitance by more than 5 %
+(the 1 dB cell's, 107 to 112 fF), so the trims stay within the search's
+linear range. The cells in their own sections (``sections`` at the four
+locked corners on commit f24163a, whose cells are those of 5e9358f) give:
+
+====  ======================  ===========  =============  ==============  =======================
+Cell  Weight, 24 to 30 GHz    Worst \|Γ\|  Phase step     Ref. loss (dB)  Node capacitance,
+      (dB)                                                                ref / att (fF)
+====  ======================  ===========  =============  ==============  =======================
+pi8   7.60 (fc) to 8.53 (sc)  0.52         +0.9 to +2.4°  4.50 to 5.13    143.6 / 117.6
+t4    3.90 (fc) to 4.24 (sc)  0.56         -0.8 to +2.0°  3.90 to 4.57    160.9 / 87.6
+t2    1.89 (fc) to 2.01 (sc)  0.44         +1.3 to +2.8°  1.89 to 2.28    104.7 / 72.2
+st1   0.95 (sh) to 1.09 (fc)  0.40         +1.1 to +2.3°  0.99 to 1.19    69.7 / 58.8
+st05  0.48 (sh) to 0.55 (sc)  0.20         -1.0 to -0.6°  0.37 to 0.42    20.5 / 21.9
+====  ======================  ===========  =============  ==============  =======================
+
+The node capacitance is the ``cells`` bench's worst corner in the CI run of
+commit 4077136. Against the four corner variables at tt (10 % steps, first
+8 dB cell), the weights and phase steps move as follows, in dB and degrees.
+
+====  ===============  ===============  ===============  ===============
+Cell  r_track          r_fixed          c_mos            c_mim
+====  ===============  ===============  ===============  ===============
+pi8   +0.04, +0.37°    +0.32, -0.66°    -0.16, +0.74°    +0.35, -0.64°
+t4    -0.03, +0.41°    +0.18, -0.24°    -0.11, +0.34°    +0.16, +0.53°
+t2    -0.12, +0.33°    -0.01, -0.05°    -0.06, +0.34°    +0.14, +0.10°
+st1   -0.10, +0.26°    -0.01, +0.09°    -0.04, +0.28°    +0.06, +0.09°
+st05  -0.03, +0.03°    -0.01, -0.09°    -0.01, +0.04°    +0.04, -0.18°
+====  ===============  ===============  ===============  ===============
+
+The 8 dB cell still follows r_fixed and c_mim by about 0.33 dB for 10 %, as
+in section 2.29, which keeps the RMS gain error on ``signoff/pending``.
+
 3. Driver amplifier and bias
 ============================
 
@@ -2823,6 +2859,29 @@ the eight samples a corner that the same run simulated for the gain-error
 row give 3.49 to 5.18°, and slow_cold sample 4 passes 5° by 0.18°
 (``post.log`` of each sample folder of ``sparams``).
 
+5.16 Rows still pending and their attempts
+------------------------------------------
+
+Each binding row still on ``signoff/pending`` has at least three recorded
+attempts on the core with its drawn wiring in the netlist. The worst-corner
+figures of the CI runs of commits d271996 and 4077136 are given, with the
+best over the attempts.
+
+=====================  ==============================  ==========  ==========  ===========================
+Row                    Attempts (sections)             d271996     4077136     Best, where
+=====================  ==============================  ==========  ==========  ===========================
+rms_gain_error         2.26 to 2.30, 5.11, 5.14, 5.15  1.59 dB     1.56 dB     1.44 dB, 2.29 step 1
+rms_gain_error, mism.  the same                        1.79 dB     1.74 dB     1.74 dB, 4077136
+ref_gain               2.27, 5.11, 5.14, 5.15          -6.51 dB    -6.46 dB    -6.46 dB, 4077136
+return_loss_in         2.22, 5.11, 5.14, 5.15          7.91 dB     8.02 dB     8.02 dB, 4077136
+function               5.8, 5.11, 5.14, 5.15           1.18 dB     1.02 dB     1.02 dB, 4077136
+core_rms_gain_error    the chain's                     1.56 dB     1.53 dB     1.53 dB, 4077136
+=====================  ==============================  ==========  ==========  ===========================
+
+Step 1 of section 2.29 was not kept because its smallest step at fast_cold
+was -0.09 dB, so the monotonic row would have failed. The model's two rows
+follow the chain's within 0.002 dB.
+
 6. Layout
 =========
 
@@ -3807,6 +3866,20 @@ verticals. The drawing passes DRC, LVS and the extraction check
 (``signoff run signoff/atten_core.toml --only drc,lvs,pex``), and measures
 147,170 µm² by the sign-off's figure, with the input section's coil of
 section 2.30.
+
+``make layout`` on commit f24163a, where one proc narrows every metal5
+vertical under a track, wrote the same ``build/layout/resistance.txt`` byte
+for byte and a GDS that KLayout's layout comparison finds identical to that
+of 5e9358f.
+
+``make compare-extraction`` on commit f24163a (core alone, tt, before the
+wiring resistors) gave 15.511 dB of reference loss, 1.091 dB of RMS gain
+error and 8.680° of RMS phase on the merged netlist against 15.511 dB,
+1.092 dB and 8.687° on Magic's with every finger apart, which agree within
+the 0.05 dB, 0.02 dB and 0.2° that it holds, and 15.208 dB, 1.325 dB and
+10.23° on Magic's netlist with ``pre_layout=0``. These figures leave out the
+wiring resistors that the cells were centred with, so they are not the
+core's.
 
 7. Crossed corners
 ==================
