@@ -37,15 +37,29 @@ build/xschem/%.spice: xschem/%.sch xschem/swstack.sch $(wildcard xschem/*.sym) x
 	cd xschem && $(XSCHEM) -o ../build/xschem $*.sch > ../build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; cat build/xschem/$*.log; exit 1; }
 
-# Magic exits 0 after a Tcl error, so the log is checked for the written GDS
+# Magic exits 0 after a Tcl error, so the log is checked for the written GDS.
+# The script runs again with the kit's typical and low-end wiring values, in
+# folders of their own, for their resistance tables; their drawings must be
+# the same shapes as the high-end run's, which is the one extracted.
 layout: build/layout/atten_cells.gds
 
-build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py spice/atten_core.spice $(ATTEN:%=build/xschem/%.spice)
-	rm -rf build/layout && mkdir -p build/layout
+WIRINGS := typical low
+
+build/layout/atten_cells.gds: layout/atten_cells.tcl layout/extblock.py layout/same_drawing.py spice/atten_core.spice $(ATTEN:%=build/xschem/%.spice)
+	rm -rf build/layout && mkdir -p build/layout $(WIRINGS:%=build/layout/%)
 	cd build/layout && ATTEN_NETLISTS=../xschem ATTEN_GDS=atten_cells.gds ATTEN_CORE=../../spice/atten_core.spice \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/atten_cells.tcl < /dev/null > magic.log 2>&1
 	@grep -q '^wrote atten_cells.gds' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
 	$(PYTHON) layout/extblock.py $@
+	@for wiring in $(WIRINGS); do \
+	  ( cd build/layout/$$wiring && ATTEN_WIRING=$$wiring ATTEN_NETLISTS=../../xschem ATTEN_GDS=atten_cells.gds \
+	    ATTEN_CORE=../../../spice/atten_core.spice magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/atten_cells.tcl < /dev/null > magic.log 2>&1 ); \
+	  grep -q '^wrote atten_cells.gds' build/layout/$$wiring/magic.log || { tail -20 build/layout/$$wiring/magic.log; rm -f $@; exit 1; }; \
+	  $(PYTHON) layout/extblock.py build/layout/$$wiring/atten_cells.gds > /dev/null || { rm -f $@; exit 1; }; \
+	  $(PYTHON) layout/same_drawing.py $@ build/layout/$$wiring/atten_cells.gds || { rm -f $@; exit 1; }; \
+	  cp build/layout/$$wiring/resistance_$$wiring.txt build/layout/ || { rm -f $@; exit 1; }; \
+	done
 
 # Magic's netlist keeps every gate finger apart, so the chain simulates a copy
 # with the fingers of each device merged and the drawn resistance of each
@@ -61,7 +75,8 @@ build/merged/fingers.spice: build/layout/atten_cells.gds $(ATTEN:%=build/xschem/
 	$(PYTHON) fenstep/fingers.py build/extracted/atten_cells.spice $@
 
 build/merged/atten_cells.spice: build/merged/fingers.spice fenstep/terminals.py
-	$(PYTHON) fenstep/terminals.py $< build/layout/resistance.txt spice/atten_cells.spice build/xschem $(KITRES) $@
+	$(PYTHON) fenstep/terminals.py $< build/layout/resistance.txt build/layout/resistance_typical.txt \
+	  build/layout/resistance_low.txt spice/atten_cells.spice build/xschem $(KITRES) $@
 
 test:
 	$(PYTHON) -m pytest -q -rx tests

@@ -440,11 +440,30 @@ def simulated(fixture_entry):
     return corner != "c_mim" or bool(change)
 
 
+def wiring_lines():
+    """The drawn wiring values that a row's at key sets (SIGNOFF_WIRING), after the netlist's default."""
+    value = os.environ.get("SIGNOFF_WIRING")
+    if value is None:
+        return []
+    if float(value) not in (1.0, 0.0, -1.0):
+        raise SectionError(f"SIGNOFF_WIRING {value} is none of 1, 0 and -1")
+    return [f".param wiring = {float(value):g}"]
+
+
+def run_label():
+    """The corner of a run, and where a row's at key sets the wiring, its temperature, supply and wiring."""
+    label = os.environ.get("SIGNOFF_CORNER", "")
+    if "SIGNOFF_WIRING" in os.environ:
+        label += " " + " ".join(f"{key.lower()}={float(os.environ[f'SIGNOFF_{key}']):g}"
+                                for key in ("TEMP", "VDD", "WIRING"))
+    return label
+
+
 def deck(elements, fixtures, feeds, probe=None):
     lines = ["fenstep sections: each cell alone with its feeds, its free sizes stepped",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {CORE_NETLIST}",
+             f".include {CORE_NETLIST}"] + wiring_lines() + [
              "",
              "vsup vdd 0 {vdd}",
              "iref vdd iref 0.5m",
@@ -505,7 +524,7 @@ def simulate():
     if result.returncode != 0 or "error" in result.stderr.lower():
         raise SectionError(f"ngspice failed (exit {result.returncode}), see sections.log")
     runs = {name: cells.read_run(folder / f"{name}.txt", tags) for name, _, _ in cells.RUNS}
-    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "kinds": kinds, "step": STEP,
+    record = {"corner": run_label(), "kinds": kinds, "step": STEP,
               "corner_step": CORNER_STEP, "probe": probe, "fixtures": []}
     for entry in fixtures:
         tag, position, parameter, _, corner = entry

@@ -1,11 +1,14 @@
 * ---------------------------------------------------------------------------
 * states.sp  S-parameters of every state, one wrdata record a state
 * ---------------------------------------------------------------------------
-* Included by the sparams and core decks, whose control sources are vb0 to vb5.
+* Included by the sparams and core decks, whose control sources are vb0 to vb5
+* and whose node wiring holds the drawn wiring values of the core.
 .control
 op
 let vhigh = v(vdd)
 set high = "$&vhigh"
+let wiring_values = v(wiring)
+echo "wiring_values = $&wiring_values"
 
 * every state, b5 slowest
 foreach k5 0 1

@@ -17,8 +17,9 @@ Seven resistive cells of stacked sg13_lv_nmos switches sit on a 100 Ω
 artificial line of lumped coils, and a common-emitter npn13G2 pair (``da``)
 restores the loss of the reference state. Each cell is driven by a CMOS
 inverter pair (``swdrv``) whose high level is a regulated rail (``ronbias``)
-that holds the switch on-resistance in proportion to the rppd resistors over
-the corners. Each ``L`` below is a pair of lumped Q = 12 coils, one on each
+that holds each switch, with the wiring in series with it, in proportion to
+the rppd resistors over the corners and over the kit's spread of wiring
+resistance. Each ``L`` below is a pair of lumped Q = 12 coils, one on each
 side of the line, outside the drawn core.
 
 ::
@@ -118,8 +119,12 @@ The IP is specified over the conditions of the next table.
 Every characteristic is simulated with ngspice at the four corners of the next
 table. These corners leave out fast devices at 85 °C, where the RMS gain error
 is larger than at fast_cold. The passive corners wcs and bcs are the PDK's worst and best cases of
-the resistors, capacitors and HBTs. Mismatch is simulated in eight fixed-seed
-samples of the S-parameter testbench at each corner.
+the resistors, capacitors and HBTs. The drawn wiring of the core takes the
+high-end values of the kit's extraction file at every corner; the rows that
+name typical (wiring=0) or low-end (wiring=-1) wiring repeat the RMS phase
+with the kit's other two sets of values, at the conditions that they list.
+Mismatch is simulated in eight fixed-seed samples of the S-parameter
+testbench at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -567,10 +572,16 @@ holds 1,464 gate fingers and 3,143 fF of wiring capacitance. The chain is
 simulated on a copy of that netlist in which ``fenstep/fingers.py`` merged the
 fingers of each device into 64 instances and put back their dropped gate
 fringe (1,396 fF), and ``fenstep/terminals.py`` put in the drawn resistance of
-every stack terminal (1.32 to 4.77 Ω at wcs), resistor and capacitor pin (0.01
-to 5.6 Ω) and track between two pins (under 1 Ω end to end), from ``make
-layout`` of 5e9358f, each following temperature with the kit's wiring
-coefficient. The feed lines from the cell ports along the line are computed
+every stack terminal (1.32 to 4.77 Ω at the kit's high-end wiring values),
+resistor and capacitor pin (0.01 to 5.6 Ω) and track between two pins (under
+1 Ω end to end), from ``make layout`` of 5e9358f, each following temperature
+with the kit's wiring coefficient. The layout script writes the same table at
+the kit's typical and low-end values (terminals at 0.60 and 0.37 of the
+high-end ones), and each resistor carries the scale to them, which
+``spice/wiring.spice`` picks. The drive rail's replica carries a chain of four
+diffusion contacts and five vias, 20 % of its stack, so that where the wiring
+comes out low the rail raises the switches by as much (design notes, section
+5.17); that chain is a schematic element until ``ronbias`` is drawn. The feed lines from the cell ports along the line are computed
 by the layout script and simulated as ``feed`` elements.
 
 .. figure:: atten_cells.png

@@ -2882,6 +2882,146 @@ Step 1 of section 2.29 was not kept because its smallest step at fast_cold
 was -0.09 dB, so the monotonic row would have failed. The model's two rows
 follow the chain's within 0.002 dB.
 
+5.17 RMS phase with the kit's typical and low-end wiring
+--------------------------------------------------------
+
+The layout script computed its resistance table with the kit's high-end
+(hrhc, wcs) sheet and cut values, and ``fenstep/terminals.py`` put that table
+into the merged core at every corner, the typical one included. The kit's
+Magic extraction file gives typical and low-end (lrhc) values too: metal1
+110 and 85 mΩ/□, metal2 to metal5 88 and 73, TopMetal1 18 and 15, TopMetal2
+11 and 7; diffusion contacts 17 and 8 Ω, poly contacts 15 and 8 Ω, via1 to
+via4 9 and 5 Ω, TopVia1 2.2 and 1 Ω and TopVia2 1.1 and 0.5 Ω a cut, against
+135, 103, 21 and 15 mΩ/□ and 22, 20, 20, 4 and 2.2 Ω at the high end. The
+script now takes the set from ``ATTEN_WIRING`` and ``make layout`` runs it
+three times. ``layout/same_drawing.py`` holds the three GDS files to the same
+shapes, layer by layer. Against the high-end table the terminals come out at
+0.60 (typical) and 0.37 (low-end), the pins at 0.55 and 0.34 and the track
+segments at 0.86 and 0.71. Each drawn resistor of the merged netlist keeps its
+high-end value and takes ``scale={drawn(1, typical/high, low/high)}``, and
+``spice/wiring.spice`` picks one set through the parameter ``wiring`` (1
+high-end by default, 0 typical, -1 low-end). That is also what a row's ``at``
+key sets. The feed lines of ``spice/atten_core.spice`` keep their high-end
+resistance in every run.
+
+Runs of ``sparams`` (``--samples 0``, each with ``--at wiring``, ``temp``
+and ``vdd``) on the core of commit 10db267 gave the figures below. Fast hot
+is fast devices with bcs passives at 85 °C.
+
+==============================  ==============  ==============  ==============
+Condition                       High-end        Typical         Low-end
+==============================  ==============  ==============  ==============
+tt, 27 °C                       3.96° 0.71      5.45° 0.85      6.49° 0.97
+tt, 0 °C                        4.75° 0.82      6.14° 0.95      7.10° 1.06
+slow_cold                       4.64° 1.56      6.16° 1.71      7.19° 1.83
+slow_hot                        4.25° 1.09      3.57° 1.28      4.84° 1.44
+fast_cold                       4.30° 1.05      5.50° 0.96      6.35° 0.89
+fast hot, 1.08 V                3.34° 1.52                      3.87° 1.32
+fast hot, 1.32 V                3.17° 1.49                      3.99° 1.29
+==============================  ==============  ==============  ==============
+
+Each cell gives the RMS phase and the RMS gain error in dB. The worst
+frequency is 24 GHz in every run. With typical wiring at tt every bit's
+phase step moved negative at 24 GHz (2 dB -2.18 to -2.82°, 4 dB -1.97 to
+-2.35°, 8 dB -0.72 to -1.12°, 16 dB +0.06 to -0.89°, code 63 -7.8 to
+-10.6°).
+
+Cause. Four copies of the netlist at tt, 27 °C, each with one class of the
+drawn resistors at its low-end values and the rest at the high end, gave the
+RMS phase and code 63's phase at 24 GHz below (all high-end 3.96° and
+-7.77°, all low-end 6.49° and -12.60°).
+
+======================================  ==========  ============
+Class at its low-end values             RMS phase   Code 63
+======================================  ==========  ============
+Shunt stack terminals (vss included)    5.73°       -11.14°
+Bypass stack terminals                  4.37°       -8.62°
+Resistor and capacitor pins             4.22°       -8.19°
+Track segments                          4.05°       -7.96°
+======================================  ==========  ============
+
+So the shunt arms' terminals carry about 70 % of the move. An arm of
+admittance Y = G + jB with the resistance R in series with all of it moves
+by dY = -Y²·dR, whose imaginary part is -2GB·dR. For a given weight and
+phase correction, G and B are set, so no network inside the arm changes
+how far its phase step follows an ohm of wiring. A series rppd resistor
+that takes part of the arm's resistance leaves that slope as it is. What
+sets the move is the ohms by which the wiring moves, against the switch
+resistance that the rail holds. In the 8 dB cell the arm's terminals are
+2.85 Ω at the high end against a 22 Ω switch, 13 %. In the 4 dB cell they
+are 3.33 Ω against 26 Ω, 13 %, and in the bypass stacks 12 %. The 1 and
+0.5 dB cells' arms hold 9 %.
+
+Attempt 1, re-centring. ``sections`` was run at eight points (tt at 27 °C
+with high-end and typical wiring, tt at 0 °C with low-end, slow_cold with
+both ends, slow_hot and fast devices at 85 °C and 1.32 V with high-end, and
+fast_cold with low-end), and its cascade of the 64 states agreed with the
+chain within 0.1° at 27 °C and 0 °C (0.5 to 0.7° low at 85 °C, where the
+amplifier is not in it). One search step over all eight (``--chain``, 60
+evaluations) took the cold low-end points from 6.3 to 7.2° down to 3.8 to
+4.0° but the hot high-end points up to 6.8°. The best offset of each bit's
+phase over the 19 chain runs above, the same for every run, reaches 5.68°
+at best. Even with no wiring move at all the same fit reaches only 4.45°,
+because the error is worst at 24 GHz and the offsets are flat over the
+band. So re-centring alone cannot hold both ends, and nothing was written.
+
+Attempt 2, a drive rail that tracks the wiring. The loop of ``ronbias``
+holds its replica stack at half the rppd ``RREP``. A replica of the cells'
+wiring in series with the replica stack, with ``RREP`` lengthened by twice
+its value, leaves the switches as they were with high-end wiring at 27 °C.
+Where the wiring comes out lower, or colder, the rail then lowers the gate
+drive until switch plus wiring are back at their share of the rppd sheet. If
+the replica wiring holds a share s of the replica's resistance, each switch
+moves by s·ΔRw/Rw of its own resistance. That cancels its own wiring where
+its terminals hold the same share. The first try put 121 Ω (13 % of the
+940 Ω replica) at the replica's source, with the scale 0.60 and 0.37 of the
+drawn terminals. It gave 2.60 to 5.44° over the conditions of the table, 5.44° at tt, 0 °C with low-end
+wiring and 5.34° at slow_cold with low-end wiring. That resistor lifted the
+lowest replica device's source by 4.8 mV, which moved the switches by -1.4 %
+at tt (``ron``).
+
+Attempt 3, the replica wiring at the replica's drain, where it lifts no
+source. With the same scale, 188 Ω (20 %) gave 2.69 to 4.44° over the same
+conditions, and 254 Ω (27 %) gave 2.66 to 3.96°. With 27 % the switches in the cells whose
+terminals hold less (9 to 12 %) move more than their wiring. The RMS gain
+error with low-end wiring then rose to 1.96 dB with fast devices at 85 °C
+(1.79 dB at 20 %). Twenty per cent is kept. It is a little over the arms'
+13 %, so the switch also makes up for the pins and tracks of the arms that
+the first table shows. The replica wiring is a chain of four diffusion
+contacts and five via1 to via4 cuts, 188 Ω at the high end, 113 Ω (0.601)
+typical and 57 Ω (0.303) low-end, with the kit's wiring coefficient. It is
+a schematic element of ``ronbias``, which is not drawn yet, and
+``tests/test_wiring.py`` holds its coefficient to the kit's wiring model.
+``RREP`` is 34.55 µm long (28.75 µm before). The same structure was tried
+for temperature alone in section 5.15 (240 and 480 Ω) and not kept, because
+then only the high-end wiring was simulated.
+
+The chain with the kept replica (``sparams``, same runs, the core and
+drawing unchanged):
+
+==============================  ==============  ==============  ==============
+Condition                       High-end        Typical         Low-end
+==============================  ==============  ==============  ==============
+tt, 27 °C                       3.96° 0.71      3.90° 0.79      3.78° 1.02
+tt, 0 °C                                        4.34° 0.77      4.23° 0.97
+slow_cold                       3.91° 1.32                      4.02° 0.81
+slow_hot                        3.87° 1.21                      3.26° 0.62
+fast_cold                       4.34° 1.04                      3.96° 1.57
+fast hot, 1.08 V                2.46° 1.29                      2.51° 1.90
+fast hot, 1.32 V                2.73° 1.17                      2.55° 1.88
+==============================  ==============  ==============  ==============
+
+The rail moves as follows (``ron``, ``loop`` and ``drive``, high-end
+wiring). The on-resistance error against 3.43 µm times the rppd sheet is
++0.43 % at tt, -1.06 % at slow_hot, +2.22 % at slow_cold and +1.24 % at
+fast_cold (+0.44, +0.38, -0.74 and +1.42 % before), because the replica
+wiring follows temperature. At slow_hot the rail sits at 1.038 V (1.031 V
+before), the loop gain is 51.5 dB (55.4 dB), the phase margin 104° (95°),
+the rail dip 93.8 mV (92.1 mV) and the rail is back within 1 mV in 20.2 ns
+(19.0 ns). With typical or low-end wiring the switches sit above that
+target by design. The ``ron`` rows judge the high-end values, the default.
+The crossed corners and ``make mismatch`` were not run on this rail.
+
 6. Layout
 =========
 

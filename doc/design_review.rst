@@ -635,6 +635,12 @@ state of each fix.
      - serious
      - All drawn wiring simulated, with the coefficient.
      - ``sparams`` at 85 °C.
+   * - R39
+     - 5.4° RMS phase at tt, 6.1° at 0 °C, with the kit's typical wiring:
+       the rail held the switches, not their wiring.
+     - serious
+     - Replica wiring, 20 % of the replica stack, in ``ronbias``.
+     - ``sparams`` with typical and low-end wiring.
 
 8. State of the fixes of the honest-core review
 ===============================================

@@ -28,7 +28,8 @@ MARKERS = {
 SOURCE = ("Every figure is from ngspice, with the attenuator core taken from its drawn layout (Magic's extraction with "
           "the fingers of each device merged, their dropped gate fringe put back, the drawn resistance of every "
           "stack terminal, resistor and capacitor pin and track, following temperature as the kit's wiring model "
-          "does, and the estimated feed lines) and every other block from its schematic, at the corner or mismatch "
+          "does, at the kit's high-end wiring values unless Where names wiring=0 (typical) or wiring=-1 (low-end), "
+          "and the estimated feed lines) and every other block from its schematic, at the corner or mismatch "
           "sample named under Where, which is the worst over every corner and sample that the row covers. The sign-off "
           "words a status as on the schematic while any block of the bench is undrawn, although the core in it is "
           "the extracted one.")

@@ -27,6 +27,15 @@ Each resistor follows temperature with the first-order coefficient of the
 kit's own wiring model (Rparasitic), read from the kit's resistor library. The
 sign-off's netlist check takes primitive elements only, so the coefficient is
 written on each resistor rather than the kit's subcircuit instantiated.
+
+The layout script writes its table three times, at the high-end (hrhc),
+typical and low-end (lrhc) wiring values of the kit's Magic extraction file.
+Each table is wired into the same netlist, and the three must differ only in
+the values of the added resistors. Each resistor then holds its high-end value
+and the scale drawn(1, typical/high, low/high) of spice/wiring.spice, whose
+parameter wiring picks one: 1 the high-end values (the default), 0 the typical
+and -1 the low-end ones. The value itself stays a number, which the sign-off
+reads.
 """
 import re
 import sys
@@ -293,34 +302,77 @@ def wire(text, rows, segments, stacks, passives, tc1):
     return "\n".join(inside + lines[body:]) + "\n", added, wired
 
 
+# ---------------------------------------------------------------------------
+# Three wiring values in one netlist
+# ---------------------------------------------------------------------------
+
+WIRINGS = ("high", "typical", "low")
+PICK = [
+    "* drawn wiring: each Rt and Rw resistor holds its value at the kit's high-end (hrhc) wiring values and",
+    "* the scale to its typical and low-end (lrhc) ones; spice/wiring.spice defines drawn() and its",
+    "* parameter wiring, 1 for the high-end (the default), 0 for the typical and -1 for the low-end values",
+]
+
+
+def combine(texts):
+    """One netlist from the same netlist wired with each table of WIRINGS: every added resistor's value
+    becomes drawn(high, typical, low). Any other difference between the three is an error."""
+    split = [text.splitlines() for text in texts]
+    if len(split) != len(WIRINGS) or len({len(lines) for lines in split}) != 1:
+        raise NetlistError("the netlists of the three wiring tables differ in length")
+    out = []
+    for number, lines in enumerate(zip(*split), 1):
+        tokens = [line.split() for line in lines]
+        added = tokens[0][:1] and tokens[0][0][:2] in ("Rt", "Rw")
+        if not added:
+            if len(set(lines)) != 1:
+                raise NetlistError(f"line {number}: the wiring tables give different netlists: {lines[0]!r}")
+            out.append(lines[0])
+            continue
+        if any(len(words) != len(tokens[0]) or words[:3] != tokens[0][:3] or words[4:] != tokens[0][4:]
+               for words in tokens):
+            raise NetlistError(f"line {number}: the wiring tables give different resistors: {lines[0]!r}")
+        values = [float(words[3]) for words in tokens]
+        if not values[0] >= values[1] >= values[2] > 0:
+            raise NetlistError(f"line {number}: {tokens[0][0]} is not high >= typical >= low > 0: {values}")
+        ratios = ", ".join(f"{value / values[0]:.4g}" for value in values[1:])
+        out.append(" ".join(tokens[0][:4] + tokens[0][4:] + [f"scale={{drawn(1, {ratios})}}"]))
+    return "\n".join(out) + "\n"
+
+
 def main(argv):
-    if len(argv) != 7:
-        print("usage: terminals.py MERGED.spice RESISTANCE.txt CELLS.spice LEAF_FOLDER KIT_RESISTORS.lib OUT.spice",
-              file=sys.stderr)
+    if len(argv) != 9:
+        print("usage: terminals.py MERGED.spice HIGH.txt TYPICAL.txt LOW.txt CELLS.spice LEAF_FOLDER "
+              "KIT_RESISTORS.lib OUT.spice", file=sys.stderr)
         return 2
-    merged, table, cells, leaves, library, out = argv[1:]
+    merged, tables, (cells, leaves, library, out) = argv[1], argv[2:5], argv[5:]
     try:
         tc1 = wiring_coefficient(Path(library).read_text())
-        rows, kinds, segments = read_table(Path(table).read_text())
         order = {}
         for line in Path(cells).read_text().splitlines():
             tokens = line.split()
             if tokens and re.fullmatch(r"x\d+", tokens[0]) and tokens[-1].startswith("att_"):
                 order[int(tokens[0][1:])] = tokens[-1]
-        stacks, passives = {}, {}
-        for index, kind in kinds.items():
-            if order.get(index, "") != f"att_{kind}":
-                raise NetlistError(f"table cell {kind}_{index} is {order.get(index, 'absent')} in {cells}")
-            text = (Path(leaves) / f"att_{kind}.spice").read_text()
-            stacks[index] = stack_pins(text, f"att_{kind}")
-            passives[index] = leaf_passives(text, f"att_{kind}")
-        text, added, wired = wire(Path(merged).read_text(), rows, segments, stacks, passives, tc1)
+        texts = []
+        for table in tables:
+            rows, kinds, segments = read_table(Path(table).read_text())
+            stacks, passives = {}, {}
+            for index, kind in kinds.items():
+                if order.get(index, "") != f"att_{kind}":
+                    raise NetlistError(f"table cell {kind}_{index} is {order.get(index, 'absent')} in {cells}")
+                text = (Path(leaves) / f"att_{kind}.spice").read_text()
+                stacks[index] = stack_pins(text, f"att_{kind}")
+                passives[index] = leaf_passives(text, f"att_{kind}")
+            text, added, wired = wire(Path(merged).read_text(), rows, segments, stacks, passives, tc1)
+            texts.append(text)
+        text = combine(texts)
     except (OSError, NetlistError) as error:
         print(f"terminals: {error}", file=sys.stderr)
         return 1
-    Path(out).write_text(f"* {out}: written by fenstep/terminals.py from {merged} and {table}\n{text}")
+    header = [f"* {out}: written by fenstep/terminals.py from {merged} and {', '.join(tables)}"] + PICK
+    Path(out).write_text("\n".join(header) + "\n" + text)
     print(f"terminals: {added} stack terminals and {wired} pins and track segments given their drawn resistance "
-          f"from {table}, tc1 {tc1:g}/K")
+          f"from {', '.join(tables)} (high, typical, low), tc1 {tc1:g}/K")
     return 0
 
 

@@ -9,7 +9,7 @@ import skrf
 
 from .measure import STATES, MeasurementError, check_port_map
 from .runs import bench_runs, configuration, core_source
-from .sparams import read_states
+from .sparams import read_states, wiring_of
 
 PORTS = ("inp", "inn", "outp", "outn")
 Z0_OHM = 50.0
@@ -20,10 +20,14 @@ def file_name(corner, code):
 
 
 def read_corner(folder):
-    """Frequency, S of every state and the core's netlist of one sparams run; a missing state fails."""
+    """Frequency, S of every state and the core's netlist, with its wiring values, of one sparams run; a missing
+    state or wiring line fails."""
     frequency, single = read_states(folder)
     check_port_map(single[0])
-    source = "extracted core, schematic blocks" if core_source(folder) == "extracted core" else "schematic"
+    if core_source(folder) == "extracted core":
+        source = f"extracted core with its drawn wiring at {wiring_of(folder)}, schematic blocks"
+    else:
+        source = "schematic"
     return frequency, single, source
 
 

@@ -83,9 +83,20 @@ proc port_label {name layer x y index} {
     port make $index
 }
 
-# Kit resistance at wcs (ohm a square, ohm a cut), from its Magic extraction file
-array set sheet {metal1 0.135 metal2 0.103 metal3 0.103 metal4 0.103 metal5 0.103 metal6 0.021 metal7 0.015}
-array set cutres {ndiffc 22.0 pc 20.0 via1 20.0 via2 20.0 via3 20.0 via4 20.0 via5 4.0 via6 2.2}
+# Kit wiring resistance (ohm a square, ohm a cut) of the variants of its Magic
+# extraction file: high (hrhc, the wcs values), typical (the default variant)
+# and low (lrhc). ATTEN_WIRING picks one, high unless set; the drawing is the
+# same for each, and only the resistance table follows it.
+set wiring [expr {[info exists env(ATTEN_WIRING)] ? $env(ATTEN_WIRING) : "high"}]
+set kitsheet(high)    {metal1 0.135 metal2 0.103 metal3 0.103 metal4 0.103 metal5 0.103 metal6 0.021 metal7 0.015}
+set kitsheet(typical) {metal1 0.110 metal2 0.088 metal3 0.088 metal4 0.088 metal5 0.088 metal6 0.018 metal7 0.011}
+set kitsheet(low)     {metal1 0.085 metal2 0.073 metal3 0.073 metal4 0.073 metal5 0.073 metal6 0.015 metal7 0.007}
+set kitcut(high)      {ndiffc 22.0 pc 20.0 via1 20.0 via2 20.0 via3 20.0 via4 20.0 via5 4.0 via6 2.2}
+set kitcut(typical)   {ndiffc 17.0 pc 15.0 via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
+set kitcut(low)       {ndiffc 8.0 pc 8.0 via1 5.0 via2 5.0 via3 5.0 via4 5.0 via5 1.0 via6 0.5}
+if {![info exists kitsheet($wiring)]} { error "ATTEN_WIRING $wiring is none of high, typical and low" }
+array set sheet $kitsheet($wiring)
+array set cutres $kitcut($wiring)
 
 # cut size, spacing and border of Magic's GDS output
 array set cutrule {
@@ -1723,12 +1734,14 @@ foreach item $footprints {
 }
 close $handle
 
-# Resistance at wcs: through path of each cell side (port, series element,
-# port), each stack terminal to its track, each shunt arm to the local vss
-# node, each resistor and capacitor pin to its track, and each track between
-# two neighbouring pins.
-set handle [open resistance.txt w]
-puts $handle "# resistance at wcs written by layout/atten_cells.tcl (ohm): kind, cell, side, element, ohms; segment rows name the track and the elements at its two ends"
+# Resistance at the wiring values picked above: through path of each cell
+# side (port, series element, port), each stack terminal to its track, each
+# shunt arm to the local vss node, each resistor and capacitor pin to its
+# track, and each track between two neighbouring pins. The high-end table is
+# resistance.txt, the others resistance_typical.txt and resistance_low.txt.
+set table [expr {$wiring eq "high" ? "resistance.txt" : "resistance_$wiring.txt"}]
+set handle [open $table w]
+puts $handle "# resistance with $wiring wiring values written by layout/atten_cells.tcl (ohm): kind, cell, side, element, ohms; segment rows name the track and the elements at its two ends"
 foreach item $placed {
     lassign $item index b ox oy points
     set cell "[string range [lindex $line $index] 4 end]_$index"
@@ -1753,7 +1766,7 @@ foreach item $placed {
     }
 }
 close $handle
-set handle [open resistance.txt]
+set handle [open $table]
 puts [read $handle]
 close $handle
 

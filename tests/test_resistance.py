@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "build" / "layout" / "resistance.txt"
+WIRING_TABLES = {wiring: ROOT / "build" / "layout" / f"resistance_{wiring}.txt" for wiring in ("typical", "low")}
 CASES = Path(__file__).parent / "cases"
 
 # architecture budgets at wcs, ohm
@@ -109,3 +110,17 @@ def test_table_without_terminals_fails(tmp_path):
     path.write_text("through   pi8_0    p  xsp  0.1\n")
     with pytest.raises(TableError, match="no terminal row"):
         read_table(path)
+
+
+def test_built_tables_of_each_wiring_set_hold_the_same_rows():
+    high = {row[:4]: row[4] for row in read_table(TABLE)}
+    typical = {row[:4]: row[4] for row in read_table(WIRING_TABLES["typical"])}
+    low = {row[:4]: row[4] for row in read_table(WIRING_TABLES["low"])}
+    assert high.keys() == typical.keys() == low.keys()
+    # every item is a sum of the kit's sheets and cuts, so its ratio to the high-end value lies between the
+    # least and the largest ratio of one layer: via1 to via4 9/20 and 5/20, TopMetal1 18/21 and metal1 85/135
+    # (the tables round to 0.1 mohm)
+    half = 5e-5
+    for key in high:
+        assert 9 / 20 * (high[key] - half) - half <= typical[key] <= 18 / 21 * (high[key] + half) + half, key
+        assert 5 / 20 * (high[key] - half) - half <= low[key] <= 15 / 21 * (high[key] + half) + half, key

@@ -311,3 +311,28 @@ def test_missing_or_unparsed_probe_fails(tmp_path):
     (tmp_path / "probe_off.txt").unlink()
     with pytest.raises(sections.SectionError):
         sections.probe_figures(tmp_path, log)
+
+
+# ---------------------------------------------------------------------------
+# Runs at other wiring values
+# ---------------------------------------------------------------------------
+
+def test_wiring_of_a_row_goes_into_the_deck_and_the_label(monkeypatch):
+    for key, value in (("SIGNOFF_CORNER", "fast_cold"), ("SIGNOFF_TEMP", "85.0"), ("SIGNOFF_VDD", "1.32"),
+                       ("SIGNOFF_WIRING", "-1.0")):
+        monkeypatch.setenv(key, value)
+    assert sections.wiring_lines() == [".param wiring = -1"]
+    assert sections.run_label() == "fast_cold temp=85 vdd=1.32 wiring=-1"
+
+
+def test_run_without_wiring_keeps_the_netlist_default(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_WIRING", raising=False)
+    assert sections.wiring_lines() == []
+    assert sections.run_label() == "tt"
+
+
+def test_unknown_wiring_value_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_WIRING", "0.5")
+    with pytest.raises(sections.SectionError):
+        sections.wiring_lines()

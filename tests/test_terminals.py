@@ -175,3 +175,54 @@ def test_unused_row_fails():
 def test_empty_or_garbled_table_fails(table):
     with pytest.raises(NetlistError):
         terminals.read_table(table)
+
+
+# ---------------------------------------------------------------------------
+# Three wiring values in one netlist
+# ---------------------------------------------------------------------------
+
+def scaled_table(factor):
+    """The wiring case table with every resistance scaled, as the layout script's lower wiring values give."""
+    lines = []
+    for line in (CASES / "wiring_table.txt").read_text().splitlines():
+        words = line.split()
+        if words and not line.startswith("#"):
+            line = line.rsplit(None, 1)[0] + f" {float(words[-1]) * factor:.4f}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_each_resistor_keeps_its_high_value_and_scales():
+    text = terminals.combine([wired(scaled_table(factor)) for factor in (1.0, 0.6, 0.4)])
+    added = [line.split() for line in text.splitlines() if line[:2] in ("Rt", "Rw")]
+    assert added and len(added) == len([line for line in wired().splitlines() if line[:2] in ("Rt", "Rw")])
+    for words in added:
+        assert words[4] == "tc1=0.00353"
+        assert words[5] == "scale={drawn(1," and words[6] == "0.6," and words[7] == "0.4)}"
+    # the high-end values are the netlist's own, as the layout script's first table gives them
+    high = {line.split()[0]: line.split()[3] for line in wired().splitlines() if line[:2] in ("Rt", "Rw")}
+    assert {words[0]: words[3] for words in added} == high
+
+
+def test_every_other_line_is_kept():
+    text = terminals.combine([wired(), wired(), wired()])
+    assert [line for line in text.splitlines() if line[:2] not in ("Rt", "Rw")] == \
+        [line for line in wired().splitlines() if line[:2] not in ("Rt", "Rw")]
+
+
+def test_tables_that_give_other_netlists_fail():
+    other = wired().replace("X9 a0p vss vss rppd", "X9 a0p b0p vss rppd")
+    with pytest.raises(NetlistError, match="different netlists"):
+        terminals.combine([wired(), other, wired()])
+    with pytest.raises(NetlistError, match="differ in length"):
+        terminals.combine([wired(), wired() + "C9 a0p vss 1f\n", wired()])
+
+
+def test_wiring_values_out_of_order_fail():
+    with pytest.raises(NetlistError, match="high >= typical >= low"):
+        terminals.combine([wired(scaled_table(0.6)), wired(), wired(scaled_table(0.4))])
+
+
+def test_two_tables_fail():
+    with pytest.raises(NetlistError):
+        terminals.combine([wired(), wired()])

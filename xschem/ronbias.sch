@@ -66,7 +66,7 @@ C {lab_pin.sym} 4820 0 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {rail bleed, 80 uA, pulls the rail back after the overshoot of the all-bits edge} 4860 -40 0 0 0.2 0.2 {}
 T {Replica switch and replica resistor} 0 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MS1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=l37 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 20 470 0 1 {name=l37 sig_type=std_logic lab=rw}
 C {lab_pin.sym} -20 500 0 0 {name=l38 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 20 530 0 1 {name=l39 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 20 500 0 1 {name=l40 sig_type=std_logic lab=vss}
@@ -95,10 +95,14 @@ C {lab_pin.sym} 2380 500 0 0 {name=l54 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 2420 530 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 500 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {stack} 2460 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 500 0 0 {name=RREP w=4e-6 l=28.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 500 0 0 {name=RREP w=4e-6 l=34.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 470 0 0 {name=l57 sig_type=std_logic lab=vres}
 C {lab_pin.sym} 3000 530 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {twice the stack resistance at half its current, 4 um wide for matching, trimmed for the rppd heads} 3040 460 0 0 0.2 0.2 {}
+T {twice the stack and its wiring at half their current, 4 um wide for matching, trimmed for the rppd heads} 3040 460 0 0 0.2 0.2 {}
+C {res.sym} 3600 500 0 0 {name=RWREP value="188 tc1=0.00353 scale=\{drawn(1, 0.601, 0.303)\}" m=1}
+C {lab_pin.sym} 3600 470 0 0 {name=l90 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 3600 530 0 0 {name=l91 sig_type=std_logic lab=rw}
+T {replica wiring: four diffusion contacts and five via1 to via4 cuts in series, 188 ohm at the kit's high-end values, 20 % of the stack, so the rail holds switch plus wiring to the rppd sheet; the cells' drawn terminals are 12 to 15 % of their switches and the rest makes up for the pins and tracks of the shunt arms; 113 and 57 ohm at the typical and low-end values, the kit's wiring TC1} 3640 460 0 0 0.2 0.2 {}
 T {Outer loop amplifier, replica balance} 0 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MSP1 l=8u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l59 sig_type=std_logic lab=o1d}

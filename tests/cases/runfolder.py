@@ -33,9 +33,10 @@ def point(run, bench, name, extracted=True):
     return folder
 
 
-def sparams_point(run, name, slope=0.0, frequency=None):
-    """The 64 state records of the resistive pad in one point of the sparams bench."""
+def sparams_point(run, name, slope=0.0, frequency=None, wiring="1"):
+    """The 64 state records of the resistive pad in one point of the sparams bench, and its log's wiring line."""
     folder = point(run, "sparams", name)
+    (folder / "run.log").write_text(f"wiring_values = {wiring}\nstates_written = 64\n")
     frequency = planned_frequencies() if frequency is None else frequency
     single = pad.single_ended(frequency, slope)
     for code in range(STATES):

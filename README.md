@@ -1,6 +1,6 @@
 # fenstep
 
-fenstep is a 6-bit differential switched step attenuator with its output driver amplifier, for the receive channel of a 24 to 30 GHz imaging sensor on IHP SG13G2. It covers 31.5 dB in 0.5 dB steps between 100 Ω differential ports, from a single 1.2 V ±10 % supply over 0 to 85 °C. Seven resistive cells of stacked sg13_lv_nmos switches sit on a 100 Ω artificial line of lumped coils, and a common-emitter npn13G2 pair restores the loss of the reference state. The switch gates are driven from a regulated rail that holds the switch on-resistance in proportion to the rppd resistors over the corners.
+fenstep is a 6-bit differential switched step attenuator with its output driver amplifier, for the receive channel of a 24 to 30 GHz imaging sensor on IHP SG13G2. It covers 31.5 dB in 0.5 dB steps between 100 Ω differential ports, from a single 1.2 V ±10 % supply over 0 to 85 °C. Seven resistive cells of stacked sg13_lv_nmos switches sit on a 100 Ω artificial line of lumped coils, and a common-emitter npn13G2 pair restores the loss of the reference state. The switch gates are driven from a regulated rail that holds each switch, with the wiring in series with it, in proportion to the rppd resistors over the corners and over the kit's spread of wiring resistance.
 
 ## 1. Block diagram
 
@@ -76,7 +76,7 @@ The chain simulates a copy of Magic's netlist in which `fenstep/fingers.py` merg
 
 ![Drawn attenuator core](doc/atten_cells.png)
 
-The cells were re-centred on the core with its drawn wiring in `doc/design_notes.rst`, sections 2.29 and 2.30, by steps of the sections search over the four corners and fast devices at 85 °C, with the stack's gate-bias and drain-source resistors sized for loss (184 and 525 kΩ·µm). The core loses 16.4 to 18.8 dB in the reference state, each 8 dB cell acts as about 190 fF a side, more than a matched section holds, and the 8 dB cells' weights follow the passive corners (`sections` at tt: +0.33 dB for every resistor 10 % longer at a fixed rail and +0.33 dB for every cap_cmim 10 % larger). The attenuating states' phase rests on the series resistance in each shunt arm, most on the terminal between the phase-correcting capacitor and the switch, and that wiring rises by 20 % from 27 to 85 °C while the drive rail holds only the switches (sections 5.13 to 5.15). With the shunt stacks' terminals at 1.32 to 4.77 Ω, the capacitors' bottom pads across the whole cap (section 6.32) and one re-centring step that weighted the hot corners' phase, the RMS phase is 3.96 to 4.64° at the four corners and 3.17 to 3.34° with fast devices at 85 °C, against 5°. The specification holds the phase at the corners only; the eight mismatch samples a corner of the CI run give 3.49 to 5.18°, one slow_cold sample over 5°, which no row reads (section 5.15). The chain therefore meets the RMS phase, settling, output return loss, compression, power, stability, loop, monotonic step, typical-corner bit error and model rows, and misses the RMS gain error at every corner, the reference gain at the slow corners, the input return loss and the transient bit error at slow_cold, each listed with its figure in `signoff/pending` after the attempts recorded in sections 5.8, 5.11, 5.14 and 5.15.
+The cells were re-centred on the core with its drawn wiring in `doc/design_notes.rst`, sections 2.29 and 2.30, by steps of the sections search over the four corners and fast devices at 85 °C, with the stack's gate-bias and drain-source resistors sized for loss (184 and 525 kΩ·µm). The core loses 16.4 to 18.8 dB in the reference state, each 8 dB cell acts as about 190 fF a side, more than a matched section holds, and the 8 dB cells' weights follow the passive corners (`sections` at tt: +0.33 dB for every resistor 10 % longer at a fixed rail and +0.33 dB for every cap_cmim 10 % larger). The attenuating states' phase rests on the series resistance in each shunt arm, most on the stack terminals between the phase-correcting capacitor and the switch (sections 5.13 to 5.15 and 5.17). That wiring rises by 20 % from 27 to 85 °C, and the kit's typical and low-end wiring values put it at 0.60 and 0.37 of the high-end values, which the rows of the table above simulate unless they name another. The replica of the drive rail therefore carries a chain of contacts and vias of 20 % of its stack, so that the rail holds switch plus wiring to the rppd sheet and raises the switches where the wiring comes out low (section 5.17). Without it the RMS phase was 5.45° at tt with typical wiring and up to 7.19° with low-end wiring. The specification holds the phase at the corners only; the eight mismatch samples a corner of the CI run give 3.49 to 5.18°, one slow_cold sample over 5°, which no row reads (section 5.15). The chain therefore meets the RMS phase, settling, output return loss, compression, power, stability, loop, monotonic step, typical-corner bit error and model rows, and misses the RMS gain error at every corner, the reference gain at the slow corners, the input return loss and the transient bit error at slow_cold, each listed with its figure in `signoff/pending` after the attempts recorded in sections 5.8, 5.11, 5.14 and 5.15.
 
 The last three rows of the first table hold the model's own prediction to the limits of the specification, so that a slip in a block shows in the model. The model (`fenstep/model.py`, the `model` bench) cascades each attenuator cell's 4-port with its feed lines, taken in place from the extracted core, with the line coils and the amplifier for all 64 states, and agrees with the transistor chain within 0.002 dB in reference gain and RMS gain error at every corner. Its stretch rows were printed as follows: the chain's noise figure in the reference state at 27 GHz is 19.9 to 24.4 dB against 15 dB, because the core's noise figure equals its reference loss, and the attenuator's two-tone IIP3 in the reference state is +19.4 to +26.1 dBm against +15 dBm. The planted fault on the model (a base coil of `da` entered as 32 pH) is caught by the model's reference-gain row at the typical corner, because the all-corner row is pending. The datasheet, `doc/datasheet.rst`, and its curves are written from the same run by `doc/results.py` and `doc/plots.py`.
 
@@ -98,8 +98,8 @@ The make targets are listed in the next table. `make check` is what CI runs thro
 | Target | What it does |
 |---|---|
 | `make` | Builds the leaf netlists and the extracted core, runs the eight main benches (the model among them) at the typical corner at once (`JOBS`, default one a core, into `build/signoff/typical`) and ends with a table of their figures against the limits |
-| `make layout` | Draws the attenuator core with `layout/atten_cells.tcl` in Magic into `build/layout/atten_cells.gds`, each line section at the inductance that `.param section_l0` to `section_l7` of `spice/atten_core.spice` ask for, and writes beside it the wiring resistance at wcs (`resistance.txt`), the sections (`sections.txt`), the coil footprints (`footprints.txt`) and the feed lines, coils and cells' instance of `atten_core` (`feed_lines.spice`), which `python3 layout/sync_core.py` copies into `spice/atten_core.spice` |
-| `make extracted` | Extracts the drawn core (`signoff extract`), merges each device's gate fingers with their dropped fringe (`build/merged/fingers.spice`) and puts in the drawn resistance of every stack terminal, resistor and capacitor pin and track, with the temperature coefficient of the kit's wiring model (`build/merged/atten_cells.spice`, the netlist that the chain benches simulate) |
+| `make layout` | Draws the attenuator core with `layout/atten_cells.tcl` in Magic into `build/layout/atten_cells.gds`, each line section at the inductance that `.param section_l0` to `section_l7` of `spice/atten_core.spice` ask for, and writes beside it the wiring resistance at the kit's high-end values (`resistance.txt`), and from two more runs, whose drawings `layout/same_drawing.py` holds to the same shapes, at its typical and low-end values (`resistance_typical.txt`, `resistance_low.txt`), the sections (`sections.txt`), the coil footprints (`footprints.txt`) and the feed lines, coils and cells' instance of `atten_core` (`feed_lines.spice`), which `python3 layout/sync_core.py` copies into `spice/atten_core.spice` |
+| `make extracted` | Extracts the drawn core (`signoff extract`), merges each device's gate fingers with their dropped fringe (`build/merged/fingers.spice`) and puts in the drawn resistance of every stack terminal, resistor and capacitor pin and track, with the temperature coefficient of the kit's wiring model and the scale to the typical and low-end values that `spice/wiring.spice` picks (`build/merged/atten_cells.spice`, the netlist that the chain benches simulate) |
 | `make check` | Runs the tests, then `signoff run` on `signoff/fenstep.toml` and `signoff/atten_core.toml`, prints the run time of each bench against its budget, and prints `signoff/pending` |
 | `make mismatch` | `sparams` with 32 fixed-seed mismatch samples at slow_cold and tt (`JOBS` at once), outside CI |
 | `make crossed` | The short block benches at the crossed corners of `corners/crossed.toml`, outside CI |
@@ -135,8 +135,8 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf schematics and symbols, `xschemrc` |
-| `spice/` | `atten_cells.spice` (the drawn cell), `atten_core.spice` (`atten_fed`, the drawn cell with its estimated feed lines, and the line coils around it), `fenstep.spice`, `coil.spice` |
-| `layout/` | `atten_cells.tcl` (Magic script of the core, with its wiring resistance, line sections, coil footprints and feed lines), `extblock.py` (EXTBlock over the rppd bodies), `sync_core.py` (the drawn feeds and coils into `spice/atten_core.spice`) |
+| `spice/` | `atten_cells.spice` (the drawn cell), `atten_core.spice` (`atten_fed`, the drawn cell with its estimated feed lines, and the line coils around it), `fenstep.spice`, `coil.spice`, `wiring.spice` (which of the kit's wiring values the drawn wiring takes) |
+| `layout/` | `atten_cells.tcl` (Magic script of the core, with its wiring resistance, line sections, coil footprints and feed lines), `extblock.py` (EXTBlock over the rppd bodies), `same_drawing.py` (the runs of each wiring set draw the same shapes), `sync_core.py` (the drawn feeds and coils into `spice/atten_core.spice`) |
 | `benches/` | ngspice decks, the `cells`, `model`, `cascade`, `taus` (stack time constants), `sections` (cells in their sections with their four corner sensitivities, and the re-centring search) and `candidates` (the two phase corrections as half cells) command benches, post scripts, `compare_extraction.py`, `runtimes.py` (run time of each bench), `typical.py` (the table of `make`) |
 | `fenstep/` | Measurement functions shared by the benches, the model (`model.py` cascade, `noise.py` noise waves, `distortion.py` compression and IIP3), `fingers.py` (finger merge with the dropped gate fringe), `terminals.py` (drawn wiring resistance into the merged core), `runs.py` and `curves.py` (readers of run folders), `touchstone.py` |
 | `signoff/` | Sign-off configurations, the locked limits copies, `pending` |
