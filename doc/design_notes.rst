@@ -2996,8 +2996,8 @@ a schematic element of ``ronbias``, which is not drawn yet, and
 for temperature alone in section 5.15 (240 and 480 Ω) and not kept, because
 then only the high-end wiring was simulated.
 
-The chain with the kept replica (``sparams``, same runs, the core and
-drawing unchanged):
+The chain with the kept replica (``sparams``, same runs, the circuits of
+commit b11788d, whose core and drawing are those of commit 10db267):
 
 ==============================  ==============  ==============  ==============
 Condition                       High-end        Typical         Low-end
