@@ -678,7 +678,8 @@ keeps its figures in its reason.
 
 ``make touchstone`` writes the S-parameters of the chain as single-ended
 4-port Touchstone files, one for each of the 64 states at each of the four
-corners, into ``build/touchstone``. They are simulated with the extracted core
-and every other block from its schematic. Ports 1 to 4 are inp, inn, outp and
-outn, each referred to 50 Ω, and the header of each file names its corner, its
-code and the run.
+corners, into ``build/touchstone``. They are simulated with the extracted core,
+its drawn wiring at the kit's high-end values, and every other block from its
+schematic. Ports 1 to 4 are inp, inn, outp and outn, each referred to 50 Ω, and
+the header of each file names its corner, its code, the wiring values and the
+run.

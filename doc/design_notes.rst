@@ -2864,23 +2864,24 @@ row give 3.49 to 5.18°, and slow_cold sample 4 passes 5° by 0.18°
 
 Each binding row still on ``signoff/pending`` has at least three recorded
 attempts on the core with its drawn wiring in the netlist. The worst-corner
-figures of the CI runs of commits d271996 and 4077136 are given, with the
-best over the attempts.
+figures of the clean-clone CI runs of commits 4077136 and ebfa38d (the
+replica wiring of section 5.17) are given, with the best over the attempts.
+Both runs simulate the drawn wiring at the kit's high-end values.
 
-=====================  ==============================  ==========  ==========  ===========================
-Row                    Attempts (sections)             d271996     4077136     Best, where
-=====================  ==============================  ==========  ==========  ===========================
-rms_gain_error         2.26 to 2.30, 5.11, 5.14, 5.15  1.59 dB     1.56 dB     1.44 dB, 2.29 step 1
-rms_gain_error, mism.  the same                        1.79 dB     1.74 dB     1.74 dB, 4077136
-ref_gain               2.27, 5.11, 5.14, 5.15          -6.51 dB    -6.46 dB    -6.46 dB, 4077136
-return_loss_in         2.22, 5.11, 5.14, 5.15          7.91 dB     8.02 dB     8.02 dB, 4077136
-function               5.8, 5.11, 5.14, 5.15           1.18 dB     1.02 dB     1.02 dB, 4077136
-core_rms_gain_error    the chain's                     1.56 dB     1.53 dB     1.53 dB, 4077136
-=====================  ==============================  ==========  ==========  ===========================
+=====================  ====================================  ==========  ==========  ==================
+Row                    Attempts (sections)                   4077136     ebfa38d     Best, where
+=====================  ====================================  ==========  ==========  ==================
+rms_gain_error         2.26 to 2.30, 5.11, 5.14, 5.15, 5.17  1.56 dB     1.32 dB     1.32 dB, ebfa38d
+rms_gain_error, mism.  the same                              1.74 dB     1.50 dB     1.50 dB, ebfa38d
+ref_gain               2.27, 5.11, 5.14, 5.15, 5.17          -6.46 dB    -6.37 dB    -6.37 dB, ebfa38d
+return_loss_in         2.22, 5.11, 5.14, 5.15                8.02 dB     8.06 dB     8.06 dB, ebfa38d
+core_rms_gain_error    the chain's                           1.53 dB     1.29 dB     1.29 dB, ebfa38d
+=====================  ====================================  ==========  ==========  ==================
 
-Step 1 of section 2.29 was not kept because its smallest step at fast_cold
-was -0.09 dB, so the monotonic row would have failed. The model's two rows
-follow the chain's within 0.002 dB.
+The transient bit error (``function``), pending at 1.18 and 1.02 dB after
+sections 5.8, 5.11, 5.14 and 5.15, gave 0.26 to 0.90 dB in the run of
+ebfa38d (0.64 dB at slow_cold, 0.90 dB at fast_cold) and left the list. The
+model's two rows follow the chain's within 0.002 dB.
 
 5.17 RMS phase with the kit's typical and low-end wiring
 --------------------------------------------------------
@@ -2975,15 +2976,16 @@ the replica wiring holds a share s of the replica's resistance, each switch
 moves by s·ΔRw/Rw of its own resistance. That cancels its own wiring where
 its terminals hold the same share. The first try put 121 Ω (13 % of the
 940 Ω replica) at the replica's source, with the scale 0.60 and 0.37 of the
-drawn terminals. It gave 2.60 to 5.44° over the conditions of the table, 5.44° at tt, 0 °C with low-end
-wiring and 5.34° at slow_cold with low-end wiring. That resistor lifted the
+drawn terminals. It gave 2.60 to 5.44° over the conditions of the table:
+5.44° at tt, 0 °C with low-end wiring and 5.34° at slow_cold with low-end
+wiring. That resistor lifted the
 lowest replica device's source by 4.8 mV, which moved the switches by -1.4 %
 at tt (``ron``).
 
 Attempt 3, the replica wiring at the replica's drain, where it lifts no
 source. With the same scale, 188 Ω (20 %) gave 2.69 to 4.44° over the same
-conditions, and 254 Ω (27 %) gave 2.66 to 3.96°. With 27 % the switches in the cells whose
-terminals hold less (9 to 12 %) move more than their wiring. The RMS gain
+conditions, and 254 Ω (27 %) gave 2.66 to 3.96°. With 27 % the switches in
+the cells whose terminals hold less (9 to 12 %) move more than their wiring. The RMS gain
 error with low-end wiring then rose to 1.96 dB with fast devices at 85 °C
 (1.79 dB at 20 %). Twenty per cent is kept. It is a little over the arms'
 13 %, so the switch also makes up for the pins and tracks of the arms that
@@ -3021,6 +3023,16 @@ the rail dip 93.8 mV (92.1 mV) and the rail is back within 1 mV in 20.2 ns
 (19.0 ns). With typical or low-end wiring the switches sit above that
 target by design. The ``ron`` rows judge the high-end values, the default.
 The crossed corners and ``make mismatch`` were not run on this rail.
+
+The clean-clone CI run of commit ebfa38d gave the same RMS phase as the runs
+above at every point that both hold: 3.96°, 3.87°, 3.91° and 4.34° at tt,
+slow_hot, slow_cold and fast_cold, 2.46° and 2.73° with fast devices at
+85 °C, 3.90° and 4.34° with typical wiring at tt at 27 °C and 0 °C, 3.78°,
+3.26°, 4.02° and 3.96° with low-end wiring at the four corners, and 2.51°
+and 2.55° with low-end wiring and fast devices at 85 °C. Its 32 mismatch
+samples give 3.29 to 4.70°, which no row reads. The transient bit error fell
+to 0.26 to 0.90 dB, under its 1 dB limit, and the sign-off of that run failed
+only because ``signoff/pending`` still listed that row.
 
 6. Layout
 =========

@@ -76,11 +76,11 @@ The chain simulates a copy of Magic's netlist in which `fenstep/fingers.py` merg
 
 ![Drawn attenuator core](doc/atten_cells.png)
 
-The cells were re-centred on the core with its drawn wiring in `doc/design_notes.rst`, sections 2.29 and 2.30, by steps of the sections search over the four corners and fast devices at 85 °C, with the stack's gate-bias and drain-source resistors sized for loss (184 and 525 kΩ·µm). The core loses 16.4 to 18.8 dB in the reference state, each 8 dB cell acts as about 190 fF a side, more than a matched section holds, and the 8 dB cells' weights follow the passive corners (`sections` at tt: +0.33 dB for every resistor 10 % longer at a fixed rail and +0.33 dB for every cap_cmim 10 % larger). The attenuating states' phase rests on the series resistance in each shunt arm, most on the stack terminals between the phase-correcting capacitor and the switch (sections 5.13 to 5.15 and 5.17). That wiring rises by 20 % from 27 to 85 °C, and the kit's typical and low-end wiring values put it at 0.60 and 0.37 of the high-end values, which the rows of the table above simulate unless they name another. The replica of the drive rail therefore carries a chain of contacts and vias of 20 % of its stack, so that the rail holds switch plus wiring to the rppd sheet and raises the switches where the wiring comes out low (section 5.17). Without it the RMS phase was 5.45° at tt with typical wiring and up to 7.19° with low-end wiring. The specification holds the phase at the corners only; the eight mismatch samples a corner of the CI run give 3.49 to 5.18°, one slow_cold sample over 5°, which no row reads (section 5.15). The chain therefore meets the RMS phase, settling, output return loss, compression, power, stability, loop, monotonic step, typical-corner bit error and model rows, and misses the RMS gain error at every corner, the reference gain at the slow corners, the input return loss and the transient bit error at slow_cold, each listed with its figure in `signoff/pending` after the attempts recorded in sections 5.8, 5.11, 5.14 and 5.15.
+The cells were re-centred on the core with its drawn wiring in `doc/design_notes.rst`, sections 2.29 and 2.30, by steps of the sections search over the four corners and fast devices at 85 °C, with the stack's gate-bias and drain-source resistors sized for loss (184 and 525 kΩ·µm). The core loses 16.4 to 18.7 dB in the reference state, each 8 dB cell acts as about 190 fF a side, more than a matched section holds, and the 8 dB cells' weights follow the passive corners (`sections` at tt: +0.33 dB for every resistor 10 % longer at a fixed rail and +0.33 dB for every cap_cmim 10 % larger). The attenuating states' phase rests on the series resistance in each shunt arm, most on the stack terminals between the phase-correcting capacitor and the switch (sections 5.13 to 5.15 and 5.17). That wiring rises by 20 % from 27 to 85 °C, and the kit's typical and low-end wiring values put it at 0.60 and 0.37 of the high-end values, which the rows of the table above simulate unless they name another. The replica of the drive rail therefore carries a chain of contacts and vias of 20 % of its stack, so that the rail holds switch plus wiring to the rppd sheet and raises the switches where the wiring comes out low (section 5.17). Without it the RMS phase was 5.45° at tt with typical wiring and up to 7.19° with low-end wiring. The specification holds the phase at the corners only, and no row reads the mismatch samples' phase; the eight samples a corner of the CI run give 3.29 to 4.70°. The chain therefore meets the RMS phase (with the kit's high-end, typical and low-end wiring), settling, output return loss, compression, power, stability, loop, monotonic step, transient bit error and model rows, and misses the RMS gain error at every corner, the reference gain at the slow corners and the input return loss, each listed with its figure in `signoff/pending` after the attempts recorded in sections 5.8, 5.11, 5.14, 5.15 and 5.17.
 
 The last three rows of the first table hold the model's own prediction to the limits of the specification, so that a slip in a block shows in the model. The model (`fenstep/model.py`, the `model` bench) cascades each attenuator cell's 4-port with its feed lines, taken in place from the extracted core, with the line coils and the amplifier for all 64 states, and agrees with the transistor chain within 0.002 dB in reference gain and RMS gain error at every corner. Its stretch rows were printed as follows: the chain's noise figure in the reference state at 27 GHz is 19.9 to 24.4 dB against 15 dB, because the core's noise figure equals its reference loss, and the attenuator's two-tone IIP3 in the reference state is +19.4 to +26.1 dBm against +15 dBm. The planted fault on the model (a base coil of `da` entered as 32 pH) is caught by the model's reference-gain row at the typical corner, because the all-corner row is pending. The datasheet, `doc/datasheet.rst`, and its curves are written from the same run by `doc/results.py` and `doc/plots.py`.
 
-The longer runs outside CI, failures included, are given in the next table. None of them was made on the present core. The mismatch runs were made on commit 0bd27d2 and the other two on commits 3339d25 and 7b3e15a, all with earlier cores, and the eight mismatch samples a corner of the CI run give 0.54 to 1.74 dB on the present one. `make candidates` gave the comparison of the two phase corrections at the nine corners on commit 9b48eb4 (design notes, section 2.26).
+The longer runs outside CI, failures included, are given in the next table. None of them was made on the present core. The mismatch runs were made on commit 0bd27d2 and the other two on commits 3339d25 and 7b3e15a, all with earlier cores, and the eight mismatch samples a corner of the CI run give 0.55 to 1.50 dB of RMS gain error on the present one. `make candidates` gave the comparison of the two phase corrections at the nine corners on commit 9b48eb4 (design notes, section 2.26).
 
 | Run | Result |
 |---|---|
@@ -110,7 +110,7 @@ The make targets are listed in the next table. `make check` is what CI runs thro
 
 On commit fee2162, with the netlists and the extracted core already built, `make` took 6 min 35 s of wall time on 8 cores (15 min 24 s of CPU), against about 13 minutes for the earlier version that ran its benches one after another. Its `settle` run sets the wall time.
 
-`make touchstone` writes the S-parameters of the chain as single-ended 4-port files (`fenstep_tt_code00.s4p` to `fenstep_fast_cold_code63.s4p`), simulated with the extracted core and every other block from its schematic. Ports 1 to 4 are inp, inn, outp and outn, each referred to 50 Ω, and the header of each file names its corner, its code and the run. `fenstep/touchstone.py` writes no file if any state of any corner is missing.
+`make touchstone` writes the S-parameters of the chain as single-ended 4-port files (`fenstep_tt_code00.s4p` to `fenstep_fast_cold_code63.s4p`), simulated with the extracted core, its drawn wiring at the kit's high-end values, and every other block from its schematic. Ports 1 to 4 are inp, inn, outp and outn, each referred to 50 Ω, and the header of each file names its corner, its code, the wiring values and the run. `fenstep/touchstone.py` writes no file if any state of any corner is missing.
 
 The CI run that made the tables above (commit f24163a) took 3005 s of wall time on 8 cores, with both configurations running at once, over the 30 minutes that CI aims at; a `make compare-extraction` and four `sections` runs shared the cores for its first 20 minutes. Its longest single runs were `compress` 1641 s, `model` 485 s, `function` 420 s, `settle` 383 s, `cells` 311 s, `sparams` 252 s, `core` 228 s and `cascade` 139 s, and the two planted faults of the chain took 404 s. Clean-clone runs of commits 4077136 (2666 s, alone on the machine) and e8dda58, with the same circuits, gave the same figures, and a run of 5e9358f gave them too but its sign-off failed only because `signoff/pending` still listed the two RMS phase rows, which no longer failed. `compress` lasts five of the stacks' slowest time constant (0.80 ns at slow_hot) on each of its twelve large plateaus, and stands in `signoff/pending` as `ci_time`.
 
