@@ -139,7 +139,8 @@ def characteristics(run, config):
         plain = [row for row in named if not row.get("samples")]
         if not plain:
             raise MeasurementError(f"{config} has no row on {figure} without samples")
-        main = next((row for row in plain if not row.get("corners")), plain[0])
+        # the row that holds the figure at the plain corners names it, not one that sets conditions with at
+        main = next((row for row in plain if not row.get("corners") and not row.get("at")), plain[0])
         nominal = {corner: value for row in plain for corner, seed, value in measured.get(row["name"], [])
                    if seed is None and "=" not in corner}
         samples = [(value, f"{corner} sample {seed}") for row in named if row.get("samples")

@@ -42,6 +42,16 @@ def test_characteristics_of_a_known_run(tmp_path):
     assert "compress.ip1db_ref_dbm" in absent
 
 
+def test_plain_corner_figure_is_named_by_its_plain_row(tmp_path):
+    # rows that repeat the RMS phase at other wiring values set them with at, and the corner columns are not theirs
+    run = known_run(tmp_path)
+    runfolder.values(run, runfolder.VALUES + "rms_phase,tt,3.9,deg,configured\n"
+                     "rms_phase_low_wiring,tt wiring=-1,3.7,deg,configured\n")
+    entries, _ = results.characteristics(run, "signoff/fenstep.toml")
+    phase = next(entry for entry in entries if entry["row"]["figure"] == "sparams.rms_phase_deg")
+    assert phase["row"]["name"] == "rms_phase" and phase["nominal"] == {"tt": 3.9}
+
+
 def test_table_lines_of_a_known_run(tmp_path):
     lines, count, _ = results.electrical_lines(known_run(tmp_path), "signoff/fenstep.toml", "the probe run")
     text = "\n".join(lines)
