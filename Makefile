@@ -145,9 +145,12 @@ compare-extraction: extracted build/extracted/atten_cells_apart.spice
 	$(PYTHON) benches/compare_extraction.py magic=build/signoff/compare-magic/spec/core/tt \
 	  apart=build/signoff/compare-apart/spec/core/tt merged=build/signoff/compare-merged/spec/core/tt
 
-# one 4-port file a state and corner, ports 1 inp, 2 inn, 3 outp, 4 outn
+# one 4-port file a state and corner, ports 1 inp, 2 inn, 3 outp, 4 outn. The
+# sim exits non-zero while a pending row misses, so its status is not taken;
+# fenstep/touchstone.py writes no file unless every state of every corner is
+# there with its wiring line.
 touchstone: netlists extracted
-	signoff sim $(CONFIG) sparams --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/signoff/touchstone
+	-signoff sim $(CONFIG) sparams --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/signoff/touchstone
 	rm -rf build/touchstone
 	$(PYTHON) -m fenstep.touchstone build/signoff/touchstone build/touchstone --corner $(CORNERS)
 

@@ -42,7 +42,8 @@ xdut     inp inn outp outn ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6
 +        ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 0 atten_core
 
 * drawn wiring values of the core, 1 high-end, 0 typical, -1 low-end: the
-* netlist's default unless a row's at key sets it; states.sp prints it
+* default of spice/wiring.spice unless a row's at key sets it; states.sp
+* prints it
 vwiring  wiring 0 {wiring}
 
 .include benches/states.sp

@@ -441,7 +441,7 @@ def simulated(fixture_entry):
 
 
 def wiring_lines():
-    """The drawn wiring values that a row's at key sets (SIGNOFF_WIRING), after the netlist's default."""
+    """The drawn wiring values that a row's at key sets (SIGNOFF_WIRING), after the default of spice/wiring.spice."""
     value = os.environ.get("SIGNOFF_WIRING")
     if value is None:
         return []

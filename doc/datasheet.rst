@@ -700,10 +700,10 @@ keeps its figures in its reason.
      - amplifier collector current 5.27 mA a side at tt against 4.0 to 4.5 mA and its power 12.65 mW against 12.5 mW, from the bias that tracks temperature for the slow_hot gain (design notes sections 3.9 and 3.10)
    * - ``crossed_drive_rail``
      -
-     - with bcs resistors at 1.08 V the drive rail runs into the supply (on-resistance 13.4 % high at ss_bcs_hot, 5.9 % at fast_hot_low, before the replica wiring of design notes 5.17, not rerun with it); a 4.63 um target regulates there within 2 % with 64 deg or more of margin, but the switches it needs cost the chain 3 to 3.5 dB of reference gain and double its RMS error, so the 3.43 um target is kept (design notes 4.11 to 4.16 and 5.11); the crossed-corner configuration in CI is not built yet
+     - with bcs resistors at 1.08 V the drive rail runs into the supply: at ss_bcs_hot the on-resistance is 13.8 % high, and at ss_bcs_cold and fast_hot_low the rail sits at 1.071 V with no loop gain left, 1.2 and 1.7 % high (ron and loop of make crossed on adeeb6c; the replica wiring of design notes 5.17 took fast_hot_low there from 1.039 V, 5.9 % high with 34.8 dB of loop gain); a 4.63 um target regulates there within 2 % with 64 deg or more of margin, but the switches it needs cost the chain 3 to 3.5 dB of reference gain and double its RMS error, so the 3.43 um target is kept (design notes 4.11 to 4.16 and 5.11); the crossed-corner configuration in CI is not built yet
    * - ``crossed_gain_phase``
      -
-     - the chain misses its RMS gain error and phase limits where the MOS and passive corners cross (1.40 dB and 10.4 deg at ss_bcs_hot on an earlier core, not rerun on the present core); the crossed-corner configuration in CI is not built yet
+     - the chain misses its RMS gain error limit at all five crossings of the MOS and passive corners (0.60 to 2.14 dB over the kit's three wiring sets) and its RMS phase limit at ss_bcs_hot (7.24 deg with high-end wiring, 5.40 typical, 4.15 low-end) and ff_wcs_cold (5.24 to 5.35 deg), from sparams at each crossed corner at its own temperature and supply on adeeb6c (design notes 5.17); the crossed-corner configuration in CI is not built yet
 
 .. end of pending rows
 

@@ -3034,6 +3034,35 @@ samples give 3.29 to 4.70°, which no row reads. The transient bit error fell
 to 0.26 to 0.90 dB, under its 1 dB limit, and the sign-off of that run failed
 only because ``signoff/pending`` still listed that row.
 
+Runs outside CI on commit adeeb6c, the same circuits. ``make crossed`` and
+``sparams`` at each crossed corner of ``corners/crossed.toml``, at its own
+temperature and supply, gave the next table (RMS phase and RMS gain error with
+the three wiring sets, and the rail from ``ron`` and ``loop``).
+
+=============  ==============  ==============  ==============  ===================================
+Crossing       High-end        Typical         Low-end         Rail (high-end wiring)
+=============  ==============  ==============  ==============  ===================================
+fast_hot_low   2.46° 1.29      2.58° 1.62      2.51° 1.90      1.071 V, +1.7 %, no loop gain
+ss_bcs_hot     7.24° 2.14      5.40° 2.04      4.15° 1.95      1.070 V, +13.8 %, no loop gain
+ss_bcs_cold    3.07° 1.20      2.98° 1.51      2.86° 1.72      1.071 V, +1.2 %, no loop gain
+ff_wcs_cold    5.24° 1.48      5.35° 1.17      5.34° 0.96      0.887 V, +2.4 %, 66° margin
+ff_wcs_hot     2.88° 1.19      3.05° 0.79      3.07° 0.60      0.936 V, +1.5 %, 74° margin
+=============  ==============  ==============  ==============  ===================================
+
+The same rail before the replica wiring (its netlist of commit 10db267 in a
+copy) gave 1.039 V, +5.9 % and 34.8 dB of loop gain at fast_hot_low, where
+the replica now asks for the lower switch resistance of hot wiring and the
+rail reaches the supply; ss_bcs_hot and ss_bcs_cold were at the supply
+before too. Neither crossing is a locked corner; both stand on
+``signoff/pending``. ``make compare-extraction`` gave 15.511 dB, 1.092 dB and
+8.681° on the merged netlist, 15.511 dB, 1.092 dB and 8.688° with every
+finger apart and 15.207 dB, 1.325 dB and 10.23° on Magic's netlist with
+``pre_layout=0``, the figures of commit f24163a within 0.001 dB and 0.01°.
+``make touchstone`` wrote its 256 files, each naming the high-end wiring in
+its header; its ``signoff sim`` exits non-zero while a pending row misses, so
+the target no longer stops there, and ``fenstep/touchstone.py`` still writes
+nothing unless every state and wiring line is there.
+
 6. Layout
 =========
 

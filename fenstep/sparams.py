@@ -48,8 +48,8 @@ def write_record(path, frequency, single):
     np.savetxt(path, np.column_stack(columns), fmt="%.10e")
 
 
-WIRING_VALUES = {1.0: "the kit's high-end (hrhc) wiring values", 0.0: "the kit's typical wiring values",
-                 -1.0: "the kit's low-end (lrhc) wiring values"}
+WIRING_VALUES = {1.0: "the kit's high-end (hrhc) values", 0.0: "the kit's typical values",
+                 -1.0: "the kit's low-end (lrhc) values"}
 
 
 def wiring_of(folder):
@@ -63,4 +63,3 @@ def wiring_of(folder):
     if len(found) != 1 or float(found[0]) not in WIRING_VALUES:
         raise MeasurementError(f"{path} gives no single wiring_values line of 1, 0 or -1")
     return WIRING_VALUES[float(found[0])]
-

@@ -315,8 +315,9 @@ PICK = [
 
 
 def combine(texts):
-    """One netlist from the same netlist wired with each table of WIRINGS: every added resistor's value
-    becomes drawn(high, typical, low). Any other difference between the three is an error."""
+    """One netlist from the same netlist wired with each table of WIRINGS: every added resistor keeps its
+    high-end value and takes scale={drawn(1, typical/high, low/high)}. Any other difference between the
+    three is an error."""
     split = [text.splitlines() for text in texts]
     if len(split) != len(WIRINGS) or len({len(lines) for lines in split}) != 1:
         raise NetlistError("the netlists of the three wiring tables differ in length")

@@ -27,7 +27,7 @@ def test_pad_round_trip(tmp_path):
     header = (out / file_name("tt", 5)).read_text().splitlines()[:3]
     assert header[0] == "!fenstep corner tt code 5 (b5 to b0 = 000101)"
     assert "1 inp, 2 inn, 3 outp, 4 outn" in header[1] and "build/signoff/probe" in header[2]
-    assert "drawn wiring at the kit's high-end (hrhc) wiring values" in header[2]
+    assert "drawn wiring at the kit's high-end (hrhc) values" in header[2]
 
 
 @pytest.mark.parametrize("line", ["", "wiring_values = 0.5\n", "wiring_values = 1\nwiring_values = 0\n"])
@@ -43,7 +43,7 @@ def test_typical_wiring_named_in_the_header(tmp_path):
     run, out = tmp_path / "run", tmp_path / "out"
     runfolder.sparams_point(run, "tt", wiring="0")
     write_run(run, out, ["tt"], "probe")
-    assert "the kit's typical wiring values" in (out / file_name("tt", 0)).read_text().splitlines()[2]
+    assert "drawn wiring at the kit's typical values" in (out / file_name("tt", 0)).read_text().splitlines()[2]
 
 
 def test_missing_state_fails(tmp_path):

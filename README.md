@@ -73,7 +73,7 @@ The table below is written by `doc/results.py` from the `signoff run signoff/att
 
 The core row misses at every corner with the drawn wiring in the netlist, and its bench drives the controls through `swdrv`, `ronbias` and `da_bias`, which are not drawn, so the row stays open on `signoff/pending` for both reasons.
 
-The drawn core `atten_cells` (below, `doc/atten_cells.png`, written by `doc/plot_layout.py`) is an RF layout: the line runs on 4 µm TopMetal1 with each port at its series element, the inner nodes of the cells on 3 µm TopMetal1, every stack terminal, resistor head and capacitor plate reaches its track through arrays of cuts, the p and n shunt arms of every cell meet at a local vss node on a TopMetal1 vss bus with a vss port at each end, and control wires cross the line on Metal3. It measures 1525.7 µm × 96.5 µm, has no DRC error and matches its schematic. Every line section is drawn at the inductance that `spice/atten_core.spice` asks for: where that is at least what a coil footprint forces, a footprint is left for a lumped coil beyond its feeds, and elsewhere the two cells are spaced so that the line alone carries it. On the committed cells every section but the input one is carried by the line (156 to 325 pH a side, two sections at the least gap of 8 µm); the input section asks for 179 pH a side, more than its line carries, and keeps a 91.3 µm footprint for a lumped coil of 69.2 pH a side beyond its feeds, simulated with a Q of 12 and not drawn; and the p and n feeds of every port are equal (`tests/test_sections_drawn.py`). The layout script computes what a capacitance-only extraction cannot see and prints it: the resistance at wcs of every through path (0.08 to 0.27 Ω a cell side, against 0.3 Ω), of every stack terminal (1.32 to 4.77 Ω, against a 1 Ω budget that no terminal meets, a listed miss of `tests/test_resistance.py`), of every resistor and capacitor pin (0.01 to 5.6 Ω) and of every track between two pins (under 1 Ω end to end), and the length, resistance, inductance and capacitance of every feed line, which `spice/atten_core.spice` carries as `feed` elements held to the drawing by `tests/test_feeds.py`.
+The drawn core `atten_cells` (below, `doc/atten_cells.png`, written by `doc/plot_layout.py`) is an RF layout: the line runs on 4 µm TopMetal1 with each port at its series element, the inner nodes of the cells on 3 µm TopMetal1, every stack terminal, resistor head and capacitor plate reaches its track through arrays of cuts, the p and n shunt arms of every cell meet at a local vss node on a TopMetal1 vss bus with a vss port at each end, and control wires cross the line on Metal3. It measures 1525.7 µm × 96.5 µm, has no DRC error and matches its schematic. Every line section is drawn at the inductance that `spice/atten_core.spice` asks for: where that is at least what a coil footprint forces, a footprint is left for a lumped coil beyond its feeds, and elsewhere the two cells are spaced so that the line alone carries it. On the committed cells every section but the input one is carried by the line (156 to 325 pH a side, two sections at the least gap of 8 µm); the input section asks for 179 pH a side, more than its line carries, and keeps a 91.3 µm footprint for a lumped coil of 69.2 pH a side beyond its feeds, simulated with a Q of 12 and not drawn; and the p and n feeds of every port are equal (`tests/test_sections_drawn.py`). The layout script computes what a capacitance-only extraction cannot see and prints it: the resistance, at the kit's high-end (wcs) wiring values and in two more tables at its typical and low-end values, of every through path (0.08 to 0.27 Ω a cell side, against 0.3 Ω), of every stack terminal (1.32 to 4.77 Ω, against a 1 Ω budget that no terminal meets, a listed miss of `tests/test_resistance.py`), of every resistor and capacitor pin (0.01 to 5.6 Ω) and of every track between two pins (under 1 Ω end to end), and the length, resistance, inductance and capacitance of every feed line, which `spice/atten_core.spice` carries as `feed` elements held to the drawing by `tests/test_feeds.py`.
 
 The chain simulates a copy of Magic's netlist in which `fenstep/fingers.py` merged the fingers of each device into 64 instances, put back as capacitors the outer gate fringe that the model gives only once an instance (1,396 fF over the core), and set `pre_layout=1`, because Magic extracts no gate-to-contact capacitance. `fenstep/terminals.py` then puts in the drawn resistance of every stack terminal, resistor and capacitor pin and track, splitting each track at its pins, and gives every such resistor, and the feed lines, the temperature coefficient of the kit's wiring model (3.53e-3 per kelvin from 27 °C, read from the kit's resistor library). `make compare-extraction` on the drawing of commit f24163a (core alone, tt, before the wiring resistors) gave 15.511 dB of reference loss, 1.091 dB of RMS gain error and 8.680° of RMS phase on the merged netlist against 15.511 dB, 1.092 dB and 8.687° on Magic's with every finger apart, within the 0.05 dB, 0.02 dB and 0.2° that it holds, and 15.208 dB, 1.325 dB and 10.23° on Magic's netlist with `pre_layout=0` (`doc/design_notes.rst`, sections 5.7 and 6.32). The cells were centred with the wiring resistors in place, so these figures without them are not the core's. The signed-off figures of the drawing of commit 93e1781 rested on a netlist that left out the resistor heads (12 to 24 Ω at wcs), the capacitor plates (48 to 66 Ω) and the 0.4 µm metal4 inner-node tracks (5 to 27 Ω) of every cell, and on wiring that did not follow temperature; with them in, that drawing gave 7.3 dB of RMS gain error and 57° of RMS phase at tt (section 5.14).
 
@@ -83,13 +83,13 @@ The cells were re-centred on the core with its drawn wiring in `doc/design_notes
 
 The last three rows of the first table hold the model's own prediction to the limits of the specification, so that a slip in a block shows in the model. The model (`fenstep/model.py`, the `model` bench) cascades each attenuator cell's 4-port with its feed lines, taken in place from the extracted core, with the line coils and the amplifier for all 64 states, and agrees with the transistor chain within 0.002 dB in reference gain and RMS gain error at every corner. Its stretch rows were printed as follows: the chain's noise figure in the reference state at 27 GHz is 19.9 to 24.4 dB against 15 dB, because the core's noise figure equals its reference loss, and the attenuator's two-tone IIP3 in the reference state is +19.4 to +26.5 dBm against +15 dBm. The planted fault on the model (a base coil of `da` entered as 32 pH) is caught by the model's reference-gain row at the typical corner, because the all-corner row is pending. The datasheet, `doc/datasheet.rst`, and its curves are written from the same run by `doc/results.py` and `doc/plots.py`.
 
-The longer runs outside CI, failures included, are given in the next table. None of them was made on the present core. The mismatch runs were made on commit 0bd27d2 and the other two on commits 3339d25 and 7b3e15a, all with earlier cores, and the eight mismatch samples a corner of the CI run give 0.55 to 1.50 dB of RMS gain error on the present one. `make candidates` gave the comparison of the two phase corrections at the nine corners on commit 9b48eb4 (design notes, section 2.26).
+The longer runs outside CI, failures included, are given in the next table. The crossed corners were run on the present circuits; the mismatch runs were made on commit 0bd27d2 and the two-tone run on commit 7b3e15a, with earlier cores, and the eight mismatch samples a corner of the CI run give 0.55 to 1.50 dB of RMS gain error on the present one. `make candidates` gave the comparison of the two phase corrections at the nine corners on commit 9b48eb4 (design notes, section 2.26).
 
 | Run | Result |
 |---|---|
 | `make mismatch`, slow_cold, 32 samples, commit 0bd27d2 | RMS gain error 0.621 to 0.894 dB (sigma 0.070 dB, nominal 0.749 dB), every sample over 0.45 and 0.5 dB, worst sample 25; input return loss 7.19 dB and output return loss 11.74 dB nominal; the bench exits non-zero because these rows miss |
 | `make mismatch`, tt, 32 samples, commit 0bd27d2 | RMS gain error 0.314 to 0.523 dB (sigma 0.058 dB, nominal 0.442 dB), 12 samples over 0.45 dB and 4 over 0.5 dB, worst sample 6 |
-| `make crossed` and `sparams` at the crossed corners (earlier core) | The amplifier meets its targets at all five. The drive rail runs into the supply with bcs resistors at 1.08 V, and the chain misses the 0.5 dB and 5° limits at four of five crossings (worst 1.40 dB and 10.4° at ss_bcs_hot), listed in `signoff/pending` |
+| `make crossed` and `sparams` at the crossed corners, commit adeeb6c | The amplifier meets its gain, return-loss and stability rows at all five. The drive rail runs into the supply with bcs resistors at 1.08 V (13.8 % high at ss_bcs_hot; at ss_bcs_cold and fast_hot_low it sits at the supply with no loop gain, 1.2 and 1.7 % high), and the chain misses the 0.5 dB limit at all five crossings (0.60 to 2.14 dB) and the 5° limit at ss_bcs_hot (7.24° with high-end wiring) and ff_wcs_cold (5.24 to 5.35°), listed in `signoff/pending` |
 | `make iip3`, tt, code 0 (earlier core) | Two tones at 26.5 and 27.5 GHz, -4, 0 and +4 dBm a tone: IIP3 +19.5 dBm at -4 dBm a tone, against +18.8 dBm from the model at tt. The IM3 products rise by 1.34 dB a dB, not 3, so the intercept spreads by 7.1 dB over the three levels |
 
 Rows that are not met stand in `signoff/pending` with their best figure and the reason, and so do the design targets of the plan (stretch rows) that the CI run printed as missed. Design failures met on the way are kept in `doc/design_notes.rst`, and the review findings with their covering tests in `doc/design_review.rst`.
