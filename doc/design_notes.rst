@@ -2957,8 +2957,8 @@ Attempt 1, re-centring. ``sections`` was run at eight points (tt at 27 °C
 with high-end and typical wiring, tt at 0 °C with low-end, slow_cold with
 both ends, slow_hot and fast devices at 85 °C and 1.32 V with high-end, and
 fast_cold with low-end), and its cascade of the 64 states agreed with the
-chain within 0.1° at 27 °C and 0 °C (0.5 to 0.7° low at 85 °C, where the
-amplifier is not in it). One search step over all eight (``--chain``, 60
+chain within 0.1° at 27 °C and 0 °C and read 0.5 to 0.7° low at 85 °C (the
+cascade leaves the amplifier out). One search step over all eight (``--chain``, 60
 evaluations) took the cold low-end points from 6.3 to 7.2° down to 3.8 to
 4.0° but the hot high-end points up to 6.8°. The best offset of each bit's
 phase over the 19 chain runs above, the same for every run, reaches 5.68°
