@@ -41,10 +41,5 @@ vp4      outn 0 dc 0 ac 1 portnum 4 z0 50
 xdut     inp inn outp outn ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6
 +        ctlb0 ctlb1 ctlb2 ctlb3 ctlb4 ctlb5 ctlb6 0 atten_core
 
-* drawn wiring values of the core, 1 high-end, 0 typical, -1 low-end: the
-* default of spice/wiring.spice unless a row's at key sets it; states.sp
-* prints it
-vwiring  wiring 0 {wiring}
-
 .include benches/states.sp
 .end

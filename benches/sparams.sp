@@ -31,10 +31,5 @@ vp4      outn 0 dc 0 ac 1 portnum 4 z0 50
 
 xdut     inp inn outp outn b0 b1 b2 b3 b4 b5 iref vdd 0 fenstep
 
-* drawn wiring values of the core, 1 high-end, 0 typical, -1 low-end: the
-* default of spice/wiring.spice unless a row's at key sets it; states.sp
-* prints it
-vwiring  wiring 0 {wiring}
-
 .include benches/states.sp
 .end

@@ -1,8 +1,12 @@
 * ---------------------------------------------------------------------------
 * states.sp  S-parameters of every state, one wrdata record a state
 * ---------------------------------------------------------------------------
-* Included by the sparams and core decks, whose control sources are vb0 to vb5
-* and whose node wiring holds the drawn wiring values of the core.
+* Included by the sparams and core decks, whose control sources are vb0 to vb5.
+
+* drawn wiring values of the core, 1 high-end, 0 typical, -1 low-end: the
+* default of spice/wiring.spice unless a row's at key sets it; printed below
+vwiring  wiring 0 {wiring}
+
 .control
 op
 let vhigh = v(vdd)

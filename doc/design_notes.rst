@@ -208,14 +208,14 @@ reference gain of the chain therefore misses its limit (section 5).
 ---------------------------------------------
 
 The 6 fF capacitor across the pi8 series resistor was meant to set the phase
-slope of the attenuating state, but it added lead to that of the off bypass
-stack. Each pi8 led by 3.1° and the chain reached 9.4° RMS phase at tt. The
+slope of the attenuating state, but it added phase advance to that of the
+off bypass stack. Each pi8 led by 3.1° and the chain reached 9.4° RMS phase at tt. The
 capacitor was removed, and the shunt arms and section coils were re-centred
 (77.9 µm shunt stacks, 47 fF across each shunt resistor, 208 pH a side), which
 brings the pi8 to -0.06° and the chain to 2.2° RMS at tt.
 
-2.7 Remaining lead of the 4 dB cell
------------------------------------
+2.7 Remaining phase advance of the 4 dB cell
+--------------------------------------------
 
 The t4 still leads by 1.8° at tt and 2.2° at slow_hot, because the off
 capacitance of its 56.5 µm bypass stack sits across 41 Ω of series arm. More
@@ -311,7 +311,7 @@ capacitors (Csp, Csn) are gone, and Rsp and Rsn are rsil straps of 40 µm by
 
 A compensated cell rises over the band because the capacitor across each shunt
 resistor lowers the shunt impedance with frequency. A capacitor across the
-pi8 series arm (6 and 12 fF) lowers that rise, but its lead must be taken back
+pi8 series arm (6 and 12 fF) lowers that rise, but its phase advance must be taken back
 with more shunt capacitance. At the same phase step the tilt over 24 to 30 GHz
 went from 0.10 dB (no series capacitor) to 0.23 dB (6 fF, 9 % more shunt
 capacitor side), tt, so the series capacitor stays out.
@@ -681,7 +681,7 @@ The 8 dB rsil trim was shortened from 9.0 to 6.5 Ω, so the weight of the
 the bit errors fitted to the 64 states lie within ±0.10 dB for the 0.5 and
 2 dB bits at every corner. The 1 dB bit spreads from 0.17 dB heavy
 (fast_cold, 24 GHz) to 0.18 dB light (slow_hot, 30 GHz), and the 16 dB bit
-reads up to 0.39 dB light at fast_cold with a 2.9° lead. The lowest input
+reads up to 0.39 dB light at fast_cold, 2.9° ahead. The lowest input
 return loss is that of the 2 dB cell's state at 30 GHz.
 
 The chain with the cells and coils of run E gives the figures below (``sparams``,
@@ -2795,7 +2795,7 @@ most on the terminal between the phase-correcting capacitor and the switch.
 In the 8 dB cell at 30 GHz the 83 fF capacitor and the arm's 36 Ω of switch
 and wiring give ωRC ≈ 0.56, so the capacitance the arm puts on its node,
 C/(1 + (ωRC)²), falls by about 1.4 % for 3 % more resistance, which leaves
-the lead of the off bypass stack less corrected. Halving the inner-node
+the phase advance of the off bypass stack less corrected. Halving the inner-node
 terminals, 0.9 to 2.5 Ω an arm, took 1.78° off; the 480 Ω replica of part 1
 below, which lowered every switch by 3.75 % (1.2 to 5.3 Ω a shunt arm, and
 the bypass stacks too), took 0.92° off.
@@ -2875,13 +2875,18 @@ rms_gain_error         2.26 to 2.30, 5.11, 5.14, 5.15, 5.17  1.56 dB     1.32 dB
 rms_gain_error, mism.  the same                              1.74 dB     1.50 dB     1.50 dB, ebfa38d
 ref_gain               2.27, 5.11, 5.14, 5.15, 5.17          -6.46 dB    -6.37 dB    -6.37 dB, ebfa38d
 return_loss_in         2.22, 5.11, 5.14, 5.15                8.02 dB     8.06 dB     8.06 dB, ebfa38d
+cascade_ref_gain       the chain's                           -6.46 dB    -6.38 dB    -6.38 dB, ebfa38d
+cascade_rms_gain_err.  the chain's                           1.56 dB     1.31 dB     1.31 dB, ebfa38d
 core_rms_gain_error    the chain's                           1.53 dB     1.29 dB     1.29 dB, ebfa38d
+the same, schematic    the chain's                           1.53 dB     1.29 dB     1.29 dB, ebfa38d
 =====================  ====================================  ==========  ==========  ==================
 
 The transient bit error (``function``), pending at 1.18 and 1.02 dB after
 sections 5.8, 5.11, 5.14 and 5.15, gave 0.26 to 0.90 dB in the run of
 ebfa38d (0.64 dB at slow_cold, 0.90 dB at fast_cold) and left the list. The
-model's two rows follow the chain's within 0.002 dB.
+model's two rows follow the chain's within 0.002 dB and the core rows the
+chain's gain error, so their attempts are the chain's. The later clean-clone
+runs of 7459a96, 809f469 and 8dd2f16 gave the figures of ebfa38d.
 
 5.17 RMS phase with the kit's typical and low-end wiring
 --------------------------------------------------------

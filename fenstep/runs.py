@@ -56,16 +56,34 @@ def bench_runs(run, bench, corners):
     return nominal, samples, others
 
 
-def core_source(point):
-    """How one run simulated the attenuator core, from the netlist that signoff wrote for it."""
-    path = Path(point) / "cells.spice"
+def point_text(point, name):
+    """Text of one file of a run folder; a missing file fails."""
+    path = Path(point) / name
     try:
-        text = path.read_text()
+        return path, path.read_text()
     except OSError:
         raise MeasurementError(f"{path} is missing") from None
+
+
+def core_source(point):
+    """How one run simulated the attenuator core, from the netlist that signoff wrote for it."""
+    path, text = point_text(point, "cells.spice")
     if not text.startswith("* The cells of bench"):
         raise MeasurementError(f"{path} is not a netlist written by signoff")
     return "extracted core" if EXTRACTED_CORE in text.splitlines() else "schematic"
+
+
+WIRING_VALUES = {1.0: "the kit's high-end (hrhc) values", 0.0: "the kit's typical values",
+                 -1.0: "the kit's low-end (lrhc) values"}
+
+
+def wiring_of(point):
+    """Words for the drawn wiring values of one run, from the wiring_values line that states.sp prints."""
+    path, text = point_text(point, "run.log")
+    found = re.findall(r"^wiring_values = ([-+0-9.eE]+)\s*$", text, re.M)
+    if len(found) != 1 or float(found[0]) not in WIRING_VALUES:
+        raise MeasurementError(f"{path} gives no single wiring_values line of 1, 0 or -1")
+    return WIRING_VALUES[float(found[0])]
 
 
 # ---------------------------------------------------------------------------

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # sparams.py  read the 4-port records of the sparams bench
 # ---------------------------------------------------------------------------
-import re
 from pathlib import Path
 
 import numpy as np
@@ -46,20 +45,3 @@ def write_record(path, frequency, single):
             value = single[:, row, column]
             columns += [frequency, value.real, value.imag]
     np.savetxt(path, np.column_stack(columns), fmt="%.10e")
-
-
-WIRING_VALUES = {1.0: "the kit's high-end (hrhc) values", 0.0: "the kit's typical values",
-                 -1.0: "the kit's low-end (lrhc) values"}
-
-
-def wiring_of(folder):
-    """Words for the drawn wiring values of one run, from the wiring_values line that states.sp prints."""
-    path = Path(folder) / "run.log"
-    try:
-        text = path.read_text()
-    except OSError:
-        raise MeasurementError(f"{path} is missing") from None
-    found = re.findall(r"^wiring_values = ([-+0-9.eE]+)\s*$", text, re.M)
-    if len(found) != 1 or float(found[0]) not in WIRING_VALUES:
-        raise MeasurementError(f"{path} gives no single wiring_values line of 1, 0 or -1")
-    return WIRING_VALUES[float(found[0])]

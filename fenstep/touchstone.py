@@ -8,8 +8,8 @@ from pathlib import Path
 import skrf
 
 from .measure import STATES, MeasurementError, check_port_map
-from .runs import bench_runs, configuration, core_source
-from .sparams import read_states, wiring_of
+from .runs import bench_runs, configuration, core_source, wiring_of
+from .sparams import read_states
 
 PORTS = ("inp", "inn", "outp", "outn")
 Z0_OHM = 50.0

@@ -37,7 +37,7 @@ T {shunt arm 171 ohm plus 35 ohm of its stack} 330 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=Cpp model=cap_cmim w=9.36e-6 l=9.36e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 700 470 0 0 {name=l13 lab=mp}
 C {lab_pin.sym} 700 530 0 0 {name=l14 lab=xp}
-T {133 fF, offsets the series stack lead, weight set with the drawn node capacitance} 730 490 0 0 0.2 0.2 {}
+T {133 fF, offsets the phase lead of the series stack, weight set with the drawn node capacitance} 730 490 0 0 0.2 0.2 {}
 C {swstack.sym} 300 650 0 0 {name=xpp w=51.2u ng=20}
 C {lab_pin.sym} 280 620 0 0 {name=l15 lab=xp}
 C {lab_pin.sym} 280 680 0 0 {name=l16 lab=vss}
@@ -74,7 +74,7 @@ T {shunt arm 171 ohm plus 35 ohm of its stack} 1530 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=Cpn model=cap_cmim w=9.36e-6 l=9.36e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1900 470 0 0 {name=l33 lab=mn}
 C {lab_pin.sym} 1900 530 0 0 {name=l34 lab=xn}
-T {133 fF, offsets the series stack lead, weight set with the drawn node capacitance} 1930 490 0 0 0.2 0.2 {}
+T {133 fF, offsets the phase lead of the series stack, weight set with the drawn node capacitance} 1930 490 0 0 0.2 0.2 {}
 C {swstack.sym} 1500 650 0 0 {name=xpn w=51.2u ng=20}
 C {lab_pin.sym} 1480 620 0 0 {name=l35 lab=xn}
 C {lab_pin.sym} 1480 680 0 0 {name=l36 lab=vss}
