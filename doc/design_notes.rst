@@ -3059,10 +3059,28 @@ copy) gave 1.039 V, +5.9 % and 34.8 dB of loop gain at fast_hot_low, where
 the replica now asks for the lower switch resistance of hot wiring and the
 rail reaches the supply; ss_bcs_hot and ss_bcs_cold were at the supply
 before too. Neither crossing is a locked corner; both stand on
-``signoff/pending``. ``make compare-extraction`` gave 15.511 dB, 1.092 dB and
-8.681° on the merged netlist, 15.511 dB, 1.092 dB and 8.688° with every
-finger apart and 15.207 dB, 1.325 dB and 10.23° on Magic's netlist with
-``pre_layout=0``, the figures of commit f24163a within 0.001 dB and 0.01°.
+``signoff/pending``.
+
+``make layout`` on commit e316f83 drew the same shapes as the layout script of
+commit 10db267 run on the same netlists (``layout/same_drawing.py`` on the two
+GDS files), and its high-end table matches that script's row for row. Its
+three tables, in Ω:
+
+=======================  ==============  ==============  ==============
+Item                     High-end        Typical         Low-end
+=======================  ==============  ==============  ==============
+Through path, cell side  0.078 to 0.271  0.053 to 0.184  0.036 to 0.121
+Stack terminal           1.322 to 4.770  0.874 to 2.780  0.575 to 1.645
+Shunt arm to local vss   1.241 to 4.814  0.805 to 2.996  0.518 to 1.836
+Resistor or cap pin      0.012 to 5.573  0.010 to 2.840  0.008 to 1.694
+Track, end to end        up to 0.907     up to 0.777     up to 0.648
+=======================  ==============  ==============  ==============
+
+``make compare-extraction`` on the same commit (core alone, tt, before the
+wiring resistors) gave 15.511 dB, 1.092 dB and 8.681° on the merged netlist,
+15.511 dB, 1.092 dB and 8.688° with every finger apart and 15.207 dB,
+1.325 dB and 10.23° on Magic's netlist with ``pre_layout=0``, the figures of
+commit f24163a within 0.001 dB and 0.01°; it gave the same on adeeb6c.
 ``make touchstone`` wrote its 256 files, each naming the high-end wiring in
 its header; its ``signoff sim`` exits non-zero while a pending row misses, so
 the target no longer stops there, and ``fenstep/touchstone.py`` still writes

@@ -73,9 +73,9 @@ The table below is written by `doc/results.py` from the `signoff run signoff/att
 
 The core row misses at every corner with the drawn wiring in the netlist, and its bench drives the controls through `swdrv`, `ronbias` and `da_bias`, which are not drawn, so the row stays open on `signoff/pending` for both reasons.
 
-The drawn core `atten_cells` (below, `doc/atten_cells.png`, written by `doc/plot_layout.py`) is an RF layout: the line runs on 4 µm TopMetal1 with each port at its series element, the inner nodes of the cells on 3 µm TopMetal1, every stack terminal, resistor head and capacitor plate reaches its track through arrays of cuts, the p and n shunt arms of every cell meet at a local vss node on a TopMetal1 vss bus with a vss port at each end, and control wires cross the line on Metal3. It measures 1525.7 µm × 96.5 µm, has no DRC error and matches its schematic. Every line section is drawn at the inductance that `spice/atten_core.spice` asks for: where that is at least what a coil footprint forces, a footprint is left for a lumped coil beyond its feeds, and elsewhere the two cells are spaced so that the line alone carries it. On the committed cells every section but the input one is carried by the line (156 to 325 pH a side, two sections at the least gap of 8 µm); the input section asks for 179 pH a side, more than its line carries, and keeps a 91.3 µm footprint for a lumped coil of 69.2 pH a side beyond its feeds, simulated with a Q of 12 and not drawn; and the p and n feeds of every port are equal (`tests/test_sections_drawn.py`). The layout script computes what a capacitance-only extraction cannot see and prints it: the resistance, at the kit's high-end (wcs) wiring values and in two more tables at its typical and low-end values, of every through path (0.08 to 0.27 Ω a cell side, against 0.3 Ω), of every stack terminal (1.32 to 4.77 Ω, against a 1 Ω budget that no terminal meets, a listed miss of `tests/test_resistance.py`), of every resistor and capacitor pin (0.01 to 5.6 Ω) and of every track between two pins (under 1 Ω end to end), and the length, resistance, inductance and capacitance of every feed line, which `spice/atten_core.spice` carries as `feed` elements held to the drawing by `tests/test_feeds.py`.
+The drawn core `atten_cells` (below, `doc/atten_cells.png`, written by `doc/plot_layout.py`) is an RF layout: the line runs on 4 µm TopMetal1 with each port at its series element, the inner nodes of the cells on 3 µm TopMetal1, every stack terminal, resistor head and capacitor plate reaches its track through arrays of cuts, the p and n shunt arms of every cell meet at a local vss node on a TopMetal1 vss bus with a vss port at each end, and control wires cross the line on Metal3. It measures 1525.7 µm × 96.5 µm, has no DRC error and matches its schematic. Every line section is drawn at the inductance that `spice/atten_core.spice` asks for: where that is at least what a coil footprint forces, a footprint is left for a lumped coil beyond its feeds, and elsewhere the two cells are spaced so that the line alone carries it. On the committed cells every section but the input one is carried by the line (156 to 325 pH a side, two sections at the least gap of 8 µm); the input section asks for 179 pH a side, more than its line carries, and keeps a 91.3 µm footprint for a lumped coil of 69.2 pH a side beyond its feeds, simulated with a Q of 12 and not drawn; and the p and n feeds of every port are equal (`tests/test_sections_drawn.py`). The layout script computes what a capacitance-only extraction cannot see and prints it: the resistance, at the kit's high-end (wcs) wiring values and in two more tables at its typical and low-end values, of every through path (0.08 to 0.27 Ω a cell side, against 0.3 Ω), of every stack terminal (1.32 to 4.77 Ω at the high end, 0.87 to 2.78 Ω typical and 0.58 to 1.65 Ω low-end in `make layout` of e316f83, against a 1 Ω budget at the high end that no terminal meets, a listed miss of `tests/test_resistance.py`), of every resistor and capacitor pin (0.01 to 5.6 Ω) and of every track between two pins (under 1 Ω end to end), and the length, resistance, inductance and capacitance of every feed line, which `spice/atten_core.spice` carries as `feed` elements held to the drawing by `tests/test_feeds.py`.
 
-The chain simulates a copy of Magic's netlist in which `fenstep/fingers.py` merged the fingers of each device into 64 instances, put back as capacitors the outer gate fringe that the model gives only once an instance (1,396 fF over the core), and set `pre_layout=1`, because Magic extracts no gate-to-contact capacitance. `fenstep/terminals.py` then puts in the drawn resistance of every stack terminal, resistor and capacitor pin and track, splitting each track at its pins, and gives every such resistor, and the feed lines, the temperature coefficient of the kit's wiring model (3.53e-3 per kelvin from 27 °C, read from the kit's resistor library). `make compare-extraction` on the drawing of commit f24163a (core alone, tt, before the wiring resistors) gave 15.511 dB of reference loss, 1.091 dB of RMS gain error and 8.680° of RMS phase on the merged netlist against 15.511 dB, 1.092 dB and 8.687° on Magic's with every finger apart, within the 0.05 dB, 0.02 dB and 0.2° that it holds, and 15.208 dB, 1.325 dB and 10.23° on Magic's netlist with `pre_layout=0` (`doc/design_notes.rst`, sections 5.7 and 6.32). The cells were centred with the wiring resistors in place, so these figures without them are not the core's. The signed-off figures of the drawing of commit 93e1781 rested on a netlist that left out the resistor heads (12 to 24 Ω at wcs), the capacitor plates (48 to 66 Ω) and the 0.4 µm metal4 inner-node tracks (5 to 27 Ω) of every cell, and on wiring that did not follow temperature; with them in, that drawing gave 7.3 dB of RMS gain error and 57° of RMS phase at tt (section 5.14).
+The chain simulates a copy of Magic's netlist in which `fenstep/fingers.py` merged the fingers of each device into 64 instances, put back as capacitors the outer gate fringe that the model gives only once an instance (1,396 fF over the core), and set `pre_layout=1`, because Magic extracts no gate-to-contact capacitance. `fenstep/terminals.py` then puts in the drawn resistance of every stack terminal, resistor and capacitor pin and track, splitting each track at its pins, and gives every such resistor, and the feed lines, the temperature coefficient of the kit's wiring model (3.53e-3 per kelvin from 27 °C, read from the kit's resistor library). `make compare-extraction` on commit e316f83, whose drawing is that of f24163a (core alone, tt, before the wiring resistors), gave 15.511 dB of reference loss, 1.092 dB of RMS gain error and 8.681° of RMS phase on the merged netlist against 15.511 dB, 1.092 dB and 8.688° on Magic's with every finger apart, within the 0.05 dB, 0.02 dB and 0.2° that it holds, and 15.207 dB, 1.325 dB and 10.23° on Magic's netlist with `pre_layout=0` (`doc/design_notes.rst`, sections 5.7, 6.32 and 5.17). The cells were centred with the wiring resistors in place, so these figures without them are not the core's. The signed-off figures of the drawing of commit 93e1781 rested on a netlist that left out the resistor heads (12 to 24 Ω at wcs), the capacitor plates (48 to 66 Ω) and the 0.4 µm metal4 inner-node tracks (5 to 27 Ω) of every cell, and on wiring that did not follow temperature; with them in, that drawing gave 7.3 dB of RMS gain error and 57° of RMS phase at tt (section 5.14).
 
 ![Drawn attenuator core](doc/atten_cells.png)
 
