@@ -2886,7 +2886,7 @@ sections 5.8, 5.11, 5.14 and 5.15, gave 0.26 to 0.90 dB in the run of
 ebfa38d (0.64 dB at slow_cold, 0.90 dB at fast_cold) and left the list. The
 model's two rows follow the chain's within 0.002 dB and the core rows the
 chain's gain error, so their attempts are the chain's. The later clean-clone
-runs of 7459a96, 809f469 and 8dd2f16 gave the figures of ebfa38d.
+runs of 7459a96, 809f469, 8dd2f16 and b00b724 gave the figures of ebfa38d.
 
 5.17 RMS phase with the kit's typical and low-end wiring
 --------------------------------------------------------
